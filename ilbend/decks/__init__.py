@@ -1,0 +1,275 @@
+"""Stage 3, decks: SPICE decks rendered from the template files in ilbend/decks/templates/.
+
+Each function returns a `Job` for the job pool. Netlists name W and L as plain numbers (um, with
+`.option scale=1e-6` for MOS devices as the kit's cell netlist expects); never with a `u` suffix.
+Every deck runs ngspice single-threaded and with a transient step limit of min(T/1000, 5 ps).
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from ..jobs import Job
+from ..kit import Kit
+from ..tables import Corner
+
+TEMPLATES = Path(__file__).parent / "templates"
+MAX_STEP_S = 5e-12
+SETTLE_S = 6e-9              # time after an input ramp for the output to settle, plus
+SETTLE_S_PER_PF = 40e-9      # this much per pF of load (checked: the deck measures the settled level)
+
+
+def template(name: str) -> Template:
+    return Template((TEMPLATES / name).read_text())
+
+
+def step_limit(tstop_s: float) -> float:
+    """Transient step limit, s: min(T/1000, 5 ps)."""
+    return min(tstop_s / 1000.0, MAX_STEP_S)
+
+
+def fmt(x: float) -> str:
+    """A number for a deck, in plain SI units, exact enough for any timing figure."""
+    return f"{x:.9g}"
+
+
+@dataclass(frozen=True)
+class Models:
+    """Which model library and section a deck loads; written beside the deck as models.spice."""
+    kit: Kit
+    library: str          # legacy | combined
+    section: str          # tt, ss, ff, hh, ll ...
+
+    @property
+    def text(self) -> str:
+        return self.kit.model_wrapper(self.library, self.section)
+
+    @property
+    def note(self) -> str:
+        return f"{self.kit.library_file(self.library)} section {self.section} ({self.library})"
+
+
+# ----------------------------------------------------------------------------------------- resistor
+def resistor_instance(device: str, length_um: float, width_um: float | None) -> str:
+    """Parameters of a kit resistor instance: l (and w for the width-parametrised device), in um."""
+    return f"l={fmt(length_um)}" + (f" w={fmt(width_um)}" if width_um is not None else "")
+
+
+def resistor_dc_job(models: Models, device: str, lengths_um: list[float], width_um: float | None,
+                    temp_c: float, vtest: float = 0.1) -> Job:
+    """R (ohm) of `device` at each length, as RESULT r_<k>."""
+    inst, res = [], []
+    for k, length in enumerate(lengths_um):
+        inst.append(f"V{k} n{k} 0 {fmt(vtest)}")
+        inst.append(f"XR{k} n{k} 0 0 {device} {resistor_instance(device, length, width_um)}")
+        res.append(f"let r{k} = {fmt(vtest)} / (-i(v{k}))")
+        res.append(f'echo "RESULT r_{k} $&r{k}"')
+    deck = template("resistor_dc.sp").substitute(device=device, vtest=fmt(vtest), library=models.note,
+                                                 temp_c=fmt(temp_c), instances="\n".join(inst),
+                                                 results="\n".join(res))
+    return Job(name=f"dc:{device}", deck=deck, expect=tuple(f"r_{k}" for k in range(len(lengths_um))),
+               files=(("models.spice", models.text),))
+
+
+def resistor_cap_job(models: Models, device: str, lengths_um: list[float], width_um: float | None,
+                     temp_c: float, freq_hz: float = 1e6) -> Job:
+    """C (F) from both terminals to the body of `device` at each length, as RESULT c_<k>."""
+    inst, res = [], []
+    for k, length in enumerate(lengths_um):
+        inst.append(f"V{k} n{k} 0 dc 0 ac 1")
+        inst.append(f"XR{k} n{k} n{k} 0 {device} {resistor_instance(device, length, width_um)}")
+        res.append(f"let c{k} = -imag(i(v{k})) / (2*pi*{fmt(freq_hz)})")
+        res.append(f'echo "RESULT c_{k} $&c{k}"')
+    deck = template("resistor_cap_ac.sp").substitute(device=device, freq=fmt(freq_hz), library=models.note,
+                                                     temp_c=fmt(temp_c), instances="\n".join(inst),
+                                                     results="\n".join(res))
+    return Job(name=f"cap:{device}", deck=deck, expect=tuple(f"c_{k}" for k in range(len(lengths_um))),
+               files=(("models.spice", models.text),))
+
+
+def ladder_subckt(name: str, r_ohm: float, c_f: float, segments: int, ports=("near", "far", "gnd")) -> str:
+    """A uniform RC ladder of `segments` sections: each R/N with C/(2N) at both of its ends (pi sections)."""
+    a, b, g = ports
+    lines = [f".subckt {name} {a} {b} {g}"]
+    rs, cs = r_ohm / segments, c_f / segments
+    nodes = [a] + [f"m{k}" for k in range(1, segments)] + [b]
+    for k in range(segments):
+        lines.append(f"R{k} {nodes[k]} {nodes[k + 1]} {fmt(rs)}")
+    for k, node in enumerate(nodes):
+        share = cs / 2 if k in (0, segments) else cs
+        lines.append(f"C{k} {node} {g} {fmt(share)}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+def kit_resistor_subckt(name: str, device: str, length_um: float, width_um: float | None = None) -> str:
+    """One kit resistor instance as a 3-port subckt (near, far, body)."""
+    return (f".subckt {name} near far gnd\nXR near far gnd {device} {resistor_instance(device, length_um, width_um)}\n"
+            f".ends {name}")
+
+
+def line_ac_job(models: Models, dut: str, dut_note: str, temp_c: float, cload_f: float = 0.0,
+                fstart: float = 1e6, fstop: float = 1e12) -> Job:
+    """-3 dB frequency (Hz) of the line `ilbend_line` (subckt text `dut`), as RESULT f3db_hz."""
+    deck = template("line_ac.sp").substitute(cload_f=fmt(cload_f), dut_note=dut_note, library=models.note,
+                                             temp_c=fmt(temp_c), fstart=fmt(fstart), fstop=fmt(fstop))
+    return Job(name=f"ac:{dut_note}", deck=deck, expect=("f3db_hz",),
+               files=(("models.spice", models.text), ("dut.spice", dut)))
+
+
+def line_step_job(models: Models, dut: str, dut_note: str, temp_c: float, cload_f: float,
+                  tstop_s: float) -> Job:
+    """50 % step delay (s) of the line `ilbend_line`, as RESULT t50_s."""
+    t0, t1 = tstop_s * 0.01, tstop_s * 0.01 + 1e-15
+    deck = template("line_step.sp").substitute(cload_f=fmt(cload_f), dut_note=dut_note, library=models.note,
+                                               temp_c=fmt(temp_c), t0=fmt(t0), t1=fmt(t1),
+                                               tstep=fmt(step_limit(tstop_s) / 5), tstop=fmt(tstop_s))
+    return Job(name=f"step:{dut_note}", deck=deck, expect=("t50_s",),
+               files=(("models.spice", models.text), ("dut.spice", dut)))
+
+
+# -------------------------------------------------------------------------------------------- arcs
+@dataclass(frozen=True)
+class Dut:
+    """A device under test: subckt text, its name, and its port order."""
+    name: str
+    text: str
+    ports: tuple[str, ...]
+
+
+def kit_cell_dut(kit: Kit, cell: str) -> Dut:
+    return Dut(name=cell, text=kit.cell_subckt(cell), ports=tuple(kit.cell_ports(cell)))
+
+
+SUPPLY_HIGH = {"VPWR", "VPB", "KAPWR"}
+SUPPLY_LOW = {"VGND", "VNB"}
+
+
+def port_nodes(dut: Dut, input_pin: str, output_pin: str, static: dict) -> str:
+    """Node list of the DUT instance: input -> in, output -> out, supplies, static inputs to vdd or 0."""
+    nodes = []
+    for p in dut.ports:
+        if p == input_pin:
+            nodes.append("in")
+        elif p == output_pin:
+            nodes.append("out")
+        elif p in SUPPLY_HIGH:
+            nodes.append("vdd")
+        elif p in SUPPLY_LOW:
+            nodes.append("0")
+        elif p in static:
+            nodes.append("vdd" if static[p] else "0")
+        else:
+            raise ValueError(f"pin {p} of {dut.name} has no value: give it in `static`")
+    return " ".join(nodes)
+
+
+@dataclass(frozen=True)
+class ArcSpec:
+    """One arc to measure: related_pin -> pin with the other inputs held static."""
+    related_pin: str
+    pin: str
+    timing_sense: str           # positive_unate | negative_unate
+    static: dict                # other input pins -> 0 or 1
+
+
+def arc_points_job(models: Models, corner: Corner, dut: Dut, arc: ArcSpec,
+                   points: list[tuple[float, float]], tag: str = "") -> Job:
+    """Delays and transitions (s) at each (input slew ns, load pF) point, one ngspice looping over them.
+
+    RESULT p<k> = [delay of the first output edge, delay of the second, transition of the first,
+    transition of the second, output voltage just before the second input edge]. The input rises
+    first; for a positive_unate arc the output then rises (cell_rise) and falls (cell_fall)."""
+    vdd = corner.vdd_v
+    pos = arc.timing_sense == "positive_unate"
+    out_first, out_second = ("rise", "fall") if pos else ("fall", "rise")
+    blocks = []
+    point_t = template("arc_point.sp")
+    for k, (slew_ns, load_pf) in enumerate(points):
+        ramp = slew_ns * 1e-9 / 0.6
+        settle = SETTLE_S + SETTLE_S_PER_PF * load_pf
+        t0 = 0.05e-9
+        width = ramp + settle
+        tstop = t0 + ramp + width + ramp + settle
+        levels = {"rise": (0.2 * vdd, 0.8 * vdd), "fall": (0.8 * vdd, 0.2 * vdd)}
+        blocks.append(point_t.substitute(
+            key=f"p{k}", slew_ns=fmt(slew_ns), load_pf=fmt(load_pf), v_from="0", v_to=fmt(vdd), t0=fmt(t0),
+            ramp=fmt(ramp), width=fmt(width), load_f=fmt(load_pf * 1e-12), tstep=fmt(step_limit(tstop)),
+            tstop=fmt(tstop), vhalf=fmt(vdd / 2), in_first="rise", in_second="fall", out_first=out_first,
+            out_second=out_second, first_from=fmt(levels[out_first][0]), first_to=fmt(levels[out_first][1]),
+            second_from=fmt(levels[out_second][0]), second_to=fmt(levels[out_second][1]),
+            t_settled=fmt(t0 + ramp + width - 0.01e-9)))
+    deck = template("arc_grid.sp").substitute(
+        arc_note=f"{dut.name} {arc.related_pin} -> {arc.pin} ({arc.timing_sense}), static {arc.static} {tag}",
+        vdd=fmt(vdd), library=models.note, corner=corner.name, temp_c=fmt(corner.temperature_c),
+        static_sources="", v_from="0", v_to=fmt(vdd), t0="0.05e-9",
+        dut_ports=port_nodes(dut, arc.related_pin, arc.pin, arc.static), dut_name=dut.name,
+        points="\n".join(blocks))
+    return Job(name=f"arc:{dut.name}:{arc.related_pin}->{arc.pin}{tag}", deck=deck,
+               expect=tuple(f"p{k}" for k in range(len(points))),
+               files=(("models.spice", models.text), ("dut.spice", dut.text)))
+
+
+def pin_cap_job(models: Models, corner: Corner, dut: Dut, pin: str, output_pin: str, static: dict,
+                slew_ns: float = 0.1, load_pf: float = 0.005) -> Job:
+    """Input capacitance (F) of `pin`, rising and falling: RESULT c_rise_f, c_fall_f."""
+    vdd = corner.vdd_v
+    ramp = slew_ns * 1e-9 / 0.6
+    settle = 4e-9
+    t0 = 0.1e-9
+    width = ramp + settle
+    tstop = t0 + 2 * ramp + width + settle
+    deck = template("pin_cap.sp").substitute(
+        pin=pin, dut_name=dut.name, slew_ns=fmt(slew_ns), load_pf=fmt(load_pf), library=models.note,
+        corner=corner.name, temp_c=fmt(corner.temperature_c), vdd=fmt(vdd), static_sources="",
+        t0=fmt(t0), ramp=fmt(ramp), width=fmt(width), dut_ports=port_nodes(dut, pin, output_pin, static),
+        load_f=fmt(load_pf * 1e-12), tstep=fmt(step_limit(tstop)), tstop=fmt(tstop),
+        t_rise_end=fmt(t0 + ramp + settle), t_fall_start=fmt(t0 + ramp + width),
+        t_fall_end=fmt(t0 + 2 * ramp + width + settle))
+    return Job(name=f"pincap:{dut.name}:{pin}", deck=deck, expect=("c_rise_f", "c_fall_f"),
+               files=(("models.spice", models.text), ("dut.spice", dut.text)))
+
+
+# ------------------------------------------------------------------------------------------ macros
+def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None) -> Dut:
+    """The macro as a transistor-level subckt: driver cell -> `ilbend_line` (rnear -> rfar) with the
+    MOS gate load on rfar -> receiver cell. `line` is the text of subckt ilbend_line (near far gnd);
+    `wire_caps_f` adds extracted wiring capacitance (F) to the nets rnear / rfar."""
+    kit = macro.kit
+    ports = tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground)
+    pw, gnd = macro.power, macro.ground
+
+    def inst(ref, name, internal):
+        nodes = []
+        for p in kit.cell_ports(ref.cell):
+            if p in SUPPLY_HIGH:
+                nodes.append(pw)
+            elif p in SUPPLY_LOW:
+                nodes.append(gnd)
+            elif p in ref.connect:
+                nodes.append(ref.connect[p])
+            elif p in internal:
+                nodes.append(internal[p])
+            else:
+                raise ValueError(f"{ref.cell} pin {p} is not connected in the description")
+        return f"X{name} {' '.join(nodes)} {ref.cell}"
+
+    from ..cells import read_header
+    drv_out = read_header(kit, macro.driver.cell).outputs[0]
+    rcv_h = read_header(kit, macro.receiver.cell)
+    far_pin = next(p for p in rcv_h.inputs if p not in macro.receiver.connect)
+    ld = macro.load
+    lines = [f"* Ilbend macro {macro.name}: {line_note}",
+             f".subckt {macro.name} {' '.join(ports)}",
+             inst(macro.driver, "drv", {drv_out: "rnear"}),
+             f"Xres rnear rfar {gnd} ilbend_line",
+             f"Xload {gnd} rfar {gnd} {gnd} {ld.device} w={fmt(ld.w_um)} l={fmt(ld.l_um)}",
+             inst(macro.receiver, "rcv", {far_pin: "rfar"})]
+    for net, c in (wire_caps_f or {}).items():
+        lines.append(f"Cwire_{net} {net} {gnd} {fmt(c)}")
+    lines.append(f".ends {macro.name}")
+    cells = {macro.driver.cell, macro.receiver.cell}
+    text = "\n".join(lines) + "\n" + line + "\n" + "\n".join(kit.cell_subckt(c) for c in sorted(cells)) + "\n"
+    return Dut(name=macro.name, text=text, ports=ports)

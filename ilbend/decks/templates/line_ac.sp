@@ -1,0 +1,16 @@
+* Ilbend deck: -3 dB bandwidth of a resistor driven at one end by an ideal source, far end open
+* (plus ${cload_f} F of load). DUT: ${dut_note}
+* Model library: ${library}
+.include "models.spice"
+.include "dut.spice"
+.temp ${temp_c}
+Vin near 0 dc 0 ac 1
+Xdut near far 0 ilbend_line
+Cload far 0 ${cload_f}
+.control
+set num_threads=1
+ac dec 400 ${fstart} ${fstop}
+meas ac f3db when vdb(far)=-3
+echo "RESULT f3db_hz $$&f3db"
+.endc
+.end

@@ -1,0 +1,28 @@
+"""Errors that Ilbend raises. Every error names what is wrong and how to fix it."""
+
+
+class IlbendError(Exception):
+    """Base class of every error that Ilbend raises on purpose."""
+
+
+class DescriptionError(IlbendError):
+    """A macro description field is invalid. `field` is the dotted path of the field."""
+
+    def __init__(self, field: str, problem: str, fix: str):
+        self.field = field
+        super().__init__(f"{field}: {problem}. Fix: {fix}")
+
+
+class KitError(IlbendError):
+    """The process kit is unknown or not installed. The message starts with the word `nokit`."""
+
+    def __init__(self, message: str):
+        super().__init__(f"nokit: {message}")
+
+
+class RunError(IlbendError):
+    """An external run (ngspice, Magic, netgen, OpenSTA, Yosys) failed or produced no measurement."""
+
+
+class GateError(IlbendError):
+    """A sign-off gate failed: a value is outside its tolerance."""

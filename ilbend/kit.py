@@ -1,0 +1,138 @@
+"""The process kit on this machine (read-only): where its models, cells and tool set-ups lie.
+
+Only kits installed under $PDK_ROOT are used, and nothing is ever written below $PDK_ROOT.
+A kit we do not know raises KitError, whose message starts with the word ``nokit``.
+"""
+from __future__ import annotations
+
+import functools
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import KitError
+
+KNOWN_KITS = ("sky130A",)
+
+# Sections of libs.tech/ngspice/sky130.lib.spice (legacy) per corner name, and the corner-RC pairs
+# of the spec: the transistor corner and the resistor/capacitor corner. Read from the kit's .lib
+# file itself (see Kit.model_includes), never retyped.
+LIBRARY_FILES = {"legacy": "libs.tech/ngspice/sky130.lib.spice",
+                 "combined": "libs.tech/combined/sky130.lib.spice"}
+
+
+def pdk_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+@functools.lru_cache(maxsize=None)
+def open_kit(name: str) -> "Kit":
+    """The installed kit `name`; KitError ('nokit ...') if it is not one we know or it is not installed."""
+    if not isinstance(name, str) or name not in KNOWN_KITS:
+        raise KitError(f"kit {name!r} is not one Ilbend knows; known kits: {', '.join(KNOWN_KITS)} "
+                       f"(field 'kit' of the description)")
+    root = pdk_root() / name
+    if not (root / LIBRARY_FILES["legacy"]).is_file():
+        raise KitError(f"kit {name} is not installed under $PDK_ROOT={pdk_root()}; install it or set PDK_ROOT")
+    return Kit(name=name, root=root)
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path
+
+    # --- standard cells -------------------------------------------------------------------
+    @property
+    def sc_dir(self) -> Path:
+        return self.root / "libs.ref" / "sky130_fd_sc_hd"
+
+    @property
+    def cell_spice(self) -> Path:
+        """The kit's transistor netlist of every hd cell (needs `.option scale=1e-6`)."""
+        return self.sc_dir / "spice" / "sky130_fd_sc_hd.spice"
+
+    @property
+    def cell_verilog(self) -> Path:
+        return self.sc_dir / "verilog" / "sky130_fd_sc_hd.v"
+
+    @property
+    def cell_lef(self) -> Path:
+        return self.sc_dir / "lef" / "sky130_fd_sc_hd.lef"
+
+    @property
+    def cell_gds(self) -> Path:
+        return self.sc_dir / "gds" / "sky130_fd_sc_hd.gds"
+
+    @property
+    def cell_mag_dir(self) -> Path:
+        return self.sc_dir / "mag"
+
+    def kit_liberty(self, filename: str) -> Path:
+        """A shipped Liberty file: a reference to compare against, never a source of numbers."""
+        return self.sc_dir / "lib" / filename
+
+    @functools.cached_property
+    def _cell_names(self) -> frozenset:
+        text = self.cell_spice.read_text()
+        return frozenset(re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I))
+
+    def has_cell(self, cell: str) -> bool:
+        return cell in self._cell_names
+
+    def cell_subckt(self, cell: str) -> str:
+        """The .subckt text of one cell from the kit's netlist."""
+        text = self.cell_spice.read_text()
+        m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", text, flags=re.M | re.S | re.I)
+        if not m:
+            raise KitError(f"cell {cell} is not in {self.cell_spice}")
+        return m.group(0)
+
+    def cell_ports(self, cell: str) -> list[str]:
+        """Port order of a cell's .subckt line."""
+        return self.cell_subckt(cell).splitlines()[0].split()[2:]
+
+    # --- device models --------------------------------------------------------------------
+    def library_file(self, which: str) -> Path:
+        if which not in LIBRARY_FILES:
+            raise KitError(f"model library {which!r} unknown; use one of {', '.join(LIBRARY_FILES)}")
+        return self.root / LIBRARY_FILES[which]
+
+    def model_includes(self, which: str, section: str) -> list[str]:
+        """The lines of one section of a .lib model file, with include paths made absolute.
+
+        Loading a one-section wrapper with these lines gives the same results as `.lib FILE SECTION`
+        but reads only that section (2.6 s instead of 15-17 s for the legacy library)."""
+        path = self.library_file(which)
+        text = path.read_text()
+        m = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, flags=re.M | re.S | re.I)
+        if not m:
+            raise KitError(f"section {section!r} is not in {path}")
+        lines = []
+        for line in m.group(1).splitlines():
+            inc = re.match(r'^\s*\.(include|lib)\s+"?([^"\s]+)"?(.*)$', line, flags=re.I)
+            if inc:
+                target = (path.parent / inc.group(2)).resolve()
+                lines.append(f'.{inc.group(1).lower()} "{target}"{inc.group(3)}')
+            elif line.strip() and not line.strip().startswith("*"):
+                lines.append(line.strip())
+        return lines
+
+    def model_wrapper(self, which: str, section: str) -> str:
+        """Text of a one-section model wrapper (absolute includes), with a header naming its source."""
+        head = f"* Ilbend model wrapper: {self.library_file(which)} section {section}\n"
+        return head + "\n".join(self.model_includes(which, section)) + "\n"
+
+    # --- tool set-ups ---------------------------------------------------------------------
+    @property
+    def magicrc(self) -> Path:
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    @property
+    def netgen_setup(self) -> Path:
+        return self.root / "libs.tech" / "netgen" / f"{self.name}_setup.tcl"
+
+    @property
+    def klayout_drc(self) -> Path:
+        return self.root / "libs.tech" / "klayout" / "drc" / f"{self.name}_mr.drc"

@@ -1,0 +1,129 @@
+"""Fitted tables: the in-memory timing model that characterisation fills and the writers read.
+
+Units are the spec's (../shared/spec/timing.yaml): ns, pF, V, kohm, mA, nW. Every number here
+comes from our own ngspice runs (see `provenance`); nothing is copied from a shipped Liberty.
+Tables are indexed [input-slew index][load index]: index_1 = input transition (ns),
+index_2 = output load (pF), as Liberty's delay_template does.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class TimingArc:
+    """One combinational arc related_pin -> pin, with NLDM tables (ns) on index_1 x index_2."""
+    related_pin: str
+    pin: str
+    timing_sense: str                  # positive_unate | negative_unate | non_unate
+    index_1_ns: list[float]            # input transition at related_pin, ns (20-80 %)
+    index_2_pf: list[float]            # load on pin, pF
+    cell_rise: list[list[float]]       # 50 % related_pin -> 50 % pin rising, ns
+    cell_fall: list[list[float]]
+    rise_transition: list[list[float]]  # 20-80 % of pin rising, ns
+    fall_transition: list[list[float]]
+    timing_type: str = "combinational"
+    when: str | None = None            # condition on the other inputs, Liberty syntax, e.g. "!SLEEP"
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str                     # input | output
+    capacitance_pf: float | None = None
+    rise_capacitance_pf: float | None = None
+    fall_capacitance_pf: float | None = None
+    function: str | None = None        # outputs only, Liberty syntax
+    max_capacitance_pf: float | None = None
+    max_transition_ns: float | None = None
+    related_power_pin: str = "VPWR"
+    related_ground_pin: str = "VGND"
+    power_down_function: str | None = None
+
+
+@dataclass
+class PgPin:
+    name: str
+    pg_type: str                       # primary_power | primary_ground | backup_power | nwell | pwell
+    voltage_name: str
+
+
+@dataclass
+class CellModel:
+    """One cell's characterised model at one corner."""
+    name: str
+    area_um2: float
+    pins: list[Pin]
+    pg_pins: list[PgPin]
+    arcs: list[TimingArc]
+    provenance: dict = field(default_factory=dict)   # model library, corner, deck hashes, ngspice version
+
+    def pin(self, name: str) -> Pin:
+        for p in self.pins:
+            if p.name == name:
+                return p
+        raise KeyError(name)
+
+    def arc(self, related_pin: str, pin: str) -> TimingArc:
+        for a in self.arcs:
+            if a.related_pin == related_pin and a.pin == pin:
+                return a
+        raise KeyError(f"{related_pin}->{pin}")
+
+
+@dataclass
+class Corner:
+    """A PVT corner: transistor corner, RC corner, temperature (C), supply (V)."""
+    name: str
+    fet: str
+    rc: str
+    temperature_c: float
+    vdd_v: float
+
+
+@dataclass
+class Library:
+    """A Liberty library: a set of cells at one corner."""
+    name: str
+    corner: Corner
+    cells: list[CellModel]
+    provenance: dict = field(default_factory=dict)
+
+    def cell(self, name: str) -> CellModel:
+        for c in self.cells:
+            if c.name == name:
+                return c
+        raise KeyError(name)
+
+    def to_json(self, path: str | Path) -> None:
+        Path(path).write_text(json.dumps(asdict(self), indent=1))
+
+    @staticmethod
+    def from_json(path: str | Path) -> "Library":
+        d = json.loads(Path(path).read_text())
+        cells = []
+        for c in d["cells"]:
+            cells.append(CellModel(name=c["name"], area_um2=c["area_um2"],
+                                   pins=[Pin(**p) for p in c["pins"]],
+                                   pg_pins=[PgPin(**p) for p in c["pg_pins"]],
+                                   arcs=[TimingArc(**a) for a in c["arcs"]],
+                                   provenance=c.get("provenance", {})))
+        return Library(name=d["name"], corner=Corner(**d["corner"]), cells=cells,
+                       provenance=d.get("provenance", {}))
+
+
+@dataclass
+class RcNet:
+    """A resistor net as a chain of segments: node 0 is the driven end, node n the far end.
+
+    resistances_kohm[i] joins node i and i+1; capacitances_pf[i] is node i's capacitance to ground.
+    `driver` and `load` are (instance, pin) pairs at the two ends."""
+    name: str
+    driver: tuple[str, str]
+    load: tuple[str, str]
+    resistances_kohm: list[float]
+    capacitances_pf: list[float]

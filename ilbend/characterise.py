@@ -181,7 +181,7 @@ def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
             raise RunError(f"{cell_name}: input capacitance of {inp} is not positive ({cr}, {cf} pF)")
         in_pins.append(Pin(name=inp, direction="input", capacitance_pf=float(f"{(cr + cf) / 2:.5g}"),
                            rise_capacitance_pf=float(f"{cr:.5g}"), fall_capacitance_pf=float(f"{cf:.5g}"),
-                           related_power_pin=header.related_power_pin,
+                           max_transition_ns=spec["limits"]["max_transition"], related_power_pin=header.related_power_pin,
                            related_ground_pin=header.related_ground_pin))
     model = CellModel(name=cell_name, area_um2=header.area_um2, pins=in_pins + pins,
                       pg_pins=list(pg_pins if pg_pins is not None else header.pg_pins), arcs=timing,

@@ -127,3 +127,26 @@ class RcNet:
     load: tuple[str, str]
     resistances_kohm: list[float]
     capacitances_pf: list[float]
+
+
+def lookup(index_1: list[float], index_2: list[float], table: list[list[float]], x: float, y: float) -> float:
+    """Bilinear interpolation of a Liberty table at (x = index_1 value, y = index_2 value), with
+    linear extrapolation from the outer cells, as OpenSTA's table model does."""
+    import bisect
+
+    def seg(idx, v):
+        i = min(max(bisect.bisect_right(idx, v) - 1, 0), len(idx) - 2)
+        return i, (v - idx[i]) / (idx[i + 1] - idx[i])
+    i, fx = seg(index_1, x)
+    j, fy = seg(index_2, y)
+    t = table
+    return ((1 - fx) * (1 - fy) * t[i][j] + fx * (1 - fy) * t[i + 1][j]
+            + (1 - fx) * fy * t[i][j + 1] + fx * fy * t[i + 1][j + 1])
+
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def arc_value(arc: TimingArc, table: str, slew_ns: float, load_pf: float) -> float:
+    """The value (ns) of one of an arc's tables at (slew, load), interpolated."""
+    return lookup(arc.index_1_ns, arc.index_2_pf, getattr(arc, table), slew_ns, load_pf)

@@ -273,3 +273,35 @@ def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None)
     cells = {macro.driver.cell, macro.receiver.cell}
     text = "\n".join(lines) + "\n" + line + "\n" + "\n".join(kit.cell_subckt(c) for c in sorted(cells)) + "\n"
     return Dut(name=macro.name, text=text, ports=ports)
+
+
+def path_stages_job(models: Models, corner: Corner, dut: Dut, arc: ArcSpec, slew_ns: float, load_pf: float,
+                    nodes: list[str]) -> Job:
+    """Arrival times (s after the input's 50 % crossing) and 20-80 % transitions (s) at each of
+    `nodes` (internal nodes of the DUT instance, e.g. rnear, rfar) and at the output, for the first
+    (input rising) and second (input falling) edges. RESULT <node>_<edge> = [arrival, transition]."""
+    vdd = corner.vdd_v
+    ramp = slew_ns * 1e-9 / 0.6
+    settle = SETTLE_S + SETTLE_S_PER_PF * load_pf
+    t0 = 0.05e-9
+    width = ramp + settle
+    tstop = t0 + 2 * ramp + width + settle
+    pos = arc.timing_sense == "positive_unate"
+    lines, keys = [], []
+    probes = [(n, f"v(xdut.{n})", True) for n in nodes] + [("out", "v(out)", pos)]
+    for node, vec, follows in probes:
+        for k, in_edge in ((1, "rise"), (2, "fall")):
+            edge = in_edge if follows else ("fall" if in_edge == "rise" else "rise")
+            lo, hi = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+            key = f"{node}_{edge}"
+            lines += [f"meas tran a_{k} trig v(in) val={fmt(vdd / 2)} {in_edge}=1 targ {vec} val={fmt(vdd / 2)} {edge}=1",
+                      f"meas tran s_{k} trig {vec} val={fmt(lo)} {edge}=1 targ {vec} val={fmt(hi)} {edge}=1",
+                      f'echo "RESULT {key} $&a_{k} $&s_{k}"']
+            keys.append(key)
+    deck = template("path_stages.sp").substitute(
+        dut_name=dut.name, related_pin=arc.related_pin, pin=arc.pin, slew_ns=fmt(slew_ns), load_pf=fmt(load_pf),
+        vdd=fmt(vdd), library=models.note, corner=corner.name, temp_c=fmt(corner.temperature_c), t0=fmt(t0),
+        ramp=fmt(ramp), width=fmt(width), dut_ports=port_nodes(dut, arc.related_pin, arc.pin, arc.static),
+        load_f=fmt(load_pf * 1e-12), tstep=fmt(step_limit(tstop)), tstop=fmt(tstop), measures="\n".join(lines))
+    return Job(name=f"path:{dut.name}:{arc.related_pin}->{arc.pin}", deck=deck, expect=tuple(keys),
+               files=(("models.spice", models.text), ("dut.spice", dut.text)))

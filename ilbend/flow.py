@@ -1,0 +1,166 @@
+"""The spine flow: one macro from description to signed-off Liberty, SPEF and SDF, every step a gate.
+
+description -> prediction -> layout (Magic, DRC, LVS, extraction) -> ngspice through the job pool
+-> fitted tables -> writers -> sign-off (OpenSTA, Yosys). Outputs are written whole or not at all:
+everything goes to a temporary folder beside the output folder, renamed into place at the end.
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import tempfile
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import gates
+from .cells import read_header
+from .characterise import (ArcSpec, characterise, characterise_kit_cell, macro_header, measure_points,
+                           slew_index)
+from .decks import Dut, Models, kit_resistor_subckt, ladder_subckt, macro_dut, pin_cap_job
+from .describe import Macro, load_macro
+from .errors import GateError
+from .jobs import JobPool
+from .line import LADDER_SEGMENTS, LineMeasurements, measure_line
+from .predict import (DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, lumped_f3db_hz,
+                      measure_device, predict)
+from .reference import errors_against_kit
+from .spec import corner as spec_corner
+from .spec import load_spec
+from .tables import TABLE_NAMES, CellModel, Corner, Library, arc_value
+
+KIT_DEVICE_GRID = (0, 3, 6)     # the 3 x 3 subset of the 7 x 7 grid run with the kit's single instance
+
+
+def models_for(macro: Macro, corner: Corner) -> Models:
+    """The model library section of a corner: the legacy library's sections carry the corner names."""
+    return Models(macro.kit, macro.model_library, corner.name)
+
+
+def far_end_load_f(pool: JobPool, models: Models, corner: Corner, macro: Macro) -> float:
+    """Capacitance (F) on the resistor's far end: the MOS gate load plus the receiver's input pin,
+    from the charge a 0.1 ns ramp delivers (rise and fall averaged)."""
+    rcv = read_header(macro.kit, macro.receiver.cell)
+    far_pin = next(p for p in rcv.inputs if p not in macro.receiver.connect)
+    nodes = []
+    for p in macro.kit.cell_ports(macro.receiver.cell):
+        nodes.append({"VPWR": "VPWR", "VPB": "VPWR", "KAPWR": "VPWR", "VGND": "VGND", "VNB": "VGND"}.get(
+            p, "far" if p == far_pin else ("out" if p in rcv.outputs else p)))
+    statics = [p for p in rcv.inputs if p != far_pin]
+    ld = macro.load
+    text = (f".subckt ilbend_farload far out {' '.join(statics)} VPWR VGND\n"
+            f"Xload VGND far VGND VGND {ld.device} w={ld.w_um:g} l={ld.l_um:g}\n"
+            f"Xrcv {' '.join(nodes)} {macro.receiver.cell}\n.ends ilbend_farload\n"
+            + macro.kit.cell_subckt(macro.receiver.cell))
+    dut = Dut("ilbend_farload", text, ("far", "out", *statics, "VPWR", "VGND"))
+    from .cells import sensitising_values
+    static = sensitising_values(rcv, far_pin, rcv.outputs[0])
+    v = pool.run(pin_cap_job(models, corner, dut, "far", "out", static)).values
+    return (v["c_rise_f"] + v["c_fall_f"]) / 2
+
+
+@dataclass
+class ResistorReport:
+    figures: dict
+    prediction: dict
+    line: dict
+    cload_f: float
+    predicted_step_delay_s: float
+    elmore_delay_s: float
+    gates: dict = field(default_factory=dict)
+
+
+def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, length_um: float | None = None):
+    """Measure the device, predict R, C, f3dB and step delay, measure the line, run the gates.
+
+    `length_um` is the kit-device length that extraction reports (Magic's l); without a layout
+    the prediction's equivalent straight length is used (and the report says so)."""
+    models = models_for(macro, corner)
+    fig = measure_device(pool, models, macro.resistor, corner.temperature_c)
+    pred = predict(fig, macro.resistor)
+    length = length_um if length_um is not None else pred.equivalent_length_um
+    cload = far_end_load_f(pool, models, corner, macro)
+    c_kit = fig.cap_f_per_um * length + fig.cap_heads_f
+    # the line's R and C are those of the kit device at the extracted length (measured)
+    line = measure_line(pool, models, macro.resistor.flavour, length, c_kit, cload, corner.temperature_c)
+    rep = ResistorReport(figures=fig.as_dict(), prediction=pred.as_dict(), line=line.as_dict(), cload_f=cload,
+                         predicted_step_delay_s=line_step_delay_s(pred.r_ohm, pred.c_f, cload),
+                         elmore_delay_s=elmore_delay_s(pred.r_ohm, pred.c_f, cload))
+    rep.gates = resistor_gates(fig, pred, line, macro, rep.predicted_step_delay_s, spec,
+                               length_source="extraction" if length_um is not None else "prediction")
+    return fig, pred, line, rep
+
+
+def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements, macro: Macro,
+                   predicted_step_s: float, spec: dict, length_source: str) -> dict:
+    """The prediction gates: R within 2 % of the kit device at the extracted length; f3dB and the
+    50 % step delay within the point tolerance of the >= 10-segment ladder. Raises GateError."""
+    rel_tol = gates.point_tolerance(spec)[0]
+    out = {"length_source": length_source}
+    out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm,
+                                             line.r_kit_ohm, gates.RESISTANCE_TOL)
+    out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
+                                            line.f3db_ladder_hz, rel_tol)
+    out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
+                                             line.step_delay_ladder_s, rel_tol)
+    out["kit_instance_bandwidth_error"] = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
+    return out
+
+
+def characterise_macro(pool: JobPool, macro: Macro, corner: Corner, spec: dict, line: LineMeasurements,
+                       c_line_f: float, wire_caps_f: dict | None = None):
+    """The macro at transistor level with a LADDER_SEGMENTS ladder of the kit device's R and C:
+    the Liberty source. Returns (CellModel, held-out measurements, Dut)."""
+    models = models_for(macro, corner)
+    ladder = ladder_subckt("ilbend_line", line.r_kit_ohm, c_line_f, LADDER_SEGMENTS)
+    dut = macro_dut(macro, ladder, f"{LADDER_SEGMENTS}-segment ladder, R={line.r_kit_ohm:.6g} ohm, "
+                                   f"C={c_line_f:.6g} F", wire_caps_f)
+    model, held = characterise(pool, models, corner, spec, dut, macro_header(macro))
+    return model, held, dut
+
+
+def kit_instance_subset(pool: JobPool, macro: Macro, corner: Corner, model: CellModel, line: LineMeasurements,
+                        wire_caps_f: dict | None = None) -> dict:
+    """A -> X on the 3 x 3 subset of the grid with the kit's single resistor instance instead of the
+    ladder; returns the relative differences from the ladder's tables (reported, not gated)."""
+    models = models_for(macro, corner)
+    one = kit_resistor_subckt("ilbend_line", macro.resistor.flavour, line.length_um)
+    dut = macro_dut(macro, one, f"one {macro.resistor.flavour} instance, l={line.length_um:.6g}", wire_caps_f)
+    arc = model.arcs[0]
+    pts = [(arc.index_1_ns[i], arc.index_2_pf[j]) for i in KIT_DEVICE_GRID for j in KIT_DEVICE_GRID]
+    hdr = macro_header(macro)
+    from .cells import sensitising_values
+    spec_arc = ArcSpec(arc.related_pin, arc.pin, arc.timing_sense, sensitising_values(hdr, arc.related_pin, arc.pin))
+    r = measure_points(pool, models, corner, dut, spec_arc, pts, chunk=9, tag=":kitdev")
+    out = {}
+    for name in TABLE_NAMES:
+        ours = [getattr(arc, name)[i][j] for i in KIT_DEVICE_GRID for j in KIT_DEVICE_GRID]
+        out[name] = [k / o - 1 for k, o in zip(getattr(r, name), ours)]
+    out["points"] = pts
+    return out
+
+
+def held_out_gate(model: CellModel, held: dict, spec: dict) -> dict:
+    """Liberty-interpolated values at the held-out points against direct ngspice runs:
+    worst error <= max(5 %, 2 ps). Raises GateError on the first point outside."""
+    worst = {}
+    for arc in model.arcs:
+        h = held.get(f"{arc.related_pin}->{arc.pin}")
+        if not h:
+            continue
+        for name in TABLE_NAMES:
+            for (s, c), ref in zip(h["points"], h[name]):
+                diff = gates.check_point(f"{model.name} {arc.related_pin}->{arc.pin} {name} at "
+                                         f"({s} ns, {c} pF)", arc_value(arc, name, s, c), ref, spec)
+                key = f"{arc.related_pin}->{arc.pin} {name}"
+                worst[key] = max(worst.get(key, 0.0), abs(diff))
+    return worst
+
+
+def kit_median_gate(model: CellModel, kit_liberty: Path, spec: dict, kind: str = "plain") -> dict:
+    """Median error of each of our tables against the kit's shipped table of the same arc."""
+    errs = errors_against_kit(model, kit_liberty)
+    out = {}
+    for key, e in errs.items():
+        if e:
+            out[key] = gates.check_kit_median(f"{model.name} {key}", e, kind, spec)
+    return out

@@ -1,0 +1,1 @@
+"""Netlists: the macro's structural Verilog and a flat top that instantiates the macro cell."""

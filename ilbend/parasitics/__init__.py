@@ -1,0 +1,1 @@
+"""Parasitics: the resistor net's RC models and the SPEF writer."""

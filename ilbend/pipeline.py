@@ -1,0 +1,322 @@
+"""The main job: one macro description -> layout, measurements, models, sign-off, report.
+
+    python -m ilbend run tests/cases/macros/spine.yaml --out build/spine
+
+Outputs are written whole or not at all: everything goes to a temporary folder beside `out`,
+which replaces `out` only when every gate has passed. A failed gate raises GateError and leaves
+`out` as it was.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import statistics
+import tempfile
+import time
+from dataclasses import asdict, replace
+from pathlib import Path
+
+from . import gates
+from .characterise import ArcSpec, characterise_kit_cell, macro_header
+from .cells import read_header, sensitising_values
+from .decks import path_stages_job
+from .describe import Macro, load_macro
+from .errors import GateError
+from .flow import (characterise_macro, held_out_gate, kit_instance_subset, kit_median_gate, models_for,
+                   resistor_stage)
+from .jobs import JobPool
+from .line import LADDER_SEGMENTS
+from .reference import errors_against_kit
+from .spec import corner as spec_corner
+from .spec import load_spec
+from .tables import Library, arc_value
+
+NET = "rfar"    # the Verilog/SPEF net that joins the driver's output to the receiver's input
+
+
+def default_workers() -> int:
+    return int(os.environ.get("ILBEND_WORKERS", 0)) or max(1, os.cpu_count() or 1)
+
+
+def layout_area_um2(gds: Path, top: str) -> float:
+    """Area (um^2) of the top cell's bounding box in the GDS."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    box = ly.cell(top).dbbox()
+    return round(box.width() * box.height(), 4)
+
+
+def layout_stage(macro: Macro, outdir: Path) -> dict:
+    """Draw, DRC (Magic and KLayout), measure the GDS, extract, LVS. Every check is a gate."""
+    from .layout.draw import draw_macro
+    from .layout.drc import drc_gate
+    from .layout.extract import extract
+    from .layout.gds_measure import resistor_gate
+    from .layout.lvs import lvs_macro
+    lay = draw_macro(macro, outdir / "layout")
+    drc = drc_gate(lay, outdir / "drc")
+    meas = resistor_gate(lay.gds, macro)
+    ext = extract(lay, outdir / "extract")
+    lvs = lvs_macro(macro, ext, outdir / "lvs")
+    return {"layout": lay, "drc": drc, "gds_measure": meas, "extraction": ext, "lvs": lvs}
+
+
+def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> dict:
+    """ngspice of the macro at the spec's SDC point (input_transition, output_load): arrival times
+    (ns after the input's 50 %) and transitions at rnear, rfar and X, for each arc and edge."""
+    hdr = macro_header(macro)
+    slew, load = spec["sdc"]["input_transition"], spec["sdc"]["output_load"]
+    out = {}
+    models = models_for(macro, corner)
+    for rel, pin, sense in hdr.arcs:
+        arc = ArcSpec(rel, pin, sense, sensitising_values(hdr, rel, pin))
+        v = pool.run(path_stages_job(models, corner, dut, arc, slew, load, ["rnear", "rfar"])).values
+        out[f"{rel}->{pin}"] = {k: [x * 1e9 for x in val] for k, val in v.items()}
+    return out
+
+
+def run(description: str | Path, out: str | Path, workers: int | None = None, cache: str | Path | None = None,
+        with_layout: bool = True, with_signoff: bool = True) -> dict:
+    """Run the whole flow for one macro; returns the report dict (also out/report.json)."""
+    t_start = time.time()
+    macro = load_macro(description)
+    spec = load_spec()
+    corner = spec_corner(macro.corner, spec)
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.tmp-", dir=out.parent))
+    cache = Path(cache) if cache else out.parent / ".ilbend-cache"
+    report: dict = {"macro": macro.name, "description": str(description), "corner": asdict(corner),
+                    "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}"}
+    try:
+        with JobPool(cache / "ngspice", tmp / "run", workers=workers or default_workers()) as pool:
+            length, wire_caps = None, None
+            if with_layout:
+                lay = layout_stage(macro, tmp)
+                ext = lay["extraction"]
+                length = ext.resistor_l_um
+                wire_caps = {n: max(0.0, ext.top_caps_ff.get(n, 0.0)) * 1e-15 for n in ("rnear", "rfar")}
+                report["layout"] = {
+                    "gds": str(out / "layout" / Path(lay["layout"].gds).name),
+                    "drc_errors": {r.tool: r.count for r in lay["drc"]},
+                    "gds_measure": _plain(lay["gds_measure"]),
+                    "extracted_resistor_l_um": ext.resistor_l_um, "extracted_resistor_w_um": ext.resistor_w_um,
+                    "wiring_cap_ff": ext.net_caps_ff, "top_wiring_cap_ff": ext.top_caps_ff,
+                    "lvs": "match"}
+            fig, pred, line, rrep = resistor_stage(pool, macro, corner, spec, length)
+            report["resistor"] = asdict(rrep)
+            c_line = fig.cap_f_per_um * line.length_um + fig.cap_heads_f
+            macro_model, held, dut = characterise_macro(pool, macro, corner, spec, line, c_line, wire_caps)
+            if with_layout:
+                macro_model.area_um2 = layout_area_um2(lay["layout"].gds, macro.name)
+            else:   # no layout: the two cells' areas (the resistor's area is not known without a layout)
+                macro_model.area_um2 = sum(read_header(macro.kit, c.cell).area_um2
+                                           for c in (macro.driver, macro.receiver))
+            report["macro_area_um2"] = macro_model.area_um2
+            report["macro_held_out_worst_ns"] = held_out_gate(macro_model, held, spec)
+            report["kit_instance_vs_ladder"] = kit_instance_subset(pool, macro, corner, macro_model, line,
+                                                                   wire_caps)
+            cell_models, cell_held = [], {}
+            for cell in (macro.driver.cell, macro.receiver.cell):
+                cm, h = characterise_kit_cell(pool, models_for(macro, corner), corner, spec, cell)
+                cell_models.append(cm)
+                cell_held[cell] = h
+            report["cells"] = cells_report(cell_models, cell_held, macro, spec, corner)
+            stages = stage_times(pool, macro, corner, spec, dut, macro_model)
+            report["path_stages_ns"] = stages
+            report["ngspice_runs"] = pool.started
+        files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
+                             wire_caps, stages)
+        report["files"] = {k: str(out / Path(v).relative_to(tmp)) for k, v in files.items()}
+        if with_signoff:
+            report["signoff"] = signoff(tmp, macro, spec, files, stages, macro_model)
+        report["seconds"] = round(time.time() - t_start, 1)
+        (tmp / "report.json").write_text(json.dumps(report, indent=1, default=str))
+        (tmp / "report.md").write_text(report_markdown(report))
+        for scratch in ("run",):
+            shutil.rmtree(tmp / scratch, ignore_errors=True)
+        if out.exists():
+            shutil.rmtree(out)
+        os.rename(tmp, out)
+        return report
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+
+
+def _plain(x):
+    try:
+        return asdict(x)
+    except TypeError:
+        return str(x)
+
+
+def cells_report(cell_models, cell_held, macro: Macro, spec: dict, corner) -> dict:
+    """Held-out worst errors (gated) and medians against the kit's tables (gated, 'plain' netlists)."""
+    out = {}
+    kit_lib = macro.kit.kit_liberty(spec["corners"][corner.name]["kit_liberty"])
+    for cm in cell_models:
+        rec = {"held_out_worst_ns": held_out_report(cm, cell_held[cm.name], spec)}
+        errs = errors_against_kit(cm, kit_lib)
+        rec["kit_median_error"] = {k: statistics.median(abs(e) for e in v) for k, v in errs.items() if v}
+        rec["kit_median_signed"] = {k: statistics.median(v) for k, v in errs.items() if v}
+        out[cm.name] = rec
+    return out
+
+
+def held_out_report(model, held: dict, spec: dict) -> dict:
+    """Worst |error| (ns) and whether it is inside max(5 %, 2 ps), per arc table, at the held-out points."""
+    rel, abs_ns = gates.point_tolerance(spec)
+    out = {}
+    for arc in model.arcs:
+        h = held.get(f"{arc.related_pin}->{arc.pin}")
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            worst, ok = 0.0, True
+            for (s, c), ref in zip(h["points"], h[name]):
+                d = arc_value(arc, name, s, c) - ref
+                ok = ok and abs(d) <= max(rel * abs(ref), abs_ns)
+                worst = max(worst, abs(d))
+            out[f"{arc.related_pin}->{arc.pin} {name}"] = {"worst_ns": worst, "within": ok}
+    return out
+
+
+def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_models, line, c_line_f: float,
+                 cload_f: float, wire_caps: dict | None, stages: dict) -> dict:
+    """Liberty (macro; cells), SPEF (ladder; pi), SDF (flat; hierarchical), Verilog, SDC."""
+    from .liberty.writer import write_liberty
+    from .netlist.verilog_writer import MacroNetlist, write_macro_verilog, write_top_verilog
+    from .parasitics.spef_writer import ladder_net, pi_net, write_spef
+    from .sdc.writer import write_sdc
+    from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
+    prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
+            "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)"}
+    files = {}
+    (d / "liberty").mkdir(exist_ok=True)
+    files["macro_liberty"] = write_liberty(Library(f"{macro.name}_{corner.name}", corner, [macro_model], prov),
+                                           d / "liberty" / f"{macro.name}_{corner.name}.lib", spec)
+    files["cells_liberty"] = write_liberty(Library(f"ilbend_cells_{corner.name}", corner, cell_models, prov),
+                                           d / "liberty" / f"ilbend_cells_{corner.name}.lib", spec)
+    cell_pins = {cm.name: {p.name: p.direction for p in cm.pins} for cm in cell_models}
+    nl = MacroNetlist.from_macro(macro, cell_pins[macro.driver.cell], cell_pins[macro.receiver.cell], NET)
+    (d / "verilog").mkdir(exist_ok=True)
+    files["macro_verilog"] = write_macro_verilog(nl, d / "verilog" / f"{macro.name}.v")
+    files["top_verilog"] = write_top_verilog(nl, d / "verilog" / f"{macro.name}_top.v")
+    rcv = next(c for c in cell_models if c.name == macro.receiver.cell)
+    rcv_pin_pf = rcv.pin(nl.receiver_in).capacitance_pf
+    gate_pf = cload_f * 1e12 - rcv_pin_pf            # the MOS gate load alone (the receiver pin is in its Liberty)
+    near_pf = (wire_caps or {}).get("rnear", 0.0) * 1e12
+    far_pf = (wire_caps or {}).get("rfar", 0.0) * 1e12
+    r_kohm, c_pf = line.r_kit_ohm / 1e3, c_line_f * 1e12
+    cell_of = {"u_drv": macro.driver.cell, "u_rcv": macro.receiver.cell}
+    ladder = ladder_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf,
+                        segments=LADDER_SEGMENTS)
+    ladder.capacitances_pf[0] += near_pf
+    pi = pi_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf)
+    pi.capacitances_pf[0] += near_pf
+    (d / "spef").mkdir(exist_ok=True)
+    files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of)
+    files["spef_pi"] = write_spef(macro.name, [pi], d / "spef" / f"{macro.name}_pi.spef", cell_of=cell_of)
+    (d / "sdc").mkdir(exist_ok=True)
+    files["sdc"] = write_sdc(d / "sdc" / f"{macro.name}.sdc", list(macro.inputs), list(macro.outputs), spec)
+    # SDF: the delays of our ngspice run at the SDC point, stage by stage
+    (d / "sdf").mkdir(exist_ok=True)
+    flat_paths, drv_paths, rcv_paths, wire = [], [], [], {}
+    for key, st in stages.items():
+        rel, pin = key.split("->")
+        flat_paths.append(IoPath(rel, pin, triple(st["out_rise"][0]), triple(st["out_fall"][0])))
+    a = stages.get(f"{[p for p, v in macro.driver.connect.items() if p == 'A'][0]}->{macro.outputs[0]}") \
+        if "A" in macro.driver.connect else None
+    a = a or next(iter(stages.values()))
+    drv_paths.append(IoPath("A", nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0])))
+    wire = Interconnect(f"u_drv/{nl.driver_out}", f"u_rcv/{nl.receiver_in}",
+                        triple(a["rfar_rise"][0] - a["rnear_rise"][0]), triple(a["rfar_fall"][0] - a["rnear_fall"][0]))
+    rcv_paths.append(IoPath(nl.receiver_in, macro.outputs[0], triple(a["out_rise"][0] - a["rfar_rise"][0]),
+                            triple(a["out_fall"][0] - a["rfar_fall"][0])))
+    files["sdf_flat"] = write_sdf(f"{macro.name}_top", [SdfCell(macro.name, "u_macro", flat_paths)],
+                                  d / "sdf" / f"{macro.name}_flat.sdf")
+    files["sdf_hier"] = write_sdf(macro.name, [SdfCell(macro.name, "", interconnects=[wire]),
+                                               SdfCell(macro.driver.cell, "u_drv", drv_paths),
+                                               SdfCell(macro.receiver.cell, "u_rcv", rcv_paths)],
+                                  d / "sdf" / f"{macro.name}_hier.sdf")
+    return {k: Path(v) for k, v in files.items()}
+
+
+def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_model) -> dict:
+    """OpenSTA (flat, hierarchical with the ladder SPEF and with the pi SPEF, with SDF) against the
+    ngspice path at the SDC point; Yosys on every Liberty; the spec check of the SDC and Liberty."""
+    from .signoff.spec_check import check_liberty, check_sdc
+    from .signoff.sta import run_sta, gate_sta
+    from .signoff.yosys import check_liberty as yosys_check
+    a = next(v for k, v in stages.items() if k.startswith("A->"))
+    ref_rise, ref_fall = a["out_rise"][0], a["out_fall"][0]
+    out = {"reference_ns": {"rise": ref_rise, "fall": ref_fall}}
+    top = f"{macro.name}_top"
+    runs = {"flat": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top),
+            "hier_ladder": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
+                                spef=files["spef_ladder"], nets=[NET]),
+            "hier_pi": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
+                            spef=files["spef_pi"], nets=[NET]),
+            "flat_sdf": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top,
+                             sdf=files["sdf_flat"]),
+            "hier_sdf": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
+                             sdf=files["sdf_hier"])}
+    for name, kw in runs.items():
+        r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name, **kw)
+        try:
+            err = gate_sta(r, ref_rise, ref_fall, spec["tolerances"]["transistor_path_worst"]["relative"])
+        except GateError as e:
+            raise GateError(f"OpenSTA {name}: {e}") from e
+        if r.violations:
+            raise GateError(f"OpenSTA {name}: limit violations: " + "; ".join(r.violations))
+        rise, fall = r.nominal()
+        out[name] = {"rise_ns": rise, "fall_ns": fall, "rise_error": err[0], "fall_error": err[1]}
+    check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
+    for key in ("macro_liberty", "cells_liberty"):
+        check_liberty(files[key], macro.corner, spec)
+        y = yosys_check(files[key], workdir=d / "yosys" / key)
+        out[f"yosys_{key}"] = "mapped"
+    return out
+
+
+def report_markdown(r: dict) -> str:
+    """A short human report: R, C, f3dB, delays and errors."""
+    rr = r["resistor"]
+    p, ln, g = rr["prediction"], rr["line"], rr["gates"]
+    lines = [f"# Ilbend report: {r['macro']} ({r['corner']['name']}, {r['corner']['temperature_c']} C, "
+             f"{r['corner']['vdd_v']} V)", "", f"Model library: {r['model_library']}", "",
+             "## Resistor", "",
+             "| figure | predicted | ngspice | error |", "|---|---|---|---|",
+             f"| R (ohm) | {p['r_ohm']:.1f} | {ln['r_kit_ohm']:.1f} (kit device, l={ln['length_um']:.3f} um, "
+             f"{g['length_source']}) | {100 * g['resistance']:+.2f} % |",
+             f"| C (fF) | {p['c_f'] * 1e15:.3f} | | |",
+             f"| f3dB (GHz) | {p['f3db_hz'] / 1e9:.3f} | {ln['f3db_ladder_hz'] / 1e9:.3f} ({ln['segments']}-segment ladder)"
+             f" | {100 * g['bandwidth']:+.2f} % |",
+             f"| f3dB, one kit instance (GHz) | | {ln['f3db_kit_instance_hz'] / 1e9:.3f} | "
+             f"{100 * g['kit_instance_bandwidth_error']:+.1f} % vs ladder |",
+             f"| 50 % step delay, far end {rr['cload_f'] * 1e15:.2f} fF (ps) | {rr['predicted_step_delay_s'] * 1e12:.2f} | "
+             f"{ln['step_delay_ladder_s'] * 1e12:.2f} | {100 * g['step_delay']:+.2f} % |", ""]
+    f = rr["figures"]
+    lines += [f"Device figures (ngspice of the kit device): R_sq {f['sheet_ohm_sq']:.2f} ohm/sq, dW "
+              f"{f['width_bias_um']:+.4f} um, R_h {f['head_ohm']:.1f} ohm, C {f['cap_f_per_um'] * 1e18:.1f} aF/um "
+              f"+ {f['cap_heads_f'] * 1e15:.3f} fF; N_U {p['uturn_squares']:.4f} squares.", ""]
+    if "signoff" in r:
+        s = r["signoff"]
+        lines += ["## A -> X at the SDC point (ns)", "", "| run | rise | fall | rise error | fall error |",
+                  "|---|---|---|---|---|",
+                  f"| ngspice (transistor level) | {s['reference_ns']['rise']:.4f} | {s['reference_ns']['fall']:.4f} | | |"]
+        for k, v in s.items():
+            if isinstance(v, dict) and "rise_ns" in v:
+                lines.append(f"| OpenSTA {k} | {v['rise_ns']:.4f} | {v['fall_ns']:.4f} | "
+                             f"{100 * v['rise_error']:+.2f} % | {100 * v['fall_error']:+.2f} % |")
+        lines.append("")
+    lines += ["## Held-out points (macro; worst |error|, ns)", ""]
+    for k, v in r["macro_held_out_worst_ns"].items():
+        lines.append(f"- {k}: {v * 1e3:.2f} ps")
+    lines += ["", "## Cells against the kit's tables (median |error|, plain netlists)", ""]
+    for c, rec in r["cells"].items():
+        worst = max(rec["kit_median_error"].values())
+        lines.append(f"- {c}: worst table median {100 * worst:.1f} %")
+    lines += ["", f"ngspice runs started: {r.get('ngspice_runs')}; wall time {r.get('seconds')} s", ""]
+    return "\n".join(lines)

@@ -1,0 +1,85 @@
+"""Comparison with the kit's shipped Liberty: a reference to compare against, never a source.
+
+Reads one cell's timing tables from a shipped Liberty file (the cell's block is cut out by brace
+matching and parsed with the liberty-parser package), interpolates them at our grid points and
+returns the relative errors of our tables against them.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .tables import TABLE_NAMES, CellModel, lookup
+
+
+def _cell_block(text: str, cell: str) -> str:
+    m = re.search(rf'cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*\{{', text)
+    if not m:
+        raise KeyError(f"{cell} is not in the Liberty file")
+    depth, i = 0, m.end() - 1
+    while True:
+        c = text[i]
+        if c == "{":
+            depth += 1
+        elif c == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start():i + 1]
+        i += 1
+
+
+@functools.lru_cache(maxsize=None)
+def _text(path: str) -> str:
+    return Path(path).read_text()
+
+
+def kit_tables(liberty_path: str | Path, cell: str) -> dict:
+    """{(related_pin, pin): {table name: (index_1, index_2, values)}} of one cell of a shipped Liberty."""
+    block = _cell_block(_text(str(liberty_path)), cell)
+    lib = parse_liberty("library (kit) {\n" + block + "\n}")
+    out = {}
+    c = lib.get_groups("cell")[0]
+    for pin in c.get_groups("pin"):
+        pname = str(pin.args[0]).strip('"')
+        for t in pin.get_groups("timing"):
+            rel = str(t["related_pin"]).strip('"')
+            tabs = {}
+            for name in TABLE_NAMES:
+                g = t.get_groups(name)
+                if not g:
+                    continue
+                g = g[0]
+                i1 = [float(x) for x in g.get_array("index_1")[0]]
+                i2 = [float(x) for x in g.get_array("index_2")[0]]
+                vals = [[float(x) for x in row] for row in g.get_array("values")]
+                tabs[name] = (i1, i2, vals)
+            if tabs:
+                out[(rel, pname)] = tabs
+    return out
+
+
+def errors_against_kit(model: CellModel, liberty_path: str | Path, kit_cell: str | None = None) -> dict:
+    """Relative errors (ours / kit - 1) of every table entry of `model` whose point lies inside the
+    kit table's index range: {"A->X cell_rise": [..], ...}."""
+    kit = kit_tables(liberty_path, kit_cell or model.name)
+    out = {}
+    for arc in model.arcs:
+        ref = kit.get((arc.related_pin, arc.pin))
+        if ref is None:
+            continue
+        for name in TABLE_NAMES:
+            if name not in ref:
+                continue
+            i1, i2, vals = ref[name]
+            errs = []
+            for a, s in enumerate(arc.index_1_ns):
+                for b, c in enumerate(arc.index_2_pf):
+                    if not (i1[0] <= s <= i1[-1] and i2[0] <= c <= i2[-1]):
+                        continue
+                    k = lookup(i1, i2, vals, s, c)
+                    errs.append(getattr(arc, name)[a][b] / k - 1)
+            out[f"{arc.related_pin}->{arc.pin} {name}"] = errs
+    return out

@@ -1,0 +1,1 @@
+"""SDC: constraints written from the spec, and a reader of what we wrote."""

@@ -129,6 +129,12 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
             report["ngspice_runs"] = pool.started
         files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
                              wire_caps, stages)
+        # the fitted tables and the measurements the gates used, for re-checking without ngspice
+        (tmp / "models").mkdir(exist_ok=True)
+        Library(macro.name, corner, [macro_model]).to_json(tmp / "models" / f"{macro.name}.json")
+        Library("cells", corner, cell_models).to_json(tmp / "models" / "cells.json")
+        (tmp / "models" / f"{macro.name}_dut.spice").write_text(dut.text)
+        (tmp / "models" / "held_out.json").write_text(json.dumps({"macro": held, "cells": cell_held}, indent=1))
         report["files"] = {k: str(out / Path(v).relative_to(tmp)) for k, v in files.items()}
         if with_signoff:
             report["signoff"] = signoff(tmp, macro, spec, files, stages, macro_model)

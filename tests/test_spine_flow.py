@@ -1,0 +1,354 @@
+"""The spine macro end to end (one run of the main job, fresh ngspice): prediction, line, tables,
+sign-off, each gate with its planted faults and its cases just past the limit."""
+from __future__ import annotations
+
+import json
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from conftest import kit_changed_since, not_yet_met
+from ilbend import gates
+from ilbend.decks import Dut, Models, arc_points_job, pin_cap_job
+from ilbend.characterise import ArcSpec, _decode
+from ilbend.describe import load_macro
+from ilbend.errors import GateError
+from ilbend.flow import held_out_gate, resistor_gates
+from ilbend.jobs import JobPool
+from ilbend.line import LineMeasurements
+from ilbend.predict import DeviceFigures, Prediction, lumped_f3db_hz, predict
+from ilbend.spec import corner as spec_corner
+from ilbend.spec import load_spec
+from ilbend.tables import Library, TABLE_NAMES, arc_value
+
+SPINE = Path(__file__).parent / "cases" / "macros" / "spine.yaml"
+
+
+@pytest.fixture(scope="module")
+def macro():
+    return load_macro(SPINE)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return load_spec()
+
+
+@pytest.fixture(scope="module")
+def parts(spine_run):
+    report, out = spine_run
+    fig = DeviceFigures(**report["resistor"]["figures"])
+    line = LineMeasurements(**report["resistor"]["line"])
+    lib = Library.from_json(out / "models" / "ilbend_spine.json")
+    cells = Library.from_json(out / "models" / "cells.json")
+    held = json.loads((out / "models" / "held_out.json").read_text())
+    return report, out, fig, line, lib.cells[0], cells, held
+
+
+# ---------------------------------------------------------------------------------------- outputs
+def test_outputs_written_whole(spine_run):
+    report, out = spine_run
+    for key, path in report["files"].items():
+        assert Path(path).is_file() and Path(path).stat().st_size > 0, key
+    assert (out / "report.md").is_file() and (out / "report.json").is_file()
+    assert not list(out.parent.glob(".out.tmp-*")), "a temporary output folder was left behind"
+    lib = Path(report["files"]["macro_liberty"]).read_text()
+    assert "sky130.lib.spice section tt" in lib          # which model library produced the numbers
+
+
+def test_kit_unchanged(spine_run, kit_stamp):
+    assert kit_changed_since(kit_stamp) == []
+
+
+def test_extraction_length_used(spine_run):
+    report, _ = spine_run
+    assert report["layout"]["extracted_resistor_l_um"] == pytest.approx(15.78, abs=0.005)
+    assert report["resistor"]["gates"]["length_source"] == "extraction"
+    assert report["resistor"]["line"]["length_um"] == pytest.approx(15.78, abs=0.005)
+
+
+# ------------------------------------------------------------------------------------- prediction
+def test_resistance_gate_and_planted_faults(parts, macro, spec):
+    report, out, fig, line, *_ = parts
+    pred = predict(fig, macro.resistor)
+    assert abs(pred.r_ohm / line.r_kit_ohm - 1) <= gates.RESISTANCE_TOL
+    with pytest.raises(GateError):          # a corner counted as a full square
+        gates.check_relative("R", predict(fig, macro.resistor, corner_squares=1.0).r_ohm, line.r_kit_ohm,
+                             gates.RESISTANCE_TOL)
+    with pytest.raises(GateError):          # heads dropped
+        gates.check_relative("R", predict(fig, macro.resistor, heads=False).r_ohm, line.r_kit_ohm,
+                             gates.RESISTANCE_TOL)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0201, True), (0.9799, True), (1.0199, False), (0.9801, False)])
+def test_resistance_gate_just_past_limit(parts, factor, fails):
+    line = parts[3]
+    if fails:
+        with pytest.raises(GateError):
+            gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.RESISTANCE_TOL)
+    else:
+        gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.RESISTANCE_TOL)
+
+
+def test_bandwidth_gate_and_lumped_fault(parts, macro, spec):
+    report, out, fig, line, *_ = parts
+    pred = predict(fig, macro.resistor)
+    resistor_gates(fig, pred, line, macro, report["resistor"]["predicted_step_delay_s"], spec, "extraction")
+    # planted: a lumped single kit instance measured instead of the distributed line
+    lumped = replace(line, f3db_ladder_hz=line.f3db_kit_instance_hz)
+    with pytest.raises(GateError, match="f3dB"):
+        resistor_gates(fig, pred, lumped, macro, report["resistor"]["predicted_step_delay_s"], spec, "extraction")
+    # planted: the lumped (pi) formula predicted instead of the distributed one
+    with pytest.raises(GateError):
+        gates.check_relative("f3dB", lumped_f3db_hz(pred.r_ohm, pred.c_f), line.f3db_ladder_hz,
+                             gates.point_tolerance(spec)[0])
+
+
+def test_single_instance_is_low_on_bandwidth(parts, spec):
+    """The chapter: a single kit instance is about 20 % low; ours is measured."""
+    line = parts[3]
+    err = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
+    assert -0.25 < err < -0.10
+    assert line.f3db_lumped_pi_hz == pytest.approx(line.f3db_kit_instance_hz, rel=0.01)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0501, True), (0.9499, True), (1.0499, False), (0.9501, False)])
+def test_relative_point_gate_just_past_limit(spec, factor, fails):
+    tol = gates.point_tolerance(spec)[0]
+    if fails:
+        with pytest.raises(GateError):
+            gates.check_relative("f3dB", 1e9 * factor, 1e9, tol)
+    else:
+        gates.check_relative("f3dB", 1e9 * factor, 1e9, tol)
+
+
+# -------------------------------------------------------------------------------- tables vs points
+def test_macro_held_out_points(parts, spec):
+    report, out, fig, line, model, cells, held = parts
+    worst = held_out_gate(model, held["macro"], spec)
+    assert set(worst) >= {f"A->X {t}" for t in TABLE_NAMES}
+
+
+def test_macro_rise_fall_swapped_fails(parts, spec):
+    model, held = parts[4], parts[6]
+    swapped = replace(model, arcs=[replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise,
+                                           rise_transition=a.fall_transition, fall_transition=a.rise_transition)
+                                   for a in model.arcs])
+    with pytest.raises(GateError):
+        held_out_gate(swapped, held["macro"], spec)
+
+
+def test_macro_unit_off_by_1000_fails(parts, spec):
+    model, held = parts[4], parts[6]
+    scaled = replace(model, arcs=[replace(a, cell_rise=[[v * 1000 for v in row] for row in a.cell_rise])
+                                  for a in model.arcs])
+    with pytest.raises(GateError):
+        held_out_gate(scaled, held["macro"], spec)
+
+
+@pytest.mark.parametrize("delta_ns, fails", [(0.0021, True), (-0.0021, True), (0.0019, False), (-0.0019, False)])
+def test_point_gate_absolute_just_past_limit(spec, delta_ns, fails):
+    ref = 0.020                             # 5 % of 20 ps is 1 ps, so the 2 ps floor applies
+    if fails:
+        with pytest.raises(GateError):
+            gates.check_point("d", ref + delta_ns, ref, spec)
+    else:
+        gates.check_point("d", ref + delta_ns, ref, spec)
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0505, True), (0.9495, True), (1.0495, False), (0.9505, False)])
+def test_point_gate_relative_just_past_limit(spec, factor, fails):
+    ref = 0.400
+    if fails:
+        with pytest.raises(GateError):
+            gates.check_point("d", ref * factor, ref, spec)
+    else:
+        gates.check_point("d", ref * factor, ref, spec)
+
+
+def _direct(cache_dir, macro, spec, dut, arc_spec, points):
+    corner = spec_corner(macro.corner, spec)
+    models = Models(macro.kit, macro.model_library, corner.name)
+    with JobPool(cache_dir, workers=4) as pool:
+        job = arc_points_job(models, corner, dut, arc_spec, points, tag=":test")
+        return _decode(pool.run(job).values, arc_spec, points, corner.vdd_v, job.name)
+
+
+def _macro_dut(out, macro):
+    text = (out / "models" / f"{macro.name}_dut.spice").read_text()
+    return Dut(macro.name, text, tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground))
+
+
+def test_transistor_length_doubled_fails(parts, macro, spec, cache_dir):
+    """Planted: one transistor of the driver (its output pull-down, X1) with L doubled. A direct run of
+    that netlist at the SDC point is outside the point tolerance of our tables; the true netlist is inside."""
+    report, out, fig, line, model, cells, held = parts
+    dut = _macro_dut(out, macro)
+    a = model.arc("A", "X")
+    spec_arc = ArcSpec("A", "X", a.timing_sense, {"SLEEP": 0})
+    pt = [(spec["sdc"]["input_transition"], spec["sdc"]["output_load"])]
+    good = _direct(cache_dir, macro, spec, dut, spec_arc, pt)
+    for name in ("cell_rise", "cell_fall"):
+        gates.check_point(name, arc_value(a, name, *pt[0]), getattr(good, name)[0], spec)
+    drv = macro.kit.cell_subckt(macro.driver.cell)
+    line_x1 = next(l for l in drv.splitlines() if l.startswith("X1 "))
+    assert "l=150000u" in line_x1
+    faulty_text = dut.text.replace(line_x1, line_x1.replace("l=150000u", "l=300000u"))
+    assert faulty_text != dut.text
+    bad = _direct(cache_dir, macro, spec, Dut(dut.name, faulty_text, dut.ports), spec_arc, pt)
+    with pytest.raises(GateError):
+        for name in ("cell_rise", "cell_fall"):
+            gates.check_point(name, arc_value(a, name, *pt[0]), getattr(bad, name)[0], spec)
+
+
+def test_pin_capacitance_against_independent_run(parts, macro, spec, cache_dir):
+    """Input capacitance of the macro's pins against a run at another slew and load (10 %: catches 2x)."""
+    report, out, fig, line, model, *_ = parts
+    dut = _macro_dut(out, macro)
+    corner = spec_corner(macro.corner, spec)
+    models = Models(macro.kit, macro.model_library, corner.name)
+    with JobPool(cache_dir, workers=2) as pool:
+        for pin, static in (("A", {"SLEEP": 0}), ("SLEEP", {"A": 1})):
+            v = pool.run(pin_cap_job(models, corner, dut, pin, "X", static, slew_ns=0.3, load_pf=0.02)).values
+            ref = (v["c_rise_f"] + v["c_fall_f"]) / 2 * 1e12
+            gates.check_relative(f"{pin} capacitance", model.pin(pin).capacitance_pf, ref, 0.10)
+            with pytest.raises(GateError):
+                gates.check_relative(f"{pin} capacitance x2", 2 * model.pin(pin).capacitance_pf, ref, 0.10)
+
+
+def test_max_capacitance_against_direct_run(parts, macro, spec, cache_dir):
+    """At (max_transition, max_capacitance) a direct run's worst transition is max_transition (2 %)."""
+    report, out, fig, line, model, *_ = parts
+    dut = _macro_dut(out, macro)
+    cmax = model.pin("X").max_capacitance_pf
+    mt = spec["limits"]["max_transition"]
+    worst = 0.0
+    for a in model.arcs:
+        r = _direct(cache_dir, macro, spec, dut, ArcSpec(a.related_pin, a.pin, a.timing_sense,
+                                                         {"A": {"SLEEP": 0}, "SLEEP": {"A": 1}}[a.related_pin]),
+                    [(mt, cmax)])
+        worst = max(worst, r.rise_transition[0], r.fall_transition[0])
+    gates.check_relative("transition at max_capacitance", worst, mt, 0.02)
+    with pytest.raises(GateError):
+        gates.check_relative("transition at 2 x max_capacitance", worst, mt / 2, 0.02)
+
+
+# ------------------------------------------------------------------------------------------ cells
+CELLS = ("sky130_fd_sc_hd__lpflow_isobufsrc_1", "sky130_fd_sc_hd__lpflow_inputiso0p_1")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("table", TABLE_NAMES)
+def test_cell_held_out(request, parts, spec, cell, table):
+    cells, held = parts[5], parts[6]
+    model = cells.cell(cell)
+    for arc in model.arcs:
+        not_yet_met(request, f"held-out:{cell}:{arc.related_pin}->{arc.pin}:{table}")
+    for arc in model.arcs:
+        h = held["cells"][cell][f"{arc.related_pin}->{arc.pin}"]
+        for (s, c), ref in zip(h["points"], h[table]):
+            gates.check_point(f"{cell} {arc.related_pin}->{arc.pin} {table} at ({s}, {c})",
+                              arc_value(arc, table, s, c), ref, spec)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_kit_median(request, parts, spec, macro, cell):
+    from ilbend.reference import errors_against_kit
+    not_yet_met(request, f"kit-median:{cell}")
+    model = parts[5].cell(cell)
+    errs = errors_against_kit(model, macro.kit.kit_liberty(spec["corners"][macro.corner]["kit_liberty"]))
+    assert errs
+    for key, e in errs.items():
+        gates.check_kit_median(f"{cell} {key}", e, "plain", spec)
+
+
+@pytest.mark.parametrize("errors, fails", [([0.2501] * 3, True), ([-0.2501] * 3, True), ([0.2499] * 3, False)])
+def test_kit_median_gate_just_past_limit(spec, errors, fails):
+    if fails:
+        with pytest.raises(GateError):
+            gates.check_kit_median("t", errors, "plain", spec)
+    else:
+        gates.check_kit_median("t", errors, "plain", spec)
+
+
+# ---------------------------------------------------------------------------------------- sign-off
+def test_signoff_paths_within_10_percent(spine_run):
+    report, _ = spine_run
+    s = report["signoff"]
+    for run in ("flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"):
+        assert abs(s[run]["rise_error"]) <= 0.10 and abs(s[run]["fall_error"]) <= 0.10, run
+    assert s["yosys_macro_liberty"] == "mapped" and s["yosys_cells_liberty"] == "mapped"
+
+
+def _sta(report, out, tmp_path, **over):
+    from ilbend.signoff.sta import run_sta
+    f = report["files"]
+    kw = dict(liberty=[f["cells_liberty"]], verilog=[f["macro_verilog"]], top="ilbend_spine", sdc=f["sdc"],
+              spef=f["spef_ladder"], nets=["rfar"], workdir=tmp_path)
+    kw.update(over)
+    return run_sta(**kw)
+
+
+def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
+    from ilbend.signoff.sta import gate_sta
+    report, out = spine_run
+    text = Path(report["files"]["spef_ladder"]).read_text()
+    head, res = text.split("*RES", 1)
+    lines = []
+    for line in res.splitlines():
+        parts_ = line.split()
+        if len(parts_) == 4 and parts_[0].isdigit():
+            parts_[3] = f"{float(parts_[3]) * 1000:.9g}"
+            line = " ".join(parts_)
+        lines.append(line)
+    bad = tmp_path / "bad.spef"
+    bad.write_text(head + "*RES" + "\n".join(lines) + "\n")
+    ref = report["signoff"]["reference_ns"]
+    r = _sta(report, out, tmp_path / "sta", spef=bad)
+    with pytest.raises(GateError):
+        gate_sta(r, ref["rise"], ref["fall"])
+
+
+def test_macro_liberty_rise_fall_swapped_fails_sta(spine_run, parts, tmp_path):
+    from ilbend.liberty.writer import write_liberty
+    from ilbend.signoff.sta import gate_sta, run_sta
+    report, out = spine_run
+    model = parts[4]
+    swapped = replace(model, arcs=[replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise,
+                                           rise_transition=a.fall_transition, fall_transition=a.rise_transition)
+                                   for a in model.arcs])
+    lib = Library.from_json(out / "models" / "ilbend_spine.json")
+    path = write_liberty(replace(lib, cells=[swapped]), tmp_path / "swapped.lib")
+    f = report["files"]
+    r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
+                workdir=tmp_path / "sta")
+    ref = report["signoff"]["reference_ns"]
+    with pytest.raises(GateError):
+        gate_sta(r, ref["rise"], ref["fall"])
+
+
+def test_macro_liberty_wrong_timing_sense_fails_sta(spine_run, parts, tmp_path):
+    from ilbend.liberty.writer import write_liberty
+    from ilbend.signoff.sta import gate_sta, run_sta
+    report, out = spine_run
+    model = parts[4]
+    wrong = replace(model, arcs=[replace(a, timing_sense="negative_unate") if a.related_pin == "A" else a
+                                 for a in model.arcs])
+    lib = Library.from_json(out / "models" / "ilbend_spine.json")
+    path = write_liberty(replace(lib, cells=[wrong]), tmp_path / "sense.lib")
+    f = report["files"]
+    r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
+                workdir=tmp_path / "sta")
+    ref = report["signoff"]["reference_ns"]
+    with pytest.raises(GateError):
+        gate_sta(r, ref["rise"], ref["fall"])
+
+
+def test_written_sdc_and_liberty_match_spec(spine_run, spec):
+    from ilbend.signoff.spec_check import check_liberty, check_sdc
+    report, _ = spine_run
+    f = report["files"]
+    check_sdc(f["sdc"], ["A", "SLEEP"], ["X"], spec)
+    for key in ("macro_liberty", "cells_liberty"):
+        check_liberty(f[key], "tt", spec)

@@ -26,7 +26,7 @@ def main(argv=None) -> int:
             print(f"{m.name}: ok ({m.resistor.flavour}, {len(m.resistor.legs_um)} legs)")
             return 0
         from .pipeline import run
-        rep = run(args.description, args.out, workers=args.workers, cache=args.cache,
+        run(args.description, args.out, workers=args.workers, cache=args.cache,
                   with_layout=not args.no_layout)
         from pathlib import Path
         print((Path(args.out) / "report.md").read_text())

@@ -37,6 +37,46 @@ def load_index(spec: dict, max_cap_pf: float) -> list[float]:
     return geometric(lim["min_load"], max_cap_pf, lim["table_points"][1])
 
 
+PRESCAN_POINTS = 25         # fine points of the pre-scan that places the index points (each axis)
+PRESCAN_AT = (0, 3, 6)      # the pre-scan of one axis runs at these points of the other's geometric index
+
+
+def fit_index_points(curves: list[list[float]], fine: list[float], n_points: int, rel: float,
+                   abs_ns: float) -> list[float]:
+    """Choose n_points of the fine index points (both ends kept) so that linear interpolation between them
+    misses every pre-scanned curve by the least, in units of the point tolerance max(rel*|v|, abs_ns).
+
+    A min-max path over the fine points (dynamic programming); returns the chosen slews (ns)."""
+    y = np.asarray(curves, float)                      # curves x fine points
+    x = np.asarray(fine, float)
+    m = len(x)
+    cost = np.full((m, m), np.inf)
+    for i in range(m):
+        for j in range(i + 1, m):
+            if j == i + 1:
+                cost[i, j] = 0.0
+                continue
+            xs = x[i + 1:j]
+            f = (xs - x[i]) / (x[j] - x[i])
+            interp = y[:, [i]] * (1 - f) + y[:, [j]] * f
+            true = y[:, i + 1:j]
+            cost[i, j] = float(np.max(np.abs(interp - true) / np.maximum(rel * np.abs(true), abs_ns)))
+    segs = n_points - 1
+    best = np.full((segs + 1, m), np.inf)
+    back = np.zeros((segs + 1, m), int)
+    best[0, 0] = 0.0
+    for k in range(1, segs + 1):
+        for j in range(1, m):
+            cand = np.maximum(best[k - 1, :j], cost[:j, j])
+            i = int(np.argmin(cand))
+            best[k, j], back[k, j] = cand[i], i
+    path, j = [m - 1], m - 1
+    for k in range(segs, 0, -1):
+        j = back[k, j]
+        path.append(j)
+    return [float(x[i]) for i in reversed(path)]
+
+
 def held_out_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
     """Two (slew, load) points between grid lines, never on the grid: geometric mid-cells."""
     def mid(v, i):
@@ -132,8 +172,37 @@ def find_max_capacitance(pool: JobPool, models: Models, corner: Corner, dut: Dut
     return float(f"{np.interp(max_tr, tr2, fine):.5g}")
 
 
+def prescan_index(pool: JobPool, models: Models, corner: Corner, dut: Dut, arcs: list[ArcSpec], spec: dict,
+                  max_cap_pf: float) -> tuple[list[float], list[float]]:
+    """The slew (ns) and load (pF) indexes: the spec's first and last points and counts, interior
+    points placed by fit_index_points on a pre-scan of PRESCAN_POINTS slews at three loads and
+    PRESCAN_POINTS loads at three slews, over every arc and table."""
+    lim = spec["limits"]
+    n_s, n_c = lim["table_points"]
+    fine_s = geometric(lim["min_input_slew"], lim["max_transition"], PRESCAN_POINTS)
+    fine_c = geometric(lim["min_load"], max_cap_pf, PRESCAN_POINTS)
+    at_c = [geometric(lim["min_load"], max_cap_pf, n_c)[k] for k in PRESCAN_AT]
+    at_s = [geometric(lim["min_input_slew"], lim["max_transition"], n_s)[k] for k in PRESCAN_AT]
+    pts_s = [(s, c) for c in at_c for s in fine_s]
+    pts_c = [(s, c) for s in at_s for c in fine_c]
+    pending = [(submit_points(pool, models, corner, dut, a, pts_s, chunk=PRESCAN_POINTS, tag=":prescan-slew"),
+                submit_points(pool, models, corner, dut, a, pts_c, chunk=PRESCAN_POINTS, tag=":prescan-load"))
+               for a in arcs]
+    curves_s, curves_c = [], []
+    n = PRESCAN_POINTS
+    for cs, cc in pending:
+        rs, rc = cs(), cc()
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            curves_s += [getattr(rs, name)[k * n:(k + 1) * n] for k in range(len(PRESCAN_AT))]
+            curves_c += [getattr(rc, name)[k * n:(k + 1) * n] for k in range(len(PRESCAN_AT))]
+    tol = spec["tolerances"]["transistor_point_worst"]
+    rel, abs_ns = float(tol["relative"]), float(tol["absolute_ns"])
+    return fit_index_points(curves_s, fine_s, n_s, rel, abs_ns), fit_index_points(curves_c, fine_c, n_c, rel, abs_ns)
+
+
 def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut, header: CellHeader,
-                 name: str | None = None, pg_pins=None, held_out: bool = True) -> tuple[CellModel, dict]:
+                 name: str | None = None, pg_pins=None, held_out: bool = True,
+                 fit_index: bool = True) -> tuple[CellModel, dict]:
     """Characterise every arc of a DUT whose pins and arcs `header` gives; returns the cell model
     (tables in ns and pF) and a dict of held-out measurements for the interpolation gate."""
     cell_name = name or header.name
@@ -146,6 +215,8 @@ def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
         out_arcs = [a for a in arcs if a.pin == out]
         max_cap = find_max_capacitance(pool, models, corner, dut, out_arcs, spec)
         loads = load_index(spec, max_cap)
+        if fit_index:
+            slews, loads = prescan_index(pool, models, corner, dut, out_arcs, spec, max_cap)
         grid = [(s, c) for s in slews for c in loads]
         extra = held_out_points(slews, loads) if held_out else []
         pending = [(submit_points(pool, models, corner, dut, a, grid, tag=":grid"),
@@ -191,10 +262,14 @@ def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
     return model, held
 
 
-def characterise_kit_cell(pool: JobPool, models: Models, corner: Corner, spec: dict, cell: str):
-    """A kit cell from its transistor netlist: (CellModel, held-out measurements)."""
+def characterise_kit_cell(pool: JobPool, models: Models, corner: Corner, spec: dict, cell: str,
+                          dut: Dut | None = None):
+    """A kit cell from its transistor netlist (or `dut`, e.g. Magic-extracted): (CellModel, held-out
+    measurements). The netlist used is recorded in the model's provenance."""
     header = read_header(models.kit, cell)
-    return characterise(pool, models, corner, spec, kit_cell_dut(models.kit, cell), header)
+    model, held = characterise(pool, models, corner, spec, dut or kit_cell_dut(models.kit, cell), header, name=cell)
+    model.provenance["netlist"] = "Magic-extracted (parasitic C)" if dut else str(models.kit.cell_spice)
+    return model, held
 
 
 # ------------------------------------------------------------------------------------------ macros

@@ -14,13 +14,14 @@ from pathlib import Path
 import yaml
 
 from .errors import DescriptionError
-from .kit import KNOWN_KITS, Kit, open_kit
+from .kit import Kit, open_kit
 
 MATERIALS = ("res_high_po", "res_xhigh_po")
 FLAVOUR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
 HEAD_TYPES = ("kit",)
 LOAD_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 MODEL_LIBRARIES = ("legacy", "combined")
+CELL_NETLISTS = ("extracted", "plain")      # Magic-extracted cells (parasitic C) or the kit's netlist
 CORNERS = ("tt", "ss", "ff", "hh", "ll")
 
 _SUFFIXED = re.compile(r"^\s*[-+]?[0-9.]+(e[-+]?\d+)?\s*[a-zA-Zµ]+\s*$")
@@ -69,6 +70,7 @@ class Macro:
     kit: Kit
     corner: str
     model_library: str
+    cell_netlist: str
     inputs: tuple[str, ...]
     outputs: tuple[str, ...]
     power: str
@@ -129,6 +131,10 @@ def parse_macro(data: dict, source: Path | None = None) -> Macro:
     if lib not in MODEL_LIBRARIES:
         raise DescriptionError("model_library", f"'{lib}' is not a model library",
                                f"use one of {', '.join(MODEL_LIBRARIES)}")
+    cell_netlist = data.get("cell_netlist", "extracted")
+    if cell_netlist not in CELL_NETLISTS:
+        raise DescriptionError("cell_netlist", f"'{cell_netlist}' is not a cell netlist kind",
+                               f"use one of {', '.join(CELL_NETLISTS)}")
     ports = _need(data, "ports", "")
     inputs = tuple(_need(ports, "inputs", "ports."))
     outputs = tuple(_need(ports, "outputs", "ports."))
@@ -162,7 +168,7 @@ def parse_macro(data: dict, source: Path | None = None) -> Macro:
     load = Load(device=device, w_um=length_um(_need(ld, "w", "load."), "load.w"),
                 l_um=length_um(_need(ld, "l", "load."), "load.l"))
     return Macro(
-        name=name, kit=kit, corner=corner, model_library=lib, inputs=inputs, outputs=outputs,
+        name=name, kit=kit, corner=corner, model_library=lib, cell_netlist=cell_netlist, inputs=inputs, outputs=outputs,
         power=ports.get("power", "VPWR"), ground=ports.get("ground", "VGND"),
         driver=_cell(_need(data, "driver", ""), "driver", kit),
         receiver=_cell(_need(data, "receiver", ""), "receiver", kit),

@@ -6,27 +6,17 @@ everything goes to a temporary folder beside the output folder, renamed into pla
 """
 from __future__ import annotations
 
-import json
-import shutil
-import tempfile
-from dataclasses import asdict, dataclass, field
-from pathlib import Path
+from dataclasses import dataclass, field
 
 from . import gates
 from .cells import read_header
-from .characterise import (ArcSpec, characterise, characterise_kit_cell, macro_header, measure_points,
-                           slew_index)
+from .characterise import ArcSpec, characterise, macro_header, measure_points
 from .decks import Dut, Models, kit_resistor_subckt, ladder_subckt, macro_dut, pin_cap_job
-from .describe import Macro, load_macro
-from .errors import GateError
+from .describe import Macro
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineMeasurements, measure_line
-from .predict import (DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, lumped_f3db_hz,
-                      measure_device, predict)
-from .reference import errors_against_kit
-from .spec import corner as spec_corner
-from .spec import load_spec
-from .tables import TABLE_NAMES, CellModel, Corner, Library, arc_value
+from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
+from .tables import TABLE_NAMES, CellModel, Corner, arc_value
 
 KIT_DEVICE_GRID = (0, 3, 6)     # the 3 x 3 subset of the 7 x 7 grid run with the kit's single instance
 
@@ -36,7 +26,8 @@ def models_for(macro: Macro, corner: Corner) -> Models:
     return Models(macro.kit, macro.model_library, corner.name)
 
 
-def far_end_load_f(pool: JobPool, models: Models, corner: Corner, macro: Macro) -> float:
+def far_end_load_f(pool: JobPool, models: Models, corner: Corner, macro: Macro,
+                   cell_texts: dict | None = None) -> float:
     """Capacitance (F) on the resistor's far end: the MOS gate load plus the receiver's input pin,
     from the charge a 0.1 ns ramp delivers (rise and fall averaged)."""
     rcv = read_header(macro.kit, macro.receiver.cell)
@@ -50,7 +41,7 @@ def far_end_load_f(pool: JobPool, models: Models, corner: Corner, macro: Macro) 
     text = (f".subckt ilbend_farload far out {' '.join(statics)} VPWR VGND\n"
             f"Xload VGND far VGND VGND {ld.device} w={ld.w_um:g} l={ld.l_um:g}\n"
             f"Xrcv {' '.join(nodes)} {macro.receiver.cell}\n.ends ilbend_farload\n"
-            + macro.kit.cell_subckt(macro.receiver.cell))
+            + ((cell_texts or {}).get(macro.receiver.cell) or macro.kit.cell_subckt(macro.receiver.cell)))
     dut = Dut("ilbend_farload", text, ("far", "out", *statics, "VPWR", "VGND"))
     from .cells import sensitising_values
     static = sensitising_values(rcv, far_pin, rcv.outputs[0])
@@ -69,7 +60,8 @@ class ResistorReport:
     gates: dict = field(default_factory=dict)
 
 
-def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, length_um: float | None = None):
+def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, length_um: float | None = None,
+                   cell_texts: dict | None = None):
     """Measure the device, predict R, C, f3dB and step delay, measure the line, run the gates.
 
     `length_um` is the kit-device length that extraction reports (Magic's l); without a layout
@@ -78,7 +70,7 @@ def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, leng
     fig = measure_device(pool, models, macro.resistor, corner.temperature_c)
     pred = predict(fig, macro.resistor)
     length = length_um if length_um is not None else pred.equivalent_length_um
-    cload = far_end_load_f(pool, models, corner, macro)
+    cload = far_end_load_f(pool, models, corner, macro, cell_texts)
     c_kit = fig.cap_f_per_um * length + fig.cap_heads_f
     # the line's R and C are those of the kit device at the extracted length (measured)
     line = measure_line(pool, models, macro.resistor.flavour, length, c_kit, cload, corner.temperature_c)
@@ -107,24 +99,25 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
 
 
 def characterise_macro(pool: JobPool, macro: Macro, corner: Corner, spec: dict, line: LineMeasurements,
-                       c_line_f: float, wire_caps_f: dict | None = None):
+                       c_line_f: float, wire_caps_f: dict | None = None, cell_texts: dict | None = None):
     """The macro at transistor level with a LADDER_SEGMENTS ladder of the kit device's R and C:
     the Liberty source. Returns (CellModel, held-out measurements, Dut)."""
     models = models_for(macro, corner)
     ladder = ladder_subckt("ilbend_line", line.r_kit_ohm, c_line_f, LADDER_SEGMENTS)
     dut = macro_dut(macro, ladder, f"{LADDER_SEGMENTS}-segment ladder, R={line.r_kit_ohm:.6g} ohm, "
-                                   f"C={c_line_f:.6g} F", wire_caps_f)
+                                   f"C={c_line_f:.6g} F", wire_caps_f, cell_texts)
     model, held = characterise(pool, models, corner, spec, dut, macro_header(macro))
     return model, held, dut
 
 
 def kit_instance_subset(pool: JobPool, macro: Macro, corner: Corner, model: CellModel, line: LineMeasurements,
-                        wire_caps_f: dict | None = None) -> dict:
+                        wire_caps_f: dict | None = None, cell_texts: dict | None = None) -> dict:
     """A -> X on the 3 x 3 subset of the grid with the kit's single resistor instance instead of the
     ladder; returns the relative differences from the ladder's tables (reported, not gated)."""
     models = models_for(macro, corner)
     one = kit_resistor_subckt("ilbend_line", macro.resistor.flavour, line.length_um)
-    dut = macro_dut(macro, one, f"one {macro.resistor.flavour} instance, l={line.length_um:.6g}", wire_caps_f)
+    dut = macro_dut(macro, one, f"one {macro.resistor.flavour} instance, l={line.length_um:.6g}", wire_caps_f,
+                    cell_texts)
     arc = model.arcs[0]
     pts = [(arc.index_1_ns[i], arc.index_2_pf[j]) for i in KIT_DEVICE_GRID for j in KIT_DEVICE_GRID]
     hdr = macro_header(macro)
@@ -154,13 +147,3 @@ def held_out_gate(model: CellModel, held: dict, spec: dict) -> dict:
                 key = f"{arc.related_pin}->{arc.pin} {name}"
                 worst[key] = max(worst.get(key, 0.0), abs(diff))
     return worst
-
-
-def kit_median_gate(model: CellModel, kit_liberty: Path, spec: dict, kind: str = "plain") -> dict:
-    """Median error of each of our tables against the kit's shipped table of the same arc."""
-    errs = errors_against_kit(model, kit_liberty)
-    out = {}
-    for key, e in errs.items():
-        if e:
-            out[key] = gates.check_kit_median(f"{model.name} {key}", e, kind, spec)
-    return out

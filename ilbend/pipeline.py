@@ -14,17 +14,16 @@ import shutil
 import statistics
 import tempfile
 import time
-from dataclasses import asdict, replace
+from dataclasses import asdict
 from pathlib import Path
 
-from . import gates
+from . import __version__, gates
 from .characterise import ArcSpec, characterise_kit_cell, macro_header
 from .cells import read_header, sensitising_values
 from .decks import path_stages_job
 from .describe import Macro, load_macro
 from .errors import GateError
-from .flow import (characterise_macro, held_out_gate, kit_instance_subset, kit_median_gate, models_for,
-                   resistor_stage)
+from .flow import characterise_macro, held_out_gate, kit_instance_subset, models_for, resistor_stage
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS
 from .reference import errors_against_kit
@@ -97,7 +96,8 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
                 lay = layout_stage(macro, tmp)
                 ext = lay["extraction"]
                 length = ext.resistor_l_um
-                wire_caps = {n: max(0.0, ext.top_caps_ff.get(n, 0.0)) * 1e-15 for n in ("rnear", "rfar")}
+                # rounded to 0.1 aF: Magic sums them in hash order, and the deck text must not change
+                wire_caps = {n: round(max(0.0, ext.top_caps_ff.get(n, 0.0)), 4) * 1e-15 for n in ("rnear", "rfar")}
                 report["layout"] = {
                     "gds": str(out / "layout" / Path(lay["layout"].gds).name),
                     "drc_errors": {r.tool: r.count for r in lay["drc"]},
@@ -105,10 +105,18 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
                     "extracted_resistor_l_um": ext.resistor_l_um, "extracted_resistor_w_um": ext.resistor_w_um,
                     "wiring_cap_ff": ext.net_caps_ff, "top_wiring_cap_ff": ext.top_caps_ff,
                     "lvs": "match"}
-            fig, pred, line, rrep = resistor_stage(pool, macro, corner, spec, length)
+            cell_duts = {}
+            if macro.cell_netlist == "extracted":
+                from .layout.cell_extract import extracted_cell_dut
+                for ref in (macro.driver, macro.receiver):
+                    cell_duts[ref.cell] = extracted_cell_dut(macro.kit, ref.cell, tmp / "cells")
+            cell_texts = {c: d.text for c, d in cell_duts.items()}
+            report["cell_netlist"] = macro.cell_netlist
+            fig, pred, line, rrep = resistor_stage(pool, macro, corner, spec, length, cell_texts)
             report["resistor"] = asdict(rrep)
             c_line = fig.cap_f_per_um * line.length_um + fig.cap_heads_f
-            macro_model, held, dut = characterise_macro(pool, macro, corner, spec, line, c_line, wire_caps)
+            macro_model, held, dut = characterise_macro(pool, macro, corner, spec, line, c_line, wire_caps,
+                                                        cell_texts)
             if with_layout:
                 macro_model.area_um2 = layout_area_um2(lay["layout"].gds, macro.name)
             else:   # no layout: the two cells' areas (the resistor's area is not known without a layout)
@@ -117,10 +125,11 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
             report["macro_area_um2"] = macro_model.area_um2
             report["macro_held_out_worst_ns"] = held_out_gate(macro_model, held, spec)
             report["kit_instance_vs_ladder"] = kit_instance_subset(pool, macro, corner, macro_model, line,
-                                                                   wire_caps)
+                                                                   wire_caps, cell_texts)
             cell_models, cell_held = [], {}
             for cell in (macro.driver.cell, macro.receiver.cell):
-                cm, h = characterise_kit_cell(pool, models_for(macro, corner), corner, spec, cell)
+                cm, h = characterise_kit_cell(pool, models_for(macro, corner), corner, spec, cell,
+                                              cell_duts.get(cell))
                 cell_models.append(cm)
                 cell_held[cell] = h
             report["cells"] = cells_report(cell_models, cell_held, macro, spec, corner)
@@ -160,7 +169,7 @@ def _plain(x):
 
 
 def cells_report(cell_models, cell_held, macro: Macro, spec: dict, corner) -> dict:
-    """Held-out worst errors (gated) and medians against the kit's tables (gated, 'plain' netlists)."""
+    """Held-out worst errors and medians against the kit's tables (the gates are in the tests)."""
     out = {}
     kit_lib = macro.kit.kit_liberty(spec["corners"][corner.name]["kit_liberty"])
     for cm in cell_models:
@@ -198,6 +207,10 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
             "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)"}
+    # every output names the model library and corner that produced its numbers
+    program = f"ilbend {__version__}: ngspice, {prov['model_library']}"
+    sdf_kw = dict(program=program, version=__version__, process=corner.fet, voltage=corner.vdd_v,
+                  temperature=corner.temperature_c)
     files = {}
     (d / "liberty").mkdir(exist_ok=True)
     files["macro_liberty"] = write_liberty(Library(f"{macro.name}_{corner.name}", corner, [macro_model], prov),
@@ -222,8 +235,10 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     pi = pi_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf)
     pi.capacitances_pf[0] += near_pf
     (d / "spef").mkdir(exist_ok=True)
-    files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of)
-    files["spef_pi"] = write_spef(macro.name, [pi], d / "spef" / f"{macro.name}_pi.spef", cell_of=cell_of)
+    files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of,
+                                      program=program, version=__version__)
+    files["spef_pi"] = write_spef(macro.name, [pi], d / "spef" / f"{macro.name}_pi.spef", cell_of=cell_of,
+                                  program=program, version=__version__)
     (d / "sdc").mkdir(exist_ok=True)
     files["sdc"] = write_sdc(d / "sdc" / f"{macro.name}.sdc", list(macro.inputs), list(macro.outputs), spec)
     # SDF: the delays of our ngspice run at the SDC point, stage by stage
@@ -232,20 +247,19 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     for key, st in stages.items():
         rel, pin = key.split("->")
         flat_paths.append(IoPath(rel, pin, triple(st["out_rise"][0]), triple(st["out_fall"][0])))
-    a = stages.get(f"{[p for p, v in macro.driver.connect.items() if p == 'A'][0]}->{macro.outputs[0]}") \
-        if "A" in macro.driver.connect else None
-    a = a or next(iter(stages.values()))
+    # the data path: the macro port on the driver's data input A (the other input is the isolation control)
+    a = stages[f"{macro.driver.connect.get('A', macro.inputs[0])}->{macro.outputs[0]}"]
     drv_paths.append(IoPath("A", nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0])))
     wire = Interconnect(f"u_drv/{nl.driver_out}", f"u_rcv/{nl.receiver_in}",
                         triple(a["rfar_rise"][0] - a["rnear_rise"][0]), triple(a["rfar_fall"][0] - a["rnear_fall"][0]))
     rcv_paths.append(IoPath(nl.receiver_in, macro.outputs[0], triple(a["out_rise"][0] - a["rfar_rise"][0]),
                             triple(a["out_fall"][0] - a["rfar_fall"][0])))
     files["sdf_flat"] = write_sdf(f"{macro.name}_top", [SdfCell(macro.name, "u_macro", flat_paths)],
-                                  d / "sdf" / f"{macro.name}_flat.sdf")
+                                  d / "sdf" / f"{macro.name}_flat.sdf", **sdf_kw)
     files["sdf_hier"] = write_sdf(macro.name, [SdfCell(macro.name, "", interconnects=[wire]),
                                                SdfCell(macro.driver.cell, "u_drv", drv_paths),
                                                SdfCell(macro.receiver.cell, "u_rcv", rcv_paths)],
-                                  d / "sdf" / f"{macro.name}_hier.sdf")
+                                  d / "sdf" / f"{macro.name}_hier.sdf", **sdf_kw)
     return {k: Path(v) for k, v in files.items()}
 
 
@@ -281,7 +295,7 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_
     check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
     for key in ("macro_liberty", "cells_liberty"):
         check_liberty(files[key], macro.corner, spec)
-        y = yosys_check(files[key], workdir=d / "yosys" / key)
+        yosys_check(files[key], workdir=d / "yosys" / key)
         out[f"yosys_{key}"] = "mapped"
     return out
 
@@ -303,6 +317,13 @@ def report_markdown(r: dict) -> str:
              f"{100 * g['kit_instance_bandwidth_error']:+.1f} % vs ladder |",
              f"| 50 % step delay, far end {rr['cload_f'] * 1e15:.2f} fF (ps) | {rr['predicted_step_delay_s'] * 1e12:.2f} | "
              f"{ln['step_delay_ladder_s'] * 1e12:.2f} | {100 * g['step_delay']:+.2f} % |", ""]
+    if "layout" in r:
+        lay = r["layout"]
+        lines += ["## Layout", "",
+                  f"DRC errors: {', '.join(f'{k} {v}' for k, v in lay['drc_errors'].items())}; LVS: {lay['lvs']}; "
+                  f"Magic's resistor l = {lay['extracted_resistor_l_um']} um, w = {lay['extracted_resistor_w_um']} um; "
+                  "wiring capacitance per net (fF, flat extraction, cells' own wiring included): "
+                  + ", ".join(f"{k} {v:.3f}" for k, v in sorted(lay["wiring_cap_ff"].items())) + ".", ""]
     f = rr["figures"]
     lines += [f"Device figures (ngspice of the kit device): R_sq {f['sheet_ohm_sq']:.2f} ohm/sq, dW "
               f"{f['width_bias_um']:+.4f} um, R_h {f['head_ohm']:.1f} ohm, C {f['cap_f_per_um'] * 1e18:.1f} aF/um "
@@ -320,7 +341,7 @@ def report_markdown(r: dict) -> str:
     lines += ["## Held-out points (macro; worst |error|, ns)", ""]
     for k, v in r["macro_held_out_worst_ns"].items():
         lines.append(f"- {k}: {v * 1e3:.2f} ps")
-    lines += ["", "## Cells against the kit's tables (median |error|, plain netlists)", ""]
+    lines += ["", f"## Cells against the kit's tables (median |error|, {r.get('cell_netlist')} netlists)", ""]
     for c, rec in r["cells"].items():
         worst = max(rec["kit_median_error"].values())
         lines.append(f"- {c}: worst table median {100 * worst:.1f} %")

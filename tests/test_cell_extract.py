@@ -102,6 +102,16 @@ C0 X VGND 0.5f
     assert ".subckt c A VGND VNB VPB VPWR X" in text
     assert "w=0.65 l=0.15" in text and "ad=0.2 " in text and "pd=1.3 " in text
     assert "ad=0.25 pd=1 as=0.25 ps=1 w=1 l=0.15" in text        # plain numbers x Magic's scale
-    assert "\n.option" not in text and "C0 X VGND 0.5f" in text
+    assert "\n.option" not in text and "C0 VGND X 0.5f" in text      # nodes in sorted order
     with pytest.raises(RunError):
         normalise_netlist(raw, "c", ["A", "VGND", "VNB", "VPB", "VPWR", "X", "KAPWR"])
+
+
+def test_capacitor_order_does_not_change_the_text():
+    """Magic writes the coupling capacitors in hash order; the normalised text (hashed for the cache)
+    must be the same whatever that order."""
+    head = ".subckt c A X VGND VNB VPB VPWR\nX0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+    caps = ["C0 A X 0.1f", "C1 X VGND 0.2f", "C2 VGND A 0.3f"]
+    texts = {normalise_netlist(head + "\n".join(order) + "\n.ends c\n", "c", ["A", "VGND", "VNB", "VPB", "VPWR", "X"])
+             for order in (caps, caps[::-1], caps[1:] + caps[:1])}
+    assert len(texts) == 1

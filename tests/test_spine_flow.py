@@ -17,7 +17,7 @@ from ilbend.errors import GateError
 from ilbend.flow import held_out_gate, resistor_gates
 from ilbend.jobs import JobPool
 from ilbend.line import LineMeasurements
-from ilbend.predict import DeviceFigures, Prediction, lumped_f3db_hz, predict
+from ilbend.predict import DeviceFigures, lumped_f3db_hz, predict
 from ilbend.spec import corner as spec_corner
 from ilbend.spec import load_spec
 from ilbend.tables import Library, TABLE_NAMES, arc_value
@@ -132,9 +132,7 @@ def test_macro_held_out_points(parts, spec):
 
 def test_macro_rise_fall_swapped_fails(parts, spec):
     model, held = parts[4], parts[6]
-    swapped = replace(model, arcs=[replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise,
-                                           rise_transition=a.fall_transition, fall_transition=a.rise_transition)
-                                   for a in model.arcs])
+    swapped = replace(model, arcs=[_swap_rise_fall(a) for a in model.arcs])
     with pytest.raises(GateError):
         held_out_gate(swapped, held["macro"], spec)
 
@@ -180,8 +178,24 @@ def _macro_dut(out, macro):
     return Dut(macro.name, text, tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground))
 
 
+def double_output_nfet_length(text: str, cell: str, out_pin: str) -> str:
+    """The netlist with L doubled on `cell`'s output pull-down: the nfet whose drain or source is the
+    output and whose gate is internal (not a port)."""
+    import re
+    m = re.search(rf"^\.subckt {re.escape(cell)} (.*?)$(.*?)^\.ends", text, flags=re.M | re.S)
+    ports = set(m.group(1).split())
+    for line in m.group(2).splitlines():
+        tok = line.split()
+        if len(tok) > 5 and tok[0][0] in "XxMm" and "nfet" in tok[5] and out_pin in (tok[1], tok[3]) \
+                and tok[2] not in ports:
+            lm = re.search(r"\bl=([0-9.e+-]+)(u?)\b", line)
+            doubled = line.replace(lm.group(0), f"l={2 * float(lm.group(1)):.6g}{lm.group(2)}")
+            return text.replace(line, doubled, 1)
+    raise AssertionError(f"no output pull-down nfet found in {cell}")
+
+
 def test_transistor_length_doubled_fails(parts, macro, spec, cache_dir):
-    """Planted: one transistor of the driver (its output pull-down, X1) with L doubled. A direct run of
+    """Planted: one transistor of the driver (its output pull-down nfet) with L doubled. A direct run of
     that netlist at the SDC point is outside the point tolerance of our tables; the true netlist is inside."""
     report, out, fig, line, model, cells, held = parts
     dut = _macro_dut(out, macro)
@@ -191,10 +205,7 @@ def test_transistor_length_doubled_fails(parts, macro, spec, cache_dir):
     good = _direct(cache_dir, macro, spec, dut, spec_arc, pt)
     for name in ("cell_rise", "cell_fall"):
         gates.check_point(name, arc_value(a, name, *pt[0]), getattr(good, name)[0], spec)
-    drv = macro.kit.cell_subckt(macro.driver.cell)
-    line_x1 = next(l for l in drv.splitlines() if l.startswith("X1 "))
-    assert "l=150000u" in line_x1
-    faulty_text = dut.text.replace(line_x1, line_x1.replace("l=150000u", "l=300000u"))
+    faulty_text = double_output_nfet_length(dut.text, macro.driver.cell, "X")
     assert faulty_text != dut.text
     bad = _direct(cache_dir, macro, spec, Dut(dut.name, faulty_text, dut.ports), spec_arc, pt)
     with pytest.raises(GateError):
@@ -260,16 +271,18 @@ def test_cell_kit_median(request, parts, spec, macro, cell):
     errs = errors_against_kit(model, macro.kit.kit_liberty(spec["corners"][macro.corner]["kit_liberty"]))
     assert errs
     for key, e in errs.items():
-        gates.check_kit_median(f"{cell} {key}", e, "plain", spec)
+        gates.check_kit_median(f"{cell} {key}", e, macro.cell_netlist, spec)
 
 
-@pytest.mark.parametrize("errors, fails", [([0.2501] * 3, True), ([-0.2501] * 3, True), ([0.2499] * 3, False)])
-def test_kit_median_gate_just_past_limit(spec, errors, fails):
+@pytest.mark.parametrize("kind, errors, fails", [
+    ("plain", [0.2501] * 3, True), ("plain", [-0.2501] * 3, True), ("plain", [0.2499] * 3, False),
+    ("extracted", [0.1001] * 3, True), ("extracted", [-0.1001] * 3, True), ("extracted", [0.0999] * 3, False)])
+def test_kit_median_gate_just_past_limit(spec, kind, errors, fails):
     if fails:
         with pytest.raises(GateError):
-            gates.check_kit_median("t", errors, "plain", spec)
+            gates.check_kit_median("t", errors, kind, spec)
     else:
-        gates.check_kit_median("t", errors, "plain", spec)
+        gates.check_kit_median("t", errors, kind, spec)
 
 
 # ---------------------------------------------------------------------------------------- sign-off
@@ -310,39 +323,49 @@ def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
         gate_sta(r, ref["rise"], ref["fall"])
 
 
-def test_macro_liberty_rise_fall_swapped_fails_sta(spine_run, parts, tmp_path):
+def _swap_rise_fall(arc):
+    return replace(arc, cell_rise=arc.cell_fall, cell_fall=arc.cell_rise, rise_transition=arc.fall_transition,
+                   fall_transition=arc.rise_transition)
+
+
+def _wrong_sense(arc):
+    return replace(arc, timing_sense="negative_unate") if arc.related_pin == "A" else arc
+
+
+@pytest.mark.parametrize("fault", [_swap_rise_fall, _wrong_sense], ids=["rise_fall_swapped", "wrong_timing_sense"])
+def test_planted_macro_liberty_fault_fails_sta(spine_run, parts, tmp_path, fault, spec):
+    """Planted in the macro Liberty: rise and fall swapped, timed on the arcs whose rise and fall
+    differ by more than the 10 % path tolerance either way (at least one must: SLEEP->X; A->X differs
+    by 10 % only, and its swap is caught by the held-out gate), or A->X written negative_unate.
+    OpenSTA reads it without complaint; the flat path gate fails it by value."""
     from ilbend.liberty.writer import write_liberty
     from ilbend.signoff.sta import gate_sta, run_sta
     report, out = spine_run
-    model = parts[4]
-    swapped = replace(model, arcs=[replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise,
-                                           rise_transition=a.fall_transition, fall_transition=a.rise_transition)
-                                   for a in model.arcs])
+    tol = spec["tolerances"]["transistor_path_worst"]["relative"]
     lib = Library.from_json(out / "models" / "ilbend_spine.json")
-    path = write_liberty(replace(lib, cells=[swapped]), tmp_path / "swapped.lib")
+    planted = replace(lib.cells[0], arcs=[fault(a) for a in lib.cells[0].arcs])
+    path = write_liberty(replace(lib, cells=[planted]), tmp_path / "planted.lib")
     f = report["files"]
-    r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
-                workdir=tmp_path / "sta")
-    ref = report["signoff"]["reference_ns"]
-    with pytest.raises(GateError):
-        gate_sta(r, ref["rise"], ref["fall"])
-
-
-def test_macro_liberty_wrong_timing_sense_fails_sta(spine_run, parts, tmp_path):
-    from ilbend.liberty.writer import write_liberty
-    from ilbend.signoff.sta import gate_sta, run_sta
-    report, out = spine_run
-    model = parts[4]
-    wrong = replace(model, arcs=[replace(a, timing_sense="negative_unate") if a.related_pin == "A" else a
-                                 for a in model.arcs])
-    lib = Library.from_json(out / "models" / "ilbend_spine.json")
-    path = write_liberty(replace(lib, cells=[wrong]), tmp_path / "sense.lib")
-    f = report["files"]
-    r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
-                workdir=tmp_path / "sta")
-    ref = report["signoff"]["reference_ns"]
-    with pytest.raises(GateError):
-        gate_sta(r, ref["rise"], ref["fall"])
+    arcs = []
+    for a in lib.cells[0].arcs:
+        st = report["path_stages_ns"][f"{a.related_pin}->{a.pin}"]
+        out_rise, out_fall = st["out_rise"][0], st["out_fall"][0]
+        # OpenSTA's rise/fall are the input's edges: a negative_unate arc's input rise gives the output fall
+        rise, fall = (out_rise, out_fall) if a.timing_sense == "positive_unate" else (out_fall, out_rise)
+        if fault is _wrong_sense and a.related_pin != "A":
+            continue
+        if fault is _swap_rise_fall and min(abs(rise / fall - 1), abs(fall / rise - 1)) <= tol:
+            continue            # rise and fall do not differ by more than the tolerance either way
+        arcs.append((a, rise, fall))
+    assert arcs
+    for a, rise, fall in arcs:
+        good = run_sta(liberty=[f["macro_liberty"]], verilog=[f["top_verilog"]], top="ilbend_spine_top",
+                       sdc=f["sdc"], workdir=tmp_path / f"good_{a.related_pin}", from_port=a.related_pin)
+        gate_sta(good, rise, fall, tol, unate=a.timing_sense)
+        r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
+                    workdir=tmp_path / f"sta_{a.related_pin}", from_port=a.related_pin)
+        with pytest.raises(GateError):
+            gate_sta(r, rise, fall, tol, unate=a.timing_sense)
 
 
 def test_written_sdc_and_liberty_match_spec(spine_run, spec):

@@ -6,7 +6,6 @@ Every deck runs ngspice single-threaded and with a transient step limit of min(T
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -233,10 +232,12 @@ def pin_cap_job(models: Models, corner: Corner, dut: Dut, pin: str, output_pin: 
 
 
 # ------------------------------------------------------------------------------------------ macros
-def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None) -> Dut:
+def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
+              cell_texts: dict | None = None) -> Dut:
     """The macro as a transistor-level subckt: driver cell -> `ilbend_line` (rnear -> rfar) with the
     MOS gate load on rfar -> receiver cell. `line` is the text of subckt ilbend_line (near far gnd);
-    `wire_caps_f` adds extracted wiring capacitance (F) to the nets rnear / rfar."""
+    `wire_caps_f` adds extracted wiring capacitance (F) to the nets rnear / rfar; `cell_texts` gives
+    the cells' subckt texts (e.g. Magic-extracted), else the kit's transistor netlist."""
     kit = macro.kit
     ports = tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground)
     pw, gnd = macro.power, macro.ground
@@ -271,7 +272,9 @@ def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None)
         lines.append(f"Cwire_{net} {net} {gnd} {fmt(c)}")
     lines.append(f".ends {macro.name}")
     cells = {macro.driver.cell, macro.receiver.cell}
-    text = "\n".join(lines) + "\n" + line + "\n" + "\n".join(kit.cell_subckt(c) for c in sorted(cells)) + "\n"
+    texts = cell_texts or {}
+    text = ("\n".join(lines) + "\n" + line + "\n"
+            + "\n".join(texts.get(c) or kit.cell_subckt(c) for c in sorted(cells)) + "\n")
     return Dut(name=macro.name, text=text, ports=ports)
 
 

@@ -28,7 +28,6 @@ import hashlib
 import os
 import re
 import shutil
-import time
 from pathlib import Path
 
 from ..decks import Dut
@@ -91,8 +90,12 @@ def normalise_netlist(text: str, cell: str, ports: list[str], note: str = "") ->
     out = [f"* Ilbend: {cell} extracted by Magic with parasitic C (ext2spice lvs, cthresh 0){note}",
            "* W/L/PD/PS in um, AD/AS in um^2 as plain numbers: use with .option scale=1e-6",
            f".subckt {cell} {' '.join(ports)}"]
+    caps = []
     for card in sub["lines"]:
         tok = card.split()
+        if tok[0][0].upper() == "C" and len(tok) == 4:
+            caps.append((tuple(sorted(tok[1:3])), tok[3]))   # Magic writes them in hash order
+            continue
         if tok[0][0].upper() in "XM":
             new = []
             for t in tok:
@@ -106,6 +109,8 @@ def normalise_netlist(text: str, cell: str, ports: list[str], note: str = "") ->
         elif tok[0].lower().startswith(".option"):
             continue
         out.append(card)
+    # capacitors in a fixed order, so that the same layout gives the same text (and deck hash)
+    out += [f"C{k} {a} {b} {v}" for k, ((a, b), v) in enumerate(sorted(caps))]
     out.append(f".ends {cell}")
     return "\n".join(out) + "\n"
 
@@ -147,7 +152,6 @@ def extract_cell(kit: Kit, cell: str, workdir: str | Path, timeout: float = 120)
     if rundir.exists():
         shutil.rmtree(rundir)
     rundir.mkdir(parents=True)
-    t0 = time.monotonic()
     if is_mag:
         shutil.copyfile(source, rundir / f"{cell}.mag")
     raw_name = f"{cell}_magic.spice"
@@ -158,7 +162,7 @@ def extract_cell(kit: Kit, cell: str, workdir: str | Path, timeout: float = 120)
     raw = rundir / raw_name
     if "ILBEND_CELL_NETLIST" not in stdout or not raw.is_file():
         raise RunError(f"magic wrote no {raw_name} (log {log})")
-    note = f"; from {source.name} ({'mag' if is_mag else 'gds'}), {time.monotonic() - t0:.1f} s"
+    note = f"; from {source.name} ({'mag' if is_mag else 'gds'})"     # no run time: the text is hashed
     text = normalise_netlist(raw.read_text(), cell, ports, note)
     tmp = workdir / f"{key}.spice.tmp{os.getpid()}"
     tmp.write_text(text)

@@ -358,7 +358,6 @@ def plan_macro(macro: Macro):
         cells[inst] = (cell, x)
         x += width
     row_end = x
-    drv_x, rcv_x = cells["XDRV"][1], cells["XRCV"][1]
     pin = lambda inst, name: (cells[inst][1] + PIN_SPOTS[cells[inst][0]][name][0], PIN_SPOTS[cells[inst][0]][name][1])
 
     p = _Plan()

@@ -4,6 +4,7 @@ name: ilbend_spine
 kit: sky130A
 corner: tt
 model_library: legacy          # libs.tech/ngspice/sky130.lib.spice; 'combined' selects libs.tech/combined
+cell_netlist: extracted        # cells as Magic extracts them (parasitic C); 'plain' = the kit's netlist
 ports:
   inputs: [A, SLEEP]
   outputs: [X]

@@ -6,5 +6,4 @@ No release is cut while this list holds a row.
 
 | id | figure | measured | limit | why, as measured |
 |---|---|---|---|---|
-| `held-out:sky130_fd_sc_hd__lpflow_isobufsrc_1:SLEEP->X:cell_fall` | isobufsrc_1 SLEEP->X cell_fall, Liberty-interpolated at a held-out point vs a direct ngspice run | -3.2 ps (-5.3 %) at (0.4286 ns, 0.00177 pF) | max(5 %, 2 ps) | the delay is not monotonic in input slew (0.0497 ns at 0.282 ns, 0.0600 ns at 0.4286 ns, 0.0483 ns at 0.651 ns, load 0.00116 pF): bilinear interpolation on the spec's 7-point slew index misses the hump; the kit's own tables use the same index |
-| `kit-median:sky130_fd_sc_hd__lpflow_inputiso0p_1` | inputiso0p_1 tables against the kit's shipped tt tables, median error per table | 36.4 % (SLEEP->X cell_fall), 27.9 % (SLEEP->X fall_transition) | 25 % (plain netlists) | ours are faster: the kit's transistor netlist carries no parasitic capacitance; the kit's tables were made from extracted netlists (to be met by characterising Magic-extracted netlists against the 10 % bound) |
+| `kit-median:sky130_fd_sc_hd__lpflow_inputiso0p_1` | inputiso0p_1 (Magic-extracted netlist) against the kit's shipped tt tables, median error per table | falling output faster than the kit's: fall_transition -14.0 % (A->X) and -14.7 % (SLEEP->X), SLEEP->X cell_fall -13.5 %; every other table of the two spine cells within 9.5 % | 10 % (extracted netlists) | the error grows with load (-6 % to -17 %) and not with input slew, so it is the output's drive, not the input waveform or the parasitic capacitance; the kit's own tables do not scale with transistor width (isobufsrc_1 to _8 pull-up 5.1x in the kit's tables, 8.0x in ours), which points at a different model or netlist behind the kit's tables; not yet explained |

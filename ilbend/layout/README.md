@@ -48,3 +48,12 @@ runs both (side by side, `run_both`) and raises `GateError` on any error. `plant
 
 `measure_resistor(gds, top)` -> legs / gaps / widths / heads in um from 66/13 and 66/20;
 `resistor_gate(gds, macro)` raises `GateError` beyond one grid step (0.005 um).
+
+## Kit cells extracted (`cell_extract.py`)
+
+`extracted_cell_dut(kit, cell, workdir) -> Dut`: one kit standard cell extracted by Magic from a copy
+of its .mag (its own Magic process, `extract path` in the run folder, nothing saved), every
+parasitic capacitance kept (`cthresh 0`, no extracted resistance), W/L as plain um numbers, ports
+in the kit's .subckt order; cached in `workdir` by a hash of the .mag and the Tcl template. The
+spine characterises its cells from these netlists (`cell_netlist: extracted` in the description),
+so the kit's tables are compared against the 10 % bound for extracted netlists.

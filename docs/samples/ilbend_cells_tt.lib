@@ -71,18 +71,18 @@ library ("ilbend_cells_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0011307;
-      rise_capacitance : 0.0011325;
-      fall_capacitance : 0.0011288;
+      capacitance : 0.0016448;
+      rise_capacitance : 0.0016469;
+      fall_capacitance : 0.0016427;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : "input";
-      capacitance : 0.0021474;
-      rise_capacitance : 0.0021459;
-      fall_capacitance : 0.0021489;
+      capacitance : 0.002521;
+      rise_capacitance : 0.0025199;
+      fall_capacitance : 0.002522;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -90,7 +90,7 @@ library ("ilbend_cells_tt") {
     pin ("X") {
       direction : "output";
       function : "(!SLEEP&A)";
-      max_capacitance : 0.078727;
+      max_capacitance : 0.077733;
       max_transition : 1.5;
       power_down_function : "(!VPWR+VGND)";
       related_power_pin : "VPWR";
@@ -100,55 +100,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "negative_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.04393, 0.053871, 0.076217, 0.12661, 0.24167, 0.50745, 1.1242", \
-            "0.049613, 0.059343, 0.081485, 0.13198, 0.24744, 0.5136, 1.1305", \
-            "0.062464, 0.07203, 0.093896, 0.14408, 0.25965, 0.52625, 1.1436", \
-            "0.086943, 0.09851, 0.12128, 0.17119, 0.28645, 0.55316, 1.1709", \
-            "0.12729, 0.14372, 0.17489, 0.23295, 0.34861, 0.61516, 1.2331", \
-            "0.19255, 0.21905, 0.26699, 0.34842, 0.48914, 0.75915, 1.3772", \
-            "0.31496, 0.35398, 0.42647, 0.5504, 0.75016, 1.0828, 1.7107" \
+            "0.060146, 0.078547, 0.11155, 0.18675, 0.30199, 0.51789, 1.1259", \
+            "0.078334, 0.096326, 0.12913, 0.20456, 0.32035, 0.53687, 1.1455", \
+            "0.10562, 0.12386, 0.15648, 0.23159, 0.34725, 0.56393, 1.173", \
+            "0.15341, 0.17814, 0.21697, 0.29382, 0.40938, 0.62593, 1.2352", \
+            "0.20959, 0.2432, 0.29308, 0.38559, 0.50519, 0.72194, 1.3312", \
+            "0.29213, 0.3395, 0.40812, 0.52808, 0.67373, 0.90166, 1.5116", \
+            "0.37307, 0.43088, 0.51573, 0.66275, 0.83487, 1.0944, 1.7126" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.012789, 0.015066, 0.020081, 0.030925, 0.055008, 0.11005, 0.23733", \
-            "0.017733, 0.020127, 0.024959, 0.035749, 0.059854, 0.11491, 0.24219", \
-            "0.025391, 0.028981, 0.035468, 0.04709, 0.071103, 0.12615, 0.25343", \
-            "0.034534, 0.039891, 0.050027, 0.067785, 0.097199, 0.15221, 0.2794", \
-            "0.041505, 0.049702, 0.065559, 0.093551, 0.13949, 0.21178, 0.33962", \
-            "0.03547, 0.048305, 0.073256, 0.11752, 0.19019, 0.30338, 0.47604", \
-            "-0.013132, 0.0071266, 0.046477, 0.11663, 0.23203, 0.4113, 0.6817" \
+            "0.016341, 0.020478, 0.027669, 0.043596, 0.067633, 0.11236, 0.23787", \
+            "0.030775, 0.036006, 0.043915, 0.059661, 0.083689, 0.12842, 0.25394", \
+            "0.042823, 0.050935, 0.06296, 0.084454, 0.10986, 0.15446, 0.2799", \
+            "0.054495, 0.067118, 0.086025, 0.11965, 0.15875, 0.21424, 0.34011", \
+            "0.057659, 0.07525, 0.10195, 0.14935, 0.2043, 0.28175, 0.43354", \
+            "0.045393, 0.070223, 0.10787, 0.17491, 0.25252, 0.36146, 0.57302", \
+            "0.019304, 0.050478, 0.097863, 0.18231, 0.28014, 0.41731, 0.68252" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.029194, 0.041714, 0.070543, 0.13732, 0.29204, 0.65132, 1.486", \
-            "0.029205, 0.041724, 0.070521, 0.13731, 0.29204, 0.65132, 1.486", \
-            "0.029618, 0.041763, 0.070579, 0.13729, 0.29203, 0.65133, 1.486", \
-            "0.036893, 0.047288, 0.073262, 0.1374, 0.29204, 0.65133, 1.486", \
-            "0.055278, 0.067247, 0.092915, 0.149, 0.29357, 0.65132, 1.486", \
-            "0.095159, 0.1095, 0.13905, 0.19875, 0.32597, 0.6567, 1.486", \
-            "0.16345, 0.18302, 0.22389, 0.3007, 0.44325, 0.73664, 1.4999" \
+            "0.048084, 0.071776, 0.11531, 0.216, 0.37142, 0.66337, 1.4862", \
+            "0.048106, 0.071798, 0.11533, 0.216, 0.37142, 0.66336, 1.4862", \
+            "0.05238, 0.074039, 0.11565, 0.216, 0.37142, 0.66336, 1.4862", \
+            "0.07222, 0.093225, 0.12931, 0.22065, 0.37149, 0.66337, 1.4862", \
+            "0.1014, 0.12428, 0.16276, 0.24553, 0.38385, 0.66413, 1.4862", \
+            "0.14938, 0.17677, 0.22075, 0.30978, 0.43589, 0.69082, 1.4862", \
+            "0.19259, 0.22525, 0.27677, 0.37567, 0.50901, 0.74619, 1.4999" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.0085161, 0.01083, 0.016847, 0.029718, 0.060171, 0.13124, 0.29657", \
-            "0.0093957, 0.011713, 0.017074, 0.029701, 0.060196, 0.13124, 0.29657", \
-            "0.015024, 0.017402, 0.021621, 0.03206, 0.060288, 0.13124, 0.29657", \
-            "0.023795, 0.027452, 0.034559, 0.046728, 0.069252, 0.13226, 0.29656", \
-            "0.039753, 0.045829, 0.056911, 0.075547, 0.10558, 0.15682, 0.30001", \
-            "0.068415, 0.078511, 0.096443, 0.12584, 0.17171, 0.24281, 0.36049", \
-            "0.12011, 0.13704, 0.16681, 0.21442, 0.28665, 0.39526, 0.56089" \
+            "0.012482, 0.017178, 0.025607, 0.045461, 0.0761, 0.13382, 0.2968", \
+            "0.018251, 0.021741, 0.028389, 0.046122, 0.076041, 0.13382, 0.2968", \
+            "0.029143, 0.034698, 0.043062, 0.057904, 0.082124, 0.13467, 0.29679", \
+            "0.048498, 0.057233, 0.069992, 0.09208, 0.11779, 0.1586, 0.30017", \
+            "0.072268, 0.084763, 0.10271, 0.13326, 0.16811, 0.21758, 0.33499", \
+            "0.109, 0.12714, 0.15277, 0.19568, 0.24381, 0.31102, 0.44406", \
+            "0.14411, 0.16751, 0.20032, 0.25462, 0.31481, 0.39802, 0.56076" \
           );
         }
       }
@@ -157,55 +157,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "positive_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.05029, 0.060613, 0.083584, 0.13467, 0.25018, 0.51609, 1.1328", \
-            "0.055115, 0.065345, 0.08816, 0.13922, 0.25491, 0.52097, 1.1377", \
-            "0.065175, 0.0752, 0.097764, 0.14869, 0.26462, 0.53109, 1.1481", \
-            "0.080679, 0.090573, 0.113, 0.16367, 0.27963, 0.54646, 1.1638", \
-            "0.099933, 0.10968, 0.1317, 0.1822, 0.29809, 0.56501, 1.1827", \
-            "0.11616, 0.12652, 0.14837, 0.19823, 0.31368, 0.58071, 1.1985", \
-            "0.10473, 0.11819, 0.1425, 0.19189, 0.30637, 0.57272, 1.1907" \
+            "0.075271, 0.094209, 0.128, 0.20418, 0.31997, 0.53621, 1.1443", \
+            "0.090914, 0.10954, 0.14303, 0.21919, 0.33527, 0.55187, 1.1603", \
+            "0.11075, 0.12913, 0.16241, 0.2384, 0.35462, 0.57155, 1.1804", \
+            "0.13729, 0.15552, 0.1886, 0.26445, 0.38051, 0.59751, 1.2068", \
+            "0.15946, 0.17763, 0.21036, 0.28579, 0.40186, 0.61881, 1.2282", \
+            "0.17645, 0.19543, 0.22796, 0.30275, 0.41835, 0.6352, 1.2447", \
+            "0.17706, 0.1979, 0.23099, 0.30526, 0.42042, 0.6369, 1.2464" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.067671, 0.072163, 0.080198, 0.094286, 0.1208, 0.1766, 0.30383", \
-            "0.073141, 0.077613, 0.085615, 0.099724, 0.12622, 0.18202, 0.30925", \
-            "0.087003, 0.09141, 0.099373, 0.11347, 0.13997, 0.19577, 0.323", \
-            "0.12014, 0.12452, 0.13244, 0.14658, 0.17316, 0.22901, 0.35628", \
-            "0.18532, 0.19059, 0.19974, 0.21516, 0.24286, 0.29903, 0.42627", \
-            "0.29075, 0.29769, 0.30975, 0.32886, 0.35973, 0.41791, 0.54588", \
-            "0.4644, 0.47349, 0.48944, 0.51484, 0.55311, 0.61577, 0.74414" \
+            "0.096954, 0.10455, 0.11567, 0.1361, 0.16288, 0.20915, 0.33484", \
+            "0.11549, 0.12307, 0.13415, 0.15459, 0.18139, 0.22755, 0.35336", \
+            "0.14834, 0.15588, 0.16696, 0.18743, 0.21425, 0.26045, 0.38628", \
+            "0.22138, 0.22946, 0.24112, 0.26211, 0.28921, 0.33555, 0.46143", \
+            "0.30827, 0.31808, 0.33186, 0.35539, 0.38434, 0.43196, 0.55806", \
+            "0.43238, 0.44458, 0.46151, 0.48958, 0.52175, 0.57169, 0.69915", \
+            "0.54467, 0.55861, 0.57819, 0.61044, 0.64624, 0.69895, 0.82771" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.029147, 0.041591, 0.070552, 0.13731, 0.29204, 0.65132, 1.486", \
-            "0.029085, 0.041649, 0.070558, 0.1373, 0.29203, 0.65132, 1.486", \
-            "0.029104, 0.041646, 0.070549, 0.1373, 0.29202, 0.65132, 1.4861", \
-            "0.029641, 0.04202, 0.070746, 0.13734, 0.29204, 0.65132, 1.4861", \
-            "0.031017, 0.042824, 0.071111, 0.13787, 0.29231, 0.65132, 1.4861", \
-            "0.036532, 0.046683, 0.072771, 0.13826, 0.29281, 0.65178, 1.4861", \
-            "0.048706, 0.058883, 0.080977, 0.14086, 0.2936, 0.65239, 1.4867" \
+            "0.048039, 0.071734, 0.11532, 0.216, 0.37141, 0.66335, 1.4862", \
+            "0.048041, 0.071757, 0.11532, 0.21601, 0.37142, 0.66334, 1.4862", \
+            "0.048319, 0.071901, 0.11533, 0.21599, 0.37141, 0.66337, 1.4863", \
+            "0.049633, 0.07264, 0.11597, 0.21637, 0.37154, 0.66336, 1.4862", \
+            "0.052599, 0.074314, 0.11655, 0.21679, 0.37202, 0.66367, 1.4863", \
+            "0.060016, 0.079235, 0.11874, 0.21739, 0.37248, 0.66421, 1.4866", \
+            "0.068484, 0.086393, 0.12283, 0.21852, 0.37295, 0.66453, 1.4869" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0011619, 0.0026999, 0.006274, 0.014579, 0.033879, 0.078727");
+          index_1 ("0.01, 0.053133, 0.12247, 0.28231, 0.52813, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0017655, 0.004094, 0.0094934, 0.017839, 0.033522, 0.077733");
           values ( \
-            "0.014073, 0.016726, 0.022293, 0.034683, 0.063105, 0.1316, 0.29588", \
-            "0.014184, 0.016779, 0.022328, 0.034623, 0.063105, 0.13161, 0.29589", \
-            "0.014355, 0.016886, 0.02243, 0.034742, 0.063072, 0.13163, 0.29588", \
-            "0.014501, 0.017053, 0.022596, 0.034831, 0.063131, 0.13163, 0.29589", \
-            "0.019357, 0.021949, 0.027095, 0.038486, 0.065405, 0.13231, 0.29593", \
-            "0.02833, 0.031894, 0.038036, 0.048769, 0.073234, 0.13697, 0.29773", \
-            "0.042262, 0.046833, 0.054929, 0.067826, 0.09045, 0.14703, 0.30146" \
+            "0.022307, 0.027343, 0.035877, 0.054471, 0.082756, 0.13739, 0.29753", \
+            "0.022248, 0.027321, 0.035827, 0.054393, 0.082768, 0.1374, 0.29753", \
+            "0.02234, 0.027429, 0.035927, 0.054446, 0.082792, 0.1374, 0.29753", \
+            "0.025786, 0.030586, 0.038532, 0.056074, 0.083657, 0.13777, 0.29758", \
+            "0.034087, 0.039179, 0.046993, 0.06368, 0.089764, 0.14167, 0.29862", \
+            "0.045784, 0.051921, 0.060694, 0.076967, 0.10103, 0.1497, 0.3026", \
+            "0.0558, 0.062813, 0.072739, 0.090054, 0.11312, 0.15873, 0.30633" \
           );
         }
       }
@@ -231,18 +231,18 @@ library ("ilbend_cells_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.001104;
-      rise_capacitance : 0.0011085;
-      fall_capacitance : 0.0010996;
+      capacitance : 0.0018745;
+      rise_capacitance : 0.0018798;
+      fall_capacitance : 0.0018692;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : "input";
-      capacitance : 0.0011314;
-      rise_capacitance : 0.0011305;
-      fall_capacitance : 0.0011323;
+      capacitance : 0.001848;
+      rise_capacitance : 0.0018481;
+      fall_capacitance : 0.0018478;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -250,7 +250,7 @@ library ("ilbend_cells_tt") {
     pin ("X") {
       direction : "output";
       function : "(A&!SLEEP)";
-      max_capacitance : 0.16124;
+      max_capacitance : 0.16037;
       max_transition : 1.5;
       power_down_function : "(!VPWR+VGND)";
       related_power_pin : "VPWR";
@@ -260,55 +260,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "positive_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.057375, 0.064822, 0.081111, 0.11942, 0.21613, 0.46734, 1.1242", \
-            "0.061361, 0.068852, 0.08513, 0.12341, 0.22015, 0.47137, 1.1283", \
-            "0.069375, 0.076816, 0.093059, 0.13128, 0.22807, 0.47936, 1.1363", \
-            "0.086047, 0.093748, 0.11022, 0.14843, 0.24526, 0.4967, 1.1537", \
-            "0.11097, 0.11952, 0.13684, 0.17555, 0.27265, 0.5242, 1.1814", \
-            "0.1367, 0.14742, 0.1671, 0.207, 0.30404, 0.55605, 1.2133", \
-            "0.13964, 0.15456, 0.18048, 0.22503, 0.32261, 0.57421, 1.232" \
+            "0.082093, 0.095697, 0.12065, 0.16058, 0.28288, 0.49076, 1.1437", \
+            "0.10791, 0.12145, 0.14626, 0.1861, 0.30853, 0.51659, 1.1697", \
+            "0.13612, 0.15038, 0.17576, 0.21589, 0.33832, 0.54652, 1.1998", \
+            "0.15464, 0.16953, 0.19537, 0.23566, 0.35849, 0.5667, 1.2201", \
+            "0.18466, 0.20131, 0.22851, 0.26926, 0.39214, 0.60087, 1.2543", \
+            "0.20198, 0.22082, 0.24981, 0.29133, 0.41417, 0.6228, 1.2767", \
+            "0.21136, 0.23336, 0.26551, 0.30857, 0.43164, 0.64004, 1.2943" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.079717, 0.085777, 0.096876, 0.11777, 0.16199, 0.27052, 0.55304", \
-            "0.08553, 0.091581, 0.10268, 0.12359, 0.16781, 0.27634, 0.55886", \
-            "0.099348, 0.10535, 0.11647, 0.13736, 0.18159, 0.29013, 0.57265", \
-            "0.13245, 0.13843, 0.1495, 0.17037, 0.21464, 0.32322, 0.60577", \
-            "0.20367, 0.21045, 0.22245, 0.24413, 0.28878, 0.39744, 0.68002", \
-            "0.32148, 0.33075, 0.34652, 0.37219, 0.41982, 0.52953, 0.81204", \
-            "0.5131, 0.52572, 0.54744, 0.58132, 0.63578, 0.74759, 1.0303" \
+            "0.11254, 0.1232, 0.13961, 0.16146, 0.21828, 0.30855, 0.58945", \
+            "0.15265, 0.16326, 0.17963, 0.20149, 0.25835, 0.34863, 0.62954", \
+            "0.21491, 0.22548, 0.24181, 0.26371, 0.32066, 0.411, 0.69195", \
+            "0.26778, 0.27922, 0.29635, 0.31867, 0.37591, 0.46633, 0.74729", \
+            "0.37532, 0.38952, 0.40988, 0.43488, 0.495, 0.58633, 0.86716", \
+            "0.47146, 0.48811, 0.51162, 0.53949, 0.60271, 0.6951, 0.97656", \
+            "0.59396, 0.61341, 0.6408, 0.67273, 0.74074, 0.83486, 1.1167" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.015052, 0.022097, 0.040475, 0.090405, 0.22442, 0.57667, 1.4991", \
-            "0.015395, 0.022153, 0.040363, 0.090424, 0.22443, 0.57668, 1.4991", \
-            "0.015, 0.022157, 0.040476, 0.09038, 0.22444, 0.57668, 1.4992", \
-            "0.016309, 0.023003, 0.041136, 0.090575, 0.22444, 0.57668, 1.4992", \
-            "0.019238, 0.025723, 0.043291, 0.091801, 0.22487, 0.57669, 1.4992", \
-            "0.026045, 0.032695, 0.048634, 0.094279, 0.22565, 0.57731, 1.4992", \
-            "0.037845, 0.046608, 0.062533, 0.10248, 0.2277, 0.57796, 1.5" \
+            "0.024508, 0.038298, 0.068167, 0.12091, 0.29039, 0.58186, 1.4989", \
+            "0.024505, 0.03848, 0.068194, 0.12092, 0.2904, 0.58188, 1.4989", \
+            "0.027017, 0.040435, 0.069737, 0.12172, 0.29047, 0.58188, 1.4989", \
+            "0.029105, 0.042387, 0.070983, 0.12274, 0.29102, 0.5819, 1.4989", \
+            "0.034706, 0.047415, 0.074578, 0.12456, 0.29194, 0.58273, 1.4989", \
+            "0.040884, 0.053428, 0.078994, 0.12705, 0.29242, 0.58328, 1.4994", \
+            "0.048989, 0.062263, 0.086498, 0.13168, 0.29355, 0.58357, 1.5" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.014196, 0.017772, 0.025622, 0.044402, 0.094409, 0.23225, 0.5993", \
-            "0.014168, 0.017773, 0.025627, 0.044406, 0.094409, 0.23225, 0.5993", \
-            "0.014008, 0.01789, 0.02563, 0.044469, 0.094445, 0.23225, 0.5993", \
-            "0.014006, 0.017896, 0.025708, 0.044514, 0.094448, 0.23225, 0.5993", \
-            "0.017522, 0.021186, 0.028306, 0.046226, 0.095054, 0.23235, 0.59931", \
-            "0.026406, 0.030855, 0.038578, 0.054982, 0.10061, 0.23442, 0.59965", \
-            "0.040137, 0.046295, 0.056328, 0.073153, 0.11336, 0.23927, 0.60176" \
+            "0.021941, 0.028761, 0.041173, 0.060938, 0.12367, 0.23615, 0.59983", \
+            "0.021968, 0.02884, 0.041202, 0.060972, 0.12369, 0.23615, 0.59984", \
+            "0.022256, 0.029013, 0.041436, 0.061111, 0.12372, 0.23616, 0.59984", \
+            "0.025644, 0.031996, 0.04362, 0.062629, 0.12427, 0.23632, 0.59985", \
+            "0.034028, 0.041295, 0.052752, 0.070717, 0.12949, 0.23866, 0.60005", \
+            "0.041732, 0.049874, 0.061997, 0.07934, 0.13532, 0.24218, 0.60124", \
+            "0.051196, 0.060637, 0.074035, 0.091529, 0.1444, 0.24693, 0.60306" \
           );
         }
       }
@@ -317,55 +317,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "negative_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.091673, 0.099121, 0.11537, 0.15364, 0.2504, 0.50167, 1.1586", \
-            "0.09718, 0.10464, 0.12089, 0.15916, 0.25592, 0.50718, 1.1641", \
-            "0.11118, 0.11867, 0.13492, 0.17316, 0.26994, 0.52121, 1.1781", \
-            "0.1429, 0.15039, 0.16663, 0.20483, 0.30162, 0.55293, 1.2099", \
-            "0.19864, 0.20613, 0.22241, 0.26065, 0.35748, 0.60887, 1.2658", \
-            "0.29051, 0.29811, 0.31447, 0.35279, 0.44966, 0.70118, 1.3583", \
-            "0.44772, 0.45564, 0.47231, 0.51086, 0.60793, 0.85952, 1.5167" \
+            "0.15232, 0.16596, 0.19086, 0.23077, 0.35326, 0.56136, 1.2145", \
+            "0.19201, 0.20564, 0.23055, 0.27045, 0.39294, 0.60104, 1.2542", \
+            "0.25184, 0.2655, 0.29039, 0.33027, 0.45275, 0.66087, 1.3141", \
+            "0.29837, 0.3121, 0.33706, 0.37695, 0.49944, 0.7076, 1.3608", \
+            "0.39353, 0.40741, 0.43247, 0.47244, 0.595, 0.80323, 1.4566", \
+            "0.47982, 0.49388, 0.51909, 0.55915, 0.68178, 0.89005, 1.5434", \
+            "0.59095, 0.60538, 0.63082, 0.67102, 0.79379, 1.0021, 1.6555" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.083266, 0.08908, 0.10003, 0.12066, 0.16458, 0.27289, 0.55526", \
-            "0.087631, 0.093425, 0.10433, 0.12496, 0.16889, 0.2772, 0.55957", \
-            "0.095913, 0.10175, 0.1126, 0.13322, 0.17714, 0.28547, 0.56783", \
-            "0.10703, 0.1128, 0.1237, 0.14431, 0.18824, 0.29656, 0.57893", \
-            "0.11902, 0.12479, 0.13567, 0.1563, 0.20027, 0.30861, 0.59097", \
-            "0.12488, 0.13068, 0.14152, 0.16217, 0.20619, 0.31455, 0.59693", \
-            "0.1022, 0.1081, 0.11906, 0.13987, 0.18406, 0.29247, 0.57486" \
+            "0.12606, 0.13645, 0.15259, 0.17422, 0.23073, 0.32082, 0.60156", \
+            "0.15358, 0.16395, 0.18007, 0.20168, 0.2582, 0.34829, 0.62903", \
+            "0.17555, 0.18594, 0.20207, 0.22373, 0.28028, 0.37037, 0.65111", \
+            "0.18789, 0.19826, 0.21437, 0.23603, 0.29262, 0.38274, 0.66348", \
+            "0.20541, 0.21578, 0.23191, 0.2536, 0.31024, 0.40037, 0.68113", \
+            "0.21289, 0.22331, 0.23949, 0.26122, 0.31792, 0.40807, 0.68883", \
+            "0.21181, 0.22233, 0.23859, 0.26041, 0.31722, 0.40741, 0.68818" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.015327, 0.022058, 0.040507, 0.090439, 0.22441, 0.57667, 1.4991", \
-            "0.015396, 0.022121, 0.040486, 0.090443, 0.22442, 0.57668, 1.4991", \
-            "0.015472, 0.022242, 0.040396, 0.09044, 0.22443, 0.57667, 1.4991", \
-            "0.01536, 0.022287, 0.040493, 0.090423, 0.22443, 0.57667, 1.4991", \
-            "0.015481, 0.022485, 0.040754, 0.090596, 0.22446, 0.57669, 1.4992", \
-            "0.016306, 0.022931, 0.041189, 0.090878, 0.22454, 0.57671, 1.4992", \
-            "0.017822, 0.024387, 0.042209, 0.091554, 0.22484, 0.5767, 1.4992" \
+            "0.024831, 0.038649, 0.068382, 0.12101, 0.2904, 0.58186, 1.4989", \
+            "0.024795, 0.038673, 0.068383, 0.12101, 0.2904, 0.58186, 1.4989", \
+            "0.025016, 0.038794, 0.068388, 0.12102, 0.29043, 0.58188, 1.4989", \
+            "0.025325, 0.038955, 0.068653, 0.12114, 0.29044, 0.58188, 1.4989", \
+            "0.026038, 0.039694, 0.069043, 0.12146, 0.29059, 0.58193, 1.4989", \
+            "0.026947, 0.040309, 0.069654, 0.12187, 0.2907, 0.58194, 1.4989", \
+            "0.028474, 0.041532, 0.07042, 0.12244, 0.29097, 0.58197, 1.4989" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013093, 0.0034288, 0.0089789, 0.023513, 0.061573, 0.16124");
+          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.002116, 0.0055361, 0.011389, 0.029796, 0.061296, 0.16037");
           values ( \
-            "0.01314, 0.016865, 0.024742, 0.043797, 0.093997, 0.23194, 0.59907", \
-            "0.013415, 0.016741, 0.024615, 0.043709, 0.09398, 0.23195, 0.59906", \
-            "0.013178, 0.0169, 0.024819, 0.043775, 0.093968, 0.23195, 0.59907", \
-            "0.013162, 0.016906, 0.024805, 0.043828, 0.094007, 0.23194, 0.59907", \
-            "0.01328, 0.01691, 0.02474, 0.043871, 0.094048, 0.23197, 0.59907", \
-            "0.01358, 0.017083, 0.025034, 0.043957, 0.09408, 0.23198, 0.59908", \
-            "0.014266, 0.017666, 0.025564, 0.044332, 0.09429, 0.23202, 0.59908" \
+            "0.020645, 0.027672, 0.040191, 0.060204, 0.12308, 0.23572, 0.59954", \
+            "0.020849, 0.027738, 0.040225, 0.060158, 0.12308, 0.23573, 0.59955", \
+            "0.02092, 0.027749, 0.040383, 0.060248, 0.12311, 0.23573, 0.59955", \
+            "0.020816, 0.027856, 0.040388, 0.060372, 0.12318, 0.23577, 0.59955", \
+            "0.020948, 0.027981, 0.040513, 0.060483, 0.12323, 0.23578, 0.59957", \
+            "0.02128, 0.028251, 0.040683, 0.060608, 0.12333, 0.23582, 0.59956", \
+            "0.021696, 0.028648, 0.041052, 0.060919, 0.12348, 0.23587, 0.59956" \
           );
         }
       }

@@ -1,18 +1,21 @@
 (DELAYFILE
   (SDFVERSION "3.0")
   (DESIGN "ilbend_spine")
-  (DATE "Wed Dec 16 17:48:47 2026")
+  (DATE "Wed Dec 16 18:21:51 2026")
   (VENDOR "Ilbend")
-  (PROGRAM "ilbend")
-  (VERSION "0")
+  (PROGRAM "ilbend 0.1.0: ngspice, /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt")
+  (VERSION "0.1.0")
   (DIVIDER /)
+  (VOLTAGE 1.800:1.800:1.800)
+  (PROCESS "tt")
+  (TEMPERATURE 25.00:25.00:25.00)
   (TIMESCALE 1ns)
   (CELL
     (CELLTYPE "ilbend_spine")
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT u_drv/X u_rcv/A (0.097093:0.097093:0.097093) (0.084672:0.084672:0.084672))
+        (INTERCONNECT u_drv/X u_rcv/A (0.102071:0.102071:0.102071) (0.088580:0.088580:0.088580))
       )
     )
   )
@@ -21,7 +24,7 @@
     (INSTANCE u_drv)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (0.169474:0.169474:0.169474) (0.124765:0.124765:0.124765))
+        (IOPATH A X (0.205954:0.205954:0.205954) (0.156147:0.156147:0.156147))
       )
     )
   )
@@ -30,7 +33,7 @@
     (INSTANCE u_rcv)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (0.192289:0.192289:0.192289) (0.203997:0.203997:0.203997))
+        (IOPATH A X (0.235721:0.235721:0.235721) (0.249301:0.249301:0.249301))
       )
     )
   )

@@ -1,9 +1,9 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "ilbend_spine"
-*DATE "Wed Dec 16 17:48:47 2026"
+*DATE "Wed Dec 16 18:21:51 2026"
 *VENDOR "Ilbend"
-*PROGRAM "ilbend"
-*VERSION "0"
+*PROGRAM "ilbend 0.1.0: ngspice, /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt"
+*VERSION "0.1.0"
 *DESIGN_FLOW "PIN_CAP NONE"
 *DIVIDER /
 *DELIMITER :
@@ -13,12 +13,12 @@
 *R_UNIT 1 KOHM
 *L_UNIT 1 HENRY
 
-*D_NET rfar 0.0124437132
+*D_NET rfar 0.0124436782
 *CONN
 *I u_drv:X O *D sky130_fd_sc_hd__lpflow_isobufsrc_1
 *I u_rcv:A I *D sky130_fd_sc_hd__lpflow_inputiso0p_1
 *CAP
-1 u_drv:X 0.0007370126
+1 u_drv:X 0.0007369726
 2 rfar:1 0.0002301452
 3 rfar:2 0.0002301452
 4 rfar:3 0.0002301452
@@ -34,7 +34,7 @@
 14 rfar:13 0.0002301452
 15 rfar:14 0.0002301452
 16 rfar:15 0.0002301452
-17 u_rcv:A 0.0082545226
+17 u_rcv:A 0.0082545276
 *RES
 1 u_drv:X rfar:1 0.50933375
 2 rfar:1 rfar:2 0.50933375

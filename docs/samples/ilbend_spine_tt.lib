@@ -63,18 +63,18 @@ library ("ilbend_spine_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0011344;
-      rise_capacitance : 0.0011326;
-      fall_capacitance : 0.0011362;
+      capacitance : 0.0016461;
+      rise_capacitance : 0.0016469;
+      fall_capacitance : 0.0016453;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : "input";
-      capacitance : 0.0032803;
-      rise_capacitance : 0.0032789;
-      fall_capacitance : 0.0032817;
+      capacitance : 0.0043684;
+      rise_capacitance : 0.0043676;
+      fall_capacitance : 0.0043693;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
@@ -82,7 +82,7 @@ library ("ilbend_spine_tt") {
     pin ("X") {
       direction : "output";
       function : "(A&!SLEEP)";
-      max_capacitance : 0.16131;
+      max_capacitance : 0.16046;
       max_transition : 1.5;
       power_down_function : "(!VPWR+VGND)";
       related_power_pin : "VPWR";
@@ -92,55 +92,55 @@ library ("ilbend_spine_tt") {
         timing_sense : "positive_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.35982, 0.36891, 0.38687, 0.4259, 0.52299, 0.77489, 1.4325", \
-            "0.36456, 0.37366, 0.39161, 0.43065, 0.52774, 0.77964, 1.4372", \
-            "0.37452, 0.38362, 0.40157, 0.44061, 0.5377, 0.7896, 1.4472", \
-            "0.39009, 0.39917, 0.41711, 0.45615, 0.55324, 0.80514, 1.4627", \
-            "0.40933, 0.41843, 0.43637, 0.47541, 0.5725, 0.8244, 1.482", \
-            "0.42604, 0.43513, 0.45307, 0.49212, 0.5892, 0.8411, 1.4987", \
-            "0.42031, 0.42942, 0.44737, 0.48642, 0.5835, 0.8354, 1.493" \
+            "0.44116, 0.45264, 0.47429, 0.50684, 0.60395, 0.76824, 1.5087", \
+            "0.46556, 0.47705, 0.4987, 0.53125, 0.62837, 0.79265, 1.5332", \
+            "0.48905, 0.50054, 0.52219, 0.55474, 0.65185, 0.81614, 1.5567", \
+            "0.51055, 0.52206, 0.5437, 0.57625, 0.67337, 0.83765, 1.5782", \
+            "0.5321, 0.5436, 0.56524, 0.5978, 0.69491, 0.8592, 1.5998", \
+            "0.54294, 0.55445, 0.57609, 0.60864, 0.70576, 0.87005, 1.6106", \
+            "0.546, 0.55751, 0.57916, 0.61171, 0.70882, 0.87311, 1.6137" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.32804, 0.33468, 0.34659, 0.36831, 0.41324, 0.52207, 0.80477", \
-            "0.3335, 0.34012, 0.35206, 0.37377, 0.4187, 0.52753, 0.81022", \
-            "0.34732, 0.35393, 0.36584, 0.38756, 0.43249, 0.54132, 0.82402", \
-            "0.38052, 0.38713, 0.39906, 0.42077, 0.4657, 0.57454, 0.85723", \
-            "0.44946, 0.45608, 0.46802, 0.48972, 0.53465, 0.64348, 0.92618", \
-            "0.56524, 0.57184, 0.58375, 0.60549, 0.65041, 0.75925, 1.0419", \
-            "0.75777, 0.76438, 0.77629, 0.79803, 0.84296, 0.95179, 1.2345" \
+            "0.4071, 0.41572, 0.43038, 0.44952, 0.49706, 0.56931, 0.88783", \
+            "0.43855, 0.44713, 0.46181, 0.48097, 0.52851, 0.60076, 0.91928", \
+            "0.48905, 0.49767, 0.51233, 0.53147, 0.57902, 0.65126, 0.96978", \
+            "0.56059, 0.56919, 0.58387, 0.60303, 0.65057, 0.72281, 1.0413", \
+            "0.66689, 0.67551, 0.69019, 0.70933, 0.75687, 0.82912, 1.1476", \
+            "0.76325, 0.77183, 0.78651, 0.80567, 0.85319, 0.92544, 1.244", \
+            "0.88728, 0.89584, 0.91053, 0.92969, 0.97724, 1.0495, 1.368" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.020908, 0.027639, 0.044591, 0.092428, 0.22521, 0.57727, 1.4999", \
-            "0.021049, 0.027558, 0.044685, 0.092408, 0.2252, 0.57727, 1.4999", \
-            "0.021053, 0.027541, 0.04469, 0.092411, 0.22521, 0.57726, 1.4999", \
-            "0.020716, 0.027631, 0.044623, 0.092433, 0.2252, 0.57727, 1.4999", \
-            "0.020962, 0.027582, 0.044694, 0.092436, 0.2252, 0.57727, 1.4999", \
-            "0.020802, 0.027636, 0.044657, 0.09239, 0.2252, 0.57727, 1.4999", \
-            "0.021071, 0.027573, 0.044701, 0.092415, 0.22521, 0.57727, 1.4999" \
+            "0.030562, 0.04033, 0.062244, 0.1017, 0.23282, 0.46154, 1.4999", \
+            "0.030624, 0.040347, 0.06225, 0.1017, 0.23283, 0.46154, 1.4999", \
+            "0.030754, 0.040336, 0.062242, 0.10171, 0.23281, 0.46155, 1.4999", \
+            "0.030825, 0.040177, 0.062253, 0.1017, 0.23281, 0.46155, 1.4999", \
+            "0.030669, 0.040296, 0.06225, 0.10172, 0.23281, 0.46155, 1.4999", \
+            "0.030797, 0.040175, 0.062241, 0.10169, 0.2328, 0.46155, 1.4999", \
+            "0.030825, 0.040149, 0.062256, 0.1017, 0.23281, 0.46155, 1.4999" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.016681, 0.020495, 0.027955, 0.046258, 0.09555, 0.23268, 0.59962", \
-            "0.016714, 0.020525, 0.027952, 0.046284, 0.095538, 0.23268, 0.59962", \
-            "0.016821, 0.020488, 0.02803, 0.046328, 0.095525, 0.23268, 0.59962", \
-            "0.016789, 0.020526, 0.028, 0.04632, 0.095516, 0.23268, 0.59962", \
-            "0.016721, 0.02053, 0.02795, 0.04629, 0.095535, 0.23268, 0.59962", \
-            "0.016819, 0.020475, 0.028035, 0.046331, 0.09553, 0.23268, 0.59962", \
-            "0.016854, 0.020467, 0.028059, 0.046344, 0.095542, 0.23268, 0.59962" \
+            "0.024874, 0.029877, 0.039753, 0.055107, 0.10329, 0.1898, 0.60028", \
+            "0.024647, 0.029866, 0.039652, 0.055204, 0.10329, 0.18978, 0.60028", \
+            "0.024855, 0.029848, 0.039739, 0.055091, 0.10328, 0.1898, 0.60028", \
+            "0.024673, 0.029774, 0.039612, 0.055196, 0.10327, 0.18979, 0.60028", \
+            "0.024814, 0.0298, 0.039712, 0.055144, 0.10329, 0.1898, 0.60028", \
+            "0.024714, 0.029906, 0.039694, 0.055184, 0.1033, 0.1898, 0.60028", \
+            "0.024858, 0.029958, 0.039766, 0.055215, 0.10332, 0.1898, 0.60028" \
           );
         }
       }
@@ -149,55 +149,55 @@ library ("ilbend_spine_tt") {
         timing_sense : "negative_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.34792, 0.35707, 0.37506, 0.41413, 0.51121, 0.76318, 1.4209", \
-            "0.35367, 0.36282, 0.3808, 0.41989, 0.51696, 0.76892, 1.4266", \
-            "0.36639, 0.37551, 0.39351, 0.43257, 0.52967, 0.78163, 1.4393", \
-            "0.39359, 0.40272, 0.42073, 0.45979, 0.55689, 0.80886, 1.4666", \
-            "0.45495, 0.46411, 0.4821, 0.52117, 0.61827, 0.87024, 1.528", \
-            "0.58984, 0.59906, 0.61714, 0.65623, 0.75331, 1.0053, 1.663", \
-            "0.84043, 0.85019, 0.86885, 0.90828, 1.0054, 1.2573, 1.9151" \
+            "0.41728, 0.42881, 0.4505, 0.48308, 0.58021, 0.74454, 1.4853", \
+            "0.44664, 0.45819, 0.47987, 0.51245, 0.60958, 0.77392, 1.5147", \
+            "0.48755, 0.49908, 0.52077, 0.55334, 0.65048, 0.81482, 1.5556", \
+            "0.54955, 0.5611, 0.58279, 0.61537, 0.7125, 0.87684, 1.6176", \
+            "0.66193, 0.67351, 0.69524, 0.72781, 0.82492, 0.98925, 1.73", \
+            "0.77443, 0.78617, 0.80807, 0.84075, 0.93792, 1.1022, 1.843", \
+            "0.92462, 0.93652, 0.95862, 0.99142, 1.0886, 1.2529, 1.9937" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.083776, 0.089674, 0.10072, 0.12146, 0.16545, 0.27407, 0.55647", \
-            "0.088138, 0.093984, 0.105, 0.12576, 0.16977, 0.27839, 0.56079", \
-            "0.096437, 0.10229, 0.11325, 0.13401, 0.17807, 0.28671, 0.56911", \
-            "0.1074, 0.11324, 0.12423, 0.14502, 0.18923, 0.29798, 0.58039", \
-            "0.11927, 0.12506, 0.13599, 0.15674, 0.20114, 0.31024, 0.59268", \
-            "0.12509, 0.13088, 0.14174, 0.16245, 0.20667, 0.31608, 0.59885", \
-            "0.10239, 0.10828, 0.11926, 0.1401, 0.18437, 0.29336, 0.57696" \
+            "0.12933, 0.13714, 0.15069, 0.16845, 0.21358, 0.28475, 0.60279", \
+            "0.15213, 0.15997, 0.17349, 0.19129, 0.23647, 0.30766, 0.6257", \
+            "0.17253, 0.18038, 0.1941, 0.21215, 0.25762, 0.32891, 0.64696", \
+            "0.18986, 0.19783, 0.21171, 0.2301, 0.27622, 0.34779, 0.66589", \
+            "0.20652, 0.21441, 0.22826, 0.24678, 0.29361, 0.36566, 0.684", \
+            "0.21352, 0.22137, 0.23522, 0.2537, 0.30067, 0.37307, 0.69177", \
+            "0.21192, 0.21982, 0.23371, 0.25223, 0.2992, 0.3717, 0.69095" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.021201, 0.027667, 0.044816, 0.092474, 0.22521, 0.57727, 1.4999", \
-            "0.021198, 0.027686, 0.044816, 0.092476, 0.22521, 0.57727, 1.4999", \
-            "0.020937, 0.027784, 0.044645, 0.092487, 0.22522, 0.57728, 1.4999", \
-            "0.021076, 0.027822, 0.044695, 0.092483, 0.22522, 0.57728, 1.4999", \
-            "0.021229, 0.027668, 0.044828, 0.092477, 0.22522, 0.57727, 1.4999", \
-            "0.021246, 0.028077, 0.044943, 0.092582, 0.22523, 0.57729, 1.4999", \
-            "0.02314, 0.029903, 0.046279, 0.093315, 0.22545, 0.57739, 1.5" \
+            "0.03093, 0.040512, 0.062365, 0.10179, 0.23284, 0.46156, 1.4999", \
+            "0.030987, 0.040489, 0.062377, 0.10179, 0.23284, 0.46157, 1.4999", \
+            "0.030786, 0.040499, 0.062374, 0.10177, 0.23285, 0.46156, 1.4999", \
+            "0.031029, 0.040488, 0.062395, 0.10179, 0.23283, 0.46157, 1.4999", \
+            "0.031188, 0.04063, 0.062496, 0.10185, 0.23285, 0.46157, 1.4999", \
+            "0.031778, 0.041332, 0.062953, 0.10217, 0.23301, 0.46162, 1.4999", \
+            "0.032898, 0.042223, 0.063749, 0.10269, 0.23316, 0.46174, 1.5" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.023051, 0.053133, 0.12247, 0.28231, 0.65074, 1.5");
-          index_2 ("0.0005, 0.0013094, 0.0034293, 0.0089808, 0.02352, 0.061595, 0.16131");
+          index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.013237, 0.017041, 0.025035, 0.043937, 0.093975, 0.23166, 0.59822", \
-            "0.013448, 0.016932, 0.024825, 0.043901, 0.093995, 0.23168, 0.59821", \
-            "0.013523, 0.017039, 0.025014, 0.043914, 0.094021, 0.23172, 0.59823", \
-            "0.013171, 0.017111, 0.025092, 0.044166, 0.094337, 0.23188, 0.59826", \
-            "0.013296, 0.017043, 0.024936, 0.044211, 0.094816, 0.23239, 0.59837", \
-            "0.013648, 0.0171, 0.02507, 0.044059, 0.094727, 0.23314, 0.59883", \
-            "0.014303, 0.01767, 0.025575, 0.044377, 0.094549, 0.23334, 0.59978" \
+            "0.021082, 0.025992, 0.035549, 0.050609, 0.098895, 0.18677, 0.5984", \
+            "0.021156, 0.026079, 0.035553, 0.050665, 0.098991, 0.18681, 0.5984", \
+            "0.021279, 0.026339, 0.036219, 0.051351, 0.099476, 0.18708, 0.59843", \
+            "0.021536, 0.026715, 0.036827, 0.05238, 0.10055, 0.18774, 0.59851", \
+            "0.021387, 0.026605, 0.036915, 0.052996, 0.10182, 0.18885, 0.59875", \
+            "0.021463, 0.026652, 0.036975, 0.052982, 0.10232, 0.18969, 0.59909", \
+            "0.021831, 0.026989, 0.03723, 0.053151, 0.10246, 0.19018, 0.59965" \
           );
         }
       }

@@ -125,14 +125,20 @@ def test_leg_gate_fails_on_a_leg_off_by_two_grid_steps(spine_layout):
         resistor_gate(spine_layout.gds, off)
 
 
-def test_leg_gate_tolerates_one_grid_step(spine_layout, spine):
-    m = measure_resistor(spine_layout.gds, spine_layout.top)
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("what", ["leg", "gap"])
+def test_leg_and_gap_gate_just_past_one_grid_step(spine_layout, spine, sign, what):
+    """One grid step off passes; a little more than one grid step off fails, on either side."""
     from ilbend.layout.gds_measure import compare_resistor
     import dataclasses
-    shifted = dataclasses.replace(m, legs_um=(m.legs_um[0] + GRID, m.legs_um[1], m.legs_um[2]))
-    assert compare_resistor(shifted, spine) == []
-    shifted = dataclasses.replace(m, legs_um=(m.legs_um[0] + 2 * GRID, m.legs_um[1], m.legs_um[2]))
-    assert compare_resistor(shifted, spine)
+    m = measure_resistor(spine_layout.gds, spine_layout.top)
+
+    def shifted(d):
+        if what == "leg":
+            return dataclasses.replace(m, legs_um=(m.legs_um[0] + d, *m.legs_um[1:]))
+        return dataclasses.replace(m, gaps_um=(m.gaps_um[0] + d, *m.gaps_um[1:]))
+    assert compare_resistor(shifted(sign * GRID), spine) == []
+    assert compare_resistor(shifted(sign * GRID * 1.2), spine)
 
 
 # --- DRC ----------------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 import time
 
@@ -10,10 +9,9 @@ import pytest
 
 from ilbend.errors import RunError
 from ilbend.kit import open_kit
-from ilbend.layout.cell_extract import MAGIC_NEEDED, extracted_cell_dut, normalise_netlist
+from ilbend.layout.cell_extract import extracted_cell_dut, normalise_netlist
 
 CELL = "sky130_fd_sc_hd__lpflow_isobufsrc_1"
-pytestmark = pytest.mark.skipif(shutil.which(MAGIC_NEEDED) is None, reason="Magic is not installed")
 
 
 @pytest.fixture(scope="module")

@@ -1,29 +1,16 @@
 """Extraction of the spine macro (drawn once per session by tests/cases/lvs/spine_run.py)."""
 from __future__ import annotations
 
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
+from cases.lvs import spine_run
 
 from ilbend.layout.extract import read_spice
 from ilbend.schematic import resistor_l_um
 
 
-def _cases():
-    name = "ilbend_tests_lvs_spine_run"
-    if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(name, Path(__file__).parent / "cases" / "lvs" / "spine_run.py")
-        mod = importlib.util.module_from_spec(spec)
-        sys.modules[name] = mod
-        spec.loader.exec_module(mod)
-    return sys.modules[name]
-
-
 @pytest.fixture(scope="module")
 def run():
-    return _cases().spine()
+    return spine_run.spine()
 
 
 def test_resistor_as_magic_reports_it(run):
@@ -54,11 +41,11 @@ def test_netlists_written_outside_the_kit(run):
     assert any(line.startswith("C") for line in pex[run.macro.name]["lines"])
     assert all(p.parent == ex.outdir for p in ex.outdir.glob("*.ext"))
     assert len(list(ex.outdir.glob("*.ext"))) >= 5        # top, resistor, load, the kit's cells
-    assert _cases().kit_writes() == []
+    assert spine_run.kit_writes() == []
 
 
 def test_devrc_extraction(run):
-    ex = _cases().devrc(False)
+    ex = spine_run.devrc(False)
     assert ex.resistor_l_um == pytest.approx(15.78, abs=1e-6)
     assert ex.nets == {"rnear": "rnear", "rfar": "rfar"}
     assert ex.net_caps_ff["rfar"] > ex.net_caps_ff["rnear"] > 0

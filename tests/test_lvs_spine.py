@@ -1,29 +1,16 @@
 """LVS gate on the spine macro: clean, and each planted fault fails by netgen's result."""
 from __future__ import annotations
 
-import importlib.util
-import sys
-from pathlib import Path
-
 import pytest
+from cases.lvs import spine_run
 
 from ilbend.errors import GateError
 from ilbend.layout.lvs import lvs_macro, run_lvs
 
 
-def _cases():
-    name = "ilbend_tests_lvs_spine_run"
-    if name not in sys.modules:
-        spec = importlib.util.spec_from_file_location(name, Path(__file__).parent / "cases" / "lvs" / "spine_run.py")
-        mod = importlib.util.module_from_spec(spec)
-        sys.modules[name] = mod
-        spec.loader.exec_module(mod)
-    return sys.modules[name]
-
-
 @pytest.fixture(scope="module")
 def run():
-    return _cases().spine()
+    return spine_run.spine()
 
 
 def test_spine_is_lvs_clean(run):
@@ -57,7 +44,7 @@ def test_l_inside_tolerance_passes_and_outside_fails(run):
 
 
 def test_devrc_clean_and_layout_cut():
-    cases = _cases()
+    cases = spine_run
     ok = run_lvs(cases.devrc(False).lvs_netlist, cases.DEVRC_SPICE, "devrc", cases.workdir() / "lvs_devrc")
     assert ok.ok
     cut = run_lvs(cases.devrc(True).lvs_netlist, cases.DEVRC_SPICE, "devrc", cases.workdir() / "lvs_devrc_cut",
@@ -66,10 +53,10 @@ def test_devrc_clean_and_layout_cut():
 
 
 def test_wrong_top_cell_is_a_mismatch(run):
-    res = run_lvs(run.extraction.lvs_netlist, _cases().DEVRC_SPICE, run.macro.name, run.base / "lvs_wrong",
+    res = run_lvs(run.extraction.lvs_netlist, spine_run.DEVRC_SPICE, run.macro.name, run.base / "lvs_wrong",
                   schematic_cell="devrc", check=False)
     assert not res.ok
 
 
 def test_nothing_written_into_the_kit(run):
-    assert _cases().kit_writes() == []
+    assert spine_run.kit_writes() == []

@@ -4,7 +4,6 @@ STA warning fails the run."""
 from __future__ import annotations
 
 import dataclasses
-import shutil
 
 import pytest
 
@@ -12,9 +11,8 @@ from ilbend.errors import GateError, RunError
 from ilbend.liberty.writer import write_liberty
 from ilbend.parasitics.spef_writer import write_spef
 from ilbend.signoff import sample
-from ilbend.signoff.sta import STA, compare_path, gate_sta, run_sta
+from ilbend.signoff.sta import compare_path, gate_sta, run_sta
 
-pytestmark = pytest.mark.skipif(shutil.which(STA) is None, reason="OpenSTA not installed")
 
 
 @pytest.fixture(scope="module")

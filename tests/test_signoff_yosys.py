@@ -2,16 +2,13 @@
 kit's hd Liberty, and stats it with our areas; a Liberty with a syntax fault fails."""
 from __future__ import annotations
 
-import shutil
 
 import pytest
 
 from ilbend.errors import RunError
 from ilbend.signoff import sample
-from ilbend.signoff.yosys import YOSYS, check_liberty, hd_liberty, read_only
+from ilbend.signoff.yosys import check_liberty, read_only
 
-pytestmark = pytest.mark.skipif(shutil.which(YOSYS) is None or not hd_liberty().is_file(),
-                                reason="Yosys or the kit's hd Liberty not installed")
 
 
 @pytest.fixture(scope="module")

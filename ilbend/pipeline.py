@@ -243,17 +243,19 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     files["sdc"] = write_sdc(d / "sdc" / f"{macro.name}.sdc", list(macro.inputs), list(macro.outputs), spec)
     # SDF: the delays of our ngspice run at the SDC point, stage by stage
     (d / "sdf").mkdir(exist_ok=True)
-    flat_paths, drv_paths, rcv_paths, wire = [], [], [], {}
-    for key, st in stages.items():
-        rel, pin = key.split("->")
-        flat_paths.append(IoPath(rel, pin, triple(st["out_rise"][0]), triple(st["out_fall"][0])))
-    # the data path: the macro port on the driver's data input A (the other input is the isolation control)
-    a = stages[f"{macro.driver.connect.get('A', macro.inputs[0])}->{macro.outputs[0]}"]
-    drv_paths.append(IoPath("A", nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0])))
+    # flat: the macro's IOPATHs (rise/fall = the output's edge, as SDF has it)
+    flat_paths = [IoPath(*key.split("->"), triple(st["out_rise"][0]), triple(st["out_fall"][0]))
+                  for key, st in stages.items()]
+    # hierarchical: the data path stage by stage (the driver's data input A; the other input is the
+    # isolation control): driver A -> rnear, the wire rnear -> rfar, receiver rfar -> its output
+    drv_in = "A"
+    rcv_out = next(pin for pin, port in macro.receiver.connect.items() if port == macro.outputs[0])
+    a = stages[f"{macro.driver.connect[drv_in]}->{macro.outputs[0]}"]
+    drv_paths = [IoPath(drv_in, nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0]))]
     wire = Interconnect(f"u_drv/{nl.driver_out}", f"u_rcv/{nl.receiver_in}",
                         triple(a["rfar_rise"][0] - a["rnear_rise"][0]), triple(a["rfar_fall"][0] - a["rnear_fall"][0]))
-    rcv_paths.append(IoPath(nl.receiver_in, macro.outputs[0], triple(a["out_rise"][0] - a["rfar_rise"][0]),
-                            triple(a["out_fall"][0] - a["rfar_fall"][0])))
+    rcv_paths = [IoPath(nl.receiver_in, rcv_out, triple(a["out_rise"][0] - a["rfar_rise"][0]),
+                        triple(a["out_fall"][0] - a["rfar_fall"][0]))]
     files["sdf_flat"] = write_sdf(f"{macro.name}_top", [SdfCell(macro.name, "u_macro", flat_paths)],
                                   d / "sdf" / f"{macro.name}_flat.sdf", **sdf_kw)
     files["sdf_hier"] = write_sdf(macro.name, [SdfCell(macro.name, "", interconnects=[wire]),

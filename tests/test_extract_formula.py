@@ -18,7 +18,7 @@ import pytest
 
 from ilbend.describe import Resistor, load_macro
 from ilbend.kit import open_kit
-from ilbend.layout.extract import run_magic
+from ilbend.layout.magic import run_magic
 from ilbend.schematic import resistor_l_um
 
 SPINE = Path(__file__).parent / "cases" / "macros" / "spine.yaml"

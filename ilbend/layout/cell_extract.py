@@ -33,11 +33,10 @@ from pathlib import Path
 from ..decks import Dut
 from ..errors import KitError, RunError
 from ..kit import Kit
-from .extract import MAGIC, read_spice, run_magic, spice_number
+from .extract import read_spice, spice_number
+from .magic import TCL_DIR, fill_template, run_magic
 
-TCL_DIR = Path(__file__).resolve().parent / "tcl"
 TEMPLATE = TCL_DIR / "cell_extract.tcl"
-MAGIC_NEEDED = MAGIC                     # the program run_magic starts (ILBEND_MAGIC overrides)
 LENGTH_KEYS = ("w", "l", "pd", "ps")       # um with .option scale=1e-6
 AREA_KEYS = ("ad", "as")                   # um^2 with .option scale=1e-6
 
@@ -127,14 +126,7 @@ def read_spice_text(text: str) -> dict:
 
 
 def render_script(cell: str, rundir: Path, gds: Path | None, out_name: str) -> str:
-    text = TEMPLATE.read_text()
-    values = {"cell": cell, "rundir": str(rundir), "gdsfile": str(gds) if gds else "", "out_name": out_name}
-    for k, v in values.items():
-        text = text.replace("@{" + k + "}", v)
-    left = re.findall(r"@\{\w+\}", text)
-    if left:
-        raise RunError(f"cell_extract: template {TEMPLATE} has unfilled {left}")
-    return text
+    return fill_template(TEMPLATE, cell=cell, rundir=rundir, gdsfile=gds or "", out_name=out_name)
 
 
 def extract_cell(kit: Kit, cell: str, workdir: str | Path, timeout: float = 120) -> Path:

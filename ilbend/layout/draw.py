@@ -31,18 +31,15 @@ both give the same ``l`` on Magic's grid; otherwise ``DescriptionError`` names r
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
-from string import Template
 
 from ..describe import Macro
 from ..errors import DescriptionError, KitError, RunError
 from ..kit import Kit, pdk_root
+from .magic import TCL_DIR, fill_template, run_magic
 
-TCL_DIR = Path(__file__).parent / "tcl"
 GRID_UM = 0.005            # Magic's internal grid for sky130A (magscale 1 2), the GDS grid
 POLYRES_INTO_HEAD_UM = 0.08  # sky130A.tech cifoutput: POLYRES "grow 80 and xpc"
 GUARD_SPACE_UM = 0.48      # generator: guard-ring li inner edge from the resistor core (psub guard)
@@ -50,11 +47,6 @@ GUARD_LI_UM = 0.17         # guard-ring li width
 CELL_HEIGHT_UM = 2.72      # sky130_fd_sc_hd row height
 TAP_CELL = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 TAP_WIDTH_UM = 0.46
-
-
-class _AtTemplate(Template):
-    """string.Template with @{name} placeholders, so Tcl's own $var stay as written."""
-    delimiter = "@"
 
 
 @dataclass(frozen=True)
@@ -443,30 +435,6 @@ def plan_macro(macro: Macro):
     return p, cells, places, res_params, load_params, geo
 
 
-def _env(kit: Kit) -> dict:
-    """The environment for Magic: PDK_ROOT is the folder that holds the kit (the rc reads it)."""
-    env = dict(os.environ)
-    env["PDK_ROOT"] = str(kit.root.parent)
-    return env
-
-
-def run_magic(script: Path, cwd: Path, kit: Kit, log: Path, timeout: float = 300) -> str:
-    """Run a Magic script in batch (no display) with the kit's rc; returns its output."""
-    cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-    try:
-        proc = subprocess.run(cmd, cwd=cwd, env=_env(kit), capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RunError("magic is not on PATH; install Magic 8.3") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"Magic did not finish {script} within {timeout} s") from None
-    out = proc.stdout + proc.stderr
-    log.write_text(out)
-    if proc.returncode != 0:
-        raise RunError(f"Magic exited {proc.returncode} on {script}; see {log}")
-    return out
-
-
 def draw_macro(macro: Macro, outdir: str | Path, timeout: float = 300) -> LayoutResult:
     """Draw `macro` into `outdir`: outdir/mag/*.mag (own cells only), outdir/<name>.gds."""
     outdir = Path(outdir).resolve()
@@ -493,9 +461,8 @@ def draw_macro(macro: Macro, outdir: str | Path, timeout: float = 300) -> Layout
         "load_x": _fmt(places["M1"][0]), "load_y": _fmt(places["M1"][1]),
         "cells": "\n".join(cell_tcl), "routes": plan.tcl_rects(), "ports": plan.tcl_ports(),
     }
-    template = _AtTemplate((TCL_DIR / "draw_macro.tcl").read_text())
     script = outdir / "draw.tcl"
-    script.write_text(template.substitute(fill))
+    script.write_text(fill_template(TCL_DIR / "draw_macro.tcl", **fill))
     for old in [gds] + [mag_dir / f"{c}.mag" for c in (top, res_cell, load_cell)]:
         if old.exists():
             old.unlink()

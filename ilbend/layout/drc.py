@@ -24,7 +24,8 @@ from pathlib import Path
 
 from ..errors import GateError, RunError
 from ..kit import Kit, open_kit
-from .draw import TCL_DIR, LayoutResult, _AtTemplate, run_magic
+from .draw import LayoutResult
+from .magic import TCL_DIR, fill_template, run_magic
 
 MAGIC_UNIT_UM = 0.005     # Magic internal unit for sky130A (magscale 1 2)
 
@@ -65,8 +66,7 @@ def magic_drc(source: str | Path, top: str, outdir: str | Path, kit: Kit | None 
     else:
         raise RunError(f"no layout at {source}; run draw_macro first")
     script = outdir / f"{tag}.tcl"
-    script.write_text(_AtTemplate((TCL_DIR / "drc.tcl").read_text()).substitute(
-        read=read, top=top, flat=f"{top}__drc_flat"))
+    script.write_text(fill_template(TCL_DIR / "drc.tcl", read=read, top=top, flat=f"{top}__drc_flat"))
     log = outdir / f"{tag}.log"
     # run in outdir: Magic writes nothing here, but if it ever did it would land in outdir
     out = run_magic(script, outdir, kit, log, timeout=timeout)

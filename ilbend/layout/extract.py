@@ -16,19 +16,16 @@ saved. The parasitic netlists are made with ``cthresh 0`` and without ``extresis
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..errors import RunError
 from ..kit import Kit, open_kit
+from .magic import TCL_DIR, fill_template, run_magic
 
-TCL_DIR = Path(__file__).resolve().parent / "tcl"
 TEMPLATE = TCL_DIR / "extract_macro.tcl"
-MAGIC = os.environ.get("ILBEND_MAGIC", "magic")
 MOS_PREFIX = ("sky130_fd_pr__nfet", "sky130_fd_pr__pfet", "sky130_fd_pr__special_nfet",
               "sky130_fd_pr__special_pfet")
 RES_PREFIX = "sky130_fd_pr__res_"
@@ -165,34 +162,9 @@ def _roles(devices: list[Device], res: Device) -> dict:
 
 
 def render_script(top: str, magdir: Path | None, gds: Path | None, outdir: Path) -> str:
-    text = TEMPLATE.read_text()
-    values = {"top": top, "magdir": str(magdir) if magdir else "", "gdsfile": str(gds) if gds else "",
-              "outdir": str(outdir), "lvs_name": f"{top}_lvs.spice", "pex_name": f"{top}_pex.spice",
-              "pexh_name": f"{top}_pex_hier.spice"}
-    for k, v in values.items():
-        text = text.replace("@{" + k + "}", v)
-    left = re.findall(r"@\{\w+\}", text)
-    if left:
-        raise RunError(f"extract: template {TEMPLATE} has unfilled {left}")
-    return text
-
-
-def run_magic(script: Path, cwd: Path, kit: Kit, log: Path, timeout: float = 300) -> str:
-    """Run a Magic Tcl script in batch in `cwd` with the kit's magicrc; the log goes to `log`."""
-    cmd = [MAGIC, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-    env = dict(os.environ, PDK_ROOT=str(kit.root.parent))
-    try:
-        p = subprocess.run(cmd, cwd=cwd, env=env, stdin=subprocess.DEVNULL, capture_output=True,
-                           text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise RunError(f"magic not found ({MAGIC}); install Magic 8.3 or set ILBEND_MAGIC")
-    except subprocess.TimeoutExpired:
-        raise RunError(f"magic did not finish {script.name} in {timeout:.0f} s (log {log})")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
-    if p.returncode != 0 or "ILBEND_ERROR" in p.stdout:
-        err = [ln for ln in p.stdout.splitlines() if "ILBEND_ERROR" in ln or "rror" in ln][:3]
-        raise RunError(f"magic failed on {script.name} (exit {p.returncode}): {' | '.join(err)} (log {log})")
-    return p.stdout
+    return fill_template(TEMPLATE, top=top, magdir=magdir or "", gdsfile=gds or "", outdir=outdir,
+                         lvs_name=f"{top}_lvs.spice", pex_name=f"{top}_pex.spice",
+                         pexh_name=f"{top}_pex_hier.spice")
 
 
 def extract(layout, outdir: str | Path, kit: Kit | None = None, timeout: float = 300) -> Extraction:

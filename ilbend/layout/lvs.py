@@ -24,8 +24,9 @@ from pathlib import Path
 from ..errors import GateError, RunError
 from ..kit import Kit, open_kit
 
+from .magic import TCL_DIR, fill_template
+
 NETGEN = os.environ.get("ILBEND_NETGEN", "netgen")
-TCL_DIR = Path(__file__).resolve().parent / "tcl"
 TEMPLATE = TCL_DIR / "lvs_netgen.tcl"
 _NO_PIN = re.compile(r"^\(no .*\)$")
 
@@ -135,12 +136,8 @@ def judge(comparisons: list, cell: str, text_report: str = "") -> tuple[list[str
 
 def render_script(layout_netlist: Path, cell: str, schematic: Path, schematic_cell: str,
                   setup: Path, report: Path) -> str:
-    text = TEMPLATE.read_text()
-    values = {"layout": str(layout_netlist), "cell": cell, "schematic": str(schematic),
-              "schematic_cell": schematic_cell, "setup": str(setup), "report": str(report)}
-    for k, v in values.items():
-        text = text.replace("@{" + k + "}", v)
-    return text
+    return fill_template(TEMPLATE, layout=layout_netlist, cell=cell, schematic=schematic,
+                         schematic_cell=schematic_cell, setup=setup, report=report)
 
 
 def run_lvs(layout_netlist: str | Path, schematic: str | Path, cell: str, outdir: str | Path,

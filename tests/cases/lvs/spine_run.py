@@ -57,7 +57,8 @@ def spine():
 def devrc(cut: bool = False):
     """The small dev layout (tests/cases/lvs/devrc.tcl), optionally with its rfar wire cut, extracted."""
     from ilbend.kit import open_kit
-    from ilbend.layout.extract import extract, run_magic
+    from ilbend.layout.extract import extract
+    from ilbend.layout.magic import run_magic
     kit = open_kit("sky130A")
     out = workdir() / ("devrc_cut" if cut else "devrc")
     out.mkdir(parents=True, exist_ok=True)

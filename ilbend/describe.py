@@ -11,20 +11,14 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import yaml
-
-from .errors import DescriptionError
+from .cells import read_header, sensitising_values
+from .errors import DescriptionError, KitError, SpecError
 from .kit import Kit, open_kit
+from .schema import Description, Problem, defaults_used, number_check, validate
+from .yamlio import read_yaml
 
-MATERIALS = ("res_high_po", "res_xhigh_po")
-FLAVOUR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-HEAD_TYPES = ("kit",)
-LOAD_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
-MODEL_LIBRARIES = ("legacy", "combined")
-CELL_NETLISTS = ("extracted", "plain")      # Magic-extracted cells (parasitic C) or the kit's netlist
-CORNERS = ("tt", "ss", "ff", "hh", "ll")
-
-_SUFFIXED = re.compile(r"^\s*[-+]?[0-9.]+(e[-+]?\d+)?\s*[a-zA-Zµ]+\s*$")
+EXAMPLE = "tests/cases/macros/spine.yaml"
+DRIVER_DATA_PIN = "A"      # the driver's data input (the lpflow cells' A); its other inputs are controls
 
 
 @dataclass(frozen=True)
@@ -80,105 +74,156 @@ class Macro:
     resistor: Resistor
     load: Load
     source: Path | None = field(default=None, compare=False)
+    defaults_used: dict = field(default_factory=dict, compare=False)   # {field: value} the text left out
 
-
-def _need(d: dict, key: str, where: str):
-    if not isinstance(d, dict) or key not in d:
-        raise DescriptionError(f"{where}{key}", "is missing", f"add '{key}:' to the description")
-    return d[key]
+    @property
+    def data_port(self) -> str:
+        """The input port on the driver's data pin A: where the timed data path starts."""
+        return self.driver.connect[DRIVER_DATA_PIN]
 
 
 def length_um(value, field_name: str, allow_zero: bool = False) -> float:
     """A length in um from the description: a plain positive number; unit suffixes are rejected."""
-    if isinstance(value, bool) or value is None:
-        raise DescriptionError(field_name, f"{value!r} is not a length", "write a plain number of micrometres, e.g. 5")
-    if isinstance(value, str):
-        if _SUFFIXED.match(value) and value.strip().lower().endswith("u"):
-            raise DescriptionError(
-                field_name, f"'{value}' has a u suffix, which shifts a resistor by about 10 % with no error from ngspice",
-                f"write the number of micrometres without a suffix, e.g. {value.strip()[:-1]}")
-        raise DescriptionError(field_name, f"'{value}' is not a plain number",
-                               "write the number of micrometres without a unit, e.g. 5")
     try:
-        v = float(value)
-    except (TypeError, ValueError):
-        raise DescriptionError(field_name, f"{value!r} is not a number", "write a plain number of micrometres")
-    if v < 0 or (v == 0 and not allow_zero):
-        raise DescriptionError(field_name, f"{v} is not a positive length", "give a length greater than zero")
-    return v
+        return number_check(0, lo_open=not allow_zero, unit="um")(value)
+    except Problem as p:
+        raise DescriptionError(field_name, p.problem, p.fix) from None
 
 
-def _cell(d: dict, where: str, kit: Kit) -> CellRef:
-    cell = _need(d, "cell", f"{where}.")
-    if not isinstance(cell, str) or not kit.has_cell(cell):
-        raise DescriptionError(f"{where}.cell", f"'{cell}' is not a cell of {kit.name}'s sky130_fd_sc_hd",
-                               "name a cell of the kit, e.g. sky130_fd_sc_hd__lpflow_isobufsrc_1")
-    return CellRef(cell=cell, connect=dict(d.get("connect") or {}))
-
-
-def parse_macro(data: dict, source: Path | None = None) -> Macro:
-    """Validate a description already read from YAML; raise DescriptionError naming the field."""
-    if not isinstance(data, dict):
-        raise DescriptionError("(top)", "the description is not a mapping", "write 'name:', 'kit:', ... as YAML keys")
-    kit = open_kit(_need(data, "kit", ""))
-    name = _need(data, "name", "")
-    if not isinstance(name, str) or not re.match(r"^[A-Za-z_][A-Za-z0-9_]*$", name):
-        raise DescriptionError("name", f"{name!r} is not a cell name", "use letters, digits and _ only")
-    corner = data.get("corner", "tt")
-    if corner not in CORNERS:
-        raise DescriptionError("corner", f"'{corner}' is not a known corner", f"use one of {', '.join(CORNERS)}")
-    lib = data.get("model_library", "legacy")
-    if lib not in MODEL_LIBRARIES:
-        raise DescriptionError("model_library", f"'{lib}' is not a model library",
-                               f"use one of {', '.join(MODEL_LIBRARIES)}")
-    cell_netlist = data.get("cell_netlist", "extracted")
-    if cell_netlist not in CELL_NETLISTS:
-        raise DescriptionError("cell_netlist", f"'{cell_netlist}' is not a cell netlist kind",
-                               f"use one of {', '.join(CELL_NETLISTS)}")
-    ports = _need(data, "ports", "")
-    inputs = tuple(_need(ports, "inputs", "ports."))
-    outputs = tuple(_need(ports, "outputs", "ports."))
-    r = _need(data, "resistor", "")
-    material = _need(r, "material", "resistor.")
-    if material not in MATERIALS:
-        raise DescriptionError("resistor.material", f"'{material}' is not a known material",
-                               f"use one of {', '.join(MATERIALS)}")
-    width = length_um(_need(r, "width", "resistor."), "resistor.width")
-    if not any(abs(width - w) < 1e-9 for w in FLAVOUR_WIDTHS_UM):
-        raise DescriptionError("resistor.width", f"{width} um is not a width of {material}'s fixed-width flavours",
-                               f"use one of {', '.join(str(w) for w in FLAVOUR_WIDTHS_UM)}")
-    legs_raw = _need(r, "legs", "resistor.")
-    if not isinstance(legs_raw, list) or not legs_raw:
-        raise DescriptionError("resistor.legs", "is not a list of leg lengths", "write e.g. legs: [4.91, 3.62, 4.91]")
-    legs = tuple(length_um(v, f"resistor.legs[{i}]") for i, v in enumerate(legs_raw))
-    uturns = _need(r, "uturns", "resistor.")
-    if isinstance(uturns, bool) or not isinstance(uturns, int) or uturns < 0:
-        raise DescriptionError("resistor.uturns", f"{uturns!r} is not a U-turn count", "give a whole number >= 0")
-    if uturns != len(legs) - 1:
-        raise DescriptionError("resistor.uturns", f"{uturns} U-turns do not fit {len(legs)} legs",
-                               f"a serpentine of {len(legs)} legs has {len(legs) - 1} U-turns")
-    gap = length_um(_need(r, "gap", "resistor."), "resistor.gap", allow_zero=(uturns == 0))
-    head = r.get("head", "kit")
-    if head not in HEAD_TYPES:
-        raise DescriptionError("resistor.head", f"'{head}' is not a head type", f"use one of {', '.join(HEAD_TYPES)}")
-    ld = _need(data, "load", "")
-    device = _need(ld, "device", "load.")
-    if device not in LOAD_DEVICES:
-        raise DescriptionError("load.device", f"'{device}' is not a load device", f"use one of {', '.join(LOAD_DEVICES)}")
-    load = Load(device=device, w_um=length_um(_need(ld, "w", "load."), "load.w"),
-                l_um=length_um(_need(ld, "l", "load."), "load.l"))
+def parse_macro(data: dict, source: Path | None = None, marks: dict | None = None) -> Macro:
+    """Validate a description already read from YAML; raise DescriptionError naming the field
+    (KitError for a kit that is unknown or not installed). `marks` place the fields in `source`."""
+    d = validate(Description, data, marks or {}, DescriptionError, str(source or ""), "description", EXAMPLE)
+    kit = open_kit(d.kit)
+    if kit.has_cell(d.name):
+        raise DescriptionError("name", f"'{d.name}' is the name of a cell of {kit.name}", "choose another macro name")
+    for role in ("driver", "receiver"):
+        cell = getattr(d, role).cell
+        if not kit.has_cell(cell):
+            raise DescriptionError(f"{role}.cell", f"'{cell}' is not a cell of {kit.name}'s sky130_fd_sc_hd",
+                                   "name a cell of the kit, e.g. sky130_fd_sc_hd__lpflow_isobufsrc_1")
+    r, ld, p = d.resistor, d.load, d.ports
     return Macro(
-        name=name, kit=kit, corner=corner, model_library=lib, cell_netlist=cell_netlist, inputs=inputs, outputs=outputs,
-        power=ports.get("power", "VPWR"), ground=ports.get("ground", "VGND"),
-        driver=_cell(_need(data, "driver", ""), "driver", kit),
-        receiver=_cell(_need(data, "receiver", ""), "receiver", kit),
-        resistor=Resistor(material=material, width_um=width, legs_um=legs, uturns=uturns, gap_um=gap, head=head),
-        load=load, source=source)
+        name=d.name, kit=kit, corner=d.corner, model_library=d.model_library, cell_netlist=d.cell_netlist,
+        inputs=tuple(p.inputs), outputs=tuple(p.outputs), power=p.power, ground=p.ground,
+        driver=CellRef(cell=d.driver.cell, connect=dict(d.driver.connect)),
+        receiver=CellRef(cell=d.receiver.cell, connect=dict(d.receiver.connect)),
+        resistor=Resistor(material=r.material, width_um=r.width, legs_um=tuple(r.legs), uturns=r.uturns,
+                          gap_um=r.gap, head=r.head),
+        load=Load(device=ld.device, w_um=ld.w, l_um=ld.l), source=source, defaults_used=defaults_used(d))
 
 
 def load_macro(path: str | Path) -> Macro:
-    """Read and validate a macro description file."""
-    path = Path(path)
-    with open(path) as fh:
-        data = yaml.safe_load(fh)
-    return parse_macro(data, source=path)
+    """Read and validate a macro description file (schema, kit and cell names)."""
+    data, marks = read_yaml(path, DescriptionError, "description", EXAMPLE)
+    return parse_macro(data, source=Path(path), marks=marks)
+
+
+def check_macro(path: str | Path, with_layout: bool = True) -> Macro:
+    """Everything `run` would reject from the description alone, before any tool or ngspice runs:
+    the schema, the kit and its cells, the ports and the pin plan (check_connections), the timing
+    spec, and the layout's rules (ilbend.layout.draw.check_drawable): the resistor's geometry
+    always, the cells' pin plans and the load's size when `with_layout`."""
+    from .layout.draw import check_drawable
+    from .spec import load_spec
+    macro = load_macro(path)
+    missing = macro.kit.missing_model_file(macro.model_library, macro.corner)
+    if missing:
+        raise KitError(f"kit {macro.kit.name} is partial: {missing}, which the {macro.model_library} model "
+                       f"library's section {macro.corner} reads, is missing; reinstall the kit")
+    check_connections(macro)
+    check_drawable(macro, with_layout)
+    lib = load_spec()["corners"][macro.corner].get("kit_liberty")
+    if lib and not macro.kit.kit_liberty(lib).is_file():
+        raise SpecError(f"corners.{macro.corner}.kit_liberty", f"{macro.kit.kit_liberty(lib)} is not in the kit",
+                        f"name a file of {macro.kit.kit_liberty(lib).parent}")
+    return macro
+
+
+def _header(macro: Macro, role: str):
+    """The kit header of the driver or the receiver: a combinational cell with one output."""
+    cell = getattr(macro, role).cell
+    try:
+        h = read_header(macro.kit, cell)
+    except (KeyError, ValueError) as e:
+        raise DescriptionError(f"{role}.cell", f"{cell} cannot be characterised by Ilbend ({e})",
+                               "choose a combinational cell of the kit with one output") from None
+    unknown = {n for f in h.functions.values() for n in re.findall(r"[A-Za-z_]\w*", f)} - set(h.inputs)
+    if len(h.outputs) != 1 or not h.inputs or unknown:
+        why = (f"has {len(h.outputs)} outputs" if len(h.outputs) != 1 else "has no inputs" if not h.inputs
+               else "is not combinational (its output follows a stored state)")
+        raise DescriptionError(f"{role}.cell", f"{cell} {why}; the {role} must be a combinational cell with "
+                               f"one output", "choose such a cell, e.g. sky130_fd_sc_hd__lpflow_isobufsrc_1")
+    return h
+
+
+def check_connections(macro: Macro) -> None:
+    """The pin plan against the kit's Verilog and LEF: each `connect` key is a signal pin of its cell
+    and each value a declared port; the driver's output and the receiver's one free input (the
+    resistor's ends) are left out; every other input is connected to an input port, the receiver's
+    output to the output port; every input port reaches the output. DescriptionError otherwise."""
+    from .characterise import macro_header
+    ports = macro.inputs + macro.outputs
+    out_port = macro.outputs[0]
+    heads = {role: _header(macro, role) for role in ("driver", "receiver")}
+    for role, h in heads.items():
+        ref = getattr(macro, role)
+        supplies = [pg.name for pg in h.pg_pins]
+        for pin, port in ref.connect.items():
+            where = f"{role}.connect.{pin}"
+            if pin in supplies:
+                raise DescriptionError(where, f"{pin} is a supply pin of {ref.cell}; supply pins join ports.power "
+                                       f"and ports.ground by themselves", f"remove {pin} from {role}.connect")
+            if pin not in h.inputs + h.outputs:
+                raise DescriptionError(where, f"{pin} is not a pin of {ref.cell}",
+                                       f"use its signal pins: {', '.join(h.inputs + h.outputs)}")
+            if port not in ports:
+                raise DescriptionError(where, f"'{port}' is not a declared port",
+                                       f"connect to one of {', '.join(ports)}, or declare '{port}' in ports.inputs")
+            if pin in h.inputs and port == out_port:
+                raise DescriptionError(where, f"input pin {pin} is connected to the output port '{port}', which "
+                                       f"the receiver's output drives", "connect it to an input port")
+        open_inputs = [p for p in h.inputs if p not in ref.connect]
+        if role == "driver":
+            if DRIVER_DATA_PIN not in h.inputs:
+                raise DescriptionError("driver.cell", f"{ref.cell} has no data input {DRIVER_DATA_PIN}, where the "
+                                       f"timed data path (SDF, sign-off) starts",
+                                       "choose a driver with a data input A, e.g. sky130_fd_sc_hd__lpflow_isobufsrc_1")
+            if h.outputs[0] in ref.connect:
+                raise DescriptionError(f"driver.connect.{h.outputs[0]}", f"{h.outputs[0]} is the driver's output, "
+                                       f"which the resistor joins to the receiver", f"remove {h.outputs[0]} from "
+                                       f"driver.connect")
+            if open_inputs:
+                raise DescriptionError("driver.connect", f"leaves input {', '.join(open_inputs)} of {ref.cell} open",
+                                       "connect every driver input to an input port")
+        else:
+            if ref.connect.get(h.outputs[0]) != out_port:
+                raise DescriptionError(f"receiver.connect.{h.outputs[0]}", f"the receiver's output {h.outputs[0]} "
+                                       f"does not drive the output port '{out_port}'",
+                                       f"write {h.outputs[0]}: {out_port} in receiver.connect")
+            if len(open_inputs) != 1:
+                raise DescriptionError("receiver.connect", f"leaves {len(open_inputs)} inputs of {ref.cell} open "
+                                       f"({', '.join(open_inputs) or 'none'}); exactly one, the resistor's far end, "
+                                       f"must be", "connect every receiver input but the far end to an input port")
+            if not _toggles(h, open_inputs[0]):
+                raise DescriptionError("receiver.connect", f"the far-end pin {open_inputs[0]} never changes "
+                                       f"{ref.cell}'s output", "leave open the receiver input that the signal drives")
+    used = {p for h, ref in ((heads["driver"], macro.driver), (heads["receiver"], macro.receiver))
+            for pin, p in ref.connect.items() if pin in h.inputs}
+    timed = {rel for rel, _, _ in macro_header(macro).arcs}
+    for i, port in enumerate(macro.inputs):
+        if port not in used:
+            raise DescriptionError(f"ports.inputs[{i}]", f"input '{port}' is connected to no cell pin",
+                                   "connect it in driver.connect or receiver.connect, or remove it")
+        if port not in timed:
+            raise DescriptionError(f"ports.inputs[{i}]", f"input '{port}' never changes the output '{out_port}', "
+                                   f"so it has no timing arc", "connect it to a pin that steers the output")
+
+
+def _toggles(header, pin: str) -> bool:
+    """Whether `pin` changes the cell's output for some values of its other inputs."""
+    try:
+        sensitising_values(header, pin, header.outputs[0])
+        return True
+    except ValueError:
+        return False

@@ -1,7 +1,8 @@
 """The timing spec (../shared/spec/timing.yaml): SDC, derates, limits, tolerances, corner-RC pairs.
 
 The spec is read, never retyped: every writer takes its values from here, and a test compares
-what we write with this file.
+what we write with this file. It is validated whole on reading (ilbend.schema.Spec): a wrong
+key, type or value raises SpecError naming the field, before any tool runs.
 """
 from __future__ import annotations
 
@@ -9,10 +10,10 @@ import functools
 import os
 from pathlib import Path
 
-import yaml
-
-from .errors import IlbendError
+from .errors import SpecError
+from .schema import Spec, validate
 from .tables import Corner
+from .yamlio import read_yaml
 
 REPO = Path(__file__).resolve().parent.parent
 
@@ -23,12 +24,19 @@ def spec_path() -> Path:
     return Path(env) if env else REPO.parent / "shared" / "spec" / "timing.yaml"
 
 
+def load_spec(path: str | Path | None = None) -> dict:
+    """The validated spec at `path` (else spec_path()) as the plain dict of the YAML file; read once
+    per path, so a change of $ILBEND_SPEC takes effect."""
+    return _load(str(Path(path or spec_path()).resolve()))
+
+
 @functools.lru_cache(maxsize=None)
-def load_spec(path: str | None = None) -> dict:
-    p = Path(path) if path else spec_path()
-    if not p.is_file():
-        raise IlbendError(f"timing spec not found at {p}: put shared/ beside the repository or set ILBEND_SPEC")
-    return yaml.safe_load(p.read_text())
+def _load(path: str) -> dict:
+    example = str(REPO.parent / "shared" / "spec" / "timing.yaml")
+    data, marks = read_yaml(path, SpecError, "timing spec", example,
+                            missing_fix="put shared/ beside the repository or set ILBEND_SPEC")
+    validate(Spec, data, marks, SpecError, path, "timing spec", example)
+    return data
 
 
 def corner(name: str, spec: dict | None = None) -> Corner:
@@ -36,5 +44,5 @@ def corner(name: str, spec: dict | None = None) -> Corner:
     s = spec or load_spec()
     c = s["corners"].get(name)
     if c is None:
-        raise IlbendError(f"corner {name!r} is not in the spec; known: {', '.join(s['corners'])}")
+        raise SpecError(f"corners.{name}", "is not in the spec", f"add it, or use one of {', '.join(s['corners'])}")
     return Corner(name=name, fet=c["fet"], rc=c["rc"], temperature_c=float(c["temperature"]), vdd_v=float(c["vdd"]))

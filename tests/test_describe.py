@@ -38,8 +38,10 @@ def test_bad_description_names_the_field(case, field, words):
 
 
 def test_unknown_kit_is_nokit():
+    case = CASES / "bad" / "unknown_kit.yaml"
+    assert "kit: nokit\n" in case.read_text()          # a made-up name, not a real kit missing here
     with pytest.raises(KitError) as e:
-        load_macro(CASES / "bad" / "unknown_kit.yaml")
+        load_macro(case)
     assert str(e.value).startswith("nokit")
 
 
@@ -52,3 +54,15 @@ def test_kit_not_installed_is_nokit(monkeypatch, tmp_path):
             open_kit("sky130A")
     finally:
         open_kit.cache_clear()
+
+
+def test_defaults_used_are_recorded_and_marked():
+    from ilbend.pipeline import settings, settings_line
+    m = load_macro(CASES / "spine_defaults.yaml")
+    assert m.defaults_used == {"corner": "tt", "model_library": "legacy", "cell_netlist": "extracted",
+                               "ports.power": "VPWR", "ports.ground": "VGND", "resistor.head": "kit"}
+    line = settings_line(settings(m, with_layout=False))
+    assert line == ("corner tt (default), model_library legacy (default), cell_netlist extracted (default), "
+                    "supplies VPWR (default)/VGND (default), head kit (default), layout none (--no-layout)")
+    spine = settings_line(settings(load_macro(CASES / "spine.yaml"), with_layout=True))
+    assert "(default)" not in spine and spine.startswith("corner tt, model_library legacy, cell_netlist extracted")

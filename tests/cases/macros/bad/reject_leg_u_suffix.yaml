@@ -1,3 +1,4 @@
+# expect: resistor.legs[0]
 # Bad case for the description gate: reject leg u suffix (must be rejected)
 name: ilbend_spine
 kit: sky130A

@@ -1,3 +1,4 @@
+# expect: load.l
 # Bad case for the description gate: reject load l u suffix (must be rejected)
 name: ilbend_spine
 kit: sky130A

@@ -1,3 +1,4 @@
+# expect: resistor.width
 # Bad case for the description gate: reject width u suffix (must be rejected)
 name: ilbend_spine
 kit: sky130A

@@ -1,6 +1,7 @@
-# Bad case for the description gate: unknown kit (must be rejected)
+# expect: kit
+# Bad case for the description gate: unknown kit, the made-up name nokit (must be rejected)
 name: ilbend_spine
-kit: gf180mcuD
+kit: nokit
 corner: tt
 model_library: legacy
 ports:

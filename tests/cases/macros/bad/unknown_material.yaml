@@ -1,3 +1,4 @@
+# expect: resistor.material
 # Bad case for the description gate: unknown material (must be rejected)
 name: ilbend_spine
 kit: sky130A

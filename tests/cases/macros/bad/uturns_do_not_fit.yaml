@@ -1,3 +1,4 @@
+# expect: resistor.uturns
 # Bad case for the description gate: uturns do not fit (must be rejected)
 name: ilbend_spine
 kit: sky130A

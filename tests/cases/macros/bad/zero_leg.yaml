@@ -1,3 +1,4 @@
+# expect: resistor.legs[1]
 # Bad case for the description gate: zero leg (must be rejected)
 name: ilbend_spine
 kit: sky130A

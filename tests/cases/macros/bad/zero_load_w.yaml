@@ -1,3 +1,4 @@
+# expect: load.w
 # Bad case for the description gate: zero load w (must be rejected)
 name: ilbend_spine
 kit: sky130A

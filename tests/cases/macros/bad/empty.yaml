@@ -1,0 +1,2 @@
+# expect: file
+# a description with nothing but this comment

@@ -1,0 +1,23 @@
+# expect: resistor
+# resistor is a list
+name: ilbend_spine
+kit: sky130A
+corner: tt
+model_library: legacy          # libs.tech/ngspice/sky130.lib.spice; 'combined' selects libs.tech/combined
+cell_netlist: extracted        # cells as Magic extracts them (parasitic C); 'plain' = the kit's netlist
+ports:
+  inputs: [A, SLEEP]
+  outputs: [X]
+  power: VPWR
+  ground: VGND
+driver:
+  cell: sky130_fd_sc_hd__lpflow_isobufsrc_1
+  connect: {A: A, SLEEP: SLEEP}        # driver pin -> macro port; the driver output feeds the resistor
+receiver:
+  cell: sky130_fd_sc_hd__lpflow_inputiso0p_1
+  connect: {SLEEP: SLEEP, X: X}        # the receiver's A pin is the resistor's far end
+resistor: [res_high_po, 0.69]
+load:
+  device: sky130_fd_pr__nfet_01v8
+  w: 1                         # um
+  l: 1                         # um

@@ -1,0 +1,3 @@
+# expect: (top)
+# the document is one word
+ilbend_spine

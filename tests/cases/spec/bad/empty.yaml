@@ -1,0 +1,2 @@
+# expect: file
+# a spec with nothing but this comment

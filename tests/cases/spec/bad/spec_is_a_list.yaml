@@ -1,0 +1,4 @@
+# expect: (top)
+# the spec is a list
+- kit: sky130A
+- cells: []

@@ -29,6 +29,17 @@ def not_yet_met(request, row: str) -> None:
         request.node.add_marker(pytest.mark.xfail(reason=f"NOT_YET_MET.md row {row}", strict=True))
 
 
+@pytest.fixture(scope="session", autouse=True)
+def temporary_folders_in_pytest_tree(tmp_path_factory):
+    """Work folders that the code makes with tempfile (OpenSTA and Yosys runs without a workdir, kept
+    when a run fails) go below pytest's own temporary tree, which pytest prunes, not into /tmp."""
+    import tempfile
+    old = tempfile.tempdir
+    tempfile.tempdir = str(tmp_path_factory.mktemp("tempfile"))
+    yield
+    tempfile.tempdir = old
+
+
 @pytest.fixture(scope="session")
 def kit_stamp(tmp_path_factory):
     stamp = tmp_path_factory.mktemp("stamp") / "stamp"

@@ -33,6 +33,7 @@ from pathlib import Path
 from ..decks import Dut
 from ..errors import KitError, RunError
 from ..kit import Kit
+from ..outdir import relative
 from .extract import read_spice, spice_number
 from .magic import TCL_DIR, fill_template, run_magic
 
@@ -126,10 +127,12 @@ def read_spice_text(text: str) -> dict:
 
 
 def render_script(cell: str, rundir: Path, gds: Path | None, out_name: str) -> str:
-    return fill_template(TEMPLATE, cell=cell, rundir=rundir, gdsfile=gds or "", out_name=out_name)
+    """The script for a Magic that runs in `rundir` (every path in it relative to `rundir`)."""
+    return fill_template(TEMPLATE, cell=cell, rundir=".", gdsfile=relative(gds, rundir) if gds else "",
+                         out_name=out_name)
 
 
-def extract_cell(kit: Kit, cell: str, workdir: str | Path, timeout: float = 120) -> Path:
+def extract_cell(kit: Kit, cell: str, workdir: str | Path) -> Path:
     """The normalised extracted netlist of `cell` in `workdir` (cached by cell + source hash)."""
     workdir = Path(workdir).resolve()
     if kit.root.resolve() in (workdir, *workdir.parents):
@@ -150,7 +153,7 @@ def extract_cell(kit: Kit, cell: str, workdir: str | Path, timeout: float = 120)
     script = rundir / "cell_extract.tcl"
     script.write_text(render_script(cell, rundir, None if is_mag else source, raw_name))
     log = rundir / "cell_extract.log"
-    stdout = run_magic(script, rundir, kit, log, timeout=timeout)
+    stdout = run_magic(script, rundir, kit, log)
     raw = rundir / raw_name
     if "ILBEND_CELL_NETLIST" not in stdout or not raw.is_file():
         raise RunError(f"magic wrote no {raw_name} (log {log})")

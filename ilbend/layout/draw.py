@@ -4,11 +4,12 @@
 
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc draw.tcl
 
-in ``outdir``. The script draws the resistor with ``magic::gencell sky130::<flavour>`` in snake
-geometry, the load with ``magic::gencell sky130::sky130_fd_pr__nfet_01v8``, places the kit's
-standard cells (read from $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag, never saved), routes
-li/met1/met2, labels the ports, saves only its own cells into ``outdir/mag`` and writes
-``outdir/<name>.gds``. Nothing is ever written below $PDK_ROOT.
+in ``outdir``, naming ``mag`` and ``<name>.gds`` relative to it. The script draws the resistor with
+``magic::gencell sky130::<flavour>`` in snake geometry, the load with ``magic::gencell
+sky130::sky130_fd_pr__nfet_01v8``, places the kit's standard cells (read from
+$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/mag, never saved), routes li/met1/met2, labels the ports,
+saves only its own cells into ``outdir/mag`` and writes ``outdir/<name>.gds``. Nothing is ever
+written below $PDK_ROOT.
 
 From legs to the generator's ``l`` (snake, ``nx`` legs, width ``w``; read off the generator's code
 in libs.tech/magic/sky130A.tcl, ``sky130::res_snake_device``, and checked on the GDS by
@@ -38,6 +39,7 @@ from pathlib import Path
 from ..describe import Macro
 from ..errors import DescriptionError, KitError, RunError
 from ..kit import Kit, pdk_root
+from ..outdir import relative
 from .magic import TCL_DIR, fill_template, run_magic
 
 GRID_UM = 0.005            # Magic's internal grid for sky130A (magscale 1 2), the GDS grid
@@ -205,8 +207,6 @@ def resistor_gencell(macro: Macro) -> tuple[dict, ResistorGeometry]:
     rules = resistor_rules(macro.kit, r.flavour)
     legs = r.legs_um
     nx = len(legs)
-    if r.head != "kit":
-        raise DescriptionError("resistor.head", f"head '{r.head}' cannot be drawn", "use head: kit")
     if nx < 2:
         raise DescriptionError(
             "resistor.legs", "one straight leg is not a snake; Magic's snake generator draws two or more legs",
@@ -326,14 +326,42 @@ PIN_SPOTS = {
 CELL_WIDTHS = {"sky130_fd_sc_hd__lpflow_isobufsrc_1": 2.30, "sky130_fd_sc_hd__lpflow_inputiso0p_1": 2.76}
 
 
+# The ports plan_macro labels, on which cell pins ({role: {pin: port}}), and its supply rails.
+PORT_PLAN = {"driver": {"A": "A", "SLEEP": "SLEEP"}, "receiver": {"SLEEP": "SLEEP", "X": "X"}}
+RAILS = {"power": "VPWR", "ground": "VGND"}
+
+
 def _check_cells(macro: Macro):
+    """The floorplan's restrictions: cells with a pin plan, its ports and rails, a W=1 L=1 nfet load."""
     for role, ref in (("driver", macro.driver), ("receiver", macro.receiver)):
         if ref.cell not in PIN_SPOTS:
             raise DescriptionError(f"{role}.cell", f"Ilbend's layout has no pin plan for {ref.cell}",
                                    f"use one of {', '.join(PIN_SPOTS)}")
+        if dict(ref.connect) != PORT_PLAN[role]:
+            plan = "{" + ", ".join(f"{pin}: {port}" for pin, port in PORT_PLAN[role].items()) + "}"
+            raise DescriptionError(f"{role}.connect", f"Ilbend's layout labels the ports of {plan} on the {role}'s "
+                                   f"pins, so its connect must be that", f"use connect: {plan}")
+    for key, rail in RAILS.items():
+        if getattr(macro, key) != rail:
+            raise DescriptionError(f"ports.{key}", f"Ilbend's layout names its {key} rail {rail}, not "
+                                   f"{getattr(macro, key)}", f"use {key}: {rail}")
     if macro.load.device != "sky130_fd_pr__nfet_01v8":
         raise DescriptionError("load.device", f"Ilbend's layout draws only an nfet load, not {macro.load.device}",
                                "use device: sky130_fd_pr__nfet_01v8")
+    if (macro.load.w_um, macro.load.l_um) != (1.0, 1.0):
+        raise DescriptionError("load.w" if macro.load.w_um != 1.0 else "load.l",
+                               f"Ilbend's layout places only a W=1 L=1 load, not W={macro.load.w_um:g} "
+                               f"L={macro.load.l_um:g}", "use w: 1, l: 1")
+
+
+def check_drawable(macro: Macro, with_layout: bool = True) -> None:
+    """The layout's rules on a description, run by `check` before any tool (DescriptionError names
+    the field; only the kit's sky130A.tcl text is read): the resistor's geometry always (snake legs,
+    gap = the generator's res_spacing, the kit head), since a run without a layout predicts from the
+    same geometry; with a layout also the floorplan's restrictions (_check_cells)."""
+    resistor_gencell(macro)
+    if with_layout:
+        _check_cells(macro)
 
 
 def plan_macro(macro: Macro):
@@ -370,10 +398,6 @@ def plan_macro(macro: Macro):
     ly = 1.13
     load_params = {"w": _fmt(macro.load.w_um), "l": _fmt(macro.load.l_um), "nf": 1, "m": 1,
                    "topc": 1, "botc": 0, "guard": 1}
-    if (macro.load.w_um, macro.load.l_um) != (1.0, 1.0):
-        raise DescriptionError("load.w", f"Ilbend's layout places only a W=1 L=1 load, not W={macro.load.w_um} "
-                               f"L={macro.load.l_um}", "use w: 1, l: 1")
-
     # rails: VGND extended left (to the resistor's guard tie) and right (under the load)
     p.rect("metal1", -1.10, -0.24, row_end, 0.24)
     p.rect("metal1", row_end, -0.24, lx + 1.40, 0.24)
@@ -435,7 +459,7 @@ def plan_macro(macro: Macro):
     return p, cells, places, res_params, load_params, geo
 
 
-def draw_macro(macro: Macro, outdir: str | Path, timeout: float = 300) -> LayoutResult:
+def draw_macro(macro: Macro, outdir: str | Path) -> LayoutResult:
     """Draw `macro` into `outdir`: outdir/mag/*.mag (own cells only), outdir/<name>.gds."""
     outdir = Path(outdir).resolve()
     mag_dir = outdir / "mag"
@@ -452,7 +476,7 @@ def draw_macro(macro: Macro, outdir: str | Path, timeout: float = 300) -> Layout
     for inst, (cell, x) in cells.items():
         cell_tcl.append(f"box values 0 0 0 0\ngetcell {cell} child 0 0 parent {_fmt(x)}um 0um\nidentify {inst}")
     fill = {
-        "magdir": str(mag_dir), "gdsfile": str(gds), "top": top,
+        "magdir": relative(mag_dir, outdir), "gdsfile": relative(gds, outdir), "top": top,
         "res_device": macro.resistor.flavour, "res_cell": res_cell,
         "res_params": " ".join(f"{k} {v}" for k, v in res_params.items()),
         "res_x": _fmt(places["R1"][0]), "res_y": _fmt(places["R1"][1]),
@@ -467,7 +491,7 @@ def draw_macro(macro: Macro, outdir: str | Path, timeout: float = 300) -> Layout
         if old.exists():
             old.unlink()
     log = outdir / "draw.log"
-    out = run_magic(script, outdir, macro.kit, log, timeout=timeout)
+    out = run_magic(script, outdir, macro.kit, log)
     if not gds.is_file():
         raise RunError(f"Magic wrote no GDS {gds}; see {log}")
     saved = set(re.findall(r"^ILBEND_SAVED (\S+)", out, flags=re.M))

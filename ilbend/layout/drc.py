@@ -6,6 +6,7 @@
 * ``klayout_drc(gds, top, outdir)``: ``klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
   -rd input=... -rd report=... -rd top_cell=... -rd feol=1 -rd beol=1``; the lyrdb report is
   parsed and its items counted per rule.
+* Both tools run in ``outdir``; Magic is given the layout by its path relative to it.
 * ``drc_gate(layout, outdir)`` runs both on the written GDS and raises GateError, with the count
   and the first rules, when either finds an error.
 * ``plant_sliver(gds, out)`` writes a copy of a GDS with a met1 sliver below the minimum width
@@ -16,14 +17,15 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tools
 from ..errors import GateError, RunError
 from ..kit import Kit, open_kit
+from ..outdir import relative
 from .draw import LayoutResult
 from .magic import TCL_DIR, fill_template, run_magic
 
@@ -50,7 +52,7 @@ def _kit(kit: Kit | None) -> Kit:
 
 
 def magic_drc(source: str | Path, top: str, outdir: str | Path, kit: Kit | None = None,
-              timeout: float = 300, tag: str = "magic_drc", gate: bool = True) -> DrcResult:
+              tag: str = "magic_drc", gate: bool = True) -> DrcResult:
     """Magic drc(full) of `top` read from a GDS file or a mag folder.
 
     Returns the result; with `gate` (the default) raises GateError, with the count and the first
@@ -60,16 +62,16 @@ def magic_drc(source: str | Path, top: str, outdir: str | Path, kit: Kit | None 
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     if source.is_dir():
-        read = f"addpath {{{source}}}"
+        read = f"addpath {{{relative(source, outdir)}}}"
     elif source.is_file():
-        read = f"gds read {{{source}}}"
+        read = f"gds read {{{relative(source, outdir)}}}"
     else:
         raise RunError(f"no layout at {source}; run draw_macro first")
     script = outdir / f"{tag}.tcl"
     script.write_text(fill_template(TCL_DIR / "drc.tcl", read=read, top=top, flat=f"{top}__drc_flat"))
     log = outdir / f"{tag}.log"
     # run in outdir: Magic writes nothing here, but if it ever did it would land in outdir
-    out = run_magic(script, outdir, kit, log, timeout=timeout)
+    out = run_magic(script, outdir, kit, log)
     m = re.search(r"^ILBEND_DRC_TOTAL (\d+)", out, flags=re.M)
     if not m:
         raise RunError(f"Magic DRC printed no total; see {log}")
@@ -86,7 +88,7 @@ def magic_drc(source: str | Path, top: str, outdir: str | Path, kit: Kit | None 
 
 def klayout_drc(gds: str | Path, top: str, outdir: str | Path, kit: Kit | None = None,
                 feol: bool = True, beol: bool = True, threads: int | None = None,
-                timeout: float = 600, tag: str = "klayout_drc", gate: bool = True) -> DrcResult:
+                tag: str = "klayout_drc", gate: bool = True) -> DrcResult:
     """KLayout's sky130A_mr.drc deck in batch on `gds`, its lyrdb report counted per rule.
 
     With `gate` (the default) raises GateError, with the count and the first rules, on any error."""
@@ -101,17 +103,11 @@ def klayout_drc(gds: str | Path, top: str, outdir: str | Path, kit: Kit | None =
     if report.exists():
         report.unlink()
     threads = threads or max(1, min(4, os.cpu_count() or 1))
-    cmd = ["klayout", "-b", "-r", str(kit.klayout_drc),
-           "-rd", f"input={gds}", "-rd", f"report={report}", "-rd", f"top_cell={top}",
-           "-rd", f"feol={int(feol)}", "-rd", f"beol={int(beol)}", "-rd", f"thr={threads}"]
-    try:
-        proc = subprocess.run(cmd, cwd=outdir, capture_output=True, text=True, timeout=timeout,
-                              stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise RunError("klayout is not on PATH; install KLayout 0.30") from None
-    except subprocess.TimeoutExpired:
-        raise RunError(f"KLayout DRC of {gds} did not finish within {timeout} s") from None
-    log.write_text(proc.stdout + proc.stderr)
+    # -rd values reach the deck as Ruby strings, never as code: absolute paths with any character are
+    # safe (and needed: the deck reads a relative report path against the layout's folder)
+    proc = tools.run("klayout", ["-b", "-r", kit.klayout_drc, "-rd", f"input={gds}", "-rd", f"report={report}",
+                                 "-rd", f"top_cell={top}", "-rd", f"feol={int(feol)}", "-rd", f"beol={int(beol)}",
+                                 "-rd", f"thr={threads}"], outdir, log=log)
     if proc.returncode != 0 or not report.is_file():
         raise RunError(f"KLayout DRC exited {proc.returncode} and wrote {'no' if not report.is_file() else 'a'} "
                        f"report; see {log}")

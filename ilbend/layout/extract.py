@@ -10,9 +10,10 @@
     ex.resistor_l_um, ex.resistor_w_um        # what Magic reports for the snake resistor
     ex.nets["rnear"], ex.nets["rfar"]         # the nets at the resistor's two ends
 
-Magic runs in a process of its own (never the DRC process), in `outdir`, with the kit's magicrc.
-Every .ext file goes to `outdir` (`extract path`), so nothing is written into the kit; nothing is
-saved. The parasitic netlists are made with ``cthresh 0`` and without ``extresist``.
+Magic runs in a process of its own (never the DRC process), in `outdir`, with the kit's magicrc,
+and reads the layout by its path relative to `outdir`. Every .ext file goes to `outdir` (`extract
+path .`), so nothing is written into the kit; nothing is saved. The parasitic netlists are made with
+``cthresh 0`` and without ``extresist``.
 """
 from __future__ import annotations
 
@@ -23,6 +24,7 @@ from pathlib import Path
 
 from ..errors import RunError
 from ..kit import Kit, open_kit
+from ..outdir import relative
 from .magic import TCL_DIR, fill_template, run_magic
 
 TEMPLATE = TCL_DIR / "extract_macro.tcl"
@@ -162,12 +164,14 @@ def _roles(devices: list[Device], res: Device) -> dict:
 
 
 def render_script(top: str, magdir: Path | None, gds: Path | None, outdir: Path) -> str:
-    return fill_template(TEMPLATE, top=top, magdir=magdir or "", gdsfile=gds or "", outdir=outdir,
+    """The script for a Magic that runs in `outdir` (every path in it relative to `outdir`)."""
+    return fill_template(TEMPLATE, top=top, magdir=relative(magdir, outdir) if magdir else "",
+                         gdsfile=relative(gds, outdir) if gds else "", outdir=".",
                          lvs_name=f"{top}_lvs.spice", pex_name=f"{top}_pex.spice",
                          pexh_name=f"{top}_pex_hier.spice")
 
 
-def extract(layout, outdir: str | Path, kit: Kit | None = None, timeout: float = 300) -> Extraction:
+def extract(layout, outdir: str | Path, kit: Kit | None = None) -> Extraction:
     """Extract `layout` (a LayoutResult: .top and .mag_dir, or .gds) into `outdir`; see the module text."""
     t0 = time.monotonic()
     top, magdir, gds = _layout_fields(layout)
@@ -181,7 +185,7 @@ def extract(layout, outdir: str | Path, kit: Kit | None = None, timeout: float =
     script = outdir / "extract.tcl"
     script.write_text(render_script(top, magdir, gds, outdir))
     log = outdir / "extract.log"
-    stdout = run_magic(script, outdir, kit, log, timeout=timeout)
+    stdout = run_magic(script, outdir, kit, log)
     lvs, pex, pexh = (outdir / f"{top}_lvs.spice", outdir / f"{top}_pex.spice", outdir / f"{top}_pex_hier.spice")
     for f in (lvs, pex, pexh):
         if not f.is_file():

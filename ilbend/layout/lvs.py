@@ -15,18 +15,16 @@ all agree; the text report's "Final result" is read as well, and the top cell mu
 from __future__ import annotations
 
 import json
-import os
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tools
 from ..errors import GateError, RunError
 from ..kit import Kit, open_kit
-
+from ..outdir import relative
 from .magic import TCL_DIR, fill_template
 
-NETGEN = os.environ.get("ILBEND_NETGEN", "netgen")
 TEMPLATE = TCL_DIR / "lvs_netgen.tcl"
 _NO_PIN = re.compile(r"^\(no .*\)$")
 
@@ -135,15 +133,17 @@ def judge(comparisons: list, cell: str, text_report: str = "") -> tuple[list[str
 
 
 def render_script(layout_netlist: Path, cell: str, schematic: Path, schematic_cell: str,
-                  setup: Path, report: Path) -> str:
-    return fill_template(TEMPLATE, layout=layout_netlist, cell=cell, schematic=schematic,
-                         schematic_cell=schematic_cell, setup=setup, report=report)
+                  setup: Path, report: Path, cwd: Path) -> str:
+    """The script for a netgen that runs in `cwd` (every path in it relative to `cwd`)."""
+    return fill_template(TEMPLATE, layout=relative(layout_netlist, cwd), cell=cell,
+                         schematic=relative(schematic, cwd), schematic_cell=schematic_cell,
+                         setup=relative(setup, cwd), report=relative(report, cwd))
 
 
 def run_lvs(layout_netlist: str | Path, schematic: str | Path, cell: str, outdir: str | Path,
-            schematic_cell: str | None = None, kit: Kit | None = None, check: bool = True,
-            timeout: float = 120) -> LvsResult:
-    """Compare `layout_netlist` with `schematic` (both with .subckt `cell`) in netgen.
+            schematic_cell: str | None = None, kit: Kit | None = None, check: bool = True) -> LvsResult:
+    """Compare `layout_netlist` with `schematic` (both with .subckt `cell`) in netgen, in `outdir`
+    (one comparison per folder: the files are lvs.tcl, lvs.log, lvs.out and lvs.json).
 
     Raise GateError on a mismatch when `check` (the default); otherwise return it in the result."""
     kit = kit or open_kit("sky130A")
@@ -153,29 +153,21 @@ def run_lvs(layout_netlist: str | Path, schematic: str | Path, cell: str, outdir
     for f in (layout_netlist, schematic):
         if not f.is_file():
             raise RunError(f"LVS: netlist {f} not found")
-    report = outdir / f"{cell}_lvs.out"
+    report = outdir / "lvs.out"       # not named after the cell: netgen writes no report whose name holds "nolog"
     jreport = report.with_suffix(".json")
     for f in (report, jreport):
         f.unlink(missing_ok=True)
-    script = outdir / f"{cell}_lvs.tcl"
+    script = outdir / "lvs.tcl"
     script.write_text(render_script(layout_netlist, cell, schematic, schematic_cell or cell,
-                                    kit.netgen_setup, report))
-    log = outdir / f"{cell}_lvs.log"
-    cmd = [NETGEN, "-batch", "source", str(script)]
-    try:
-        p = subprocess.run(cmd, cwd=outdir, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                           timeout=timeout)
-    except FileNotFoundError:
-        raise RunError(f"netgen not found ({NETGEN}); install netgen 1.5 or set ILBEND_NETGEN")
-    except subprocess.TimeoutExpired:
-        raise RunError(f"netgen did not finish LVS of {cell} in {timeout:.0f} s")
-    log.write_text(p.stdout + "\n--- stderr ---\n" + p.stderr)
+                                    kit.netgen_setup, report, outdir))
+    log = outdir / "lvs.log"
+    p = tools.run("netgen", ["-batch", "source", script.name], outdir, log=log)
     if not jreport.is_file() or not report.is_file():
         raise RunError(f"netgen wrote no report for {cell} (exit {p.returncode}, log {log})")
     try:
         comparisons = json.loads(jreport.read_text())
     except json.JSONDecodeError as e:
-        raise RunError(f"netgen's JSON report {jreport} does not parse: {e}")
+        raise RunError(f"netgen's JSON report {jreport} does not parse: {e} (log {log})")
     reasons, devices, nets = judge(comparisons, cell, report.read_text())
     result = LvsResult(ok=not reasons, cell=cell, reasons=tuple(reasons), report=report, json_report=jreport,
                        schematic=schematic, layout_netlist=layout_netlist, devices=devices, nets=nets,

@@ -1,28 +1,30 @@
 """OpenSTA sign-off: read every Liberty, Verilog, SPEF and SDF we write, time the macro's path, judge it.
 
-OpenSTA is run as `sta -no_init -no_splash -exit <script>` (/usr/local/bin/sta, 3.1) on a generated
-preamble that sets ilb_* variables and sources tcl/run.tcl. A run fails (RunError) on any output line
-with "Error" or "Warning", when the path is not found, or when a SPEF net is left unannotated. Path
-delays are read from `report_checks -rise_from/-fall_from A -to X -path_delay max -digits 6` (text:
-the JSON form of 3.1 prints only 4 significant digits) as arrival(X) - arrival(A), ns.
+OpenSTA (3.1) is run as `sta -no_init -no_splash -exit ilbend_sta.tcl` in its work folder, on a
+generated preamble that sets ilb_* variables (every file by its path relative to the work folder, so
+no odd character of an absolute path reaches Tcl) followed by the text of tcl/run.tcl; its output is
+kept in sta.log there (a temporary work folder is removed only when the run passes). A run fails
+(RunError, naming sta.log) on any output line with "Error" or "Warning", when the path is not found,
+or when a SPEF net is left unannotated. Path delays are read from `report_checks -rise_from/-fall_from
+A -to X -path_delay max -digits 6` (text: the JSON form of 3.1 prints only 4 significant digits) as
+arrival(X) - arrival(A), ns.
 
 The spec's SDC is used as is, so the reported delays carry the late derate (cell and net);
 `StaResult.nominal()` divides it out to compare with an underated reference.
 """
 from __future__ import annotations
 
-import os
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tools
 from ..errors import GateError, RunError
+from ..outdir import relative
 from ..spec import load_spec
 
-STA = os.environ.get("ILBEND_STA", "/usr/local/bin/sta")
 TCL_DIR = Path(__file__).resolve().parent / "tcl"
 DEFAULT_DCALC = "arnoldi"    # measured closer to the ladder reference than dmp_ceff_elmore (see report)
 ISSUE = re.compile(r"\b(Error|Warning)\b")
@@ -97,17 +99,15 @@ def parse_path(text: str, from_port: str, to_port: str) -> tuple[float, str, lis
     return end[-1].time_ns - start[0].time_ns, end[-1].edge, pts
 
 
-def run_sta_script(script: str, workdir: Path, timeout: float = 120) -> str:
-    """Run OpenSTA on a script text in workdir; return stdout+stderr. RunError if sta is missing or exits non-zero."""
-    if not shutil.which(STA) and not Path(STA).is_file():
-        raise RunError(f"OpenSTA not found at {STA}; install it or set ILBEND_STA")
-    path = Path(workdir) / "ilbend_sta.tcl"
-    path.write_text(script)
-    p = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(path)], cwd=workdir, capture_output=True,
-                       text=True, timeout=timeout)
+def run_sta_script(script: str, workdir: Path) -> str:
+    """Run OpenSTA on a script text in workdir (ilbend_sta.tcl; output kept in sta.log); return
+    stdout+stderr. RunError if it exits non-zero."""
+    wd = Path(workdir)
+    (wd / "ilbend_sta.tcl").write_text(script)
+    p = tools.run("sta", ["-no_init", "-no_splash", "-exit", "ilbend_sta.tcl"], wd, log=wd / "sta.log")
     log = p.stdout + p.stderr
     if p.returncode != 0:
-        raise RunError(f"OpenSTA exited {p.returncode}:\n{log}")
+        raise RunError(f"OpenSTA exited {p.returncode} (log {wd / 'sta.log'}):\n{log}")
     return log
 
 
@@ -122,41 +122,42 @@ def run_sta(liberty: list, verilog: list, top: str, sdc, workdir=None, spef=None
     is returned in StaResult.wire_cap_pf."""
     spec = spec or load_spec()
     own = workdir is None
-    wd = Path(tempfile.mkdtemp(prefix="ilbend_sta_", dir="/tmp")) if own else Path(workdir)
+    wd = Path(tempfile.mkdtemp(prefix="ilbend_sta_")) if own else Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
-    pre = [f"set ilb_liberty {_tcl_list(Path(l).resolve() for l in liberty)}",
-           f"set ilb_verilog {_tcl_list(Path(v).resolve() for v in verilog)}",
-           f"set ilb_top {{{top}}}", f"set ilb_sdc {{{Path(sdc).resolve()}}}",
+    rel = lambda f: relative(f, wd) if f else ""
+    pre = [f"set ilb_liberty {_tcl_list(rel(l) for l in liberty)}",
+           f"set ilb_verilog {_tcl_list(rel(v) for v in verilog)}",
+           f"set ilb_top {{{top}}}", f"set ilb_sdc {{{rel(sdc)}}}",
            f"set ilb_dcalc {{{delay_calculator or ''}}}",
-           f"set ilb_spef {{{Path(spef).resolve() if spef else ''}}}",
-           f"set ilb_sdf {{{Path(sdf).resolve() if sdf else ''}}}",
-           f"set ilb_from {{{from_port}}}", f"set ilb_to {{{to_port}}}", f"set ilb_out {{{wd}}}",
-           f"set ilb_nets {_tcl_list(nets or [])}",
-           f"source {{{TCL_DIR / 'run.tcl'}}}"]
-    script = "\n".join(pre) + "\n"
-    try:
-        log = run_sta_script(script, wd)
-    finally:
-        if own:
-            shutil.rmtree(wd, ignore_errors=True)
+           f"set ilb_spef {{{rel(spef)}}}", f"set ilb_sdf {{{rel(sdf)}}}",
+           f"set ilb_from {{{from_port}}}", f"set ilb_to {{{to_port}}}", "set ilb_out .",
+           f"set ilb_nets {_tcl_list(nets or [])}"]
+    script = "\n".join(pre) + "\n" + (TCL_DIR / "run.tcl").read_text()
+    log = run_sta_script(script, wd)
+    log_file = wd / "sta.log"
     bad = issues(log)
     if bad and not allow_issues:
-        raise RunError(f"OpenSTA reported {len(bad)} error/warning line(s):\n" + "\n".join(bad))
+        raise RunError(f"OpenSTA reported {len(bad)} error/warning line(s) (log {log_file}):\n" + "\n".join(bad))
     res = {}
     for edge in ("rise", "fall"):
-        res[edge] = parse_path(_section(log, f"path {edge}"), from_port, to_port)
+        try:
+            res[edge] = parse_path(_section(log, f"path {edge}"), from_port, to_port)
+        except RunError as e:
+            raise RunError(f"{e} (log {log_file})") from None
     ann = _section(log, "annotation")
     unann = [l.strip() for l in ann.splitlines()
              if l.startswith(" ") and l.strip() and not l.strip().startswith("Found")]
     inner = [u for u in unann if "/" in u and not _drives_port(u, res)]
     if spef and inner:
-        raise RunError(f"OpenSTA left SPEF net driver(s) unannotated: {', '.join(inner)}")
+        raise RunError(f"OpenSTA left SPEF net driver(s) unannotated: {', '.join(inner)} (log {log_file})")
     wire = {}
     for n in nets or []:
         m = re.search(r"Wire capacitance:\s*([0-9.]+(?:[eE][+-]?\d+)?)", _section(log, f"net {n}"))
         if not m:
-            raise RunError(f"OpenSTA report_net {n} gave no wire capacitance")
+            raise RunError(f"OpenSTA report_net {n} gave no wire capacitance (log {log_file})")
         wire[n] = float(m.group(1))
+    if own:                         # a failed run keeps its folder: the messages name its log
+        shutil.rmtree(wd, ignore_errors=True)
     return StaResult(res["rise"][0], res["fall"][0], {e: res[e][1] for e in res}, {e: res[e][2] for e in res},
                      float(spec["derates"]["late"]), log, script, unann, _section(log, "sdf"),
                      _section(log, "checks"), wire)

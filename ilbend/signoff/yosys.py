@@ -4,25 +4,29 @@ Liberty: dfflibmap, `abc -dont_use *lpflow*`), then `stat -liberty ours -liberty
 
 Our Liberties hold only lpflow cells or the macro, too few for ABC (it needs a buffer, an inverter and
 more), so mapping always uses hd and our file is used for the black boxes and for stat's areas.
-Yosys runs with TMPDIR=/tmp (ABC hangs with a long TMPDIR) and TERM set. A run fails (RunError) on a
-non-zero exit, an `ERROR:` line, a Yosys `Warning:` line (ABC's own chatter, prefixed `ABC:`, is not
-counted), or when stat does not show every cell of our library with its Liberty area (um^2).
+Yosys runs in its work folder, given our files by their paths relative to it (a Yosys script splits
+at spaces; Yosys makes a relative path absolute before it hands it to ABC, so the kit's hd Liberty,
+which ABC reads, is given by its absolute path), with TMPDIR=/tmp (ABC hangs with a long TMPDIR)
+and TERM set; its log is yosys.log there (a temporary work folder is removed only when the check
+passes). A run fails (RunError) on a non-zero exit, an `ERROR:` line, a Yosys `Warning:` line
+(ABC's own chatter, prefixed `ABC:`, is not counted), or when stat does not show every cell of our
+library with its Liberty area (um^2).
 """
 from __future__ import annotations
 
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import tools
 from ..errors import RunError
 from ..liberty.reader import read_liberty
+from ..outdir import absolute, relative
 from ..spec import load_spec
 
-YOSYS = os.environ.get("ILBEND_YOSYS", "/usr/local/bin/yosys")
 TEMPLATE = Path(__file__).resolve().parent / "tcl" / "yosys_map.ys"
 TOP = "ilb_yosys_top"
 
@@ -90,27 +94,25 @@ def parse_stat(stat: str) -> tuple[dict, float | None]:
     return cells, (float(m.group(1)) if m else None)
 
 
-def run_yosys(script: str, workdir: Path, timeout: float = 300) -> str:
-    """Run `yosys -q -l log -s script` in workdir with TMPDIR=/tmp; return the log. RunError on a non-zero exit."""
-    if not shutil.which(YOSYS) and not Path(YOSYS).is_file():
-        raise RunError(f"Yosys not found at {YOSYS}; install it or set ILBEND_YOSYS")
+def run_yosys(script: str, workdir: Path) -> str:
+    """Run `yosys -q -l yosys.log -s ilbend.ys` (the script) in workdir with TMPDIR=/tmp; return the log.
+    RunError on a non-zero exit."""
     wd = Path(workdir)
     (wd / "ilbend.ys").write_text(script)
-    env = dict(os.environ, TMPDIR="/tmp", TERM=os.environ.get("TERM") or "xterm")
-    p = subprocess.run([YOSYS, "-q", "-l", "yosys.log", "-s", "ilbend.ys"], cwd=wd, env=env,
-                       capture_output=True, text=True, timeout=timeout)
+    p = tools.run("yosys", ["-q", "-l", "yosys.log", "-s", "ilbend.ys"], wd,
+                  extra_env={"TMPDIR": "/tmp", "TERM": os.environ.get("TERM") or "xterm"})
     log = (wd / "yosys.log").read_text() if (wd / "yosys.log").is_file() else ""
     if p.returncode != 0:
-        raise RunError(f"Yosys exited {p.returncode}:\n{(p.stdout + p.stderr)[-3000:]}")
+        raise RunError(f"Yosys exited {p.returncode} (log {wd / 'yosys.log'}):\n{(p.stdout + p.stderr)[-3000:]}")
     return log + p.stdout + p.stderr
 
 
 def read_only(liberty, workdir) -> str:
     """`read_liberty -lib` of one file alone; RunError on a non-zero exit or an ERROR/Warning line."""
-    log = run_yosys(f"read_liberty -lib {Path(liberty).resolve()}\n", Path(workdir))
+    log = run_yosys(f"read_liberty -lib {relative(liberty, workdir)}\n", Path(workdir))
     bad = yosys_issues(log)
     if bad:
-        raise RunError(f"Yosys read_liberty of {liberty}: " + "\n".join(bad))
+        raise RunError(f"Yosys read_liberty of {liberty} (log {Path(workdir) / 'yosys.log'}): " + "\n".join(bad))
     return log
 
 
@@ -121,26 +123,24 @@ def check_liberty(liberty, workdir=None, hd: str | Path | None = None, area_rel_
     another area than its Liberty `area` (um^2)."""
     hd = Path(hd) if hd else hd_liberty()
     own = workdir is None
-    wd = Path(tempfile.mkdtemp(prefix="ilbend_yosys_", dir="/tmp")) if own else Path(workdir)
+    wd = Path(tempfile.mkdtemp(prefix="ilbend_yosys_")) if own else Path(workdir)
     wd.mkdir(parents=True, exist_ok=True)
+    read_only(liberty, wd)            # Yosys's own reader judges the file first
     try:
-        read_only(liberty, wd)            # Yosys's own reader judges the file first
-        try:
-            lib = read_liberty(liberty)
-        except Exception as e:
-            raise RunError(f"{liberty}: {e}") from e
-        design = design_verilog(lib)
-        (wd / "design.v").write_text(design)
-        script = TEMPLATE.read_text().format(hd=hd, ours=Path(liberty).resolve(), design="design.v",
-                                             top=TOP, stat="stat.txt")
-        log = run_yosys(script, wd)
-        stat = (wd / "stat.txt").read_text() if (wd / "stat.txt").is_file() else ""
-    finally:
-        if own:
-            shutil.rmtree(wd, ignore_errors=True)
+        lib = read_liberty(liberty)
+    except Exception as e:
+        raise RunError(f"{liberty}: {e}") from e
+    design = design_verilog(lib)
+    (wd / "design.v").write_text(design)
+    # hd by its absolute path: Yosys hands it to ABC, which runs in a folder of its own
+    script = TEMPLATE.read_text().format(hd=absolute(hd), ours=relative(liberty, wd), design="design.v",
+                                         top=TOP, stat="stat.txt")
+    log = run_yosys(script, wd)
+    stat = (wd / "stat.txt").read_text() if (wd / "stat.txt").is_file() else ""
     bad = yosys_issues(log)
     if bad:
-        raise RunError(f"Yosys reported {len(bad)} error/warning line(s):\n" + "\n".join(bad))
+        raise RunError(f"Yosys reported {len(bad)} error/warning line(s) (log {wd / 'yosys.log'}):\n"
+                       + "\n".join(bad))
     cells, chip = parse_stat(stat)
     for name, c in lib["cells"].items():
         if name not in cells:
@@ -148,4 +148,6 @@ def check_liberty(liberty, workdir=None, hd: str | Path | None = None, area_rel_
         count, area = cells[name]
         if abs(area - count * c["area"]) > area_rel_tol * max(1.0, abs(area)) + 1e-3:
             raise RunError(f"Yosys stat gives {name} area {area}, Liberty says {count} x {c['area']}")
+    if own:                         # a failed check keeps its folder: the messages name its log
+        shutil.rmtree(wd, ignore_errors=True)
     return YosysResult(log, stat, cells, chip, design)

@@ -4,6 +4,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cell_extract.tcl
 # The cell's .mag (or, with no .mag, the kit's GDS) was copied to / read into the run folder first;
 # `extract path` sends the .ext file there too. Nothing is saved: no `save`, no `writeall`.
+# Paths are relative to the run folder (Magic's cwd).
 
 drc off
 set cell {@{cell}}

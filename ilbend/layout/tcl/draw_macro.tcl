@@ -2,8 +2,8 @@
 # Generated from ilbend/layout/tcl/draw_macro.tcl; the placeholders (at-sign, braces) were filled in by
 # ilbend.layout.draw. Run in the output folder as:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc draw.tcl
-# Nothing here writes below $PDK_ROOT: only the cells named in `own_cells` are saved, into the
-# mag folder, and the GDS goes to the output folder.
+# Nothing here writes below $PDK_ROOT: only our own three cells are saved, into the mag folder,
+# and the GDS goes to the output folder. Both paths are relative to the output folder (Magic's cwd).
 
 random seed 20240611
 set magdir {@{magdir}}
@@ -65,13 +65,14 @@ select clear
 cd $magdir
 foreach c [list {@{res_cell}} {@{load_cell}} $top] {
     load $c
-    cellname filepath $c $magdir
+    cellname filepath $c .
     save $c
     puts stdout "ILBEND_SAVED $c"
 }
 load $top
 select top cell
 puts stdout "ILBEND_BBOX $top [box values]"
+cd ..
 gds write $gdsfile
 puts stdout "ILBEND_GDS $gdsfile"
 quit -noprompt

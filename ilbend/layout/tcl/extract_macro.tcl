@@ -3,7 +3,8 @@
 # ilbend.layout.extract. Run in the output folder as:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract.tcl
 # Nothing is saved: no `save`, no `writeall`. `extract path` sends every .ext file (the kit's
-# standard cells' too) to the output folder, never next to the cells.
+# standard cells' too) to the output folder, never next to the cells. Paths are relative to the
+# output folder (Magic's cwd).
 
 drc off
 set magdir {@{magdir}}

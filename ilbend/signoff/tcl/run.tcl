@@ -1,4 +1,5 @@
-# Ilbend OpenSTA run (OpenSTA 3.1). The caller sources a preamble that sets the ilb_* variables:
+# Ilbend OpenSTA run (OpenSTA 3.1). ilbend.signoff.sta puts this text after a preamble that sets the
+# ilb_* variables (files by their paths relative to the work folder, where OpenSTA runs):
 #   ilb_liberty  list of Liberty files         ilb_verilog  list of Verilog files
 #   ilb_top      top module to link            ilb_sdc      SDC file (the spec's constraints)
 #   ilb_dcalc    delay calculator or ""        ilb_spef     SPEF file or ""

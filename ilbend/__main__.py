@@ -1,39 +1,157 @@
-"""Command line: `python -m ilbend run DESCRIPTION --out DIR` runs the main job on one macro."""
+"""Command line.
+
+    python -m ilbend check DESCRIPTION            validate a description (everything `run` would reject)
+    python -m ilbend run DESCRIPTION --out DIR    the main job on one macro
+
+Exit codes: 0 done; 2 bad input (description, spec, --out, --workers, a missing tool or kit),
+found before any tool runs; 1 a run or gate failed (the work folder is kept as OUT.failed/);
+130 stopped by Ctrl-C, 143 by SIGTERM (every child process is ended first).
+"""
 from __future__ import annotations
 
 import argparse
+import os
+import signal
 import sys
 
 from .errors import IlbendError
 
+EXIT_BAD_INPUT, EXIT_FAILED = 2, 1
 
-def main(argv=None) -> int:
+
+class _Signalled(BaseException):
+    """Raised in the main thread by the SIGTERM handler (SIGINT raises KeyboardInterrupt)."""
+
+    def __init__(self, signum: int):
+        self.signum = signum
+
+
+def max_workers() -> int:
+    """The largest --workers accepted: four times the cores."""
+    return 4 * (os.cpu_count() or 1)
+
+
+def workers_arg(text: str) -> int:
+    """--workers: a whole number from 1 to four times the cores."""
+    try:
+        n = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number; give 1 to {max_workers()}") from None
+    if not 1 <= n <= max_workers():
+        raise argparse.ArgumentTypeError(f"{n} is outside 1 to {max_workers()} (four times the {os.cpu_count()} "
+                                         f"cores); give a number in that range")
+    return n
+
+
+def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="ilbend", description="Characterise an RC-filter macro on SKY130.")
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="description -> layout, models, sign-off, report")
     r.add_argument("description", help="macro description (YAML), e.g. tests/cases/macros/spine.yaml")
-    r.add_argument("--out", required=True, help="output folder (replaced whole when every gate passes)")
-    r.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: cores)")
-    r.add_argument("--cache", default=None, help="result cache folder (default: beside --out)")
-    r.add_argument("--no-layout", action="store_true", help="skip Magic/KLayout/netgen (length from prediction)")
-    c = sub.add_parser("check", help="load and validate a description only")
+    r.add_argument("--out", required=True, help="output folder: new, or one Ilbend wrote before (replaced whole "
+                                                "when every gate passes; a failed run is kept as OUT.failed/)")
+    r.add_argument("--workers", type=workers_arg, default=None,
+                   help="ngspice runs at once, 1 to 4 x cores (default: $ILBEND_WORKERS, else the cores)")
+    r.add_argument("--cache", default=None,
+                   help="ngspice result cache folder (default: $ILBEND_CACHE, else .ilbend-cache beside --out)")
+    r.add_argument("--no-layout", action="store_true",
+                   help="skip Magic/KLayout/netgen (length from the prediction; the same geometry rules apply)")
+    c = sub.add_parser("check", help="validate a description: everything `run` would reject from it alone")
     c.add_argument("description")
-    args = ap.parse_args(argv)
+    c.add_argument("--no-layout", action="store_true", help="check as `run --no-layout` would")
+    return ap
+
+
+def _workers_from_env() -> int | None:
+    text = os.environ.get("ILBEND_WORKERS")
+    if not text:
+        return None
+    try:
+        return workers_arg(text)
+    except argparse.ArgumentTypeError as e:
+        raise IlbendError(f"ILBEND_WORKERS: {e}") from None
+
+
+def main(argv=None) -> int:
+    args = _parser().parse_args(argv)
     try:
         if args.cmd == "check":
-            from .describe import load_macro
-            m = load_macro(args.description)
+            from .describe import check_macro
+            m = check_macro(args.description, with_layout=not args.no_layout)
             print(f"{m.name}: ok ({m.resistor.flavour}, {len(m.resistor.legs_um)} legs)")
             return 0
-        from .pipeline import run
-        run(args.description, args.out, workers=args.workers, cache=args.cache,
-                  with_layout=not args.no_layout)
-        from pathlib import Path
-        print((Path(args.out) / "report.md").read_text())
-        return 0
+        return _run(args)
     except IlbendError as e:
         print(f"ilbend: error: {e}", file=sys.stderr)
-        return 2
+        return EXIT_BAD_INPUT if e.bad_input else EXIT_FAILED
+    except OSError as e:              # the machine said no (disk full, permissions): one line, no traceback
+        print(f"ilbend: error: {e.strerror or e}{': ' + str(e.filename) if e.filename else ''}", file=sys.stderr)
+        return EXIT_FAILED
+
+
+def check_cache(path: str, out) -> None:
+    """--cache: a folder outside --out (replacing OUT would delete it) that exists or can be made,
+    and that we can write in; checked before any tool runs."""
+    import tempfile
+    from pathlib import Path
+    p = Path(path).resolve()
+    if p == out or out in p.parents:
+        raise IlbendError(f"--cache {path}: is inside --out {out}, which a run replaces whole; put the cache "
+                          f"elsewhere (or leave --cache out: it then lies beside --out)")
+    if p.exists() and not p.is_dir():
+        raise IlbendError(f"--cache {path}: is a file, not a folder; name a folder (or leave --cache out)")
+    try:
+        p.mkdir(parents=True, exist_ok=True)
+        tempfile.TemporaryFile(dir=p).close()
+    except OSError as e:
+        raise IlbendError(f"--cache {path}: cannot write there ({e.strerror or e}); name a folder you can write "
+                          f"(or leave --cache out)") from None
+
+
+def _run(args) -> int:
+    """Everything that can be checked is checked before any tool runs; then the run, stoppable."""
+    from . import tools
+    from .describe import check_macro
+    from .outdir import check_out, failed_path
+    from .pipeline import run, tools_needed
+    from .spec import load_spec
+    workers = args.workers or _workers_from_env()
+    macro = check_macro(args.description, with_layout=not args.no_layout)
+    load_spec()
+    out = check_out(args.out)
+    gone = tools.missing(tools_needed(with_layout=not args.no_layout, cell_netlist=macro.cell_netlist))
+    if gone:
+        raise IlbendError("; ".join(gone))
+    cache = args.cache or os.environ.get("ILBEND_CACHE") or None
+    if cache:
+        check_cache(cache, out)
+
+    def on_term(signum, frame):
+        raise _Signalled(signum)
+    old = signal.signal(signal.SIGTERM, on_term)
+    try:
+        run(macro, out, workers=workers, cache=cache, with_layout=not args.no_layout)
+    except (KeyboardInterrupt, _Signalled) as e:
+        signum = getattr(e, "signum", signal.SIGINT)
+        n = tools.stop_all()
+        print(f"ilbend: stopped by {signal.Signals(signum).name}: {n} tool run(s) ended; {out} is unchanged; "
+              f"the run's files are kept in {failed_path(out)}", file=sys.stderr)
+        return 128 + signum
+    except tools.Stopped as e:
+        print(f"ilbend: stopped: {e}", file=sys.stderr)
+        return 130
+    except IlbendError as e:
+        tools.stop_all()
+        print(f"ilbend: error: {e}", file=sys.stderr)
+        return EXIT_FAILED
+    finally:
+        signal.signal(signal.SIGTERM, old)
+    import json
+    this_run = json.loads((out / "run.json").read_text())
+    print((out / "report.md").read_text())
+    print(f"ngspice runs started: {this_run['ngspice_runs_started']} (the rest from the cache {this_run['cache']}); "
+          f"wall time {this_run['seconds']} s")
+    return 0
 
 
 if __name__ == "__main__":

@@ -2,7 +2,11 @@
 
 
 class IlbendError(Exception):
-    """Base class of every error that Ilbend raises on purpose."""
+    """Base class of every error that Ilbend raises on purpose.
+
+    `bad_input`: the error is in what the user gave (description, spec, --out, kit, tools): the
+    command line exits 2. Otherwise a run or a gate failed: it exits 1."""
+    bad_input = True
 
 
 class DescriptionError(IlbendError):
@@ -11,6 +15,14 @@ class DescriptionError(IlbendError):
     def __init__(self, field: str, problem: str, fix: str):
         self.field = field
         super().__init__(f"{field}: {problem}. Fix: {fix}")
+
+
+class SpecError(IlbendError):
+    """A timing spec field is invalid. `field` is the dotted path of the field in the spec."""
+
+    def __init__(self, field: str, problem: str, fix: str):
+        self.field = field
+        super().__init__(f"timing spec: {field}: {problem}. Fix: {fix}")
 
 
 class KitError(IlbendError):
@@ -22,7 +34,9 @@ class KitError(IlbendError):
 
 class RunError(IlbendError):
     """An external run (ngspice, Magic, netgen, OpenSTA, Yosys) failed or produced no measurement."""
+    bad_input = False
 
 
 class GateError(IlbendError):
     """A sign-off gate failed: a value is outside its tolerance."""
+    bad_input = False

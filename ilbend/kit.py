@@ -26,15 +26,37 @@ def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+# The kit files that every run reads (relative to the kit's root). A kit under $PDK_ROOT that lacks
+# one of them is a partial kit: `nokit`, naming the file, before any tool runs.
+REQUIRED_FILES = (
+    LIBRARY_FILES["legacy"],
+    "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+    "libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v",
+    "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+    "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds",
+    "libs.tech/magic/{name}.magicrc",
+    "libs.tech/magic/{name}.tcl",
+    "libs.tech/magic/{name}.tech",
+    "libs.tech/netgen/{name}_setup.tcl",
+    "libs.tech/klayout/drc/{name}_mr.drc",
+)
+
+
 @functools.lru_cache(maxsize=None)
 def open_kit(name: str) -> "Kit":
-    """The installed kit `name`; KitError ('nokit ...') if it is not one we know or it is not installed."""
+    """The installed kit `name`; KitError ('nokit ...') if it is not one we know, it is not installed,
+    or it lacks a file that Ilbend reads (the message names the first missing file)."""
     if not isinstance(name, str) or name not in KNOWN_KITS:
         raise KitError(f"kit {name!r} is not one Ilbend knows; known kits: {', '.join(KNOWN_KITS)} "
                        f"(field 'kit' of the description)")
     root = pdk_root() / name
-    if not (root / LIBRARY_FILES["legacy"]).is_file():
+    if not root.is_dir():
         raise KitError(f"kit {name} is not installed under $PDK_ROOT={pdk_root()}; install it or set PDK_ROOT")
+    for rel in REQUIRED_FILES:
+        f = root / rel.format(name=name)
+        if not f.is_file():
+            raise KitError(f"kit {name} under $PDK_ROOT={pdk_root()} is partial: {f} is missing; "
+                           f"reinstall the kit or set PDK_ROOT to a complete one")
     return Kit(name=name, root=root)
 
 
@@ -118,6 +140,17 @@ class Kit:
             elif line.strip() and not line.strip().startswith("*"):
                 lines.append(line.strip())
         return lines
+
+    def missing_model_file(self, which: str, section: str) -> Path | None:
+        """The first file that the library or its section `section` includes and the kit lacks, or
+        None (KitError if the section itself is missing)."""
+        if not self.library_file(which).is_file():
+            return self.library_file(which)
+        for line in self.model_includes(which, section):
+            m = re.match(r'^\.(?:include|lib)\s+"([^"]+)"', line)
+            if m and not Path(m.group(1)).is_file():
+                return Path(m.group(1))
+        return None
 
     def model_wrapper(self, which: str, section: str) -> str:
         """Text of a one-section model wrapper (absolute includes), with a header naming its source."""

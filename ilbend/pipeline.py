@@ -2,9 +2,9 @@
 
     python -m ilbend run tests/cases/macros/spine.yaml --out build/spine
 
-Outputs are written whole or not at all: everything goes to a temporary folder beside `out`,
-which replaces `out` only when every gate has passed. A failed gate raises GateError and leaves
-`out` as it was.
+Outputs are written whole or not at all: everything goes to a work folder beside `out`, which
+replaces `out` only when every gate has passed. A failed gate or tool leaves `out` as it was and
+keeps the work folder, every log and report, as `out.failed/` (ilbend.outdir).
 """
 from __future__ import annotations
 
@@ -12,7 +12,6 @@ import json
 import os
 import shutil
 import statistics
-import tempfile
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -21,17 +20,31 @@ from . import __version__, gates
 from .characterise import ArcSpec, characterise_kit_cell, macro_header
 from .cells import read_header, sensitising_values
 from .decks import path_stages_job
-from .describe import Macro, load_macro
+from .describe import DRIVER_DATA_PIN, Macro, load_macro
 from .errors import GateError
 from .flow import characterise_macro, held_out_gate, kit_instance_subset, models_for, resistor_stage
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS
+from .outdir import work_folder
 from .reference import errors_against_kit
 from .spec import corner as spec_corner
 from .spec import load_spec
 from .tables import Library, arc_value
 
 NET = "rfar"    # the Verilog/SPEF net that joins the driver's output to the receiver's input
+
+
+def tools_needed(with_layout: bool = True, with_signoff: bool = True, cell_netlist: str = "extracted") -> list[str]:
+    """The external tools a run uses (ilbend.tools names), checked before any of them runs.
+    Magic also extracts the cells when cell_netlist is 'extracted', with or without a layout."""
+    need = ["ngspice"]
+    if with_layout or cell_netlist == "extracted":
+        need.append("magic")
+    if with_layout:
+        need += ["klayout", "netgen"]
+    if with_signoff:
+        need += ["sta", "yosys"]
+    return need
 
 
 def default_workers() -> int:
@@ -76,21 +89,23 @@ def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> 
     return out
 
 
-def run(description: str | Path, out: str | Path, workers: int | None = None, cache: str | Path | None = None,
+def run(description: str | Path | Macro, out: str | Path, workers: int | None = None, cache: str | Path | None = None,
         with_layout: bool = True, with_signoff: bool = True) -> dict:
-    """Run the whole flow for one macro; returns the report dict (also out/report.json)."""
+    """Run the whole flow for one macro (a description file or a Macro already checked); returns the
+    report dict (also out/report.json). `out` is replaced whole when every gate passes; a failed run
+    is kept as OUT.failed/ (ilbend.outdir.work_folder)."""
     t_start = time.time()
-    macro = load_macro(description)
+    macro = description if isinstance(description, Macro) else load_macro(description)
     spec = load_spec()
     corner = spec_corner(macro.corner, spec)
     out = Path(out).resolve()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.tmp-", dir=out.parent))
     cache = Path(cache) if cache else out.parent / ".ilbend-cache"
-    report: dict = {"macro": macro.name, "description": str(description), "corner": asdict(corner),
-                    "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}"}
-    try:
-        with JobPool(cache / "ngspice", tmp / "run", workers=workers or default_workers()) as pool:
+    workers = workers or default_workers()
+    report: dict = {"macro": macro.name, "description": str(macro.source or macro.name), "corner": asdict(corner),
+                    "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
+                    "settings": settings(macro, with_layout)}
+    with work_folder(out) as tmp:
+        with JobPool(cache / "ngspice", tmp / "run", workers=workers) as pool:
             length, wire_caps = None, None
             if with_layout:
                 lay = layout_stage(macro, tmp)
@@ -135,9 +150,9 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
             report["cells"] = cells_report(cell_models, cell_held, macro, spec, corner)
             stages = stage_times(pool, macro, corner, spec, dut, macro_model)
             report["path_stages_ns"] = stages
-            report["ngspice_runs"] = pool.started
+            this_run = {"ngspice_runs_started": pool.started, "workers": workers, "cache": str(cache)}
         files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
-                             wire_caps, stages)
+                             wire_caps, stages, report["settings"])
         # the fitted tables and the measurements the gates used, for re-checking without ngspice
         (tmp / "models").mkdir(exist_ok=True)
         Library(macro.name, corner, [macro_model]).to_json(tmp / "models" / f"{macro.name}.json")
@@ -147,18 +162,34 @@ def run(description: str | Path, out: str | Path, workers: int | None = None, ca
         report["files"] = {k: str(out / Path(v).relative_to(tmp)) for k, v in files.items()}
         if with_signoff:
             report["signoff"] = signoff(tmp, macro, spec, files, stages, macro_model)
-        report["seconds"] = round(time.time() - t_start, 1)
-        (tmp / "report.json").write_text(json.dumps(report, indent=1, default=str))
+        # report.json and report.md hold only what the inputs determine (two runs give the same
+        # bytes); what differs from run to run (wall time, runs started, cache hits) is in run.json
+        (tmp / "report.json").write_text(json.dumps(report, indent=1, default=str, sort_keys=True) + "\n")
         (tmp / "report.md").write_text(report_markdown(report))
+        this_run["seconds"] = round(time.time() - t_start, 1)
+        (tmp / "run.json").write_text(json.dumps(this_run, indent=1, sort_keys=True) + "\n")
         for scratch in ("run",):
             shutil.rmtree(tmp / scratch, ignore_errors=True)
-        if out.exists():
-            shutil.rmtree(out)
-        os.rename(tmp, out)
         return report
-    except BaseException:
-        shutil.rmtree(tmp, ignore_errors=True)
-        raise
+
+
+def settings(macro: Macro, with_layout: bool) -> dict:
+    """What the run used, and which of it the description left to a default: written into the report
+    and every output's header."""
+    return {"corner": macro.corner, "model_library": macro.model_library, "cell_netlist": macro.cell_netlist,
+            "supplies": {"power": macro.power, "ground": macro.ground}, "head": macro.resistor.head,
+            "layout": "drawn, extracted and checked" if with_layout else "none (--no-layout)",
+            "defaults_used": dict(sorted(macro.defaults_used.items()))}
+
+
+def settings_line(s: dict) -> str:
+    """The settings as one header line, each default marked '(default)'."""
+    d = s["defaults_used"]
+    mark = lambda key: " (default)" if key in d else ""
+    return (f"corner {s['corner']}{mark('corner')}, model_library {s['model_library']}{mark('model_library')}, "
+            f"cell_netlist {s['cell_netlist']}{mark('cell_netlist')}, supplies {s['supplies']['power']}"
+            f"{mark('ports.power')}/{s['supplies']['ground']}{mark('ports.ground')}, head {s['head']}"
+            f"{mark('resistor.head')}, layout {s['layout']}")
 
 
 def _plain(x):
@@ -171,10 +202,14 @@ def _plain(x):
 def cells_report(cell_models, cell_held, macro: Macro, spec: dict, corner) -> dict:
     """Held-out worst errors and medians against the kit's tables (the gates are in the tests)."""
     out = {}
-    kit_lib = macro.kit.kit_liberty(spec["corners"][corner.name]["kit_liberty"])
+    kit_name = spec["corners"][corner.name].get("kit_liberty")     # the spec names none for hh and ll
     for cm in cell_models:
         rec = {"held_out_worst_ns": held_out_report(cm, cell_held[cm.name], spec)}
-        errs = errors_against_kit(cm, kit_lib)
+        if not kit_name:
+            rec["kit_median_error"] = rec["kit_median_signed"] = {}
+            out[cm.name] = rec
+            continue
+        errs = errors_against_kit(cm, macro.kit.kit_liberty(kit_name))
         rec["kit_median_error"] = {k: statistics.median(abs(e) for e in v) for k, v in errs.items() if v}
         rec["kit_median_signed"] = {k: statistics.median(v) for k, v in errs.items() if v}
         out[cm.name] = rec
@@ -198,7 +233,7 @@ def held_out_report(model, held: dict, spec: dict) -> dict:
 
 
 def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_models, line, c_line_f: float,
-                 cload_f: float, wire_caps: dict | None, stages: dict) -> dict:
+                 cload_f: float, wire_caps: dict | None, stages: dict, run_settings: dict) -> dict:
     """Liberty (macro; cells), SPEF (ladder; pi), SDF (flat; hierarchical), Verilog, SDC."""
     from .liberty.writer import write_liberty
     from .netlist.verilog_writer import MacroNetlist, write_macro_verilog, write_top_verilog
@@ -206,9 +241,10 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .sdc.writer import write_sdc
     from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
-            "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)"}
-    # every output names the model library and corner that produced its numbers
-    program = f"ilbend {__version__}: ngspice, {prov['model_library']}"
+            "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)",
+            "settings": settings_line(run_settings)}
+    # every output names the model library, corner and settings that produced its numbers
+    program = f"ilbend {__version__}: ngspice, {prov['model_library']}; {prov['settings']}"
     sdf_kw = dict(program=program, version=__version__, process=corner.fet, voltage=corner.vdd_v,
                   temperature=corner.temperature_c)
     files = {}
@@ -248,10 +284,9 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
                   for key, st in stages.items()]
     # hierarchical: the data path stage by stage (the driver's data input A; the other input is the
     # isolation control): driver A -> rnear, the wire rnear -> rfar, receiver rfar -> its output
-    drv_in = "A"
     rcv_out = next(pin for pin, port in macro.receiver.connect.items() if port == macro.outputs[0])
-    a = stages[f"{macro.driver.connect[drv_in]}->{macro.outputs[0]}"]
-    drv_paths = [IoPath(drv_in, nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0]))]
+    a = stages[f"{macro.data_port}->{macro.outputs[0]}"]
+    drv_paths = [IoPath(DRIVER_DATA_PIN, nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0]))]
     wire = Interconnect(f"u_drv/{nl.driver_out}", f"u_rcv/{nl.receiver_in}",
                         triple(a["rfar_rise"][0] - a["rnear_rise"][0]), triple(a["rfar_fall"][0] - a["rnear_fall"][0]))
     rcv_paths = [IoPath(nl.receiver_in, rcv_out, triple(a["out_rise"][0] - a["rfar_rise"][0]),
@@ -271,7 +306,7 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_
     from .signoff.spec_check import check_liberty, check_sdc
     from .signoff.sta import run_sta, gate_sta
     from .signoff.yosys import check_liberty as yosys_check
-    a = next(v for k, v in stages.items() if k.startswith("A->"))
+    a = stages[f"{macro.data_port}->{macro.outputs[0]}"]
     ref_rise, ref_fall = a["out_rise"][0], a["out_fall"][0]
     out = {"reference_ns": {"rise": ref_rise, "fall": ref_fall}}
     top = f"{macro.name}_top"
@@ -285,7 +320,8 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_
             "hier_sdf": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
                              sdf=files["sdf_hier"])}
     for name, kw in runs.items():
-        r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name, **kw)
+        r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name, from_port=macro.data_port, to_port=macro.outputs[0],
+                    **kw)
         try:
             err = gate_sta(r, ref_rise, ref_fall, spec["tolerances"]["transistor_path_worst"]["relative"])
         except GateError as e:
@@ -345,7 +381,10 @@ def report_markdown(r: dict) -> str:
         lines.append(f"- {k}: {v * 1e3:.2f} ps")
     lines += ["", f"## Cells against the kit's tables (median |error|, {r.get('cell_netlist')} netlists)", ""]
     for c, rec in r["cells"].items():
+        if not rec["kit_median_error"]:
+            lines.append(f"- {c}: the spec names no kit Liberty at this corner")
+            continue
         worst = max(rec["kit_median_error"].values())
         lines.append(f"- {c}: worst table median {100 * worst:.1f} %")
-    lines += ["", f"ngspice runs started: {r.get('ngspice_runs')}; wall time {r.get('seconds')} s", ""]
+    lines += ["", f"Settings: {settings_line(r['settings'])}.", ""]
     return "\n".join(lines)

@@ -52,9 +52,30 @@ def test_outputs_written_whole(spine_run):
     for key, path in report["files"].items():
         assert Path(path).is_file() and Path(path).stat().st_size > 0, key
     assert (out / "report.md").is_file() and (out / "report.json").is_file()
-    assert not list(out.parent.glob(".out.tmp-*")), "a temporary output folder was left behind"
+    assert not list(out.parent.glob(".out.ilbend-*")), "a work or aside folder was left behind"
     lib = Path(report["files"]["macro_liberty"]).read_text()
     assert "sky130.lib.spice section tt" in lib          # which model library produced the numbers
+
+
+def test_settings_in_report_and_headers(spine_run):
+    """The settings the run used are written into the report and every output's header."""
+    report, out = spine_run
+    want = ("corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, "
+            "layout drawn, extracted and checked")
+    assert report["settings"]["corner"] == "tt" and report["settings"]["defaults_used"] == {}
+    assert json.loads((out / "report.json").read_text())["settings"] == report["settings"]
+    for key in ("macro_liberty", "cells_liberty", "spef_ladder", "spef_pi", "sdf_flat", "sdf_hier"):
+        assert want in Path(report["files"][key]).read_text(), key
+    assert want in (out / "report.md").read_text()
+    run = json.loads((out / "run.json").read_text())      # (the session's cache may hold every run already)
+    assert set(run) == {"ngspice_runs_started", "workers", "cache", "seconds"} and run["seconds"] > 0
+
+
+def test_report_json_is_sorted_and_stable(spine_run):
+    report, out = spine_run
+    text = (out / "report.json").read_text()
+    assert text == json.dumps(json.loads(text), indent=1, sort_keys=True) + "\n"
+    assert "seconds" not in text and "ngspice_runs" not in text       # those differ run to run: run.json
 
 
 def test_kit_unchanged(spine_run, kit_stamp):

@@ -11,9 +11,9 @@ node n the load pin, nodes 1..n-1 are `net:k`. Units: *T_UNIT 1 NS, *C_UNIT 1 PF
 """
 from __future__ import annotations
 
-import datetime
 from pathlib import Path
 
+from ..stamp import output_date
 from ..tables import RcNet
 from .rc_models import line_moments, pi_from_moments, total_cap_pf
 
@@ -58,7 +58,7 @@ def write_spef(design: str, nets: list[RcNet], path: str | Path, cell_of: dict[s
     (a net whose driver or load instance is "" is connected to that port). With name_map=True every
     net and instance name is written through *NAME_MAP as *1, *2, ... Units ns, pF, kohm."""
     cell_of = cell_of or {}
-    date = date or datetime.datetime.now().strftime("%a %b %d %H:%M:%S %Y")
+    date = date or output_date()
     names: dict[str, str] = {}
 
     def m(name: str) -> str:

@@ -6,9 +6,10 @@ Instance paths use the hierarchy divider '/'.
 """
 from __future__ import annotations
 
-import datetime
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ..stamp import output_date
 
 Triple = tuple[float, float, float]
 
@@ -53,7 +54,7 @@ def sdf_text(design: str, cells: list[SdfCell], timescale: str = "1ns", program:
              version: str = "0", date: str | None = None, voltage: float | None = None,
              temperature: float | None = None, process: str | None = None) -> str:
     """The SDF 3.0 text (see write_sdf)."""
-    date = date or datetime.datetime.now().strftime("%a %b %d %H:%M:%S %Y")
+    date = date or output_date()
     L = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")', f'  (DATE "{date}")',
          '  (VENDOR "Ilbend")', f'  (PROGRAM "{program}")', f'  (VERSION "{version}")', "  (DIVIDER /)"]
     if voltage is not None:

@@ -1,0 +1,68 @@
+"""The command line's early errors: --workers and $ILBEND_WORKERS outside 1 to 4 x cores, and a
+missing tool named with the command that installs it; each exits 2 with one line and no traceback,
+before any tool runs (so no output folder appears)."""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from ilbend.__main__ import max_workers, workers_arg
+from ilbend.tools import TOOLS
+
+REPO = Path(__file__).resolve().parent.parent
+SPINE = REPO / "tests" / "cases" / "macros" / "spine.yaml"
+
+
+def ilbend(*args, env=None):
+    e = dict(os.environ, **(env or {}))
+    return subprocess.run([sys.executable, "-m", "ilbend", *args], cwd=REPO, env=e, capture_output=True, text=True)
+
+
+def test_workers_limits_are_accepted():
+    assert workers_arg("1") == 1 and workers_arg(str(max_workers())) == max_workers()
+    assert max_workers() == 4 * os.cpu_count()
+
+
+@pytest.mark.parametrize("text", ["0", "-1", str(4 * os.cpu_count() + 1), "two", "1.5"])
+def test_workers_outside_the_range_fail(text):
+    with pytest.raises(argparse.ArgumentTypeError):
+        workers_arg(text)
+
+
+@pytest.mark.parametrize("text", ["0", str(4 * os.cpu_count() + 1)])
+def test_cli_workers_out_of_range(tmp_path, text):
+    p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--workers", text)
+    assert p.returncode == 2 and "--workers" in p.stderr and "Traceback" not in p.stderr
+    assert not (tmp_path / "o").exists()
+
+
+def test_env_workers_out_of_range(tmp_path):
+    p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), env={"ILBEND_WORKERS": "-1"})
+    assert p.returncode == 2 and "ILBEND_WORKERS" in p.stderr and "Traceback" not in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("tool", sorted(TOOLS))
+def test_missing_tool_is_named_with_its_install_command(tmp_path, tool):
+    p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), env={TOOLS[tool].env: "no-such-tool-here"})
+    assert p.returncode == 2, p.stderr
+    assert TOOLS[tool].name in p.stderr and TOOLS[tool].install.split(" so ")[0] in p.stderr
+    assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "o").exists()
+
+
+@pytest.mark.parametrize("kind", ["file", "unwritable"])
+def test_cache_that_cannot_be_written(tmp_path, kind):
+    if kind == "file":
+        cache = tmp_path / "cache"
+        cache.write_text("not a folder")
+    else:
+        cache = Path("/proc/ilbend-cache")       # no one, root included, makes a folder there
+    p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--cache", str(cache))
+    assert p.returncode == 2 and "--cache" in p.stderr and "Traceback" not in p.stderr
+    assert not (tmp_path / "o").exists()

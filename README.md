@@ -18,25 +18,51 @@ Run the tests (this is what `.ci/run` calls, after printing `NOT_YET_MET.md`):
 
 The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), used read-only. The timing spec is read
 from `../shared/spec/timing.yaml` beside the repository (or `$ILBEND_SPEC`). `--workers N` (or
-`$ILBEND_WORKERS`) sets how many single-threaded ngspice runs go at once (default: the cores).
+`$ILBEND_WORKERS`) sets how many single-threaded ngspice runs go at once: 1 to 4 x the cores
+(default: the cores). `--cache DIR` (or `$ILBEND_CACHE`) is the ngspice result cache (default:
+`.ilbend-cache` beside `--out`); runs may share it.
+
+`python -m ilbend check DESCRIPTION [--no-layout]` rejects everything that `run` would reject from
+the description alone (schema, kit, cells, ports and pin plan, the resistor's geometry rules, the
+layout's restrictions, the spec) and runs no tool.
+
+### Errors, exit codes and what is kept
+
+| exit | when |
+|---|---|
+| 0 | every gate passed; `--out` was replaced whole |
+| 2 | bad input, found before any tool runs: the description or the spec (one line: file, line and column, the field, the fix), `--out`, `--cache`, `--workers`, a missing tool (named with the command that installs it), an unknown or partial kit (`nokit`, naming the missing file) |
+| 1 | a tool or a gate failed: `--out` is unchanged, the work folder with every log is kept as `OUT.failed/`, and the message names the file to read there |
+| 130, 143 | stopped by Ctrl-C or SIGTERM: every child process is ended (within 2 s), one line is printed, the work folder is kept as `OUT.failed/` |
+
+`--out` must be new, empty, or a folder that Ilbend wrote (it holds the marker `.ilbend-output`
+listing its files, and nothing else); `""`, `.`, `/`, the home or current folder, a folder holding
+one of them, the kit, or a file are refused. The new tree is written beside OUT and swapped in
+(old OUT renamed aside, new one renamed in, old one removed); work folders of killed runs are
+removed on the next run; folders get the user's umask. Any path works, spaces, `[`, `$` and
+"nolog" included: the tools run in their work folders with plain relative paths.
+
+SPEF and SDF carry no wall-clock date (`$SOURCE_DATE_EPOCH` sets one), `report.json` has sorted
+keys, and both it and `report.md` hold only what the inputs determine: two runs give the same bytes.
+What differs from run to run (wall time, ngspice runs started, cache) is in `run.json`.
 
 ## What the main job does (one module a stage; data flows one way)
 
 | stage | module | what |
 |---|---|---|
-| description | `ilbend/describe.py`, `ilbend/kit.py` | load and validate the YAML; a W or L with a `u` suffix, an unknown material, a width that is not a flavour's, a zero or negative length, a U-turn count that does not fit the legs, and an unknown kit (`nokit`) are errors that name the field |
+| description | `ilbend/describe.py`, `ilbend/schema.py`, `ilbend/yamlio.py`, `ilbend/spec.py`, `ilbend/kit.py` | strict YAML (duplicated keys, syntax and decoding errors are one line with file, line and column) and a strict pydantic schema of the description and of the spec: unknown keys (with the nearest known name), types, NaN and inf, ranges and sizes; a W or L with a `u` suffix is rejected; `check_macro` adds the kit (`nokit`, partial kits), the cells' pins and the pin plan from the kit's headers, and the layout's geometry rules (also with `--no-layout`); defaults a description leaves out are recorded and written into the report and every output's header |
 | prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U = 2 × 0.558 + gap/W; f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, 6x faster to load) |
-| job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads; a failed run or a missing `.meas` raises |
+| job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
 | measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, ≥10-segment ladder, single instance), 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance), max_capacitance by the spec's rule, pin capacitances, held-out points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
 | sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the kit's shipped tables as a reference to compare against (never a source) |
-| orchestration | `ilbend/pipeline.py`, `ilbend/__main__.py` | runs the stages; writes `out/` whole or not at all (a temporary folder renamed into place) |
+| orchestration | `ilbend/pipeline.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
 
 Outputs in `--out`: `liberty/`, `spef/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, `drc/`, `extract/`,
 `lvs/`, `models/` (the fitted tables as JSON and the held-out measurements), `report.md`,
-`report.json`. A short sample is in `docs/samples/`.
+`report.json`, `run.json`, and the marker `.ilbend-output`. A short sample is in `docs/samples/`.
 
 ## Packages we use, and why
 
@@ -44,7 +70,8 @@ Outputs in `--out`: `liberty/`, `spef/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, 
 |---|---|
 | numpy | the fits (R and C against length), table arithmetic |
 | scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`) |
-| PyYAML | macro descriptions and the spec |
+| PyYAML | macro descriptions and the spec (a loader that rejects duplicated keys and keeps line and column) |
+| pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |
 | liberty-parser | reads Liberty back: the kit's shipped tables (reference) and our own output in tests |
 | klayout | reads the GDS to measure the legs and gap, plants the DRC sliver fault |
 | pytest, pytest-xdist | the tests |
@@ -61,6 +88,11 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
   `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine.
 - OpenSTA 3.1 needs `delay_model : table_lookup` before the cells, `*DESIGN_FLOW` in SPEF, and
   *D_NET (not *R_NET); the delay calculator is set before the first timing update.
+- Odd paths: netgen's `lvs` writes no text report when the report's path contains "nolog"
+  (`string first nolog` in its netgen.tcl); Magic's `save` into a folder whose path holds a space or
+  `[` writes into the current folder instead, and `addpath` splits at spaces; KLayout's DRC deck
+  reads a relative report path against the layout's folder; Yosys hands absolute paths to ABC, which
+  fails to rename its files in such a folder. Hence the fixed file names and relative paths.
 - The kit's cell netlist has no parasitic capacitance, so against the kit's tables ("plain") our
   cells are faster; see `NOT_YET_MET.md`.
 

@@ -3,6 +3,7 @@
  * Corner tt: fet tt, rc typical, 25 C, 1.8 V.
  * generator: ilbend
  * model_library: /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt
+ * settings: corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked
  * source: ngspice runs of the project (no shipped table copied)
  */
 library ("ilbend_cells_tt") {

@@ -1,8 +1,8 @@
 *SPEF "IEEE 1481-1998"
 *DESIGN "ilbend_spine"
-*DATE "Wed Dec 16 18:21:51 2026"
+*DATE "Thu Jan 01 00:00:00 1970"
 *VENDOR "Ilbend"
-*PROGRAM "ilbend 0.1.0: ngspice, /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt"
+*PROGRAM "ilbend 0.1.0: ngspice, /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt; corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked"
 *VERSION "0.1.0"
 *DESIGN_FLOW "PIN_CAP NONE"
 *DIVIDER /

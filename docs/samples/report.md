@@ -45,4 +45,4 @@ Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R
 - sky130_fd_sc_hd__lpflow_isobufsrc_1: worst table median 9.5 %
 - sky130_fd_sc_hd__lpflow_inputiso0p_1: worst table median 14.7 %
 
-ngspice runs started: 0; wall time 9.3 s
+Settings: corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked.

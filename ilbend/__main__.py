@@ -89,23 +89,17 @@ def main(argv=None) -> int:
         return EXIT_FAILED
 
 
-def check_cache(path: str, out) -> None:
-    """--cache: a folder outside --out (replacing OUT would delete it) that exists or can be made,
-    and that we can write in; checked before any tool runs."""
-    import tempfile
+def check_cache(path, out) -> None:
+    """--cache: outside --out (replacing OUT would delete it), and a cache that can be made and
+    written (jobs.Cache checks that); before any tool runs."""
     from pathlib import Path
+    from .jobs import Cache
+    from .pipeline import ngspice_cache
     p = Path(path).resolve()
     if p == out or out in p.parents:
         raise IlbendError(f"--cache {path}: is inside --out {out}, which a run replaces whole; put the cache "
                           f"elsewhere (or leave --cache out: it then lies beside --out)")
-    if p.exists() and not p.is_dir():
-        raise IlbendError(f"--cache {path}: is a file, not a folder; name a folder (or leave --cache out)")
-    try:
-        p.mkdir(parents=True, exist_ok=True)
-        tempfile.TemporaryFile(dir=p).close()
-    except OSError as e:
-        raise IlbendError(f"--cache {path}: cannot write there ({e.strerror or e}); name a folder you can write "
-                          f"(or leave --cache out)") from None
+    Cache(ngspice_cache(p))
 
 
 def _run(args) -> int:
@@ -113,7 +107,7 @@ def _run(args) -> int:
     from . import tools
     from .describe import check_macro
     from .outdir import check_out, failed_path
-    from .pipeline import run, tools_needed
+    from .pipeline import default_cache, run, tools_needed
     from .spec import load_spec
     workers = args.workers or _workers_from_env()
     macro = check_macro(args.description, with_layout=not args.no_layout)
@@ -122,9 +116,8 @@ def _run(args) -> int:
     gone = tools.missing(tools_needed(with_layout=not args.no_layout, cell_netlist=macro.cell_netlist))
     if gone:
         raise IlbendError("; ".join(gone))
-    cache = args.cache or os.environ.get("ILBEND_CACHE") or None
-    if cache:
-        check_cache(cache, out)
+    cache = args.cache or os.environ.get("ILBEND_CACHE") or default_cache(out)
+    check_cache(cache, out)
 
     def on_term(signum, frame):
         raise _Signalled(signum)

@@ -47,6 +47,16 @@ def tools_needed(with_layout: bool = True, with_signoff: bool = True, cell_netli
     return need
 
 
+def default_cache(out: Path) -> Path:
+    """The cache folder when neither --cache nor $ILBEND_CACHE names one: .ilbend-cache beside OUT."""
+    return Path(out).parent / ".ilbend-cache"
+
+
+def ngspice_cache(cache: Path) -> Path:
+    """Where the ngspice results lie in a cache folder."""
+    return Path(cache) / "ngspice"
+
+
 def default_workers() -> int:
     return int(os.environ.get("ILBEND_WORKERS", 0)) or max(1, os.cpu_count() or 1)
 
@@ -99,13 +109,13 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
     spec = load_spec()
     corner = spec_corner(macro.corner, spec)
     out = Path(out).resolve()
-    cache = Path(cache) if cache else out.parent / ".ilbend-cache"
+    cache = Path(cache) if cache else default_cache(out)
     workers = workers or default_workers()
     report: dict = {"macro": macro.name, "description": str(macro.source or macro.name), "corner": asdict(corner),
                     "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
                     "settings": settings(macro, with_layout)}
     with work_folder(out) as tmp:
-        with JobPool(cache / "ngspice", tmp / "run", workers=workers) as pool:
+        with JobPool(ngspice_cache(cache), tmp / "run", workers=workers) as pool:
             length, wire_caps = None, None
             if with_layout:
                 lay = layout_stage(macro, tmp)

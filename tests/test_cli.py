@@ -66,3 +66,10 @@ def test_cache_that_cannot_be_written(tmp_path, kind):
     p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--cache", str(cache))
     assert p.returncode == 2 and "--cache" in p.stderr and "Traceback" not in p.stderr
     assert not (tmp_path / "o").exists()
+
+
+def test_cache_inside_out_is_refused(tmp_path):
+    """Replacing OUT would delete a cache inside it."""
+    p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--cache", str(tmp_path / "o" / "cache"))
+    assert p.returncode == 2 and "--cache" in p.stderr and "inside --out" in p.stderr
+    assert not (tmp_path / "o").exists()

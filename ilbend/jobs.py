@@ -345,7 +345,8 @@ class JobPool:
         self.workers = workers or int(os.environ.get("ILBEND_WORKERS", 0)) or max(1, os.cpu_count() or 1)
         self.runner = NgspiceRunner(self.cache, self.run_dir)
         self._own = executor is None
-        self.executor = executor or cf.ThreadPoolExecutor(max_workers=self.workers, thread_name_prefix="ngspice")
+        self.executor = executor or cf.ThreadPoolExecutor(max_workers=self.workers, thread_name_prefix="ngspice",
+                                                          initializer=tools.quiet_worker_thread)
 
     def submit(self, job: Job) -> cf.Future:
         return self.executor.submit(self.runner.run, job)

@@ -138,6 +138,16 @@ def _signal_group(p: subprocess.Popen, sig: int) -> None:
         pass
 
 
+def quiet_worker_thread() -> None:
+    """Block SIGINT and SIGTERM in a worker thread (a thread pool's `initializer`).
+
+    The kernel hands a signal sent to the process to any thread that does not block it. Taken by
+    a worker thread, it only sets Python's flag, and the main thread, waiting on a future, would run
+    the handler only when that run ends (seconds later). Blocked in every worker, it reaches the
+    main thread, whose wait it interrupts at once."""
+    signal.pthread_sigmask(signal.SIG_BLOCK, {signal.SIGINT, signal.SIGTERM})
+
+
 def reset() -> None:
     """Allow runs again after stop_all (tests, or a library user who goes on after a stop)."""
     _stopping.clear()

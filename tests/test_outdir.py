@@ -139,7 +139,7 @@ def _check_out_as_another_user(out: Path) -> str:
 
 
 def test_a_parent_that_cannot_be_written_is_refused():
-    base = Path(tempfile.mkdtemp(prefix="ilbend-outdir-"))     # in /tmp: the other user reaches it
+    base = Path(tempfile.mkdtemp(prefix="ilbend-outdir-", dir="/tmp"))     # the other user reaches /tmp
     ro, rw = base / "read-only", base / "writable"
     try:
         base.chmod(0o755)

@@ -150,7 +150,7 @@ def run_both(gds: str | Path, top: str, outdir: str | Path, kit: Kit | None = No
     """Magic and KLayout DRC of one GDS, side by side (two processes); no gate."""
     from concurrent.futures import ThreadPoolExecutor
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=2, initializer=tools.quiet_worker_thread) as pool:
         m = pool.submit(magic_drc, gds, top, outdir, kit, tag=f"{prefix}magic_drc", gate=False)
         k = pool.submit(klayout_drc, gds, top, outdir, kit, tag=f"{prefix}klayout_drc", gate=False)
         return m.result(), k.result()

@@ -108,10 +108,8 @@ def _run(args) -> int:
     from .describe import check_macro
     from .outdir import check_out, failed_path
     from .pipeline import default_cache, run, tools_needed
-    from .spec import load_spec
     workers = args.workers or _workers_from_env()
-    macro = check_macro(args.description, with_layout=not args.no_layout)
-    load_spec()
+    macro = check_macro(args.description, with_layout=not args.no_layout)     # the spec too
     out = check_out(args.out)
     gone = tools.missing(tools_needed(with_layout=not args.no_layout, cell_netlist=macro.cell_netlist))
     if gone:

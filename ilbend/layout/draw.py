@@ -357,7 +357,7 @@ def _check_cells(macro: Macro):
 def check_drawable(macro: Macro, with_layout: bool = True) -> None:
     """The layout's rules on a description, run by `check` before any tool (DescriptionError names
     the field; only the kit's sky130A.tcl text is read): the resistor's geometry always (snake legs,
-    gap = the generator's res_spacing, the kit head), since a run without a layout predicts from the
+    gap = the generator's res_spacing, Magic's grid), since a run without a layout predicts from the
     same geometry; with a layout also the floorplan's restrictions (_check_cells)."""
     resistor_gencell(macro)
     if with_layout:

@@ -2,6 +2,8 @@
 
     python -m ilbend check DESCRIPTION            validate a description (everything `run` would reject)
     python -m ilbend run DESCRIPTION --out DIR    the main job on one macro
+    python -m ilbend squares FILE.json | --corner | --uturn --gap-over-width S
+                                                  squares of a film polygon (our Laplace solver), JSON
 
 Exit codes: 0 done; 2 bad input (description, spec, --out, --workers, a missing tool or kit),
 found before any tool runs; 1 a run or gate failed (the work folder is kept as OUT.failed/);
@@ -59,6 +61,13 @@ def _parser() -> argparse.ArgumentParser:
     c = sub.add_parser("check", help="validate a description: everything `run` would reject from it alone")
     c.add_argument("description")
     c.add_argument("--no-layout", action="store_true", help="check as `run --no-layout` would")
+    q = sub.add_parser("squares", help="squares of a film polygon between two terminal edges (Laplace solver)")
+    q.add_argument("polygon", nargs="?", help='JSON file: {"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]} (um)')
+    q.add_argument("--corner", action="store_true", help="the equal-width right-angle corner (its own squares)")
+    q.add_argument("--uturn", action="store_true", help="the U-turn of --gap-over-width (its own squares)")
+    q.add_argument("--gap-over-width", type=float, default=None, help="s/W of --uturn")
+    q.add_argument("--write-table", metavar="FILE", nargs="?", const="", default=None,
+                   help="solve and write the U-turn table (default: ilbend/data/uturn_squares.json)")
     return ap
 
 
@@ -80,6 +89,8 @@ def main(argv=None) -> int:
             m = check_macro(args.description, with_layout=not args.no_layout)
             print(f"{m.name}: ok ({m.resistor.flavour}, {len(m.resistor.legs_um)} legs)")
             return 0
+        if args.cmd == "squares":
+            return _squares(args)
         return _run(args)
     except IlbendError as e:
         print(f"ilbend: error: {e}", file=sys.stderr)
@@ -87,6 +98,32 @@ def main(argv=None) -> int:
     except OSError as e:              # the machine said no (disk full, permissions): one line, no traceback
         print(f"ilbend: error: {e.strerror or e}{': ' + str(e.filename) if e.filename else ''}", file=sys.stderr)
         return EXIT_FAILED
+
+
+def _squares(args) -> int:
+    """`squares`: exactly one of FILE.json, --corner, --uturn (with --gap-over-width), --write-table."""
+    import json
+    from . import squares as sq
+    chosen = [x for x, on in (("FILE.json", args.polygon is not None), ("--corner", args.corner),
+                               ("--uturn", args.uturn), ("--write-table", args.write_table is not None)) if on]
+    if len(chosen) != 1:
+        raise IlbendError(f"squares: give exactly one of FILE.json, --corner, --uturn, --write-table "
+                          f"(got {', '.join(chosen) or 'none'})")
+    if (args.gap_over_width is not None) != args.uturn:
+        raise IlbendError("squares: --gap-over-width S goes with --uturn (and --uturn needs it)")
+    if args.write_table is not None:
+        path = args.write_table or sq.TABLE_PATH
+        data = sq.write_uturn_table(path)
+        print(f"wrote {path}: corner {data['corner']['squares']:.5f}, {len(data['uturn'])} U-turn rows")
+        return 0
+    if args.corner:
+        result = sq.solve_shape(sq.corner_shape())
+    elif args.uturn:
+        result = sq.solve_shape(sq.uturn_shape(args.gap_over_width))
+    else:
+        result = sq.solve_squares(*sq.read_polygon_file(args.polygon))
+    print(json.dumps(result.as_dict()))
+    return 0
 
 
 def check_cache(path, out) -> None:

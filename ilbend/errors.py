@@ -40,3 +40,12 @@ class RunError(IlbendError):
 class GateError(IlbendError):
     """A sign-off gate failed: a value is outside its tolerance."""
     bad_input = False
+
+
+class GeometryError(IlbendError):
+    """A polygon or its terminals (the squares solver's input) are invalid. `field` names the part
+    (`polygon`, `polygon[3]`, `terminals[1]`, ...)."""
+
+    def __init__(self, field: str, problem: str, fix: str):
+        self.field = field
+        super().__init__(f"{field}: {problem}. Fix: {fix}")

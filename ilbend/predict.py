@@ -4,8 +4,10 @@
     f3dB = 2.43 / (2 pi R C)                                            (distributed line, Eq. 25.6)
 
 R_sq (ohm/sq), dW (um), R_h (ohm) and the capacitance per length are measured by our own ngspice
-runs of the kit device (`measure_device`), never typed in. For now N_U = 2 * 0.558 + gap / W
-(two corners plus the gap); the Laplace solver replaces it in a later issue.
+runs of the kit device (`measure_device`), never typed in. N_U, the squares of one U-turn at the
+macro's own gap/W, comes from our Laplace solver's table (ilbend/squares.py, ilbend/data/
+uturn_squares.json, PCHIP in gap/W); CORNER_SQUARES is the solver's equal-width corner from the
+same file.
 """
 from __future__ import annotations
 
@@ -20,8 +22,9 @@ from .decks import Models, resistor_cap_job, resistor_dc_job
 from .describe import Resistor
 from .errors import RunError
 from .jobs import JobPool
+from .squares import TABLE_PATH, table_corner_squares, uturn_squares_at
 
-CORNER_SQUARES = 0.558          # a right-angle corner of equal widths (chapter 25, Fig. 25.2)
+CORNER_SQUARES = table_corner_squares()     # a right-angle corner of equal widths, our solver's
 DISTRIBUTED_BW = 2.43           # omega*R*C at -3 dB of an open RC line
 LUMPED_PI_BW = 2.0              # the same for a pi model (C/2 at the far end)
 
@@ -90,8 +93,19 @@ def measure_device(pool: JobPool, models: Models, resistor: Resistor, temp_c: fl
 
 
 def uturn_squares(width_um: float, gap_um: float, corner_squares: float = CORNER_SQUARES) -> float:
-    """N_U, squares of one U-turn: two corners plus the gap (gap/W squares)."""
-    return 2 * corner_squares + gap_um / width_um
+    """N_U, squares of one U-turn of legs `width_um` wide, `gap_um` apart: the solver's table at
+    gap/W. A `corner_squares` other than the solver's corner (the planted fault "a corner counted as
+    a full square": 1.0) adds 2 * (corner_squares - CORNER_SQUARES), two corners per turn."""
+    return uturn_squares_at(gap_um / width_um) + 2 * (corner_squares - CORNER_SQUARES)
+
+
+def uturn_source(width_um: float, gap_um: float, corner_squares: float = CORNER_SQUARES) -> str:
+    """Where N_U comes from, in words, for the report."""
+    text = (f"Laplace solver table {TABLE_PATH.parent.name}/{TABLE_PATH.name}, PCHIP at gap/W = "
+            f"{gap_um / width_um:.5f}")
+    if corner_squares != CORNER_SQUARES:
+        text += f", + 2 x ({corner_squares:g} - {CORNER_SQUARES:.5f}) for corners counted as {corner_squares:g}"
+    return text
 
 
 @dataclass(frozen=True)
@@ -103,6 +117,8 @@ class Prediction:
     squares_legs: float
     squares_turns: float
     uturn_squares: float
+    uturn_squares_source: str        # where N_U came from (the solver's table, at the macro's gap/W)
+    corner_squares: float            # squares of one corner used (the solver's, or a planted fault's)
     head_ohm_total: float
     equivalent_length_um: float      # straight length of the kit device with the same R (for C and SPICE)
 
@@ -118,7 +134,11 @@ def predict(fig: DeviceFigures, resistor: Resistor, corner_squares: float = CORN
     square; heads dropped) can be shown to fail the gate."""
     w_eff = resistor.width_um + fig.width_bias_um
     squares_legs = resistor.straight_length_um / w_eff
-    n_u = uturn_squares(resistor.width_um, resistor.gap_um, corner_squares)
+    if resistor.uturns:
+        n_u = uturn_squares(resistor.width_um, resistor.gap_um, corner_squares)
+        source = uturn_source(resistor.width_um, resistor.gap_um, corner_squares)
+    else:
+        n_u, source = 0.0, "no U-turns"
     squares_turns = resistor.uturns * n_u
     head_total = 2 * fig.head_ohm if heads else 0.0
     r = fig.sheet_ohm_sq * (squares_legs + squares_turns) + head_total
@@ -126,7 +146,8 @@ def predict(fig: DeviceFigures, resistor: Resistor, corner_squares: float = CORN
     c = fig.cap_f_per_um * eq_len + fig.cap_heads_f
     return Prediction(r_ohm=r, c_f=c, f3db_hz=DISTRIBUTED_BW / (2 * math.pi * r * c),
                       squares_legs=squares_legs, squares_turns=squares_turns, uturn_squares=n_u,
-                      head_ohm_total=head_total, equivalent_length_um=eq_len)
+                      uturn_squares_source=source,
+                      corner_squares=corner_squares, head_ohm_total=head_total, equivalent_length_um=eq_len)
 
 
 def lumped_f3db_hz(r_ohm: float, c_f: float) -> float:

@@ -1,0 +1,578 @@
+"""Squares of a resistor film: our own finite-volume Laplace solver (chapter 25, Fig. 25.2).
+
+A film of unit sheet conductance fills a rectilinear polygon (axis-aligned edges, um). Two of its
+edges, the terminals, are held at 1 V and 0 V; no current crosses the other edges. The potential
+obeys Laplace's equation, and the number of squares is N = 1/I.
+
+Method. Cell-centred finite volumes on a tensor-product grid whose lines include every vertex
+coordinate, so each cell lies wholly inside or outside the film. Between consecutive vertex
+coordinates the cells are graded towards both ends, x = a + (b - a) g(t) with
+g(t) = t^q / (t^q + (1 - t)^q), q = 2 (cells shrink like t^2 towards every corner). The flux
+between two cells is (face length) x (potential difference) / (distance of the centres); at a
+terminal the distance is half a cell. The sparse system (scipy.sparse) is solved by conjugate
+gradients with a diagonal preconditioner, relative residual 1e-10, each mesh starting from the
+coarser mesh's potential; the currents through the two terminals must agree to 1e-7, and N = 1/P with P the power dissipated at 1 V (the quadratic
+form of the system, equal to I at the exact solution and in error only by the square of the solver's
+error).
+
+Refinement ladder and extrapolation. A fixed count of meshes (LEVELS = 5): the base mesh has about
+BASE_CELLS cells over the polygon's area (every interval between vertex coordinates at least one
+cell), and each level halves every cell in both directions (nested meshes). On a uniform mesh a
+re-entrant corner (potential ~ r^(2/3)) makes N converge only like h^(4/3), and the estimated order
+drifts with h (measured: 1.39, 1.37, 1.35 on the corner). The grading (q = 2 > 3/2 = 1/(2/3))
+resolves the corner singularity, and the cell-centred scheme is then second order: the order
+estimated from three successive meshes climbs to 2 (measured on the corner: 1.78, 1.93, 1.97).
+So N is extrapolated with the known order 2 from the two finest meshes (Richardson:
+N = N_f + (N_f - N_c)/3). The error estimate is the larger of (a) the change of that extrapolation
+from the previous pair of meshes and (b) its difference from the extrapolation with the order
+estimated from the three finest meshes. A straight strip is exact on every mesh (linear potential).
+
+Standard shapes (unit width W = 1): `corner_shape` (an equal-width right-angle L, arms counted from
+the terminal to the corner square) and `uturn_shape` (two legs of width W, gap s, joined by a
+W-high bar spanning 2W + s; legs counted from the terminal to the inner edge of the bar). Their own
+squares are N minus the straight squares. The U-turn table (ilbend/data/uturn_squares.json, written
+by `write_uturn_table`, `python -m ilbend squares --write-table`) gives N_U against s/W for the
+prediction, interpolated by PCHIP; CORNER_SQUARES and the table come from that file.
+
+Gates (GateError): a straight strip gives L/W within STRIP_REL_TOL (relative); the corner and the
+U-turn at s = W within the spec's tolerances.laplace (0.558 and 2.11, +-0.005 absolute); a whole
+serpentine body within BODY_REL_TOL (relative) of legs/W + n_U N_U.
+"""
+from __future__ import annotations
+
+import contextlib
+import ctypes
+import json
+import math
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+import scipy.interpolate
+import scipy.sparse
+import scipy.sparse.linalg
+
+from .errors import GateError, GeometryError, RunError
+
+LEVELS = 5                  # meshes in the refinement ladder; each halves every cell
+BASE_CELLS = 150            # cells of the base mesh over the polygon's area (about)
+GRADING = 2.0               # q of the grading towards the vertex coordinates
+CG_RTOL = 1e-10             # relative residual of conjugate gradients
+CG_MAX_ITER_PER_LINE = 50   # CG iteration limit: this many times (grid columns + rows)
+CURRENT_MISMATCH = 1e-7     # |I(1 V terminal) - I(0 V terminal)| / I after the solve
+
+STRIP_REL_TOL = 1e-4        # issue 6: a straight strip gives L/W within 1e-4, relative
+BODY_REL_TOL = 1e-3         # issue 6: the solved body within 0.1 % of legs/W + n_U N_U
+
+ARM_OVER_W = 4.0            # standard shapes: arms and legs 4 W long
+TABLE_PATH = Path(__file__).resolve().parent / "data" / "uturn_squares.json"
+TABLE_GAPS = (0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0,
+              1.25, 1.5, 1.75, 2.0, 2.5, 3.0)       # s/W of the table's rows
+
+
+# ------------------------------------------------------------------------------------ geometry
+def _fail(field: str, problem: str, fix: str):
+    raise GeometryError(field, problem, fix)
+
+
+def _point(value, field: str) -> tuple[float, float]:
+    if not isinstance(value, (list, tuple)) or len(value) != 2:
+        _fail(field, f"{value!r} is not a point", "give a point as [x, y] in um")
+    out = []
+    for v in value:
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            _fail(field, f"{v!r} is not a finite number", "give coordinates as plain numbers in um")
+        out.append(float(v))
+    return out[0], out[1]
+
+
+def _segments_touch(a, b) -> bool:
+    """Two axis-aligned closed segments share at least one point."""
+    (ax1, ay1), (ax2, ay2) = a
+    (bx1, by1), (bx2, by2) = b
+    return (max(min(ax1, ax2), min(bx1, bx2)) <= min(max(ax1, ax2), max(bx1, bx2)) and
+            max(min(ay1, ay2), min(by1, by2)) <= min(max(ay1, ay2), max(by1, by2)))
+
+
+def check_geometry(polygon, terminals) -> tuple[list[tuple[float, float]], tuple[int, int]]:
+    """Validate a film polygon and its two terminal edges; returns the vertices (a repeated first
+    vertex at the end dropped) and the indices of the terminal edges (edge k runs from vertex k to
+    vertex k+1). Raises GeometryError naming the field and the fix."""
+    if not isinstance(polygon, (list, tuple)):
+        _fail("polygon", f"is {type(polygon).__name__}, not a list of vertices", "give [[x, y], ...] in um")
+    pts = [_point(p, f"polygon[{k}]") for k, p in enumerate(polygon)]
+    if len(pts) > 1 and pts[0] == pts[-1]:
+        pts = pts[:-1]                     # an explicitly closed outline
+    if len(pts) < 4:
+        _fail("polygon", f"has {len(pts)} distinct vertices", "a rectilinear polygon needs at least 4")
+    n = len(pts)
+    edges = [(pts[k], pts[(k + 1) % n]) for k in range(n)]
+    for k, (p, q) in enumerate(edges):
+        where = "polygon" if k == n - 1 else f"polygon[{k}]"
+        if p == q:
+            _fail(f"polygon[{(k + 1) % n}]", f"repeats vertex {list(p)}: a zero-length edge",
+                  "remove the repeated vertex")
+        if p[0] != q[0] and p[1] != q[1]:
+            if k == n - 1:
+                _fail("polygon", f"does not close: the last vertex {list(p)} does not lead back to the first "
+                      f"{list(q)} along an axis", "list the vertices of a closed rectilinear outline "
+                      "(the last one on a horizontal or vertical line with the first)")
+            _fail(where, f"edge {list(p)} -> {list(q)} is neither horizontal nor vertical",
+                  "every edge of the film must be axis-aligned (add a vertex at the corner)")
+    # self-intersection: non-adjacent edges must not touch; adjacent edges must not fold back
+    for i in range(n):
+        for j in range(i + 1, n):
+            adjacent = j == i + 1 or (i == 0 and j == n - 1)
+            if adjacent:
+                a, b = (edges[i], edges[j]) if j == i + 1 else (edges[j], edges[i])
+                d1 = (a[1][0] - a[0][0], a[1][1] - a[0][1])
+                d2 = (b[1][0] - b[0][0], b[1][1] - b[0][1])
+                if d1[0] * d2[0] + d1[1] * d2[1] < 0:
+                    _fail("polygon", f"folds back on itself at vertex {list(a[1])}", "remove the spike")
+            elif _segments_touch(edges[i], edges[j]):
+                _fail("polygon", f"intersects itself: edge {i} ({list(edges[i][0])} -> {list(edges[i][1])}) "
+                      f"touches edge {j} ({list(edges[j][0])} -> {list(edges[j][1])})",
+                      "give a simple outline (no crossing or touching edges)")
+    if not isinstance(terminals, (list, tuple)) or len(terminals) != 2:
+        _fail("terminals", "is not a list of two edges", "give [[[x1, y1], [x2, y2]], [[x3, y3], [x4, y4]]]")
+    found = []
+    for t, term in enumerate(terminals):
+        field = f"terminals[{t}]"
+        if not isinstance(term, (list, tuple)) or len(term) != 2:
+            _fail(field, f"{term!r} is not an edge", "give an edge as its two end points [[x1, y1], [x2, y2]]")
+        a, b = _point(term[0], f"{field}[0]"), _point(term[1], f"{field}[1]")
+        hit = [k for k, (p, q) in enumerate(edges) if {p, q} == {a, b}]
+        if not hit:
+            _fail(field, f"{list(a)} -> {list(b)} is not an edge of the polygon",
+                  "give the two end vertices of one of the polygon's edges")
+        found.append(hit[0])
+    if found[0] == found[1]:
+        _fail("terminals", f"both are edge {found[0]}", "the 1 V and the 0 V terminal must be different edges")
+    if _segments_touch(edges[found[0]], edges[found[1]]):
+        _fail("terminals", "the two terminal edges touch (their current would be infinite)",
+              "choose two edges that share no vertex")
+    return pts, (found[0], found[1])
+
+
+def read_polygon_file(path: str | Path) -> tuple[list, list]:
+    """Polygon and terminals from a JSON file {"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]}
+    (um); a missing file, bad JSON or a wrong key is a GeometryError naming it."""
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise GeometryError(str(p), f"cannot be read ({getattr(e, 'strerror', None) or e})",
+                            "give a readable JSON file") from None
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as e:
+        raise GeometryError(str(p), f"is not JSON: {e.msg} at line {e.lineno}, column {e.colno}",
+                            'write {"polygon": [[x, y], ...], "terminals": [[[x1, y1], [x2, y2]], [...]]}') from None
+    if not isinstance(data, dict):
+        raise GeometryError(str(p), f"holds a {type(data).__name__}, not an object",
+                            'write {"polygon": [...], "terminals": [...]}')
+    unknown = sorted(set(data) - {"polygon", "terminals"})
+    if unknown:
+        raise GeometryError(f"{p}: {unknown[0]}", "is not a known key", "use only polygon and terminals")
+    for key in ("polygon", "terminals"):
+        if key not in data:
+            raise GeometryError(f"{p}: {key}", "is missing", f"add {key}")
+    return data["polygon"], data["terminals"]
+
+
+# ------------------------------------------------------------------------------------ the solver
+@contextlib.contextmanager
+def _one_blas_thread():
+    """Conjugate gradients spend their time in numpy's dot products, which OpenBLAS spreads over
+    every core for vectors longer than 10 000; on a shared machine the thread wake-ups made the
+    finest mesh 60 times slower (52 s against 0.84 s, measured on the corner under load). Hold the
+    calling thread's BLAS to one thread while solving (OpenBLAS's thread-local setter, in every
+    loaded OpenBLAS); where there is none nothing changes."""
+    setters = []
+    try:
+        with open("/proc/self/maps") as f:
+            libs = sorted({line.split()[-1] for line in f if "openblas" in line and ".so" in line})
+        for lib in libs:
+            fn = getattr(ctypes.CDLL(lib), "openblas_set_num_threads_local", None)
+            if fn is not None:
+                setters.append(fn)
+    except OSError:
+        setters = []
+    old = [fn(1) for fn in setters]          # numpy's and scipy's copies alike
+    try:
+        yield
+    finally:
+        for fn, n in zip(setters, old):
+            fn(n)
+
+
+def _graded(n: int) -> np.ndarray:
+    """n + 1 node positions in [0, 1], graded towards both ends (q = GRADING)."""
+    t = np.arange(n + 1) / n
+    return t ** GRADING / (t ** GRADING + (1 - t) ** GRADING)
+
+
+def _nodes(coords: list[float], h0: float, level: int) -> np.ndarray:
+    out = [coords[0]]
+    for a, b in zip(coords, coords[1:]):
+        n = max(1, round((b - a) / h0)) * 2 ** level
+        out.extend(a + (b - a) * _graded(n)[1:])
+    return np.array(out)
+
+
+def _area(pts) -> float:
+    return 0.5 * abs(sum(x1 * y2 - x2 * y1 for (x1, y1), (x2, y2) in zip(pts, pts[1:] + pts[:1])))
+
+
+@dataclass(frozen=True)
+class Field:
+    """The potential (V) on one mesh: cell edges xn, yn (um), V[i, j] of cell (i, j), NaN outside."""
+    xn: np.ndarray
+    yn: np.ndarray
+    v: np.ndarray
+    squares: float
+    cg_iterations: int
+
+
+def _solve_mesh(pts, edges, terms, h0: float, level: int, guess: np.ndarray | None) -> Field:
+    xs, ys = sorted({p[0] for p in pts}), sorted({p[1] for p in pts})
+    xn, yn = _nodes(xs, h0, level), _nodes(ys, h0, level)
+    xc, yc = (xn[1:] + xn[:-1]) / 2, (yn[1:] + yn[:-1]) / 2
+    dx, dy = np.diff(xn), np.diff(yn)
+    X, Y = np.meshgrid(xc, yc, indexing="ij")
+    inside = np.zeros(X.shape, bool)
+    for (x1, y1), (x2, y2) in edges:            # even-odd rule with the vertical edges
+        if x1 == x2:
+            inside ^= (X < x1) & (Y > min(y1, y2)) & (Y < max(y1, y2))
+    n = int(inside.sum())
+    idx = np.full(inside.shape, -1)
+    idx[inside] = np.arange(n)
+    diag = np.zeros(n)
+    rows, cols, vals = [], [], []
+    for axis in (0, 1):
+        both = (inside[:-1, :] & inside[1:, :]) if axis == 0 else (inside[:, :-1] & inside[:, 1:])
+        i, j = np.nonzero(both)
+        if axis == 0:
+            g, a, b = dy[j] / (xc[i + 1] - xc[i]), idx[i, j], idx[i + 1, j]
+        else:
+            g, a, b = dx[i] / (yc[j + 1] - yc[j]), idx[i, j], idx[i, j + 1]
+        rows += [a, b]
+        cols += [b, a]
+        vals += [-g, -g]
+        np.add.at(diag, a, g)
+        np.add.at(diag, b, g)
+    g_term = []
+    for (x1, y1), (x2, y2) in terms:
+        gt = np.zeros(n)
+        if x1 == x2:       # vertical terminal: cells left and right of node x1 (one side is inside)
+            k = int(np.searchsorted(xn, x1))
+            rows_j = np.nonzero((yc > min(y1, y2)) & (yc < max(y1, y2)))[0]
+            for i in (k - 1, k):
+                if 0 <= i < len(xc):
+                    sel = rows_j[inside[i, rows_j]]
+                    np.add.at(gt, idx[i, sel], dy[sel] / (dx[i] / 2))
+        else:
+            k = int(np.searchsorted(yn, y1))
+            cols_i = np.nonzero((xc > min(x1, x2)) & (xc < max(x1, x2)))[0]
+            for j in (k - 1, k):
+                if 0 <= j < len(yc):
+                    sel = cols_i[inside[cols_i, j]]
+                    np.add.at(gt, idx[sel, j], dx[sel] / (dy[j] / 2))
+        g_term.append(gt)
+        diag += gt
+    if n == 0 or not g_term[0].any() or not g_term[1].any():
+        raise RunError("squares: the mesh puts no film cell against a terminal (is the polygon inside out?)")
+    a_mat = scipy.sparse.csr_matrix((np.concatenate(vals + [diag]),
+                                     (np.concatenate(rows + [np.arange(n)]), np.concatenate(cols + [np.arange(n)]))),
+                                    shape=(n, n))
+    precond = scipy.sparse.diags(1.0 / diag)
+    x0 = None
+    if guess is not None:          # nested meshes: fine cell (i, j) lies in coarse cell (i//2, j//2)
+        x0 = np.repeat(np.repeat(guess, 2, axis=0), 2, axis=1)[inside]
+        x0 = np.nan_to_num(x0, nan=0.5)
+    count = [0]
+
+    def step(_):
+        count[0] += 1
+    maxiter = CG_MAX_ITER_PER_LINE * (len(xc) + len(yc))
+    with _one_blas_thread():
+        v, info = scipy.sparse.linalg.cg(a_mat, g_term[0], x0=x0, rtol=CG_RTOL, atol=0.0, maxiter=maxiter,
+                                         M=precond, callback=step)
+    if info != 0:
+        raise RunError(f"squares: conjugate gradients did not converge in {maxiter} iterations "
+                       f"({n} cells, level {level})")
+    i1, i0 = float(np.sum(g_term[0] * (1 - v))), float(np.sum(g_term[1] * v))
+    if not (i1 > 0 and i0 > 0) or abs(i1 - i0) > CURRENT_MISMATCH * (i1 + i0) / 2:
+        raise RunError(f"squares: terminal currents disagree ({i1:.9g} against {i0:.9g}, level {level})")
+    # the power at 1 V (= I) from the quadratic form: its error is the square of the solver's error
+    power = float(v @ (a_mat @ v) - 2 * (g_term[0] @ v) + g_term[0].sum())
+    full = np.full(inside.shape, np.nan)
+    full[inside] = v
+    return Field(xn=xn, yn=yn, v=full, squares=1.0 / power, cg_iterations=count[0])
+
+
+@dataclass(frozen=True)
+class Mesh:
+    """One mesh of the ladder: its level, film cells, grid lines and squares."""
+    level: int
+    cells: int
+    columns: int
+    rows: int
+    squares: float
+    cg_iterations: int
+
+
+@dataclass(frozen=True)
+class SquaresResult:
+    """N (extrapolated), its error estimate, the order estimated from the three finest meshes (None
+    when the meshes agree to rounding) and N on every mesh. `offset` has been subtracted from every
+    N (the straight squares of a standard shape; 0 for a polygon)."""
+    squares: float
+    error: float
+    order: float | None
+    meshes: tuple[Mesh, ...]
+    offset: float = 0.0
+
+    def as_dict(self) -> dict:
+        return {"squares": self.squares, "error": self.error, "order": self.order, "offset": self.offset,
+                "meshes": [asdict(m) for m in self.meshes]}
+
+
+def _extrapolate(values: list[float]) -> tuple[float, float, float | None]:
+    """Richardson with order 2 on the two finest values; the error estimate and the estimated order
+    (see the module docstring)."""
+    n = values
+    scale = max(abs(n[-1]), 1.0)
+    d_fine = n[-1] - n[-2]
+    if abs(d_fine) <= 1e-9 * scale:          # exact on every mesh (a strip): nothing to extrapolate
+        return n[-1], abs(d_fine), None
+    best = n[-1] + d_fine / 3
+    previous = n[-2] + (n[-2] - n[-3]) / 3
+    error = abs(best - previous)
+    d_coarse = n[-2] - n[-3]
+    order = None
+    if d_coarse * d_fine > 0:
+        order = math.log2(d_coarse / d_fine)
+        if order > 0.1:
+            error = max(error, abs(best - (n[-1] + d_fine / (2 ** order - 1))))
+    return best, error, order
+
+
+def solve_field(polygon, terminals, level: int = LEVELS - 1) -> Field:
+    """The potential on mesh `level` of the ladder (for pictures)."""
+    pts, (t1, t0) = check_geometry(polygon, terminals)
+    edges = [(pts[k], pts[(k + 1) % len(pts)]) for k in range(len(pts))]
+    h0 = _base_cell(pts)
+    guess = None
+    for lev in range(level + 1):
+        field = _solve_mesh(pts, edges, (edges[t1], edges[t0]), h0, lev, guess)
+        guess = field.v
+    return field
+
+
+def _base_cell(pts) -> float:
+    return math.sqrt(_area(pts) / BASE_CELLS)
+
+
+def solve_squares(polygon, terminals, levels: int = LEVELS, offset: float = 0.0) -> SquaresResult:
+    """Squares N = 1/I of the film `polygon` (vertices in um, [[x, y], ...]) between the terminal
+    edges `terminals` ([[p1, p2], [p3, p4]], each the two ends of one of its edges), on `levels`
+    nested meshes (at least 3), extrapolated. `offset` is subtracted from every N (a standard
+    shape's straight squares)."""
+    if not (isinstance(levels, int) and 3 <= levels <= 7):
+        raise GeometryError("levels", f"{levels!r} meshes", "give 3 to 7 (each halves the cells)")
+    pts, (t1, t0) = check_geometry(polygon, terminals)
+    edges = [(pts[k], pts[(k + 1) % len(pts)]) for k in range(len(pts))]
+    h0 = _base_cell(pts)
+    meshes, guess = [], None
+    for lev in range(levels):
+        f = _solve_mesh(pts, edges, (edges[t1], edges[t0]), h0, lev, guess)
+        guess = f.v
+        meshes.append(Mesh(level=lev, cells=int(np.isfinite(f.v).sum()), columns=len(f.xn) - 1,
+                           rows=len(f.yn) - 1, squares=f.squares - offset, cg_iterations=f.cg_iterations))
+    best, error, order = _extrapolate([m.squares for m in meshes])
+    return SquaresResult(squares=best, error=error, order=order, meshes=tuple(meshes), offset=offset)
+
+
+# ------------------------------------------------------------------------------------ standard shapes
+@dataclass(frozen=True)
+class Shape:
+    """A standard film shape of width 1: vertices, terminals, and the straight squares to subtract."""
+    name: str
+    polygon: list
+    terminals: list
+    straight_squares: float
+
+
+def _positive(value, field: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+        raise GeometryError(field, f"{value!r} is not a positive number", "give a positive ratio, e.g. 1.0")
+    return float(value)
+
+
+def corner_shape(arm_over_w: float = ARM_OVER_W) -> Shape:
+    """Equal-width right-angle L (W = 1): arms `arm_over_w` long from each terminal to the corner
+    square; the straight squares are the two arms."""
+    a = _positive(arm_over_w, "arm_over_w")
+    poly = [[0, 0], [a + 1, 0], [a + 1, a + 1], [a, a + 1], [a, 1], [0, 1]]
+    return Shape(name=f"corner, arms {a:g} W", polygon=poly, terminals=[[[0, 0], [0, 1]], [[a, a + 1], [a + 1, a + 1]]],
+                 straight_squares=2 * a)
+
+
+def uturn_shape(gap_over_w: float, leg_over_w: float = ARM_OVER_W) -> Shape:
+    """U-turn (W = 1): two legs `leg_over_w` long from the terminals to the inner edge of the turn,
+    gap `gap_over_w` between them, joined by a bar 1 high spanning 2 + gap; the straight squares are
+    the two legs."""
+    s, leg = _positive(gap_over_w, "gap_over_w"), _positive(leg_over_w, "leg_over_w")
+    poly = [[0, 0], [1, 0], [1, leg], [1 + s, leg], [1 + s, 0], [2 + s, 0], [2 + s, leg + 1], [0, leg + 1]]
+    return Shape(name=f"U-turn, s/W {s:g}, legs {leg:g} W", polygon=poly,
+                 terminals=[[[0, 0], [1, 0]], [[1 + s, 0], [2 + s, 0]]], straight_squares=2 * leg)
+
+
+def strip_shape(length_um: float, width_um: float) -> Shape:
+    """A straight strip, terminals at its two short ends; no straight squares subtracted."""
+    ln, w = _positive(length_um, "length_um"), _positive(width_um, "width_um")
+    return Shape(name=f"strip {ln:g} x {w:g} um", polygon=[[0, 0], [ln, 0], [ln, w], [0, w]],
+                 terminals=[[[0, 0], [0, w]], [[ln, w], [ln, 0]]], straight_squares=0.0)
+
+
+def solve_shape(shape: Shape, levels: int = LEVELS) -> SquaresResult:
+    """The shape's own squares (N minus its straight squares), extrapolated."""
+    return solve_squares(shape.polygon, shape.terminals, levels=levels, offset=shape.straight_squares)
+
+
+# ------------------------------------------------------------------------------------ gates
+def laplace_tolerances(spec: dict | None = None) -> dict:
+    """The spec's tolerances.laplace: corner_squares, uturn_squares_gap_eq_w and abs (squares)."""
+    from .spec import load_spec
+    t = (spec or load_spec())["tolerances"]["laplace"]
+    return {k: float(t[k]) for k in ("corner_squares", "uturn_squares_gap_eq_w", "abs")}
+
+
+def _check_abs(what: str, value: float, target: float, tol: float) -> float:
+    diff = value - target
+    if not abs(diff) <= tol:
+        raise GateError(f"{what}: {value:.5f} squares against {target:.5g} differs by {diff:+.5f}, outside +-{tol:g}")
+    return diff
+
+
+def check_strip(squares: float, length_over_width: float) -> float:
+    """Strip gate: |N / (L/W) - 1| <= STRIP_REL_TOL (relative). Returns the relative error."""
+    err = squares / length_over_width - 1
+    if not abs(err) <= STRIP_REL_TOL:
+        raise GateError(f"straight strip: {squares:.7g} squares against L/W = {length_over_width:.7g} is "
+                        f"{err:+.2e} relative, outside +-{STRIP_REL_TOL:g}")
+    return err
+
+
+def check_corner(squares: float, spec: dict | None = None) -> float:
+    """Corner gate: the corner's own squares within tolerances.laplace.abs of corner_squares."""
+    t = laplace_tolerances(spec)
+    return _check_abs("right-angle corner", squares, t["corner_squares"], t["abs"])
+
+
+def check_uturn(squares: float, spec: dict | None = None) -> float:
+    """U-turn gate (gap = W): its own squares within tolerances.laplace.abs of uturn_squares_gap_eq_w."""
+    t = laplace_tolerances(spec)
+    return _check_abs("U-turn, gap = W", squares, t["uturn_squares_gap_eq_w"], t["abs"])
+
+
+def check_body(squares: float, by_parts: float, what: str = "serpentine body") -> float:
+    """Body gate: the whole polygon's squares within BODY_REL_TOL (relative) of legs/W + n_U N_U."""
+    err = squares / by_parts - 1
+    if not abs(err) <= BODY_REL_TOL:
+        raise GateError(f"{what}: {squares:.5f} squares solved whole against {by_parts:.5f} by parts "
+                        f"(legs/W + n_U N_U) is {100 * err:+.3f} %, outside +-{100 * BODY_REL_TOL:g} %")
+    return err
+
+
+# ------------------------------------------------------------------------------------ U-turn table
+def uturn_table(gaps=TABLE_GAPS, levels: int = LEVELS) -> dict:
+    """Solve the corner and the U-turn at every s/W of `gaps`: the table's content."""
+    corner = solve_shape(corner_shape(), levels)
+    rows = []
+    for s in gaps:
+        r = solve_shape(uturn_shape(s), levels)
+        rows.append({"gap_over_width": float(s), "squares": r.squares, "error": r.error,
+                     "finest_mesh_squares": r.meshes[-1].squares})
+    return {"about": "U-turn squares N_U against s/W (legs 4 W, counted from the terminal to the inner edge "
+                     "of the turn) and the equal-width corner's squares, by ilbend.squares (finite volumes, "
+                     "graded meshes, Richardson); regenerate with: python -m ilbend squares --write-table",
+            "solver": {"levels": levels, "base_cells": BASE_CELLS, "grading": GRADING, "cg_rtol": CG_RTOL,
+                       "arm_over_width": ARM_OVER_W},
+            "corner": {"squares": corner.squares, "error": corner.error},
+            "uturn": rows}
+
+
+def write_uturn_table(path: str | Path = TABLE_PATH, gaps=TABLE_GAPS, levels: int = LEVELS) -> dict:
+    """Solve the table and write it as JSON to `path`."""
+    data = uturn_table(gaps, levels)
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+    return data
+
+
+def read_uturn_table(path: str | Path = TABLE_PATH) -> dict:
+    p = Path(path)
+    if not p.is_file():
+        raise RunError(f"no U-turn table at {p}; write it with: python -m ilbend squares --write-table")
+    return json.loads(p.read_text())
+
+
+def table_corner_squares(path: str | Path = TABLE_PATH) -> float:
+    """The corner's squares as the solver wrote them into the table."""
+    return float(read_uturn_table(path)["corner"]["squares"])
+
+
+def uturn_squares_at(gap_over_width: float, path: str | Path = TABLE_PATH) -> float:
+    """N_U at s/W from the table, by PCHIP in s/W; outside the table a GeometryError."""
+    rows = read_uturn_table(path)["uturn"]
+    s = np.array([r["gap_over_width"] for r in rows])
+    n = np.array([r["squares"] for r in rows])
+    if not (math.isfinite(gap_over_width) and s[0] <= gap_over_width <= s[-1]):
+        raise GeometryError("gap/W", f"{gap_over_width:.4g} is outside the U-turn table ({s[0]:g} to {s[-1]:g})",
+                            f"solve it directly: solve_shape(uturn_shape({gap_over_width:.4g})), or widen "
+                            f"TABLE_GAPS and rewrite the table")
+    return float(scipy.interpolate.PchipInterpolator(s, n)(gap_over_width))
+
+
+# ------------------------------------------------------------------------------------ report
+def _mesh_table(title: str, result: SquaresResult, reference: str) -> list[str]:
+    out = [f"**{title}** (reference: {reference})", "",
+           "| mesh | columns x rows | film cells | CG iterations | squares |", "|---|---|---|---|---|"]
+    for m in result.meshes:
+        out.append(f"| {m.level} | {m.columns} x {m.rows} | {m.cells} | {m.cg_iterations} | {m.squares:.5f} |")
+    order = "exact on every mesh" if result.order is None else f"{result.order:.2f}"
+    out += [f"| extrapolated | | | | **{result.squares:.5f}** +- {result.error:.1e} |", "",
+            f"Order estimated from the three finest meshes: {order}.", ""]
+    return out
+
+
+def convergence_table(levels: int = LEVELS, table_path: str | Path = TABLE_PATH, body=None,
+                      magic_squares: float | None = None) -> str:
+    """Markdown: the solver's convergence for a strip, the corner and the U-turn (gap = W), and N_U
+    against s/W from the table (five digits). With `body` (gds_measure.body_squares of a drawn
+    serpentine) and `magic_squares` (Magic's extracted l/W of it), a row comparing the three."""
+    strip = strip_shape(3.7, 0.69)
+    lines = ["## Squares: our Laplace solver", "",
+             f"Finite volumes, {levels} nested meshes graded towards the vertices (q = {GRADING:g}), "
+             f"Richardson extrapolation with order 2. Shape squares are N minus the straight squares.", ""]
+    lines += _mesh_table(f"Straight strip {3.7} x {0.69} um", solve_shape(strip, levels), f"L/W = {3.7 / 0.69:.5f}")
+    lines += _mesh_table("Right-angle corner, arms 4 W (N - 8)", solve_shape(corner_shape(), levels),
+                         "chapter 0.558, Hastings 0.5587")
+    lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels), "chapter 2.11")
+    data = read_uturn_table(table_path)
+    lines += ["**U-turn squares N_U against s/W** (ilbend/data/uturn_squares.json)", "",
+              "| s/W | N_U | error estimate | N_U - s/W |", "|---|---|---|---|"]
+    for r in data["uturn"]:
+        lines.append(f"| {r['gap_over_width']:g} | {r['squares']:.5f} | {r['error']:.1e} | "
+                     f"{r['squares'] - r['gap_over_width']:.5f} |")
+    lines += ["", f"Corner: {data['corner']['squares']:.5f} squares (error {data['corner']['error']:.1e}).", ""]
+    if body is not None:
+        lines += ["**Drawn serpentine body** (poly under poly.res, read from our GDS)", "",
+                  "| solved whole | error estimate | legs/W + n_U N_U | difference | Magic's l/W | Magic against ours |",
+                  "|---|---|---|---|---|---|",
+                  f"| {body.squares:.5f} | {body.error:.1e} | {body.legs_squares:.5f} + {body.uturns} x "
+                  f"{body.uturn_squares:.5f} = {body.by_parts:.5f} | {100 * body.relative_difference:+.4f} % | "
+                  + (f"{magic_squares:.5f} | {100 * (magic_squares / body.squares - 1):+.2f} % |"
+                     if magic_squares is not None else "not given | |"), ""]
+    return "\n".join(lines)

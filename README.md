@@ -22,6 +22,13 @@ from `../shared/spec/timing.yaml` beside the repository (or `$ILBEND_SPEC`). `--
 (default: the cores). `--cache DIR` (or `$ILBEND_CACHE`) is the ngspice result cache (default:
 `.ilbend-cache` beside `--out`); runs may share it.
 
+`python -m ilbend squares FILE.json` prints, as JSON, the squares of a film polygon between two
+terminal edges (`{"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]}`, um) from our own
+finite-volume Laplace solver (`ilbend/squares.py`): `{"squares": N, "error": e, "meshes": [...]}`;
+`--corner` and `--uturn --gap-over-width S` do the standard shapes (their own squares, N minus the
+straight squares); `--write-table` rewrites the U-turn table `ilbend/data/uturn_squares.json` that the
+prediction reads. A bad polygon exits 2 with one line.
+
 `python -m ilbend check DESCRIPTION [--no-layout]` rejects everything that `run` would reject from
 the description alone (schema, kit, cells, ports and pin plan, the resistor's geometry rules, the
 layout's restrictions, the spec) and runs no tool.
@@ -51,7 +58,7 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 | stage | module | what |
 |---|---|---|
 | description | `ilbend/describe.py`, `ilbend/schema.py`, `ilbend/yamlio.py`, `ilbend/spec.py`, `ilbend/kit.py` | strict YAML (duplicated keys, syntax and decoding errors are one line with file, line and column) and a strict pydantic schema of the description and of the spec: unknown keys (with the nearest known name), types, NaN and inf, ranges and sizes; a W or L with a `u` suffix is rejected; `check_macro` adds the kit (`nokit`, partial kits), the cells' pins and the pin plan from the kit's headers, and the layout's geometry rules (also with `--no-layout`); defaults a description leaves out are recorded and written into the report and every output's header |
-| prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U = 2 × 0.558 + gap/W; f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
+| prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U from our Laplace solver's table at the macro's gap/W (`ilbend/squares.py`); f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, 6x faster to load) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
@@ -69,7 +76,8 @@ Outputs in `--out`: `liberty/`, `spef/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, 
 | package | why |
 |---|---|
 | numpy | the fits (R and C against length), table arithmetic |
-| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`) |
+| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix and conjugate gradients (`scipy.sparse`), the U-turn table's PCHIP |
+| matplotlib | pictures for the report (Agg backend, PNG): the potential maps of the U-turn and the spine's body (`ilbend/pictures.py`) |
 | PyYAML | macro descriptions and the spec (a loader that rejects duplicated keys and keeps line and column) |
 | pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |
 | liberty-parser | reads Liberty back: the kit's shipped tables (reference) and our own output in tests |

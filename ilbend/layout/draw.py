@@ -21,7 +21,13 @@ in libs.tech/magic/sky130A.tcl, ``sky130::res_snake_device``, and checked on the
 * an end leg has one U-turn and one head. The generator paints ``mask_clearance`` more
   resistor past the leg's end before the head, and the GDS output rule of POLYRES
   (sky130A.tech: "POLYRES extends to edge of contact cut", ``grow 80 and xpc``) adds 0.08 um
-  of poly.res into the head, so an end leg reads ``l - w + mask_clearance + 0.08``;
+  of poly.res into the head, so an end leg reads ``l - w + mask_clearance + 0.08``.
+  res_high_po_0p35 has ``mask_clearance`` -2.16 (= minus its head): the generator paints its heads
+  inside the legs' own l, so its end legs read l - w - 2.08, 2.68 um shorter than the other
+  flavours' at the same l (measured on the GDS); every other flavour has 0.52. The constants are
+  read from the procedure Tcl runs: res_xhigh_po_0p35_draw is defined twice, the last one counts;
+* Magic's extraction credits each U-turn (w + gap)/w squares, ``l = sum(legs) + uturns (w + gap)``,
+  on every flavour (checked on all ten, tests/test_family_layout.py);
 * the gap between legs is the generator's ``res_spacing`` (0.48 um for the high-po flavours),
   the head is the kit's (poly.res edge to head end ``res_to_endcont + contact/2 + surround
   - 0.08`` = 2.08 um, one 0.19 x 2.00 slot contact).
@@ -32,6 +38,7 @@ both give the same ``l`` on Magic's grid; otherwise ``DescriptionError`` names r
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -167,10 +174,11 @@ def resistor_rules(kit: Kit, device: str) -> ResistorRules:
     text = tcl.read_text()
     ruleset = {k: float(v) for k, v in
                re.findall(r"dict set ruleset\s+(\w+)\s+([-0-9.]+)", text)}
-    m = re.search(rf"proc sky130::{re.escape(device)}_draw \{{parameters\}} \{{(.*?)\n\}}", text, flags=re.S)
-    if not m:
+    # a procedure defined twice (res_xhigh_po_0p35_draw is): the last definition is the one Tcl runs
+    bodies = re.findall(rf"proc sky130::{re.escape(device)}_draw \{{parameters\}} \{{(.*?)\n\}}", text, flags=re.S)
+    if not bodies:
         raise KitError(f"{tcl} has no drawing procedure for {device}; the resistor flavour cannot be drawn")
-    body = m.group(1)
+    body = bodies[-1]
     d = re.search(r"set newdict \[dict create(.*?)\]", body, flags=re.S)
     if not d:
         raise KitError(f"{tcl}: cannot read the drawing constants of {device}")
@@ -195,6 +203,22 @@ def legs_for(l: float, nx: int, w: float, rules: ResistorRules) -> tuple[float, 
     end = l - w + rules.mask_clearance + POLYRES_INTO_HEAD_UM
     inner = l - 2 * w
     return tuple(round(end if i in (0, nx - 1) else inner, 4) for i in range(nx))
+
+
+def drawable_legs(legs, nx: int, w: float, rules: ResistorRules) -> tuple[float, ...]:
+    """The drawable snake nearest to `legs`: the generator's legs for the l of the first end leg,
+    else (if that gives a leg of 0 or less) for the l of the first inner leg, else the shortest l
+    on Magic's grid whose legs are all longer than 0."""
+    off = -w + rules.mask_clearance + POLYRES_INTO_HEAD_UM
+    tries = [legs[0] - off] + ([legs[1] + 2 * w] if nx > 2 else [])
+    shortest = max(w, 2 * w if nx > 2 else 0.0, -off, 0.5)
+    tries.append(math.floor(shortest / (2 * GRID_UM)) * 2 * GRID_UM + 2 * GRID_UM)
+    for l in tries:
+        l = round(round(l / (2 * GRID_UM)) * 2 * GRID_UM, 4)
+        cand = legs_for(l, nx, w, rules)
+        if l > w and l >= 0.5 and min(cand) > 0:
+            return cand
+    return legs_for(tries[-1], nx, w, rules)
 
 
 def _on_grid(v: float, step: float) -> bool:
@@ -225,14 +249,15 @@ def resistor_gencell(macro: Macro) -> tuple[dict, ResistorGeometry]:
     l = round(l_from_end, 6)
     want = legs_for(l, nx, w, rules)
     if len(candidates) > 1 or any(abs(a - b) > 1e-6 for a, b in zip(want, legs)):
-        inner = f"{l - 2 * w:.3f}"
+        off = rules.mask_clearance + POLYRES_INTO_HEAD_UM          # end leg = l - w + off
+        shorter = off + w                                          # end leg - inner leg
         raise DescriptionError(
             "resistor.legs",
-            f"{list(legs)} cannot be drawn by Magic's snake generator: its end legs read l - w + "
-            f"{rules.mask_clearance + POLYRES_INTO_HEAD_UM:.2f} and its inner legs l - 2w (w = {w}), "
-            f"so all end legs must be equal and all inner legs {rules.mask_clearance + POLYRES_INTO_HEAD_UM + w:.2f} um "
-            f"shorter than them",
-            f"for end legs of {legs[0]} um use {list(want[:1]) + [float(inner)] * (nx - 2) + list(want[-1:])}")
+            f"{list(legs)} cannot be drawn by Magic's snake generator for {r.flavour}: its end legs read "
+            f"l - w {'+' if off >= 0 else '-'} {abs(off):.2f} and its inner legs l - 2w (w = {w}), so all end "
+            f"legs must be equal and all inner legs {abs(shorter):.2f} um "
+            f"{'shorter' if shorter >= 0 else 'longer'} than them",
+            f"use {list(drawable_legs(legs, nx, w, rules))}")
     # gencell paints l/2 either side of each leg's centre: l/2 must be on Magic's internal grid
     if not _on_grid(l / 2.0, GRID_UM) or l <= w or l < 0.5:
         raise DescriptionError(
@@ -398,8 +423,11 @@ def plan_macro(macro: Macro):
     ly = 1.13
     load_params = {"w": _fmt(macro.load.w_um), "l": _fmt(macro.load.l_um), "nf": 1, "m": 1,
                    "topc": 1, "botc": 0, "guard": 1}
-    # rails: VGND extended left (to the resistor's guard tie) and right (under the load)
-    p.rect("metal1", -1.10, -0.24, row_end, 0.24)
+    # rails: VGND extended left (to the resistor's guard tie, west of the guard ring's left li bar
+    # however wide the resistor) and right (under the load)
+    guard_x = rx + geo.guard_li_x
+    tie_x = _g(min(-1.10, guard_x - 0.40))
+    p.rect("metal1", tie_x, -0.24, row_end, 0.24)
     p.rect("metal1", row_end, -0.24, lx + 1.40, 0.24)
 
     # rnear: driver X -> li/met1/met2 -> resistor near head
@@ -430,11 +458,10 @@ def plan_macro(macro: Macro):
         p.pad("viali", lx + gx, 0.0, 0.085)
 
     # resistor guard ring -> met1 west -> down to the VGND rail
-    gx = rx + geo.guard_li_x
     gy = _g(near_y)
-    p.mcon(gx, gy, m1=False)
-    p.rect("metal1", -1.10, gy - 0.16, gx + 0.145, gy + 0.16)
-    p.rect("metal1", -1.10, -0.24, -0.78, gy + 0.16)
+    p.mcon(guard_x, gy, m1=False)
+    p.rect("metal1", tie_x, gy - 0.16, guard_x + 0.145, gy + 0.16)
+    p.rect("metal1", tie_x, -0.24, tie_x + 0.32, gy + 0.16)
 
     # ports A, SLEEP, X (met1 pads over the pins; SLEEP is one met1 line over both SLEEP pins)
     ax, ay = pin("XDRV", "A")

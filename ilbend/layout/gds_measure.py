@@ -2,7 +2,9 @@
 
 The snake is found from its poly.res marker (66/13) and the poly (66/20) that touches it, flattened
 into the top cell's coordinates. Cutting the marker into columns at every x of its vertical edges
-gives leg columns (tall) and gap columns (holding only a U-turn, one width tall). A leg reads from
+gives leg and gap columns in turn (a gap column holds one U-turn, flush with the top or the bottom
+of the two legs it joins; legs may be any width, shorter than the snake is wide, and an end leg
+shorter than the others where the head sits inside it, as res_high_po_0p35 draws). A leg reads from
 the inner edge of the turn at one end to the inner edge of the turn at the other, or, at an end
 of the snake, to the edge of the poly.res marker where the head starts. The gap is the width of a
 gap column; the head is how far the poly runs past the marker at each end.
@@ -58,6 +60,31 @@ def _intervals(region: kdb.Region) -> list[tuple[int, int]]:
     return out
 
 
+def _snake_columns(res: kdb.Region):
+    """Cut the marker into columns at every x of its vertical edges. A snake alternates leg columns
+    (one interval each) and gap columns (one U-turn each, flush with the top or the bottom of both
+    legs it joins); the legs' lengths differ where a head sits inside the leg (res_high_po_0p35).
+    Returns (legs [(x1, x2, (y1, y2))], {left leg index: [(t1, t2)]}) or None if not such a snake."""
+    bb = res.bbox()
+    xs = sorted({e.p1.x for e in res.edges() if e.p1.x == e.p2.x})
+    columns = []
+    for x1, x2 in zip(xs, xs[1:]):
+        piece = res & kdb.Region(kdb.Box(x1, bb.bottom - 1, x2, bb.top + 1))
+        if piece.is_empty():
+            return None
+        columns.append((x1, x2, _intervals(piece)))
+    if len(columns) % 2 == 0 or any(len(iv) != 1 for _, _, iv in columns):
+        return None
+    legs = [(x1, x2, iv[0]) for x1, x2, iv in columns[0::2]]
+    gap_turns = {}
+    for i, (x1, x2, iv) in enumerate(columns[1::2]):
+        (t1, t2), (a1, a2), (b1, b2) = iv[0], legs[i][2], legs[i + 1][2]
+        if not ((t2 == a2 == b2 and t1 > max(a1, b1)) or (t1 == a1 == b1 and t2 < min(a2, b2))):
+            return None
+        gap_turns[i] = [(t1, t2)]
+    return legs, gap_turns
+
+
 def measure_resistor(gds: str | Path, top: str | None = None) -> ResistorMeasure:
     """Measure the (single) serpentine resistor in `gds` under cell `top` (default: the top cell)."""
     gds = Path(gds)
@@ -81,36 +108,18 @@ def measure_resistor(gds: str | Path, top: str | None = None) -> ResistorMeasure
     if res.count() != 1:
         raise GateError(f"{gds}: the poly.res marker falls in {res.count()} pieces; expected one serpentine")
     poly = _region(layout, cell, POLY).interacting(res)
+    found = None
+    for mirror in (False, True):     # legs vertical as the generator draws them, else on its side
+        r_, p_ = (res.transformed(kdb.Trans(kdb.Trans.M45)), poly.transformed(kdb.Trans(kdb.Trans.M45))) \
+            if mirror else (res, poly)
+        found = _snake_columns(r_)
+        if found:
+            res, poly, vertical = r_, p_, not mirror
+            break
+    if not found:
+        raise GateError(f"{gds}: the poly.res marker is not a snake of legs joined by U-turns")
+    legs, gap_turns = found
     bb = res.bbox()
-    vertical = bb.height() >= bb.width()
-    if not vertical:       # lay a horizontal snake on its side: mirror about the 45-degree line
-        res = res.transformed(kdb.Trans(kdb.Trans.M45))
-        poly = poly.transformed(kdb.Trans(kdb.Trans.M45))
-        bb = res.bbox()
-    xs = sorted({e.p1.x for e in res.edges() if e.p1.x == e.p2.x})
-    columns = []
-    for x1, x2 in zip(xs, xs[1:]):
-        piece = res & kdb.Region(kdb.Box(x1, bb.bottom - 1, x2, bb.top + 1))
-        if piece.is_empty():
-            continue
-        columns.append((x1, x2, _intervals(piece)))
-    # the tallest column sets the scale: leg columns are tall, gap columns hold one turn
-    tallest = max(iv[-1][1] - iv[0][0] for _, _, iv in columns)
-    legs, gaps = [], []
-    for x1, x2, iv in columns:
-        height = iv[-1][1] - iv[0][0]
-        if len(iv) == 1 and height > 0.5 * tallest and height > 2 * (x2 - x1):
-            legs.append((x1, x2, iv[0]))
-        else:
-            gaps.append((x1, x2, iv))
-    if not legs:
-        raise GateError(f"{gds}: the poly.res marker has no legs")
-    gap_turns = {}    # (left leg index) -> list of (y1, y2) turns in the gap to its right
-    for x1, x2, iv in gaps:
-        left = max((i for i, leg in enumerate(legs) if leg[1] <= x1), default=None)
-        if left is None or left + 1 >= len(legs) or legs[left + 1][0] < x2:
-            raise GateError(f"{gds}: a piece of the poly.res marker at x={x1 * dbu:.3f} is neither leg nor U-turn")
-        gap_turns[left] = iv
     leg_lengths = []
     for i, (x1, x2, (y1, y2)) in enumerate(legs):
         bottom, top_ = y1, y2
@@ -175,3 +184,89 @@ def resistor_gate(gds: str | Path, macro: Macro, top: str | None = None,
         raise GateError(f"layout: the resistor in {gds} is not the one described "
                         f"({len(problems)} difference(s)): " + "; ".join(problems))
     return measure
+
+
+# ------------------------------------------------------------------ the drawn body, solved whole
+@dataclass(frozen=True)
+class ResistorBody:
+    """The resistor's film as drawn: the poly under the poly.res marker as one rectilinear polygon
+    (um, top cell's coordinates) and its two terminal edges, where the marker meets the heads."""
+    polygon: list
+    terminals: list
+
+
+def _top_cell(gds: str | Path, top: str | None):
+    gds = Path(gds)
+    if not gds.is_file():
+        raise RunError(f"no GDS at {gds}; run draw_macro first")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top) if top else None
+    if top and cell is None:
+        raise RunError(f"{gds} has no cell {top}")
+    if not top:
+        tops = layout.top_cells()
+        if len(tops) != 1:
+            raise RunError(f"{gds} has {len(tops)} top cells; name one")
+        cell = tops[0]
+    return layout, cell
+
+
+def resistor_body(gds: str | Path, top: str | None = None) -> ResistorBody:
+    """Read the body of the (single) serpentine in `gds`: poly (66/20) AND poly.res (66/13), which
+    must be one polygon without holes; its terminals are its edges that the poly crosses (the heads
+    continue beyond the marker there), which must be exactly two whole edges."""
+    layout, cell = _top_cell(gds, top)
+    res = _region(layout, cell, POLY_RES)
+    if res.is_empty():
+        raise GateError(f"{gds}: no poly.res marker ({POLY_RES[0]}/{POLY_RES[1]}) under {cell.name}: no resistor drawn")
+    poly = _region(layout, cell, POLY).interacting(res)
+    body = (poly & res).merged()
+    if body.count() != 1:
+        raise GateError(f"{gds}: the poly under the poly.res marker falls in {body.count()} pieces; expected one body")
+    shape = next(iter(body.each()))
+    if shape.holes():
+        raise GateError(f"{gds}: the resistor body has {shape.holes()} hole(s); the solver takes a simple polygon")
+    dbu = layout.dbu
+    um = lambda p: [round(p.x * dbu, 6), round(p.y * dbu, 6)]
+    polygon = [um(p) for p in shape.each_point_hull()]
+    cuts = list((body.edges() - poly.edges()).merged().each())
+    if len(cuts) != 2:
+        raise GateError(f"{gds}: the poly crosses the poly.res marker at {len(cuts)} edges; expected the two heads")
+    return ResistorBody(polygon=polygon, terminals=[[um(e.p1), um(e.p2)] for e in cuts])
+
+
+@dataclass(frozen=True)
+class BodySquares:
+    """Squares of the drawn body solved whole, against legs/W + n_U N_U from the measured legs,
+    gap and width (N_U from the solver's table at the measured gap/W)."""
+    squares: float
+    error: float
+    by_parts: float
+    legs_squares: float
+    uturn_squares: float
+    uturns: int
+    gap_over_width: float
+    relative_difference: float       # squares / by_parts - 1
+    meshes: tuple
+
+    def as_dict(self) -> dict:
+        from dataclasses import asdict
+        return asdict(self)
+
+
+def body_squares(gds: str | Path, top: str | None = None) -> BodySquares:
+    """Solve the drawn body of the serpentine in `gds` (ilbend.squares) and compare it with the sum of
+    its parts; `check_body` (ilbend.squares) is the 0.1 % gate on `relative_difference`."""
+    from ..squares import solve_squares, uturn_squares_at
+    body = resistor_body(gds, top)
+    solved = solve_squares(body.polygon, body.terminals)
+    m = measure_resistor(gds, top)
+    width = sum(m.widths_um) / len(m.widths_um)
+    gap_w = (sum(m.gaps_um) / len(m.gaps_um)) / width if m.gaps_um else 0.0
+    legs = sum(m.legs_um) / width
+    n_u = uturn_squares_at(gap_w) if m.uturns else 0.0
+    by_parts = legs + m.uturns * n_u
+    return BodySquares(squares=solved.squares, error=solved.error, by_parts=by_parts, legs_squares=legs,
+                       uturn_squares=n_u, uturns=m.uturns, gap_over_width=gap_w,
+                       relative_difference=solved.squares / by_parts - 1, meshes=solved.meshes)

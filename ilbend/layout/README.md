@@ -33,7 +33,7 @@ nfet) and the load's source, drain and body are on VGND.
 (um, cell origin in the top cell), `cells` (instance -> kit cell), `ports` (name -> (layer, box um)).
 
 Legs to gencell `l` (see draw.py's docstring): inner leg = `l - 2w`, end leg = `l - w + mask_clearance + 0.08`
-(0.52 + 0.08 for res_high_po), gap = the generator's `res_spacing` (0.48). A description that no `l`
+(mask_clearance 0.52 for every flavour but res_high_po_0p35, whose -2.16 puts its heads inside the legs' own l: end legs l - w - 2.08; read from the proc Tcl runs, the last of two for res_xhigh_po_0p35), gap = the generator's `res_spacing` (0.48). A description that no `l`
 draws raises `DescriptionError` naming `resistor.legs` (or `resistor.gap`).
 
 ## drc.py

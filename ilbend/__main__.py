@@ -2,6 +2,8 @@
 
     python -m ilbend check DESCRIPTION            validate a description (everything `run` would reject)
     python -m ilbend run DESCRIPTION --out DIR    the main job on one macro
+    python -m ilbend family DESCRIPTIONS... --out DIR
+                                                  the resistor stages of several macros (e.g. the flavours)
     python -m ilbend squares FILE.json | --corner | --uturn --gap-over-width S
                                                   squares of a film polygon (our Laplace solver), JSON
 
@@ -61,6 +63,13 @@ def _parser() -> argparse.ArgumentParser:
     c = sub.add_parser("check", help="validate a description: everything `run` would reject from it alone")
     c.add_argument("description")
     c.add_argument("--no-layout", action="store_true", help="check as `run --no-layout` would")
+    f = sub.add_parser("family", help="the resistor stages of several macros (layout, R, line models, faults)")
+    f.add_argument("descriptions", nargs="+", help="description files, or folders of them (*.yaml), e.g. "
+                                                   "tests/cases/macros/family")
+    f.add_argument("--out", required=True, help="output folder (as for run): report.md, report.json, one folder a member")
+    f.add_argument("--workers", type=workers_arg, default=None, help="as for run")
+    f.add_argument("--cache", default=None, help="as for run")
+    f.add_argument("--no-layout", action="store_true", help="skip Magic/KLayout/netgen (lengths from the prediction)")
     q = sub.add_parser("squares", help="squares of a film polygon between two terminal edges (Laplace solver)")
     q.add_argument("polygon", nargs="?", help='JSON file: {"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]} (um)')
     q.add_argument("--corner", action="store_true", help="the equal-width right-angle corner (its own squares)")
@@ -91,6 +100,8 @@ def main(argv=None) -> int:
             return 0
         if args.cmd == "squares":
             return _squares(args)
+        if args.cmd == "family":
+            return _family(args)
         return _run(args)
     except IlbendError as e:
         print(f"ilbend: error: {e}", file=sys.stderr)
@@ -139,26 +150,16 @@ def check_cache(path, out) -> None:
     Cache(ngspice_cache(p))
 
 
-def _run(args) -> int:
-    """Everything that can be checked is checked before any tool runs; then the run, stoppable."""
+def _stoppable(work, out) -> int:
+    """Run `work()` so that Ctrl-C and SIGTERM end every child and keep the work folder; 0 when done."""
     from . import tools
-    from .describe import check_macro
-    from .outdir import check_out, failed_path
-    from .pipeline import default_cache, run, tools_needed
-    workers = args.workers or _workers_from_env()
-    macro = check_macro(args.description, with_layout=not args.no_layout)     # the spec too
-    out = check_out(args.out)
-    gone = tools.missing(tools_needed(with_layout=not args.no_layout, cell_netlist=macro.cell_netlist))
-    if gone:
-        raise IlbendError("; ".join(gone))
-    cache = args.cache or os.environ.get("ILBEND_CACHE") or default_cache(out)
-    check_cache(cache, out)
+    from .outdir import failed_path
 
     def on_term(signum, frame):
         raise _Signalled(signum)
     old = signal.signal(signal.SIGTERM, on_term)
     try:
-        run(macro, out, workers=workers, cache=cache, with_layout=not args.no_layout)
+        work()
     except (KeyboardInterrupt, _Signalled) as e:
         signum = getattr(e, "signum", signal.SIGINT)
         n = tools.stop_all()
@@ -174,6 +175,48 @@ def _run(args) -> int:
         return EXIT_FAILED
     finally:
         signal.signal(signal.SIGTERM, old)
+    return 0
+
+
+def _family(args) -> int:
+    """`family`: every description checked first (exit 2), then the resistor stages of each member."""
+    from . import tools
+    from .family import check_family, run_family
+    from .outdir import check_out
+    from .pipeline import default_cache, tools_needed
+    workers = args.workers or _workers_from_env()
+    check_family(args.descriptions, with_layout=not args.no_layout)
+    out = check_out(args.out)
+    gone = tools.missing(tools_needed(with_layout=not args.no_layout, with_signoff=False))
+    if gone:
+        raise IlbendError("; ".join(gone))
+    cache = args.cache or os.environ.get("ILBEND_CACHE") or default_cache(out)
+    check_cache(cache, out)
+    rc = _stoppable(lambda: run_family(args.descriptions, out, workers=workers, cache=cache,
+                                       with_layout=not args.no_layout), out)
+    if rc == 0:
+        print((out / "report.md").read_text())
+    return rc
+
+
+def _run(args) -> int:
+    """Everything that can be checked is checked before any tool runs; then the run, stoppable."""
+    from . import tools
+    from .describe import check_macro
+    from .outdir import check_out
+    from .pipeline import default_cache, run, tools_needed
+    workers = args.workers or _workers_from_env()
+    macro = check_macro(args.description, with_layout=not args.no_layout)     # the spec too
+    out = check_out(args.out)
+    gone = tools.missing(tools_needed(with_layout=not args.no_layout, cell_netlist=macro.cell_netlist))
+    if gone:
+        raise IlbendError("; ".join(gone))
+    cache = args.cache or os.environ.get("ILBEND_CACHE") or default_cache(out)
+    check_cache(cache, out)
+
+    rc = _stoppable(lambda: run(macro, out, workers=workers, cache=cache, with_layout=not args.no_layout), out)
+    if rc:
+        return rc
     import json
     this_run = json.loads((out / "run.json").read_text())
     print((out / "report.md").read_text())

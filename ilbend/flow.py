@@ -6,15 +6,16 @@ everything goes to a temporary folder beside the output folder, renamed into pla
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from . import gates
 from .cells import read_header
 from .characterise import ArcSpec, characterise, macro_header, measure_points
 from .decks import Dut, Models, kit_resistor_subckt, ladder_subckt, macro_dut, pin_cap_job
 from .describe import Macro
+from .errors import GateError
 from .jobs import JobPool
-from .line import LADDER_SEGMENTS, LineMeasurements, measure_line
+from .line import LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models
 from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
 from .tables import TABLE_NAMES, CellModel, Corner, arc_value
 
@@ -58,6 +59,8 @@ class ResistorReport:
     predicted_step_delay_s: float
     elmore_delay_s: float
     gates: dict = field(default_factory=dict)
+    line_models: dict = field(default_factory=dict)      # Elmore, pi and one kit instance vs the ladder
+    faults: dict = field(default_factory=dict)           # the planted faults, each on its gate
 
 
 def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, length_um: float | None = None,
@@ -79,6 +82,11 @@ def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, leng
                          elmore_delay_s=elmore_delay_s(pred.r_ohm, pred.c_f, cload))
     rep.gates = resistor_gates(fig, pred, line, macro, rep.predicted_step_delay_s, spec,
                                length_source="extraction" if length_um is not None else "prediction")
+    models_vs_ladder = measure_line_models(pool, models, macro.resistor.flavour, length, line.r_kit_ohm, c_kit,
+                                           cload, corner.temperature_c)
+    rep.gates["line_models"] = line_model_gates(models_vs_ladder)
+    rep.line_models = models_vs_ladder.as_dict()
+    rep.faults = resistor_faults(fig, pred, line, macro, rep.predicted_step_delay_s, spec)
     return fig, pred, line, rep
 
 
@@ -96,6 +104,41 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
                                              line.step_delay_ladder_s, rel_tol)
     out["kit_instance_bandwidth_error"] = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
     return out
+
+
+FAULTS = ("corner_full_square", "heads_dropped", "lumped_kit_instance")
+
+
+def resistor_faults(fig: DeviceFigures, pred: Prediction, line: LineMeasurements, macro: Macro,
+                    predicted_step_s: float, spec: dict) -> dict:
+    """The three planted faults of the resistor stage, each run through `resistor_gates`:
+    a corner counted as a full square and the heads dropped (on the 2 % R gate), one lumped kit
+    instance instead of the distributed line (its measured f3dB as the prediction, on the f3dB gate).
+
+    Returns {fault: {figure, move (faulted / true prediction - 1), tolerance, fails, must_fail}}:
+    a fault must fail wherever it moves its figure by more than twice the gate's tolerance
+    (`fault_rule_misses` lists where it does not)."""
+    r = macro.resistor
+    bw_tol = gates.point_tolerance(spec)[0]
+    faulted = {"corner_full_square": ("R", predict(fig, r, corner_squares=1.0), gates.RESISTANCE_TOL),
+               "heads_dropped": ("R", predict(fig, r, heads=False), gates.RESISTANCE_TOL),
+               "lumped_kit_instance": ("f3dB", replace(pred, f3db_hz=line.f3db_kit_instance_hz), bw_tol)}
+    out = {}
+    for name, (figure, bad, tol) in faulted.items():
+        move = (bad.r_ohm / pred.r_ohm if figure == "R" else bad.f3db_hz / pred.f3db_hz) - 1
+        try:
+            resistor_gates(fig, bad, line, macro, predicted_step_s, spec, "fault")
+            fails = False
+        except GateError:
+            fails = True
+        out[name] = {"figure": figure, "move": move, "tolerance": tol, "fails": fails,
+                     "must_fail": abs(move) > 2 * tol}
+    return out
+
+
+def fault_rule_misses(faults: dict) -> list[str]:
+    """The faults that move their figure by more than twice the tolerance and still pass."""
+    return [name for name, f in faults.items() if f["must_fail"] and not f["fails"]]
 
 
 def characterise_macro(pool: JobPool, macro: Macro, corner: Corner, spec: dict, line: LineMeasurements,

@@ -24,7 +24,7 @@ from .describe import DRIVER_DATA_PIN, Macro, load_macro
 from .errors import GateError
 from .flow import characterise_macro, held_out_gate, kit_instance_subset, models_for, resistor_stage
 from .jobs import JobPool
-from .line import LADDER_SEGMENTS
+from .line import LADDER_SEGMENTS, LineModelErrors, model_table
 from .outdir import work_folder
 from .reference import errors_against_kit
 from .spec import corner as spec_corner
@@ -71,18 +71,22 @@ def layout_area_um2(gds: Path, top: str) -> float:
 
 
 def layout_stage(macro: Macro, outdir: Path) -> dict:
-    """Draw, DRC (Magic and KLayout), measure the GDS, extract, LVS. Every check is a gate."""
+    """Draw, DRC (Magic and KLayout), measure the GDS, solve the drawn body's squares (within 0.1 %
+    of legs/W + n_U N_U), extract, LVS. Every check is a gate."""
     from .layout.draw import draw_macro
     from .layout.drc import drc_gate
     from .layout.extract import extract
-    from .layout.gds_measure import resistor_gate
+    from .layout.gds_measure import body_squares, resistor_gate
     from .layout.lvs import lvs_macro
+    from .squares import check_body
     lay = draw_macro(macro, outdir / "layout")
     drc = drc_gate(lay, outdir / "drc")
     meas = resistor_gate(lay.gds, macro)
+    body = body_squares(lay.gds, macro.name)
+    check_body(body.squares, body.by_parts, f"{macro.name}'s drawn resistor body")
     ext = extract(lay, outdir / "extract")
     lvs = lvs_macro(macro, ext, outdir / "lvs")
-    return {"layout": lay, "drc": drc, "gds_measure": meas, "extraction": ext, "lvs": lvs}
+    return {"layout": lay, "drc": drc, "gds_measure": meas, "body": body, "extraction": ext, "lvs": lvs}
 
 
 def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> dict:
@@ -127,6 +131,8 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                     "gds": str(out / "layout" / Path(lay["layout"].gds).name),
                     "drc_errors": {r.tool: r.count for r in lay["drc"]},
                     "gds_measure": _plain(lay["gds_measure"]),
+                    "body_squares": lay["body"].as_dict(),
+                    "magic_squares": ext.resistor_l_um / macro.resistor.width_um,
                     "extracted_resistor_l_um": ext.resistor_l_um, "extracted_resistor_w_um": ext.resistor_w_um,
                     "wiring_cap_ff": ext.net_caps_ff, "top_wiring_cap_ff": ext.top_caps_ff,
                     "lvs": "match"}
@@ -160,9 +166,12 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
             report["cells"] = cells_report(cell_models, cell_held, macro, spec, corner)
             stages = stage_times(pool, macro, corner, spec, dut, macro_model)
             report["path_stages_ns"] = stages
+            files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
+                                 wire_caps, stages, report["settings"])
+            # the reduced net, a model neither OpenSTA nor Yosys reads, played back in ngspice
+            report["playback"] = playback_report(pool, macro, corner, spec, dut, files["spice_pi"], wire_caps,
+                                                 cell_texts)
             this_run = {"ngspice_runs_started": pool.started, "workers": workers, "cache": str(cache)}
-        files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
-                             wire_caps, stages, report["settings"])
         # the fitted tables and the measurements the gates used, for re-checking without ngspice
         (tmp / "models").mkdir(exist_ok=True)
         Library(macro.name, corner, [macro_model]).to_json(tmp / "models" / f"{macro.name}.json")
@@ -181,6 +190,21 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
         for scratch in ("run",):
             shutil.rmtree(tmp / scratch, ignore_errors=True)
         return report
+
+
+def playback_report(pool: JobPool, macro: Macro, corner, spec: dict, dut, spice_file: Path, wire_caps: dict | None,
+                    cell_texts: dict) -> dict:
+    """The reduced net of `spice_file` played back in place of the ladder of `dut` (ilbend.signoff.playback):
+    A -> X at the SDC point against the transistor-level macro. Reported with whether it is within
+    max(5 %, 2 ps); the gate itself is in the tests, with NOT_YET_MET.md rows where it is not met."""
+    from .signoff.playback import playback
+    try:
+        res, within = playback(pool, macro, corner, spec, dut, spice_file, wire_caps, cell_texts), True
+    except GateError as e:
+        if not hasattr(e, "result"):
+            raise
+        res, within = e.result, False
+    return {**res.as_dict(), "within": within}
 
 
 def settings(macro: Macro, with_layout: bool) -> dict:
@@ -248,6 +272,7 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .liberty.writer import write_liberty
     from .netlist.verilog_writer import MacroNetlist, write_macro_verilog, write_top_verilog
     from .parasitics.spef_writer import ladder_net, pi_net, write_spef
+    from .parasitics.spice_writer import write_subckt
     from .sdc.writer import write_sdc
     from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
@@ -283,6 +308,10 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     (d / "spef").mkdir(exist_ok=True)
     files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of,
                                       program=program, version=__version__)
+    (d / "spice").mkdir(exist_ok=True)
+    files["spice_pi"] = write_subckt(pi, d / "spice" / f"{macro.name}_pi.spice",
+                                     header=f"the SPEF pi of {NET} (C1 with near wiring, C2 with the MOS gate load "
+                                            f"and far wiring); {program}")
     files["spef_pi"] = write_spef(macro.name, [pi], d / "spef" / f"{macro.name}_pi.spef", cell_of=cell_of,
                                   program=program, version=__version__)
     (d / "sdc").mkdir(exist_ok=True)
@@ -372,10 +401,21 @@ def report_markdown(r: dict) -> str:
                   f"Magic's resistor l = {lay['extracted_resistor_l_um']} um, w = {lay['extracted_resistor_w_um']} um; "
                   "wiring capacitance per net (fF, flat extraction, cells' own wiring included): "
                   + ", ".join(f"{k} {v:.3f}" for k, v in sorted(lay["wiring_cap_ff"].items())) + ".", ""]
+        b = lay["body_squares"]
+        lines += [f"Drawn body (poly under poly.res, our Laplace solver): {b['squares']:.5f} squares solved whole "
+                  f"(error estimate {b['error']:.1e}); by parts legs/W + n_U N_U = {b['by_parts']:.5f} "
+                  f"({100 * b['relative_difference']:+.4f} %); Magic's l/W = {lay['magic_squares']:.5f} "
+                  f"({100 * (lay['magic_squares'] / b['squares'] - 1):+.2f} % against ours).", ""]
     f = rr["figures"]
     lines += [f"Device figures (ngspice of the kit device): R_sq {f['sheet_ohm_sq']:.2f} ohm/sq, dW "
               f"{f['width_bias_um']:+.4f} um, R_h {f['head_ohm']:.1f} ohm, C {f['cap_f_per_um'] * 1e18:.1f} aF/um "
-              f"+ {f['cap_heads_f'] * 1e15:.3f} fF; N_U {p['uturn_squares']:.4f} squares.", ""]
+              f"+ {f['cap_heads_f'] * 1e15:.3f} fF; N_U {p['uturn_squares']:.5f} squares "
+              f"({p['uturn_squares_source']}).", "",
+              "## The line's models against the 20-segment ladder (far end loaded)", "",
+              model_table([LineModelErrors.from_dict(rr["line_models"])]),
+              "Planted faults on the resistor gates (move of the figure; whether its gate failed): "
+              + "; ".join(f"{k} {v['figure']} {100 * v['move']:+.2f} % {'fails' if v['fails'] else 'passes'}"
+                          for k, v in rr["faults"].items()) + ".", ""]
     if "signoff" in r:
         s = r["signoff"]
         lines += ["## A -> X at the SDC point (ns)", "", "| run | rise | fall | rise error | fall error |",
@@ -386,6 +426,14 @@ def report_markdown(r: dict) -> str:
                 lines.append(f"| OpenSTA {k} | {v['rise_ns']:.4f} | {v['fall_ns']:.4f} | "
                              f"{100 * v['rise_error']:+.2f} % | {100 * v['fall_error']:+.2f} % |")
         lines.append("")
+    if "playback" in r:
+        pb = r["playback"]
+        lines += [f"## Playback of the reduced net ({pb['spice_file']}) in place of the ladder, {pb['arc']} at the "
+                  f"SDC point (ns)", "", "| edge | transistor level | played back | error | limit |", "|---|---|---|---|---|"]
+        for e in ("rise", "fall"):
+            lines.append(f"| {e} | {pb['reference_ns'][e]:.4f} | {pb['playback_ns'][e]:.4f} | "
+                         f"{1e3 * pb['error_ns'][e]:+.1f} ps | +-{1e3 * pb['limit_ns'][e]:.1f} ps |")
+        lines += ["", "Within max(5 %, 2 ps): " + ("yes" if pb["within"] else "NO (see NOT_YET_MET.md)") + ".", ""]
     lines += ["## Held-out points (macro; worst |error|, ns)", ""]
     for k, v in r["macro_held_out_worst_ns"].items():
         lines.append(f"- {k}: {v * 1e3:.2f} ps")

@@ -15,13 +15,12 @@ import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
-import scipy.linalg
-import scipy.optimize
 
 from .decks import Models, resistor_cap_job, resistor_dc_job
 from .describe import Resistor
 from .errors import RunError
 from .jobs import JobPool
+from .parasitics.rc_models import line_elmore_ns, line_step_t50_ns
 from .squares import TABLE_PATH, table_corner_squares, uturn_squares_at
 
 CORNER_SQUARES = table_corner_squares()     # a right-angle corner of equal widths, our solver's
@@ -156,32 +155,11 @@ def lumped_f3db_hz(r_ohm: float, c_f: float) -> float:
 
 
 def line_step_delay_s(r_ohm: float, c_f: float, cload_f: float = 0.0, segments: int = 400) -> float:
-    """50 % delay (s) of a uniform RC line (total R, C) with far-end load `cload_f`, for an ideal step
-    at the near end. Solved from the line's modes (a fine ladder, `segments` sections), not by SPICE."""
-    n = segments
-    g = n / r_ohm
-    # unknown nodes 1..n (node 0 is the driven end)
-    G = np.zeros((n, n))
-    for k in range(n):
-        G[k, k] += g
-        if k > 0:
-            G[k, k - 1] -= g
-            G[k - 1, k] -= g
-            G[k - 1, k - 1] += g
-    cap = np.full(n, c_f / n)
-    cap[-1] = c_f / (2 * n) + cload_f
-    lam, phi = scipy.linalg.eigh(G, np.diag(cap))
-    e0 = -np.ones(n)
-    coef = phi.T @ (cap * e0)
-    far = phi[-1, :] * coef
-
-    def v_far(t):
-        return 1.0 + float(np.sum(far * np.exp(-lam * t)))
-
-    tau = r_ohm * (c_f / 2 + cload_f)
-    return float(scipy.optimize.brentq(lambda t: v_far(t) - 0.5, tau * 1e-3, tau * 10))
+    """50 % delay (s) of a uniform RC line (total R ohm, C F) with far-end load `cload_f` (F), for an ideal
+    step at the near end: from the line's modes (ilbend.parasitics.rc_models.line_step_t50_ns), not SPICE."""
+    return line_step_t50_ns(r_ohm / 1e3, c_f * 1e12, cload_f * 1e12, segments) * 1e-9
 
 
 def elmore_delay_s(r_ohm: float, c_f: float, cload_f: float = 0.0) -> float:
-    """Elmore delay (s) of a uniform line with far-end load: R (C/2 + C_load)."""
-    return r_ohm * (c_f / 2 + cload_f)
+    """Elmore delay (s) of a uniform line with far-end load: R (C/2 + C_load) (rc_models.line_elmore_ns)."""
+    return line_elmore_ns(r_ohm / 1e3, c_f * 1e12, cload_f * 1e12) * 1e-9

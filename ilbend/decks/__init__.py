@@ -129,6 +129,20 @@ def line_step_job(models: Models, dut: str, dut_note: str, temp_c: float, cload_
                files=(("models.spice", models.text), ("dut.spice", dut)))
 
 
+def line_bode_job(models: Models, dut: str, dut_note: str, temp_c: float, cload_f: float,
+                  freqs_hz: list[float]) -> Job:
+    """Far-end magnitude (dB) of the line `ilbend_line` at each of `freqs_hz`, as RESULT mag_db (one value
+    a frequency, in order); ideal AC source at the near end, far end loaded by `cload_f`."""
+    meas = [f"meas ac m{k} find vdb(far) at={fmt(f)}" for k, f in enumerate(freqs_hz)]
+    deck = template("line_bode.sp").substitute(
+        cload_f=fmt(cload_f), dut_note=dut_note, library=models.note, temp_c=fmt(temp_c), count=len(freqs_hz),
+        freq_list=" ".join(fmt(f) for f in freqs_hz), fstart=fmt(min(freqs_hz) / 1.01),
+        fstop=fmt(max(freqs_hz) * 1.01), measures="\n".join(meas),
+        values=" ".join(f"$&m{k}" for k in range(len(freqs_hz))))
+    return Job(name=f"bode:{dut_note}", deck=deck, expect=("mag_db",),
+               files=(("models.spice", models.text), ("dut.spice", dut)))
+
+
 # -------------------------------------------------------------------------------------------- arcs
 @dataclass(frozen=True)
 class Dut:
@@ -233,11 +247,12 @@ def pin_cap_job(models: Models, corner: Corner, dut: Dut, pin: str, output_pin: 
 
 # ------------------------------------------------------------------------------------------ macros
 def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
-              cell_texts: dict | None = None) -> Dut:
+              cell_texts: dict | None = None, gate_load: bool = True) -> Dut:
     """The macro as a transistor-level subckt: driver cell -> `ilbend_line` (rnear -> rfar) with the
     MOS gate load on rfar -> receiver cell. `line` is the text of subckt ilbend_line (near far gnd);
     `wire_caps_f` adds extracted wiring capacitance (F) to the nets rnear / rfar; `cell_texts` gives
-    the cells' subckt texts (e.g. Magic-extracted), else the kit's transistor netlist."""
+    the cells' subckt texts (e.g. Magic-extracted), else the kit's transistor netlist. gate_load=False
+    leaves the MOS gate load out (a reduced net that already holds its capacitance, as the SPEF pi)."""
     kit = macro.kit
     ports = tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground)
     pw, gnd = macro.power, macro.ground
@@ -266,7 +281,7 @@ def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
              f".subckt {macro.name} {' '.join(ports)}",
              inst(macro.driver, "drv", {drv_out: "rnear"}),
              f"Xres rnear rfar {gnd} ilbend_line",
-             f"Xload {gnd} rfar {gnd} {gnd} {ld.device} w={fmt(ld.w_um)} l={fmt(ld.l_um)}",
+             *([f"Xload {gnd} rfar {gnd} {gnd} {ld.device} w={fmt(ld.w_um)} l={fmt(ld.l_um)}"] if gate_load else []),
              inst(macro.receiver, "rcv", {far_pin: "rfar"})]
     for net, c in (wire_caps_f or {}).items():
         lines.append(f"Cwire_{net} {net} {gnd} {fmt(c)}")
@@ -297,9 +312,10 @@ def path_stages_job(models: Models, corner: Corner, dut: Dut, arc: ArcSpec, slew
             edge = in_edge if follows else ("fall" if in_edge == "rise" else "rise")
             lo, hi = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
             key = f"{node}_{edge}"
-            lines += [f"meas tran a_{k} trig v(in) val={fmt(vdd / 2)} {in_edge}=1 targ {vec} val={fmt(vdd / 2)} {edge}=1",
-                      f"meas tran s_{k} trig {vec} val={fmt(lo)} {edge}=1 targ {vec} val={fmt(hi)} {edge}=1",
-                      f'echo "RESULT {key} $&a_{k} $&s_{k}"']
+            # a name per probe: a failed meas leaves its name undefined (RunError), never an earlier value
+            lines += [f"meas tran a_{key} trig v(in) val={fmt(vdd / 2)} {in_edge}=1 targ {vec} val={fmt(vdd / 2)} {edge}=1",
+                      f"meas tran s_{key} trig {vec} val={fmt(lo)} {edge}=1 targ {vec} val={fmt(hi)} {edge}=1",
+                      f'echo "RESULT {key} $&a_{key} $&s_{key}"']
             keys.append(key)
     deck = template("path_stages.sp").substitute(
         dut_name=dut.name, related_pin=arc.related_pin, pin=arc.pin, slew_ns=fmt(slew_ns), load_pf=fmt(load_pf),

@@ -7,10 +7,18 @@ moment y_k is the coefficient of s^k in the driving-point admittance Y(s) = y1 s
 Closed forms used by the tests: a uniform open RC line (total R, total C) has y1 = C,
 y2 = -R C^2/3, y3 = 2 R^2 C^3/15, and far-end Elmore delay R C/2; with a far-end load CL the
 Elmore delay is R (C/2 + CL).
+
+Far-end figures for an ideal source at the near end: the distributed line's |H| (closed form) and f3dB
+(its root at 1/sqrt 2), its 50 % step delay (modes of a fine ladder); a single pole's ln 2 tau and
+1/(2 pi tau), for Elmore (tau = T_D) and for the pi's far end (tau = R_pi C2). Frequencies in GHz.
 """
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
+
+import numpy as np
+import scipy.optimize
 
 from ..tables import RcNet
 
@@ -110,3 +118,61 @@ def line_elmore_ns(r_kohm: float, c_pf: float, c_load_pf: float = 0.0) -> float:
 def total_cap_pf(net: RcNet) -> float:
     """Sum of the node capacitances of a net, pF (the SPEF *D_NET total)."""
     return float(sum(net.capacitances_pf))
+
+
+# ------------------------------------------------------------- far-end figures of the models (ns, GHz)
+LN2 = math.log(2.0)
+
+
+def single_pole_t50_ns(tau_ns: float) -> float:
+    """50 % delay (ns) of a single pole 1/(1 + s tau) for an ideal step: ln 2 * tau."""
+    return LN2 * tau_ns
+
+
+def single_pole_f3db_ghz(tau_ns: float) -> float:
+    """-3 dB frequency (GHz) of a single pole 1/(1 + s tau): 1 / (2 pi tau)."""
+    return 1.0 / (2 * math.pi * tau_ns)
+
+
+def pi_far_tau_ns(pi: Pi) -> float:
+    """Time constant (ns) of a pi's far end driven by an ideal source at C1: R C2 (C1 is on the source)."""
+    return pi.r_kohm * pi.c2_pf
+
+
+def line_far_gain(r_kohm: float, c_pf: float, c_load_pf: float, f_ghz):
+    """|V_far / V_near| of a uniform distributed RC line (total R kohm, C pF) with a lumped far-end
+    load C_L pF, driven by an ideal source: 1 / |cosh(t) + s R C_L sinh(t)/t|, t = sqrt(s R C), s = 2 pi j f
+    (f in GHz, scalar or array)."""
+    s = 2j * np.pi * np.asarray(f_ghz, dtype=float)
+    t = np.sqrt(s * r_kohm * c_pf)
+    return np.abs(1.0 / (np.cosh(t) + s * r_kohm * c_load_pf * np.sinh(t) / t))
+
+
+def line_f3db_ghz(r_kohm: float, c_pf: float, c_load_pf: float = 0.0) -> float:
+    """-3 dB frequency (GHz) of the far end of the distributed line with a far-end load (closed form,
+    root of |H| = 1/sqrt 2; between the Elmore pole and 2.5x the open line's 2.43/(2 pi R C))."""
+    lo = single_pole_f3db_ghz(line_elmore_ns(r_kohm, c_pf, c_load_pf)) * 0.5
+    hi = 2.5 / (2 * math.pi * r_kohm * c_pf) * 2
+    return float(scipy.optimize.brentq(lambda f: line_far_gain(r_kohm, c_pf, c_load_pf, f) - 2 ** -0.5,
+                                       lo, hi, xtol=1e-14, rtol=1e-12))
+
+
+def line_step_t50_ns(r_kohm: float, c_pf: float, c_load_pf: float = 0.0, segments: int = 400) -> float:
+    """50 % delay (ns) at the far end of a uniform RC line (total R kohm, C pF) with a far-end load C_L
+    pF, for an ideal step at the near end: from the modes of a `segments`-section pi ladder (its error
+    falls as 1/N^2: < 1e-6 relative at 400), solved in units of R C (relative tolerance 1e-12).
+    The symmetric form C^-1/2 G C^-1/2 is tridiagonal (scipy.linalg.eigh_tridiagonal)."""
+    import scipy.linalg
+    n, x = segments, c_load_pf / c_pf
+    cap = np.full(n, 1.0 / n)
+    cap[-1] = 1.0 / (2 * n) + x
+    g = float(n)                                   # R = 1: each section 1/n
+    diag = np.full(n, 2 * g)
+    diag[-1] = g
+    root = np.sqrt(cap)
+    lam, u = scipy.linalg.eigh_tridiagonal(diag / cap, -g / (root[:-1] * root[1:]))
+    weight = (u[-1, :] / root[-1]) * (u.T @ root)  # far node: v(t) = 1 - sum weight exp(-lam t)
+    far = lambda t: 1.0 - float(np.sum(weight * np.exp(-lam * t))) - 0.5
+    elmore = 0.5 + x
+    t = scipy.optimize.brentq(far, elmore * 1e-3, elmore * 2, xtol=1e-15, rtol=1e-12)
+    return t * r_kohm * c_pf

@@ -1,0 +1,191 @@
+"""The resistor stages of a family of macros, one description a flavour (issue 6, item 4).
+
+    python -m ilbend family tests/cases/macros/family --out build/family
+
+For every member: the layout stage (Magic draws the snake, DRC in Magic and KLayout, the GDS measure
+gate, the drawn body solved whole by our Laplace solver, extraction, LVS), then the resistor stage of
+ilbend.flow (the flavour's figures by ngspice of the kit device, the prediction, the kit device at
+Magic's extracted length, the line's models against the 10- and 20-segment ladders, the planted
+faults). No cell is characterised: that is `ilbend run`, one macro at a time.
+
+The planted-fault rule is checked across the family: each fault must fail its gate on every member
+where it moves its figure by more than twice the gate's tolerance, and on at least two members.
+Writes report.md (the squares and flavours report: tables) and report.json into --out, replaced
+whole when every gate has passed (ilbend.outdir.work_folder).
+"""
+from __future__ import annotations
+
+import json
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from . import tools
+from .describe import Macro, check_macro
+from .errors import GateError
+from .flow import FAULTS, fault_rule_misses, resistor_stage
+from .jobs import JobPool
+from .line import LineModelErrors, model_table
+from .outdir import work_folder
+from .pipeline import default_workers, layout_stage, ngspice_cache
+from .spec import corner as spec_corner
+from .spec import load_spec
+
+MIN_MEMBERS_FAILING = 2        # issue 6: the family holds at least two members where each fault fails
+
+
+def descriptions_in(paths: list[str | Path]) -> list[Path]:
+    """The description files named, a folder standing for its *.yaml files (sorted)."""
+    out = []
+    for p in map(Path, paths):
+        out += sorted(p.glob("*.yaml")) if p.is_dir() else [p]
+    return out
+
+
+def check_family(paths: list[str | Path], with_layout: bool = True) -> list[Macro]:
+    """Every description checked as `ilbend check` does, before any tool runs; names must differ."""
+    macros = [check_macro(p, with_layout) for p in descriptions_in(paths)]
+    names = [m.name for m in macros]
+    dup = sorted({n for n in names if names.count(n) > 1})
+    if dup:
+        from .errors import DescriptionError
+        raise DescriptionError("name", f"two members are both named {dup[0]}", "give every member its own name")
+    return macros
+
+
+def cell_texts_for(macros: list[Macro], workdir: Path) -> dict:
+    """The cells' subckt texts the members' far-end loads need: Magic-extracted where a member asks
+    for extracted cells (each cell once), else none (the kit's netlist)."""
+    from .layout.cell_extract import extracted_cell_dut
+    texts = {}
+    for m in macros:
+        if m.cell_netlist != "extracted":
+            continue
+        for ref in (m.driver, m.receiver):
+            if ref.cell not in texts:
+                texts[ref.cell] = extracted_cell_dut(m.kit, ref.cell, workdir / "cells").text
+    return texts
+
+
+def member_layout(macro: Macro, outdir: Path) -> dict:
+    """The layout stage of one member and its drawn body solved whole (0.1 % gate)."""
+    lay = layout_stage(macro, outdir)
+    ext, body = lay["extraction"], lay["body"]
+    return {"stage": lay, "record": {
+        "extracted_l_um": ext.resistor_l_um, "extracted_w_um": ext.resistor_w_um,
+        "drc_errors": {r.tool: r.count for r in lay["drc"]}, "lvs": "match",
+        "gds_measure": lay["gds_measure"].as_dict(), "body_squares": body.as_dict(),
+        "magic_squares": ext.resistor_l_um / macro.resistor.width_um}}
+
+
+def run_family(paths: list[str | Path], out: str | Path, workers: int | None = None,
+               cache: str | Path | None = None, with_layout: bool = True) -> dict:
+    """The resistor stages of every member (see the module); returns the report (also out/report.json)."""
+    t_start = time.time()
+    macros = check_family(paths, with_layout)
+    spec = load_spec()
+    out = Path(out).resolve()
+    cache = Path(cache) if cache else out.parent / ".ilbend-cache"
+    workers = workers or default_workers()
+    report = {"members": {}, "settings": {"layout": "drawn, extracted and checked" if with_layout else
+                                          "none (--no-layout)"}}
+    with work_folder(out) as tmp:
+        layouts = {}
+        if with_layout:
+            with ThreadPoolExecutor(max_workers=max(1, min(workers, len(macros))),
+                                    initializer=tools.quiet_worker_thread) as ex:
+                futures = {m.name: ex.submit(member_layout, m, tmp / m.name) for m in macros}
+                layouts = {name: f.result() for name, f in futures.items()}
+        texts = cell_texts_for(macros, tmp)
+        with JobPool(ngspice_cache(cache), tmp / "run", workers=workers) as pool:
+            def one(m: Macro) -> dict:
+                corner = spec_corner(m.corner, spec)
+                length = layouts[m.name]["record"]["extracted_l_um"] if with_layout else None
+                _, _, _, rep = resistor_stage(pool, m, corner, spec, length, texts)
+                return {"flavour": m.resistor.flavour, "description": str(m.source), "legs_um": list(m.resistor.legs_um),
+                        "uturns": m.resistor.uturns, "gap_um": m.resistor.gap_um, "width_um": m.resistor.width_um,
+                        "resistor": asdict(rep), **({"layout": layouts[m.name]["record"]} if with_layout else {})}
+            with ThreadPoolExecutor(max_workers=max(1, min(workers, len(macros))),
+                                    initializer=tools.quiet_worker_thread) as ex:
+                futures = {m.name: ex.submit(one, m) for m in macros}
+                report["members"] = {name: f.result() for name, f in futures.items()}
+            started = pool.started
+        report["fault_rule"] = fault_rule(report["members"])
+        (tmp / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
+        (tmp / "report.md").write_text(family_markdown(report))
+        (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
+                                                  "cache": str(cache),
+                                                  "seconds": round(time.time() - t_start, 1)}, indent=1) + "\n")
+        import shutil
+        shutil.rmtree(tmp / "run", ignore_errors=True)
+    return report
+
+
+def fault_rule(members: dict) -> dict:
+    """Each planted fault across the family: where it must fail, where it failed; GateError when it
+    passes on a member where it moves its figure by more than twice the tolerance, or fails on fewer
+    than MIN_MEMBERS_FAILING members."""
+    out = {}
+    for fault in FAULTS:
+        rows = {name: m["resistor"]["faults"][fault] for name, m in members.items()}
+        missed = [n for n, m in members.items() if fault in fault_rule_misses(m["resistor"]["faults"])]
+        caught = [n for n, f in rows.items() if f["must_fail"] and f["fails"]]
+        if missed:
+            raise GateError(f"planted fault {fault} passes its gate on {', '.join(missed)}, where it moves the "
+                            f"figure by more than twice the tolerance")
+        if len(caught) < MIN_MEMBERS_FAILING:
+            raise GateError(f"planted fault {fault} moves its figure past twice the tolerance on "
+                            f"{len(caught)} member(s) ({', '.join(caught) or 'none'}); the family needs at least "
+                            f"{MIN_MEMBERS_FAILING}: add short or wide members")
+        out[fault] = {"caught_on": caught, "must_fail_on": [n for n, f in rows.items() if f["must_fail"]]}
+    return out
+
+
+def family_markdown(report: dict) -> str:
+    """The squares and flavours report: tables of the members' figures, errors, faults and models."""
+    members = report["members"]
+    lines = ["# Ilbend: the fixed-width flavours", "",
+             f"Layout: {report['settings']['layout']}. R and C of every line from ngspice of the kit device "
+             f"at Magic's extracted length; predictions from Eq. 25.2 with N_U from our Laplace solver.", "",
+             "## Flavour figures (ngspice of the kit devices)", "",
+             "| member | flavour | legs (um) | s/W | R_sq (ohm/sq) | dW (um) | R_h (ohm) | C (aF/um) | C heads (fF) "
+             "| N_U |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for name, m in members.items():
+        f, p = m["resistor"]["figures"], m["resistor"]["prediction"]
+        lines.append(f"| {name} | {m['flavour'].replace('sky130_fd_pr__', '')} | "
+                     f"{', '.join(f'{v:g}' for v in m['legs_um'])} | {m['gap_um'] / m['width_um']:.4f} | "
+                     f"{f['sheet_ohm_sq']:.2f} | {f['width_bias_um']:+.4f} | {f['head_ohm']:.1f} | "
+                     f"{f['cap_f_per_um'] * 1e18:.1f} | {f['cap_heads_f'] * 1e15:.3f} | {p['uturn_squares']:.5f} |")
+    lines += ["", "## Prediction against ngspice of the kit device at Magic's length", "",
+              "| member | Magic l (um) | R predicted (ohm) | R ngspice (ohm) | R error | f3dB error | step delay error |",
+              "|---|---|---|---|---|---|---|"]
+    for name, m in members.items():
+        r = m["resistor"]
+        g = r["gates"]
+        lines.append(f"| {name} | {r['line']['length_um']:.3f} | {r['prediction']['r_ohm']:.1f} | "
+                     f"{r['line']['r_kit_ohm']:.1f} | {100 * g['resistance']:+.2f} % | {100 * g['bandwidth']:+.2f} % | "
+                     f"{100 * g['step_delay']:+.2f} % |")
+    if any("layout" in m for m in members.values()):
+        lines += ["", "## Drawn body (our solver) against its parts and Magic", "",
+                  "| member | squares, solved whole | legs/W + n_U N_U | difference | Magic's l/W | Magic against ours |",
+                  "|---|---|---|---|---|---|"]
+        for name, m in members.items():
+            if "layout" not in m:
+                continue
+            b, magic = m["layout"]["body_squares"], m["layout"]["magic_squares"]
+            lines.append(f"| {name} | {b['squares']:.5f} | {b['by_parts']:.5f} | {100 * b['relative_difference']:+.4f} % "
+                         f"| {magic:.5f} | {100 * (magic / b['squares'] - 1):+.2f} % |")
+    lines += ["", "## Planted faults (move of the figure / whether its gate failed)", "",
+              "| member | " + " | ".join(FAULTS) + " |", "|---" * (len(FAULTS) + 1) + "|"]
+    for name, m in members.items():
+        cells = []
+        for fault in FAULTS:
+            f = m["resistor"]["faults"][fault]
+            cells.append(f"{f['figure']} {100 * f['move']:+.2f} % {'fails' if f['fails'] else 'passes'}"
+                         + (" (must fail)" if f["must_fail"] else ""))
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines += ["", "## The line's models against the 20-segment ladder (far end loaded)", ""]
+    rows = [LineModelErrors.from_dict(m["resistor"]["line_models"]) for m in members.values()]
+    lines.append(model_table(rows))
+    return "\n".join(lines)

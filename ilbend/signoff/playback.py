@@ -1,0 +1,125 @@
+"""Sign-off, playback: the reduced model of the resistor net (the SPEF pi, written as a SPICE subckt by
+ilbend.parasitics.spice_writer) is simulated by ngspice in place of the transistor-level resistor, and
+A -> X at the spec's SDC point (input_transition, output_load) must stay within max(5 %, 2 ps)
+(gates.check_point) of the transistor-level macro (the ladder DUT the Liberty is characterised from),
+rise and fall.
+
+The pi holds what the SPEF pi holds: C1 at the driver pin with the near-end wiring, R_pi, C2 at the
+receiver pin with the MOS gate load and the far-end wiring. The played-back macro therefore has no
+MOS gate load of its own (macro_dut(gate_load=False)) and no wiring capacitance on rnear or rfar; the
+cells are the same transistor-level subckts as in the reference. Times in ns.
+"""
+from __future__ import annotations
+
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+from .. import gates
+from ..cells import sensitising_values
+from ..characterise import ArcSpec, macro_header
+from ..decks import Dut, fmt, macro_dut, path_stages_job, pin_cap_job
+from ..errors import GateError
+from ..jobs import JobPool
+from ..parasitics.spef_writer import pi_net
+from ..tables import RcNet
+
+NET = "rfar"                     # the net the pi stands for (ilbend.pipeline.NET)
+PI_HOLDS = ("rnear", "rfar")     # the nets whose wiring capacitance the pi holds
+
+
+@dataclass(frozen=True)
+class PlaybackResult:
+    """A -> X (ns after the input's 50 %) of the transistor-level macro and of the played-back pi,
+    per output edge; and the far end's (rfar) arrival, where the pi's own error shows first."""
+    arc: str
+    reference_ns: dict           # {"rise": ns, "fall": ns}, output edges
+    playback_ns: dict
+    error_ns: dict               # playback - reference
+    limit_ns: dict               # max(5 % of the reference, 2 ps)
+    far_reference_ns: dict       # arrival at rfar
+    far_playback_ns: dict
+    spice_file: str
+
+    @property
+    def margin(self) -> dict:
+        """Fraction of the limit left, per edge (1 = no error, 0 = at the limit, < 0 = outside)."""
+        return {e: 1 - abs(self.error_ns[e]) / self.limit_ns[e] for e in self.error_ns}
+
+    def as_dict(self) -> dict:
+        return {**asdict(self), "margin": self.margin}
+
+
+def spef_pi(macro, r_ohm: float, c_f: float, gate_f: float, wire_caps_f: dict | None,
+            driver=("u_drv", "X"), load=("u_rcv", "A")) -> RcNet:
+    """The SPEF pi of the resistor net, built as ilbend.pipeline.write_models builds it: the O'Brien-
+    Savarino pi of the line (R ohm, C F) with the MOS gate load `gate_f` plus the far-end wiring in its
+    moments, and the near-end wiring added to C1."""
+    caps = wire_caps_f or {}
+    pi = pi_net(NET, driver, load, r_ohm / 1e3, c_f * 1e12, (gate_f + caps.get("rfar", 0.0)) * 1e12)
+    pi.capacitances_pf[0] += caps.get("rnear", 0.0) * 1e12
+    return pi
+
+
+def gate_load_f(pool: JobPool, models, corner, macro) -> float:
+    """Capacitance (F) of the MOS gate load alone (source, drain and body on ground), from the charge a
+    0.1 ns ramp delivers, rise and fall averaged (the method of ilbend.flow.far_end_load_f)."""
+    ld = macro.load
+    text = (f".subckt ilbend_gateload g out VGND\nXload VGND g VGND VGND {ld.device} w={fmt(ld.w_um)} "
+            f"l={fmt(ld.l_um)}\nRout out VGND 1e6\n.ends ilbend_gateload\n")
+    v = pool.run(pin_cap_job(models, corner, Dut("ilbend_gateload", text, ("g", "out", "VGND")), "g", "out",
+                             {})).values
+    return (v["c_rise_f"] + v["c_fall_f"]) / 2
+
+
+def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_file: str | Path,
+             wire_caps_f: dict | None = None, cell_texts: dict | None = None) -> PlaybackResult:
+    """Play the reduced net written in `spice_file` (subckt ilbend_line near far gnd, by
+    ilbend.parasitics.spice_writer) back in ngspice in place of the resistor of `ladder_dut` (the
+    transistor-level macro, ilbend.flow.characterise_macro's DUT) and compare A -> X at the spec's
+    SDC point, rise and fall. `wire_caps_f` are the wiring capacitances the reference holds: those of
+    rnear and rfar are in the pi, any other net's is added as in the reference. `cell_texts` must be
+    the reference's cells (e.g. Magic-extracted). Raises GateError outside max(5 %, 2 ps), with the
+    PlaybackResult as its `result`."""
+    from ..flow import models_for
+    spice_file = Path(spice_file)
+    text = spice_file.read_text()
+    others = {n: c for n, c in (wire_caps_f or {}).items() if n not in PI_HOLDS}
+    dut = macro_dut(macro, text, f"played back from {spice_file.name}", others or None, cell_texts,
+                    gate_load=False)
+    hdr = macro_header(macro)
+    rel, pin = macro.data_port, macro.outputs[0]
+    sense = next(s for r, p, s in hdr.arcs if (r, p) == (rel, pin))
+    arc = ArcSpec(rel, pin, sense, sensitising_values(hdr, rel, pin))
+    slew, load = spec["sdc"]["input_transition"], spec["sdc"]["output_load"]
+    models = models_for(macro, corner)
+    ref, got = (r.values for r in pool.map([path_stages_job(models, corner, d, arc, slew, load, ["rnear", "rfar"])
+                                            for d in (ladder_dut, dut)]))
+    edges = ("rise", "fall")
+    rel_tol, abs_ns = gates.point_tolerance(spec)
+    res = PlaybackResult(
+        arc=f"{rel}->{pin}",
+        reference_ns={e: ref[f"out_{e}"][0] * 1e9 for e in edges},
+        playback_ns={e: got[f"out_{e}"][0] * 1e9 for e in edges},
+        error_ns={e: (got[f"out_{e}"][0] - ref[f"out_{e}"][0]) * 1e9 for e in edges},
+        limit_ns={e: max(rel_tol * abs(ref[f"out_{e}"][0] * 1e9), abs_ns) for e in edges},
+        far_reference_ns={e: ref[f"rfar_{e}"][0] * 1e9 for e in edges},
+        far_playback_ns={e: got[f"rfar_{e}"][0] * 1e9 for e in edges},
+        spice_file=spice_file.name)
+    return playback_gate(res, spec, f"playback of {spice_file.name}")
+
+
+def playback_gate(res: PlaybackResult, spec: dict, what: str = "playback") -> PlaybackResult:
+    """A -> X of the played-back model within max(5 %, 2 ps) of the transistor-level macro
+    (gates.check_point), rise and fall; raises one GateError naming every edge outside, with `res` as
+    its `result`."""
+    problems = []
+    for e in res.reference_ns:
+        try:
+            gates.check_point(f"{what}, {res.arc} {e}", res.playback_ns[e], res.reference_ns[e], spec)
+        except GateError as err:
+            problems.append(str(err))
+    if problems:
+        err = GateError("; ".join(problems))
+        err.result = res           # the figures, for a report of the failure
+        raise err
+    return res

@@ -31,6 +31,7 @@ from .outdir import work_folder
 from .pipeline import default_workers, layout_stage, ngspice_cache
 from .spec import corner as spec_corner
 from .spec import load_spec
+from .squares import convergence_table
 
 MIN_MEMBERS_FAILING = 2        # issue 6: the family holds at least two members where each fault fails
 
@@ -73,6 +74,7 @@ def member_layout(macro: Macro, outdir: Path) -> dict:
     lay = layout_stage(macro, outdir)
     ext, body = lay["extraction"], lay["body"]
     return {"stage": lay, "record": {
+        "resistor_params": lay["layout"].resistor_params, "extracted_device": ext.resistor_device,
         "extracted_l_um": ext.resistor_l_um, "extracted_w_um": ext.resistor_w_um,
         "drc_errors": {r.tool: r.count for r in lay["drc"]}, "lvs": "match",
         "gds_measure": lay["gds_measure"].as_dict(), "body_squares": body.as_dict(),
@@ -113,7 +115,7 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
             started = pool.started
         report["fault_rule"] = fault_rule(report["members"])
         (tmp / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
-        (tmp / "report.md").write_text(family_markdown(report))
+        (tmp / "report.md").write_text(family_markdown(report) + "\n" + convergence_table())
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
                                                   "cache": str(cache),
                                                   "seconds": round(time.time() - t_start, 1)}, indent=1) + "\n")

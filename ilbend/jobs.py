@@ -276,8 +276,9 @@ class NgspiceRunner:
             with self._lock:
                 self._counter += 1
                 k = self._counter
-            d = self.run_dir / f"worker{k:02d}"
-            d.mkdir(parents=True, exist_ok=True)
+            # a new folder of its own even when another pool or process runs in the same run_dir
+            self.run_dir.mkdir(parents=True, exist_ok=True)
+            d = Path(tempfile.mkdtemp(prefix=f"worker{k:02d}-", dir=self.run_dir))
             self._local.dir = d
         return d
 

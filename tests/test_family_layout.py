@@ -15,8 +15,8 @@ the layout stage and the resistor gates, with the planted faults that the gates 
 * `ilbend check` (with and without the layout) passes on every member and rejects a leg the
   generator cannot draw, naming resistor.legs and giving legs that it can draw.
 
-Runtime, measured on two cores (taskset -c 0,1) of a shared, loaded machine: 411 s, of which the ten
-layouts (two at a time) 45 s and the 101 ngspice runs (one pool of two workers, fresh cache) 355 s.
+Runtime, measured on two cores (taskset -c 0,1) of a shared, loaded machine: 264 s, of which the ten
+layouts (two at a time) 44 s and the 101 ngspice runs (one pool of two workers, fresh cache) 209 s.
 """
 from __future__ import annotations
 

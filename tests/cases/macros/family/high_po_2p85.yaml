@@ -1,4 +1,4 @@
-# Family member high_po_2p85 (issue 6): sky130_fd_pr__res_high_po_2p85 drawn by Magic's generator, gencell l 18.5 nx 3 snake 1.
+# Family member high_po_2p85 (issue 6): sky130_fd_pr__res_high_po_2p85 drawn by Magic's generator, gencell l 9.98 nx 3 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_high_po_2p85
 kit: sky130A
@@ -19,7 +19,7 @@ receiver:
 resistor:
   material: res_high_po
   width: 2.85                  # um; one of the flavour widths 0.35 0.69 1.41 2.85 5.73
-  legs: [16.25, 12.8, 16.25]  # um, drawn, between the inner edges of the turns
+  legs: [7.73, 4.28, 7.73]  # um, drawn, between the inner edges of the turns
   uturns: 2
   gap: 0.48                    # um, poly space between legs
   head: kit                    # the kit head: 2.08 um long, one 0.19 x 2.00 slot contact

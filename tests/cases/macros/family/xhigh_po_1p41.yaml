@@ -1,4 +1,4 @@
-# Family member xhigh_po_1p41 (issue 6): sky130_fd_pr__res_xhigh_po_1p41 drawn by Magic's generator, gencell l 14.4 nx 6 snake 1.
+# Family member xhigh_po_1p41 (issue 6): sky130_fd_pr__res_xhigh_po_1p41 drawn by Magic's generator, gencell l 5.82 nx 3 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_xhigh_po_1p41
 kit: sky130A
@@ -19,8 +19,8 @@ receiver:
 resistor:
   material: res_xhigh_po
   width: 1.41                  # um; one of the flavour widths 0.35 0.69 1.41 2.85 5.73
-  legs: [13.59, 11.58, 11.58, 11.58, 11.58, 13.59]  # um, drawn, between the inner edges of the turns
-  uturns: 5
+  legs: [5.01, 3.0, 5.01]  # um, drawn, between the inner edges of the turns
+  uturns: 2
   gap: 0.48                    # um, poly space between legs
   head: kit                    # the kit head: 2.08 um long, one 0.19 x 2.00 slot contact
 load:

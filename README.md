@@ -29,6 +29,13 @@ finite-volume Laplace solver (`ilbend/squares.py`): `{"squares": N, "error": e, 
 straight squares); `--write-table` rewrites the U-turn table `ilbend/data/uturn_squares.json` that the
 prediction reads. A bad polygon exits 2 with one line.
 
+`python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
+(layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the
+prediction against the kit device at Magic's length, Elmore and the pi against the 10- and 20-segment
+ladders and one kit instance, the planted faults and their rule across the family) and writes the
+squares and flavours report (`report.md`); `tests/cases/macros/family/` holds one member per
+fixed-width flavour (res_high_po and res_xhigh_po at 0.35, 0.69, 1.41, 2.85, 5.73 µm).
+
 `python -m ilbend check DESCRIPTION [--no-layout]` rejects everything that `run` would reject from
 the description alone (schema, kit, cells, ports and pin plan, the resistor's geometry rules, the
 layout's restrictions, the spec) and runs no tool.
@@ -59,17 +66,20 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 |---|---|---|
 | description | `ilbend/describe.py`, `ilbend/schema.py`, `ilbend/yamlio.py`, `ilbend/spec.py`, `ilbend/kit.py` | strict YAML (duplicated keys, syntax and decoding errors are one line with file, line and column) and a strict pydantic schema of the description and of the spec: unknown keys (with the nearest known name), types, NaN and inf, ranges and sizes; a W or L with a `u` suffix is rejected; `check_macro` adds the kit (`nokit`, partial kits), the cells' pins and the pin plan from the kit's headers, and the layout's geometry rules (also with `--no-layout`); defaults a description leaves out are recorded and written into the report and every output's header |
 | prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U from our Laplace solver's table at the macro's gap/W (`ilbend/squares.py`); f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
-| layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
+| squares | `ilbend/squares.py`, `ilbend/data/uturn_squares.json` | our finite-volume Laplace solver: any rectilinear polygon, two terminal edges, a graded tensor mesh, sparse conjugate gradients, a fixed ladder of 5 nested meshes and Richardson extrapolation; gates: a strip L/W within 1e-4, the corner 0.55873 (0.558 ± 0.005), the U-turn at gap = W 2.11266 (2.11 ± 0.005), a drawn body within 0.1 % of legs/W + n_U·N_U; the U-turn table N_U(s/W) that the prediction reads |
+| layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS, and the drawn body (poly under poly.res) read as one polygon for the solver (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, 6x faster to load) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
-| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, ≥10-segment ladder, single instance), 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance), max_capacitance by the spec's rule, pin capacitances, held-out points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
-| writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
-| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the kit's shipped tables as a reference to compare against (never a source) |
-| orchestration | `ilbend/pipeline.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
+| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance), max_capacitance by the spec's rule, pin capacitances, held-out points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
+| writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
+| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
+| pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
+| orchestration | `ilbend/pipeline.py`, `ilbend/family.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
 
-Outputs in `--out`: `liberty/`, `spef/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, `drc/`, `extract/`,
+Outputs in `--out`: `liberty/`, `spef/`, `spice/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, `drc/`, `extract/`,
 `lvs/`, `models/` (the fitted tables as JSON and the held-out measurements), `report.md`,
-`report.json`, `run.json`, and the marker `.ilbend-output`. A short sample is in `docs/samples/`.
+`report.json`, `run.json`, and the marker `.ilbend-output`. A short sample is in `docs/samples/`, with
+the squares and flavours report (`docs/samples/flavours.md`) and its pictures.
 
 ## Packages we use, and why
 
@@ -77,7 +87,7 @@ Outputs in `--out`: `liberty/`, `spef/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, 
 |---|---|
 | numpy | the fits (R and C against length), table arithmetic |
 | scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix and conjugate gradients (`scipy.sparse`), the U-turn table's PCHIP |
-| matplotlib | pictures for the report (Agg backend, PNG): the potential maps of the U-turn and the spine's body (`ilbend/pictures.py`) |
+| matplotlib | pictures for the report (Agg backend, PNG): the potential maps of the U-turn and the spine's body, the Bode magnitude of ladder, pi and one kit instance (`ilbend/pictures.py`) |
 | PyYAML | macro descriptions and the spec (a loader that rejects duplicated keys and keeps line and column) |
 | pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |
 | liberty-parser | reads Liberty back: the kit's shipped tables (reference) and our own output in tests |
@@ -93,7 +103,15 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 - The legacy library (`libs.tech/ngspice/sky130.lib.spice`) is the default; every output's header
   names the library and section that produced it; `model_library: combined` selects the other.
 - Magic credits each U-turn with (W + gap)/W squares: the extracted `l` is
-  `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine.
+  `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine; this holds on all ten flavours (every
+  one's generator draws a gap of 0.48 µm and a 2.08 µm head). Our solver puts the spine's drawn body
+  at 23.07917 squares, so Magic's 22.86957 is 0.91 % low (the chapter: 0.9 %).
+- res_high_po_0p35's generator paints its heads inside the legs (`mask_clearance` −2.16 in
+  sky130A.tcl): its end legs read l − w − 2.08; every other flavour uses 0.52.
+- Each of the ten kit devices is a symmetric pi (C/2 at each terminal), so one instance is 17.7 % low
+  on bandwidth for every flavour, xhigh_po too (the chapter gives 13 % for its xhigh_po example).
+- The solver's conjugate gradients run 60x slower when OpenBLAS threads compete on a loaded machine;
+  `squares.py` holds BLAS to one thread.
 - OpenSTA 3.1 needs `delay_model : table_lookup` before the cells, `*DESIGN_FLOW` in SPEF, and
   *D_NET (not *R_NET); the delay calculator is set before the first timing update.
 - Odd paths: netgen's `lvs` writes no text report when the report's path contains "nolog"

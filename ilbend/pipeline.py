@@ -272,7 +272,7 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .liberty.writer import write_liberty
     from .netlist.verilog_writer import MacroNetlist, write_macro_verilog, write_top_verilog
     from .parasitics.spef_writer import ladder_net, pi_net, write_spef
-    from .parasitics.spice_writer import write_subckt
+    from .parasitics.spice_writer import without_load, write_subckt
     from .sdc.writer import write_sdc
     from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
@@ -309,9 +309,10 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of,
                                       program=program, version=__version__)
     (d / "spice").mkdir(exist_ok=True)
-    files["spice_pi"] = write_subckt(pi, d / "spice" / f"{macro.name}_pi.spice",
-                                     header=f"the SPEF pi of {NET} (C1 with near wiring, C2 with the MOS gate load "
-                                            f"and far wiring); {program}")
+    files["spice_pi"] = write_subckt(without_load(pi, gate_pf), d / "spice" / f"{macro.name}_pi.spice",
+                                     header=f"the SPEF pi of {NET} (C1 with the near wiring, C2 with the far wiring), "
+                                            f"less the MOS gate load's {gate_pf * 1e3:.4f} fF, which a netlist holds "
+                                            f"as a device; {program}")
     files["spef_pi"] = write_spef(macro.name, [pi], d / "spef" / f"{macro.name}_pi.spef", cell_of=cell_of,
                                   program=program, version=__version__)
     (d / "sdc").mkdir(exist_ok=True)

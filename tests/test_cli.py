@@ -73,3 +73,19 @@ def test_cache_inside_out_is_refused(tmp_path):
     p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--cache", str(tmp_path / "o" / "cache"))
     assert p.returncode == 2 and "--cache" in p.stderr and "inside --out" in p.stderr
     assert not (tmp_path / "o").exists()
+
+
+# ------------------------------------------------------------------------------------ ilbend family
+BAD = REPO / "tests" / "cases" / "macros" / "bad"
+
+
+@pytest.mark.parametrize("args, words", [
+    ((str(BAD / "reject_leg_u_suffix.yaml"),), "resistor.legs"),
+    ((str(SPINE), str(SPINE)), "name"),
+    ((str(REPO / "tests" / "cases" / "macros" / "nothing_here.yaml"),), "nothing_here.yaml"),
+])
+def test_family_bad_members_exit_2_before_any_tool(tmp_path, args, words):
+    """Every member is checked before any tool runs: a bad one, two of one name, a missing file."""
+    p = ilbend("family", *args, "--out", str(tmp_path / "o"), env={"PATH": ""})
+    assert p.returncode == 2 and words in p.stderr and "Traceback" not in p.stderr, p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1 and not (tmp_path / "o").exists()

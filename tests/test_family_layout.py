@@ -1,53 +1,51 @@
 """The ten-flavour macro family (issue 6, item 4): every member of tests/cases/macros/family/ through
-the layout stage and the resistor gates, with the planted faults that the gates must catch.
+the resistor stages, by one run of `ilbend family` (ilbend.family.run_family), and the planted faults
+that the gates must catch.
 
 * layout (ilbend.pipeline.layout_stage, two members at a time): Magic's generator draws the snake,
   Magic and KLayout find no DRC error, the GDS measure gate finds the described legs, gap and width,
-  Magic extracts one resistor of the flavour whose l is sum(legs) + uturns (W + gap) (Magic credits
-  each U-turn (W + gap)/W squares), netgen's LVS matches the schematic;
+  the drawn body solved whole is within 0.1 % of legs/W + n_U N_U, Magic extracts one resistor of the
+  flavour whose l is sum(legs) + uturns (W + gap) (Magic credits each U-turn (W + gap)/W squares),
+  netgen's LVS matches the schematic;
 * the R gate (ilbend.flow.resistor_gates): the prediction (Eq. 25.2 from the flavour's figures,
   ilbend.predict) within 2 % of ngspice of the kit device at Magic's extracted length, and f3dB and
-  the 50 % step delay within the point tolerance of the >= 10-segment ladder;
-* planted faults: (a) a corner counted as a full square, (b) the heads dropped (both on the R gate),
-  (c) one lumped kit instance instead of the distributed line (on the f3dB gate). Each must fail on
-  every member where it moves its figure by more than twice the gate's tolerance, and fail on at
-  least two members of the family;
+  the 50 % step delay within the point tolerance of the >= 10-segment ladder; the line's models
+  (Elmore, the pi, one kit instance) inside their bands against the 20-segment ladder;
+* planted faults (ilbend.flow.resistor_faults): (a) a corner counted as a full square, (b) the heads
+  dropped (both on the R gate), (c) one lumped kit instance instead of the distributed line (on the
+  f3dB gate). Each must fail on every member where it moves its figure by more than twice the gate's
+  tolerance, and fail on at least two members of the family (ilbend.family.fault_rule);
 * `ilbend check` (with and without the layout) passes on every member and rejects a leg the
   generator cannot draw, naming resistor.legs and giving legs that it can draw.
 
-Runtime, measured on two cores (taskset -c 0,1) of a shared, loaded machine: 264 s, of which the ten
-layouts (two at a time) 44 s and the 101 ngspice runs (one pool of two workers, fresh cache) 209 s.
+Runtime, measured on two cores (taskset -c 0,1): see the closing note of issue 6.
 """
 from __future__ import annotations
 
 import dataclasses
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 import yaml
 
-from ilbend import gates, tools
+from ilbend import gates
 from ilbend.__main__ import main
 from ilbend.describe import load_macro, parse_macro
 from ilbend.errors import DescriptionError, GateError
-from ilbend.flow import far_end_load_f, models_for, resistor_gates
-from ilbend.jobs import JobPool
+from ilbend.family import MIN_MEMBERS_FAILING, fault_rule, run_family
+from ilbend.flow import FAULTS, resistor_faults, resistor_gates
 from ilbend.layout.draw import resistor_gencell, resistor_rules
-from ilbend.line import LADDER_SEGMENTS, measure_line
-from ilbend.pipeline import layout_stage, ngspice_cache
-from ilbend.predict import line_step_delay_s, measure_device, predict
+from ilbend.line import COARSE_SEGMENTS, LADDER_SEGMENTS, LineMeasurements
+from ilbend.predict import DeviceFigures, Prediction, predict
 from ilbend.schematic import resistor_l_um
-from ilbend.spec import corner as spec_corner
 from ilbend.spec import load_spec
 
 FAMILY_DIR = Path(__file__).parent / "cases" / "macros" / "family"
 MEMBERS = sorted(p.stem for p in FAMILY_DIR.glob("*.yaml"))
 FLAVOUR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 GRID = 0.005
-FAULTS = ("corner_full_square", "heads_dropped", "lumped_kit_instance")
 
 
 def test_the_family_holds_every_flavour_with_three_to_seven_legs():
@@ -59,128 +57,100 @@ def test_the_family_holds_every_flavour_with_three_to_seven_legs():
     assert flavours == {(m, w) for m in ("res_high_po", "res_xhigh_po") for w in FLAVOUR_WIDTHS}
 
 
-# --- session fixtures ---------------------------------------------------------------------------
+# --- one run of the family -------------------------------------------------------------------------
 
 @pytest.fixture(scope="session")
 def family():
     return {stem: load_macro(FAMILY_DIR / f"{stem}.yaml") for stem in MEMBERS}
 
 
-def _outcome(fn, *args):
-    """fn(*args), or the exception it raised (kept for the member's own tests to re-raise)."""
-    try:
-        return fn(*args)
-    except Exception as exc:        # noqa: BLE001 - re-raised by the member's tests
-        return exc
-
-
-def _get(outcomes: dict, stem: str):
-    got = outcomes[stem]
-    if isinstance(got, Exception):
-        raise got
-    return got
-
-
 @pytest.fixture(scope="session")
-def family_layouts(family, tmp_path_factory):
-    """layout_stage (draw, DRC in Magic and KLayout, GDS measure, extraction, LVS) of every member,
-    two members at a time; {member: stage dict or the exception it raised}."""
-    root = tmp_path_factory.mktemp("family_layouts")
-    with ThreadPoolExecutor(max_workers=2, initializer=tools.quiet_worker_thread) as ex:
-        futures = {stem: ex.submit(_outcome, layout_stage, m, root / stem) for stem, m in family.items()}
-        return {stem: f.result() for stem, f in futures.items()}
+def family_run(cache_dir, tmp_path_factory, kit_stamp):
+    """(report, out) of `ilbend family tests/cases/macros/family` with two workers, the session's cache."""
+    out = tmp_path_factory.mktemp("family") / "out"
+    return run_family([FAMILY_DIR], out, workers=2, cache=cache_dir), out
+
+
+def member(family_run, family, stem) -> dict:
+    return family_run[0]["members"][family[stem].name]
 
 
 @dataclasses.dataclass(frozen=True)
 class Measured:
-    """One member's resistor figures: the flavour's device, the prediction, the kit device's line."""
-    fig: object
-    pred: object
-    line: object
+    """One member's resistor figures as the run reported them."""
+    fig: DeviceFigures
+    pred: Prediction
+    line: LineMeasurements
     step_s: float
-    length_um: float
 
 
-def _measure(pool, macro, spec, length_um: float) -> Measured:
-    """What ilbend.flow.resistor_stage measures, at Magic's extracted length."""
-    corner = spec_corner(macro.corner, spec)
-    models = models_for(macro, corner)
-    fig = measure_device(pool, models, macro.resistor, corner.temperature_c)
-    pred = predict(fig, macro.resistor)
-    cload = far_end_load_f(pool, models, corner, macro)
-    c_kit = fig.cap_f_per_um * length_um + fig.cap_heads_f
-    line = measure_line(pool, models, macro.resistor.flavour, length_um, c_kit, cload, corner.temperature_c)
-    return Measured(fig=fig, pred=pred, line=line, step_s=line_step_delay_s(pred.r_ohm, pred.c_f, cload),
-                    length_um=length_um)
+def measured(family_run, family, stem) -> Measured:
+    r = member(family_run, family, stem)["resistor"]
+    return Measured(fig=DeviceFigures(**r["figures"]), pred=Prediction(**r["prediction"]),
+                    line=LineMeasurements(**r["line"]), step_s=r["predicted_step_delay_s"])
 
 
-@pytest.fixture(scope="session")
-def family_resistors(family, family_layouts, cache_dir, tmp_path_factory):
-    """{member: Measured or the exception}, through one job pool of two workers and the session's cache."""
-    spec = load_spec()
-    out = {}
-    with JobPool(ngspice_cache(cache_dir), tmp_path_factory.mktemp("family_run"), workers=2) as pool:
-        for stem, macro in family.items():
-            lay = family_layouts[stem]
-            if isinstance(lay, Exception):
-                out[stem] = lay
-                continue
-            out[stem] = _outcome(_measure, pool, macro, spec, lay["extraction"].resistor_l_um)
-    return out
+def test_outputs(family_run, kit_stamp):
+    from conftest import kit_changed_since
+    report, out = family_run
+    assert set(report["members"]) == {load_macro(FAMILY_DIR / f"{s}.yaml").name for s in MEMBERS}
+    md = (out / "report.md").read_text()
+    for title in ("Flavour figures", "Prediction against ngspice", "Drawn body", "Planted faults",
+                  "The line's models", "Squares: our Laplace solver"):
+        assert title in md, title
+    assert kit_changed_since(kit_stamp) == []
 
 
 # --- the layout stage -----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("stem", MEMBERS)
-def test_layout_stage_draws_a_clean_matching_macro(stem, family, family_layouts):
-    macro, stage = family[stem], _get(family_layouts, stem)
-    lay = stage["layout"]
+def test_layout_stage_draws_a_clean_matching_macro(stem, family, family_run):
+    macro, lay = family[stem], member(family_run, family, stem)["layout"]
     params, _ = resistor_gencell(macro)
-    assert lay.resistor_params["device"] == macro.resistor.flavour
-    assert (lay.resistor_params["l"], lay.resistor_params["nx"], lay.resistor_params["snake"]) == \
+    assert lay["resistor_params"]["device"] == macro.resistor.flavour
+    assert (lay["resistor_params"]["l"], lay["resistor_params"]["nx"], lay["resistor_params"]["snake"]) == \
         (params["l"], len(macro.resistor.legs_um), 1)
-    assert [(r.tool, r.count) for r in stage["drc"]] == [("magic", 0), ("klayout", 0)]
-    assert stage["lvs"].ok
+    assert lay["drc_errors"] == {"magic": 0, "klayout": 0}
+    assert lay["lvs"] == "match"
 
 
 @pytest.mark.parametrize("stem", MEMBERS)
-def test_gds_measure_finds_the_described_resistor(stem, family, family_layouts):
-    r, m = family[stem].resistor, _get(family_layouts, stem)["gds_measure"]
-    assert m.legs_um == pytest.approx(r.legs_um, abs=GRID)
-    assert m.gaps_um == pytest.approx((r.gap_um,) * r.uturns, abs=GRID)
-    assert m.widths_um == pytest.approx((r.width_um,) * len(r.legs_um), abs=GRID)
-    assert m.heads_um == pytest.approx((2.08, 2.08), abs=GRID)
-    assert m.uturns == r.uturns
+def test_gds_measure_finds_the_described_resistor(stem, family, family_run):
+    r, m = family[stem].resistor, member(family_run, family, stem)["layout"]["gds_measure"]
+    assert m["legs_um"] == pytest.approx(r.legs_um, abs=GRID)
+    assert m["gaps_um"] == pytest.approx((r.gap_um,) * r.uturns, abs=GRID)
+    assert m["widths_um"] == pytest.approx((r.width_um,) * len(r.legs_um), abs=GRID)
+    assert m["heads_um"] == pytest.approx((2.08, 2.08), abs=GRID)
+    assert m["uturns"] == r.uturns
 
 
 @pytest.mark.parametrize("stem", MEMBERS)
-def test_magic_credits_each_uturn_w_plus_gap(stem, family, family_layouts):
+def test_magic_credits_each_uturn_w_plus_gap(stem, family, family_run):
     """Extracted l = sum(legs) + uturns (W + gap), legs and gap as measured on the GDS."""
-    r, stage = family[stem].resistor, _get(family_layouts, stem)
-    ext, m = stage["extraction"], stage["gds_measure"]
-    assert ext.resistor_device == r.flavour
-    assert ext.resistor_w_um == pytest.approx(r.width_um, abs=GRID)
-    measured = sum(m.legs_um) + sum(m.gaps_um) + m.uturns * r.width_um
-    assert ext.resistor_l_um == pytest.approx(measured, abs=GRID)
-    assert ext.resistor_l_um == pytest.approx(resistor_l_um(r), abs=GRID)
+    r, lay = family[stem].resistor, member(family_run, family, stem)["layout"]
+    m = lay["gds_measure"]
+    assert lay["extracted_device"] == r.flavour
+    assert lay["extracted_w_um"] == pytest.approx(r.width_um, abs=GRID)
+    measured_l = sum(m["legs_um"]) + sum(m["gaps_um"]) + m["uturns"] * r.width_um
+    assert lay["extracted_l_um"] == pytest.approx(measured_l, abs=GRID)
+    assert lay["extracted_l_um"] == pytest.approx(resistor_l_um(r), abs=GRID)
 
 
-# --- the R gate and its planted faults ------------------------------------------------------------
+@pytest.mark.parametrize("stem", MEMBERS)
+def test_drawn_body_against_its_parts_and_magic(stem, family, family_run):
+    """Our solver's squares of the drawn body within 0.1 % of legs/W + n_U N_U (the layout stage's
+    gate); Magic's l/W is below it wherever the snake turns (it credits (W + gap)/W per turn)."""
+    lay = member(family_run, family, stem)["layout"]
+    b = lay["body_squares"]
+    assert abs(b["relative_difference"]) <= 1e-3
+    assert b["squares"] == pytest.approx(b["by_parts"], rel=1e-3)
+    assert lay["magic_squares"] < b["squares"]
+
+
+# --- the R gate, the line's models and the planted faults -------------------------------------------
 
 def _gates(m: Measured, macro, pred=None):
     return resistor_gates(m.fig, pred or m.pred, m.line, macro, m.step_s, load_spec(), "extraction")
-
-
-def fault_figures(m: Measured, macro) -> dict:
-    """{fault: (figure moved, relative move, the gate's tolerance, the faulted prediction)}."""
-    r = macro.resistor
-    bw_tol = gates.point_tolerance(load_spec())[0]
-    corner = predict(m.fig, r, corner_squares=1.0)
-    heads = predict(m.fig, r, heads=False)
-    lumped = dataclasses.replace(m.pred, f3db_hz=m.line.f3db_kit_instance_hz)
-    return {"corner_full_square": ("R", corner.r_ohm / m.pred.r_ohm - 1, gates.RESISTANCE_TOL, corner),
-            "heads_dropped": ("R", heads.r_ohm / m.pred.r_ohm - 1, gates.RESISTANCE_TOL, heads),
-            "lumped_kit_instance": ("f3dB", lumped.f3db_hz / m.pred.f3db_hz - 1, bw_tol, lumped)}
 
 
 def fault_fails(m: Measured, macro, pred) -> bool:
@@ -192,17 +162,18 @@ def fault_fails(m: Measured, macro, pred) -> bool:
 
 
 @pytest.mark.parametrize("stem", MEMBERS)
-def test_predicted_r_within_2_percent_of_the_kit_device(stem, family, family_resistors):
-    m, macro = _get(family_resistors, stem), family[stem]
-    assert m.line.segments >= 10 and LADDER_SEGMENTS >= 10
+def test_predicted_r_within_2_percent_of_the_kit_device(stem, family, family_run):
+    m, macro = measured(family_run, family, stem), family[stem]
+    assert m.line.segments == LADDER_SEGMENTS >= 2 * COARSE_SEGMENTS >= 20
+    assert m.pred.r_ohm == pytest.approx(predict(m.fig, macro.resistor).r_ohm, rel=1e-12)   # the report's own
     out = _gates(m, macro)           # R, f3dB and step delay: GateError outside
     assert abs(out["resistance"]) <= gates.RESISTANCE_TOL
     assert out["resistance"] == pytest.approx(m.pred.r_ohm / m.line.r_kit_ohm - 1)
 
 
 @pytest.mark.parametrize("stem", MEMBERS)
-def test_r_gate_just_inside_and_just_past_its_limit(stem, family, family_resistors):
-    m, macro = _get(family_resistors, stem), family[stem]
+def test_r_gate_just_inside_and_just_past_its_limit(stem, family, family_run):
+    m, macro = measured(family_run, family, stem), family[stem]
     for sign in (1, -1):
         inside = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 0.999 * gates.RESISTANCE_TOL))
         past = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 1.001 * gates.RESISTANCE_TOL))
@@ -211,26 +182,56 @@ def test_r_gate_just_inside_and_just_past_its_limit(stem, family, family_resisto
             _gates(m, macro, past)
 
 
-def fault_table(fault: str, family, family_resistors) -> list[tuple[str, float, float, bool]]:
-    """(member, relative move of the figure, twice the gate's tolerance, whether the gate failed)."""
-    rows = []
-    for stem in MEMBERS:
-        m = _get(family_resistors, stem)
-        what, move, tol, pred = fault_figures(m, family[stem])[fault]
-        rows.append((stem, move, 2 * tol, fault_fails(m, family[stem], pred)))
-    return rows
+@pytest.mark.parametrize("stem", MEMBERS)
+def test_line_models_inside_their_bands(stem, family, family_run):
+    r = member(family_run, family, stem)["resistor"]
+    e = r["line_models"]["errors"]
+    assert r["gates"]["line_models"] == e
+    assert abs(e["ladder_t50_convergence"]) <= 0.005 and abs(e["ladder_f3db_convergence"]) <= 0.005
+    assert e["kit_open_f3db_error"] == pytest.approx(2 / 2.432 - 1, abs=0.006)      # one instance, far end open
+
+
+@pytest.mark.parametrize("stem", MEMBERS)
+def test_reported_faults_are_the_gates_own(stem, family, family_run):
+    """The report's fault rows, recomputed from the reported figures through the gates."""
+    m, macro = measured(family_run, family, stem), family[stem]
+    again = resistor_faults(m.fig, m.pred, m.line, macro, m.step_s, load_spec())
+    assert again == member(family_run, family, stem)["resistor"]["faults"]
+    for name, f in again.items():
+        if f["must_fail"]:
+            assert f["fails"], f"{stem}: {name} moves its figure {100 * f['move']:+.2f} % and passes"
 
 
 @pytest.mark.parametrize("fault", FAULTS)
-def test_each_fault_fails_wherever_it_moves_past_twice_the_tolerance(fault, family, family_resistors):
+def test_each_fault_fails_wherever_it_moves_past_twice_the_tolerance(fault, family_run):
     """The rule of issue 6: the gate fails on every member where the fault moves the figure by more
     than twice its tolerance, and the family holds at least two such members."""
-    rows = fault_table(fault, family, family_resistors)
-    table = "; ".join(f"{s} {100 * mv:+.2f} % ({'fails' if f else 'passes'})" for s, mv, _, f in rows)
-    missed = [s for s, mv, lim, failed in rows if abs(mv) > lim and not failed]
-    caught = [s for s, mv, lim, failed in rows if abs(mv) > lim and failed]
-    assert not missed, f"{fault} passes the gate on {missed}: {table}"
-    assert len(caught) >= 2, f"{fault} moves the figure past twice the tolerance only on {caught}: {table}"
+    report = family_run[0]
+    rows = {n: m["resistor"]["faults"][fault] for n, m in report["members"].items()}
+    caught = [n for n, f in rows.items() if f["must_fail"] and f["fails"]]
+    assert not [n for n, f in rows.items() if f["must_fail"] and not f["fails"]]
+    assert len(caught) >= MIN_MEMBERS_FAILING
+    assert report["fault_rule"][fault]["caught_on"] == caught
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_the_fault_rule_fails_just_past_its_limits(fault, family_run):
+    """fault_rule raises when a fault that must fail passes on one member, and when it fails on one
+    member fewer than MIN_MEMBERS_FAILING; it passes with exactly MIN_MEMBERS_FAILING."""
+    members = family_run[0]["members"]
+
+    def with_rows(rows: dict) -> dict:
+        return {n: {"resistor": {"faults": {**m["resistor"]["faults"], fault: rows[n]}}} for n, m in members.items()}
+    base = {n: dict(m["resistor"]["faults"][fault]) for n, m in members.items()}
+    must = [n for n, f in base.items() if f["must_fail"]]
+    missed = {n: dict(f, fails=False) if n == must[0] else f for n, f in base.items()}
+    with pytest.raises(GateError, match="passes its gate"):
+        fault_rule(with_rows(missed))
+    exact = {n: (dict(f) if n in must[:MIN_MEMBERS_FAILING] else dict(f, must_fail=False)) for n, f in base.items()}
+    fault_rule(with_rows(exact))
+    short = {n: (dict(f) if n in must[:MIN_MEMBERS_FAILING - 1] else dict(f, must_fail=False)) for n, f in base.items()}
+    with pytest.raises(GateError, match="at least"):
+        fault_rule(with_rows(short))
 
 
 # --- `ilbend check` -------------------------------------------------------------------------------

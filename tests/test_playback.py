@@ -16,10 +16,11 @@ from ilbend.flow import models_for
 from ilbend.jobs import JobPool
 from ilbend.layout.cell_extract import extracted_cell_dut
 from ilbend.line import LADDER_SEGMENTS
-from ilbend.parasitics.spice_writer import subckt_text, write_subckt
+from ilbend.parasitics.spice_writer import subckt_text, without_load, write_subckt
 from ilbend.signoff.playback import PlaybackResult, gate_load_f, playback, playback_gate, spef_pi
 from ilbend.spec import corner as spec_corner
 from ilbend.spec import load_spec
+from ilbend.schematic import resistor_l_um
 from ilbend.tables import RcNet
 
 from conftest import SPINE, not_yet_met
@@ -64,10 +65,13 @@ def test_playback_gate_just_past_limit(edge, ref_ns, delta_ns, fails):
 
 
 # ----------------------------------------------------------------------------------------- ngspice
+FAMILY = SPINE.parent / "family"
+
+
 @pytest.fixture(scope="module")
-def spine(cache_dir, tmp_path_factory):
-    """(pool, macro, corner, spec, ladder DUT, pi RcNet, cell texts): the spine with Magic-extracted cells
-    (its cell_netlist), R and C of the kit device at the extracted length, the MOS gate load measured."""
+def bench(cache_dir, tmp_path_factory):
+    """(pool, corner, spec, cell texts, work folder, models) for the spine's cells (Magic-extracted, its
+    cell_netlist), shared by every case of this module."""
     macro = load_macro(SPINE)
     assert macro.cell_netlist == "extracted"
     spec = load_spec()
@@ -76,68 +80,91 @@ def spine(cache_dir, tmp_path_factory):
     work = tmp_path_factory.mktemp("playback")
     texts = {c: extracted_cell_dut(macro.kit, c, work / "cells").text for c in (macro.driver.cell, macro.receiver.cell)}
     with JobPool(cache_dir, work / "run", workers=2) as pool:
-        t = corner.temperature_c
-        r, c = (x.values for x in pool.map([resistor_dc_job(models, macro.resistor.flavour, [SPINE_L_UM], None, t),
-                                            resistor_cap_job(models, macro.resistor.flavour, [SPINE_L_UM], None, t)]))
-        r_ohm, c_f = r["r_0"], c["c_0"]
-        ladder = macro_dut(macro, ladder_subckt("ilbend_line", r_ohm, c_f, LADDER_SEGMENTS), "ladder", SPINE_WIRE_F,
-                           texts)
-        pi = spef_pi(macro, r_ohm, c_f, gate_load_f(pool, models, corner, macro), SPINE_WIRE_F)
-        yield pool, macro, corner, spec, ladder, pi, texts, work, models
+        yield pool, corner, spec, texts, work, models
 
 
-def xhigh_case(spine):
-    """The spine with its resistor in res_xhigh_po_0p69 (same drawing, l = 15.78 um): R = 46 kohm."""
-    pool, macro, corner, spec, _, _, texts, work, models = spine
-    from ilbend.describe import Resistor
-    res = macro.resistor
-    x = replace(macro, resistor=Resistor("res_xhigh_po", res.width_um, res.legs_um, res.uturns, res.gap_um, res.head))
+def case(bench, macro, length_um: float):
+    """(ladder DUT, pi RcNet of the SPEF, the gate load's linear value, pF) of `macro` with R and C of the
+    kit device at `length_um` and the spine's wiring."""
+    pool, corner, spec, texts, work, models = bench
     t = corner.temperature_c
-    r, c = (v.values for v in pool.map([resistor_dc_job(models, x.resistor.flavour, [SPINE_L_UM], None, t),
-                                        resistor_cap_job(models, x.resistor.flavour, [SPINE_L_UM], None, t)]))
-    ladder = macro_dut(x, ladder_subckt("ilbend_line", r["r_0"], c["c_0"], LADDER_SEGMENTS), "ladder", SPINE_WIRE_F,
-                       texts)
-    return x, ladder, spef_pi(x, r["r_0"], c["c_0"], gate_load_f(pool, models, corner, x), SPINE_WIRE_F)
+    r, c = (x.values for x in pool.map([resistor_dc_job(models, macro.resistor.flavour, [length_um], None, t),
+                                        resistor_cap_job(models, macro.resistor.flavour, [length_um], None, t)]))
+    ladder = macro_dut(macro, ladder_subckt("ilbend_line", r["r_0"], c["c_0"], LADDER_SEGMENTS), "ladder",
+                       SPINE_WIRE_F, texts)
+    gate_f = gate_load_f(pool, models, corner, macro)
+    return ladder, spef_pi(macro, r["r_0"], c["c_0"], gate_f, SPINE_WIRE_F), gate_f * 1e12
 
 
-def written(pi, path):
-    """The pi as the writer stage writes it (the file the playback reads)."""
-    return write_subckt(pi, path, header="the SPEF pi")
+def written(pi, gate_pf, path):
+    """The pi as the writer stage writes it (the net's own R and C: the gate load stays a device)."""
+    return write_subckt(without_load(pi, gate_pf), path, header="the SPEF pi less the gate load")
 
 
-def test_spine_playback_passes(spine):
-    pool, macro, corner, spec, ladder, pi, texts, work, _ = spine
-    res = playback(pool, macro, corner, spec, ladder, written(pi, work / "pi.spice"), SPINE_WIRE_F, texts)
-    assert (work / "pi.spice").read_text().count("\nR") == 1
+@pytest.fixture(scope="module")
+def spine(bench):
+    return (load_macro(SPINE), *case(bench, load_macro(SPINE), SPINE_L_UM))
+
+
+def play(bench, macro, ladder, path):
+    pool, corner, spec, texts, *_ = bench
+    return playback(pool, macro, corner, spec, ladder, path, SPINE_WIRE_F, texts)
+
+
+def test_spine_playback_passes(bench, spine):
+    macro, ladder, pi, gate_pf = spine
+    work = bench[4]
+    res = play(bench, macro, ladder, written(pi, gate_pf, work / "pi.spice"))
+    text = (work / "pi.spice").read_text()
+    assert text.count("\nR") == 1
+    assert float(re.search(r"^C1 far gnd (\S+)$", text, flags=re.M).group(1)) == pytest.approx(
+        (pi.capacitances_pf[1] - gate_pf) * 1e-12, rel=1e-9)
     for e in ("rise", "fall"):
         assert 0.2 < res.reference_ns[e] < 2.0
-        assert res.margin[e] > 0.2            # measured: 59 % rise, 64 % fall of the limit left
+        assert res.margin[e] > 0.2            # measured: -6.6 ps rise, -7.5 ps fall against 27 / 25 ps
 
 
-def test_pi_with_c_doubled_fails(spine):
-    pool, macro, corner, spec, ladder, pi, texts, work, _ = spine
+def test_pi_with_c_doubled_fails(bench, spine):
+    macro, ladder, pi, gate_pf = spine
     doubled = replace(pi, capacitances_pf=[2 * c for c in pi.capacitances_pf])
     with pytest.raises(GateError, match="playback"):
-        playback(pool, macro, corner, spec, ladder, written(doubled, work / "pi_c2.spice"), SPINE_WIRE_F, texts)
+        play(bench, macro, ladder, written(doubled, gate_pf, bench[4] / "pi_c2.spice"))
 
 
-def test_pi_with_r_in_wrong_unit_fails_by_value(spine):
+def test_pi_with_r_in_wrong_unit_fails_by_value(bench, spine):
     """R of the pi written 1000 x too small (its kohm value in an ohm field): the line's delay vanishes
     and A -> X is early by more than the limit, a value outside the tolerance, not a simulator error."""
-    pool, macro, corner, spec, ladder, pi, texts, work, _ = spine
+    macro, ladder, pi, gate_pf = spine
     wrong = replace(pi, resistances_kohm=[r / 1000 for r in pi.resistances_kohm])
     with pytest.raises(GateError, match="playback") as info:
-        playback(pool, macro, corner, spec, ladder, written(wrong, work / "pi_unit.spice"), SPINE_WIRE_F, texts)
+        play(bench, macro, ladder, written(wrong, gate_pf, bench[4] / "pi_unit.spice"))
     assert all(info.value.result.error_ns[e] < 0 for e in ("rise", "fall"))
 
 
-def test_xhigh_playback(spine, request):
-    """The same drawing in res_xhigh_po_0p69 (R = 46 kohm, C = 3.5 fF): measured, the falling edge is
-    98 ps early against a 54 ps limit. Most of it is the MOS gate load's non-linear capacitance, which
-    a SPEF (and so the pi) holds as one linear value: the exact 20-segment ladder with that linear value
-    is 61 ps early too; the pi's own far-end error adds the rest."""
-    not_yet_met(request, "playback-pi:res_xhigh_po_0p69")
-    pool, macro, corner, spec, *_ = spine
-    x, ladder, pi = xhigh_case(spine)
-    work = spine[7]
-    playback(pool, x, corner, spec, ladder, written(pi, work / "pi_xhigh.spice"), SPINE_WIRE_F, spine[6])
+def test_load_larger_than_the_far_node_is_refused():
+    net = RcNet("rfar", ("u_drv", "X"), ("u_rcv", "A"), [7.0], [0.0017, 0.0107])
+    assert without_load(net, 0.0063).capacitances_pf == pytest.approx([0.0017, 0.0044])
+    with pytest.raises(ValueError, match="less than the load"):
+        without_load(net, 0.011)
+
+
+def test_xhigh_high_resistance_passes(bench):
+    """The spine's drawing in res_xhigh_po_0p69 (R = 46 kohm, C = 3.5 fF, C_L/C = 2.3): the pi is close
+    to the line's far end when the load dominates. (With the gate load held as one linear value in the
+    pi instead of the device, its falling edge was 98 ps early against a 54 ps limit.)"""
+    from ilbend.describe import Resistor
+    macro = load_macro(SPINE)
+    res = macro.resistor
+    x = replace(macro, resistor=Resistor("res_xhigh_po", res.width_um, res.legs_um, res.uturns, res.gap_um, res.head))
+    ladder, pi, gate_pf = case(bench, x, SPINE_L_UM)
+    play(bench, x, ladder, written(pi, gate_pf, bench[4] / "pi_xhigh.spice"))
+
+
+def test_playback_of_a_line_heavier_than_its_load(bench, request):
+    """The family's res_xhigh_po_5p73 member (l = Magic's, 3 legs of a 5.73 um wide film: C_L/C = 0.2):
+    the O'Brien-Savarino pi's far end R_pi C2 is well below the line's delay when the line's own C
+    dominates (-26.8 % of an open line's t50), and A -> X comes out early by more than 5 %."""
+    not_yet_met(request, "playback-pi:res_xhigh_po_5p73")
+    x = load_macro(FAMILY / "xhigh_po_5p73.yaml")
+    ladder, pi, gate_pf = case(bench, x, resistor_l_um(x.resistor))
+    play(bench, x, ladder, written(pi, gate_pf, bench[4] / "pi_5p73.spice"))

@@ -315,6 +315,55 @@ def test_signoff_paths_within_10_percent(spine_run):
     assert s["yosys_macro_liberty"] == "mapped" and s["yosys_cells_liberty"] == "mapped"
 
 
+def test_playback_of_the_written_pi(spine_run, macro, spec, cache_dir, tmp_path):
+    """The run plays back the pi it wrote (spice/ilbend_spine_pi.spice: the SPEF pi less the gate load,
+    which stays a device) within max(5 %, 2 ps), rise and fall; the pi with its capacitances doubled
+    (the SPEF's C1 and C2, the gate load's share of C2 included) fails, against the run's own DUT."""
+    import re
+    from ilbend.layout.cell_extract import extracted_cell_dut
+    from ilbend.signoff.playback import playback
+    report, out = spine_run
+    pb = report["playback"]
+    assert pb["within"] and pb["spice_file"] == "ilbend_spine_pi.spice"
+    for e in ("rise", "fall"):
+        assert abs(pb["error_ns"][e]) <= pb["limit_ns"][e]
+        assert pb["reference_ns"][e] == pytest.approx(report["path_stages_ns"]["A->X"][f"out_{e}"][0], rel=1e-9)
+    text = Path(report["files"]["spice_pi"]).read_text()
+    assert text.count("\nR") == 1 and ".subckt ilbend_line near far gnd" in text
+    spef = Path(report["files"]["spef_pi"]).read_text().split("*CAP")[1].split("*RES")[0].split()
+    c1_spef, c2_spef = float(spef[2]) * 1e-12, float(spef[5]) * 1e-12
+    c1, c2 = (float(v) for v in re.findall(r"^C\d+ \S+ gnd (\S+)$", text, flags=re.M))
+    gate = c2_spef - c2
+    assert c1 == pytest.approx(c1_spef, rel=1e-6) and 4e-15 < gate < 8e-15       # the nfet W=1 L=1, ~6.3 fF
+    doubled = text.replace(f"{c1:.9e}", f"{2 * c1:.9e}").replace(f"{c2:.9e}", f"{2 * c2_spef - gate:.9e}")
+    assert doubled != text
+    (tmp_path / "pi_c2.spice").write_text(doubled)
+    dut = Dut("ilbend_spine", (out / "models" / "ilbend_spine_dut.spice").read_text(),
+              ("A", "SLEEP", "X", "VPWR", "VGND"))
+    texts = {c: extracted_cell_dut(macro.kit, c, tmp_path / "cells").text
+             for c in (macro.driver.cell, macro.receiver.cell)}
+    corner = spec_corner(macro.corner, spec)
+    with JobPool(cache_dir, tmp_path / "run", workers=2) as pool:
+        with pytest.raises(GateError, match="playback"):
+            playback(pool, macro, corner, spec, dut, tmp_path / "pi_c2.spice", None, texts)
+
+
+def test_line_models_and_faults_in_the_report(spine_run):
+    report, out = spine_run
+    rr = report["resistor"]
+    e = rr["line_models"]["errors"]
+    assert rr["gates"]["line_models"] == e
+    assert 1.32 - 0.005 <= e["elmore_delay_ratio"] <= 1.443 + 0.005
+    assert rr["line_models"]["ladder20_t50_s"] == pytest.approx(rr["line"]["step_delay_ladder_s"], rel=1e-9)
+    assert {k: v["fails"] for k, v in rr["faults"].items()} == {
+        "corner_full_square": True, "heads_dropped": True, "lumped_kit_instance": True}
+    body = report["layout"]["body_squares"]
+    assert abs(body["relative_difference"]) <= 1e-3
+    assert report["layout"]["magic_squares"] < body["squares"]        # Magic is low on this snake (0.9 %)
+    md = (out / "report.md").read_text()
+    assert "Playback of the reduced net" in md and "Elmore T_D / t50" in md and "solved whole" in md
+
+
 def _sta(report, out, tmp_path, **over):
     from ilbend.signoff.sta import run_sta
     f = report["files"]

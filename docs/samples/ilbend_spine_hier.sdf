@@ -15,7 +15,7 @@
     (INSTANCE)
     (DELAY
       (ABSOLUTE
-        (INTERCONNECT u_drv/X u_rcv/A (0.102071:0.102071:0.102071) (0.088580:0.088580:0.088580))
+        (INTERCONNECT u_drv/X u_rcv/A (0.102073:0.102073:0.102073) (0.088582:0.088582:0.088582))
       )
     )
   )
@@ -24,7 +24,7 @@
     (INSTANCE u_drv)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (0.205954:0.205954:0.205954) (0.156147:0.156147:0.156147))
+        (IOPATH A X (0.205952:0.205952:0.205952) (0.156144:0.156144:0.156144))
       )
     )
   )
@@ -33,7 +33,7 @@
     (INSTANCE u_rcv)
     (DELAY
       (ABSOLUTE
-        (IOPATH A X (0.235721:0.235721:0.235721) (0.249301:0.249301:0.249301))
+        (IOPATH A X (0.235720:0.235720:0.235720) (0.249297:0.249297:0.249297))
       )
     )
   )

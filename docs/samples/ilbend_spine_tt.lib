@@ -96,9 +96,9 @@ library ("ilbend_spine_tt") {
           index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.44116, 0.45264, 0.47429, 0.50684, 0.60395, 0.76824, 1.5087", \
-            "0.46556, 0.47705, 0.4987, 0.53125, 0.62837, 0.79265, 1.5332", \
-            "0.48905, 0.50054, 0.52219, 0.55474, 0.65185, 0.81614, 1.5567", \
+            "0.44116, 0.45264, 0.47428, 0.50684, 0.60395, 0.76824, 1.5087", \
+            "0.46556, 0.47705, 0.49869, 0.53125, 0.62837, 0.79265, 1.5332", \
+            "0.48905, 0.50054, 0.52218, 0.55474, 0.65185, 0.81614, 1.5567", \
             "0.51055, 0.52206, 0.5437, 0.57625, 0.67337, 0.83765, 1.5782", \
             "0.5321, 0.5436, 0.56524, 0.5978, 0.69491, 0.8592, 1.5998", \
             "0.54294, 0.55445, 0.57609, 0.60864, 0.70576, 0.87005, 1.6106", \
@@ -109,13 +109,13 @@ library ("ilbend_spine_tt") {
           index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.4071, 0.41572, 0.43038, 0.44952, 0.49706, 0.56931, 0.88783", \
-            "0.43855, 0.44713, 0.46181, 0.48097, 0.52851, 0.60076, 0.91928", \
-            "0.48905, 0.49767, 0.51233, 0.53147, 0.57902, 0.65126, 0.96978", \
-            "0.56059, 0.56919, 0.58387, 0.60303, 0.65057, 0.72281, 1.0413", \
-            "0.66689, 0.67551, 0.69019, 0.70933, 0.75687, 0.82912, 1.1476", \
-            "0.76325, 0.77183, 0.78651, 0.80567, 0.85319, 0.92544, 1.244", \
-            "0.88728, 0.89584, 0.91053, 0.92969, 0.97724, 1.0495, 1.368" \
+            "0.40709, 0.41571, 0.43037, 0.44951, 0.49706, 0.56931, 0.88782", \
+            "0.43854, 0.44712, 0.46181, 0.48097, 0.52851, 0.60076, 0.91927", \
+            "0.48904, 0.49766, 0.51233, 0.53147, 0.57901, 0.65126, 0.96977", \
+            "0.56059, 0.56918, 0.58386, 0.60302, 0.65056, 0.72281, 1.0413", \
+            "0.66689, 0.6755, 0.69018, 0.70933, 0.75687, 0.82912, 1.1476", \
+            "0.76324, 0.77182, 0.78651, 0.80567, 0.85319, 0.92544, 1.244", \
+            "0.88727, 0.89584, 0.91052, 0.92969, 0.97724, 1.0495, 1.368" \
           );
         }
         rise_transition ("del_1_7_7") {
@@ -123,9 +123,9 @@ library ("ilbend_spine_tt") {
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
             "0.030562, 0.04033, 0.062244, 0.1017, 0.23282, 0.46154, 1.4999", \
-            "0.030624, 0.040347, 0.06225, 0.1017, 0.23283, 0.46154, 1.4999", \
+            "0.030623, 0.040347, 0.06225, 0.1017, 0.23283, 0.46154, 1.4999", \
             "0.030754, 0.040336, 0.062242, 0.10171, 0.23281, 0.46155, 1.4999", \
-            "0.030825, 0.040177, 0.062253, 0.1017, 0.23281, 0.46155, 1.4999", \
+            "0.030825, 0.040178, 0.062253, 0.1017, 0.23281, 0.46155, 1.4999", \
             "0.030669, 0.040296, 0.06225, 0.10172, 0.23281, 0.46155, 1.4999", \
             "0.030797, 0.040175, 0.062241, 0.10169, 0.2328, 0.46155, 1.4999", \
             "0.030825, 0.040149, 0.062256, 0.1017, 0.23281, 0.46155, 1.4999" \
@@ -135,13 +135,13 @@ library ("ilbend_spine_tt") {
           index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.024874, 0.029877, 0.039753, 0.055107, 0.10329, 0.1898, 0.60028", \
-            "0.024647, 0.029866, 0.039652, 0.055204, 0.10329, 0.18978, 0.60028", \
-            "0.024855, 0.029848, 0.039739, 0.055091, 0.10328, 0.1898, 0.60028", \
-            "0.024673, 0.029774, 0.039612, 0.055196, 0.10327, 0.18979, 0.60028", \
-            "0.024814, 0.0298, 0.039712, 0.055144, 0.10329, 0.1898, 0.60028", \
-            "0.024714, 0.029906, 0.039694, 0.055184, 0.1033, 0.1898, 0.60028", \
-            "0.024858, 0.029958, 0.039766, 0.055215, 0.10332, 0.1898, 0.60028" \
+            "0.024874, 0.029877, 0.039752, 0.055107, 0.10329, 0.1898, 0.60028", \
+            "0.024646, 0.029865, 0.039651, 0.055204, 0.10329, 0.18978, 0.60028", \
+            "0.024855, 0.029849, 0.039739, 0.05509, 0.10328, 0.1898, 0.60028", \
+            "0.024673, 0.029773, 0.039612, 0.055196, 0.10327, 0.18979, 0.60028", \
+            "0.024814, 0.0298, 0.039712, 0.055143, 0.10329, 0.1898, 0.60028", \
+            "0.024713, 0.029905, 0.039694, 0.055184, 0.1033, 0.1898, 0.60028", \
+            "0.024857, 0.029958, 0.039765, 0.055215, 0.10332, 0.1898, 0.60028" \
           );
         }
       }
@@ -153,11 +153,11 @@ library ("ilbend_spine_tt") {
           index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.41728, 0.42881, 0.4505, 0.48308, 0.58021, 0.74454, 1.4853", \
-            "0.44664, 0.45819, 0.47987, 0.51245, 0.60958, 0.77392, 1.5147", \
+            "0.41728, 0.42881, 0.4505, 0.48308, 0.5802, 0.74453, 1.4853", \
+            "0.44664, 0.45818, 0.47987, 0.51245, 0.60958, 0.77392, 1.5147", \
             "0.48755, 0.49908, 0.52077, 0.55334, 0.65048, 0.81482, 1.5556", \
-            "0.54955, 0.5611, 0.58279, 0.61537, 0.7125, 0.87684, 1.6176", \
-            "0.66193, 0.67351, 0.69524, 0.72781, 0.82492, 0.98925, 1.73", \
+            "0.54954, 0.5611, 0.58279, 0.61537, 0.7125, 0.87684, 1.6176", \
+            "0.66193, 0.67351, 0.69524, 0.7278, 0.82492, 0.98925, 1.73", \
             "0.77443, 0.78617, 0.80807, 0.84075, 0.93792, 1.1022, 1.843", \
             "0.92462, 0.93652, 0.95862, 0.99142, 1.0886, 1.2529, 1.9937" \
           );
@@ -192,12 +192,12 @@ library ("ilbend_spine_tt") {
           index_1 ("0.01, 0.080669, 0.18595, 0.34785, 0.65074, 0.98798, 1.5");
           index_2 ("0.0005, 0.0016639, 0.0043538, 0.0089571, 0.023437, 0.048217, 0.16046");
           values ( \
-            "0.021082, 0.025992, 0.035549, 0.050609, 0.098895, 0.18677, 0.5984", \
-            "0.021156, 0.026079, 0.035553, 0.050665, 0.098991, 0.18681, 0.5984", \
+            "0.021082, 0.025992, 0.035548, 0.050609, 0.098894, 0.18677, 0.5984", \
+            "0.021156, 0.026079, 0.035553, 0.050665, 0.09899, 0.18681, 0.5984", \
             "0.021279, 0.026339, 0.036219, 0.051351, 0.099476, 0.18708, 0.59843", \
             "0.021536, 0.026715, 0.036827, 0.05238, 0.10055, 0.18774, 0.59851", \
             "0.021387, 0.026605, 0.036915, 0.052996, 0.10182, 0.18885, 0.59875", \
-            "0.021463, 0.026652, 0.036975, 0.052982, 0.10232, 0.18969, 0.59909", \
+            "0.021463, 0.026652, 0.036975, 0.052983, 0.10232, 0.18969, 0.59909", \
             "0.021831, 0.026989, 0.03723, 0.053151, 0.10246, 0.19018, 0.59965" \
           );
         }

@@ -247,12 +247,11 @@ def pin_cap_job(models: Models, corner: Corner, dut: Dut, pin: str, output_pin: 
 
 # ------------------------------------------------------------------------------------------ macros
 def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
-              cell_texts: dict | None = None, gate_load: bool = True) -> Dut:
+              cell_texts: dict | None = None) -> Dut:
     """The macro as a transistor-level subckt: driver cell -> `ilbend_line` (rnear -> rfar) with the
     MOS gate load on rfar -> receiver cell. `line` is the text of subckt ilbend_line (near far gnd);
     `wire_caps_f` adds extracted wiring capacitance (F) to the nets rnear / rfar; `cell_texts` gives
-    the cells' subckt texts (e.g. Magic-extracted), else the kit's transistor netlist. gate_load=False
-    leaves the MOS gate load out (a reduced net that already holds its capacitance, as the SPEF pi)."""
+    the cells' subckt texts (e.g. Magic-extracted), else the kit's transistor netlist."""
     kit = macro.kit
     ports = tuple(macro.inputs) + tuple(macro.outputs) + (macro.power, macro.ground)
     pw, gnd = macro.power, macro.ground
@@ -281,7 +280,7 @@ def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
              f".subckt {macro.name} {' '.join(ports)}",
              inst(macro.driver, "drv", {drv_out: "rnear"}),
              f"Xres rnear rfar {gnd} ilbend_line",
-             *([f"Xload {gnd} rfar {gnd} {gnd} {ld.device} w={fmt(ld.w_um)} l={fmt(ld.l_um)}"] if gate_load else []),
+             f"Xload {gnd} rfar {gnd} {gnd} {ld.device} w={fmt(ld.w_um)} l={fmt(ld.l_um)}",
              inst(macro.receiver, "rcv", {far_pin: "rfar"})]
     for net, c in (wire_caps_f or {}).items():
         lines.append(f"Cwire_{net} {net} {gnd} {fmt(c)}")

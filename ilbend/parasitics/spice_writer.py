@@ -1,6 +1,11 @@
 """SPICE subcircuit writer for the macro's resistor net: the same RcNet the SPEF writer takes (a ladder
 or the reduced pi), as a subckt that ngspice plays back in place of the resistor (ilbend.signoff.playback).
 
+The SPEF holds the MOS gate load's capacitance on the load pin (the load is no cell, so no Liberty
+holds it); a SPICE netlist holds the load device itself. `without_load` takes the load's linear value
+off the far node, so that the subckt is the net's own R and C (line and wiring) and the netlist it is
+played back in keeps its transistor-level load.
+
 RcNet units are the SPEF's (kohm, pF); the subckt's are SPICE's plain SI (ohm, F), written as numbers
 with an exponent and no unit suffix. Ports: `near` (node 0, the driver pin), `far` (node n, the load
 pin), `gnd` (the capacitors' return); inner nodes are n1 .. n(n-1). A model neither OpenSTA nor Yosys reads.
@@ -38,6 +43,16 @@ def subckt_text(net: RcNet, name: str = "ilbend_line", header: str = "") -> str:
         lines.append(f"C{i} {node(i)} gnd {_num(c * FARAD_PER_PF)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
+
+
+def without_load(net: RcNet, c_load_pf: float) -> RcNet:
+    """`net` with `c_load_pf` (pF, the linear value of a load that the SPICE netlist holds as a device)
+    taken off its far node; ValueError if the far node holds less."""
+    caps = list(net.capacitances_pf)
+    if c_load_pf > caps[-1]:
+        raise ValueError(f"net {net.name}: its far node holds {caps[-1]:.6g} pF, less than the load's {c_load_pf:.6g} pF")
+    caps[-1] -= c_load_pf
+    return RcNet(net.name, net.driver, net.load, list(net.resistances_kohm), caps)
 
 
 def write_subckt(net: RcNet, path: str | Path, name: str = "ilbend_line", header: str = "") -> Path:

@@ -4,10 +4,13 @@ A -> X at the spec's SDC point (input_transition, output_load) must stay within 
 (gates.check_point) of the transistor-level macro (the ladder DUT the Liberty is characterised from),
 rise and fall.
 
-The pi holds what the SPEF pi holds: C1 at the driver pin with the near-end wiring, R_pi, C2 at the
-receiver pin with the MOS gate load and the far-end wiring. The played-back macro therefore has no
-MOS gate load of its own (macro_dut(gate_load=False)) and no wiring capacitance on rnear or rfar; the
-cells are the same transistor-level subckts as in the reference. Times in ns.
+The subckt is the resistor net's reduced model as the SPEF pi has it (C1 at the driver pin with the
+near-end wiring, R_pi, C2 at the receiver pin with the far-end wiring; the pi's moments include the
+MOS gate load), less the gate load's linear value, which the SPEF must hold but a netlist holds as
+the device itself (ilbend.parasitics.spice_writer.without_load). It replaces the resistor only: the
+played-back macro keeps its transistor-level gate load and cells, and has no wiring capacitance of its
+own on rnear or rfar (the pi holds it). Measured: held as one linear value in the pi instead, the gate
+load's non-linear capacitance alone puts a 46 kohm line's falling edge 61 ps early. Times in ns.
 """
 from __future__ import annotations
 
@@ -84,8 +87,7 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
     spice_file = Path(spice_file)
     text = spice_file.read_text()
     others = {n: c for n, c in (wire_caps_f or {}).items() if n not in PI_HOLDS}
-    dut = macro_dut(macro, text, f"played back from {spice_file.name}", others or None, cell_texts,
-                    gate_load=False)
+    dut = macro_dut(macro, text, f"played back from {spice_file.name}", others or None, cell_texts)
     hdr = macro_header(macro)
     rel, pin = macro.data_port, macro.outputs[0]
     sense = next(s for r, p, s in hdr.arcs if (r, p) == (rel, pin))

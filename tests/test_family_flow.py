@@ -1,0 +1,77 @@
+"""The full flow, cells included, on one res_xhigh_po member of the family (issue 6: CI runs the whole
+flow for the spine and one xhigh member): `ilbend run tests/cases/macros/family/xhigh_po_0p69.yaml`.
+
+Its cells are the spine's, so the session's cache holds them when the spine has run; what is new is the
+macro at transistor level with a 32 kohm line, whose far-end transition (0.7 ns) is five times the
+spine's. Every gate of the run must pass (a failed gate raises); the tests check what it reports
+against the spec's limits and the pieces that the spine's tests check by planted faults.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from conftest import kit_changed_since
+from ilbend.describe import load_macro
+from ilbend.spec import load_spec
+
+MEMBER = Path(__file__).parent / "cases" / "macros" / "family" / "xhigh_po_0p69.yaml"
+
+
+@pytest.fixture(scope="session")
+def xhigh_run(tmp_path_factory, cache_dir, kit_stamp):
+    from ilbend.pipeline import run
+    out = tmp_path_factory.mktemp("xhigh") / "out"
+    return run(MEMBER, out, cache=cache_dir, workers=2), out
+
+
+def test_every_output_written(xhigh_run):
+    report, out = xhigh_run
+    for key in ("macro_liberty", "cells_liberty", "spef_ladder", "spef_pi", "spice_pi", "sdf_flat", "sdf_hier",
+                "macro_verilog", "top_verilog", "sdc"):
+        assert Path(report["files"][key]).is_file(), key
+    assert json.loads((out / "report.json").read_text())["macro"] == load_macro(MEMBER).name
+
+
+def test_resistor_gates_and_faults(xhigh_run):
+    report, _ = xhigh_run
+    rr = report["resistor"]
+    assert rr["line"]["r_kit_ohm"] > 25e3 and rr["prediction"]["uturn_squares"] > 0
+    assert abs(rr["gates"]["resistance"]) <= 0.02
+    assert rr["faults"]["corner_full_square"]["fails"] and rr["faults"]["lumped_kit_instance"]["fails"]
+    assert abs(report["layout"]["body_squares"]["relative_difference"]) <= 1e-3
+
+
+def test_signoff_within_10_percent(xhigh_run):
+    report, _ = xhigh_run
+    s = report["signoff"]
+    tol = load_spec()["tolerances"]["transistor_path_worst"]["relative"]
+    for run in ("flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"):
+        assert abs(s[run]["rise_error"]) <= tol and abs(s[run]["fall_error"]) <= tol, run
+    assert s["yosys_macro_liberty"] == "mapped" and s["yosys_cells_liberty"] == "mapped"
+
+
+def test_far_end_transition_inside_max_transition(xhigh_run):
+    """The receiver's input, driven through the line, stays inside the cells' characterised slews."""
+    report, _ = xhigh_run
+    limit = load_spec()["limits"]["max_transition"]
+    a = report["path_stages_ns"]["A->X"]
+    assert 0.3 < a["rfar_rise"][1] < limit and 0.3 < a["rfar_fall"][1] < limit
+
+
+def test_held_out_and_playback(xhigh_run):
+    report, _ = xhigh_run
+    rel, abs_ns = (load_spec()["tolerances"]["transistor_point_worst"][k] for k in ("relative", "absolute_ns"))
+    # the run's held-out gate raises on any point outside max(5 %, 2 ps); here: every table was held out
+    assert set(report["macro_held_out_worst_ns"]) == {f"{arc} {t}" for arc in ("A->X", "SLEEP->X") for t in
+                                                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    pb = report["playback"]
+    assert pb["within"]
+    for e in ("rise", "fall"):
+        assert abs(pb["error_ns"][e]) <= max(rel * pb["reference_ns"][e], abs_ns)
+
+
+def test_kit_unchanged(xhigh_run, kit_stamp):
+    assert kit_changed_since(kit_stamp) == []

@@ -105,7 +105,8 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 - Magic credits each U-turn with (W + gap)/W squares: the extracted `l` is
   `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine; this holds on all ten flavours (every
   one's generator draws a gap of 0.48 µm and a 2.08 µm head). Our solver puts the spine's drawn body
-  at 23.07917 squares, so Magic's 22.86957 is 0.91 % low (the chapter: 0.9 %).
+  at 23.07917 squares, so Magic's 22.86957 is 0.91 % low (the chapter: 0.9 %); over the ten family
+  members Magic is 0.18 % to 1.84 % low (short legs and wide gaps most), always low.
 - res_high_po_0p35's generator paints its heads inside the legs (`mask_clearance` −2.16 in
   sky130A.tcl): its end legs read l − w − 2.08; every other flavour uses 0.52.
 - Each of the ten kit devices is a symmetric pi (C/2 at each terminal), so one instance is 17.7 % low

@@ -6,17 +6,27 @@ Model library: /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt
 
 | figure | predicted | ngspice | error |
 |---|---|---|---|
-| R (ohm) | 8159.1 | 8149.3 (kit device, l=15.780 um, extraction) | +0.12 % |
-| C (fF) | 3.683 | | |
-| f3dB (GHz) | 12.872 | 12.856 (16-segment ladder) | +0.12 % |
-| f3dB, one kit instance (GHz) | | 10.580 | -17.7 % vs ladder |
-| 50 % step delay, far end 8.21 fF (ps) | 58.43 | 58.26 | +0.30 % |
+| R (ohm) | 8151.9 | 8149.3 (kit device, l=15.780 um, extraction) | +0.03 % |
+| C (fF) | 3.680 | | |
+| f3dB (GHz) | 12.892 | 12.891 (20-segment ladder) | +0.01 % |
+| f3dB, one kit instance (GHz) | | 10.605 | -17.7 % vs ladder |
+| 50 % step delay, far end 8.21 fF (ps) | 58.28 | 58.26 | +0.02 % |
 
 ## Layout
 
 DRC errors: magic 0, klayout 0; LVS: match; Magic's resistor l = 15.78 um, w = 0.69 um; wiring capacitance per net (fF, flat extraction, cells' own wiring included): A 0.490, SLEEP 1.240, VGND 7.162, VPWR 3.813, X 0.472, XDRV/a_265_297# 0.028, XDRV/a_74_47# 0.823, XRCV/a_207_413# 0.865, XRCV/a_27_413# 0.994, XRCV/a_297_47# 0.013, rfar 3.460, rnear 1.617.
 
-Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R_h 213.4 ohm, C 180.9 aF/um + 0.827 fF; N_U 1.8117 squares.
+Drawn body (poly under poly.res, our Laplace solver): 23.07917 squares solved whole (error estimate 1.1e-03); by parts legs/W + n_U N_U = 23.07906 (+0.0005 %); Magic's l/W = 22.86957 (-0.91 % against ours).
+
+Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R_h 213.4 ohm, C 180.9 aF/um + 0.827 fF; N_U 1.80040 squares (Laplace solver table data/uturn_squares.json, PCHIP at gap/W = 0.69565).
+
+## The line's models against the 20-segment ladder (far end loaded)
+
+| flavour | l (um) | R (kohm) | C (fF) | C_L/C | ladder 20 t50 (ps) | 10 vs 20 t50 | ladder 20 f3dB (GHz) | 10 vs 20 f3dB | Elmore T_D / t50 | Elmore ln2 T_D | Elmore f3dB | pi t50 | pi f3dB | kit t50 | kit f3dB | kit f3dB, far end open |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| res_high_po_0p69 | 15.78 | 8.15 | 3.68 | 2.229 | 58.26 | -0.016 % | 2.0597 | -0.048 % | 1.4054 | -2.6 % | -5.6 % | -8.4 % | +0.4 % | -2.7 % | -5.7 % | -17.7 % |
+
+Planted faults on the resistor gates (move of the figure; whether its gate failed): corner_full_square R +6.85 % fails; heads_dropped R -5.24 % fails; lumped_kit_instance f3dB -17.74 % fails.
 
 ## A -> X at the SDC point (ns)
 
@@ -28,6 +38,15 @@ Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R
 | OpenSTA hier_pi | 0.5646 | 0.4800 | +3.83 % | -2.84 % |
 | OpenSTA flat_sdf | 0.5437 | 0.4940 | -0.00 % | -0.00 % |
 | OpenSTA hier_sdf | 0.5437 | 0.4940 | -0.00 % | -0.00 % |
+
+## Playback of the reduced net (ilbend_spine_pi.spice) in place of the ladder, A->X at the SDC point (ns)
+
+| edge | transistor level | played back | error | limit |
+|---|---|---|---|---|
+| rise | 0.5437 | 0.5373 | -6.5 ps | +-27.2 ps |
+| fall | 0.4940 | 0.4865 | -7.5 ps | +-24.7 ps |
+
+Within max(5 %, 2 ps): yes.
 
 ## Held-out points (macro; worst |error|, ns)
 

@@ -36,7 +36,6 @@ class LineMeasurements:
     f3db_kit_instance_hz: float       # one kit instance (its C lumped half at each end)
     f3db_lumped_pi_hz: float          # one pi section of R and C (the lumped model)
     step_delay_ladder_s: float        # 50 % delay for an ideal step, far end loaded by cload_f
-    step_delay_lumped_s: float        # the same with one lumped pi section
     cload_f: float
     segments: int = LADDER_SEGMENTS
 
@@ -56,13 +55,12 @@ def measure_line(pool: JobPool, models: Models, device: str, length_um: float, c
     jobs = [line_ac_job(models, ladder, f"{LADDER_SEGMENTS}-segment ladder", temp_c),
             line_ac_job(models, kit_one, f"one {device} instance", temp_c),
             line_ac_job(models, lumped, "one lumped pi section", temp_c),
-            line_step_job(models, ladder, f"{LADDER_SEGMENTS}-segment ladder", temp_c, cload_f, 10 * tau),
-            line_step_job(models, lumped, "one lumped pi section", temp_c, cload_f, 10 * tau)]
+            line_step_job(models, ladder, f"{LADDER_SEGMENTS}-segment ladder", temp_c, cload_f, 10 * tau)]
     r = pool.map(jobs)
     return LineMeasurements(r_kit_ohm=r_ohm, length_um=length_um,
                             f3db_ladder_hz=r[0].values["f3db_hz"], f3db_kit_instance_hz=r[1].values["f3db_hz"],
                             f3db_lumped_pi_hz=r[2].values["f3db_hz"], step_delay_ladder_s=r[3].values["t50_s"],
-                            step_delay_lumped_s=r[4].values["t50_s"], cload_f=cload_f)
+                            cload_f=cload_f)
 
 
 # --------------------------------------------------------------------- reduced models against the ladder

@@ -16,6 +16,7 @@ whole when every gate has passed (ilbend.outdir.work_folder).
 from __future__ import annotations
 
 import json
+import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
@@ -23,7 +24,7 @@ from pathlib import Path
 
 from . import tools
 from .describe import Macro, check_macro
-from .errors import GateError
+from .errors import DescriptionError, GateError
 from .flow import FAULTS, fault_rule_misses, resistor_stage
 from .jobs import JobPool
 from .line import LineModelErrors, model_table
@@ -50,7 +51,6 @@ def check_family(paths: list[str | Path], with_layout: bool = True) -> list[Macr
     names = [m.name for m in macros]
     dup = sorted({n for n in names if names.count(n) > 1})
     if dup:
-        from .errors import DescriptionError
         raise DescriptionError("name", f"two members are both named {dup[0]}", "give every member its own name")
     return macros
 
@@ -119,7 +119,6 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
                                                   "cache": str(cache),
                                                   "seconds": round(time.time() - t_start, 1)}, indent=1) + "\n")
-        import shutil
         shutil.rmtree(tmp / "run", ignore_errors=True)
     return report
 

@@ -301,10 +301,9 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     r_kohm, c_pf = line.r_kit_ohm / 1e3, c_line_f * 1e12
     cell_of = {"u_drv": macro.driver.cell, "u_rcv": macro.receiver.cell}
     ladder = ladder_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf,
-                        segments=LADDER_SEGMENTS)
-    ladder.capacitances_pf[0] += near_pf
-    pi = pi_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf)
-    pi.capacitances_pf[0] += near_pf
+                        segments=LADDER_SEGMENTS, c_near_pf=near_pf)
+    pi = pi_net(NET, ("u_drv", nl.driver_out), ("u_rcv", nl.receiver_in), r_kohm, c_pf, gate_pf + far_pf,
+                c_near_pf=near_pf)
     (d / "spef").mkdir(exist_ok=True)
     files["spef_ladder"] = write_spef(macro.name, [ladder], d / "spef" / f"{macro.name}_ladder.spef", cell_of=cell_of,
                                       program=program, version=__version__)

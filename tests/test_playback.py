@@ -9,7 +9,7 @@ from dataclasses import replace
 
 import pytest
 
-from ilbend.decks import ladder_subckt, macro_dut, resistor_cap_job, resistor_dc_job
+from ilbend.decks import Dut, fmt, ladder_subckt, macro_dut, pin_cap_job, resistor_cap_job, resistor_dc_job
 from ilbend.describe import load_macro
 from ilbend.errors import GateError
 from ilbend.flow import models_for
@@ -17,7 +17,8 @@ from ilbend.jobs import JobPool
 from ilbend.layout.cell_extract import extracted_cell_dut
 from ilbend.line import LADDER_SEGMENTS
 from ilbend.parasitics.spice_writer import subckt_text, without_load, write_subckt
-from ilbend.signoff.playback import PlaybackResult, gate_load_f, playback, playback_gate, spef_pi
+from ilbend.parasitics.spef_writer import pi_net
+from ilbend.signoff.playback import PlaybackResult, playback, playback_gate
 from ilbend.spec import corner as spec_corner
 from ilbend.spec import load_spec
 from ilbend.schematic import resistor_l_um
@@ -83,6 +84,23 @@ def bench(cache_dir, tmp_path_factory):
         yield pool, corner, spec, texts, work, models
 
 
+def gate_load_f(pool, models, corner, macro) -> float:
+    """Capacitance (F) of the MOS gate load alone (source, drain and body on ground), from the charge a
+    0.1 ns ramp delivers, rise and fall averaged (the method of ilbend.flow.far_end_load_f)."""
+    ld = macro.load
+    text = (f".subckt ilbend_gateload g out VGND\nXload VGND g VGND VGND {ld.device} w={fmt(ld.w_um)} "
+            f"l={fmt(ld.l_um)}\nRout out VGND 1e6\n.ends ilbend_gateload\n")
+    v = pool.run(pin_cap_job(models, corner, Dut("ilbend_gateload", text, ("g", "out", "VGND")), "g", "out",
+                             {})).values
+    return (v["c_rise_f"] + v["c_fall_f"]) / 2
+
+
+def spef_pi(r_ohm: float, c_f: float, gate_f: float, wire_f: dict) -> RcNet:
+    """The SPEF pi as ilbend.pipeline.write_models builds it (pF, kohm)."""
+    return pi_net("rfar", ("u_drv", "X"), ("u_rcv", "A"), r_ohm / 1e3, c_f * 1e12,
+                  (gate_f + wire_f["rfar"]) * 1e12, c_near_pf=wire_f["rnear"] * 1e12)
+
+
 def case(bench, macro, length_um: float):
     """(ladder DUT, pi RcNet of the SPEF, the gate load's linear value, pF) of `macro` with R and C of the
     kit device at `length_um` and the spine's wiring."""
@@ -93,7 +111,7 @@ def case(bench, macro, length_um: float):
     ladder = macro_dut(macro, ladder_subckt("ilbend_line", r["r_0"], c["c_0"], LADDER_SEGMENTS), "ladder",
                        SPINE_WIRE_F, texts)
     gate_f = gate_load_f(pool, models, corner, macro)
-    return ladder, spef_pi(macro, r["r_0"], c["c_0"], gate_f, SPINE_WIRE_F), gate_f * 1e12
+    return ladder, spef_pi(r["r_0"], c["c_0"], gate_f, SPINE_WIRE_F), gate_f * 1e12
 
 
 def written(pi, gate_pf, path):

@@ -21,29 +21,31 @@ DESIGN_FLOW = '"PIN_CAP NONE"'
 
 
 def ladder_net(name: str, driver: tuple[str, str], load: tuple[str, str], r_total_kohm: float,
-               c_total_pf: float, c_load_pf: float = 0.0, segments: int = 10) -> RcNet:
+               c_total_pf: float, c_load_pf: float = 0.0, segments: int = 10, c_near_pf: float = 0.0) -> RcNet:
     """An RcNet of `segments` (>= 10) equal pi segments for a uniform line of total R (kohm) and C (pF):
-    each segment is R/N with C/(2N) at both of its ends, so node 0 holds C/(2N), inner nodes C/N and
-    the far node C/(2N) + c_load_pf (the gate-capacitance load, pF)."""
+    each segment is R/N with C/(2N) at both of its ends, so node 0 holds C/(2N) + c_near_pf (wiring at
+    the driver, pF), inner nodes C/N and the far node C/(2N) + c_load_pf (the gate-capacitance load and
+    the far wiring, pF)."""
     if segments < 10:
         raise ValueError("a ladder has at least 10 segments")
     n = segments
     caps = [c_total_pf / n] * (n + 1)
     caps[0] = caps[-1] = c_total_pf / (2 * n)
+    caps[0] += c_near_pf
     caps[-1] += c_load_pf
     return RcNet(name=name, driver=driver, load=load, resistances_kohm=[r_total_kohm / n] * n,
                  capacitances_pf=caps)
 
 
 def pi_net(name: str, driver: tuple[str, str], load: tuple[str, str], r_total_kohm: float,
-           c_total_pf: float, c_load_pf: float = 0.0) -> RcNet:
+           c_total_pf: float, c_load_pf: float = 0.0, c_near_pf: float = 0.0) -> RcNet:
     """A one-resistor RcNet: the O'Brien-Savarino pi (C1 at the driver, R, C2 at the load pin) that
     matches the first three driving-point admittance moments of the distributed line plus its far-end
-    load. It keeps the driver's view of the net (its effective capacitance); the far-end delay it
+    load (pF), with the wiring at the driver `c_near_pf` (pF) added to C1. It keeps the driver's view of the net (its effective capacitance); the far-end delay it
     implies (R_pi C2) is an approximation of the line's Elmore delay R (C/2 + C_L)."""
     pi = pi_from_moments(*line_moments(r_total_kohm, c_total_pf, c_load_pf))
     return RcNet(name=name, driver=driver, load=load, resistances_kohm=[pi.r_kohm],
-                 capacitances_pf=[pi.c1_pf, pi.c2_pf])
+                 capacitances_pf=[pi.c1_pf + c_near_pf, pi.c2_pf])
 
 
 def _num(v: float) -> str:

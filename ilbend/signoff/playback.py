@@ -20,11 +20,9 @@ from pathlib import Path
 from .. import gates
 from ..cells import sensitising_values
 from ..characterise import ArcSpec, macro_header
-from ..decks import Dut, fmt, macro_dut, path_stages_job, pin_cap_job
+from ..decks import Dut, macro_dut, path_stages_job
 from ..errors import GateError
 from ..jobs import JobPool
-from ..parasitics.spef_writer import pi_net
-from ..tables import RcNet
 
 NET = "rfar"                     # the net the pi stands for (ilbend.pipeline.NET)
 PI_HOLDS = ("rnear", "rfar")     # the nets whose wiring capacitance the pi holds
@@ -50,28 +48,6 @@ class PlaybackResult:
 
     def as_dict(self) -> dict:
         return {**asdict(self), "margin": self.margin}
-
-
-def spef_pi(macro, r_ohm: float, c_f: float, gate_f: float, wire_caps_f: dict | None,
-            driver=("u_drv", "X"), load=("u_rcv", "A")) -> RcNet:
-    """The SPEF pi of the resistor net, built as ilbend.pipeline.write_models builds it: the O'Brien-
-    Savarino pi of the line (R ohm, C F) with the MOS gate load `gate_f` plus the far-end wiring in its
-    moments, and the near-end wiring added to C1."""
-    caps = wire_caps_f or {}
-    pi = pi_net(NET, driver, load, r_ohm / 1e3, c_f * 1e12, (gate_f + caps.get("rfar", 0.0)) * 1e12)
-    pi.capacitances_pf[0] += caps.get("rnear", 0.0) * 1e12
-    return pi
-
-
-def gate_load_f(pool: JobPool, models, corner, macro) -> float:
-    """Capacitance (F) of the MOS gate load alone (source, drain and body on ground), from the charge a
-    0.1 ns ramp delivers, rise and fall averaged (the method of ilbend.flow.far_end_load_f)."""
-    ld = macro.load
-    text = (f".subckt ilbend_gateload g out VGND\nXload VGND g VGND VGND {ld.device} w={fmt(ld.w_um)} "
-            f"l={fmt(ld.l_um)}\nRout out VGND 1e6\n.ends ilbend_gateload\n")
-    v = pool.run(pin_cap_job(models, corner, Dut("ilbend_gateload", text, ("g", "out", "VGND")), "g", "out",
-                             {})).values
-    return (v["c_rise_f"] + v["c_fall_f"]) / 2
 
 
 def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_file: str | Path,

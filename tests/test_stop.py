@@ -109,9 +109,16 @@ def test_signal_stops_every_child_within_2_s(tmp_path, sig):
 
 
 def _entries(cache: Path) -> dict[str, Path]:
-    """The cache's entries, by key (a folder holding manifest.json; none moved aside or half written)."""
-    return {m.parent.name: m.parent for m in cache.rglob("manifest.json")
-            if "corrupt" not in m.relative_to(cache).parts and not m.parent.name.startswith(".tmp-")}
+    """The cache's entries, by key (a folder holding manifest.json; none moved aside or half written).
+    Read while a run writes the cache, whose half-written .tmp-* folders vanish as they are renamed into
+    place: os.walk passes over a folder that is gone by the time it is listed (Path.rglob raises)."""
+    out = {}
+    for folder, dirs, files in os.walk(cache):
+        d = Path(folder)
+        dirs[:] = [x for x in dirs if x != "corrupt" and not x.startswith(".tmp-")]
+        if "manifest.json" in files and d != cache:
+            out[d.name] = d
+    return out
 
 
 def _started(cache: Path) -> list[str]:

@@ -9,8 +9,10 @@
     python -m ilbend squares FILE.json | --corner | --uturn --gap-over-width S
                                                   squares of a film polygon (our Laplace solver), JSON
 
-Exit codes: 0 done; 2 bad input (description, spec, --out, --workers, a missing tool or kit),
-found before any tool runs; 1 a run or gate failed (the work folder is kept as OUT.failed/);
+Exit codes: 0 done, every item written; 3 done, but an item (a cell, the macro, a reduced model)
+missed an accuracy gate and was left out of the files (each named on stderr and in the report);
+2 bad input (description, spec, --out, --workers, a missing tool or kit, a corner not yet built),
+found before any tool runs; 1 a run or check failed (the work folder is kept as OUT.failed/);
 130 stopped by Ctrl-C, 143 by SIGTERM (every child process is ended first).
 """
 from __future__ import annotations
@@ -21,6 +23,7 @@ import signal
 import sys
 
 from .errors import IlbendError
+from .verdict import EXIT_LEFT_OUT, left_out_lines
 
 EXIT_BAD_INPUT, EXIT_FAILED = 2, 1
 
@@ -193,6 +196,18 @@ def _stoppable(work, out) -> int:
     return 0
 
 
+def left_out_status(report: dict) -> int:
+    """EXIT_LEFT_OUT, after one line a miss on stderr, when the report left anything out; else 0."""
+    from .verdict import Miss
+    misses = [Miss(**m) for m in report.get("left_out", [])]
+    for line in left_out_lines(misses):
+        print(f"ilbend: {line}", file=sys.stderr)
+    if misses:
+        print(f"ilbend: {len({m.item for m in misses})} item(s) left out of the files; every other item was "
+              f"written (see report.md)", file=sys.stderr)
+    return EXIT_LEFT_OUT if misses else 0
+
+
 def _family(args) -> int:
     """`family`: every description checked first (exit 2), then the resistor stages of each member."""
     from . import tools
@@ -210,7 +225,9 @@ def _family(args) -> int:
     rc = _stoppable(lambda: run_family(args.descriptions, out, workers=workers, cache=cache,
                                        with_layout=not args.no_layout), out)
     if rc == 0:
+        import json
         print((out / "report.md").read_text())
+        rc = left_out_status(json.loads((out / "report.json").read_text()))
     return rc
 
 
@@ -221,6 +238,7 @@ def _cells(args) -> int:
     from .kit import open_kit
     from .outdir import check_out
     from .pipeline import default_cache
+    from .spec import check_built_corner
     from .spec import corner as spec_corner
     from .spec import load_spec
     workers = args.workers or _workers_from_env()
@@ -229,6 +247,7 @@ def _cells(args) -> int:
         raise IlbendError(f"--corner {args.corner}: not a corner of the spec; give one of "
                           f"{', '.join(spec['corners'])}")
     spec_corner(args.corner, spec)
+    check_built_corner(args.corner)
     kit = open_kit(spec["kit"])
     check_cells(kit, args.cell or spec["cells"])
     if kit.missing_model_file(args.model_library, args.corner):
@@ -243,7 +262,9 @@ def _cells(args) -> int:
     rc = _stoppable(lambda: run_cells(args.cell, out, workers=workers, cache=cache, netlist=args.netlist,
                                       corner_name=args.corner, model_library=args.model_library), out)
     if rc == 0:
+        import json
         print((out / "report.md").read_text())
+        rc = left_out_status(json.loads((out / "report.json").read_text()))
     return rc
 
 
@@ -270,7 +291,7 @@ def _run(args) -> int:
     print((out / "report.md").read_text())
     print(f"ngspice runs started: {this_run['ngspice_runs_started']} (the rest from the cache {this_run['cache']}); "
           f"wall time {this_run['seconds']} s")
-    return 0
+    return left_out_status(json.loads((out / "report.json").read_text()))
 
 
 if __name__ == "__main__":

@@ -6,11 +6,13 @@ One place for how a kit cell is characterised: `cell_duts` chooses the netlist (
 from the kit's layout, or the kit's plain transistor netlist), `characterise_cells` measures every
 cell through the one job pool, and the macro flow (ilbend.pipeline) calls both for its driver and
 receiver, so a macro run and a `cells` run that share a cache share every ngspice result.
-`run_cells` writes DIR: liberty/ilbend_cells_<corner>.lib, models/cells.json (the fitted tables),
-models/held_out.json, netlists/<cell>.spice (the netlists characterised; Magic's own output and
-logs in extract/), report.json, report.md
-and run.json (what differs from run to run). DIR is replaced whole, as `ilbend run` does.
-Times ns, capacitances pF.
+`judge_cell` judges every gate of a cell before anything is written: a cell that misses one is left
+out of the Liberty whole and reported (ilbend.verdict), and the command exits 3.
+`run_cells` writes DIR: liberty/ilbend_cells_<corner>.lib (the cells that passed; none when no cell
+did), models/cells.json (the fitted tables of every cell), models/held_out.json,
+models/independent_checks.json, netlists/<cell>.spice (the netlists characterised; Magic's own output
+and logs in extract/), report.json, report.md and run.json (what differs from run to run). DIR is
+replaced whole, as `ilbend run` does. Times ns, capacitances pF.
 """
 from __future__ import annotations
 
@@ -22,7 +24,7 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import __version__, gates
+from . import __version__
 from .cells import read_header
 from .characterise import characterise
 from .decks import Dut, Models, kit_cell_dut
@@ -31,9 +33,11 @@ from .jobs import JobPool
 from .kit import Kit, open_kit
 from .outdir import work_folder
 from .reference import errors_against_kit
+from .spec import check_built_corner
 from .spec import corner as spec_corner
 from .spec import load_spec
-from .tables import TABLE_NAMES, CellModel, Corner, Library, arc_value
+from .tables import TABLE_NAMES, CellModel, Corner, Library
+from .verdict import Miss, point_misses, report_section
 
 NETLISTS = ("extracted", "plain")
 MODEL_LIBRARIES = ("legacy", "combined")
@@ -128,19 +132,58 @@ def characterise_cells(pool: JobPool, models: Models, corner: Corner, spec: dict
 
 
 def held_out_report(model: CellModel, held: dict, spec: dict) -> dict:
-    """Worst |error| (ns) and whether it is inside max(5 %, 2 ps), per arc table, at the held-out points."""
-    rel, abs_ns = gates.point_tolerance(spec)
+    """Worst |error| (ns) and whether every point is inside max(5 %, 2 ps), per arc table, at the
+    held-out points (a table without held-out points raises: cell_checks.arc_entries)."""
+    from .signoff.cell_checks import arc_entries
     out = {}
-    for arc in model.arcs:
-        h = held.get(arc.key)
-        for name in TABLE_NAMES:
-            worst, ok = 0.0, True
-            for (s, c), ref in zip(h["points"], h[name]):
-                d = arc_value(arc, name, s, c) - ref
-                ok = ok and abs(d) <= max(rel * abs(ref), abs_ns)
-                worst = max(worst, abs(d))
-            out[f"{arc.key} {name}"] = {"worst_ns": worst, "within": ok}
+    for e in arc_entries(model, held, spec):
+        w = out.setdefault(f"{e['arc']} {e['table']}", {"worst_ns": 0.0, "within": True})
+        w["worst_ns"] = max(w["worst_ns"], abs(e["value_ns"] - e["reference_ns"]))
+        w["within"] = w["within"] and e["within"]
     return out
+
+
+INDEPENDENT_CHECKS = ("timing_sense", "pin_caps", "max_capacitance")   # cell_checks' gates besides the arcs
+
+
+def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, kit: Kit, corner: Corner,
+               spec: dict) -> list[Miss]:
+    """Every gate of one characterised cell, before anything is written: the held-out points of the
+    characterisation's own deck and of the independent deck (max(5 %, 2 ps)), the independent checks
+    of timing sense, pin capacitance and max_capacitance, and the median error per table per arc
+    against the kit's tables of the corner (tolerances.kit_table_median of the netlist). Returns the
+    misses ([] when the cell may be written); a gate that cannot be judged (no measurement, no kit
+    table to compare with) is a miss."""
+    from .signoff.cell_checks import arc_entries
+    name = model.name
+    row = lambda arc, table: f"held-out:{netlist}:{name}:{arc}:{table}"
+    misses = point_misses(name, arc_entries(model, held, spec), row, "held-out points (characterisation's deck)")
+    if checks is None:
+        return misses + [Miss(name, "independent checks", "every entry type", "not run", "run", f"check:{netlist}:{name}:all")]
+    misses += point_misses(name, arc_entries(model, checks["measured"]["arcs"], spec), row,
+                           "held-out points (independent deck, cell_checks)")
+    for check in INDEPENDENT_CHECKS:
+        g = checks["gates"].get(check)
+        if g is None or not g["passed"]:
+            misses.append(Miss(name, f"independent check {check}", "every pin and arc",
+                               g["error"].splitlines()[0][:400] if g else "not run", "see the check",
+                               f"check:{netlist}:{name}:{check}"))
+    kit_name = spec["corners"][corner.name].get("kit_liberty")
+    if kit_name:
+        tol = float(spec["tolerances"]["kit_table_median"][netlist])
+        errs = errors_against_kit(model, kit.kit_liberty(kit_name))
+        for arc in model.arcs:
+            for table in TABLE_NAMES:
+                key = f"{arc.related_pin}->{arc.pin} {table}"
+                e = errs.get(key)
+                med = statistics.median(abs(x) for x in e) if e else None
+                if med is None or not med <= tol:
+                    misses.append(Miss(name, "kit-table median", f"{key} against {kit_name}",
+                                       f"median |error| {100 * med:.1f} % (signed median "
+                                       f"{100 * statistics.median(e):+.1f} %, {len(e)} points)" if e else
+                                       "no kit table to compare with", f"{100 * tol:.0f} % ({netlist} netlist)",
+                                       f"kit-median:{netlist}:{name}"))
+    return misses
 
 
 def kit_comparison(model: CellModel, kit: Kit, corner: Corner, spec: dict) -> dict:
@@ -182,13 +225,15 @@ def check_summary(gate: dict, name: str = "") -> str:
     return "passed: " + ", ".join(f"{k} {v}" for k, v in rep.items())
 
 
-def cells_report(result: CellsResult, kit: Kit, corner: Corner, spec: dict, checks: dict | None = None) -> dict:
-    """Per cell: held-out worst errors, medians against the kit's tables, the independent checks, roles
-    and pins (the gates are in the tests; NOT_YET_MET.md lists what is not met)."""
+def cells_report(result: CellsResult, kit: Kit, corner: Corner, spec: dict, checks: dict | None = None,
+                 misses: dict | None = None) -> dict:
+    """Per cell: whether it was written (every gate passed: judge_cell; `misses` {cell: [Miss]}), the
+    held-out worst errors, medians against the kit's tables, the independent checks, roles and pins."""
     out = {}
     for m in result.models:
         kc = kit_comparison(m, kit, corner, spec)
         out[m.name] = {
+            "written": not (misses or {}).get(m.name),
             "independent_checks": {k: check_summary(g, k) for k, g in (checks or {}).get(m.name, {}).get("gates", {}).items()},
             "netlist": result.netlist,
             "held_out_worst_ns": held_out_report(m, result.held[m.name], spec),
@@ -206,11 +251,14 @@ def _pct(x: float) -> str:
 
 
 def report_markdown(rep: dict) -> str:
+    written = [c.split("__")[-1] for c, r in rep["cells"].items() if r["written"]]
     lines = [f"# Cell library {rep['library']}", "",
              f"Corner {rep['corner']['name']} ({rep['corner']['temperature_c']} C, {rep['corner']['vdd_v']} V), "
              f"models {rep['model_library']}; netlists: {netlist_note(rep['netlist'])}. Every number is from "
              f"our ngspice runs; the kit's Liberty ({rep['kit_liberty'] or 'none at this corner'}) is only "
              f"compared against.", "",
+             f"Written into {rep['files'].get('liberty') and rep['library'] + '.lib' or 'no Liberty (no cell passed)'}: "
+             f"{', '.join(written) or 'none'}; every other cell below missed a gate and is left out (see the end).", "",
              "| cell | role | arc | table | held-out worst (ns) | median vs kit |", "|---|---|---|---|---|---|"]
     signoff = ["", "Sign-off: " + "; ".join(f"{k}: {v}" for k, v in rep.get("signoff", {}).items()) + "."]
     for cell, r in rep["cells"].items():
@@ -235,7 +283,7 @@ def report_markdown(rep: dict) -> str:
             role = ("enable" if p.get("isolation_cell_enable_pin") else
                     "data" if p.get("isolation_cell_data_pin") else "")
             lines.append(f"| {cell.split('__')[-1]} | {pin} | {caps} | {p.get('max_capacitance_pf', '')} | {role} |")
-    lines += signoff + [""]
+    lines += signoff + [""] + report_section(rep["left_out"])
     return "\n".join(lines)
 
 
@@ -281,6 +329,7 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
     cells = list(cells or spec["cells"])
     check_cells(kit, cells)
     corner = spec_corner(corner_name, spec)
+    check_built_corner(corner.name)
     models = Models(kit, model_library, corner.name)
     out = Path(out).resolve()
     cache = Path(cache) if cache else default_cache(out)
@@ -294,6 +343,10 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
                 "and by edge, max_capacitance by a direct run")
             checks = independent_checks(pool, models, corner, spec, result)
             started = pool.started
+        misses = {m.name: judge_cell(m, result.held[m.name], checks.get(m.name), netlist, kit, corner, spec)
+                  for m in result.models}
+        left_out = [x for m in result.models for x in misses[m.name]]
+        passed = [m for m in result.models if not misses[m.name]]
         (tmp / "netlists").mkdir(exist_ok=True)
         for cell, dut in duts.items():
             (tmp / "netlists" / f"{cell}.spice").write_text(dut.text)
@@ -301,19 +354,24 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
                 "source": "ngspice runs of the project (no shipped table copied)",
                 "netlist": netlist_note(netlist),
                 "settings": f"corner {corner.name}, model_library {model_library}, netlist {netlist}"}
-        lib = Library(library_name(corner), corner, result.models, prov)
-        (tmp / "liberty").mkdir()
-        lib_path = write_liberty(lib, tmp / "liberty" / f"{lib.name}.lib", spec)
+        lib = Library(library_name(corner), corner, passed, prov)
         (tmp / "models").mkdir()
-        lib.to_json(tmp / "models" / "cells.json")
+        # the fitted tables and measurements of every cell, written or left out (report.json says
+        # which), for re-checking without ngspice; the Liberty holds the written cells only
+        Library(lib.name, corner, result.models, prov).to_json(tmp / "models" / "cells.json")
         (tmp / "models" / "held_out.json").write_text(json.dumps(result.held, indent=1))
         (tmp / "models" / "independent_checks.json").write_text(json.dumps(checks, indent=1, default=str))
-        say("sign-off: OpenSTA and OpenROAD read the library and report our values; Yosys maps with it")
-        signoff = signoff_cells(lib_path, lib, tmp / "signoff")
+        files, signoff = {}, {}
+        if passed:
+            (tmp / "liberty").mkdir()
+            lib_path = write_liberty(lib, tmp / "liberty" / f"{lib.name}.lib", spec)
+            files["liberty"] = str(out / lib_path.relative_to(tmp))
+            say("sign-off: OpenSTA and OpenROAD read the library and report our values; Yosys maps with it")
+            signoff = signoff_cells(lib_path, lib, tmp / "signoff")
         rep = {"library": lib.name, "signoff": signoff, "corner": asdict(corner), "model_library": models.note, "netlist": netlist,
                "kit_liberty": spec["corners"][corner.name].get("kit_liberty"),
-               "cells": cells_report(result, kit, corner, spec, checks),
-               "files": {"liberty": str(out / lib_path.relative_to(tmp))}}
+               "cells": cells_report(result, kit, corner, spec, checks, misses),
+               "left_out": [x.as_dict() for x in left_out], "files": files}
         (tmp / "report.json").write_text(json.dumps(rep, indent=1, sort_keys=True, default=str) + "\n")
         (tmp / "report.md").write_text(report_markdown(rep))
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,

@@ -1,4 +1,4 @@
-"""The resistor stages of a family of macros, one description a flavour (issue 6, item 4).
+"""The resistor stages of a family of macros, one description a flavour.
 
     python -m ilbend family tests/cases/macros/family --out build/family
 
@@ -34,7 +34,8 @@ from .spec import corner as spec_corner
 from .spec import load_spec
 from .squares import convergence_table
 
-MIN_MEMBERS_FAILING = 2        # issue 6: the family holds at least two members where each fault fails
+MIN_MEMBERS_FAILING = 2        # a family exercises each planted fault on at least two members (a rule of the
+                               # family's design, not a tolerance: the spec has none for it)
 
 
 def descriptions_in(paths: list[str | Path]) -> list[Path]:
@@ -125,7 +126,7 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
 
 def fault_rule(members: dict) -> dict:
     """Each planted fault across the family: where it must fail, where it failed; GateError when it
-    passes on a member where it moves its figure by more than twice the tolerance, or fails on fewer
+    passes on a member where it moves its figure by more than the planted-fault margin (tolerances.planted_fault_margin tolerances), or fails on fewer
     than MIN_MEMBERS_FAILING members."""
     out = {}
     for fault in FAULTS:
@@ -134,9 +135,9 @@ def fault_rule(members: dict) -> dict:
         caught = [n for n, f in rows.items() if f["must_fail"] and f["fails"]]
         if missed:
             raise GateError(f"planted fault {fault} passes its gate on {', '.join(missed)}, where it moves the "
-                            f"figure by more than twice the tolerance")
+                            f"figure by more than the planted-fault margin (tolerances.planted_fault_margin tolerances)")
         if len(caught) < MIN_MEMBERS_FAILING:
-            raise GateError(f"planted fault {fault} moves its figure past twice the tolerance on "
+            raise GateError(f"planted fault {fault} moves its figure past the planted-fault margin on "
                             f"{len(caught)} member(s) ({', '.join(caught) or 'none'}); the family needs at least "
                             f"{MIN_MEMBERS_FAILING}: add short or wide members")
         out[fault] = {"caught_on": caught, "must_fail_on": [n for n, f in rows.items() if f["must_fail"]]}

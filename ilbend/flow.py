@@ -17,7 +17,8 @@ from .errors import GateError
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models
 from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
-from .tables import TABLE_NAMES, CellModel, Corner, arc_value
+from .tables import TABLE_NAMES, CellModel, Corner
+from .verdict import Miss, point_misses
 
 KIT_DEVICE_GRID = (0, 3, 6)     # the 3 x 3 subset of the 7 x 7 grid run with the kit's single instance
 
@@ -84,7 +85,7 @@ def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, leng
                                length_source="extraction" if length_um is not None else "prediction")
     models_vs_ladder = measure_line_models(pool, models, macro.resistor.flavour, length, line.r_kit_ohm, c_kit,
                                            cload, corner.temperature_c)
-    rep.gates["line_models"] = line_model_gates(models_vs_ladder)
+    rep.gates["line_models"] = line_model_gates(models_vs_ladder, spec)
     rep.line_models = models_vs_ladder.as_dict()
     rep.faults = resistor_faults(fig, pred, line, macro, rep.predicted_step_delay_s, spec)
     return fig, pred, line, rep
@@ -92,12 +93,13 @@ def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, leng
 
 def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements, macro: Macro,
                    predicted_step_s: float, spec: dict, length_source: str) -> dict:
-    """The prediction gates: R within 2 % of the kit device at the extracted length; f3dB and the
-    50 % step delay within the point tolerance of the >= 10-segment ladder. Raises GateError."""
+    """The prediction gates: R within tolerances.resistance_prediction of the kit device at the
+    extracted length; f3dB and the 50 % step delay within the point tolerance of the >= 10-segment
+    ladder. Raises GateError."""
     rel_tol = gates.point_tolerance(spec)[0]
     out = {"length_source": length_source}
     out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm,
-                                             line.r_kit_ohm, gates.RESISTANCE_TOL)
+                                             line.r_kit_ohm, gates.tolerance("resistance_prediction", spec))
     out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
                                             line.f3db_ladder_hz, rel_tol)
     out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
@@ -116,12 +118,14 @@ def resistor_faults(fig: DeviceFigures, pred: Prediction, line: LineMeasurements
     instance instead of the distributed line (its measured f3dB as the prediction, on the f3dB gate).
 
     Returns {fault: {figure, move (faulted / true prediction - 1), tolerance, fails, must_fail}}:
-    a fault must fail wherever it moves its figure by more than twice the gate's tolerance
-    (`fault_rule_misses` lists where it does not)."""
+    a fault must fail wherever it moves its figure by more than tolerances.planted_fault_margin times
+    the gate's tolerance (`fault_rule_misses` lists where it does not)."""
     r = macro.resistor
     bw_tol = gates.point_tolerance(spec)[0]
-    faulted = {"corner_full_square": ("R", predict(fig, r, corner_squares=1.0), gates.RESISTANCE_TOL),
-               "heads_dropped": ("R", predict(fig, r, heads=False), gates.RESISTANCE_TOL),
+    r_tol = gates.tolerance("resistance_prediction", spec)
+    margin = gates.tolerance("planted_fault_margin", spec)
+    faulted = {"corner_full_square": ("R", predict(fig, r, corner_squares=1.0), r_tol),
+               "heads_dropped": ("R", predict(fig, r, heads=False), r_tol),
                "lumped_kit_instance": ("f3dB", replace(pred, f3db_hz=line.f3db_kit_instance_hz), bw_tol)}
     out = {}
     for name, (figure, bad, tol) in faulted.items():
@@ -132,12 +136,12 @@ def resistor_faults(fig: DeviceFigures, pred: Prediction, line: LineMeasurements
         except GateError:
             fails = True
         out[name] = {"figure": figure, "move": move, "tolerance": tol, "fails": fails,
-                     "must_fail": abs(move) > 2 * tol}
+                     "must_fail": abs(move) > margin * tol}
     return out
 
 
 def fault_rule_misses(faults: dict) -> list[str]:
-    """The faults that move their figure by more than twice the tolerance and still pass."""
+    """The faults that move their figure by more than the planted-fault margin and still pass."""
     return [name for name, f in faults.items() if f["must_fail"] and not f["fails"]]
 
 
@@ -175,18 +179,15 @@ def kit_instance_subset(pool: JobPool, macro: Macro, corner: Corner, model: Cell
     return out
 
 
-def held_out_gate(model: CellModel, held: dict, spec: dict) -> dict:
-    """Liberty-interpolated values at the held-out points against direct ngspice runs:
-    worst error <= max(5 %, 2 ps). Raises GateError on the first point outside."""
-    worst = {}
-    for arc in model.arcs:
-        h = held.get(arc.key)
-        if not h:
-            continue
-        for name in TABLE_NAMES:
-            for (s, c), ref in zip(h["points"], h[name]):
-                diff = gates.check_point(f"{model.name} {arc.related_pin}->{arc.pin} {name} at "
-                                         f"({s} ns, {c} pF)", arc_value(arc, name, s, c), ref, spec)
-                key = f"{arc.related_pin}->{arc.pin} {name}"
-                worst[key] = max(worst.get(key, 0.0), abs(diff))
-    return worst
+def held_out_verdict(model: CellModel, held: dict, spec: dict) -> tuple[dict, list[Miss]]:
+    """Liberty-interpolated values at the held-out points against direct ngspice runs, each within
+    max(5 %, 2 ps): ({"<arc> <table>": worst |error| ns}, one Miss per arc table with a point outside,
+    row held-out:<model>:<arc>:<table>). An arc without held-out points raises (no check is skipped)."""
+    from .signoff.cell_checks import arc_entries
+    entries = arc_entries(model, held, spec)
+    worst: dict = {}
+    for e in entries:
+        key = f"{e['arc']} {e['table']}"
+        worst[key] = max(worst.get(key, 0.0), abs(e["value_ns"] - e["reference_ns"]))
+    return worst, point_misses(model.name, entries, lambda arc, table: f"held-out:{model.name}:{arc}:{table}",
+                               "held-out points")

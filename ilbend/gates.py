@@ -1,6 +1,6 @@
 """Sign-off gates: each compares a figure with an independent measurement and raises GateError
-when it is outside its tolerance. Tolerances come from the spec (../shared/spec/timing.yaml) or
-from the issue that set the gate; none is ever widened to pass.
+when it is outside its tolerance. Every tolerance comes from the spec (../shared/spec/timing.yaml, `tolerances`); no
+constant here repeats one, and none is ever widened to pass.
 """
 from __future__ import annotations
 
@@ -9,7 +9,12 @@ import statistics
 from .errors import GateError
 from .spec import load_spec
 
-RESISTANCE_TOL = 0.02          # issue 2: predicted R within 2 % of ngspice of the kit device
+
+def tolerance(name: str, spec: dict | None = None) -> float:
+    """The spec's tolerance `name`: tolerances.<name>.relative, or tolerances.<name> where it is a
+    plain number (laplace_strip_relative, laplace_body_relative, planted_fault_margin)."""
+    t = (spec or load_spec())["tolerances"][name]
+    return float(t["relative"] if isinstance(t, dict) else t)
 
 
 def rel_error(value: float, reference: float) -> float:
@@ -43,8 +48,7 @@ def check_point(what: str, value_ns: float, reference_ns: float, spec: dict | No
 
 def check_path(what: str, value_ns: float, reference_ns: float, spec: dict | None = None) -> float:
     """Whole-path gate: relative error <= transistor_path_worst (10 %)."""
-    tol = float((spec or load_spec())["tolerances"]["transistor_path_worst"]["relative"])
-    return check_relative(what, value_ns, reference_ns, tol)
+    return check_relative(what, value_ns, reference_ns, tolerance("transistor_path_worst", spec))
 
 
 def check_kit_median(what: str, errors: list[float], kind: str = "plain", spec: dict | None = None) -> float:

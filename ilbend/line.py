@@ -24,7 +24,7 @@ from .parasitics.rc_models import (line_elmore_ns, line_f3db_ghz, line_moments, 
                                    pi_from_moments, single_pole_f3db_ghz, single_pole_t50_ns)
 
 LADDER_SEGMENTS = 20          # the reference ladder (>= 10, the chapter's advice for a distributed line)
-COARSE_SEGMENTS = 10          # the ladder it must agree with (CONVERGENCE_TOL)
+COARSE_SEGMENTS = 10          # the ladder it must agree with (tolerances.ladder_convergence)
 
 
 @dataclass(frozen=True)
@@ -64,8 +64,8 @@ def measure_line(pool: JobPool, models: Models, device: str, length_um: float, c
 
 
 # --------------------------------------------------------------------- reduced models against the ladder
-CONVERGENCE_TOL = 0.005
-"""|10-segment / 20-segment - 1| allowed, step delay and f3dB alike. Our closed forms of the pi-section
+"""The spec's tolerances.ladder_convergence is |10-segment / 20-segment - 1| allowed, step delay and
+f3dB alike (0.5 %). Our closed forms of the pi-section
 ladder put the gap at <= 0.22 % (f3dB, open line) and <= 0.03 % (step delay) for any C_L/C; a ladder's
 error falls as 1/N^2, so the 20-segment ladder is then within a third of the gap of the continuous line.
 The rest of the 0.5 % is ngspice's own resolution (AC grid of 400 points a decade, transient step)."""
@@ -209,7 +209,7 @@ def measure_line_models(pool: JobPool, models: Models, device: str, length_um: f
         **line_models(r_ohm, c_f, cload_f))
 
 
-def check_band(what: str, value: float, band: tuple[float, float], slack: float = CONVERGENCE_TOL) -> float:
+def check_band(what: str, value: float, band: tuple[float, float], slack: float) -> float:
     """low - slack <= value <= high + slack, else GateError. Returns value."""
     lo, hi = band[0] - slack, band[1] + slack
     if not lo <= value <= hi:
@@ -218,19 +218,20 @@ def check_band(what: str, value: float, band: tuple[float, float], slack: float 
     return value
 
 
-def line_model_gates(m: LineModelErrors) -> dict:
+def line_model_gates(m: LineModelErrors, spec: dict | None = None) -> dict:
     """The gates of the line's models; raises GateError on the first outside its band.
 
-    - ladder convergence: 10 vs 20 segments within CONVERGENCE_TOL, step delay and f3dB;
+    - ladder convergence: 10 vs 20 segments within tolerances.ladder_convergence, step delay and f3dB;
     - Elmore, the pi and one kit instance within their closed-form bands (`model_bands`), each
-      widened by CONVERGENCE_TOL, the ladder's own allowance. A factor of 2,
+      widened by tolerances.ladder_convergence, the ladder's own allowance. A factor of 2,
       a figure of the wrong edge or the open line's figure for the loaded one falls outside."""
     e = m.errors()
+    tol = gates.tolerance("ladder_convergence", spec)
     name = f"{m.device} l={m.length_um:.4g} um"
     for key in ("ladder_t50_convergence", "ladder_f3db_convergence"):
-        gates.check_relative(f"{name}: {key} (10- vs 20-segment ladder)", 1 + e[key], 1.0, CONVERGENCE_TOL)
+        gates.check_relative(f"{name}: {key} (10- vs 20-segment ladder)", 1 + e[key], 1.0, tol)
     for key, band in model_bands().items():
-        check_band(f"{name}: {key}", e[key], band)
+        check_band(f"{name}: {key}", e[key], band, tol)
     return e
 
 

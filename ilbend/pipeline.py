@@ -3,8 +3,13 @@
     python -m ilbend run tests/cases/macros/spine.yaml --out build/spine
 
 Outputs are written whole or not at all: everything goes to a work folder beside `out`, which
-replaces `out` only when every gate has passed. A failed gate or tool leaves `out` as it was and
-keeps the work folder, every log and report, as `out.failed/` (ilbend.outdir).
+replaces `out` when the run ends. A failed tool or check leaves `out` as it was and keeps the work
+folder, every log and report, as `out.failed/` (ilbend.outdir). The accuracy gates are judged per
+item before its files are written (ilbend.verdict): a cell that misses is left out of the cells'
+Liberty; the macro, when its own held-out points, one of its cells or a whole timed path misses, is
+left out whole (no Liberty, SPEF, SDF, Verilog or SDC of it); the reduced model of the resistor net
+(the pi SPEF and its SPICE subckt) when its playback misses, the ladder SPEF standing. Each miss is
+in the report (`left_out`) and the command exits 3.
 """
 from __future__ import annotations
 
@@ -22,13 +27,14 @@ from .cells import read_header, sensitising_values
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro
 from .errors import GateError
-from .flow import characterise_macro, held_out_gate, kit_instance_subset, models_for, resistor_stage
+from .flow import characterise_macro, held_out_verdict, kit_instance_subset, models_for, resistor_stage
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineModelErrors, model_table
 from .outdir import work_folder
 from .spec import corner as spec_corner
 from .spec import load_spec
-from .tables import Library, arc_value
+from .tables import Library
+from .verdict import Miss, report_section
 
 NET = "rfar"    # the Verilog/SPEF net that joins the driver's output to the receiver's input
 
@@ -105,8 +111,9 @@ def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> 
 def run(description: str | Path | Macro, out: str | Path, workers: int | None = None, cache: str | Path | None = None,
         with_layout: bool = True, with_signoff: bool = True) -> dict:
     """Run the whole flow for one macro (a description file or a Macro already checked); returns the
-    report dict (also out/report.json). `out` is replaced whole when every gate passes; a failed run
-    is kept as OUT.failed/ (ilbend.outdir.work_folder)."""
+    report dict (also out/report.json). `out` is replaced whole when the run ends, holding what passed
+    (report["left_out"] lists what missed, see the module); a failed run is kept as OUT.failed/
+    (ilbend.outdir.work_folder)."""
     t_start = time.time()
     macro = description if isinstance(description, Macro) else load_macro(description)
     spec = load_spec()
@@ -151,30 +158,50 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                 macro_model.area_um2 = sum(read_header(macro.kit, c.cell).area_um2
                                            for c in (macro.driver, macro.receiver))
             report["macro_area_um2"] = macro_model.area_um2
-            report["macro_held_out_worst_ns"] = held_out_gate(macro_model, held, spec)
+            report["macro_held_out_worst_ns"], left_out = held_out_verdict(macro_model, held, spec)
             report["kit_instance_vs_ladder"] = kit_instance_subset(pool, macro, corner, macro_model, line,
                                                                    wire_caps, cell_texts)
-            cells = cell_library.characterise_cells(pool, models_for(macro, corner), corner, spec, cell_duts,
-                                                    macro.cell_netlist)
-            cell_models, cell_held = cells.models, cells.held
-            report["cells"] = cell_library.cells_report(cells, macro.kit, corner, spec)
+            models = models_for(macro, corner)
+            cells = cell_library.characterise_cells(pool, models, corner, spec, cell_duts, macro.cell_netlist)
+            checks = cell_library.independent_checks(pool, models, corner, spec, cells)
+            cell_misses = {m.name: cell_library.judge_cell(m, cells.held[m.name], checks[m.name], macro.cell_netlist,
+                                                           macro.kit, corner, spec) for m in cells.models}
+            left_out += [x for m in cells.models for x in cell_misses[m.name]]
+            cell_models, cell_held = [m for m in cells.models if not cell_misses[m.name]], cells.held
+            report["cells"] = cell_library.cells_report(cells, macro.kit, corner, spec, checks, cell_misses)
             stages = stage_times(pool, macro, corner, spec, dut, macro_model)
             report["path_stages_ns"] = stages
-            files = write_models(tmp, macro, corner, spec, macro_model, cell_models, line, c_line, rrep.cload_f,
-                                 wire_caps, stages, report["settings"])
-            # the reduced net, a model neither OpenSTA nor Yosys reads, played back in ngspice
-            report["playback"] = playback_report(pool, macro, corner, spec, dut, files["spice_pi"], wire_caps,
-                                                 cell_texts)
+            # the macro is written only when its own tables and both of its cells passed
+            macro_passed = not left_out
+            files = write_models(tmp, macro, corner, spec, macro_model if macro_passed else None, cell_models, line,
+                                 c_line, rrep.cload_f, wire_caps, stages, report["settings"])
+            if macro_passed:
+                # the reduced net, a model neither OpenSTA nor Yosys reads, played back in ngspice
+                report["playback"] = playback_report(pool, macro, corner, spec, dut, files["spice_pi"], wire_caps,
+                                                     cell_texts)
+                if not report["playback"]["within"]:
+                    left_out += playback_misses(macro, report["playback"])
+                    for key in ("spice_pi", "spef_pi"):          # the ladder SPEF stands
+                        files.pop(key).unlink()
             this_run = {"ngspice_runs_started": pool.started, "workers": workers, "cache": str(cache)}
-        # the fitted tables and the measurements the gates used, for re-checking without ngspice
         (tmp / "models").mkdir(exist_ok=True)
-        Library(macro.name, corner, [macro_model]).to_json(tmp / "models" / f"{macro.name}.json")
-        Library("cells", corner, cell_models).to_json(tmp / "models" / "cells.json")
+        if with_signoff and macro_passed:
+            report["signoff"], path_misses = signoff(tmp, macro, spec, files, stages, macro_model)
+            if path_misses:                  # a whole timed path misses: the macro is left out whole
+                left_out += path_misses
+                for key in [k for k in files if k != "cells_liberty"]:
+                    files.pop(key).unlink()
+                macro_passed = False
+        # the fitted tables (every cell's, written or left out; the macro's when written) and the
+        # measurements the gates used, for re-checking without ngspice
+        if macro_passed:
+            Library(macro.name, corner, [macro_model]).to_json(tmp / "models" / f"{macro.name}.json")
+        Library("cells", corner, cells.models).to_json(tmp / "models" / "cells.json")
         (tmp / "models" / f"{macro.name}_dut.spice").write_text(dut.text)
         (tmp / "models" / "held_out.json").write_text(json.dumps({"macro": held, "cells": cell_held}, indent=1))
         report["files"] = {k: str(out / Path(v).relative_to(tmp)) for k, v in files.items()}
-        if with_signoff:
-            report["signoff"] = signoff(tmp, macro, spec, files, stages, macro_model)
+        report["macro_written"] = macro_passed
+        report["left_out"] = [x.as_dict() for x in left_out]
         # report.json and report.md hold only what the inputs determine (two runs give the same
         # bytes); what differs from run to run (wall time, runs started, cache hits) is in run.json
         (tmp / "report.json").write_text(json.dumps(report, indent=1, default=str, sort_keys=True) + "\n")
@@ -189,8 +216,8 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
 def playback_report(pool: JobPool, macro: Macro, corner, spec: dict, dut, spice_file: Path, wire_caps: dict | None,
                     cell_texts: dict) -> dict:
     """The reduced net of `spice_file` played back in place of the ladder of `dut` (ilbend.signoff.playback):
-    A -> X at the SDC point against the transistor-level macro. Reported with whether it is within
-    max(5 %, 2 ps); the gate itself is in the tests, with NOT_YET_MET.md rows where it is not met."""
+    A -> X at the SDC point against the transistor-level macro, with whether it is within max(5 %, 2 ps)
+    (`within`; when not, the run leaves the reduced model out: playback_misses)."""
     from .signoff.playback import playback
     try:
         res, within = playback(pool, macro, corner, spec, dut, spice_file, wire_caps, cell_texts), True
@@ -199,6 +226,15 @@ def playback_report(pool: JobPool, macro: Macro, corner, spec: dict, dut, spice_
             raise
         res, within = e.result, False
     return {**res.as_dict(), "within": within}
+
+
+def playback_misses(macro: Macro, pb: dict) -> list[Miss]:
+    """One Miss per output edge whose played-back A -> X is outside its limit (pb: playback_report)."""
+    return [Miss(f"{macro.name} net {NET} reduced model (pi SPEF and SPICE subckt)", "playback",
+                 f"{pb['arc']} {e} at the SDC point, played back in place of the 20-segment ladder",
+                 f"{1e3 * pb['error_ns'][e]:+.1f} ps ({pb['playback_ns'][e]:.4f} ns against {pb['reference_ns'][e]:.4f} ns)",
+                 f"+-{1e3 * pb['limit_ns'][e]:.1f} ps", f"playback:{macro.name}")
+            for e in ("rise", "fall") if abs(pb["error_ns"][e]) > pb["limit_ns"][e]]
 
 
 def settings(macro: Macro, with_layout: bool) -> dict:
@@ -229,7 +265,9 @@ def _plain(x):
 
 def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_models, line, c_line_f: float,
                  cload_f: float, wire_caps: dict | None, stages: dict, run_settings: dict) -> dict:
-    """Liberty (macro; cells), SPEF (ladder; pi), SDF (flat; hierarchical), Verilog, SDC."""
+    """Liberty (macro; cells), SPEF (ladder; pi), SDF (flat; hierarchical), Verilog, SDC. `cell_models`
+    are the cells that passed their gates (none: no cells' Liberty); with `macro_model` None (the macro
+    is left out) only the cells' Liberty is written."""
     from .liberty.writer import write_liberty
     from .netlist.verilog_writer import MacroNetlist, write_macro_verilog, write_top_verilog
     from .parasitics.spef_writer import ladder_net, pi_net, write_spef
@@ -245,10 +283,13 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
                   temperature=corner.temperature_c)
     files = {}
     (d / "liberty").mkdir(exist_ok=True)
+    if cell_models:
+        files["cells_liberty"] = write_liberty(Library(f"ilbend_cells_{corner.name}", corner, cell_models, prov),
+                                               d / "liberty" / f"ilbend_cells_{corner.name}.lib", spec)
+    if macro_model is None:
+        return {k: Path(v) for k, v in files.items()}
     files["macro_liberty"] = write_liberty(Library(f"{macro.name}_{corner.name}", corner, [macro_model], prov),
                                            d / "liberty" / f"{macro.name}_{corner.name}.lib", spec)
-    files["cells_liberty"] = write_liberty(Library(f"ilbend_cells_{corner.name}", corner, cell_models, prov),
-                                           d / "liberty" / f"ilbend_cells_{corner.name}.lib", spec)
     cell_pins = {cm.name: {p.name: p.direction for p in cm.pins} for cm in cell_models}
     nl = MacroNetlist.from_macro(macro, cell_pins[macro.driver.cell], cell_pins[macro.receiver.cell], NET)
     (d / "verilog").mkdir(exist_ok=True)
@@ -300,42 +341,55 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     return {k: Path(v) for k, v in files.items()}
 
 
-def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_model) -> dict:
-    """OpenSTA (flat, hierarchical with the ladder SPEF and with the pi SPEF, with SDF) against the
-    ngspice path at the SDC point; Yosys on every Liberty; the spec check of the SDC and Liberty."""
+def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_model) -> tuple[dict, list[Miss]]:
+    """OpenSTA (flat, hierarchical with the ladder SPEF and with the pi SPEF where it is written, with
+    SDF) against the ngspice path at the SDC point: (what each run gave, one Miss per run whose path is
+    outside tolerances.transistor_path_worst, row path:<macro>:<run>). Limit violations, Yosys on
+    every Liberty and the spec check of the SDC and Liberty raise."""
     from .signoff.spec_check import check_liberty, check_sdc
     from .signoff.sta import run_sta, gate_sta
     from .signoff.yosys import check_liberty as yosys_check
     a = stages[f"{macro.data_port}->{macro.outputs[0]}"]
     ref_rise, ref_fall = a["out_rise"][0], a["out_fall"][0]
     out = {"reference_ns": {"rise": ref_rise, "fall": ref_fall}}
+    misses = []
+    tol = spec["tolerances"]["transistor_path_worst"]["relative"]
     top = f"{macro.name}_top"
     runs = {"flat": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top),
             "hier_ladder": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
                                 spef=files["spef_ladder"], nets=[NET]),
             "hier_pi": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
-                            spef=files["spef_pi"], nets=[NET]),
+                            spef=files.get("spef_pi"), nets=[NET]),
             "flat_sdf": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top,
                              sdf=files["sdf_flat"]),
             "hier_sdf": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
                              sdf=files["sdf_hier"])}
+    if "spef_pi" not in files:                 # the reduced model was left out: the ladder SPEF stands
+        del runs["hier_pi"]
     for name, kw in runs.items():
         r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name, from_port=macro.data_port, to_port=macro.outputs[0],
                     **kw)
-        try:
-            err = gate_sta(r, ref_rise, ref_fall, spec["tolerances"]["transistor_path_worst"]["relative"])
-        except GateError as e:
-            raise GateError(f"OpenSTA {name}: {e}") from e
         if r.violations:
             raise GateError(f"OpenSTA {name}: limit violations: " + "; ".join(r.violations))
         rise, fall = r.nominal()
+        err = (rise / ref_rise - 1, fall / ref_fall - 1)
+        try:
+            gate_sta(r, ref_rise, ref_fall, tol)
+        except GateError as e:
+            misses += [Miss(macro.name, "timed path", f"OpenSTA {name}, {macro.data_port}->{macro.outputs[0]} {edge} "
+                                                      f"at the SDC point against ngspice",
+                            f"{100 * x:+.2f} % ({got:.4f} ns against {ref:.4f} ns)", f"+-{100 * tol:.0f} %",
+                            f"path:{macro.name}:{name}")
+                       for edge, x, got, ref in (("rise", err[0], rise, ref_rise), ("fall", err[1], fall, ref_fall))
+                       if not abs(x) <= tol] or [Miss(macro.name, "timed path", f"OpenSTA {name}", str(e),
+                                                      f"+-{100 * tol:.0f} %", f"path:{macro.name}:{name}")]
         out[name] = {"rise_ns": rise, "fall_ns": fall, "rise_error": err[0], "fall_error": err[1]}
     check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
     for key in ("macro_liberty", "cells_liberty"):
         check_liberty(files[key], macro.corner, spec)
         yosys_check(files[key], workdir=d / "yosys" / key)
         out[f"yosys_{key}"] = "mapped"
-    return out
+    return out, misses
 
 
 def report_markdown(r: dict) -> str:
@@ -394,7 +448,8 @@ def report_markdown(r: dict) -> str:
         for e in ("rise", "fall"):
             lines.append(f"| {e} | {pb['reference_ns'][e]:.4f} | {pb['playback_ns'][e]:.4f} | "
                          f"{1e3 * pb['error_ns'][e]:+.1f} ps | +-{1e3 * pb['limit_ns'][e]:.1f} ps |")
-        lines += ["", "Within max(5 %, 2 ps): " + ("yes" if pb["within"] else "NO (see NOT_YET_MET.md)") + ".", ""]
+        lines += ["", "Within max(5 %, 2 ps): " + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
+                                                 "left out, the ladder SPEF stands") + ".", ""]
     lines += ["## Held-out points (macro; worst |error|, ns)", ""]
     for k, v in r["macro_held_out_worst_ns"].items():
         lines.append(f"- {k}: {v * 1e3:.2f} ps")
@@ -406,4 +461,7 @@ def report_markdown(r: dict) -> str:
         worst = max(rec["kit_median_error"].values())
         lines.append(f"- {c}: worst table median {100 * worst:.1f} %")
     lines += ["", f"Settings: {settings_line(r['settings'])}.", ""]
+    lines += [f"The macro's files were {'written' if r['macro_written'] else 'NOT written (left out)'}: "
+              + (", ".join(sorted(Path(f).name for f in r["files"].values())) or "none") + ".", ""]
+    lines += report_section(r["left_out"])
     return "\n".join(lines)

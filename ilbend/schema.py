@@ -13,7 +13,7 @@ import math
 import re
 from typing import Annotated, Optional
 
-from pydantic import BaseModel, BeforeValidator, ConfigDict, ValidationError, model_validator
+from pydantic import AfterValidator, BaseModel, BeforeValidator, ConfigDict, ValidationError, model_validator
 
 from .kit import KNOWN_KITS
 from .yamlio import dotted
@@ -26,6 +26,19 @@ LOAD_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 MODEL_LIBRARIES = ("legacy", "combined")
 CELL_NETLISTS = ("extracted", "plain")      # Magic-extracted cells (parasitic C) or the kit's netlist
 CORNERS = ("tt", "ss", "ff", "hh", "ll")
+BUILT_CORNERS = ("tt",)
+"""The corners a run may use. tt loads the model library's tt section, whose resistor and capacitor
+files are the typical ones, the spec's pair for tt. ss, ff, hh and ll need the transistor corner's
+files composed with their RC corner's (the libraries' ss and ff sections hold the typical RC files):
+not built; each stands on NOT_YET_MET.md as corner:<name>, and is refused until it is."""
+
+
+def built_corner_check(v):
+    """A corner of CORNERS that is built (BUILT_CORNERS); else Problem naming its NOT_YET_MET.md row."""
+    if isinstance(v, str) and v in CORNERS and v not in BUILT_CORNERS:
+        raise Problem(f"corner {v} is not built yet: Ilbend does not yet compose its transistor and RC corner "
+                      f"files (NOT_YET_MET.md row corner:{v})", f"use {', '.join(BUILT_CORNERS)}")
+    return v
 
 # --- size limits: Magic, KLayout and ngspice stay bounded ---------------------------------------
 MAX_LEGS = 50
@@ -298,7 +311,7 @@ class Description(Strict):
     """A macro description (see tests/cases/macros/spine.yaml)."""
     name: identifier("macro name", RESERVED_MACROS)
     kit: str
-    corner: one_of(CORNERS, "corner") = "tt"
+    corner: Annotated[one_of(CORNERS, "corner"), AfterValidator(built_corner_check)] = "tt"
     model_library: one_of(MODEL_LIBRARIES, "model library") = "legacy"
     cell_netlist: one_of(CELL_NETLISTS, "cell netlist kind") = "extracted"
     ports: Ports
@@ -408,8 +421,9 @@ class PointTolerance(Strict):
     absolute_ns: Fraction
 
 
-class PathTolerance(Strict):
+class RelativeTolerance(Strict):
     relative: Fraction
+
 
 
 class KitTableMedian(Strict):
@@ -425,11 +439,18 @@ class Laplace(Strict):
 
 class Tolerances(Strict):
     transistor_point_worst: PointTolerance
-    transistor_path_worst: PathTolerance
+    transistor_path_worst: RelativeTolerance
     kit_table_median: KitTableMedian
     widened_bound_max_factor: number(1, 10)
     laplace: Laplace
+    laplace_strip_relative: Fraction
+    laplace_body_relative: Fraction
     distributed_vs_single_instance_bandwidth: Fraction
+    resistance_prediction: RelativeTolerance
+    ladder_convergence: RelativeTolerance
+    pin_capacitance: RelativeTolerance
+    max_capacitance_check: RelativeTolerance
+    planted_fault_margin: number(1, 10, why=" tolerances (a fault counts only past this many)")
 
 
 def _liberty_file(v):

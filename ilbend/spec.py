@@ -39,6 +39,16 @@ def _load(path: str) -> dict:
     return data
 
 
+def check_built_corner(name: str, field: str = "--corner") -> None:
+    """DescriptionError naming `field` when corner `name` is not built (ilbend.schema.BUILT_CORNERS)."""
+    from .errors import DescriptionError
+    from .schema import Problem, built_corner_check
+    try:
+        built_corner_check(name)
+    except Problem as e:
+        raise DescriptionError(field, e.problem, e.fix) from None
+
+
 def corner(name: str, spec: dict | None = None) -> Corner:
     """The spec's corner-RC pair `name` (tt, ss, ff, hh, ll)."""
     s = spec or load_spec()

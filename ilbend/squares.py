@@ -34,9 +34,10 @@ squares are N minus the straight squares. The U-turn table (ilbend/data/uturn_sq
 by `write_uturn_table`, `python -m ilbend squares --write-table`) gives N_U against s/W for the
 prediction, interpolated by PCHIP; CORNER_SQUARES and the table come from that file.
 
-Gates (GateError): a straight strip gives L/W within STRIP_REL_TOL (relative); the corner and the
-U-turn at s = W within the spec's tolerances.laplace (0.558 and 2.11, +-0.005 absolute); a whole
-serpentine body within BODY_REL_TOL (relative) of legs/W + n_U N_U.
+Gates (GateError), every tolerance the spec's: a straight strip gives L/W within
+tolerances.laplace_strip_relative; the corner and the U-turn at s = W within tolerances.laplace
+(0.558 and 2.11, +-0.005 absolute); a whole serpentine body within tolerances.laplace_body_relative of
+legs/W + n_U N_U.
 """
 from __future__ import annotations
 
@@ -52,6 +53,7 @@ import scipy.interpolate
 import scipy.sparse
 import scipy.sparse.linalg
 
+from . import gates
 from .errors import GateError, GeometryError, RunError
 
 LEVELS = 5                  # meshes in the refinement ladder; each halves every cell
@@ -60,9 +62,6 @@ GRADING = 2.0               # q of the grading towards the vertex coordinates
 CG_RTOL = 1e-10             # relative residual of conjugate gradients
 CG_MAX_ITER_PER_LINE = 50   # CG iteration limit: this many times (grid columns + rows)
 CURRENT_MISMATCH = 1e-7     # |I(1 V terminal) - I(0 V terminal)| / I after the solve
-
-STRIP_REL_TOL = 1e-4        # issue 6: a straight strip gives L/W within 1e-4, relative
-BODY_REL_TOL = 1e-3         # issue 6: the solved body within 0.1 % of legs/W + n_U N_U
 
 ARM_OVER_W = 4.0            # standard shapes: arms and legs 4 W long
 TABLE_PATH = Path(__file__).resolve().parent / "data" / "uturn_squares.json"
@@ -456,12 +455,13 @@ def _check_abs(what: str, value: float, target: float, tol: float) -> float:
     return diff
 
 
-def check_strip(squares: float, length_over_width: float) -> float:
-    """Strip gate: |N / (L/W) - 1| <= STRIP_REL_TOL (relative). Returns the relative error."""
+def check_strip(squares: float, length_over_width: float, spec: dict | None = None) -> float:
+    """Strip gate: |N / (L/W) - 1| <= tolerances.laplace_strip_relative. Returns the relative error."""
+    tol = gates.tolerance("laplace_strip_relative", spec)
     err = squares / length_over_width - 1
-    if not abs(err) <= STRIP_REL_TOL:
+    if not abs(err) <= tol:
         raise GateError(f"straight strip: {squares:.7g} squares against L/W = {length_over_width:.7g} is "
-                        f"{err:+.2e} relative, outside +-{STRIP_REL_TOL:g}")
+                        f"{err:+.2e} relative, outside +-{tol:g} (tolerances.laplace_strip_relative)")
     return err
 
 
@@ -477,12 +477,14 @@ def check_uturn(squares: float, spec: dict | None = None) -> float:
     return _check_abs("U-turn, gap = W", squares, t["uturn_squares_gap_eq_w"], t["abs"])
 
 
-def check_body(squares: float, by_parts: float, what: str = "serpentine body") -> float:
-    """Body gate: the whole polygon's squares within BODY_REL_TOL (relative) of legs/W + n_U N_U."""
+def check_body(squares: float, by_parts: float, what: str = "serpentine body", spec: dict | None = None) -> float:
+    """Body gate: the whole polygon's squares within tolerances.laplace_body_relative of legs/W + n_U N_U."""
+    tol = gates.tolerance("laplace_body_relative", spec)
     err = squares / by_parts - 1
-    if not abs(err) <= BODY_REL_TOL:
+    if not abs(err) <= tol:
         raise GateError(f"{what}: {squares:.5f} squares solved whole against {by_parts:.5f} by parts "
-                        f"(legs/W + n_U N_U) is {100 * err:+.3f} %, outside +-{100 * BODY_REL_TOL:g} %")
+                        f"(legs/W + n_U N_U) is {100 * err:+.3f} %, outside +-{100 * tol:g} % "
+                        f"(tolerances.laplace_body_relative)")
     return err
 
 

@@ -1,6 +1,6 @@
-"""Shared fixtures: one run of the main job on the spine macro per session (fresh ngspice runs into
-a fresh cache), and the NOT_YET_MET.md mechanism: a test of a figure listed there is an expected
-failure that must still fail (strict), so a row that becomes met is noticed and removed."""
+"""Shared fixtures: one run of the main job on the spine macro and one of the cell library per session
+(fresh ngspice runs into a fresh cache), and the reading of NOT_YET_MET.md: every item a run leaves
+out is a row of the list, and every row of a gate the run judges is an item it left out."""
 from __future__ import annotations
 
 import os
@@ -11,38 +11,43 @@ from pathlib import Path
 
 import pytest
 
+from ilbend.spec import load_spec
+
 REPO = Path(__file__).resolve().parent.parent
 SPINE = REPO / "tests" / "cases" / "macros" / "spine.yaml"
 
 
-def cells_under_test() -> tuple[str, ...]:
-    """The cells the cell-library tests characterise: the spec's six, or the fixed sample that
-    $ILBEND_TEST_CELLS names (comma-separated; .ci/run sets five of the six, so that CI ends within
-    its hour on two cores; isobufsrc_8 is tested when it is unset)."""
-    from ilbend.spec import load_spec
-    cells = load_spec()["cells"]
-    named = [c.strip() for c in os.environ.get("ILBEND_TEST_CELLS", "").split(",") if c.strip()]
-    unknown = [c for c in named if c not in cells]
-    if unknown:
-        raise pytest.UsageError(f"ILBEND_TEST_CELLS: {unknown} are not cells of the spec ({cells})")
-    return tuple(c for c in cells if c in named) if named else tuple(cells)
-
-
-TEST_CELLS = cells_under_test()
+TEST_CELLS = tuple(load_spec()["cells"])       # the spec's six: all of them are characterised in CI
 
 
 def not_yet_met_rows() -> set[str]:
-    """Row ids (first column, in backticks) of NOT_YET_MET.md."""
+    """Row ids (first column, in backticks) of NOT_YET_MET.md; a missing or rowless list fails (it is
+    never read as empty: the list holds a row for every item not yet built)."""
     path = REPO / "NOT_YET_MET.md"
     if not path.is_file():
-        return set()
-    return set(re.findall(r"^\|\s*`([^`]+)`\s*\|", path.read_text(), flags=re.M))
+        raise AssertionError(f"{path} is missing: the list of what is not yet met must be there")
+    rows = re.findall(r"^\|\s*`([^`]+)`\s*\|", path.read_text(), flags=re.M)
+    if not rows:
+        raise AssertionError(f"{path} has no row in its table (| `id` | ...)")
+    dup = sorted({r for r in rows if rows.count(r) > 1})
+    if dup:
+        raise AssertionError(f"{path}: rows listed twice: {dup}")
+    return set(rows)
 
 
-def not_yet_met(request, row: str) -> None:
-    """Mark the running test as an expected failure when `row` is listed in NOT_YET_MET.md."""
-    if row in not_yet_met_rows():
-        request.node.add_marker(pytest.mark.xfail(reason=f"NOT_YET_MET.md row {row}", strict=True))
+def assert_left_out_listed(report: dict, written_items: set[str], prefixes: tuple[str, ...]) -> None:
+    """What a run wrote and left out against NOT_YET_MET.md: every miss the run reports names a row of
+    the list, and its item is not among `written_items`; every row of the list whose id starts with one
+    of `prefixes` (the gates this run judges, e.g. "held-out:extracted:<cell>:") is a miss of the run (a
+    row whose item passes fails: it has to leave the list)."""
+    rows = not_yet_met_rows()
+    misses = report["left_out"]
+    unlisted = sorted({m["row"] for m in misses} - rows)
+    assert not unlisted, f"left out but not on NOT_YET_MET.md: {unlisted}"
+    written = sorted({m["item"] for m in misses} & written_items)
+    assert not written, f"missed a gate but written: {written}"
+    stale = sorted(r for r in rows if r.startswith(prefixes) and r not in {m["row"] for m in misses})
+    assert not stale, f"NOT_YET_MET.md rows whose item passed in this run (remove them): {stale}"
 
 
 @pytest.fixture(scope="session", autouse=True)
@@ -81,13 +86,15 @@ def spine_run(tmp_path_factory, cache_dir, kit_stamp):
 def kit_changed_since(stamp: Path) -> list[str]:
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     p = subprocess.run(["find", root, "-newer", str(stamp), "-type", "f"], capture_output=True, text=True)
+    if p.returncode != 0 or not Path(root, "sky130A").is_dir():     # an unreadable kit is never "unchanged"
+        raise AssertionError(f"find over {root} failed (exit {p.returncode}): {p.stderr.strip()[:300]}")
     return p.stdout.split()[:20]
 
 
 @pytest.fixture(scope="session")
 def cells_run(tmp_path_factory, cache_dir):
-    """(report, out folder) of `python -m ilbend cells` (TEST_CELLS: the spec's six cells or CI's fixed
-    sample, extracted netlists), sharing the session's cache with the spine run."""
+    """(report, out folder) of `python -m ilbend cells` (the spec's six cells, extracted netlists),
+    sharing the session's cache with the spine run."""
     from ilbend.cell_library import run_cells
     out = tmp_path_factory.mktemp("cells") / "out"
     report = run_cells(list(TEST_CELLS), out, cache=cache_dir)

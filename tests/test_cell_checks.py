@@ -10,7 +10,7 @@ import re
 
 import pytest
 
-from conftest import TEST_CELLS, not_yet_met
+from conftest import TEST_CELLS, not_yet_met_rows
 from ilbend import gates
 from ilbend.cells import read_header
 from ilbend.decks import Dut, Models
@@ -106,14 +106,19 @@ def fault_runs(pool, env, spec, cells):
 # ------------------------------------------------------------------------------------ the checks
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("table", TABLE_NAMES)
-def test_delays_and_transitions_at_held_out_points(request, cells, measured, spec, cell, table):
+def test_delays_and_transitions_at_held_out_points(cells_run, cells, measured, spec, cell, table):
     """The same figure as the characterisation's held-out gate, measured by another deck and method:
-    a table listed in NOT_YET_MET.md (held-out:<cell>:<arc>:<table>) must still fail."""
+    within max(5 %, 2 ps) on every cell the run wrote; on a cell it left out, each table outside is
+    its NOT_YET_MET.md row (held-out:extracted:<cell>:<arc>:<table>)."""
     model = cells[cell][2]
-    for arc in model.arcs:
-        not_yet_met(request, f"held-out:{cell}:{arc.key}:{table}")
-    report = cc.arc_gate(model, measured[cell]["arcs"], spec, tables=(table,))
-    assert set(report) == {f"{a.key} {table}" for a in model.arcs}
+    entries = cc.arc_entries(model, measured[cell]["arcs"], spec, tables=(table,))
+    assert {e["arc"] for e in entries} == {a.key for a in model.arcs}
+    outside = {e["arc"] for e in entries if not e["within"]}
+    if outside:
+        assert not cells_run[0]["cells"][cell]["written"], f"{cell} misses {outside} {table} and was written"
+        assert {f"held-out:extracted:{cell}:{arc}:{table}" for arc in outside} <= not_yet_met_rows()
+    else:
+        cc.arc_gate(model, measured[cell]["arcs"], spec, tables=(table,))
 
 
 def _bad(model, arcs, spec):
@@ -209,13 +214,13 @@ def test_fault_one_transistor_length_doubled(cells, measured, fault_runs, spec, 
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_pin_caps_swapped_where_they_differ(cells, measured, spec, cell):
     """Swapping rise_capacitance and fall_capacitance fails on every pin whose two edges' charges differ
-    by more than twice the tolerance. On the six cells none does: a settled edge's charge is a state
+    by more than the planted-fault margin. On the six cells none does: a settled edge's charge is a state
     function, and the two edges measured through the resistor agree within 1 % on every pin (so do
     the Liberty's), so the swap moves nothing there; the next test shows the gate where they differ."""
     model, caps = cells[cell][2], measured[cell]["pin_caps"]
-    tol = gates.point_tolerance(spec)[0]
+    tol, margin = gates.tolerance("pin_capacitance", spec), gates.tolerance("planted_fault_margin", spec)
     for pin, m in caps.items():
-        if abs(m["step_rise"] - m["step_fall"]) > 2 * tol * min(m["step_rise"], m["step_fall"]):
+        if abs(m["step_rise"] - m["step_fall"]) > margin * tol * min(m["step_rise"], m["step_fall"]):
             with pytest.raises(GateError, match="outside"):
                 cc.pin_cap_gate(cc.swap_pin_caps(model, pin), caps, spec)
 
@@ -236,16 +241,16 @@ def test_fault_max_capacitance_min_for_max(spec, cells, measured, fault_runs, ce
     or the worst edge at the FASTEST slew (fastest_slew), reaches max_transition. A direct run at the
     slowest slew fails it wherever the fault can show: where the output's edges at max_capacitance
     differ by more than the tolerance (best_edge), or where it moves max_capacitance by more than
-    twice the tolerance (fastest_slew). Elsewhere the run shows it too small to matter: within the
+    the planted-fault margin (fastest_slew). Elsewhere the run shows it too small to matter: within the
     tolerance of max_transition (clkinvkapwr_2's edges differ by 3 %; the fastest slew moves
     max_capacitance by at most 1.8 % on these cells: a heavy load's transition hardly depends on slew)."""
-    tol = gates.point_tolerance(spec)[0]
+    tol, margin = gates.tolerance("max_capacitance_check", spec), gates.tolerance("planted_fault_margin", spec)
     model, good = cells[cell][2], measured[cell]["max_capacitance"]
     planted, m = fault_runs[cell][how]
     for pin, g in good.items():
         edges = list(g["edges"].values())
         move = planted.pin(pin).max_capacitance_pf / model.pin(pin).max_capacitance_pf - 1
-        visible = (max(edges) - min(edges)) > tol * max(edges) if how == "best_edge" else abs(move) > 2 * tol
+        visible = (max(edges) - min(edges)) > tol * max(edges) if how == "best_edge" else abs(move) > margin * tol
         one = {pin: m[pin]}
         if visible:
             with pytest.raises(GateError, match="max_capacitance"):
@@ -328,8 +333,10 @@ def test_pin_cap_gate_just_past_limit(spec, entry, scale, fails):
         cc.pin_cap_gate(model, caps, spec)
 
 
-@pytest.mark.parametrize("scale, fails", [(1.0501, True), (0.9499, True), (1.0499, False), (0.9501, False)])
+@pytest.mark.parametrize("scale, fails", [(1.0201, True), (0.9799, True), (1.0199, False), (0.9801, False)])
 def test_max_cap_gate_just_past_limit(spec, scale, fails):
+    """tolerances.max_capacitance_check: 2 % of max_transition, on each side."""
+    assert gates.tolerance("max_capacitance_check", spec) == 0.02
     model = _toy_model()
     meas = {"X": {"load_pf": 0.1, "slew_ns": 1.5, "worst_transition_ns": 1.5 * scale, "edges": {},
                   "incomplete": []}}

@@ -1,11 +1,13 @@
-"""`ilbend cells`: the spec's six cells characterised into one Liberty, every arc, pg_pin and role in
-it, the spec's limits, held-out points and the kit's tables (a reference, never a source)."""
+"""`ilbend cells`: the spec's six cells characterised, every gate judged before anything is written,
+the cells that pass in one Liberty (every arc, pg_pin and role in it, the spec's limits), the ones that
+miss left out of it and named on NOT_YET_MET.md; held-out points and the kit's tables (a reference,
+never a source), for the extracted and the plain netlists."""
 from __future__ import annotations
 
 import json
 
 import pytest
-from conftest import TEST_CELLS, not_yet_met
+from conftest import TEST_CELLS, assert_left_out_listed, not_yet_met_rows
 
 from ilbend import gates
 from ilbend.cells import read_header, timing_arcs
@@ -38,10 +40,16 @@ def liberty(cells_run):
     return path, read_liberty(path)
 
 
-def test_one_library_of_the_six_cells(cells_run, liberty):
+def written(report) -> list[str]:
+    """The cells a run wrote into its Liberty (every gate passed), in the spec's order."""
+    return [c for c in CELLS if report["cells"][c]["written"]]
+
+
+def test_one_library_of_the_cells_that_pass(cells_run, liberty):
     report, out = cells_run
     path, lib = liberty
-    assert list(lib["cells"]) == CELLS
+    assert list(lib["cells"]) == written(report)
+    assert set(report["cells"]) == set(CELLS)
     assert lib["name"] == "ilbend_cells_tt"
     for f in ("report.md", "report.json", "run.json", "models/cells.json", "models/held_out.json"):
         assert (out / f).is_file()
@@ -124,33 +132,46 @@ def test_every_timing_entry_type_is_written(liberty):
 
 
 def test_max_capacitance_rule_on_the_tables(liberty):
-    spec_check.check_max_capacitance_rule(liberty[0], rel=0.02, spec=SPEC)
+    spec_check.check_max_capacitance_rule(liberty[0], spec=SPEC)
+
+
+def test_what_is_left_out_is_listed(cells_run, liberty):
+    """Every cell that missed a gate is absent from the Liberty and each of its misses is a row of
+    NOT_YET_MET.md; every extracted-netlist row of the list is a miss of this run."""
+    assert_left_out_listed(cells_run[0], set(liberty[1]["cells"]),
+                           ("held-out:extracted:", "kit-median:extracted:", "check:extracted:"))
 
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("table", TABLE_NAMES)
-def test_held_out_points(request, lib, held, cell, table):
-    """Tables interpolated at points the fit never saw against direct runs: worst <= max(5 %, 2 ps)."""
-    model = lib.cell(cell)
-    for arc in model.arcs:
-        not_yet_met(request, f"held-out:{cell}:{arc.key}:{table}")
+def test_held_out_points(cells_run, lib, held, cell, table):
+    """Tables interpolated at points the fit never saw against direct runs: worst <= max(5 %, 2 ps)
+    on every written cell; a point outside is a listed row of a cell left out."""
+    model, rows = lib.cell(cell), not_yet_met_rows()
     for arc in model.arcs:
         h = held[cell][arc.key]
         assert len(h["points"]) >= 2
         for (s, c), ref in zip(h["points"], h[table]):
-            gates.check_point(f"{cell} {arc.key} {table} at ({s}, {c})", arc_value(arc, table, s, c), ref, SPEC)
+            try:
+                gates.check_point(f"{cell} {arc.key} {table} at ({s}, {c})", arc_value(arc, table, s, c), ref, SPEC)
+            except GateError:
+                assert not cells_run[0]["cells"][cell]["written"], f"{cell} misses and was written"
+                assert f"held-out:extracted:{cell}:{arc.key}:{table}" in rows
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_kit_median_extracted(request, lib, cell):
-    """Median error per table per arc against the kit's shipped tt tables <= 10 % (extracted netlists)."""
-    not_yet_met(request, f"kit-median:{cell}")
+def test_kit_median_extracted(cells_run, lib, cell):
+    """Median error per table per arc against the kit's shipped tt tables <= 10 % (extracted netlists)
+    on every written cell; a table outside is a listed row of a cell left out."""
     kit = open_kit("sky130A")
     errs = errors_against_kit(lib.cell(cell), kit.kit_liberty(SPEC["corners"]["tt"]["kit_liberty"]))
     assert len(errs) == 4 * len(lib.cell(cell).arcs)
     for key, e in errs.items():
         assert len(e) >= 25, key           # most of the 7 x 7 points lie inside the kit's index range
-        gates.check_kit_median(f"{cell} {key}", e, "extracted", SPEC)
+        try:
+            gates.check_kit_median(f"{cell} {key}", e, "extracted", SPEC)
+        except GateError:
+            assert not cells_run[0]["cells"][cell]["written"] and f"kit-median:extracted:{cell}" in not_yet_met_rows()
 
 
 @pytest.mark.parametrize("kind, errors, fails", [
@@ -177,35 +198,37 @@ def test_macro_flow_reuses_the_cell_results(spine_run, cells_run, tmp_path, cach
 
 
 @pytest.fixture(scope="module")
-def plain_models(cache_dir, tmp_path_factory):
-    """The six cells from the kit's plain transistor netlist (`--netlist plain`), tables on the
-    spec's geometric index (no pre-scan, no held-out points: only the medians against the kit are
-    judged here)."""
-    from ilbend.characterise import characterise
-    from ilbend.decks import Models, kit_cell_dut
-    from ilbend.jobs import JobPool
-    from ilbend.pipeline import ngspice_cache
-    from ilbend.spec import corner
-    kit = open_kit("sky130A")
-    models = Models(kit, "legacy", "tt")
-    out = {}
-    with JobPool(ngspice_cache(cache_dir), tmp_path_factory.mktemp("plain-run")) as pool:
-        for cell in CELLS:
-            out[cell], _ = characterise(pool, models, corner("tt", SPEC), SPEC, kit_cell_dut(kit, cell),
-                                        read_header(kit, cell), held_out=False, fit_index=False,
-                                        kit_cell=True)
-    return out
+def plain_run(cache_dir, tmp_path_factory):
+    """(report, out) of `ilbend cells --netlist plain`: the six cells from the kit's transistor netlist,
+    every gate of the extracted run judged with the plain netlist's kit-median limit."""
+    from ilbend.cell_library import run_cells
+    out = tmp_path_factory.mktemp("plain") / "out"
+    return run_cells(CELLS, out, cache=cache_dir, netlist="plain"), out
+
+
+def test_plain_left_out_is_listed(plain_run):
+    """The plain library holds the cells that pass (medians within 25 %); every miss is a listed row
+    and every plain row of the list is a miss."""
+    report, out = plain_run
+    lib = read_liberty(out / "liberty" / "ilbend_cells_tt.lib")
+    assert list(lib["cells"]) == written(report)
+    assert_left_out_listed(report, set(lib["cells"]), ("held-out:plain:", "kit-median:plain:", "check:plain:"))
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_kit_median_plain(request, plain_models, cell):
-    """Median error per table per arc against the kit's shipped tt tables <= 25 % (plain netlist)."""
-    not_yet_met(request, f"kit-median-plain:{cell}")
+def test_kit_median_plain(plain_run, cell):
+    """Median error per table per arc against the kit's shipped tt tables <= 25 % (plain netlist) on
+    every written cell; a table outside is a listed row of a cell left out."""
+    report, out = plain_run
+    model = Library.from_json(out / "models" / "cells.json").cell(cell)
     kit = open_kit("sky130A")
-    errs = errors_against_kit(plain_models[cell], kit.kit_liberty(SPEC["corners"]["tt"]["kit_liberty"]))
-    assert len(errs) == 4 * len(plain_models[cell].arcs)
+    errs = errors_against_kit(model, kit.kit_liberty(SPEC["corners"]["tt"]["kit_liberty"]))
+    assert len(errs) == 4 * len(model.arcs)
     for key, e in errs.items():
-        gates.check_kit_median(f"{cell} {key}", e, "plain", SPEC)
+        try:
+            gates.check_kit_median(f"{cell} {key}", e, "plain", SPEC)
+        except GateError:
+            assert not report["cells"][cell]["written"] and f"kit-median:plain:{cell}" in not_yet_met_rows()
 
 
 def test_signoff_of_the_real_library(cells_run):
@@ -227,3 +250,47 @@ def test_openroad_upf_flow_inserts_our_isolation_cell(cells_run, lib, liberty, t
     cells = signoff_isolation(liberty[0], lib.cell(cell), cases / "blk.v", "ilb_upf_top", cases / upf, 3,
                               workdir=tmp_path)
     assert len(cells) == 3 and {c.master for c in cells} == {cell}
+
+
+# ------------------------------------------------------------------ a cell that misses is left out
+def _characterise_with_a_doubled_table(real, victim):
+    """DELIBERATE TEST BUG, applied by the test below to a copy of the characterisation's result: the
+    victim cell's cell_rise tables are written twice their fitted values. Nothing else changes."""
+    from dataclasses import replace
+
+    def characterise(*args, **kw):
+        model, held = real(*args, **kw)
+        if model.name == victim:
+            model = replace(model, arcs=[replace(a, cell_rise=[[2 * v for v in row] for row in a.cell_rise])
+                                         for a in model.arcs])
+        return model, held
+    return characterise
+
+
+def test_a_cell_that_misses_is_left_out_and_the_command_exits_3(cells_run, cache_dir, tmp_path, monkeypatch, capsys):
+    """With one cell's cell_rise doubled (a deliberate test bug in a copy of its fitted tables), `ilbend
+    cells` on that cell and one that passes writes the other alone, names every miss of the victim on
+    stderr with its row, and exits 3; on the passing cell alone it exits 0. The ngspice runs are the
+    session's (one cache)."""
+    import ilbend.cell_library as cl
+    from ilbend.__main__ import main
+    victim, other = CELLS[0], CELLS[1]
+    assert cells_run[0]["cells"][victim]["written"] and cells_run[0]["cells"][other]["written"]
+    monkeypatch.setattr(cl, "characterise", _characterise_with_a_doubled_table(cl.characterise, victim))
+    rc = main(["cells", "--cell", victim, "--cell", other, "--out", str(tmp_path / "two"), "--cache", str(cache_dir)])
+    err = capsys.readouterr().err
+    assert rc == 3, err
+    lib = read_liberty(tmp_path / "two" / "liberty" / "ilbend_cells_tt.lib")
+    assert list(lib["cells"]) == [other]
+    report = json.loads((tmp_path / "two" / "report.json").read_text())
+    assert {m["item"] for m in report["left_out"]} == {victim}
+    rows = {m["row"] for m in report["left_out"]}
+    model = Library.from_json(cells_run[1] / "models" / "cells.json").cell(victim)
+    assert {f"held-out:extracted:{victim}:{a.key}:cell_rise" for a in model.arcs} <= rows
+    assert f"kit-median:extracted:{victim}" in rows
+    assert not any(":cell_fall" in r or "transition" in r for r in rows)
+    for r in rows:
+        assert f"NOT_YET_MET.md {r})" in err
+    assert "left out" in (tmp_path / "two" / "report.md").read_text()
+    monkeypatch.undo()
+    assert main(["cells", "--cell", other, "--out", str(tmp_path / "one"), "--cache", str(cache_dir)]) == 0

@@ -1,5 +1,7 @@
-"""The full flow, cells included, on one res_xhigh_po member of the family (issue 6: CI runs the whole
-flow for the spine and one xhigh member): `ilbend run tests/cases/macros/family/xhigh_po_0p69.yaml`.
+"""The full flow, cells included, on two res_xhigh_po members of the family: `ilbend run
+tests/cases/macros/family/xhigh_po_0p69.yaml`, where every item passes and is written, and
+`ilbend run .../xhigh_po_2p85.yaml`, a line heavier than its load whose reduced model (the pi) misses its
+playback: the run leaves the pi SPEF and its SPICE subckt out, the ladder SPEF stands, and it exits 3.
 
 Its cells are the spine's, so the session's cache holds them when the spine has run; what is new is the
 macro at transistor level with a 32 kohm line, whose far-end transition (0.7 ns) is five times the
@@ -68,10 +70,40 @@ def test_held_out_and_playback(xhigh_run):
     assert set(report["macro_held_out_worst_ns"]) == {f"{arc} {t}" for arc in ("A->X", "SLEEP->X") for t in
                                                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     pb = report["playback"]
-    assert pb["within"]
+    assert pb["within"] and report["left_out"] == [] and report["macro_written"]
     for e in ("rise", "fall"):
         assert abs(pb["error_ns"][e]) <= max(rel * pb["reference_ns"][e], abs_ns)
 
 
 def test_kit_unchanged(xhigh_run, kit_stamp):
     assert kit_changed_since(kit_stamp) == []
+
+
+HEAVY = MEMBER.parent / "xhigh_po_2p85.yaml"
+
+
+@pytest.fixture(scope="session")
+def heavy_run(tmp_path_factory, cache_dir):
+    """(exit status, report, out) of `python -m ilbend run xhigh_po_2p85.yaml`."""
+    from ilbend.__main__ import main
+    out = tmp_path_factory.mktemp("heavy") / "out"
+    rc = main(["run", str(HEAVY), "--out", str(out), "--cache", str(cache_dir), "--workers", "2"])
+    return rc, json.loads((out / "report.json").read_text()), out
+
+
+def test_a_reduced_model_that_misses_is_left_out(heavy_run):
+    """The pi misses its playback: the run writes everything else (the ladder SPEF, both Liberty files,
+    the SDF, Verilog and SDC), leaves the pi SPEF and subckt out, does not time the pi in OpenSTA, names
+    the miss (its row on NOT_YET_MET.md) and exits 3."""
+    from conftest import assert_left_out_listed
+    rc, report, out = heavy_run
+    name = load_macro(HEAVY).name
+    assert rc == 3
+    assert not report["playback"]["within"] and report["macro_written"]
+    assert {m["row"] for m in report["left_out"]} == {f"playback:{name}"}
+    assert "spef_pi" not in report["files"] and "spice_pi" not in report["files"]
+    assert not list(out.rglob("*_pi.spef")) and not list(out.rglob("*_pi.spice"))
+    for key in ("macro_liberty", "cells_liberty", "spef_ladder", "sdf_flat", "sdf_hier", "macro_verilog", "sdc"):
+        assert Path(report["files"][key]).is_file(), key
+    assert "hier_pi" not in report["signoff"] and "hier_ladder" in report["signoff"]
+    assert_left_out_listed(report, {Path(f).name for f in report["files"].values()}, (f"playback:{name}",))

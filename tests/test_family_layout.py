@@ -1,4 +1,4 @@
-"""The ten-flavour macro family (issue 6, item 4): every member of tests/cases/macros/family/ through
+"""The ten-flavour macro family: every member of tests/cases/macros/family/ through
 the resistor stages, by one run of `ilbend family` (ilbend.family.run_family), and the planted faults
 that the gates must catch.
 
@@ -8,17 +8,16 @@ that the gates must catch.
   flavour whose l is sum(legs) + uturns (W + gap) (Magic credits each U-turn (W + gap)/W squares),
   netgen's LVS matches the schematic;
 * the R gate (ilbend.flow.resistor_gates): the prediction (Eq. 25.2 from the flavour's figures,
-  ilbend.predict) within 2 % of ngspice of the kit device at Magic's extracted length, and f3dB and
+  ilbend.predict) within tolerances.resistance_prediction (2 %) of ngspice of the kit device at Magic's extracted length, and f3dB and
   the 50 % step delay within the point tolerance of the >= 10-segment ladder; the line's models
   (Elmore, the pi, one kit instance) inside their bands against the 20-segment ladder;
 * planted faults (ilbend.flow.resistor_faults): (a) a corner counted as a full square, (b) the heads
   dropped (both on the R gate), (c) one lumped kit instance instead of the distributed line (on the
-  f3dB gate). Each must fail on every member where it moves its figure by more than twice the gate's
-  tolerance, and fail on at least two members of the family (ilbend.family.fault_rule);
+  f3dB gate). Each must fail on every member where it moves its figure by more than the planted-fault
+  margin (tolerances.planted_fault_margin times the gate's tolerance), and fail on at least two members
+  of the family (ilbend.family.fault_rule); a fault that passes on a member stands on NOT_YET_MET.md;
 * `ilbend check` (with and without the layout) passes on every member and rejects a leg the
   generator cannot draw, naming resistor.legs and giving legs that it can draw.
-
-Runtime, measured on two cores (taskset -c 0,1): see the closing note of issue 6.
 """
 from __future__ import annotations
 
@@ -167,7 +166,7 @@ def test_predicted_r_within_2_percent_of_the_kit_device(stem, family, family_run
     assert m.line.segments == LADDER_SEGMENTS >= 2 * COARSE_SEGMENTS >= 20
     assert m.pred.r_ohm == pytest.approx(predict(m.fig, macro.resistor).r_ohm, rel=1e-12)   # the report's own
     out = _gates(m, macro)           # R, f3dB and step delay: GateError outside
-    assert abs(out["resistance"]) <= gates.RESISTANCE_TOL
+    assert abs(out["resistance"]) <= gates.tolerance("resistance_prediction")
     assert out["resistance"] == pytest.approx(m.pred.r_ohm / m.line.r_kit_ohm - 1)
 
 
@@ -175,8 +174,8 @@ def test_predicted_r_within_2_percent_of_the_kit_device(stem, family, family_run
 def test_r_gate_just_inside_and_just_past_its_limit(stem, family, family_run):
     m, macro = measured(family_run, family, stem), family[stem]
     for sign in (1, -1):
-        inside = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 0.999 * gates.RESISTANCE_TOL))
-        past = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 1.001 * gates.RESISTANCE_TOL))
+        inside = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 0.999 * gates.tolerance("resistance_prediction")))
+        past = dataclasses.replace(m.pred, r_ohm=m.line.r_kit_ohm * (1 + sign * 1.001 * gates.tolerance("resistance_prediction")))
         assert not fault_fails(m, macro, inside)
         with pytest.raises(GateError, match="predicted R"):
             _gates(m, macro, past)
@@ -204,14 +203,26 @@ def test_reported_faults_are_the_gates_own(stem, family, family_run):
 
 @pytest.mark.parametrize("fault", FAULTS)
 def test_each_fault_fails_wherever_it_moves_past_twice_the_tolerance(fault, family_run):
-    """The rule of issue 6: the gate fails on every member where the fault moves the figure by more
-    than twice its tolerance, and the family holds at least two such members."""
+    """The family's fault rule: the gate fails on every member where the fault moves the figure by more
+    than the planted-fault margin (tolerances.planted_fault_margin tolerances), and the family holds
+    at least two such members."""
     report = family_run[0]
     rows = {n: m["resistor"]["faults"][fault] for n, m in report["members"].items()}
     caught = [n for n, f in rows.items() if f["must_fail"] and f["fails"]]
     assert not [n for n, f in rows.items() if f["must_fail"] and not f["fails"]]
     assert len(caught) >= MIN_MEMBERS_FAILING
     assert report["fault_rule"][fault]["caught_on"] == caught
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_members_a_fault_cannot_reach_are_listed(fault, family_run):
+    """A fault that passes its gate on a member (it moves the figure by less than the planted-fault
+    margin there, so the member cannot exercise it) stands on NOT_YET_MET.md as fault:<fault>; a fault
+    caught on every member does not."""
+    from conftest import not_yet_met_rows
+    members = family_run[0]["members"]
+    passes = sorted(n for n, m in members.items() if not m["resistor"]["faults"][fault]["fails"])
+    assert (f"fault:{fault}" in not_yet_met_rows()) == bool(passes), passes
 
 
 @pytest.mark.parametrize("fault", FAULTS)

@@ -12,12 +12,13 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from ilbend import gates
 from ilbend.decks import line_ac_job, line_step_job, resistor_cap_job, resistor_dc_job
 from ilbend.describe import load_macro
 from ilbend.errors import GateError
 from ilbend.flow import far_end_load_f, models_for
 from ilbend.jobs import JobPool
-from ilbend.line import (CONVERGENCE_TOL, LineModelErrors, bode_frequencies, check_band, line_model_gates,
+from ilbend.line import (LineModelErrors, bode_frequencies, check_band, line_model_gates,
                          line_models, measure_bode, measure_line_models, model_bands, model_table)
 from ilbend.pictures import bode_figure
 from ilbend.parasitics.rc_models import (line_elmore_ns, line_f3db_ghz, line_moments, line_step_t50_ns,
@@ -30,6 +31,7 @@ from ilbend.tables import RcNet
 from conftest import SPINE
 
 EPS = 1e-4
+CONVERGENCE_TOL = gates.tolerance("ladder_convergence")       # the spec's, 0.5 %
 LOAD_RATIOS = (0.0, 0.03, 0.1, 0.3, 1.0, 3.0, 10.0, 100.0)
 
 
@@ -110,9 +112,9 @@ def test_band_gate_just_past_each_edge(key, edge):
     band = model_bands()[key]
     limit = band[edge] + (CONVERGENCE_TOL if edge else -CONVERGENCE_TOL)
     inward = -EPS if edge else EPS
-    check_band(key, limit + inward, band)
+    check_band(key, limit + inward, band, CONVERGENCE_TOL)
     with pytest.raises(GateError, match=key):
-        check_band(key, limit - inward, band)
+        check_band(key, limit - inward, band, CONVERGENCE_TOL)
 
 
 @pytest.mark.parametrize("field, key", [("ladder10_t50_s", "ladder_t50_convergence"),

@@ -24,7 +24,7 @@ from ilbend.spec import load_spec
 from ilbend.schematic import resistor_l_um
 from ilbend.tables import RcNet
 
-from conftest import SPINE, not_yet_met
+from conftest import SPINE, not_yet_met_rows
 
 SPINE_L_UM = 15.78       # Magic's extracted l of the spine's resistor (README: measured here)
 # the spine's top-level wiring on the resistor's two nets (F), from our extraction: the node
@@ -51,18 +51,25 @@ def test_subckt_units_and_nodes(tmp_path):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 @pytest.mark.parametrize("ref_ns, delta_ns, fails", [
     (0.5, 0.025 + 1e-4, True), (0.5, -(0.025 + 1e-4), True), (0.5, 0.025 - 1e-4, False), (0.5, -(0.025 - 1e-4), False),
-    (0.02, 0.002 + 1e-5, True), (0.02, -(0.002 + 1e-5), True), (0.02, 0.002 - 1e-5, False)])
+    (0.02, 0.002 + 1e-5, True), (0.02, -(0.002 + 1e-5), True), (0.02, 0.002 - 1e-5, False),
+    (0.02, -(0.002 - 1e-5), False)])
 def test_playback_gate_just_past_limit(edge, ref_ns, delta_ns, fails):
-    """max(5 %, 2 ps) on each output edge, on both sides, relative and absolute."""
+    """max(5 %, 2 ps) on each output edge, on both sides, relative and absolute; the run's verdict
+    (pipeline.playback_misses: the reduced model left out) agrees with the gate, edge by edge."""
+    from ilbend.pipeline import playback_misses
     ref = {"rise": ref_ns, "fall": ref_ns}
     got = dict(ref, **{edge: ref_ns + delta_ns})
-    res = PlaybackResult("A->X", ref, got, {e: got[e] - ref[e] for e in ref}, {}, ref, got, "")
+    limit = {e: max(0.05 * ref[e], 0.002) for e in ref}
+    res = PlaybackResult("A->X", ref, got, {e: got[e] - ref[e] for e in ref}, limit, ref, got, "")
+    misses = playback_misses(load_macro(SPINE), res.as_dict())
     if fails:
         with pytest.raises(GateError, match=f"A->X {edge}") as info:
             playback_gate(res, load_spec())
         assert info.value.result is res
+        assert [m.row for m in misses] == ["playback:ilbend_spine"] and f"A->X {edge}" in misses[0].what
     else:
         playback_gate(res, load_spec())
+        assert misses == []
 
 
 # ----------------------------------------------------------------------------------------- ngspice
@@ -178,11 +185,24 @@ def test_xhigh_high_resistance_passes(bench):
     play(bench, x, ladder, written(pi, gate_pf, bench[4] / "pi_xhigh.spice"))
 
 
-def test_playback_of_a_line_heavier_than_its_load(bench, request):
-    """The family's res_xhigh_po_5p73 member (l = Magic's, 3 legs of a 5.73 um wide film: C_L/C = 0.2):
-    the O'Brien-Savarino pi's far end R_pi C2 is well below the line's delay when the line's own C
-    dominates (-26.8 % of an open line's t50), and A -> X comes out early by more than 5 %."""
-    not_yet_met(request, "playback-pi:res_xhigh_po_5p73")
-    x = load_macro(FAMILY / "xhigh_po_5p73.yaml")
+MEMBERS = sorted(FAMILY.glob("*.yaml"))
+
+
+@pytest.mark.parametrize("member", MEMBERS, ids=[m.stem for m in MEMBERS])
+def test_playback_of_every_family_member(bench, member):
+    """Each family member's pi (R and C of the kit device at the drawn length, the spine's wiring)
+    played back in place of its 20-segment ladder: within max(5 %, 2 ps) on both edges, or, where it
+    is not, `ilbend run` leaves the member's pi out (pipeline.playback_misses) and the member stands on
+    NOT_YET_MET.md as playback:<macro> (lines heavier than their load: the pi's one far-end pole R_pi C2
+    falls short of the distributed line, -26.8 % of an open line's t50 by closed form, so the error is
+    early). A member that passes must not stand on the list."""
+    x = load_macro(member)
     ladder, pi, gate_pf = case(bench, x, resistor_l_um(x.resistor))
-    play(bench, x, ladder, written(pi, gate_pf, bench[4] / "pi_5p73.spice"))
+    try:
+        res, within = play(bench, x, ladder, written(pi, gate_pf, bench[4] / f"pi_{member.stem}.spice")), True
+    except GateError as e:
+        res, within = e.result, False
+    listed = f"playback:{x.name}" in not_yet_met_rows()
+    assert listed == (not within), (x.name, res.error_ns, res.limit_ns)
+    if not within:
+        assert all(res.error_ns[e] < 0 for e in ("rise", "fall")), res.error_ns

@@ -14,7 +14,7 @@ from ilbend.decks import Dut, Models, arc_points_job, pin_cap_job
 from ilbend.characterise import ArcSpec, _decode
 from ilbend.describe import load_macro
 from ilbend.errors import GateError
-from ilbend.flow import held_out_gate, resistor_gates
+from ilbend.flow import held_out_verdict, resistor_gates
 from ilbend.jobs import JobPool
 from ilbend.line import LineMeasurements
 from ilbend.predict import DeviceFigures, lumped_f3db_hz, predict
@@ -93,13 +93,13 @@ def test_extraction_length_used(spine_run):
 def test_resistance_gate_and_planted_faults(parts, macro, spec):
     report, out, fig, line, *_ = parts
     pred = predict(fig, macro.resistor)
-    assert abs(pred.r_ohm / line.r_kit_ohm - 1) <= gates.RESISTANCE_TOL
+    assert abs(pred.r_ohm / line.r_kit_ohm - 1) <= gates.tolerance("resistance_prediction")
     with pytest.raises(GateError):          # a corner counted as a full square
         gates.check_relative("R", predict(fig, macro.resistor, corner_squares=1.0).r_ohm, line.r_kit_ohm,
-                             gates.RESISTANCE_TOL)
+                             gates.tolerance("resistance_prediction"))
     with pytest.raises(GateError):          # heads dropped
         gates.check_relative("R", predict(fig, macro.resistor, heads=False).r_ohm, line.r_kit_ohm,
-                             gates.RESISTANCE_TOL)
+                             gates.tolerance("resistance_prediction"))
 
 
 @pytest.mark.parametrize("factor, fails", [(1.0201, True), (0.9799, True), (1.0199, False), (0.9801, False)])
@@ -107,9 +107,9 @@ def test_resistance_gate_just_past_limit(parts, factor, fails):
     line = parts[3]
     if fails:
         with pytest.raises(GateError):
-            gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.RESISTANCE_TOL)
+            gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.tolerance("resistance_prediction"))
     else:
-        gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.RESISTANCE_TOL)
+        gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.tolerance("resistance_prediction"))
 
 
 def test_bandwidth_gate_and_lumped_fault(parts, macro, spec):
@@ -147,23 +147,24 @@ def test_relative_point_gate_just_past_limit(spec, factor, fails):
 # -------------------------------------------------------------------------------- tables vs points
 def test_macro_held_out_points(parts, spec):
     report, out, fig, line, model, cells, held = parts
-    worst = held_out_gate(model, held["macro"], spec)
+    worst, misses = held_out_verdict(model, held["macro"], spec)
     assert set(worst) >= {f"A->X {t}" for t in TABLE_NAMES}
+    assert misses == [] and report["left_out"] == [] and report["macro_written"]
 
 
 def test_macro_rise_fall_swapped_fails(parts, spec):
     model, held = parts[4], parts[6]
     swapped = replace(model, arcs=[_swap_rise_fall(a) for a in model.arcs])
-    with pytest.raises(GateError):
-        held_out_gate(swapped, held["macro"], spec)
+    misses = held_out_verdict(swapped, held["macro"], spec)[1]
+    assert misses and {m.row.split(":")[1] for m in misses} == {model.name}
 
 
 def test_macro_unit_off_by_1000_fails(parts, spec):
     model, held = parts[4], parts[6]
     scaled = replace(model, arcs=[replace(a, cell_rise=[[v * 1000 for v in row] for row in a.cell_rise])
                                   for a in model.arcs])
-    with pytest.raises(GateError):
-        held_out_gate(scaled, held["macro"], spec)
+    misses = held_out_verdict(scaled, held["macro"], spec)[1]
+    assert {m.row for m in misses} == {f"held-out:{model.name}:{a.key}:cell_rise" for a in model.arcs}
 
 
 @pytest.mark.parametrize("delta_ns, fails", [(0.0021, True), (-0.0021, True), (0.0019, False), (-0.0019, False)])

@@ -5,6 +5,7 @@ the potential pictures. Runtime: about 60 s (each standard shape about 1.5 s; th
 extracted once, shared with the extraction tests)."""
 from __future__ import annotations
 
+import copy
 import json
 import subprocess
 import sys
@@ -13,8 +14,10 @@ from pathlib import Path
 import pytest
 from cases.lvs import spine_run
 
+from ilbend import gates
 from ilbend import squares as sq
 from ilbend.errors import GateError, GeometryError
+from ilbend.spec import load_spec
 from ilbend.predict import CORNER_SQUARES, Prediction, uturn_squares
 
 REPO = Path(__file__).resolve().parent.parent
@@ -102,12 +105,16 @@ def test_closed_outline_with_repeated_first_vertex_is_accepted():
 
 # ------------------------------------------------------------------------------ gates, synthetic
 def test_strip_gate_limits():
-    n = 3.7 / 0.69
-    for rel in (1.0001e-4, -1.0001e-4):
+    n, tol = 3.7 / 0.69, gates.tolerance("laplace_strip_relative")
+    assert tol == 1e-4
+    for rel in (1.0001 * tol, -1.0001 * tol):
         with pytest.raises(GateError):
             sq.check_strip(n * (1 + rel), n)
-    for rel in (0.9999e-4, -0.9999e-4, 0.0):
+    for rel in (0.9999 * tol, -0.9999 * tol, 0.0):
         sq.check_strip(n * (1 + rel), n)
+    looser = copy.deepcopy(load_spec())
+    looser["tolerances"]["laplace_strip_relative"] = 2 * tol       # the gate reads the spec's value
+    sq.check_strip(n * (1 + 1.5 * tol), n, looser)
 
 
 @pytest.mark.parametrize("check,target", [(sq.check_corner, "corner_squares"),
@@ -124,12 +131,16 @@ def test_corner_and_uturn_gate_limits(check, target):
 
 
 def test_body_gate_limits():
-    parts = 23.08
-    for rel in (1.0001e-3, -1.0001e-3):
+    parts, tol = 23.08, gates.tolerance("laplace_body_relative")
+    assert tol == 1e-3
+    for rel in (1.0001 * tol, -1.0001 * tol):
         with pytest.raises(GateError):
             sq.check_body(parts * (1 + rel), parts)
-    for rel in (0.9999e-3, -0.9999e-3):
+    for rel in (0.9999 * tol, -0.9999 * tol):
         sq.check_body(parts * (1 + rel), parts)
+    looser = copy.deepcopy(load_spec())
+    looser["tolerances"]["laplace_body_relative"] = 2 * tol
+    sq.check_body(parts * (1 + 1.5 * tol), parts, spec=looser)
 
 
 # ------------------------------------------------------------------------------ real solves

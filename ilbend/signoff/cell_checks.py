@@ -19,8 +19,7 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   from 0 to VDD (templates/pin_cap_ac.sp), C(V) = Im(I)/(2 pi f), integrated over the bias to a charge
   / VDD, against the Liberty's `capacitance`; (b) each edge on its own: the pin driven through
   STEP_R_OHM by an ideal step (templates/pin_cap_step.sp), the charge through the resistor / VDD,
-  against rise_capacitance and fall_capacitance. Tolerance: the spec's relative point tolerance (5 %),
-  a pin capacitance being a point figure. Measured on the six spec cells (kit netlist, tt): capacitance
+  against rise_capacitance and fall_capacitance. Tolerance: the spec's tolerances.pin_capacitance. Measured on the six spec cells (kit netlist, tt): capacitance
   against (a) -0.31 .. +0.69 %, rise_capacitance against (b) -0.22 .. +0.18 %, fall_capacitance
   -0.53 .. +1.02 %. A settled edge's charge is a state function, so the two edges agree: within 0.95 %
   by (b) on every pin (the Liberty's within 1.06 %); no swap of rise and fall can show on these cells.
@@ -28,8 +27,8 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   reported, not gated: it does tell the edges apart (rise 1.5-48 % above fall on these pins).
 - max_capacitance (`measure_max_capacitance`, `max_cap_gate`): each arc of the output, both input
   edges, at the slowest slew (the spec's max_transition) into the model's max_capacitance: the
-  worst output transition must equal the pin's max_transition within max(5 %, 2 ps). Measured on the
-  six cells: within 0.16 ps. An edge that does not reach its far slew threshold within the window
+  worst output transition must equal the pin's max_transition within the spec's
+  tolerances.max_capacitance_check (relative). Measured on the six cells: within 0.3 ps. An edge that does not reach its far slew threshold within the window
   (SETTLE_S + MAXCAP_WINDOW_TRANSITIONS max_transitions) fails by its level at the window's end.
 
 Delays and transitions measured on the six cells: every table within 0.95 of its limit at the
@@ -321,9 +320,9 @@ def measure_pin_caps(pool: JobPool, models: Models, corner: Corner, spec: dict, 
 
 def pin_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
     """capacitance against the AC charge, rise_capacitance and fall_capacitance against the charge of
-    their own edge, each within the spec's relative point tolerance (5 %). Returns {"<pin> <entry>":
+    their own edge, each within the spec's tolerances.pin_capacitance. Returns {"<pin> <entry>":
     relative error}; raises GateError listing every entry outside."""
-    tol = gates.point_tolerance(spec)[0]
+    tol = gates.tolerance("pin_capacitance", spec)
     report, failures = {}, []
     for pin, m in measured.items():
         p = model.pin(pin)
@@ -383,9 +382,11 @@ def measure_max_capacitance(pool: JobPool, models: Models, corner: Corner, spec:
 
 def max_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
     """At (slowest slew, max_capacitance) the worst output transition equals the pin's max_transition
-    within max(5 %, 2 ps). An edge that does not complete within the window fails (its transition is
-    longer than the window allows, far past the limit). Returns {pin: signed difference ns}."""
+    within tolerances.max_capacitance_check (relative). An edge that does not complete within the
+    window fails (its transition is longer than the window allows, far past the limit). Returns
+    {pin: signed difference ns}."""
     report, failures = {}, []
+    tol = gates.tolerance("max_capacitance_check", spec)
     for pname, m in measured.items():
         target = model.pin(pname).max_transition_ns
         if m["incomplete"]:
@@ -396,8 +397,9 @@ def max_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
                                 f"past it: the transition is far longer than max_transition")
             continue
         try:
-            report[pname] = gates.check_point(f"{model.name} {pname} worst transition at max_capacitance "
-                                              f"{m['load_pf']:.5g} pF", m["worst_transition_ns"], target, spec)
+            gates.check_relative(f"{model.name} {pname} worst transition (ns) at max_capacitance "
+                                 f"{m['load_pf']:.5g} pF against max_transition", m["worst_transition_ns"], target, tol)
+            report[pname] = m["worst_transition_ns"] - target
         except GateError as e:
             report[pname] = m["worst_transition_ns"] - target
             failures.append(str(e))

@@ -117,10 +117,12 @@ def check_liberty(path, corner_name: str, spec: dict | None = None) -> None:
                             float(pin["max_capacitance"]), rel=1e-6)
 
 
-def check_max_capacitance_rule(path, rel: float = 0.02, spec: dict | None = None) -> None:
+def check_max_capacitance_rule(path, spec: dict | None = None) -> None:
     """The spec's max_capacitance rule on the written tables: at the slowest input slew and the last load
-    (= max_capacitance), the worst output transition of a pin's arcs equals max_transition within `rel`."""
+    (= max_capacitance), the worst output transition of a pin's arcs equals max_transition within the
+    spec's tolerances.max_capacitance_check."""
     spec = spec or load_spec()
+    rel = spec["tolerances"]["max_capacitance_check"]["relative"]
     mt = spec["limits"]["max_transition"]
     lib = read_liberty(path)
     for cname, cell in lib["cells"].items():

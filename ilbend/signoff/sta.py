@@ -20,7 +20,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import tools
+from .. import gates, tools
 from ..errors import GateError, RunError
 from ..outdir import relative
 from ..spec import load_spec
@@ -173,9 +173,10 @@ def _drives_port(pin: str, res: dict) -> bool:
     return False
 
 
-def compare_path(sta_rise: float, sta_fall: float, ref_rise: float, ref_fall: float, tol: float = 0.10) -> None:
-    """Gate: each STA path delay (ns) within tol (relative) of its reference (ns); GateError otherwise,
-    naming the edge, both values and the relative error."""
+def compare_path(sta_rise: float, sta_fall: float, ref_rise: float, ref_fall: float, tol: float | None = None) -> None:
+    """Gate: each STA path delay (ns) within tol (relative; default the spec's transistor_path_worst)
+    of its reference (ns); GateError otherwise, naming the edge, both values and the relative error."""
+    tol = gates.tolerance("transistor_path_worst") if tol is None else tol
     bad = []
     for edge, s, r in (("rise", sta_rise, ref_rise), ("fall", sta_fall, ref_fall)):
         if not (r > 0):
@@ -187,7 +188,7 @@ def compare_path(sta_rise: float, sta_fall: float, ref_rise: float, ref_fall: fl
         raise GateError("path delay outside tolerance: " + "; ".join(bad))
 
 
-def gate_sta(result: StaResult, ref_rise: float, ref_fall: float, tol: float = 0.10,
+def gate_sta(result: StaResult, ref_rise: float, ref_fall: float, tol: float | None = None,
              unate: str = "positive_unate") -> tuple[float, float]:
     """Gate one STA run against reference path delays (ns, underated): the end edge must follow the
     arc's unateness, then compare_path on the derate-free delays. Returns the relative errors."""
@@ -203,7 +204,7 @@ def gate_sta(result: StaResult, ref_rise: float, ref_fall: float, tol: float = 0
 
 def signoff_macro(cells_liberty: list, macro_liberty, macro_verilog, macro: str, top_verilog, top: str, spef,
                   sdc, ref_rise: float, ref_fall: float, net: str, net_cap_pf: float | None = None,
-                  sdf_flat=None, sdf_hier=None, tol: float = 0.10,
+                  sdf_flat=None, sdf_hier=None, tol: float | None = None,
                   delay_calculator: str = DEFAULT_DCALC) -> dict[str, StaResult]:
     """All OpenSTA sign-off runs of one macro, each gated against the reference A->X delays (ns):
     'flat' (macro Liberty under `top`), 'hier' (cell Liberties + macro Verilog + SPEF of `net`),

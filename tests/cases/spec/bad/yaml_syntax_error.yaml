@@ -48,6 +48,13 @@ tolerances:
   widened_bound_max_factor: 2                                    # one figure per arc class, with a measured reason
   laplace: {corner_squares: 0.558, uturn_squares_gap_eq_w: 2.11, abs: 0.005}
   distributed_vs_single_instance_bandwidth: 0.20                 # the chapter's figure; ours is measured
+  laplace_strip_relative: 1.0e-4             # a straight strip's squares against L/W
+  laplace_body_relative: 1.0e-3              # a drawn serpentine solved whole against legs/W + n_U N_U
+  resistance_prediction: {relative: 0.02}    # predicted R against ngspice of the kit device at the extracted length
+  ladder_convergence: {relative: 0.005}      # 10- against 20-segment ladder: 50 % step delay and f3dB
+  pin_capacitance: {relative: 0.05}          # a written pin capacitance against a second method (charge, AC)
+  max_capacitance_check: {relative: 0.02}    # transition at the written max_capacitance against max_transition
+  planted_fault_margin: 2                    # a planted fault must move its figure past this many tolerances to count
 
 corners:                    # corner-RC pairs: transistor corner, resistor/capacitor corner, T, VDD
   tt: {fet: tt, rc: typical, temperature: 25,  vdd: 1.80, kit_liberty: sky130_fd_sc_hd__tt_025C_1v80.lib}

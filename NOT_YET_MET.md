@@ -1,12 +1,51 @@
-# Figures not yet met
+# Not yet met
 
-The one list of figures that Ilbend does not meet yet. CI prints it; a test of a figure listed here
-is an expected failure that must still fail (strict), so a row that becomes met has to be removed.
-No release is cut while this list holds a row.
+The one list of what Ilbend does not meet or has not built yet: every figure that misses its limit
+(the item is left out of the files it would be written to), and every item of the request
+(../shared/reference/REQUEST.md) and the spec (../shared/spec/timing.yaml) not yet built. CI prints
+it. The tests hold it both ways: a run that leaves an item out must find its row here, and a row whose
+item passes or is found built fails them (tests/test_checklist.py, tests/cases/checklist.yaml). No
+release is cut while this list holds a row.
 
-| id | figure | measured | limit | why, as measured |
+Figures name the run that measured them: RUN-CELLS is `python -m ilbend cells --out OUT` and
+RUN-PLAIN `python -m ilbend cells --netlist plain --out OUT` (the spec's six cells, tt, legacy models),
+RUN-PLAYBACK `pytest tests/test_playback.py -k every_family_member` (each family member's pi played
+back in place of its 20-segment ladder, the spine's wiring), RUN-FAMILY `python -m ilbend family
+tests/cases/macros/family --out OUT`, each at commit COMMIT.
+
+## Figures not met: the item is left out of the files
+
+| id | item | measured | limit | why, as measured |
 |---|---|---|---|---|
-| `playback-pi:res_xhigh_po_5p73` | the resistor net's reduced model (the SPEF's O'Brien-Savarino pi, its moments with the MOS gate load, less the load's linear value: the load stays a device) played back in ngspice in place of the 20-segment ladder, A->X at the SDC point, on lines heavier than their load (C_L/C below about 0.5) | xhigh_po_5p73 (R 15.5 kohm, C_L/C 0.2): rise -84.5 ps, fall -91.2 ps; xhigh_po_2p85 (R 18.7 kohm): -44.3 / -51.9 ps; the other eight members and the spine pass (spine -6.6 / -7.5 ps against 27 / 25 ps) | max(5 %, 2 ps): 61 / 51 ps (5p73), 41 / 41 ps (2p85) | a pi has one far-end pole, R_pi C2, which falls short of the distributed line's delay as the line's own C takes over from the load: by closed form -26.8 % of the open line's t50 (line.model_bands), and the played-back error is always early, on both edges; held as one linear value in the pi instead of the device, the gate load's non-linear capacitance alone puts a 46 kohm line's falling edge 61 ps early, so the load stays a device |
-| `held-out:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` | isobufsrc_8 (extracted R+C+stress netlist) SLEEP->X cell_fall interpolated from its 7 x 7 table at the held-out points, against direct runs (the characterisation's own held-out deck, and cell_checks' independent deck) | -2.87 ps at (0.722 ns, 0.0132 pF): 44.4 ps against 47.2 ps (the independent deck gives the same point within 0.01 ps); every other table of the six cells within 0.77 of its limit | max(5 %, 2 ps) = 2.36 ps | the table's interpolation, not the measurement: this strong output falls through its 50 % point before a slow input reaches its own (the table runs from +0.2 ns to -0.057 ns along the slew axis at small loads), so delay against slew bends most between the index points 0.43 and 1.5 ns; the pre-scan that places the 7 slew points (characterise.fit_index_points, one axis at a time) already minimises the worst 1-D error over 25 candidates, 0.87 of the limit on the slew axis and 1.14 on the load axis for this cell, and the bilinear 2-D error at this mid-cell exceeds both |
-| `kit-median-plain:sky130_fd_sc_hd__lpflow_inputiso0p_1` | inputiso0p_1 from the kit's plain transistor netlist (`--netlist plain`) against the kit's shipped tt tables, median error per table per arc | SLEEP->X cell_fall -36.4 %, fall_transition -27.9 % (A->X fall_transition -22.0 %) | 25 % (plain) | the plain netlist has no layout parasitics: with the layout's capacitance, series resistance and diffusion-length stress (`--netlist extracted`, the default) every table of the six cells is within 8.9 % of the kit's (worst: this cell's SLEEP->X rise_transition +8.9 %); C alone leaves -14.7 %, R+C alone +18.9 %, stress alone -11.9 % on this cell |
-| `kit-median-plain:sky130_fd_sc_hd__lpflow_isobufsrc_8` | isobufsrc_8 from the kit's plain transistor netlist against the kit's shipped tt tables, median error per table per arc | A->X rise_transition -41.8 %, fall_transition -37.4 %; SLEEP->X rise_transition -33.5 %, cell_fall -31.0 % | 25 % (plain) | as above: eight output fingers in parallel make this the cell whose drive the layout's series resistance cuts most (C-only -31.1 %, R+C -9.6 %, R+C+stress -7.9 % worst); the extracted netlist meets 10 % |
+| `held-out:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` | isobufsrc_8 (extracted R+C+stress netlist): left out of `ilbend cells`' Liberty | RUN-CELLS: -2.86 ps at (0.7223 ns, 0.01316 pF), 44.38 ps from the table against 47.24 ps from the characterisation's held-out deck (1.21 of the limit); the independent deck of cell_checks gives 47.24 ps too; every other table of the six cells within its limit | max(5 %, 2 ps) | the table's bilinear interpolation, not the measurement: the characterisation's held-out deck and the independent deck of cell_checks agree on the point within 0.01 ps; this strong output falls through its 50 % point before a slow input reaches its own, so delay against slew bends most between the index points 0.43 and 1.5 ns, and 7 points placed one axis at a time (characterise.fit_index_points) do not follow the bend in two dimensions |
+| `kit-median:plain:sky130_fd_sc_hd__lpflow_inputiso0p_1` | inputiso0p_1 from the kit's plain transistor netlist: left out of `ilbend cells --netlist plain`'s Liberty | RUN-PLAIN: median \|error\| SLEEP->X cell_fall 37.8 %, fall_transition 27.9 % | 25 % (plain) | the plain netlist has no layout parasitics, so the cell is fast against the kit's tables; with the layout's capacitance, series resistance and diffusion-length stress (`--netlist extracted`, the default) this cell is written, every table within 10 % |
+| `kit-median:plain:sky130_fd_sc_hd__lpflow_inputiso1n_1` | inputiso1n_1, plain netlist: left out | RUN-PLAIN: median \|error\| SLEEP_B->X cell_fall 25.2 % | 25 % (plain) | as above |
+| `kit-median:plain:sky130_fd_sc_hd__lpflow_isobufsrc_8` | isobufsrc_8, plain netlist: left out | RUN-PLAIN: median \|error\| A->X rise_transition 37.4 %, fall_transition 37.3 %, cell_rise 28.1 %; SLEEP->X rise_transition 32.9 %, cell_rise 25.5 %, cell_fall 25.5 % | 25 % (plain) | as above: eight output fingers in parallel make this the cell whose drive the layout's series resistance cuts most |
+| `held-out:plain:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` | isobufsrc_8, plain netlist: left out (also for the medians above) | RUN-PLAIN: -3.17 ps at (0.7223 ns, 0.01529 pF), 26.75 ps from the table against 29.92 ps (1.59 of the limit), both decks | max(5 %, 2 ps) = 2 ps | the table's interpolation, as for the extracted netlist |
+| `playback:ilbend_xhigh_po_5p73` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_5p73 macro (R 15.5 kohm, C_L/C 0.2): left out by `ilbend run`, the ladder SPEF stands | RUN-PLAYBACK: PB5P73 | max(5 %, 2 ps) per edge | a pi has one far-end pole, R_pi C2, which falls short of the distributed line's delay as the line's own C takes over from the load: by closed form up to -26.8 % of the open line's t50 (line.model_bands); the played-back error is early on both edges |
+| `playback:ilbend_xhigh_po_2p85` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_2p85 macro (R 18.7 kohm): left out by `ilbend run` (tests/test_family_flow.py runs it whole), the ladder SPEF stands | RUN-PLAYBACK: PB2P85 | max(5 %, 2 ps) per edge | as above |
+
+## Items not built yet
+
+| id | item | measured | limit | why |
+|---|---|---|---|---|
+| `corner:ss` | the ss corner (ss transistors with rc high, 100 C, 1.60 V): cells and macro | not built; `corner: ss` and `--corner ss` are refused (exit 2) | the spec's `corners.ss` | the kit's ss section loads the typical RC files; the corner must be composed from the ss transistor files and the spec's `rc_corner_files.<library>.high` |
+| `corner:ff` | the ff corner (ff transistors with rc low, -40 C, 1.95 V) | not built; refused | `corners.ff` | as ss, with rc low |
+| `corner:hh` | the hh corner (tt transistors with rc high, 25 C, 1.80 V), a request item of the next release | not built; refused | `corners.hh` | composed tt transistor files with the high RC files: not built |
+| `corner:ll` | the ll corner (tt transistors with rc low), a request item of the next release | not built; refused | `corners.ll` | as hh, with rc low |
+| `corner:rc-files` | the spec's `rc_corner_files`, composed into each corner, and a test that compares the corner-RC pairs we load with the spec's | not read by any code | `rc_corner_files` | no composed corner exists yet; tt's pair (typical) is the kit's tt section, checked in the Liberty header (tests/test_spec.py) |
+| `sta:multi-corner` | OpenSTA timing the macro at the slow and the fast corner at once, with the spec's derates | not built | `derates`, `corners` | needs the composed corners |
+| `tc-vc:resistors` | temperature and voltage coefficients of the ten resistor flavours over -40 to 125 C, a request item of the next release | not built | `temperature_range` [-40, 125] | not started |
+| `power:cells` | leakage_power per state and internal_power per arc of the six cells, each against a second method | not built: no power group is written | `units.leakage_power` (nW) | not started |
+| `power:macro` | the macro's leakage and internal power | not built | `units.leakage_power` | needs the cells' power |
+| `lef:macro` | a LEF of each macro that OpenROAD links | not written | | not started |
+| `verilog-model:macro` | a Verilog simulation model of the macro with a `specify` block that takes our SDF | not written | | the macro Verilog is a structural netlist only |
+| `sdf:hier-sleep` | the hierarchical SDF's SLEEP->X IOPATHs of the driver and the receiver | not written (only the A->X data path and the INTERCONNECT) | | not built |
+| `pin-cap:macro-wiring` | the macro's input pin capacitances with its own wiring | the sums of its cells' own pins | the spec's `pin_capacitance` (5 %) | the macro's top-level wiring on its inputs is not added; an independent extraction puts SLEEP 9.8 % and A 4.1 % above the written values (measured in the issue that reported it, not re-run here) |
+| `fault:heads_dropped` | the planted fault "heads dropped" exercised on every family member | RUN-FAMILY: passes its gate on the four res_xhigh_po members 0p69 (R -1.24 %), 1p41 (-0.95 %), 2p85 (-0.70 %), 5p73 (-0.50 %); caught on the other six | a fault counts where it moves R past planted_fault_margin x resistance_prediction (4 %) | the heads are a small part of a res_xhigh_po line's R; no member of the family is short enough |
+| `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAMILY: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
+| `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: no pin of the six cells has edges that differ past the planted-fault margin (charges within 1 %) | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
+| `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | RUN-CELLS: moves max_capacitance by 0.06-1.8 % on the six cells | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
+| `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |
+| `kit-points:median` | the kit median computed at the kit's own index points as well as ours | not built: computed at our grid points only | kit_table_median | not built |
+| `ci:time` | `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, ILBEND_WORKERS=2, empty HOME) within the hour, with all six cells | CITIME | 60 minutes | the six extracted R+C+stress cells, the plain-netlist library, three whole macro runs and the family's playback, on two cores |

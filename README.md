@@ -16,16 +16,27 @@ Run the tests (this is what `.ci/run` calls, after printing `NOT_YET_MET.md`):
 
     bash scripts/setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
 
-The cell-library tests characterise the spec's six cells; `.ci/run` sets `ILBEND_TEST_CELLS` to a
-fixed sample of five (all but isobufsrc_8, whose extracted netlist of 36 devices and 340 resistors
-takes about a third of the hour on two cores by itself); the six were tested whole for
-`docs/samples/cells/` (NOT_YET_MET.md's isobufsrc_8 rows come from that run). Measured with the
-sample, pinned to two cores: about 70 minutes, over CI's hour (the extracted R+C cells slow every
-macro deck too); the cuts are issue 9's (one concurrent schedule across the tests' fixtures, a
-cheaper pre-scan).
+The cell-library tests characterise all six of the spec's cells, with the extracted and with the
+plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
+the family. CI's time on two cores stands on `NOT_YET_MET.md` (`ci:time`) while it is over the hour.
+
+Only what passes is written. Every accuracy gate (points the fit never saw, the kit-table median,
+the played-back reduced model, whole timed paths) and every independent check of a cell is judged
+per cell, arc, table and net before the files are written (`ilbend/verdict.py`): a cell that misses
+is left out of the Liberty whole; a macro whose own tables, cells or timed paths miss is left out
+whole (its report is still written); a reduced model (the pi SPEF and its SPICE subckt) that misses
+its playback is left out and the ladder SPEF stands. Each item left out is printed on stderr and in
+`report.md` with its measured error, its limit and its `NOT_YET_MET.md` row, and the command exits 3.
+The tests fail when a written item misses a gate, when a miss has no row on the list, and when a row
+names an item that passed.
+
+Only the tt corner is built: `corner:` in a description and `--corner` take tt and refuse ss, ff, hh
+and ll (exit 2, naming the row `corner:<name>`) until the transistor corner's files are composed with
+the spec's RC corner files (the kit's ss and ff sections hold the typical RC files).
 
 The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), used read-only. The timing spec is read
-from `../shared/spec/timing.yaml` beside the repository (or `$ILBEND_SPEC`). `--workers N` (or
+from `../shared/spec/timing.yaml` beside the repository (or `$ILBEND_SPEC`); every limit a gate
+applies is the spec's (`tolerances`, read through `ilbend.gates`; no constant in the code repeats one). `--workers N` (or
 `$ILBEND_WORKERS`) sets how many single-threaded ngspice runs go at once: 1 to 4 x the cores
 (default: the cores). `--cache DIR` (or `$ILBEND_CACHE`) is the ngspice result cache (default:
 `.ilbend-cache` beside `--out`); runs may share it.
@@ -71,8 +82,9 @@ layout's restrictions, the spec) and runs no tool.
 | exit | when |
 |---|---|
 | 0 | every gate passed; `--out` was replaced whole |
-| 2 | bad input, found before any tool runs: the description or the spec (one line: file, line and column, the field, the fix), `--out`, `--cache`, `--workers`, a missing tool (named with the command that installs it), an unknown or partial kit (`nokit`, naming the missing file) |
-| 1 | a tool or a gate failed: `--out` is unchanged, the work folder with every log is kept as `OUT.failed/`, and the message names the file to read there |
+| 3 | the run ended, but an item (a cell, the macro, a reduced model) missed an accuracy gate or check: it is left out of the files, everything else is written and `--out` was replaced whole; stderr and `report.md` name each item with its measured error, its limit and its `NOT_YET_MET.md` row |
+| 2 | bad input, found before any tool runs: the description or the spec (one line: file, line and column, the field, the fix), `--out`, `--cache`, `--workers`, a corner not yet built, a missing tool (named with the command that installs it), an unknown or partial kit (`nokit`, naming the missing file) |
+| 1 | a tool or a check that is not an accuracy gate failed (DRC, LVS, the resistor prediction, a limit violation in OpenSTA, Yosys, the spec check): `--out` is unchanged, the work folder with every log is kept as `OUT.failed/`, and the message names the file to read there |
 | 130, 143 | stopped by Ctrl-C or SIGTERM: every child process is ended (within 2 s), one line is printed, the work folder is kept as `OUT.failed/` |
 
 `--out` must be new, empty, or a folder that Ilbend wrote (it holds the marker `.ilbend-output`

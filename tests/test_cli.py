@@ -97,6 +97,10 @@ def test_family_bad_members_exit_2_before_any_tool(tmp_path, args, words):
     (["--cell", "sky130_fd_sc_hd__nocell_1"], ["--cell", "nocell", "Fix:"]),
     (["--cell", "sky130_fd_sc_hd__tapvpwrvgnd_1"], ["--cell", "Fix:"]),
     (["--corner", "xx"], ["--corner xx", "tt"]),
+    (["--corner", "ss"], ["--corner", "not built", "corner:ss", "Fix: use tt"]),
+    (["--corner", "ff"], ["--corner", "not built", "corner:ff"]),
+    (["--corner", "hh"], ["--corner", "not built", "corner:hh"]),
+    (["--corner", "ll"], ["--corner", "not built", "corner:ll"]),
     (["--netlist", "both"], ["--netlist", "invalid choice"]),
     (["--model-library", "bsim"], ["--model-library", "invalid choice"]),
 ])

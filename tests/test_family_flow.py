@@ -26,7 +26,7 @@ MEMBER = Path(__file__).parent / "cases" / "macros" / "family" / "xhigh_po_0p69.
 def xhigh_run(tmp_path_factory, cache_dir, kit_stamp):
     from ilbend.pipeline import run
     out = tmp_path_factory.mktemp("xhigh") / "out"
-    return run(MEMBER, out, cache=cache_dir, workers=2), out
+    return run(MEMBER, out, cache=cache_dir), out
 
 
 def test_every_output_written(xhigh_run):
@@ -87,7 +87,7 @@ def heavy_run(tmp_path_factory, cache_dir):
     """(exit status, report, out) of `python -m ilbend run xhigh_po_2p85.yaml`."""
     from ilbend.__main__ import main
     out = tmp_path_factory.mktemp("heavy") / "out"
-    rc = main(["run", str(HEAVY), "--out", str(out), "--cache", str(cache_dir), "--workers", "2"])
+    rc = main(["run", str(HEAVY), "--out", str(out), "--cache", str(cache_dir)])
     return rc, json.loads((out / "report.json").read_text()), out
 
 

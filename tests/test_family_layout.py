@@ -67,7 +67,7 @@ def family():
 def family_run(cache_dir, tmp_path_factory, kit_stamp):
     """(report, out) of `ilbend family tests/cases/macros/family` with two workers, the session's cache."""
     out = tmp_path_factory.mktemp("family") / "out"
-    return run_family([FAMILY_DIR], out, workers=2, cache=cache_dir), out
+    return run_family([FAMILY_DIR], out, cache=cache_dir), out
 
 
 def member(family_run, family, stem) -> dict:

@@ -1,4 +1,4 @@
-"""Elmore and the moment-matched pi of the resistor line against the ladder (issue 6, item 5).
+"""Elmore and the moment-matched pi of the resistor line against the ladder.
 
 Closed forms first (no ngspice): the pi of an open line, the bands of every model over C_L/C, and every
 gate with its cases just past its limits on each side. Then ngspice on two flavours (a short high_po
@@ -160,7 +160,7 @@ def measured(cache_dir, tmp_path_factory):
     models = models_for(macro, corner)
     t = corner.temperature_c
     out = {}
-    with JobPool(cache_dir, tmp_path_factory.mktemp("line-models"), workers=2) as pool:
+    with JobPool(cache_dir, tmp_path_factory.mktemp("line-models")) as pool:
         cl = far_end_load_f(pool, models, corner, macro)
         for device, length in FLAVOURS:
             r, c = pool.map([resistor_dc_job(models, device, [length], None, t),

@@ -1,4 +1,4 @@
-"""Playback (issue 6, item 6): the SPEF pi written as a SPICE subckt and simulated in place of the
+"""Playback: the SPEF pi written as a SPICE subckt and simulated in place of the
 resistor; A -> X at the spec's SDC point within max(5 %, 2 ps) of the transistor-level macro on the spine.
 A pi with C doubled, and one whose R in ohm is written as its value in kohm (a unit off by 1000), must fail
 by value."""
@@ -87,7 +87,7 @@ def bench(cache_dir, tmp_path_factory):
     models = models_for(macro, corner)
     work = tmp_path_factory.mktemp("playback")
     texts = {c: extracted_cell_dut(macro.kit, c, work / "cells").text for c in (macro.driver.cell, macro.receiver.cell)}
-    with JobPool(cache_dir, work / "run", workers=2) as pool:
+    with JobPool(cache_dir, work / "run") as pool:
         yield pool, corner, spec, texts, work, models
 
 

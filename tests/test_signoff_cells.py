@@ -1,4 +1,4 @@
-"""Consumers of our cell Liberty (issue 7, item 8): OpenSTA and OpenROAD read it with no warning and
+"""Consumers of our cell Liberty: OpenSTA and OpenROAD read it with no warning and
 their report_lib_cell / get_property give our values; Yosys maps a small design with `abc -liberty`
 given our library alone, and `stat -liberty` counts our areas.
 

@@ -1,4 +1,4 @@
-"""OpenROAD's UPF flow inserts our isolation cells (issue 7, items 4 and 8): a switchable block whose
+"""OpenROAD's UPF flow inserts our isolation cells: a switchable block whose
 three outputs cross into the always-on top (tests/cases/upf/blk.v), isolated by UPF strategies
 (tests/cases/upf/*.upf), with the kit's tech and cell LEF and our Liberty alone. The library is
 ilbend.signoff.sample.six_cell_library() as our writer writes it (kit headers, synthetic tables).

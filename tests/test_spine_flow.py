@@ -408,3 +408,53 @@ def test_written_sdc_and_liberty_match_spec(spine_run, spec):
     check_sdc(f["sdc"], ["A", "SLEEP"], ["X"], spec)
     for key in ("macro_liberty", "cells_liberty"):
         check_liberty(f[key], "tt", spec)
+
+
+# ------------------------------------------------------------------ a macro that misses is left out
+def _macro_with_doubled_cell_rise(real):
+    """DELIBERATE TEST BUG, applied by the test below to a copy of the characterisation's result: the
+    macro's cell_rise tables are written twice their fitted values. Nothing else changes."""
+    def characterise_macro(*args, **kw):
+        model, held, dut = real(*args, **kw)
+        return replace(model, arcs=[replace(a, cell_rise=[[2 * v for v in row] for row in a.cell_rise])
+                                    for a in model.arcs]), held, dut
+    return characterise_macro
+
+
+def _stages_a_quarter_late(real):
+    """DELIBERATE TEST BUG, applied by the test below to a copy of the ngspice path at the SDC point:
+    every output arrival of the reference is made 25 % late, so every whole timed path in OpenSTA
+    comes out 20 % early against it. Nothing else changes."""
+    def stage_times(*args, **kw):
+        st = real(*args, **kw)
+        return {arc: {k: ([v[0] * 1.25, *v[1:]] if k.startswith("out_") else v) for k, v in s.items()}
+                for arc, s in st.items()}
+    return stage_times
+
+
+@pytest.mark.parametrize("bug, gate", [(("characterise_macro", _macro_with_doubled_cell_rise), "held-out points"),
+                                       (("stage_times", _stages_a_quarter_late), "timed path")],
+                         ids=["held_out_misses", "timed_path_misses"])
+def test_a_macro_that_misses_is_left_out_whole(spine_run, cache_dir, tmp_path, monkeypatch, capsys, bug, gate):
+    """With a deliberate test bug in a copy of the macro's tables (its held-out points miss) or of the
+    reference path (its timed paths miss), `ilbend run` on the spine writes the cells' Liberty and the
+    report, no file of the macro (Liberty, SPEF, SDF, Verilog, SDC, its fitted tables), names each miss
+    with its row on stderr, and exits 3. The ngspice runs are the session's spine run's (one cache)."""
+    import ilbend.pipeline as pl
+    from ilbend.__main__ import main
+    name, patch = bug
+    monkeypatch.setattr(pl, name, patch(getattr(pl, name)))
+    out = tmp_path / "out"
+    rc = main(["run", str(SPINE), "--out", str(out), "--cache", str(cache_dir)])
+    err = capsys.readouterr().err
+    assert rc == 3, err
+    report = json.loads((out / "report.json").read_text())
+    assert not report["macro_written"] and set(report["files"]) == {"cells_liberty"}
+    assert {m["gate"] for m in report["left_out"]} == {gate}
+    assert {m["item"] for m in report["left_out"]} == {"ilbend_spine"}
+    models = sorted(str(p.relative_to(out)) for d in ("liberty", "spef", "sdf", "verilog", "sdc", "spice")
+                    for p in (out / d).rglob("*") if p.is_file())
+    assert models == ["liberty/ilbend_cells_tt.lib"], models
+    assert not (out / "models" / "ilbend_spine.json").exists()
+    for m in report["left_out"]:
+        assert f"NOT_YET_MET.md {m['row']})" in err

@@ -550,174 +550,6 @@ library ("ilbend_cells_tt") {
       }
     }
   }
-  cell ("sky130_fd_sc_hd__lpflow_isobufsrc_8") {
-    area : 23.7728;
-    cell_footprint : "sky130_fd_sc_hd__lpflow_isobufsrc";
-    is_isolation_cell : "true";
-    pg_pin ("VGND") {
-      pg_type : "primary_ground";
-      voltage_name : "VGND";
-      related_bias_pin : "VNB";
-    }
-    pg_pin ("VNB") {
-      pg_type : "pwell";
-      voltage_name : "VNB";
-      physical_connection : "device_layer";
-    }
-    pg_pin ("VPB") {
-      pg_type : "nwell";
-      voltage_name : "VPB";
-      physical_connection : "device_layer";
-    }
-    pg_pin ("VPWR") {
-      pg_type : "primary_power";
-      voltage_name : "VPWR";
-      related_bias_pin : "VPB";
-    }
-    pin ("A") {
-      direction : "input";
-      capacitance : 0.0052139;
-      rise_capacitance : 0.0052117;
-      fall_capacitance : 0.005216;
-      max_transition : 1.5;
-      isolation_cell_data_pin : "true";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-    }
-    pin ("SLEEP") {
-      direction : "input";
-      capacitance : 0.019995;
-      rise_capacitance : 0.020001;
-      fall_capacitance : 0.01999;
-      max_transition : 1.5;
-      isolation_cell_enable_pin : "true";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-    }
-    pin ("X") {
-      direction : "output";
-      function : "(!SLEEP&A)";
-      max_capacitance : 0.4605;
-      max_transition : 1.5;
-      power_down_function : "(!VPWR+VGND)";
-      related_power_pin : "VPWR";
-      related_ground_pin : "VGND";
-      timing () {
-        related_pin : "SLEEP";
-        timing_sense : "negative_unate";
-        timing_type : "combinational";
-        cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.039215, 0.059684, 0.087436, 0.12358, 0.23439, 0.49169, 1.0928", \
-            "0.056116, 0.074388, 0.10121, 0.13745, 0.24957, 0.5085, 1.1107", \
-            "0.093925, 0.11804, 0.14426, 0.1791, 0.28983, 0.54888, 1.1521", \
-            "0.11639, 0.14605, 0.17877, 0.21388, 0.32322, 0.58163, 1.1849", \
-            "0.18445, 0.22801, 0.27735, 0.33053, 0.45426, 0.70932, 1.3112", \
-            "0.27214, 0.32692, 0.39178, 0.46356, 0.63262, 0.90968, 1.5083", \
-            "0.36132, 0.42385, 0.49967, 0.58559, 0.79234, 1.1289, 1.7303" \
-          );
-        }
-        cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.013593, 0.017585, 0.022751, 0.029426, 0.049884, 0.09782, 0.2109", \
-            "0.022467, 0.029542, 0.037081, 0.044986, 0.065641, 0.11383, 0.2272", \
-            "0.027411, 0.039784, 0.053151, 0.067131, 0.098697, 0.15022, 0.26368", \
-            "0.027478, 0.042953, 0.059708, 0.077289, 0.11693, 0.17915, 0.29289", \
-            "0.017006, 0.041135, 0.067379, 0.095003, 0.15753, 0.25471, 0.40347", \
-            "-0.013454, 0.020144, 0.056822, 0.095544, 0.18338, 0.31997, 0.52711", \
-            "-0.056635, -0.014933, 0.030889, 0.079386, 0.18959, 0.36119, 0.62076" \
-          );
-        }
-        rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.036554, 0.06336, 0.10161, 0.15212, 0.30566, 0.65909, 1.4837", \
-            "0.036986, 0.063017, 0.1014, 0.15207, 0.30573, 0.65909, 1.4837", \
-            "0.060981, 0.076914, 0.10719, 0.15263, 0.30528, 0.65904, 1.4837", \
-            "0.071446, 0.095605, 0.12061, 0.16096, 0.30432, 0.65894, 1.4837", \
-            "0.10701, 0.13978, 0.17716, 0.21885, 0.33332, 0.65846, 1.4836", \
-            "0.14944, 0.1912, 0.24023, 0.29372, 0.42196, 0.69866, 1.4832", \
-            "0.19009, 0.23755, 0.29602, 0.36103, 0.51417, 0.78287, 1.4998" \
-          );
-        }
-        fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.0069001, 0.01151, 0.018415, 0.027568, 0.056668, 0.12508, 0.28562", \
-            "0.014413, 0.018826, 0.024044, 0.031182, 0.057364, 0.1254, 0.28598", \
-            "0.028571, 0.035839, 0.044034, 0.052998, 0.075803, 0.13152, 0.28636", \
-            "0.038494, 0.047461, 0.057294, 0.06801, 0.094305, 0.14549, 0.28839", \
-            "0.070823, 0.084434, 0.099223, 0.11501, 0.15195, 0.21494, 0.33407", \
-            "0.11236, 0.13101, 0.1514, 0.17298, 0.22279, 0.30436, 0.44213", \
-            "0.15319, 0.17619, 0.20151, 0.22828, 0.28974, 0.38893, 0.55117" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "A";
-        timing_sense : "positive_unate";
-        timing_type : "combinational";
-        cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.11485, 0.13722, 0.16668, 0.20408, 0.31583, 0.57329, 1.1744", \
-            "0.13083, 0.15311, 0.18245, 0.21979, 0.3316, 0.58916, 1.1904", \
-            "0.16531, 0.18732, 0.21644, 0.25364, 0.3655, 0.62338, 1.2249", \
-            "0.1857, 0.20783, 0.23692, 0.27406, 0.38587, 0.64383, 1.2455", \
-            "0.23401, 0.2566, 0.28586, 0.32299, 0.4347, 0.69273, 1.2946", \
-            "0.27147, 0.29516, 0.32502, 0.36234, 0.47391, 0.73187, 1.3339", \
-            "0.29112, 0.31618, 0.34701, 0.38481, 0.49644, 0.75419, 1.3562" \
-          );
-        }
-        cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.12149, 0.12933, 0.13874, 0.14956, 0.17763, 0.23348, 0.35432", \
-            "0.14011, 0.14802, 0.15746, 0.16824, 0.19633, 0.25218, 0.37302", \
-            "0.18459, 0.19249, 0.2019, 0.21274, 0.24084, 0.29673, 0.41759", \
-            "0.22032, 0.2283, 0.2377, 0.24855, 0.27668, 0.33262, 0.45353", \
-            "0.33329, 0.34244, 0.35305, 0.36494, 0.39487, 0.45215, 0.57326", \
-            "0.45755, 0.46844, 0.4811, 0.49513, 0.52877, 0.58925, 0.71209", \
-            "0.5665, 0.57875, 0.59315, 0.60906, 0.6468, 0.71112, 0.83583" \
-          );
-        }
-        rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.047261, 0.073064, 0.10953, 0.15789, 0.30777, 0.65934, 1.4837", \
-            "0.047277, 0.073091, 0.10956, 0.15791, 0.30777, 0.65934, 1.4837", \
-            "0.047476, 0.073309, 0.1097, 0.15798, 0.30779, 0.65934, 1.4837", \
-            "0.048142, 0.07376, 0.10998, 0.15812, 0.30781, 0.65933, 1.4837", \
-            "0.050689, 0.075644, 0.11124, 0.15895, 0.30815, 0.65944, 1.4837", \
-            "0.055289, 0.079314, 0.11381, 0.16062, 0.30868, 0.65968, 1.4838", \
-            "0.060914, 0.084096, 0.11754, 0.16321, 0.30958, 0.65988, 1.484" \
-          );
-        }
-        fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.053133, 0.15091, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0085917, 0.020166, 0.035615, 0.083592, 0.1962, 0.4605");
-          values ( \
-            "0.031795, 0.038189, 0.046655, 0.05729, 0.089458, 0.1653, 0.34853", \
-            "0.03174, 0.038322, 0.046657, 0.057303, 0.089473, 0.16529, 0.34854", \
-            "0.031783, 0.038294, 0.046647, 0.057344, 0.089449, 0.16533, 0.34856", \
-            "0.032047, 0.038679, 0.046945, 0.05758, 0.089597, 0.16541, 0.3486", \
-            "0.042213, 0.048699, 0.056617, 0.066438, 0.0964, 0.1694, 0.3499", \
-            "0.055179, 0.062749, 0.071168, 0.080916, 0.10927, 0.17856, 0.35473", \
-            "0.066188, 0.07477, 0.084196, 0.094522, 0.12259, 0.18873, 0.35997" \
-          );
-        }
-      }
-    }
-  }
   cell ("sky130_fd_sc_hd__lpflow_clkbufkapwr_4") {
     area : 7.5072;
     cell_footprint : "sky130_fd_sc_hd__lpflow_clkbufkapwr";

@@ -117,8 +117,10 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 Outputs in `--out`: `liberty/`, `spef/`, `spice/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, `drc/`, `extract/`,
 `lvs/`, `models/` (the fitted tables as JSON and the held-out measurements), `report.md`,
 `report.json`, `run.json`, and the marker `.ilbend-output`. A short sample is in `docs/samples/`, with
-the squares and flavours report (`docs/samples/flavours.md`) and its pictures, and the six-cell library
-with its report of every figure and its independent check (`docs/samples/cells/`).
+the squares and flavours report (`docs/samples/flavours.md`) and its pictures, and the cell library
+with its report of every figure and its independent check (`docs/samples/cells/`: the five cells that
+pass; isobufsrc_8 is left out and listed). `docs/samples/README.md` names the command and commit
+that wrote each sample.
 
 ## Packages we use, and why
 
@@ -161,7 +163,7 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
   reads a relative report path against the layout's folder; Yosys hands absolute paths to ABC, which
   fails to rename its files in such a folder. Hence the fixed file names and relative paths.
 - The kit's cell netlist has no parasitics, so against the kit's tables ("plain") our cells are
-  faster (medians to -38 %); see `NOT_YET_MET.md`. What reproduces the kit's tables (every table
+  faster (median |error| up to 37.8 %; three of the six cells miss 25 %: `NOT_YET_MET.md`, RUN-PLAIN). What reproduces the kit's tables (every table
   median of the six cells within 10 %) is the layout's series resistance together with its
   diffusion-length stress: `--netlist extracted` takes Magic's R+C extraction (`extresist`) with the
   capacitors of the C-only run (extresist doubles them) and every internal net labelled so that

@@ -65,3 +65,9 @@ Within max(5 %, 2 ps): yes.
 - sky130_fd_sc_hd__lpflow_inputiso0p_1: worst table median 8.9 %
 
 Settings: corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked.
+
+The macro's files were written: ilbend_cells_tt.lib, ilbend_spine.sdc, ilbend_spine.v, ilbend_spine_flat.sdf, ilbend_spine_hier.sdf, ilbend_spine_ladder.spef, ilbend_spine_pi.spef, ilbend_spine_pi.spice, ilbend_spine_top.v, ilbend_spine_tt.lib.
+
+## Left out
+
+Nothing: every item passed every gate and was written.

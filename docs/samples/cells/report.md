@@ -2,6 +2,8 @@
 
 Corner tt (25.0 C, 1.8 V), models /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy); netlists: Magic-extracted from the kit's layout. Every number is from our ngspice runs; the kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is only compared against.
 
+Written into ilbend_cells_tt.lib: lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_2; every other cell below missed a gate and is left out (see the end).
+
 | cell | role | arc | table | held-out worst (ns) | median vs kit |
 |---|---|---|---|---|---|
 | lpflow_inputiso0p_1 | isolation | A->X | cell_rise | 0.0023 | +5.2 % |
@@ -75,4 +77,11 @@ Independent checks (ilbend.signoff.cell_checks: another deck and method for each
 | lpflow_clkinvkapwr_2 | A | 0.00591 / 0.00590 |  |  |
 | lpflow_clkinvkapwr_2 | Y |  | 0.41055 |  |
 
-Sign-off: sta: read with 0 warnings; report_lib_cell agrees on 6 cell(s); openroad: read with 0 warnings; report_lib_cell agrees on 6 cell(s); yosys: abc -liberty with this library alone: 11 cells (2 x sky130_fd_sc_hd__lpflow_clkinvkapwr_2, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 5 x sky130_fd_sc_hd__lpflow_isobufsrc_1), stat area 71.3184 um^2 = the sum of our areas.
+Sign-off: sta: read with 0 warnings; report_lib_cell agrees on 5 cell(s); openroad: read with 0 warnings; report_lib_cell agrees on 5 cell(s); yosys: abc -liberty with this library alone: 11 cells (2 x sky130_fd_sc_hd__lpflow_clkinvkapwr_2, 4 x sky130_fd_sc_hd__lpflow_inputiso1n_1, 5 x sky130_fd_sc_hd__lpflow_isobufsrc_1), stat area 71.3184 um^2 = the sum of our areas.
+
+## Left out (not written: each item missed a gate)
+
+| item | gate | where | measured | limit | NOT_YET_MET.md |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | held-out points (characterisation's deck) | SLEEP->X cell_fall at (0.7223 ns, 0.01316 pF) | -2.86 ps (44.38 ps from the table against 47.24 ps simulated; 1.21 of the limit) | +-2.36 ps | `held-out:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | held-out points (independent deck, cell_checks) | SLEEP->X cell_fall at (0.7223 ns, 0.01316 pF) | -2.87 ps (44.38 ps from the table against 47.24 ps simulated; 1.21 of the limit) | +-2.36 ps | `held-out:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` |

@@ -154,9 +154,13 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
     against the kit's tables of the corner (tolerances.kit_table_median of the netlist). Returns the
     misses ([] when the cell may be written); a gate that cannot be judged (no measurement, no kit
     table to compare with) is a miss."""
-    from .signoff.cell_checks import arc_entries
+    from .signoff.cell_checks import SETTLED_FRACTION, arc_entries
     name = model.name
     row = lambda arc, table: f"held-out:{netlist}:{name}:{arc}:{table}"
+    limits = {"timing_sense": f"each level within {100 * SETTLED_FRACTION:g} % of VDD of its rail",
+              "pin_caps": f"+-{100 * spec['tolerances']['pin_capacitance']['relative']:g} %",
+              "max_capacitance": f"+-{100 * spec['tolerances']['max_capacitance_check']['relative']:g} % of "
+                                 f"max_transition"}
     misses = point_misses(name, arc_entries(model, held, spec), row, "held-out points (characterisation's deck)")
     if checks is None:
         return misses + [Miss(name, "independent checks", "every entry type", "not run", "run", f"check:{netlist}:{name}:all")]
@@ -166,23 +170,22 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
         g = checks["gates"].get(check)
         if g is None or not g["passed"]:
             misses.append(Miss(name, f"independent check {check}", "every pin and arc",
-                               g["error"].splitlines()[0][:400] if g else "not run", "see the check",
+                               g["error"].splitlines()[0][:400] if g else "not run", limits[check],
                                f"check:{netlist}:{name}:{check}"))
     kit_name = spec["corners"][corner.name].get("kit_liberty")
     if kit_name:
         tol = float(spec["tolerances"]["kit_table_median"][netlist])
-        errs = errors_against_kit(model, kit.kit_liberty(kit_name))
+        kc = kit_comparison(model, kit, corner, spec)
         for arc in model.arcs:
             for table in TABLE_NAMES:
                 key = f"{arc.related_pin}->{arc.pin} {table}"
-                e = errs.get(key)
-                med = statistics.median(abs(x) for x in e) if e else None
+                med = kc["median_abs"].get(key)
                 if med is None or not med <= tol:
                     misses.append(Miss(name, "kit-table median", f"{key} against {kit_name}",
                                        f"median |error| {100 * med:.1f} % (signed median "
-                                       f"{100 * statistics.median(e):+.1f} %, {len(e)} points)" if e else
-                                       "no kit table to compare with", f"{100 * tol:.0f} % ({netlist} netlist)",
-                                       f"kit-median:{netlist}:{name}"))
+                                       f"{100 * kc['median_signed'][key]:+.1f} %, {kc['points'][key]} points)"
+                                       if med is not None else "no kit table to compare with",
+                                       f"{100 * tol:.0f} % ({netlist} netlist)", f"kit-median:{netlist}:{name}"))
     return misses
 
 
@@ -191,10 +194,11 @@ def kit_comparison(model: CellModel, kit: Kit, corner: Corner, spec: dict) -> di
     of the corner (a reference, never a source); {} where the spec names no kit Liberty (hh, ll)."""
     kit_name = spec["corners"][corner.name].get("kit_liberty")
     if not kit_name:
-        return {"median_abs": {}, "median_signed": {}}
+        return {"median_abs": {}, "median_signed": {}, "points": {}}
     errs = errors_against_kit(model, kit.kit_liberty(kit_name))
     return {"median_abs": {k: statistics.median(abs(e) for e in v) for k, v in errs.items() if v},
-            "median_signed": {k: statistics.median(v) for k, v in errs.items() if v}}
+            "median_signed": {k: statistics.median(v) for k, v in errs.items() if v},
+            "points": {k: len(v) for k, v in errs.items() if v}}
 
 
 def independent_checks(pool: JobPool, models: Models, corner: Corner, spec: dict, result: CellsResult) -> dict:

@@ -9,6 +9,7 @@ import ast
 import re
 from pathlib import Path
 
+import pytest
 import yaml
 
 from conftest import REPO, not_yet_met_rows
@@ -68,7 +69,6 @@ BUILT = {
 }
 # Rows whose item a probe cannot see in the code; each is held by the test named.
 HELD_ELSEWHERE = {
-    "ci:time": "measured on a clean clone pinned to two cores; the row gives the time",
     "gates:past-limit-cases": "a table of every gate with its four kinds of case is not written yet",
     "fault:heads_dropped": "tests/test_family_layout.py::test_members_a_fault_cannot_reach_are_listed",
     "fault:corner_full_square": "tests/test_family_layout.py::test_members_a_fault_cannot_reach_are_listed",
@@ -79,11 +79,28 @@ HELD_ELSEWHERE = {
 }
 
 
+# An item that no test can show from inside the tests (CI's own time) is met by a measurement that a
+# file of the repository states with its run: the figure, the command's setting and the commit.
+CI_TIME = re.compile(r"On two cores `\.ci/run` took (\d+) min (\d+) s \((\d+) passed, 0 failed; a clean clone of\s+"
+                     r"([0-9a-f]{7,40}), empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2")
+CI_LIMIT_MIN = 60          # the request: CI "ends within 60 minutes", timed on two cores
+
+
+def ci_time_minutes(text: str) -> float:
+    """The measured CI time on two cores stated in `text` (minutes); AssertionError when it is not stated
+    with its run."""
+    m = CI_TIME.search(text)
+    assert m, "no measured CI time on two cores with its run (clean clone, commit, taskset, workers)"
+    return int(m.group(1)) + int(m.group(2)) / 60
+
+
 def test_checklist_items_are_built_or_listed():
     rows = not_yet_met_rows()
     for it in _items():
-        built, listed = it.get("built_by") or [], it.get("rows") or []
-        assert built or listed, f"{it['item']}: names neither a test nor a row"
+        built, listed, measured = it.get("built_by") or [], it.get("rows") or [], it.get("measured")
+        assert built or listed or measured, f"{it['item']}: names neither a test, a row nor a measurement"
+        if measured:
+            assert ci_time_minutes((REPO / measured).read_text()) < CI_LIMIT_MIN, f"{it['item']}: over the limit"
         for ref in built:
             file, name = ref.split("::")
             assert (REPO / file).is_file() and name in _tests_in(REPO / file), f"{it['item']}: no test {ref}"
@@ -108,6 +125,28 @@ def test_a_listed_item_is_not_built():
     assert not unprobed, f"rows with neither a probe nor the test that holds them: {unprobed}"
     built = sorted(r for r, probe in BUILT.items() if r in rows and probe())
     assert not built, f"listed on NOT_YET_MET.md but found built (remove the rows): {built}"
+
+
+@pytest.mark.parametrize("text, minutes", [
+    ("On two cores `.ci/run` took 59 min 59 s (9 passed, 0 failed; a clean clone of\nabc1234, empty HOME, "
+     "CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2", 59 + 59 / 60),
+    ("On two cores `.ci/run` took 60 min 0 s (9 passed, 0 failed; a clean clone of abc1234, empty HOME, "
+     "CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2", 60.0)])
+def test_ci_time_read_with_its_run(text, minutes):
+    assert ci_time_minutes(text) == pytest.approx(minutes)
+    assert (ci_time_minutes(text) < CI_LIMIT_MIN) == (minutes < 60)
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                                     # no figure
+    "On two cores `.ci/run` took 37 min 13 s",                              # no run named
+    "On two cores `.ci/run` took 37 min 13 s (1049 passed, 2 failed; a clean clone of cd626de, empty HOME, "
+    "CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2",                          # a failed run
+    "On two cores `.ci/run` took 37 min 13 s (1049 passed, 0 failed; a clean clone of cd626de, empty HOME, "
+    "CI=true, `taskset -c 0-4`, ILBEND_WORKERS=5"])                         # not two cores
+def test_ci_time_without_its_run_fails(text):
+    with pytest.raises(AssertionError):
+        ci_time_minutes(text)
 
 
 def test_the_corners_refused_are_the_corners_listed():

@@ -53,4 +53,3 @@ resistor stage's code did not change but for reading its limits from the spec, t
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (tests/test_cell_checks.py's fault runs, figures from the run at commit 9620930, not printed again here); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |
 | `kit-points:median` | the kit median computed at the kit's own index points as well as ours | not built: computed at our grid points only | kit_table_median | not built |
-| `ci:time` | `.ci/run` on a clean clone pinned to two cores (`taskset -c 0,1`, ILBEND_WORKERS=2, empty HOME) within the hour, with all six cells | 83 min 10 s (1043 passed, 0 failed): `.ci/run` on a clean clone of 3e8475a, empty HOME, `taskset -c 0,1`, ILBEND_WORKERS=2 (the machine's other cores running a second `.ci/run`, 59 min 26 s on five cores); the two whole-spine tests added since (a macro left out whole) are not in that time | 60 minutes | the six extracted R+C+stress cells, the plain-netlist library, three whole macro runs and the family's playback, on two cores |

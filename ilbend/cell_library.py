@@ -32,7 +32,7 @@ from .errors import DescriptionError
 from .jobs import JobPool
 from .kit import Kit, open_kit
 from .outdir import work_folder
-from .reference import errors_against_kit
+from .reference import errors_against_kit, errors_at_kit_points
 from .spec import check_built_corner
 from .spec import corner as spec_corner
 from .spec import load_spec
@@ -132,15 +132,44 @@ def characterise_cells(pool: JobPool, models: Models, corner: Corner, spec: dict
 
 
 def held_out_report(model: CellModel, held: dict, spec: dict) -> dict:
-    """Worst |error| (ns) and whether every point is inside max(5 %, 2 ps), per arc table, at the
-    held-out points (a table without held-out points raises: cell_checks.arc_entries)."""
+    """Worst |error| (ns), that error in point limits, and whether every point is inside max(5 %, 2 ps),
+    per arc table, at the held-out points of `held` (a table without held-out points raises:
+    cell_checks.arc_entries). The worst is the point of largest |error| / limit."""
     from .signoff.cell_checks import arc_entries
     out = {}
     for e in arc_entries(model, held, spec):
-        w = out.setdefault(f"{e['arc']} {e['table']}", {"worst_ns": 0.0, "within": True})
-        w["worst_ns"] = max(w["worst_ns"], abs(e["value_ns"] - e["reference_ns"]))
+        w = out.setdefault(f"{e['arc']} {e['table']}", {"worst_ns": 0.0, "worst_of_limit": 0.0, "within": True})
+        d = abs(e["value_ns"] - e["reference_ns"])
+        if d / e["limit_ns"] >= w["worst_of_limit"]:
+            w["worst_ns"], w["worst_of_limit"] = d, d / e["limit_ns"]
         w["within"] = w["within"] and e["within"]
     return out
+
+
+def unseen_point_rows(model: CellModel, measured: dict, spec: dict) -> list[dict]:
+    """Each unseen point of each arc with the error of each table there (ns, and in point limits):
+    [{"arc", "slew_ns", "load_pf", "<table>_ns", "<table>_of_limit", ...}], from `measured` (the
+    independent deck's arcs, cell_checks.measure_arcs)."""
+    from .signoff.cell_checks import arc_entries
+    rows: dict = {}
+    for e in arc_entries(model, measured, spec):
+        r = rows.setdefault((e["arc"], *e["point"]), {"arc": e["arc"], "slew_ns": e["point"][0], "load_pf": e["point"][1]})
+        r[f"{e['table']}_ns"] = e["value_ns"] - e["reference_ns"]
+        r[f"{e['table']}_of_limit"] = abs(e["value_ns"] - e["reference_ns"]) / e["limit_ns"]
+    return list(rows.values())
+
+
+def placement_rows(model: CellModel) -> dict:
+    """Per arc: the placed index, its predicted worst on the pre-scan's surface and the transients it
+    took (characterise's provenance "index_placement"), with the transients of the rule it replaced
+    (BEFORE_TRANSIENTS)."""
+    return {k: {**v, "transients_before": BEFORE_TRANSIENTS}
+            for k, v in model.provenance.get("index_placement", {}).items()}
+
+
+# The transients per arc of the placement rule this one replaced (commit d1a6fe4): 25 slews at 3 loads
+# and 25 loads at 3 slews, each axis placed alone; the 7 x 7 grid; 2 held-out points in each deck.
+BEFORE_TRANSIENTS = {"prescan": 150, "grid": 49, "unseen_characterisation_deck": 2, "unseen_independent_deck": 2}
 
 
 INDEPENDENT_CHECKS = ("timing_sense", "pin_caps", "max_capacitance")   # cell_checks' gates besides the arcs
@@ -176,29 +205,36 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
     if kit_name:
         tol = float(spec["tolerances"]["kit_table_median"][netlist])
         kc = kit_comparison(model, kit, corner, spec)
-        for arc in model.arcs:
-            for table in TABLE_NAMES:
-                key = f"{arc.related_pin}->{arc.pin} {table}"
-                med = kc["median_abs"].get(key)
-                if med is None or not med <= tol:
-                    misses.append(Miss(name, "kit-table median", f"{key} against {kit_name}",
-                                       f"median |error| {100 * med:.1f} % (signed median "
-                                       f"{100 * kc['median_signed'][key]:+.1f} %, {kc['points'][key]} points)"
-                                       if med is not None else "no kit table to compare with",
-                                       f"{100 * tol:.0f} % ({netlist} netlist)", f"kit-median:{netlist}:{name}"))
+        for where, k in (("our index points", kc), ("the kit's index points", kc["at_kit_points"])):
+            for arc in model.arcs:
+                for table in TABLE_NAMES:
+                    key = f"{arc.related_pin}->{arc.pin} {table}"
+                    med = k["median_abs"].get(key)
+                    if med is None or not med <= tol:
+                        misses.append(Miss(name, f"kit-table median at {where}", f"{key} against {kit_name}",
+                                           f"median |error| {100 * med:.1f} % (signed median "
+                                           f"{100 * k['median_signed'][key]:+.1f} %, {k['points'][key]} points)"
+                                           if med is not None else "no kit table to compare with",
+                                           f"{100 * tol:.0f} % ({netlist} netlist)", f"kit-median:{netlist}:{name}"))
     return misses
 
 
 def kit_comparison(model: CellModel, kit: Kit, corner: Corner, spec: dict) -> dict:
     """Median |error| and median signed error of each table of each arc against the kit's shipped table
-    of the corner (a reference, never a source); {} where the spec names no kit Liberty (hh, ll)."""
+    of the corner (a reference, never a source), at our index points ("median_abs", "median_signed",
+    "points": how many) and at the kit's own index points inside our range ("at_kit_points": the same
+    three); empty where the spec names no kit Liberty (hh, ll)."""
     kit_name = spec["corners"][corner.name].get("kit_liberty")
     if not kit_name:
-        return {"median_abs": {}, "median_signed": {}, "points": {}}
-    errs = errors_against_kit(model, kit.kit_liberty(kit_name))
-    return {"median_abs": {k: statistics.median(abs(e) for e in v) for k, v in errs.items() if v},
-            "median_signed": {k: statistics.median(v) for k, v in errs.items() if v},
-            "points": {k: len(v) for k, v in errs.items() if v}}
+        return {"median_abs": {}, "median_signed": {}, "points": {},
+                "at_kit_points": {"median_abs": {}, "median_signed": {}, "points": {}}}
+    path = kit.kit_liberty(kit_name)
+
+    def medians(errs):
+        return {"median_abs": {k: statistics.median(abs(e) for e in v) for k, v in errs.items() if v},
+                "median_signed": {k: statistics.median(v) for k, v in errs.items() if v},
+                "points": {k: len(v) for k, v in errs.items() if v}}
+    return {**medians(errors_against_kit(model, path)), "at_kit_points": medians(errors_at_kit_points(model, path))}
 
 
 def independent_checks(pool: JobPool, models: Models, corner: Corner, spec: dict, result: CellsResult) -> dict:
@@ -241,7 +277,17 @@ def cells_report(result: CellsResult, kit: Kit, corner: Corner, spec: dict, chec
             "independent_checks": {k: check_summary(g, k) for k, g in (checks or {}).get(m.name, {}).get("gates", {}).items()},
             "netlist": result.netlist,
             "held_out_worst_ns": held_out_report(m, result.held[m.name], spec),
+            "unseen_worst_ns": (held_out_report(m, checks[m.name]["measured"]["arcs"], spec)
+                                if (checks or {}).get(m.name) else {}),
+            "unseen_points": (unseen_point_rows(m, checks[m.name]["measured"]["arcs"], spec)
+                              if (checks or {}).get(m.name) else []),
+            "index_placement": {k: {**v, "transients": {**v["transients"], "unseen_independent_deck": len(
+                                    checks[m.name]["measured"]["arcs"][k]["points"]) if (checks or {}).get(m.name) else 0}}
+                                for k, v in placement_rows(m).items()},
             "kit_median_error": kc["median_abs"], "kit_median_signed": kc["median_signed"],
+            "kit_median_at_kit_points": kc["at_kit_points"]["median_abs"],
+            "kit_median_signed_at_kit_points": kc["at_kit_points"]["median_signed"],
+            "kit_points_compared": kc["at_kit_points"]["points"],
             "is_isolation_cell": m.is_isolation_cell, "always_on": m.always_on,
             "cell_footprint": m.cell_footprint, "area_um2": m.area_um2,
             "arcs": [f"{a.key} {a.timing_sense}" for a in m.arcs],
@@ -256,6 +302,7 @@ def _pct(x: float) -> str:
 
 def report_markdown(rep: dict) -> str:
     written = [c.split("__")[-1] for c, r in rep["cells"].items() if r["written"]]
+    short = lambda c: c.split("__")[-1]
     lines = [f"# Cell library {rep['library']}", "",
              f"Corner {rep['corner']['name']} ({rep['corner']['temperature_c']} C, {rep['corner']['vdd_v']} V), "
              f"models {rep['model_library']}; netlists: {netlist_note(rep['netlist'])}. Every number is from "
@@ -263,21 +310,62 @@ def report_markdown(rep: dict) -> str:
              f"compared against.", "",
              f"Written into {rep['files'].get('liberty') and rep['library'] + '.lib' or 'no Liberty (no cell passed)'}: "
              f"{', '.join(written) or 'none'}; every other cell below missed a gate and is left out (see the end).", "",
-             "| cell | role | arc | table | held-out worst (ns) | median vs kit |", "|---|---|---|---|---|---|"]
+             "Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the "
+             "characterisation's deck and by the independent deck of the checks; the worst of each table in "
+             "point limits (max(5 %, 2 ps)). The kit median: median signed error of our table against the kit's, "
+             "at our index points and at the kit's own index points (our table interpolated there).", "",
+             "| cell | role | arc | table | unseen worst, characterisation deck | unseen worst, independent deck "
+             "| median vs kit (our points) | median vs kit (kit's points) |", "|---|---|---|---|---|---|---|---|"]
     signoff = ["", "Sign-off: " + "; ".join(f"{k}: {v}" for k, v in rep.get("signoff", {}).items()) + "."]
+
+    def worst(h):
+        return f"{1e3 * h['worst_ns']:.2f} ps ({h['worst_of_limit']:.2f}){'' if h['within'] else ' OUT'}" if h else "-"
     for cell, r in rep["cells"].items():
         role = "isolation" if r["is_isolation_cell"] else ("always_on" if r["always_on"] else "")
         for key, h in r["held_out_worst_ns"].items():
             arc, table = key.rsplit(" ", 1)
-            kit = r["kit_median_signed"].get(f"{arc} {table}")
-            lines.append(f"| {cell.split('__')[-1]} | {role} | {arc} | {table} | {h['worst_ns']:.4f}"
-                         f"{'' if h['within'] else ' (OUT)'} | {_pct(kit) if kit is not None else '-'} |")
+            kit = r["kit_median_signed"].get(key)
+            kit2 = r.get("kit_median_signed_at_kit_points", {}).get(key)
+            lines.append(f"| {short(cell)} | {role} | {arc} | {table} | {worst(h)} | "
+                         f"{worst(r.get('unseen_worst_ns', {}).get(key))} | "
+                         f"{_pct(kit) if kit is not None else '-'} | "
+                         f"{_pct(kit2) + ' (' + str(r['kit_points_compared'][key]) + ' points)' if kit2 is not None else '-'} |")
+    lines += ["", "## Index placement and its cost", "",
+              "Per arc, the 7 x 7 index placed on a smooth surface through a 13 x 13 pre-scan so that bilinear "
+              "interpolation misses it by the least over the whole table (characterise.place_index_2d); the "
+              "predicted worst is against that surface, in point limits, beside the geometric index's. "
+              "Transients (one input rise and one fall each): now, and by the rule this one replaced (commit "
+              "d1a6fe4: 25 points along each axis at three points of the other, placed one axis at a time, "
+              "2 held-out points in each deck); max_capacitance's probes, shared by an output's arcs, are "
+              "in neither.", "",
+              "| cell | arc | slews (ns) | loads (pF) | predicted worst | geometric index's | transients now "
+              "(pre-scan + grid + unseen x 2 decks) | before |", "|---|---|---|---|---|---|---|---|"]
+    for cell, r in rep["cells"].items():
+        for arc, p in r.get("index_placement", {}).items():
+            t, b = p["transients"], p["transients_before"]
+            now = t["prescan"] + t["grid"] + t["unseen_characterisation_deck"] + t["unseen_independent_deck"]
+            before = sum(b.values())
+            lines.append(f"| {short(cell)} | {arc} | {', '.join(f'{v:g}' for v in p['slews'])} | "
+                         f"{', '.join(f'{v:g}' for v in p['loads'])} | {p['predicted_worst_of_limit']:.2f} | "
+                         f"{p['geometric_worst_of_limit']:.2f} | {now} ({t['prescan']} + {t['grid']} + "
+                         f"{t['unseen_characterisation_deck']} + {t['unseen_independent_deck']}) | {before} "
+                         f"({b['prescan']} + {b['grid']} + {b['unseen_characterisation_deck']} + "
+                         f"{b['unseen_independent_deck']}) |")
+    lines += ["", "## Unseen points, each (independent deck)", "",
+              "Table minus simulation at each point, ps (in point limits).", "",
+              "| cell | arc | slew (ns) | load (pF) | " + " | ".join(TABLE_NAMES) + " |",
+              "|---|---|---|---|" + "---|" * len(TABLE_NAMES)]
+    for cell, r in rep["cells"].items():
+        for u in r.get("unseen_points", []):
+            lines.append(f"| {short(cell)} | {u['arc']} | {u['slew_ns']:g} | {u['load_pf']:g} | " + " | ".join(
+                f"{1e3 * u[t + '_ns']:+.2f} ({u[t + '_of_limit']:.2f}){' OUT' if u[t + '_of_limit'] > 1 else ''}"
+                for t in TABLE_NAMES) + " |")
     lines += ["", "Independent checks (ilbend.signoff.cell_checks: another deck and method for each entry type):", "",
-              "| cell | delays and transitions at held-out points | timing sense | pin capacitance (AC; by edge) | max_capacitance (direct run: transition off max_transition) |",
+              "| cell | delays and transitions at unseen points | timing sense | pin capacitance (AC; by edge) | max_capacitance (direct run: transition off max_transition) |",
               "|---|---|---|---|---|"]
     for cell, r in rep["cells"].items():
         ic = r.get("independent_checks", {})
-        lines.append(f"| {cell.split('__')[-1]} | {ic.get('arcs', '-')} | {ic.get('timing_sense', '-')} | "
+        lines.append(f"| {short(cell)} | {ic.get('arcs', '-')} | {ic.get('timing_sense', '-')} | "
                      f"{ic.get('pin_caps', '-')} | {ic.get('max_capacitance', '-')} |")
     lines += ["", "| cell | pin | capacitance rise / fall (pF) | max_capacitance (pF) | role |", "|---|---|---|---|---|"]
     for cell, r in rep["cells"].items():
@@ -286,7 +374,7 @@ def report_markdown(rep: dict) -> str:
                     if "rise_capacitance_pf" in p else "")
             role = ("enable" if p.get("isolation_cell_enable_pin") else
                     "data" if p.get("isolation_cell_data_pin") else "")
-            lines.append(f"| {cell.split('__')[-1]} | {pin} | {caps} | {p.get('max_capacitance_pf', '')} | {role} |")
+            lines.append(f"| {short(cell)} | {pin} | {caps} | {p.get('max_capacitance_pf', '')} | {role} |")
     lines += signoff + [""] + report_section(rep["left_out"])
     return "\n".join(lines)
 
@@ -343,7 +431,7 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
         with JobPool(ngspice_cache(cache), tmp / "run", workers=workers) as pool:
             duts = cell_duts(kit, cells, netlist, tmp / "extract")
             result = characterise_cells(pool, models, corner, spec, duts, netlist, progress=say)
-            say("independent checks: held-out points by another deck, timing senses, pin capacitance by AC "
+            say("independent checks: unseen points by another deck, timing senses, pin capacitance by AC "
                 "and by edge, max_capacitance by a direct run")
             checks = independent_checks(pool, models, corner, spec, result)
             started = pool.started

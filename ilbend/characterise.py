@@ -1,9 +1,13 @@
 """Stage 5, measurement and fitting: transistor-level ngspice of cells and macros -> NLDM tables.
 
-For each arc: the output's max_capacitance (the load at which the output transition reaches the
-spec's max_transition at the slowest input slew), then a 7 x 7 grid of input slew x load,
-then held-out points the tables never saw. Input pin capacitances from the charge an ideal ramp
-source delivers. Times in ns, capacitances in pF (the Liberty units of the spec).
+Per output, its max_capacitance (the load at which the output transition reaches the spec's
+max_transition at the slowest input slew). Per arc: a pre-scan of 13 x 13 slews x loads (for the
+spec's 7 x 7), a smooth surface through it, the 7 x 7 index points placed on that surface so that
+bilinear interpolation misses it by the least over the whole table, judged in two dimensions
+(place_index_2d), the table simulated at the placed points, and the arc's unseen points (points no
+fit or index choice saw, unseen_points) simulated for the interpolation gate. Input pin
+capacitances from the charge an ideal ramp source delivers. Times in ns, capacitances in pF (the
+Liberty units of the spec).
 """
 from __future__ import annotations
 
@@ -12,6 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from . import gates
 from .cells import CellHeader, read_header, timing_arcs
 from .decks import ArcSpec, Dut, Models, arc_points_job, pin_cap_job
 from .describe import Macro
@@ -40,61 +45,164 @@ def geometric(lo: float, hi: float, n: int) -> list[float]:
     return [float(f"{v:.5g}") for v in np.geomspace(lo, hi, n)]
 
 
-def slew_index(spec: dict) -> list[float]:
-    lim = spec["limits"]
-    return geometric(lim["min_input_slew"], lim["max_transition"], lim["table_points"][0])
+PRESCAN_PER_INTERVAL = 2   # pre-scan points per table interval of each axis: 2 (n - 1) + 1 (13 for a 7-point axis)
+PLACEMENT_PER_PRESCAN = 4  # placement candidates per pre-scan interval of each axis (49 for a 13-point pre-scan)
+PLACEMENT_ROUNDS = 20      # alternating passes of the 2-D placement (a count: it stops sooner when nothing moves)
 
 
-def load_index(spec: dict, max_cap_pf: float) -> list[float]:
-    lim = spec["limits"]
-    return geometric(lim["min_load"], max_cap_pf, lim["table_points"][1])
+def prescan_axis(lo: float, hi: float, n_points: int) -> list[float]:
+    """The pre-scan points of one axis whose table has n_points from lo to hi: geometric,
+    PRESCAN_PER_INTERVAL (n_points - 1) + 1 of them, both ends included (ns or pF)."""
+    return geometric(lo, hi, PRESCAN_PER_INTERVAL * (n_points - 1) + 1)
 
 
-PRESCAN_POINTS = 25         # fine points of the pre-scan that places the index points (each axis)
-PRESCAN_AT = (0, 3, 6)      # the pre-scan of one axis runs at these points of the other's geometric index
+def point_limits(values: np.ndarray, rel: float, abs_ns: float) -> np.ndarray:
+    """The point limit max(rel |v|, abs_ns) of each value (ns)."""
+    return np.maximum(rel * np.abs(values), abs_ns)
 
 
-def fit_index_points(curves: list[list[float]], fine: list[float], n_points: int, rel: float,
-                   abs_ns: float) -> list[float]:
-    """Choose n_points of the fine index points (both ends kept) so that linear interpolation between them
-    misses every pre-scanned curve by the least, in units of the point tolerance max(rel*|v|, abs_ns).
-
-    A min-max path over the fine points (dynamic programming); returns the chosen slews (ns)."""
-    y = np.asarray(curves, float)                      # curves x fine points
-    x = np.asarray(fine, float)
-    m = len(x)
-    cost = np.full((m, m), np.inf)
-    for i in range(m):
-        for j in range(i + 1, m):
-            if j == i + 1:
-                cost[i, j] = 0.0
-                continue
-            xs = x[i + 1:j]
-            f = (xs - x[i]) / (x[j] - x[i])
-            interp = y[:, [i]] * (1 - f) + y[:, [j]] * f
-            true = y[:, i + 1:j]
-            cost[i, j] = float(np.max(np.abs(interp - true) / np.maximum(rel * np.abs(true), abs_ns)))
-    segs = n_points - 1
-    best = np.full((segs + 1, m), np.inf)
-    back = np.zeros((segs + 1, m), int)
+def min_max_path(cost: np.ndarray, n_points: int) -> tuple[list[int], float]:
+    """The n_points indices 0 = i_0 < i_1 < ... = m - 1 of the m points of an axis whose largest
+    segment cost cost[i_k, i_k+1] is least (dynamic programming; ties go to the earliest index).
+    Returns (indices, that largest cost)."""
+    m = cost.shape[0]
+    best = np.full((n_points, m), np.inf)
+    back = np.zeros((n_points, m), int)
     best[0, 0] = 0.0
-    for k in range(1, segs + 1):
+    for k in range(1, n_points):
         for j in range(1, m):
             cand = np.maximum(best[k - 1, :j], cost[:j, j])
             i = int(np.argmin(cand))
             best[k, j], back[k, j] = cand[i], i
     path, j = [m - 1], m - 1
-    for k in range(segs, 0, -1):
-        j = back[k, j]
+    for k in range(n_points - 1, 0, -1):
+        j = int(back[k, j])
         path.append(j)
-    return [float(x[i]) for i in reversed(path)]
+    return list(reversed(path)), float(best[n_points - 1, m - 1])
 
 
-def held_out_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
-    """Two (slew, load) points between grid lines, never on the grid: geometric mid-cells."""
-    def mid(v, i):
-        return float(f"{math.sqrt(v[i] * v[i + 1]):.5g}")
-    return [(mid(slews, 2), mid(loads, 3)), (mid(slews, 4), mid(loads, 1))]
+def segment_costs(ends: np.ndarray, true: np.ndarray, x: np.ndarray, rel: float, abs_ns: float) -> np.ndarray:
+    """cost[a, b]: the largest |error| / point limit, over the points a..b of an axis (x), of the
+    straight line between ends[:, a] and ends[:, b] against true[:, a..b]; rows are curves along the
+    axis. `ends` is `true` already interpolated along the other axis, so that the cost is the 2-D
+    bilinear error (the rows a and b themselves carry the other axis' error alone)."""
+    m = len(x)
+    cost = np.full((m, m), np.inf)
+    lim = point_limits(true, rel, abs_ns)
+    for a in range(m):
+        for b in range(a + 1, m):
+            f = (x[a:b + 1] - x[a]) / (x[b] - x[a])
+            line = ends[:, [a]] * (1 - f) + ends[:, [b]] * f
+            cost[a, b] = float(np.max(np.abs(line - true[:, a:b + 1]) / lim[:, a:b + 1]))
+    return cost
+
+
+def interpolate_axis(values: np.ndarray, x: np.ndarray, nodes: list[int], axis: int) -> np.ndarray:
+    """`values` along `axis` replaced by the straight lines between its `nodes` (indices into x)."""
+    v = np.ascontiguousarray(np.moveaxis(values, axis, -1))
+    flat = v.reshape(-1, v.shape[-1])
+    out = np.array([np.interp(x, x[nodes], row[nodes]) for row in flat]).reshape(v.shape)
+    return np.moveaxis(out, -1, axis)
+
+
+def place_index_2d(values: np.ndarray, slews: list[float], loads: list[float], n_s: int, n_c: int,
+                   rel: float, abs_ns: float) -> dict:
+    """The n_s slews and n_c loads (both ends kept) of a pre-scanned arc whose bilinear table misses
+    every pre-scanned value of every table by the least, judged in two dimensions, in units of the
+    point limit max(rel |v|, abs_ns).
+
+    `values`: (tables, slews, loads) in ns. Alternating exact placements: with the loads fixed, the
+    slews minimise the largest 2-D error (min_max_path over segment_costs of the load-interpolated
+    surface), then the loads with those slews fixed, until nothing moves (at most PLACEMENT_ROUNDS
+    passes); each pass can only lower the largest error. Starts from the geometric placement.
+    Returns {"slews", "loads" (indices into the pre-scan axes), "worst_of_limit" (on the pre-scan),
+    "geometric_worst_of_limit", "rounds"}."""
+    y = np.asarray(values, float)
+    xs, xc = np.asarray(slews, float), np.asarray(loads, float)
+    ms, mc = len(xs), len(xc)
+    s_idx = [int(i) for i in np.round(np.linspace(0, ms - 1, n_s))]
+    c_idx = [int(i) for i in np.round(np.linspace(0, mc - 1, n_c))]
+
+    def worst(si, ci):
+        table = interpolate_axis(interpolate_axis(y, xs, si, 1), xc, ci, 2)
+        return float(np.max(np.abs(table - y) / point_limits(y, rel, abs_ns)))
+    start = worst(s_idx, c_idx)
+    rounds = 0
+    for rounds in range(1, PLACEMENT_ROUNDS + 1):
+        along_c = interpolate_axis(y, xc, c_idx, 2)
+        new_s, _ = min_max_path(segment_costs(np.moveaxis(along_c, 1, -1).reshape(-1, ms),
+                                              np.moveaxis(y, 1, -1).reshape(-1, ms), xs, rel, abs_ns), n_s)
+        along_s = interpolate_axis(y, xs, new_s, 1)
+        new_c, _ = min_max_path(segment_costs(along_s.reshape(-1, mc), y.reshape(-1, mc), xc, rel, abs_ns), n_c)
+        if (new_s, new_c) == (s_idx, c_idx):
+            break
+        s_idx, c_idx = new_s, new_c
+    return {"slews": s_idx, "loads": c_idx, "worst_of_limit": worst(s_idx, c_idx),
+            "geometric_worst_of_limit": start, "rounds": rounds}
+
+
+UNSEEN_FRACTIONS = (0.5, 0.4, 0.6, 0.3, 0.7)   # where in an index interval an unseen point may sit (linear)
+CORNER_FRACTIONS = (0.15, 0.2, 0.1, 0.25)      # a corner-watch point: this far from its table corner (linear)
+UNSEEN_CLEARANCE = 1 / 8   # its least distance from a pre-scan or index point, in pre-scan intervals (log)
+
+
+def _unseen_on_axis(index: list[float], interval: int, fractions=UNSEEN_FRACTIONS) -> float:
+    """A point inside index[interval]..index[interval + 1], off the pre-scan (prescan_axis over the
+    index's ends) and off the index: the first of `fractions` of the way across the interval (on a
+    linear scale, as the table interpolates, so that at 0.5 each of its four corners weighs about a
+    quarter) that lies UNSEEN_CLEARANCE of a pre-scan interval or more from every pre-scan and index
+    point."""
+    lo, hi = index[interval], index[interval + 1]
+    fine = prescan_axis(index[0], index[-1], len(index))
+    step = math.log(fine[1] / fine[0])
+    seen = [math.log(v) for v in (*fine, *index)]
+    for f in fractions:
+        v = float(f"{lo + f * (hi - lo):.5g}")
+        if min(abs(math.log(v) - x) for x in seen) >= UNSEEN_CLEARANCE * step:
+            return v
+    raise ValueError(f"no unseen point in {lo}..{hi}: every place is within {UNSEEN_CLEARANCE} of a pre-scan "
+                     f"interval of a pre-scan or index point")
+
+
+def _axis_cover(n_intervals: int, odd: bool) -> list[int]:
+    """Intervals of an axis whose ends cover every index point: the first, the last, and every second
+    interval in between (the odd ones, or the even ones)."""
+    inner = range(1, n_intervals - 1, 2) if odd else range(2, n_intervals - 1, 2)
+    return sorted({0, *inner, n_intervals - 1})
+
+
+def unseen_cells(n_s: int, n_c: int) -> list[tuple[int, int]]:
+    """The (slew interval, load interval) cells of an n_s x n_c table that hold its unseen points,
+    by a fixed rule: columns at the slew intervals of the even cover, each with the load intervals
+    of the even or the odd cover in turn (so every index point is a corner of a chosen cell, and
+    every load interval is used), then one cell for each slew interval not yet used (at the load
+    interval counted from the far end). Every corner cell, so the last interval of both axes, is in."""
+    ms, mc = n_s - 1, n_c - 1
+    cells = []
+    for k, a in enumerate(_axis_cover(ms, odd=False)):
+        cells += [(a, b) for b in _axis_cover(mc, odd=bool(k % 2))]
+    used = {a for a, _ in cells}
+    cells += [(a, mc - 1 - a % mc) for a in range(ms) if a not in used]
+    return sorted(set(cells))
+
+
+def corner_watch_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """One (slew ns, load pF) point near each of the table's four corners, inside its corner cell at
+    the first of CORNER_FRACTIONS from the corner in both axes (off the index and the pre-scan, as
+    _unseen_on_axis): there the corner value weighs about 0.7, so a corner value off by a factor of 2
+    or 1/2 moves the interpolated value by about a third of itself."""
+    far = tuple(1 - f for f in CORNER_FRACTIONS)
+    ms, mc = len(slews) - 2, len(loads) - 2
+    return [(_unseen_on_axis(slews, a, fs), _unseen_on_axis(loads, b, fc))
+            for a, fs in ((0, CORNER_FRACTIONS), (ms, far)) for b, fc in ((0, CORNER_FRACTIONS), (mc, far))]
+
+
+def unseen_points(slews: list[float], loads: list[float]) -> list[tuple[float, float]]:
+    """The (slew ns, load pF) points of an arc that no fit or index choice saw: one in each cell of
+    unseen_cells, off the index and off the pre-scan in both axes (_unseen_on_axis), then the four
+    corner_watch_points."""
+    return ([(_unseen_on_axis(slews, a), _unseen_on_axis(loads, b)) for a, b in unseen_cells(len(slews), len(loads))]
+            + corner_watch_points(slews, loads))
 
 
 @dataclass
@@ -186,34 +294,30 @@ def find_max_capacitance(pool: JobPool, models: Models, corner: Corner, dut: Dut
     return float(f"{np.interp(max_tr, tr2, fine):.5g}")
 
 
-def prescan_index(pool: JobPool, models: Models, corner: Corner, dut: Dut, arcs: list[ArcSpec], spec: dict,
-                  max_cap_pf: float, settle=None) -> tuple[list[float], list[float]]:
-    """The slew (ns) and load (pF) indexes: the spec's first and last points and counts, interior
-    points placed by fit_index_points on a pre-scan of PRESCAN_POINTS slews at three loads and
-    PRESCAN_POINTS loads at three slews, over every arc and table."""
-    lim = spec["limits"]
-    n_s, n_c = lim["table_points"]
-    fine_s = geometric(lim["min_input_slew"], lim["max_transition"], PRESCAN_POINTS)
-    fine_c = geometric(lim["min_load"], max_cap_pf, PRESCAN_POINTS)
-    at_c = [geometric(lim["min_load"], max_cap_pf, n_c)[k] for k in PRESCAN_AT]
-    at_s = [geometric(lim["min_input_slew"], lim["max_transition"], n_s)[k] for k in PRESCAN_AT]
-    pts_s = [(s, c) for c in at_c for s in fine_s]
-    pts_c = [(s, c) for s in at_s for c in fine_c]
-    pending = [(submit_points(pool, models, corner, dut, a, pts_s, chunk=PRESCAN_POINTS, tag=":prescan-slew",
-                              settle=settle),
-                submit_points(pool, models, corner, dut, a, pts_c, chunk=PRESCAN_POINTS, tag=":prescan-load",
-                              settle=settle))
-               for a in arcs]
-    curves_s, curves_c = [], []
-    n = PRESCAN_POINTS
-    for cs, cc in pending:
-        rs, rc = cs(), cc()
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            curves_s += [getattr(rs, name)[k * n:(k + 1) * n] for k in range(len(PRESCAN_AT))]
-            curves_c += [getattr(rc, name)[k * n:(k + 1) * n] for k in range(len(PRESCAN_AT))]
-    tol = spec["tolerances"]["transistor_point_worst"]
-    rel, abs_ns = float(tol["relative"]), float(tol["absolute_ns"])
-    return fit_index_points(curves_s, fine_s, n_s, rel, abs_ns), fit_index_points(curves_c, fine_c, n_c, rel, abs_ns)
+def surface(slews: list[float], loads: list[float], values: np.ndarray):
+    """A smooth stand-in for one table between its pre-scan points: the interpolating bicubic spline
+    (scipy's RectBivariateSpline, s = 0) of `values` (slews x loads, ns) on log slew and log load;
+    returns f(slews, loads) -> values on that grid (ns). Used to place the index, never written."""
+    from scipy.interpolate import RectBivariateSpline
+    spline = RectBivariateSpline(np.log(slews), np.log(loads), np.asarray(values, float), kx=3, ky=3, s=0)
+    return lambda s, c: spline(np.log(s), np.log(c))
+
+
+def place_arc_index(scan: "ArcResult", fine_s: list[float], fine_c: list[float], n_s: int, n_c: int,
+                    rel: float, abs_ns: float) -> dict:
+    """The arc's index from its pre-scan: each of its four tables' surface at PLACEMENT_PER_PRESCAN
+    candidates per pre-scan interval, the n_s x n_c points placed by place_index_2d over all four at
+    once. Returns {"slews", "loads" (ns, pF), "predicted_worst_of_limit" (largest error of the placed
+    table against the surfaces at every candidate, in point limits), "geometric_worst_of_limit", "rounds"}."""
+    m_s, m_c = len(fine_s), len(fine_c)
+    cand_s = geometric(fine_s[0], fine_s[-1], PLACEMENT_PER_PRESCAN * (m_s - 1) + 1)
+    cand_c = geometric(fine_c[0], fine_c[-1], PLACEMENT_PER_PRESCAN * (m_c - 1) + 1)
+    values = np.array([surface(fine_s, fine_c, np.reshape(getattr(scan, t), (m_s, m_c)))(cand_s, cand_c)
+                       for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")])
+    p = place_index_2d(values, cand_s, cand_c, n_s, n_c, rel, abs_ns)
+    return {"slews": [cand_s[i] for i in p["slews"]], "loads": [cand_c[i] for i in p["loads"]],
+            "predicted_worst_of_limit": round(p["worst_of_limit"], 4),
+            "geometric_worst_of_limit": round(p["geometric_worst_of_limit"], 4), "rounds": p["rounds"]}
 
 
 def input_pin(header: CellHeader, name: str, rise_pf: float, fall_pf: float, spec: dict) -> Pin:
@@ -245,29 +349,44 @@ def cell_model(header: CellHeader, pins: list[Pin], arcs: list[TimingArc], prove
 
 def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut, header: CellHeader,
                  name: str | None = None, pg_pins=None, held_out: bool = True,
-                 fit_index: bool = True, kit_cell: bool = False) -> tuple[CellModel, dict]:
+                 kit_cell: bool = False) -> tuple[CellModel, dict]:
     """Characterise every arc of a DUT whose pins and arcs `header` gives; returns the cell model
-    (tables in ns and pF) and a dict of held-out measurements for the interpolation gate. A
-    `kit_cell` settles its edges by cell_settle once its max_capacitance is known."""
+    (tables in ns and pF) and a dict of held-out measurements at the arcs' unseen_points for the
+    interpolation gate. Per output: max_capacitance; per arc: a pre-scan of prescan_axis slews x loads,
+    the index placed on it (place_arc_index), the table simulated at the placed points. A `kit_cell`
+    settles its edges by cell_settle once its max_capacitance is known. The model's provenance
+    "index_placement" records, per arc, the placement and the transients it took."""
     cell_name = name or header.name
     arcs = [ArcSpec(a.related_pin, a.pin, a.timing_sense, a.static, a.when) for a in timing_arcs(header)]
-    slews = slew_index(spec)
+    lim = spec["limits"]
+    n_s, n_c = lim["table_points"]
+    rel, abs_ns = gates.point_tolerance(spec)
     pins: list[Pin] = []
     timing: list[TimingArc] = []
     held: dict = {}
+    placement: dict = {}
     for out in header.outputs:
         out_arcs = [a for a in arcs if a.pin == out]
         max_cap = find_max_capacitance(pool, models, corner, dut, out_arcs, spec)
-        loads = load_index(spec, max_cap)
         settle = cell_settle(spec, max_cap) if kit_cell else None
-        if fit_index:
-            slews, loads = prescan_index(pool, models, corner, dut, out_arcs, spec, max_cap, settle)
-        grid = [(s, c) for s in slews for c in loads]
-        extra = held_out_points(slews, loads) if held_out else []
-        pending = [(submit_points(pool, models, corner, dut, a, grid, tag=":grid", settle=settle),
-                    submit_points(pool, models, corner, dut, a, extra, tag=":held", settle=settle) if extra else None)
-                   for a in out_arcs]
-        for a, (g_collect, h_collect) in zip(out_arcs, pending):
+        fine_s = prescan_axis(lim["min_input_slew"], lim["max_transition"], n_s)
+        fine_c = prescan_axis(lim["min_load"], max_cap, n_c)
+        scan = [(s, c) for s in fine_s for c in fine_c]
+        scans = [submit_points(pool, models, corner, dut, a, scan, chunk=len(fine_c), tag=":prescan", settle=settle)
+                 for a in out_arcs]
+        pending = []
+        for a, collect in zip(out_arcs, scans):
+            placed = place_arc_index(collect(), fine_s, fine_c, n_s, n_c, rel, abs_ns)
+            slews, loads = placed["slews"], placed["loads"]
+            grid = [(s, c) for s in slews for c in loads]
+            extra = unseen_points(slews, loads) if held_out else []
+            placement[a.key] = {**placed, "transients": {"prescan": len(scan), "grid": len(grid),
+                                                         "unseen_characterisation_deck": len(extra)}}
+            pending.append((a, slews, loads,
+                            submit_points(pool, models, corner, dut, a, grid, tag=":grid", settle=settle),
+                            submit_points(pool, models, corner, dut, a, extra, tag=":held", settle=settle)
+                            if extra else None))
+        for a, slews, loads, g_collect, h_collect in pending:
             g, h = g_collect(), (h_collect() if h_collect else None)
             n1, n2 = len(slews), len(loads)
 
@@ -295,7 +414,8 @@ def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
         in_pins.append(input_pin(header, inp, cr, cf, spec))
     model = cell_model(header, in_pins + pins, timing,
                        {"model_library": models.note, "corner": corner.name, "temperature_c": corner.temperature_c,
-                        "vdd_v": corner.vdd_v, "dut": dut.name}, name=cell_name, pg_pins=pg_pins)
+                        "vdd_v": corner.vdd_v, "dut": dut.name, "index_placement": placement},
+                       name=cell_name, pg_pins=pg_pins)
     return model, held
 
 

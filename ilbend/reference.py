@@ -1,8 +1,9 @@
 """Comparison with the kit's shipped Liberty: a reference to compare against, never a source.
 
 Reads one cell's timing tables from a shipped Liberty file (the cell's block is cut out by brace
-matching and parsed with the liberty-parser package), interpolates them at our grid points and
-returns the relative errors of our tables against them.
+matching and parsed with the liberty-parser package) and returns the relative errors of our tables
+against them two ways: at our index points (the kit's table interpolated there) and at the kit's own
+index points (our table interpolated there, as STA reads it).
 """
 from __future__ import annotations
 
@@ -82,4 +83,28 @@ def errors_against_kit(model: CellModel, liberty_path: str | Path, kit_cell: str
                     k = lookup(i1, i2, vals, s, c)
                     errs.append(getattr(arc, name)[a][b] / k - 1)
             out[f"{arc.related_pin}->{arc.pin} {name}"] = errs
+    return out
+
+
+def errors_at_kit_points(model: CellModel, liberty_path: str | Path, kit_cell: str | None = None) -> dict:
+    """Relative errors (ours / kit - 1) at the kit table's own index points that lie inside our
+    arc's index range, our table interpolated bilinearly there (tables.arc_value): {"A->X cell_rise":
+    [..], ...}. A kit point beyond our range (a load above our max_capacitance) is not compared."""
+    from .tables import arc_value
+    kit = kit_tables(liberty_path, kit_cell or model.name)
+    out = {}
+    for arc in model.arcs:
+        ref = kit.get((arc.related_pin, arc.pin))
+        if ref is None:
+            continue
+        s_lo, s_hi = arc.index_1_ns[0], arc.index_1_ns[-1]
+        c_lo, c_hi = arc.index_2_pf[0], arc.index_2_pf[-1]
+        for name in TABLE_NAMES:
+            if name not in ref:
+                continue
+            i1, i2, vals = ref[name]
+            out[f"{arc.related_pin}->{arc.pin} {name}"] = [
+                arc_value(arc, name, s, c) / vals[a][b] - 1
+                for a, s in enumerate(i1) for b, c in enumerate(i2)
+                if s_lo <= s <= s_hi and c_lo <= c <= c_hi]
     return out

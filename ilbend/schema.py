@@ -50,7 +50,7 @@ MAX_INPUTS = 8                  # truth tables of 2**inputs rows
 MAX_CONNECT = 16
 MAX_NAME_CHARS = 64
 MAX_SPEC_CELLS = 50
-TABLE_POINTS = (7, 15)          # characterise.PRESCAN_AT reaches index 6; ngspice runs grow as n x n
+TABLE_POINTS = (7, 15)          # the spec's 7 at least; an arc's pre-scan runs (2 n - 1)^2 transients (841 at 15)
 MAX_FILES_PER_RC = 10
 
 _IDENT = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")

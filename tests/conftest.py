@@ -35,6 +35,14 @@ def not_yet_met_rows() -> set[str]:
     return set(rows)
 
 
+def not_yet_met_row(row_id: str) -> list[str]:
+    """The cells of one NOT_YET_MET.md row (id, item, measured, limit, why); a missing row fails."""
+    for line in (REPO / "NOT_YET_MET.md").read_text().splitlines():
+        if line.startswith(f"| `{row_id}` |"):
+            return [c.strip() for c in line.strip().strip("|").split(" | ")]
+    raise AssertionError(f"NOT_YET_MET.md has no row {row_id}")
+
+
 def assert_left_out_listed(report: dict, written_items: set[str], prefixes: tuple[str, ...]) -> None:
     """What a run wrote and left out against NOT_YET_MET.md: every miss the run reports names a row of
     the list, and its item is not among `written_items`; every row of the list whose id starts with one

@@ -7,14 +7,14 @@ from __future__ import annotations
 import json
 
 import pytest
-from conftest import TEST_CELLS, assert_left_out_listed, not_yet_met_rows
+from conftest import TEST_CELLS, assert_left_out_listed, not_yet_met_row, not_yet_met_rows
 
 from ilbend import gates
 from ilbend.cells import read_header, timing_arcs
 from ilbend.errors import GateError
 from ilbend.kit import open_kit
 from ilbend.liberty.reader import read_liberty
-from ilbend.reference import errors_against_kit
+from ilbend.reference import errors_against_kit, errors_at_kit_points
 from ilbend.signoff import spec_check
 from ilbend.spec import load_spec
 from ilbend.tables import TABLE_NAMES, Library, arc_value
@@ -150,13 +150,98 @@ def test_held_out_points(cells_run, lib, held, cell, table):
     model, rows = lib.cell(cell), not_yet_met_rows()
     for arc in model.arcs:
         h = held[cell][arc.key]
-        assert len(h["points"]) >= 2
+        assert len(h["points"]) >= 6
+        s_iv = {_interval(arc.index_1_ns, s) for s, _ in h["points"]}
+        c_iv = {_interval(arc.index_2_pf, c) for _, c in h["points"]}
+        assert s_iv == set(range(len(arc.index_1_ns) - 1)) and c_iv == set(range(len(arc.index_2_pf) - 1))
         for (s, c), ref in zip(h["points"], h[table]):
             try:
                 gates.check_point(f"{cell} {arc.key} {table} at ({s}, {c})", arc_value(arc, table, s, c), ref, SPEC)
             except GateError:
                 assert not cells_run[0]["cells"][cell]["written"], f"{cell} misses and was written"
                 assert f"held-out:extracted:{cell}:{arc.key}:{table}" in rows
+
+
+def _interval(index: list[float], v: float) -> int:
+    """The index interval strictly holding v (a point on an index point or outside holds none: fails)."""
+    inside = [i for i in range(len(index) - 1) if index[i] < v < index[i + 1]]
+    assert len(inside) == 1, f"{v} is on or outside the index {index}"
+    return inside[0]
+
+
+# Item 4 of issue 17: one grid value of a table planted x2 or x1/2 must fail a gate by value. The fixed
+# positions (slew row, load column) of a 7 x 7 table: the four corners, an edge (the fastest slew at the
+# middle load) and the middle.
+PLANT_POSITIONS = {"(0,0)": (0, 0), "(0,6)": (0, -1), "(6,0)": (-1, 0), "(6,6)": (-1, -1), "(0,3)": (0, 3),
+                   "(3,3)": (3, 3)}
+PLANT_FACTORS = {"x2": 2.0, "x1/2": 0.5}
+
+
+def _planted(arc, table: str, at: tuple[int, int], factor: float):
+    """DELIBERATE TEST BUG, applied to a copy of one arc: the value of `table` at grid position `at`
+    multiplied by `factor`; every other value as characterised."""
+    from dataclasses import replace
+    rows = [list(r) for r in getattr(arc, table)]
+    rows[at[0]][at[1]] *= factor
+    return replace(arc, **{table: rows})
+
+
+def uncaught_plants(model, held_cell: dict) -> dict:
+    """{(arc, table): [(position, factor name, planted value ns)]} of the plants that no unseen point of
+    the characterisation's held-out deck catches: a plant is caught when the planted table misses the
+    point limit at a point where the characterised table meets it (held_out_report's gate)."""
+    from dataclasses import replace
+    from ilbend.signoff.cell_checks import arc_entries
+
+    def outside(m):
+        return {(e["arc"], e["table"], tuple(e["point"])) for e in arc_entries(m, held_cell, SPEC) if not e["within"]}
+    good = outside(model)
+    out = {}
+    for k, arc in enumerate(model.arcs):
+        for table in TABLE_NAMES:
+            for pos, at in PLANT_POSITIONS.items():
+                for fname, f in PLANT_FACTORS.items():
+                    arcs = list(model.arcs)
+                    arcs[k] = _planted(arc, table, at, f)
+                    if not outside(replace(model, arcs=arcs)) - good:
+                        out.setdefault((arc.key, table), []).append((pos, fname, getattr(arc, table)[at[0]][at[1]]))
+    return out
+
+
+def listed_plants(row_id: str) -> set[tuple[str, str]]:
+    """The (position, factor) pairs a watch: row of NOT_YET_MET.md names as not caught, from its
+    measured column: "(i,j) x2" or "(i,j) x1/2"."""
+    import re
+    return set(re.findall(r"(\(\d,\d\)) (x2|x1/2)\b", not_yet_met_row(row_id)[2]))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_grid_value_is_watched(lib, held, cell):
+    """A copy of the written models with one value of a table x2 or x1/2, at each corner, the edge and
+    the middle of every table of every arc: the held-out gate fails each plant by value at the arc's
+    unseen points; a plant it cannot catch is named on the table's NOT_YET_MET.md row
+    (watch:extracted:<cell>:<arc>:<table>) with the reason, and a row naming a plant that is caught
+    fails."""
+    model = lib.cell(cell)
+    missed = uncaught_plants(model, held[cell])
+    rows = {r for r in not_yet_met_rows() if r.startswith(f"watch:extracted:{cell}:")}
+    want = {f"watch:extracted:{cell}:{arc}:{table}" for arc, table in missed}
+    assert rows == want, f"uncaught plants {missed}; rows {sorted(rows)}"
+    for (arc, table), plants in missed.items():
+        assert listed_plants(f"watch:extracted:{cell}:{arc}:{table}") == {(p, f) for p, f, _ in plants}, plants
+
+
+def test_the_watch_without_its_points_catches_nothing(lib, held):
+    """The watch on garbled input: with the held-out points removed every plant goes uncaught (so the
+    test above fails: each table would need a row), and with an arc's measurements missing it raises."""
+    from ilbend.errors import IlbendError
+    model = lib.cell(CELLS[0])
+    empty = {k: {**v, "points": []} for k, v in held[CELLS[0]].items()}
+    missed = uncaught_plants(model, empty)
+    assert len(missed) == len(TABLE_NAMES) * len(model.arcs)
+    assert all(len(p) == len(PLANT_POSITIONS) * len(PLANT_FACTORS) for p in missed.values())
+    with pytest.raises(IlbendError):
+        uncaught_plants(model, {})
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -172,6 +257,26 @@ def test_kit_median_extracted(cells_run, lib, cell):
             gates.check_kit_median(f"{cell} {key}", e, "extracted", SPEC)
         except GateError:
             assert not cells_run[0]["cells"][cell]["written"] and f"kit-median:extracted:{cell}" in not_yet_met_rows()
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_kit_median_at_the_kits_points_extracted(cells_run, lib, cell):
+    """The same median at the kit's own index points (our table interpolated there, as STA reads it),
+    <= 10 % on every written cell; a table outside is the listed row of a cell left out."""
+    kit = open_kit("sky130A")
+    model = lib.cell(cell)
+    errs = errors_at_kit_points(model, kit.kit_liberty(SPEC["corners"]["tt"]["kit_liberty"]))
+    assert len(errs) == 4 * len(model.arcs)
+    for key, e in errs.items():
+        assert len(e) >= 25, key           # most of the kit's 7 x 7 points lie inside our index range
+        try:
+            gates.check_kit_median(f"{cell} {key} at the kit's points", e, "extracted", SPEC)
+        except GateError:
+            assert not cells_run[0]["cells"][cell]["written"] and f"kit-median:extracted:{cell}" in not_yet_met_rows()
+    at = cells_run[0]["cells"][cell]["kit_median_at_kit_points"]
+    for key, e in errs.items():
+        assert at[key] == pytest.approx(sorted(abs(x) for x in e)[len(e) // 2] if len(e) % 2 else
+                                        sum(sorted(abs(x) for x in e)[len(e) // 2 - 1:len(e) // 2 + 1]) / 2, rel=1e-9)
 
 
 @pytest.mark.parametrize("kind, errors, fails", [

@@ -17,7 +17,7 @@ from ilbend.schema import BUILT_CORNERS
 
 CHECKLIST = REPO / "tests" / "cases" / "checklist.yaml"
 PACKAGE = REPO / "ilbend"
-RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:")   # rows of per-item misses
+RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:", "watch:")   # rows of per-item misses
 
 
 def _items() -> list[dict]:
@@ -75,7 +75,6 @@ HELD_ELSEWHERE = {
     "fault:pin-caps-swapped": "tests/test_cell_checks.py::test_fault_pin_caps_swapped_where_they_differ",
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
     "pin-cap:macro-wiring": "the macro's input pins are its cells' own; no independent extraction runs in CI",
-    "kit-points:median": "the kit comparison (ilbend.reference) interpolates the kit's tables at our points only",
 }
 
 

@@ -5,12 +5,14 @@ deck (never arc_grid.sp / arc_point.sp / pin_cap.sp) and its own method, and ret
 a gate then judges the model's Liberty values against the measurement and raises GateError naming
 every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
 
-- Delays and transitions (`measure_arcs`, `arc_gate`): at the held-out points of the model's own
-  index (characterise.held_out_points), one DUT instance per point and input edge, each with its own
-  inline PWL input from its DC operating point, all in one transient (templates/arc_check.sp); the
-  output waveforms are printed and the threshold crossings computed here by linear interpolation
-  between the simulator's time points (the input's crossing is the PWL's own, exact). Gate: every
-  table at every point within max(5 %, 2 ps) (tolerances.transistor_point_worst).
+- Delays and transitions (`measure_arcs`, `arc_gate`): at the unseen points of the model's own
+  index (characterise.unseen_points: one in each of 18 cells that use every slew and load interval and
+  touch every index point, the last interval of both axes included, and one near each table corner),
+  one DUT instance per point and input edge, each with its own inline PWL input from its DC operating
+  point, one transient a point (templates/arc_check.sp); the output waveforms are printed and the
+  threshold crossings computed here by linear interpolation between the simulator's time points (the
+  input's crossing is the PWL's own, exact). Gate: every table at every point within max(5 %, 2 ps)
+  (tolerances.transistor_point_worst).
 - Timing sense (`sense_gate`): the output's settled level with the related input low and high (the
   other inputs at their sensitising values), from the same instances' DC operating points and final
   levels, against the Liberty's timing_sense: each level within SETTLED_FRACTION of VDD of the rail
@@ -31,10 +33,8 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   tolerances.max_capacitance_check (relative). Measured on the six cells: within 0.3 ps. An edge that does not reach its far slew threshold within the window
   (SETTLE_S + MAXCAP_WINDOW_TRANSITIONS max_transitions) fails by its level at the window's end.
 
-Delays and transitions measured on the six cells: every table within 0.95 of its limit at the
-held-out points but one (isobufsrc_8 SLEEP->X cell_fall, 1.58 limits: the characterisation's own
-held-out run gives the same value within 0.01 ps, so it is the table's interpolation); at grid
-points the two methods agree within 1.5 % (0.6 % but for isobufsrc_1 SLEEP->X rising).
+What these checks measured on the six cells is in docs/samples/cells/report.md (the run, its command
+and commit named there): the unseen points of each arc with the error of each table, both decks.
 
 Planted faults (each judged by the gates above, by value): `swap_rise_fall`, `tables_times`,
 `pin_caps_times`, `max_cap_times`, `flip_sense`, `swap_pin_caps`, `max_cap_min_for_max`,
@@ -50,7 +50,7 @@ import numpy as np
 
 from .. import gates
 from ..cells import CellHeader, sensitising_values
-from ..characterise import held_out_points
+from ..characterise import unseen_points
 from ..decks import (SETTLE_S, SETTLE_S_PER_PF, Dut, EdgeCase, Models, arc_check_job, pin_cap_ac_job,
                      pin_cap_step_job)
 from ..errors import GateError, IlbendError, RunError
@@ -137,46 +137,53 @@ def _slew_span(spec: dict) -> float:
 
 
 def _run_edges(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut, cases: list[EdgeCase],
-               note: str, complete: bool = True) -> dict:
-    """Run the cases in one arc_check deck; {case key: edge_figures(...)}."""
-    values = pool.run(arc_check_job(models, corner, dut, cases, _slew_span(spec), note)).values
-    t = np.atleast_1d(np.asarray(values["time"], float))
+               note: str, complete: bool = True, groups: list[list[EdgeCase]] | None = None) -> dict:
+    """Run the cases in arc_check decks, one a group (default: all in one), the decks at once;
+    {case key: edge_figures(...)}."""
+    groups = groups or [cases]
+    futures = [pool.submit(arc_check_job(models, corner, dut, g, _slew_span(spec), note + (f"#{i}" if i else "")))
+               for i, g in enumerate(groups)]
     th = thresholds(spec)
     out = {}
-    for c in cases:
-        v = np.atleast_1d(np.asarray(values[c.key], float))
-        if len(v) != len(t):
-            raise RunError(f"{dut.name}: case {c.key} has {len(v)} samples for {len(t)} time points")
-        ramp = c.slew_ns * 1e-9 / _slew_span(spec)
-        out[c.key] = edge_figures(t, v, corner.vdd_v, th, c.input_edge, ramp,
-                                  f"{dut.name} {c.related_pin}->{c.pin} input {c.input_edge} at "
-                                  f"({c.slew_ns} ns, {c.load_pf} pF)", complete)
+    for g, f in zip(groups, futures):
+        values = f.result().values
+        t = np.atleast_1d(np.asarray(values["time"], float))
+        for c in g:
+            v = np.atleast_1d(np.asarray(values[c.key], float))
+            if len(v) != len(t):
+                raise RunError(f"{dut.name}: case {c.key} has {len(v)} samples for {len(t)} time points")
+            ramp = c.slew_ns * 1e-9 / _slew_span(spec)
+            out[c.key] = edge_figures(t, v, corner.vdd_v, th, c.input_edge, ramp,
+                                      f"{dut.name} {c.related_pin}->{c.pin} input {c.input_edge} at "
+                                      f"({c.slew_ns} ns, {c.load_pf} pF)", complete)
     return out
 
 
 # ------------------------------------------------------------------------------ delays, transitions
 def measure_arcs(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut, header: CellHeader,
                  model: CellModel) -> dict:
-    """Independent delays and transitions (ns) of every arc at its held-out points, and the output's
+    """Independent delays and transitions (ns) of every arc at its unseen points, and the output's
     levels (V) with the related input low and high.
 
     {arc key: {"points": [(slew ns, load pf)], "cell_rise": [...], "cell_fall": [...],
     "rise_transition": [...], "fall_transition": [...], "level_in_low": [V, V per instance],
     "level_in_high": [...]}} -- the tables by the output edge the simulation shows, not by the
     Liberty's timing_sense."""
-    cases, where, out = [], {}, {}
+    cases, where, out, groups = [], {}, {}, []
     for k, arc in enumerate(model.arcs):
         static = tuple(sorted(arc_static(header, arc).items()))
-        points = held_out_points(arc.index_1_ns, arc.index_2_pf)
+        points = unseen_points(arc.index_1_ns, arc.index_2_pf)
         out[arc.key] = {"points": points, **{n: [None] * len(points) for n in TABLE_NAMES},
                         "level_in_low": [], "level_in_high": []}
         for p, (s, c) in enumerate(points):
+            groups.append([])               # one deck a point: its window is its own load's
             for edge in ("rise", "fall"):
                 key = f"a{k}p{p}{edge[0]}"
                 cases.append(EdgeCase(key, arc.related_pin, arc.pin, static, edge, s, c,
                                       SETTLE_S + SETTLE_S_PER_PF * c))
+                groups[-1].append(cases[-1])
                 where[key] = (arc.key, p, edge)
-    figs = _run_edges(pool, models, corner, spec, dut, cases, ":held-out check")
+    figs = _run_edges(pool, models, corner, spec, dut, cases, ":held-out check", groups=groups)
     for key, f in figs.items():
         akey, p, edge = where[key]
         m = out[akey]

@@ -44,12 +44,11 @@ items:
   - item: a model that neither tool reads is played back in ngspice against the transistor netlist
     built_by: [tests/test_playback.py::test_playback_of_every_family_member, tests/test_spine_flow.py::test_playback_of_the_written_pi, tests/test_family_flow.py::test_a_reduced_model_that_misses_is_left_out]
   - item: median error at most 10 % (extracted) against the kit's shipped tables
-    built_by: [tests/test_cells.py::test_kit_median_extracted]
-    rows: [kit-points:median]
+    built_by: [tests/test_cells.py::test_kit_median_extracted, tests/test_cells.py::test_kit_median_at_the_kits_points_extracted, tests/test_tables.py::test_errors_at_the_kits_points_by_hand]
   - item: median error at most 25 % (plain) against the kit's shipped tables
     built_by: [tests/test_cells.py::test_kit_median_plain, tests/test_cells.py::test_plain_left_out_is_listed]
   - item: worst error at most max(5 %, 2 ps) over points the fit never saw
-    built_by: [tests/test_cells.py::test_held_out_points, tests/test_cell_checks.py::test_delays_and_transitions_at_held_out_points, tests/test_spine_flow.py::test_macro_held_out_points]
+    built_by: [tests/test_cells.py::test_held_out_points, tests/test_cell_checks.py::test_delays_and_transitions_at_held_out_points, tests/test_spine_flow.py::test_macro_held_out_points, tests/test_index_placement.py::test_unseen_cells_cover_every_interval_and_index_point, tests/test_cells.py::test_every_grid_value_is_watched]
   - item: 10 % over whole timed paths
     built_by: [tests/test_spine_flow.py::test_signoff_paths_within_10_percent, tests/test_family_flow.py::test_signoff_within_10_percent]
   - item: a wider bound only with a measured reason, one figure per arc class, at most twice the brief's

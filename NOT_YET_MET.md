@@ -52,4 +52,3 @@ resistor stage's code did not change but for reading its limits from the spec, t
 | `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: the two edges' charges through 20 kohm differ by 0.6 % at most (inputiso0p_1 A), far inside the planted-fault margin (10 %), on every pin of the six cells | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (tests/test_cell_checks.py's fault runs, figures from the run at commit 9620930, not printed again here); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |
-| `kit-points:median` | the kit median computed at the kit's own index points as well as ours | not built: computed at our grid points only | kit_table_median | not built |

@@ -71,11 +71,26 @@ from the function and the header; cell_footprint from the name. `--netlist extra
 extracts each cell with Magic from a copy of the kit's layout; `plain` uses the kit's transistor
 netlist. `ilbend run` characterises its driver and receiver with the same code and decks, so a macro
 run and a `cells` run that share a cache share every ngspice result. The run checks each entry type
-against another deck and method (`ilbend/signoff/cell_checks.py`: delays and transitions at held-out
-points from their own deck, with the crossings computed in Python; the timing sense from the
+against another deck and method (`ilbend/signoff/cell_checks.py`: delays and transitions at the
+arc's unseen points from their own deck, with the crossings computed in Python; the timing sense from the
 simulated levels; pin capacitance by AC over bias and by each edge through a resistor;
 max_capacitance by a direct run at that load) and signs the library off in OpenSTA, OpenROAD and
 Yosys; the report lists each figure against the kit's tables and its check.
+
+How a table's index points are chosen and watched (`ilbend/characterise.py`): per arc a pre-scan of
+13 x 13 slews x loads (for the spec's 7 x 7), a bicubic spline surface through it (scipy), and the 7
+slews and 7 loads placed on that surface so that bilinear interpolation misses it by the least over
+the whole table, judged in two dimensions (`place_index_2d`: exact one-axis min-max placements in
+turn, each judged on the other axis' interpolation). The table is then simulated at those points.
+Each arc has 22 unseen points that no fit or index choice saw (`unseen_points`, a fixed rule): one in
+each of 18 index cells chosen so that every slew and load interval is used and every index point is
+a corner of a chosen cell, the last interval of both axes included, plus one near each of the
+table's four corners (the corner weighs 0.7 there); they are off the index and the pre-scan in both
+axes, simulated by the characterisation's deck and by the independent deck, and every table must
+meet max(5 %, 2 ps) at each. The kit-table median is judged twice per table: at our index points (the
+kit's table interpolated) and at the kit's own index points inside our range (our table
+interpolated, as STA reads it). The report (`report.md`) lists the placement and its cost in
+transients per arc beside the rule it replaced, each unseen point with its error, and both medians.
 
 `python -m ilbend check DESCRIPTION [--no-layout]` rejects everything that `run` would reject from
 the description alone (schema, kit, cells, ports and pin plan, the resistor's geometry rules, the
@@ -112,14 +127,14 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS, and the drawn body (poly under poly.res) read as one polygon for the solver (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, 6x faster to load) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
-| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance), max_capacitance by the spec's rule, pin capacitances, held-out points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
+| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
 | sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
 | pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
 | orchestration | `ilbend/pipeline.py`, `ilbend/family.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
 
 Outputs in `--out`: `liberty/`, `spef/`, `spice/`, `sdf/`, `verilog/`, `sdc/`, `layout/`, `drc/`, `extract/`,
-`lvs/`, `models/` (the fitted tables as JSON and the held-out measurements), `report.md`,
+`lvs/`, `models/` (the fitted tables as JSON and the unseen-point measurements), `report.md`,
 `report.json`, `run.json`, and the marker `.ilbend-output`. A short sample is in `docs/samples/`, with
 the squares and flavours report (`docs/samples/flavours.md`) and its pictures, and the cell library
 with its report of every figure and its independent check (`docs/samples/cells/`: the five cells that
@@ -131,7 +146,7 @@ that wrote each sample.
 | package | why |
 |---|---|
 | numpy | the fits (R and C against length), table arithmetic |
-| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix and conjugate gradients (`scipy.sparse`), the U-turn table's PCHIP |
+| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix and conjugate gradients (`scipy.sparse`), the U-turn table's PCHIP; the pre-scan surface that places a table's index (`RectBivariateSpline`) |
 | matplotlib | pictures for the report (Agg backend, PNG): the potential maps of the U-turn and the spine's body, the Bode magnitude of ladder, pi and one kit instance (`ilbend/pictures.py`) |
 | PyYAML | macro descriptions and the spec (a loader that rejects duplicated keys and keeps line and column) |
 | pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |

@@ -106,7 +106,7 @@ def interpolate_axis(values: np.ndarray, x: np.ndarray, nodes: list[int], axis: 
 
 
 def place_index_2d(values: np.ndarray, slews: list[float], loads: list[float], n_s: int, n_c: int,
-                   rel: float, abs_ns: float) -> dict:
+                   rel: float, abs_ns: float, min_gap: int = 1) -> dict:
     """The n_s slews and n_c loads (both ends kept) of a pre-scanned arc whose bilinear table misses
     every pre-scanned value of every table by the least, judged in two dimensions, in units of the
     point limit max(rel |v|, abs_ns).
@@ -114,7 +114,9 @@ def place_index_2d(values: np.ndarray, slews: list[float], loads: list[float], n
     `values`: (tables, slews, loads) in ns. Alternating exact placements: with the loads fixed, the
     slews minimise the largest 2-D error (min_max_path over segment_costs of the load-interpolated
     surface), then the loads with those slews fixed, until nothing moves (at most PLACEMENT_ROUNDS
-    passes); each pass can only lower the largest error. Starts from the geometric placement.
+    passes); each pass can only lower the largest error. Starts from the geometric placement. No
+    interval spans fewer than `min_gap` candidates (a narrower one buys nothing the min-max can see
+    and leaves no room for an unseen point).
     Returns {"slews", "loads" (indices into the pre-scan axes), "worst_of_limit" (on the pre-scan),
     "geometric_worst_of_limit", "rounds"}."""
     y = np.asarray(values, float)
@@ -127,13 +129,19 @@ def place_index_2d(values: np.ndarray, slews: list[float], loads: list[float], n
         table = interpolate_axis(interpolate_axis(y, xs, si, 1), xc, ci, 2)
         return float(np.max(np.abs(table - y) / point_limits(y, rel, abs_ns)))
     start = worst(s_idx, c_idx)
+
+    def costs(ends, true, x):
+        cost = segment_costs(ends, true, x, rel, abs_ns)
+        a, b = np.indices(cost.shape)
+        cost[b - a < min_gap] = np.inf
+        return cost
     rounds = 0
     for rounds in range(1, PLACEMENT_ROUNDS + 1):
         along_c = interpolate_axis(y, xc, c_idx, 2)
-        new_s, _ = min_max_path(segment_costs(np.moveaxis(along_c, 1, -1).reshape(-1, ms),
-                                              np.moveaxis(y, 1, -1).reshape(-1, ms), xs, rel, abs_ns), n_s)
+        new_s, _ = min_max_path(costs(np.moveaxis(along_c, 1, -1).reshape(-1, ms),
+                                      np.moveaxis(y, 1, -1).reshape(-1, ms), xs), n_s)
         along_s = interpolate_axis(y, xs, new_s, 1)
-        new_c, _ = min_max_path(segment_costs(along_s.reshape(-1, mc), y.reshape(-1, mc), xc, rel, abs_ns), n_c)
+        new_c, _ = min_max_path(costs(along_s.reshape(-1, mc), y.reshape(-1, mc), xc), n_c)
         if (new_s, new_c) == (s_idx, c_idx):
             break
         s_idx, c_idx = new_s, new_c
@@ -160,8 +168,9 @@ def _unseen_on_axis(index: list[float], interval: int, fractions=UNSEEN_FRACTION
         v = float(f"{lo + f * (hi - lo):.5g}")
         if min(abs(math.log(v) - x) for x in seen) >= UNSEEN_CLEARANCE * step:
             return v
-    raise ValueError(f"no unseen point in {lo}..{hi}: every place is within {UNSEEN_CLEARANCE} of a pre-scan "
-                     f"interval of a pre-scan or index point")
+    raise RunError(f"no unseen point in the index interval {lo}..{hi}: every place is within "
+                   f"{UNSEEN_CLEARANCE} of a pre-scan interval of a pre-scan or index point; the index "
+                   f"{index} has an interval too narrow to test")
 
 
 def _axis_cover(n_intervals: int, odd: bool) -> list[int]:
@@ -307,14 +316,14 @@ def place_arc_index(scan: "ArcResult", fine_s: list[float], fine_c: list[float],
                     rel: float, abs_ns: float) -> dict:
     """The arc's index from its pre-scan: each of its four tables' surface at PLACEMENT_PER_PRESCAN
     candidates per pre-scan interval, the n_s x n_c points placed by place_index_2d over all four at
-    once. Returns {"slews", "loads" (ns, pF), "predicted_worst_of_limit" (largest error of the placed
+    once, no interval narrower than one pre-scan interval. Returns {"slews", "loads" (ns, pF), "predicted_worst_of_limit" (largest error of the placed
     table against the surfaces at every candidate, in point limits), "geometric_worst_of_limit", "rounds"}."""
     m_s, m_c = len(fine_s), len(fine_c)
     cand_s = geometric(fine_s[0], fine_s[-1], PLACEMENT_PER_PRESCAN * (m_s - 1) + 1)
     cand_c = geometric(fine_c[0], fine_c[-1], PLACEMENT_PER_PRESCAN * (m_c - 1) + 1)
     values = np.array([surface(fine_s, fine_c, np.reshape(getattr(scan, t), (m_s, m_c)))(cand_s, cand_c)
                        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")])
-    p = place_index_2d(values, cand_s, cand_c, n_s, n_c, rel, abs_ns)
+    p = place_index_2d(values, cand_s, cand_c, n_s, n_c, rel, abs_ns, min_gap=PLACEMENT_PER_PRESCAN)
     return {"slews": [cand_s[i] for i in p["slews"]], "loads": [cand_c[i] for i in p["loads"]],
             "predicted_worst_of_limit": round(p["worst_of_limit"], 4),
             "geometric_worst_of_limit": round(p["geometric_worst_of_limit"], 4), "rounds": p["rounds"]}

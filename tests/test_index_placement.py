@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from ilbend import characterise as ch
+from ilbend.errors import RunError
 
 
 def test_min_max_path_is_the_least_largest_segment():
@@ -100,5 +101,31 @@ def test_corner_watch_points_sit_near_each_corner():
 def test_no_unseen_point_where_every_place_is_seen():
     """An interval so narrow that every fraction lies on a pre-scan point's clearance: a clear error."""
     index = [1.0, 1.0001, 2.0, 4.0]
-    with pytest.raises(ValueError, match="no unseen point"):
+    with pytest.raises(RunError, match="no unseen point"):
         ch._unseen_on_axis(index, 0)
+
+
+@pytest.mark.parametrize("min_gap", [1, 3])
+def test_no_interval_narrower_than_the_least_gap(min_gap):
+    """A surface flat near its first load (where any placement costs nothing) and bent further on: with
+    min_gap 1 the min-max may place a load next to the first; with 3 no two placed points are nearer."""
+    xs, xc = np.geomspace(0.01, 1.5, 13), np.geomspace(0.0005, 0.05, 25)
+    y = _bent(xs, xc)
+    p = ch.place_index_2d(y, list(xs), list(xc), 5, 7, 0.05, 0.002, min_gap=min_gap)
+    for idx in (p["slews"], p["loads"]):
+        assert min(b - a for a, b in zip(idx, idx[1:])) >= min_gap
+
+
+def test_every_placement_the_rule_allows_has_its_unseen_points():
+    """Any 7 of the 49 candidates of a 13-point pre-scan, no two nearer than one pre-scan interval
+    (place_arc_index's least gap), leave room for every unseen and corner-watch point: 2000 such
+    placements of each axis (a fixed seed), none raises."""
+    rng = np.random.default_rng(20261217)
+    fine = ch.prescan_axis(0.0005, 0.4, 7)
+    cand = ch.geometric(fine[0], fine[-1], ch.PLACEMENT_PER_PRESCAN * (len(fine) - 1) + 1)
+    for _ in range(2000):
+        gaps = rng.multinomial(48 - 6 * ch.PLACEMENT_PER_PRESCAN, [1 / 6] * 6) + ch.PLACEMENT_PER_PRESCAN
+        idx = np.concatenate([[0], np.cumsum(gaps)])
+        index = [cand[i] for i in idx]
+        pts = ch.unseen_points(index, index)
+        assert len(pts) == 22

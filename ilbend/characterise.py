@@ -48,6 +48,7 @@ def geometric(lo: float, hi: float, n: int) -> list[float]:
 PRESCAN_PER_INTERVAL = 2   # pre-scan points per table interval of each axis: 2 (n - 1) + 1 (13 for a 7-point axis)
 PLACEMENT_PER_PRESCAN = 4  # placement candidates per pre-scan interval of each axis (49 for a 13-point pre-scan)
 PLACEMENT_ROUNDS = 20      # alternating passes of the 2-D placement (a count: it stops sooner when nothing moves)
+PLACEMENT_MIN_GAP = 3      # least candidates an index interval spans (3/4 of a pre-scan interval: room for an unseen point)
 
 
 def prescan_axis(lo: float, hi: float, n_points: int) -> list[float]:
@@ -150,7 +151,7 @@ def place_index_2d(values: np.ndarray, slews: list[float], loads: list[float], n
 
 
 UNSEEN_FRACTIONS = (0.5, 0.4, 0.6, 0.3, 0.7)   # where in an index interval an unseen point may sit (linear)
-CORNER_FRACTIONS = (0.15, 0.2, 0.1, 0.25)      # a corner-watch point: this far from its table corner (linear)
+CORNER_FRACTIONS = (0.15, 0.2, 0.1, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)   # a corner-watch point: this far from its corner (linear)
 UNSEEN_CLEARANCE = 1 / 8   # its least distance from a pre-scan or index point, in pre-scan intervals (log)
 
 
@@ -316,14 +317,14 @@ def place_arc_index(scan: "ArcResult", fine_s: list[float], fine_c: list[float],
                     rel: float, abs_ns: float) -> dict:
     """The arc's index from its pre-scan: each of its four tables' surface at PLACEMENT_PER_PRESCAN
     candidates per pre-scan interval, the n_s x n_c points placed by place_index_2d over all four at
-    once, no interval narrower than one pre-scan interval. Returns {"slews", "loads" (ns, pF), "predicted_worst_of_limit" (largest error of the placed
+    once, no interval narrower than PLACEMENT_MIN_GAP candidates. Returns {"slews", "loads" (ns, pF), "predicted_worst_of_limit" (largest error of the placed
     table against the surfaces at every candidate, in point limits), "geometric_worst_of_limit", "rounds"}."""
     m_s, m_c = len(fine_s), len(fine_c)
     cand_s = geometric(fine_s[0], fine_s[-1], PLACEMENT_PER_PRESCAN * (m_s - 1) + 1)
     cand_c = geometric(fine_c[0], fine_c[-1], PLACEMENT_PER_PRESCAN * (m_c - 1) + 1)
     values = np.array([surface(fine_s, fine_c, np.reshape(getattr(scan, t), (m_s, m_c)))(cand_s, cand_c)
                        for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")])
-    p = place_index_2d(values, cand_s, cand_c, n_s, n_c, rel, abs_ns, min_gap=PLACEMENT_PER_PRESCAN)
+    p = place_index_2d(values, cand_s, cand_c, n_s, n_c, rel, abs_ns, min_gap=PLACEMENT_MIN_GAP)
     return {"slews": [cand_s[i] for i in p["slews"]], "loads": [cand_c[i] for i in p["loads"]],
             "predicted_worst_of_limit": round(p["worst_of_limit"], 4),
             "geometric_worst_of_limit": round(p["geometric_worst_of_limit"], 4), "rounds": p["rounds"]}

@@ -117,15 +117,37 @@ def test_no_interval_narrower_than_the_least_gap(min_gap):
 
 
 def test_every_placement_the_rule_allows_has_its_unseen_points():
-    """Any 7 of the 49 candidates of a 13-point pre-scan, no two nearer than one pre-scan interval
-    (place_arc_index's least gap), leave room for every unseen and corner-watch point: 2000 such
+    """Any 7 of the 49 candidates of a 13-point pre-scan, no two nearer than PLACEMENT_MIN_GAP
+    candidates (place_arc_index's least gap), leave room for every unseen and corner-watch point: 2000 such
     placements of each axis (a fixed seed), none raises."""
     rng = np.random.default_rng(20261217)
     fine = ch.prescan_axis(0.0005, 0.4, 7)
     cand = ch.geometric(fine[0], fine[-1], ch.PLACEMENT_PER_PRESCAN * (len(fine) - 1) + 1)
     for _ in range(2000):
-        gaps = rng.multinomial(48 - 6 * ch.PLACEMENT_PER_PRESCAN, [1 / 6] * 6) + ch.PLACEMENT_PER_PRESCAN
+        gaps = rng.multinomial(48 - 6 * ch.PLACEMENT_MIN_GAP, [1 / 6] * 6) + ch.PLACEMENT_MIN_GAP
         idx = np.concatenate([[0], np.cumsum(gaps)])
         index = [cand[i] for i in idx]
         pts = ch.unseen_points(index, index)
         assert len(pts) == 22
+
+
+G = ch.PLACEMENT_MIN_GAP
+
+
+@pytest.mark.parametrize("k", [k for k in range(0, 49 - G) if (k == 0 or k >= G) and (k + G == 48 or k + G <= 48 - G)])
+def test_the_narrowest_interval_at_every_offset_has_its_unseen_points(k):
+    """An interval of exactly PLACEMENT_MIN_GAP candidates starting at candidate k (every offset from the
+    pre-scan points), the rest of the 7 points spread at least as far apart: every unseen point found."""
+    fine = ch.prescan_axis(0.01, 1.5, 7)
+    cand = ch.geometric(fine[0], fine[-1], ch.PLACEMENT_PER_PRESCAN * (len(fine) - 1) + 1)
+    gap = ch.PLACEMENT_MIN_GAP
+    chosen = {0, 48, k, k + gap}
+    for c in list(range(0, 49, 5)) + list(range(0, 49)):
+        if len(chosen) == 7:
+            break
+        if all(abs(c - x) >= gap for x in chosen):
+            chosen.add(c)
+    idx = sorted(chosen)
+    assert len(idx) == 7 and min(b - a for a, b in zip(idx, idx[1:])) >= gap
+    index = [cand[i] for i in idx]
+    assert len(ch.unseen_points(index, index)) == 22

@@ -312,10 +312,11 @@ def report_markdown(rep: dict) -> str:
              f"{', '.join(written) or 'none'}; every other cell below missed a gate and is left out (see the end).", "",
              "Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the "
              "characterisation's deck and by the independent deck of the checks; the worst of each table in "
-             "point limits (max(5 %, 2 ps)). The kit median: median signed error of our table against the kit's, "
-             "at our index points and at the kit's own index points (our table interpolated there).", "",
+             "point limits (max(5 %, 2 ps)). The kit median: median |error| of our table against the kit's (the gated "
+             "figure; the signed median in brackets), at our index points (the kit's table interpolated there) and at "
+             "the kit's own index points inside our range (our table interpolated there).", "",
              "| cell | role | arc | table | unseen worst, characterisation deck | unseen worst, independent deck "
-             "| median vs kit (our points) | median vs kit (kit's points) |", "|---|---|---|---|---|---|---|---|"]
+             "| median \\|error\\| vs kit (our points) | median \\|error\\| vs kit (kit's points) |", "|---|---|---|---|---|---|---|---|"]
     signoff = ["", "Sign-off: " + "; ".join(f"{k}: {v}" for k, v in rep.get("signoff", {}).items()) + "."]
 
     def worst(h):
@@ -324,12 +325,13 @@ def report_markdown(rep: dict) -> str:
         role = "isolation" if r["is_isolation_cell"] else ("always_on" if r["always_on"] else "")
         for key, h in r["held_out_worst_ns"].items():
             arc, table = key.rsplit(" ", 1)
-            kit = r["kit_median_signed"].get(key)
-            kit2 = r.get("kit_median_signed_at_kit_points", {}).get(key)
+            kit, kit_s = r["kit_median_error"].get(key), r["kit_median_signed"].get(key)
+            kit2, kit2_s = (r.get("kit_median_at_kit_points", {}).get(key),
+                            r.get("kit_median_signed_at_kit_points", {}).get(key))
             lines.append(f"| {short(cell)} | {role} | {arc} | {table} | {worst(h)} | "
                          f"{worst(r.get('unseen_worst_ns', {}).get(key))} | "
-                         f"{_pct(kit) if kit is not None else '-'} | "
-                         f"{_pct(kit2) + ' (' + str(r['kit_points_compared'][key]) + ' points)' if kit2 is not None else '-'} |")
+                         f"{f'{100 * kit:.1f} % ({_pct(kit_s)})' if kit is not None else '-'} | "
+                         f"{f'{100 * kit2:.1f} % ({_pct(kit2_s)}, ' + str(r['kit_points_compared'][key]) + ' points)' if kit2 is not None else '-'} |")
     lines += ["", "## Index placement and its cost", "",
               "Per arc, the 7 x 7 index placed on a smooth surface through a 13 x 13 pre-scan so that bilinear "
               "interpolation misses it by the least over the whole table (characterise.place_index_2d); the "

@@ -75,6 +75,7 @@ HELD_ELSEWHERE = {
     "fault:pin-caps-swapped": "tests/test_cell_checks.py::test_fault_pin_caps_swapped_where_they_differ",
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
     "pin-cap:macro-wiring": "the macro's input pins are its cells' own; no independent extraction runs in CI",
+    "decks:step-limit": "every deck's step limit is decks.step_limit, min(T/1000, 5 ps); no finer limit or deck is built",
 }
 
 

@@ -66,7 +66,7 @@ items:
     rows: [corner:rc-files]
   - item: each reported figure and Liberty entry type against an independent simulation, catching a factor of 2, a swapped edge or sense, and min for max
     built_by: [tests/test_cell_checks.py::test_pin_capacitance_by_ac_and_by_edge, tests/test_cell_checks.py::test_max_capacitance_by_a_direct_run, tests/test_cell_checks.py::test_timing_sense_from_simulation]
-    rows: [fault:pin-caps-swapped, fault:max-capacitance-fastest-slew, power:cells]
+    rows: [fault:pin-caps-swapped, fault:max-capacitance-fastest-slew, power:cells, decks:step-limit]
   - item: a test of an unknown kit calls it nokit
     built_by: [tests/test_kit.py::test_unknown_kit_is_nokit]
   # ---------------------------------------------------------------- the macro as delivered

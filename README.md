@@ -161,6 +161,9 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 ## Facts this code relies on (measured here)
 
 - ngspice must run single-threaded and with a step limit (243 ps off without it on a 7 x 7 table).
+- The step limit, min(T/1000, 5 ps), leaves the fastest output edges' transitions slightly slow: a
+  31.8 ps fall 0.3-0.4 ps (1.0-1.4 %) above a converged run; both decks share it (`NOT_YET_MET.md`,
+  decks:step-limit, with the run).
 - The legacy library (`libs.tech/ngspice/sky130.lib.spice`) is the default; every output's header
   names the library and section that produced it; `model_library: combined` selects the other.
 - Magic credits each U-turn with (W + gap)/W squares: the extracted `l` is

@@ -62,28 +62,24 @@ def kit_tables(liberty_path: str | Path, cell: str) -> dict:
     return out
 
 
+def _shared_tables(model: CellModel, liberty_path: str | Path, kit_cell: str | None):
+    """("A->X cell_rise", our arc, table name, the kit's index_1, index_2, values) for every table that
+    both our model and the kit's cell hold."""
+    kit = kit_tables(liberty_path, kit_cell or model.name)
+    for arc in model.arcs:
+        ref = kit.get((arc.related_pin, arc.pin), {})
+        for name in TABLE_NAMES:
+            if name in ref:
+                yield (f"{arc.related_pin}->{arc.pin} {name}", arc, name, *ref[name])
+
+
 def errors_against_kit(model: CellModel, liberty_path: str | Path, kit_cell: str | None = None) -> dict:
     """Relative errors (ours / kit - 1) of every table entry of `model` whose point lies inside the
-    kit table's index range: {"A->X cell_rise": [..], ...}."""
-    kit = kit_tables(liberty_path, kit_cell or model.name)
-    out = {}
-    for arc in model.arcs:
-        ref = kit.get((arc.related_pin, arc.pin))
-        if ref is None:
-            continue
-        for name in TABLE_NAMES:
-            if name not in ref:
-                continue
-            i1, i2, vals = ref[name]
-            errs = []
-            for a, s in enumerate(arc.index_1_ns):
-                for b, c in enumerate(arc.index_2_pf):
-                    if not (i1[0] <= s <= i1[-1] and i2[0] <= c <= i2[-1]):
-                        continue
-                    k = lookup(i1, i2, vals, s, c)
-                    errs.append(getattr(arc, name)[a][b] / k - 1)
-            out[f"{arc.related_pin}->{arc.pin} {name}"] = errs
-    return out
+    kit table's index range, the kit's table interpolated there: {"A->X cell_rise": [..], ...}."""
+    return {key: [getattr(arc, name)[a][b] / lookup(i1, i2, vals, s, c) - 1
+                  for a, s in enumerate(arc.index_1_ns) for b, c in enumerate(arc.index_2_pf)
+                  if i1[0] <= s <= i1[-1] and i2[0] <= c <= i2[-1]]
+            for key, arc, name, i1, i2, vals in _shared_tables(model, liberty_path, kit_cell)}
 
 
 def errors_at_kit_points(model: CellModel, liberty_path: str | Path, kit_cell: str | None = None) -> dict:
@@ -91,20 +87,7 @@ def errors_at_kit_points(model: CellModel, liberty_path: str | Path, kit_cell: s
     arc's index range, our table interpolated bilinearly there (tables.arc_value): {"A->X cell_rise":
     [..], ...}. A kit point beyond our range (a load above our max_capacitance) is not compared."""
     from .tables import arc_value
-    kit = kit_tables(liberty_path, kit_cell or model.name)
-    out = {}
-    for arc in model.arcs:
-        ref = kit.get((arc.related_pin, arc.pin))
-        if ref is None:
-            continue
-        s_lo, s_hi = arc.index_1_ns[0], arc.index_1_ns[-1]
-        c_lo, c_hi = arc.index_2_pf[0], arc.index_2_pf[-1]
-        for name in TABLE_NAMES:
-            if name not in ref:
-                continue
-            i1, i2, vals = ref[name]
-            out[f"{arc.related_pin}->{arc.pin} {name}"] = [
-                arc_value(arc, name, s, c) / vals[a][b] - 1
-                for a, s in enumerate(i1) for b, c in enumerate(i2)
-                if s_lo <= s <= s_hi and c_lo <= c <= c_hi]
-    return out
+    return {key: [arc_value(arc, name, s, c) / vals[a][b] - 1
+                  for a, s in enumerate(i1) for b, c in enumerate(i2)
+                  if arc.index_1_ns[0] <= s <= arc.index_1_ns[-1] and arc.index_2_pf[0] <= c <= arc.index_2_pf[-1]]
+            for key, arc, name, i1, i2, vals in _shared_tables(model, liberty_path, kit_cell)}

@@ -22,9 +22,9 @@ POLLS = 12000            # how many times a wait looks (10 min at POLL_S), so no
 # the outputs compared byte for byte (report.json names files by their absolute paths, which differ
 # between the two output folders; run.json holds the run's wall time and ngspice runs started)
 COMPARED = ("liberty/*.lib", "spef/*.spef", "sdf/*.sdf", "verilog/*.v", "sdc/*.sdc", "models/*", "report.md")
-# the resumed job: one small cell of `ilbend cells` (the same job pool, cache and stop handling as
+# the resumed job: one small cell of `ilbend cells` that passes every gate (the same job pool, cache and stop handling as
 # `run`, in a sixth of the ngspice runs of the spine, so that CI on two cores stays inside its hour)
-RESUMED = ("cells", "--cell", "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "--netlist", "plain")
+RESUMED = ("cells", "--cell", "sky130_fd_sc_hd__lpflow_clkbufkapwr_4", "--netlist", "plain")
 
 
 def _stat(pid: int) -> tuple[str, str, int] | None:

@@ -18,11 +18,10 @@ Run the tests (this is what `.ci/run` calls, after printing `NOT_YET_MET.md`):
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 43 min 56 s (1061 passed, 0 failed; a clean clone of
-db9d776, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2, nothing else running on the
-machine); the same run at cd626de took 37 min 13 s (1049 passed); the slower of the two is the
-figure. An earlier figure of 83 minutes (at 3e8475a) was measured while a second `.ci/run` ran on
-the machine's other cores, and is not a figure of CI alone.
+the family. On two cores `.ci/run` took 48 min 23 s (1141 passed, 0 failed; a clean clone of
+99550c1, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2, nothing else running on the
+machine; pytest's own count 47 min 51 s). Before the index placement and the 22 unseen points per arc
+it took 43 min 56 s (1061 passed, db9d776).
 
 Only what passes is written. Every accuracy gate (points the fit never saw, the kit-table median,
 the played-back reduced model, whole timed paths) and every independent check of a cell is judged

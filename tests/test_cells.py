@@ -169,7 +169,7 @@ def _interval(index: list[float], v: float) -> int:
     return inside[0]
 
 
-# Item 4 of issue 17: one grid value of a table planted x2 or x1/2 must fail a gate by value. The fixed
+# Every grid value watched: one value of a table planted x2 or x1/2 must fail a gate by value. The fixed
 # positions (slew row, load column) of a 7 x 7 table: the four corners, an edge (the fastest slew at the
 # middle load) and the middle.
 PLANT_POSITIONS = {"(0,0)": (0, 0), "(0,6)": (0, -1), "(6,0)": (-1, 0), "(6,6)": (-1, -1), "(0,3)": (0, 3),

@@ -1,5 +1,5 @@
 """NLDM table interpolation as OpenSTA reads it (ilbend.tables.lookup), and the kit comparison at the
-kit's own index points (ilbend.reference): expected values by hand arithmetic in each test, on tables
+kit's own index points (ilbend.reference): expected values written out as arithmetic in each test, on tables
 whose four corners all differ, off the grid in both axes, in the first, an inner and the last interval."""
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ T = [[0.011, 0.017, 0.029, 0.061],        # every value differs; corners 0.011, 
     # beyond both last points: linear from the last cell, fx = (0.65 - 0.2) / 0.3 = 1.5, fy = (0.013 - 0.004) / 0.006 = 1.5
     (0.65, 0.013, -0.5 * -0.5 * 0.033 + 1.5 * -0.5 * 0.056 + -0.5 * 1.5 * 0.070 + 1.5 * 1.5 * 0.121),
 ])
-def test_lookup_by_hand(x, y, want):
+def test_lookup_against_arithmetic(x, y, want):
     assert lookup(I1, I2, T, x, y) == pytest.approx(want, rel=1e-12)
 
 
@@ -51,7 +51,7 @@ def _model(table):
 OURS = [[0.09, 0.21, 0.41], [0.13, 0.23, 0.47], [0.18, 0.27, 0.55]]
 
 
-def test_errors_at_the_kits_points_by_hand():
+def test_errors_at_the_kits_points_against_arithmetic():
     """Our table interpolated at the reference's index points inside our range (slews 0.15, 0.3, 0.6
     within 0.1..0.8; loads 0.0015, 0.003 within 0.001..0.01, and 0.012 beyond it, not compared)."""
     errs = errors_at_kit_points(_model(OURS), CASES / "two_tables.lib")
@@ -70,7 +70,7 @@ def test_errors_at_the_kits_points_by_hand():
     assert errs["A->X cell_rise"] == pytest.approx(want, rel=1e-9)
 
 
-def test_errors_at_our_points_by_hand():
+def test_errors_at_our_points_against_arithmetic():
     """The other way: the reference's table interpolated at our index points inside its range (slew 0.4
     within 0.15..0.6; loads 0.004 and 0.01 within 0.0015..0.012)."""
     errs = errors_against_kit(_model(OURS), CASES / "two_tables.lib")

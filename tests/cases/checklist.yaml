@@ -44,7 +44,7 @@ items:
   - item: a model that neither tool reads is played back in ngspice against the transistor netlist
     built_by: [tests/test_playback.py::test_playback_of_every_family_member, tests/test_spine_flow.py::test_playback_of_the_written_pi, tests/test_family_flow.py::test_a_reduced_model_that_misses_is_left_out]
   - item: median error at most 10 % (extracted) against the kit's shipped tables
-    built_by: [tests/test_cells.py::test_kit_median_extracted, tests/test_cells.py::test_kit_median_at_the_kits_points_extracted, tests/test_tables.py::test_errors_at_the_kits_points_by_hand]
+    built_by: [tests/test_cells.py::test_kit_median_extracted, tests/test_cells.py::test_kit_median_at_the_kits_points_extracted, tests/test_tables.py::test_errors_at_the_kits_points_against_arithmetic]
   - item: median error at most 25 % (plain) against the kit's shipped tables
     built_by: [tests/test_cells.py::test_kit_median_plain, tests/test_cells.py::test_plain_left_out_is_listed]
   - item: worst error at most max(5 %, 2 ps) over points the fit never saw

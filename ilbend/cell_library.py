@@ -159,11 +159,14 @@ def unseen_point_rows(model: CellModel, measured: dict, spec: dict) -> list[dict
     return list(rows.values())
 
 
-def placement_rows(model: CellModel) -> dict:
+def placement_rows(model: CellModel, measured: dict | None) -> dict:
     """Per arc: the placed index, its predicted worst on the pre-scan's surface and the transients it
-    took (characterise's provenance "index_placement"), with the transients of the rule it replaced
-    (BEFORE_TRANSIENTS)."""
-    return {k: {**v, "transients_before": BEFORE_TRANSIENTS}
+    took (characterise's provenance "index_placement", with the independent deck's unseen points of
+    `measured`, cell_checks.measure_arcs: 0 when it did not run), beside the transients of the rule it
+    replaced (BEFORE_TRANSIENTS)."""
+    return {k: {**v, "transients": {**v["transients"],
+                                    "unseen_independent_deck": len(measured[k]["points"]) if measured else 0},
+                "transients_before": BEFORE_TRANSIENTS}
             for k, v in model.provenance.get("index_placement", {}).items()}
 
 
@@ -272,18 +275,15 @@ def cells_report(result: CellsResult, kit: Kit, corner: Corner, spec: dict, chec
     out = {}
     for m in result.models:
         kc = kit_comparison(m, kit, corner, spec)
+        measured = (checks or {}).get(m.name, {}).get("measured", {}).get("arcs")   # the independent deck's
         out[m.name] = {
             "written": not (misses or {}).get(m.name),
             "independent_checks": {k: check_summary(g, k) for k, g in (checks or {}).get(m.name, {}).get("gates", {}).items()},
             "netlist": result.netlist,
             "held_out_worst_ns": held_out_report(m, result.held[m.name], spec),
-            "unseen_worst_ns": (held_out_report(m, checks[m.name]["measured"]["arcs"], spec)
-                                if (checks or {}).get(m.name) else {}),
-            "unseen_points": (unseen_point_rows(m, checks[m.name]["measured"]["arcs"], spec)
-                              if (checks or {}).get(m.name) else []),
-            "index_placement": {k: {**v, "transients": {**v["transients"], "unseen_independent_deck": len(
-                                    checks[m.name]["measured"]["arcs"][k]["points"]) if (checks or {}).get(m.name) else 0}}
-                                for k, v in placement_rows(m).items()},
+            "unseen_worst_ns": held_out_report(m, measured, spec) if measured else {},
+            "unseen_points": unseen_point_rows(m, measured, spec) if measured else [],
+            "index_placement": placement_rows(m, measured),
             "kit_median_error": kc["median_abs"], "kit_median_signed": kc["median_signed"],
             "kit_median_at_kit_points": kc["at_kit_points"]["median_abs"],
             "kit_median_signed_at_kit_points": kc["at_kit_points"]["median_signed"],

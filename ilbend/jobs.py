@@ -229,7 +229,7 @@ class Cache:
             os.rename(path, dest)
         except OSError as e:
             raise RunError(f"cache entry {path}: {problem}, and it cannot be moved aside ({e.strerror}); "
-                           f"move it out of the cache by hand") from None
+                           f"move it out of the cache (e.g. into {self.root / 'corrupt'}) and run again") from None
         logger.warning("ilbend: cache entry %s: %s; moved to %s, simulating the deck again", path, problem, dest)
 
     def write(self, key: str, deck: str, values: dict, log_text: str) -> None:

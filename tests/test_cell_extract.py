@@ -208,7 +208,7 @@ def test_sasb_hand_checked_against_the_layout(rc_extracted):
     got = sorted((round(float(_params(c)["sa"]), 4), round(float(_params(c)["sb"]), 4))
                  for c in _cards(rc.text, "X") if "nfet" in c)
     assert got == want
-    # one by hand: the fifth finger of the output stage, gate on a_123_297 at x 545..575
+    # one read off the layout: the fifth finger of the output stage, gate on a_123_297 at x 545..575
     assert (2.28, 5.72) in got
 
 
@@ -301,7 +301,7 @@ def test_stress_single_finger_and_notch():
     from ilbend.layout.stress import diffusion_lengths
     sa, sb = diffusion_lengths(_finger(), (100, 0), 0.005, 0.15, 0.5)
     assert (round(sa, 9), round(sb, 9)) == (0.3, 0.6)
-    # by hand: 1/(sb + L/2) = 0.6/(0.6 + 0.075) + 0.4/(0.2 + 0.075)
+    # the rule written out: 1/(sb + L/2) = 0.6/(0.6 + 0.075) + 0.4/(0.2 + 0.075)
     sa, sb = diffusion_lengths(_finger(notch=True), (100, 0), 0.005, 0.15, 0.5)
     assert sa == pytest.approx(0.3) and sb == pytest.approx(1 / (0.6 / 0.675 + 0.4 / 0.275) - 0.075)
     # the same device drawn with a vertical channel

@@ -79,6 +79,12 @@ def kit_stamp(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def cache_dir(tmp_path_factory):
+    """A fresh ngspice cache for the session; $ILBEND_TEST_CACHE (a folder) reuses one across sessions
+    while a change is worked on. CI never sets it: its runs are fresh."""
+    kept = os.environ.get("ILBEND_TEST_CACHE")
+    if kept:
+        Path(kept).mkdir(parents=True, exist_ok=True)
+        return Path(kept)
     return tmp_path_factory.mktemp("ngspice-cache")
 
 

@@ -24,9 +24,11 @@ def test_each_patch_says_it_is_a_test_bug_and_applies(patch, tmp_path):
 
 
 def test_a_patch_that_no_longer_applies_fails(tmp_path):
-    good = PATCHES[0].read_text()
+    lines = PATCHES[0].read_text().splitlines(keepends=True)
+    first_removed = next(i for i, l in enumerate(lines) if l.startswith("-") and not l.startswith("---"))
+    lines[first_removed] = "-GARBLED" + lines[first_removed][1:]
     garbled = tmp_path / "garbled.patch"
-    garbled.write_text(good.replace("\n-", "\n-GARBLED ", 1))
+    garbled.write_text("".join(lines))
     with pytest.raises(AssertionError, match="does not apply"):
         planted_copy(garbled, tmp_path / "copy")
 

@@ -29,11 +29,6 @@ Spine: 4.91 + 3.62 + 4.91 + 2 * (0.69 + 0.48) = 15.78 um, as Magic reports. Chec
 extraction in tests/test_extract_formula.py for w 0.69 with 1, 2, 3 and 5 legs, w 1.41 with 4 legs and
 res_xhigh_po (all exact to 0.005 um). It does not hold for a degenerate snake whose head butts
 straight into a U-turn (a leg of length 0), which the description rejects anyway.
-
-Planted faults (``fault=``), for testing the LVS gate; each must make LVS fail:
-  ``l_plus_5pct``  the resistor's l 5 % long;
-  ``no_load``      the gate-capacitance load left out;
-  ``open``         the receiver's input on its own net instead of the resistor's far end.
 """
 from __future__ import annotations
 
@@ -45,7 +40,6 @@ from .errors import DescriptionError
 
 NEAR = "rnear"        # resistor end at the driver's output
 FAR = "rfar"          # resistor end at the receiver's input and the load's gate
-FAULTS = ("l_plus_5pct", "no_load", "open")
 GROUND_PINS = ("VGND", "VNB")
 POWER_PINS = ("VPWR", "VPB")
 
@@ -53,9 +47,6 @@ POWER_PINS = ("VPWR", "VPB")
 def resistor_l_um(r: Resistor) -> float:
     """The l that Magic's extraction reports for the described snake, um (see the module text)."""
     return round(sum(r.legs_um) + r.uturns * (r.width_um + r.gap_um), 4)
-
-
-_l_formula = resistor_l_um      # write_schematic's argument of the same name shadows it
 
 
 def num(v: float) -> str:
@@ -72,7 +63,7 @@ def plain_um(text: str) -> str:
     return _SUFFIX_U.sub(lambda m: f"{m.group(1)}={num(float(m.group(2)) * 1e-6)}", text)
 
 
-def _cell_pins(macro: Macro, role: str, resistor_net: str, fault_net: str | None = None) -> list[str]:
+def _cell_pins(macro: Macro, role: str, resistor_net: str) -> list[str]:
     """Nets on a kit cell's pins, in its .subckt port order. The one signal pin that `connect`
     leaves open goes to the resistor (the driver's output, the receiver's input)."""
     ref = getattr(macro, role)
@@ -95,51 +86,39 @@ def _cell_pins(macro: Macro, role: str, resistor_net: str, fault_net: str | None
         elif p in POWER_PINS:
             nets.append(macro.power)
         else:
-            nets.append(fault_net or resistor_net)
+            nets.append(resistor_net)
     return nets
 
 
-def schematic_text(macro: Macro, resistor_l_um: float | None = None, fault: str | None = None) -> str:
+def schematic_text(macro: Macro) -> str:
     """The schematic as text; see write_schematic."""
-    if fault is not None and fault not in FAULTS:
-        raise ValueError(f"fault {fault!r} unknown; use one of {', '.join(FAULTS)}")
     r = macro.resistor
-    l_um = resistor_l_um if resistor_l_um is not None else _l_formula(r)
-    if fault == "l_plus_5pct":
-        l_um *= 1.05
+    l_um = resistor_l_um(r)
     ports = list(macro.inputs) + list(macro.outputs) + [macro.power, macro.ground]
     gnd = macro.ground
     out = [f"* Ilbend schematic of macro {macro.name} for LVS"
            + (f" (from {macro.source})" if macro.source else ""),
            f"* resistor {r.flavour}: l = sum(legs {list(r.legs_um)}) + {r.uturns} uturns * "
-           f"(width {num(r.width_um)} + gap {num(r.gap_um)}) = {num(l_um)} um"
-           + ("" if resistor_l_um is None else " (l given by the caller)"),
-           "* W and L are plain numbers in um (Magic ext2spice, scale off)."]
-    if fault:
-        out.append(f"* PLANTED FAULT: {fault}")
-    out.append("")
+           f"(width {num(r.width_um)} + gap {num(r.gap_um)}) = {num(l_um)} um",
+           "* W and L are plain numbers in um (Magic ext2spice, scale off).",
+           ""]
     for cell in dict.fromkeys((macro.driver.cell, macro.receiver.cell)):
         out.append(plain_um(macro.kit.cell_subckt(cell)))
         out.append("")
     out.append(f".subckt {macro.name} {' '.join(ports)}")
     out.append(f"Xdriver {' '.join(_cell_pins(macro, 'driver', NEAR))} {macro.driver.cell}")
     out.append(f"XR1 {NEAR} {FAR} {gnd} {r.flavour} l={num(l_um)}")
-    if fault != "no_load":
-        ld = macro.load
-        out.append(f"XC1 {gnd} {FAR} {gnd} {gnd} {ld.device} w={num(ld.w_um)} l={num(ld.l_um)}")
-    rx = _cell_pins(macro, "receiver", FAR, fault_net=f"{FAR}_open" if fault == "open" else None)
-    out.append(f"Xreceiver {' '.join(rx)} {macro.receiver.cell}")
+    ld = macro.load
+    out.append(f"XC1 {gnd} {FAR} {gnd} {gnd} {ld.device} w={num(ld.w_um)} l={num(ld.l_um)}")
+    out.append(f"Xreceiver {' '.join(_cell_pins(macro, 'receiver', FAR))} {macro.receiver.cell}")
     out.append(".ends")
     return "\n".join(out) + "\n"
 
 
-def write_schematic(macro: Macro, path: str | Path, resistor_l_um: float | None = None,
-                    fault: str | None = None) -> Path:
-    """Write the macro's SPICE schematic (subckt ``macro.name``) to `path`; return the path.
-
-    `resistor_l_um` overrides the resistor's l (default: the formula of resistor_l_um(), what Magic
-    extracts for the described snake). `fault` plants one of FAULTS for testing the LVS gate."""
+def write_schematic(macro: Macro, path: str | Path) -> Path:
+    """Write the macro's SPICE schematic (subckt ``macro.name``, the resistor's l by resistor_l_um(),
+    what Magic extracts for the described snake) to `path`; return the path."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(schematic_text(macro, resistor_l_um=resistor_l_um, fault=fault))
+    path.write_text(schematic_text(macro))
     return path

@@ -1,10 +1,11 @@
 """Stage layout, LVS gate: netgen compares Magic's extracted netlist with the schematic.
 
-    from ilbend.layout.lvs import lvs_macro, run_lvs
-    res = lvs_macro(macro, extraction, outdir)          # writes the schematic, runs netgen, raises
-                                                        # GateError on any mismatch
-    res = lvs_macro(macro, extraction, outdir, fault="no_load", check=False)   # res.ok, res.reasons
-    res = run_lvs(layout_spice, schematic_spice, cell, outdir)                 # any two netlists
+    from ilbend.layout.lvs import compare, lvs_macro, run_lvs
+    res = lvs_macro(macro, extraction, outdir)       # writes the schematic, runs netgen, raises
+                                                     # GateError on any mismatch
+    res = compare(schematic, extraction, outdir, check=False)   # a schematic file against the
+                                                                # extraction: res.ok, res.reasons
+    res = run_lvs(layout_spice, schematic_spice, cell, outdir)  # any two netlists
 
 netgen runs in batch with the kit's sky130A_setup.tcl and exits 0 whether or not the netlists match,
 so the decision is read from its JSON report (``lvs ... report.out -json`` writes report.json):
@@ -177,15 +178,19 @@ def run_lvs(layout_netlist: str | Path, schematic: str | Path, cell: str, outdir
     return result
 
 
-def lvs_macro(macro, extraction, outdir: str | Path, fault: str | None = None,
-              resistor_l_um: float | None = None, check: bool = True) -> LvsResult:
-    """Write the macro's schematic (ilbend.schematic, with an optional planted `fault`) into `outdir`
-    and compare it with the extraction's LVS netlist; GateError on a mismatch when `check`."""
+def compare(schematic: str | Path, extraction, outdir: str | Path, cell: str | None = None,
+            kit: Kit | None = None, check: bool = True) -> LvsResult:
+    """Compare the SPICE file `schematic` (.subckt `cell`, default the extraction's top cell) with the
+    extraction's LVS netlist, in netgen in `outdir` (see run_lvs); GateError on a mismatch when `check`."""
+    return run_lvs(extraction.lvs_netlist, schematic, cell or extraction.top, outdir, kit=kit, check=check)
+
+
+def lvs_macro(macro, extraction, outdir: str | Path, check: bool = True) -> LvsResult:
+    """Write the macro's schematic (ilbend.schematic) to `outdir`/<name>_schematic.spice and compare it
+    with the extraction's LVS netlist in `outdir`/clean; GateError on a mismatch when `check`."""
     from ..schematic import write_schematic
-    outdir = Path(outdir)
-    sch = write_schematic(macro, outdir / (f"{macro.name}_schematic" + (f"_{fault}" if fault else "") + ".spice"),
-                          resistor_l_um=resistor_l_um, fault=fault)
     if extraction.top != macro.name:
         raise GateError(f"LVS {macro.name}: the layout's top cell is {extraction.top}, not {macro.name}")
-    sub = outdir / (fault or "clean")
-    return run_lvs(extraction.lvs_netlist, sch, macro.name, sub, kit=macro.kit, check=check)
+    outdir = Path(outdir)
+    sch = write_schematic(macro, outdir / f"{macro.name}_schematic.spice")
+    return compare(sch, extraction, outdir / "clean", cell=macro.name, kit=macro.kit, check=check)

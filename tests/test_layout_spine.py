@@ -1,5 +1,6 @@
 """Stage "Layout" of the spine macro: draw with Magic's generators, DRC with Magic and KLayout,
-measure the resistor on the GDS, and planted faults that the gates must catch.
+measure the resistor on the GDS; a deliberate test bug that both DRC gates must catch (sliver_copy
+below adds a met1 sliver to a copy of the GDS).
 
 The layout is drawn once per session (fixture `spine_layout`); the kit must be unchanged after all
 runs (the last test). Runtime: about 15 s (Magic 3 x ~1.5 s, KLayout 2 x ~4 s).
@@ -16,7 +17,7 @@ from ilbend.describe import load_macro
 from ilbend.errors import DescriptionError, GateError
 from ilbend.kit import pdk_root
 from ilbend.layout.draw import draw_macro, legs_for, resistor_gencell, resistor_rules
-from ilbend.layout.drc import check_drc, drc_gate, magic_drc, plant_sliver, run_both
+from ilbend.layout.drc import check_drc, drc_gate, magic_drc, run_both
 from ilbend.layout.gds_measure import measure_resistor, resistor_gate
 
 MACROS = Path(__file__).parent / "cases" / "macros"
@@ -48,11 +49,25 @@ def spine_drc(spine_layout):
     return drc_gate(spine_layout, spine_layout.outdir / "drc")
 
 
+def sliver_copy(gds: Path, out: Path, top: str, box_um: tuple = (-2.00, 3.00, -1.93, 3.50)) -> Path:
+    """Deliberate test bug: a copy of `gds` at `out` with a met1 (68/20) sliver 0.07 x 0.50 um (box
+    x1, y1, x2, y2 in um) added to cell `top`, below met1's 0.14 um minimum width."""
+    import klayout.db as kdb
+
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    assert cell is not None, f"{gds} has no cell {top}"
+    cell.shapes(layout.layer(68, 20)).insert(kdb.DBox(*box_um))
+    layout.write(str(out))
+    return out
+
+
 @pytest.fixture(scope="session")
 def sliver_drc(spine_layout):
     out = spine_layout.outdir / "sliver"
     out.mkdir(exist_ok=True)
-    gds = plant_sliver(spine_layout.gds, out / "sliver.gds", spine_layout.top)
+    gds = sliver_copy(spine_layout.gds, out / "sliver.gds", spine_layout.top)
     return run_both(gds, spine_layout.top, out, prefix="sliver_")
 
 

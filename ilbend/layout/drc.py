@@ -9,9 +9,6 @@
 * Both tools run in ``outdir``; Magic is given the layout by its path relative to it.
 * ``drc_gate(layout, outdir)`` runs both on the written GDS and raises GateError, with the count
   and the first rules, when either finds an error.
-* ``plant_sliver(gds, out)`` writes a copy of a GDS with a met1 sliver below the minimum width
-  (the planted fault): both tools report it (Magic as met1.1 "Metal1 width < 0.14um", KLayout
-  as m1.1 and m1.6, min width and min area).
 """
 from __future__ import annotations
 
@@ -168,19 +165,3 @@ def drc_gate(layout: LayoutResult, outdir: str | Path | None = None, kit: Kit | 
             f"{r.tool} {r.count} error(s), first rules {r.summary()}" for r in failed))
     return results
 
-
-def plant_sliver(gds: str | Path, out: str | Path, top: str | None = None,
-                 box_um: tuple = (-2.00, 3.00, -1.93, 3.50)) -> Path:
-    """Copy `gds` to `out` with a met1 (68/20) sliver 0.07 um wide (below met1's 0.14 minimum)."""
-    import klayout.db as kdb
-
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    cell = layout.cell(top) if top else layout.top_cells()[0]
-    if cell is None:
-        raise RunError(f"{gds} has no cell {top}")
-    li = layout.layer(68, 20)
-    cell.shapes(li).insert(kdb.DBox(*box_um))
-    out = Path(out)
-    layout.write(str(out))
-    return out

@@ -151,7 +151,7 @@ that wrote each sample.
 | pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |
 | liberty-parser | reads Liberty back: the kit's shipped tables (reference) and our own output in tests |
 | (none new for the cells) | OpenROAD (UPF isolation insertion, report_lib_cell) is a tool of the machine, like OpenSTA |
-| klayout | reads the GDS to measure the legs and gap, plants the DRC sliver fault |
+| klayout | reads the GDS to measure the legs and gap; the tests add a met1 sliver to a copy of the GDS with it |
 | pytest, pytest-xdist | the tests |
 
 Every package named is served by PyPI here; none had to be replaced. The EDA tools (ngspice 45,

@@ -41,8 +41,20 @@ draws raises `DescriptionError` naming `resistor.legs` (or `resistor.gap`).
 `magic_drc(source, top, outdir)` (source = a .gds or a mag dir; flattened, style `drc(full)`, its own
 Magic process), `klayout_drc(gds, top, outdir)` (`sky130A_mr.drc`, feol+beol, `-rd top_cell=`); both
 raise `GateError` (count + first rules) on any error unless called with `gate=False`; `drc_gate(layout, outdir)`
-runs both (side by side, `run_both`) and raises `GateError` on any error. `plant_sliver(gds, out)` writes a copy with a
-0.07 x 0.50 um met1 sliver (the planted fault of the tests).
+runs both (side by side, `run_both`) and raises `GateError` on any error. tests/test_layout_spine.py checks
+that both catch a met1 sliver narrower than the minimum width, which the test adds to a copy of the GDS.
+
+## lvs.py
+
+`lvs_macro(macro, extraction, outdir)` writes the schematic (`ilbend/schematic.py`) to
+`outdir/<name>_schematic.spice` and compares it with the extraction's LVS netlist in netgen (in
+`outdir/clean`); `compare(schematic, extraction, outdir)` compares any schematic file with the
+extraction, `run_lvs(layout, schematic, cell, outdir)` any two netlists. The result is read from
+netgen's JSON report (device and net counts, unmatched nets and devices, property errors such as a
+resistor's l outside the setup's 1 %, pins); all raise `GateError` on a mismatch unless called with
+`check=False`. tests/test_lvs_spine.py runs the comparison on schematics written by patched copies of
+`ilbend/schematic.py` (tests/cases/faults/schematic_*.patch: l 5 % long, load left out, receiver
+input open) and checks each fails for its own reason.
 
 ## gds_measure.py
 

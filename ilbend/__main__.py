@@ -22,6 +22,7 @@ import os
 import signal
 import sys
 
+from .cores import usable_cores
 from .errors import IlbendError
 from .verdict import EXIT_LEFT_OUT, left_out_lines
 
@@ -36,19 +37,19 @@ class _Signalled(BaseException):
 
 
 def max_workers() -> int:
-    """The largest --workers accepted: four times the cores."""
-    return 4 * (os.cpu_count() or 1)
+    """The largest --workers accepted: four times the cores this process may use (ilbend.cores)."""
+    return 4 * usable_cores()
 
 
 def workers_arg(text: str) -> int:
-    """--workers: a whole number from 1 to four times the cores."""
+    """--workers: a whole number from 1 to four times the cores this process may use."""
     try:
         n = int(text)
     except ValueError:
         raise argparse.ArgumentTypeError(f"{text!r} is not a whole number; give 1 to {max_workers()}") from None
     if not 1 <= n <= max_workers():
-        raise argparse.ArgumentTypeError(f"{n} is outside 1 to {max_workers()} (four times the {os.cpu_count()} "
-                                         f"cores); give a number in that range")
+        raise argparse.ArgumentTypeError(f"{n} is outside 1 to {max_workers()} (four times the {usable_cores()} "
+                                         f"cores this process may use); give a number in that range")
     return n
 
 
@@ -60,7 +61,8 @@ def _parser() -> argparse.ArgumentParser:
     r.add_argument("--out", required=True, help="output folder: new, or one Ilbend wrote before (replaced whole "
                                                 "when every gate passes; a failed run is kept as OUT.failed/)")
     r.add_argument("--workers", type=workers_arg, default=None,
-                   help="ngspice runs at once, 1 to 4 x cores (default: $ILBEND_WORKERS, else the cores)")
+                   help="ngspice runs at once, 1 to 4 x the cores this process may use (default: "
+                        "$ILBEND_WORKERS, else those cores)")
     r.add_argument("--cache", default=None,
                    help="ngspice result cache folder (default: $ILBEND_CACHE, else .ilbend-cache beside --out)")
     r.add_argument("--no-layout", action="store_true",

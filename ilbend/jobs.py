@@ -35,6 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import tools
+from .cores import default_workers
 from .errors import IlbendError, RunError
 
 CACHE_FORMAT = "ilbend-cache-2"      # part of every key: entries of an older layout are never read
@@ -343,7 +344,7 @@ class JobPool:
         self.cache = Cache(cache_dir)
         self.cache_dir = self.cache.root
         self.run_dir = Path(run_dir) if run_dir else self.cache_dir.parent / "run"
-        self.workers = workers or int(os.environ.get("ILBEND_WORKERS", 0)) or max(1, os.cpu_count() or 1)
+        self.workers = workers or default_workers()
         self.runner = NgspiceRunner(self.cache, self.run_dir)
         self._own = executor is None
         self.executor = executor or cf.ThreadPoolExecutor(max_workers=self.workers, thread_name_prefix="ngspice",

@@ -14,7 +14,6 @@ in the report (`left_out`) and the command exits 3.
 from __future__ import annotations
 
 import json
-import os
 import shutil
 import time
 from dataclasses import asdict
@@ -24,6 +23,7 @@ from . import __version__, gates
 from . import cell_library
 from .characterise import ArcSpec, macro_header
 from .cells import read_header, sensitising_values
+from .cores import default_workers
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro
 from .errors import GateError
@@ -60,10 +60,6 @@ def default_cache(out: Path) -> Path:
 def ngspice_cache(cache: Path) -> Path:
     """Where the ngspice results lie in a cache folder."""
     return Path(cache) / "ngspice"
-
-
-def default_workers() -> int:
-    return int(os.environ.get("ILBEND_WORKERS", 0)) or max(1, os.cpu_count() or 1)
 
 
 def layout_area_um2(gds: Path, top: str) -> float:

@@ -1,4 +1,5 @@
-"""The command line's early errors: --workers and $ILBEND_WORKERS outside 1 to 4 x cores, and a
+"""The command line's early errors: --workers and $ILBEND_WORKERS outside 1 to 4 x the cores this
+process may use (its CPU affinity, ilbend.cores), and a
 missing tool named with the command that installs it; each exits 2 with one line and no traceback,
 before any tool runs (so no output folder appears)."""
 from __future__ import annotations
@@ -12,6 +13,7 @@ from pathlib import Path
 import pytest
 
 from ilbend.__main__ import max_workers, workers_arg
+from ilbend.cores import usable_cores
 from ilbend.tools import TOOLS
 
 REPO = Path(__file__).resolve().parent.parent
@@ -25,16 +27,55 @@ def ilbend(*args, env=None):
 
 def test_workers_limits_are_accepted():
     assert workers_arg("1") == 1 and workers_arg(str(max_workers())) == max_workers()
-    assert max_workers() == 4 * os.cpu_count()
+    assert max_workers() == 4 * usable_cores()
 
 
-@pytest.mark.parametrize("text", ["0", "-1", str(4 * os.cpu_count() + 1), "two", "1.5"])
+def test_usable_cores_are_the_affinity():
+    assert usable_cores() == len(os.sched_getaffinity(0))
+
+
+@pytest.mark.parametrize("text", ["0", "-1", str(4 * usable_cores() + 1), "two", "1.5"])
 def test_workers_outside_the_range_fail(text):
     with pytest.raises(argparse.ArgumentTypeError):
         workers_arg(text)
 
 
-@pytest.mark.parametrize("text", ["0", str(4 * os.cpu_count() + 1)])
+ONE_CORE = """
+from ilbend.__main__ import max_workers
+from ilbend.cores import default_workers, usable_cores
+from ilbend.jobs import JobPool
+import sys
+with JobPool(sys.argv[1]) as pool:
+    print(usable_cores(), default_workers(), pool.workers, max_workers())
+"""
+
+
+def _one_core():
+    """A child's CPU affinity: the first core this process may use (as `taskset -c N`)."""
+    core = min(os.sched_getaffinity(0))
+    return lambda: os.sched_setaffinity(0, {core})
+
+
+def test_one_core_affinity_gives_one_worker_and_a_bound_of_four(tmp_path):
+    """Under a one-core affinity the default pool is 1 run and --workers accepts 1 to 4, whatever the
+    machine's core count."""
+    env = {k: v for k, v in os.environ.items() if k != "ILBEND_WORKERS"}
+    p = subprocess.run([sys.executable, "-c", ONE_CORE, str(tmp_path / "cache")], cwd=REPO, env=env,
+                       capture_output=True, text=True, preexec_fn=_one_core())
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.split() == ["1", "1", "1", "4"]
+    args = ["--out", str(tmp_path / "o"), "--workers"]
+    five = subprocess.run([sys.executable, "-m", "ilbend", "run", str(SPINE), *args, "5"], cwd=REPO, env=env,
+                          capture_output=True, text=True, preexec_fn=_one_core())
+    assert five.returncode == 2 and "5 is outside 1 to 4 (four times the 1 cores" in five.stderr, five.stderr
+    # 4 passes --workers; the missing description then stops the run (exit 2, before any tool)
+    four = subprocess.run([sys.executable, "-m", "ilbend", "run", str(tmp_path / "none.yaml"), *args, "4"],
+                          cwd=REPO, env=env, capture_output=True, text=True, preexec_fn=_one_core())
+    assert four.returncode == 2 and "--workers" not in four.stderr and "none.yaml" in four.stderr, four.stderr
+    assert not (tmp_path / "o").exists()
+
+
+@pytest.mark.parametrize("text", ["0", str(4 * usable_cores() + 1)])
 def test_cli_workers_out_of_range(tmp_path, text):
     p = ilbend("run", str(SPINE), "--out", str(tmp_path / "o"), "--workers", text)
     assert p.returncode == 2 and "--workers" in p.stderr and "Traceback" not in p.stderr

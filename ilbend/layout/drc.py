@@ -102,7 +102,8 @@ def klayout_drc(gds: str | Path, top: str, outdir: str | Path, kit: Kit | None =
     log = outdir / f"{tag}.log"
     if report.exists():
         report.unlink()
-    threads = threads or max(1, min(4, os.cpu_count() or 1))
+    from ..cores import usable_cores
+    threads = threads or min(4, usable_cores())
     # -rd values reach the deck as Ruby strings, never as code: absolute paths with any character are
     # safe (and needed: the deck reads a relative report path against the layout's folder)
     proc = tools.run("klayout", ["-b", "-r", kit.klayout_drc, "-rd", f"input={gds}", "-rd", f"report={report}",

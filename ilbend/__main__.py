@@ -1,4 +1,4 @@
-"""Command line.
+"""Command line: `ilbend` once installed (pip install .), or `python -m ilbend` from the checkout.
 
     python -m ilbend check DESCRIPTION            validate a description (everything `run` would reject)
     python -m ilbend run DESCRIPTION --out DIR    the main job on one macro
@@ -8,6 +8,9 @@
                                                   the spec's cells (or the named ones) as one Liberty
     python -m ilbend squares FILE.json | --corner | --uturn --gap-over-width S
                                                   squares of a film polygon (our Laplace solver), JSON
+
+Every command takes --version ("ilbend <version>"); every one that reads the timing spec (all but
+squares) takes --spec FILE (ilbend.spec says where it is looked for otherwise).
 
 Exit codes: 0 done, every item written; 3 done, but an item (a cell, the macro, a reduced model)
 missed an accuracy gate and was left out of the files (each named on stderr and in the report);
@@ -22,6 +25,7 @@ import os
 import signal
 import sys
 
+from . import __version__
 from .cores import usable_cores
 from .errors import IlbendError
 from .verdict import EXIT_LEFT_OUT, left_out_lines
@@ -53,8 +57,18 @@ def workers_arg(text: str) -> int:
     return n
 
 
+def _common(p: argparse.ArgumentParser, spec: bool = True) -> None:
+    """--version on every command; --spec on every command that reads the timing spec."""
+    p.add_argument("--version", action="version", version=f"ilbend {__version__}")
+    if spec:
+        p.add_argument("--spec", metavar="FILE", default=None,
+                       help="the timing spec (default: $ILBEND_SPEC, else ../shared/spec/timing.yaml beside the "
+                            "repository, else the copy in the package)")
+
+
 def _parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="ilbend", description="Characterise an RC-filter macro on SKY130.")
+    _common(ap, spec=False)
     sub = ap.add_subparsers(dest="cmd", required=True)
     r = sub.add_parser("run", help="description -> layout, models, sign-off, report")
     r.add_argument("description", help="macro description (YAML), e.g. tests/cases/macros/spine.yaml")
@@ -95,6 +109,9 @@ def _parser() -> argparse.ArgumentParser:
     q.add_argument("--gap-over-width", type=float, default=None, help="s/W of --uturn")
     q.add_argument("--write-table", metavar="FILE", nargs="?", const="", default=None,
                    help="solve and write the U-turn table (default: ilbend/data/uturn_squares.json)")
+    for p in (r, c, f, k):
+        _common(p)
+    _common(q, spec=False)              # the squares solver reads no spec
     return ap
 
 
@@ -111,10 +128,13 @@ def _workers_from_env() -> int | None:
 def main(argv=None) -> int:
     args = _parser().parse_args(argv)
     try:
+        from .spec import choose_spec
+        choose_spec(getattr(args, "spec", None))
         if args.cmd == "check":
             from .describe import check_macro
             m = check_macro(args.description, with_layout=not args.no_layout)
-            print(f"{m.name}: ok ({m.resistor.flavour}, {len(m.resistor.legs_um)} legs)")
+            from .spec import spec_label
+            print(f"{m.name}: ok ({m.resistor.flavour}, {len(m.resistor.legs_um)} legs; spec {spec_label()})")
             return 0
         if args.cmd == "squares":
             return _squares(args)

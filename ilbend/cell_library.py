@@ -35,7 +35,7 @@ from .outdir import work_folder
 from .reference import errors_against_kit, errors_at_kit_points
 from .spec import check_built_corner
 from .spec import corner as spec_corner
-from .spec import load_spec
+from .spec import load_spec, spec_label
 from .tables import TABLE_NAMES, CellModel, Corner, Library
 from .verdict import Miss, point_misses, report_section
 
@@ -307,7 +307,7 @@ def report_markdown(rep: dict) -> str:
              f"Corner {rep['corner']['name']} ({rep['corner']['temperature_c']} C, {rep['corner']['vdd_v']} V), "
              f"models {rep['model_library']}; netlists: {netlist_note(rep['netlist'])}. Every number is from "
              f"our ngspice runs; the kit's Liberty ({rep['kit_liberty'] or 'none at this corner'}) is only "
-             f"compared against.", "",
+             f"compared against. Timing spec: {rep.get('spec', 'not recorded')}.", "",
              f"Written into {rep['files'].get('liberty') and rep['library'] + '.lib' or 'no Liberty (no cell passed)'}: "
              f"{', '.join(written) or 'none'}; every other cell below missed a gate and is left out (see the end).", "",
              "Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the "
@@ -463,7 +463,7 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
             say("sign-off: OpenSTA and OpenROAD read the library and report our values; Yosys maps with it")
             signoff = signoff_cells(lib_path, lib, tmp / "signoff")
         rep = {"library": lib.name, "signoff": signoff, "corner": asdict(corner), "model_library": models.note, "netlist": netlist,
-               "kit_liberty": spec["corners"][corner.name].get("kit_liberty"),
+               "kit_liberty": spec["corners"][corner.name].get("kit_liberty"), "spec": spec_label(),
                "cells": cells_report(result, kit, corner, spec, checks, misses),
                "left_out": [x.as_dict() for x in left_out], "files": files}
         (tmp / "report.json").write_text(json.dumps(rep, indent=1, sort_keys=True, default=str) + "\n")

@@ -31,7 +31,7 @@ from .line import LineModelErrors, model_table
 from .outdir import work_folder
 from .pipeline import default_workers, layout_stage, ngspice_cache
 from .spec import corner as spec_corner
-from .spec import load_spec
+from .spec import load_spec, spec_label
 from .squares import convergence_table
 
 MIN_MEMBERS_FAILING = 2        # a family exercises each planted fault on at least two members (a rule of the
@@ -92,7 +92,7 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
     cache = Path(cache) if cache else out.parent / ".ilbend-cache"
     workers = workers or default_workers()
     report = {"members": {}, "settings": {"layout": "drawn, extracted and checked" if with_layout else
-                                          "none (--no-layout)"}}
+                                          "none (--no-layout)"}, "spec": spec_label()}
     with work_folder(out) as tmp:
         layouts = {}
         if with_layout:
@@ -149,7 +149,8 @@ def family_markdown(report: dict) -> str:
     members = report["members"]
     lines = ["# Ilbend: the fixed-width flavours", "",
              f"Layout: {report['settings']['layout']}. R and C of every line from ngspice of the kit device "
-             f"at Magic's extracted length; predictions from Eq. 25.2 with N_U from our Laplace solver.", "",
+             f"at Magic's extracted length; predictions from Eq. 25.2 with N_U from our Laplace solver. "
+             f"Timing spec: {report.get('spec', 'not recorded')}.", "",
              "## Flavour figures (ngspice of the kit devices)", "",
              "| member | flavour | legs (um) | s/W | R_sq (ohm/sq) | dW (um) | R_h (ohm) | C (aF/um) | C heads (fF) "
              "| N_U |", "|---|---|---|---|---|---|---|---|---|---|"]

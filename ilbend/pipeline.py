@@ -32,7 +32,7 @@ from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineModelErrors, model_table
 from .outdir import work_folder
 from .spec import corner as spec_corner
-from .spec import load_spec
+from .spec import load_spec, spec_label
 from .tables import Library
 from .verdict import Miss, report_section
 
@@ -119,7 +119,7 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
     workers = workers or default_workers()
     report: dict = {"macro": macro.name, "description": str(macro.source or macro.name), "corner": asdict(corner),
                     "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
-                    "settings": settings(macro, with_layout)}
+                    "settings": settings(macro, with_layout), "spec": spec_label()}
     with work_folder(out) as tmp:
         with JobPool(ngspice_cache(cache), tmp / "run", workers=workers) as pool:
             length, wire_caps = None, None
@@ -394,6 +394,7 @@ def report_markdown(r: dict) -> str:
     p, ln, g = rr["prediction"], rr["line"], rr["gates"]
     lines = [f"# Ilbend report: {r['macro']} ({r['corner']['name']}, {r['corner']['temperature_c']} C, "
              f"{r['corner']['vdd_v']} V)", "", f"Model library: {r['model_library']}", "",
+             f"Timing spec: {r.get('spec', 'not recorded')}", "",
              "## Resistor", "",
              "| figure | predicted | ngspice | error |", "|---|---|---|---|",
              f"| R (ohm) | {p['r_ohm']:.1f} | {ln['r_kit_ohm']:.1f} (kit device, l={ln['length_um']:.3f} um, "

@@ -1,7 +1,7 @@
 """The command line's early errors: --workers and $ILBEND_WORKERS outside 1 to 4 x the cores this
-process may use (its CPU affinity, ilbend.cores), and a
-missing tool named with the command that installs it; each exits 2 with one line and no traceback,
-before any tool runs (so no output folder appears)."""
+process may use (its CPU affinity, ilbend.cores), --spec naming a missing or bad file, and a missing
+tool named with the command that installs it; each exits 2 with one line and no traceback, before any
+tool runs (so no output folder appears). --version on every command."""
 from __future__ import annotations
 
 import argparse
@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from ilbend import __version__
 from ilbend.__main__ import max_workers, workers_arg
 from ilbend.cores import usable_cores
 from ilbend.tools import TOOLS
@@ -72,6 +73,33 @@ def test_one_core_affinity_gives_one_worker_and_a_bound_of_four(tmp_path):
     four = subprocess.run([sys.executable, "-m", "ilbend", "run", str(tmp_path / "none.yaml"), *args, "4"],
                           cwd=REPO, env=env, capture_output=True, text=True, preexec_fn=_one_core())
     assert four.returncode == 2 and "--workers" not in four.stderr and "none.yaml" in four.stderr, four.stderr
+    assert not (tmp_path / "o").exists()
+
+
+@pytest.mark.parametrize("command", [[], ["run"], ["check"], ["family"], ["cells"], ["squares"]])
+def test_version_on_every_command(command):
+    p = ilbend(*command, "--version")
+    assert p.returncode == 0 and p.stdout == f"ilbend {__version__}\n", (p.stdout, p.stderr)
+
+
+def test_spec_option_comes_before_the_environment(tmp_path):
+    bad = REPO / "tests" / "cases" / "spec" / "bad" / "derate_nan.yaml"
+    good = tmp_path / "timing.yaml"
+    good.write_text((REPO / "ilbend" / "data" / "timing.yaml").read_text())
+    p = ilbend("check", str(SPINE), "--spec", str(good), env={"ILBEND_SPEC": str(bad)})
+    assert p.returncode == 0, p.stderr
+    assert f"; spec --spec {os.path.relpath(good, REPO)}, sha256 " in p.stdout, p.stdout    # relative, as given
+    p = ilbend("check", str(SPINE), "--spec", str(bad))
+    assert p.returncode == 2 and "timing spec: derates.late: " in p.stderr and "Traceback" not in p.stderr
+    assert len(p.stderr.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("command", [["check", str(SPINE)], ["run", str(SPINE)], ["family", str(SPINE)], ["cells"]])
+def test_missing_spec_option_is_one_line(tmp_path, command):
+    out = ["--out", str(tmp_path / "o")] if command[0] != "check" else []
+    p = ilbend(*command, *out, "--spec", str(tmp_path / "timing.yaml"))
+    assert p.returncode == 2 and "--spec" in p.stderr and "does not exist" in p.stderr, p.stderr
+    assert "Traceback" not in p.stderr and len(p.stderr.strip().splitlines()) == 1
     assert not (tmp_path / "o").exists()
 
 

@@ -19,7 +19,7 @@ from ilbend.jobs import JobPool
 from ilbend.line import LineMeasurements
 from ilbend.predict import DeviceFigures, lumped_f3db_hz, predict
 from ilbend.spec import corner as spec_corner
-from ilbend.spec import load_spec
+from ilbend.spec import load_spec, spec_label
 from ilbend.tables import Library, TABLE_NAMES, arc_value
 
 SPINE = Path(__file__).parent / "cases" / "macros" / "spine.yaml"
@@ -67,6 +67,8 @@ def test_settings_in_report_and_headers(spine_run):
     for key in ("macro_liberty", "cells_liberty", "spef_ladder", "spef_pi", "sdf_flat", "sdf_hier"):
         assert want in Path(report["files"][key]).read_text(), key
     assert want in (out / "report.md").read_text()
+    assert report["spec"] == spec_label() and not report["spec"].startswith("/")
+    assert f"Timing spec: {report['spec']}" in (out / "report.md").read_text()
     run = json.loads((out / "run.json").read_text())      # (the session's cache may hold every run already)
     assert set(run) == {"ngspice_runs_started", "workers", "cache", "seconds"} and run["seconds"] > 0
 

@@ -21,3 +21,6 @@ command -v sta >/dev/null 2>&1 || { echo "setup: OpenSTA (sta) is not installed;
 PY=${ILBEND_PYTHON:-python3}
 [ -x .venv/bin/python ] || "$PY" -m venv .venv
 .venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+# the `ilbend` command in .venv/bin: a copy of the package (`python -m ilbend` from the checkout runs
+# the checkout's code), built on a temporary copy of the sources, so nothing is left in the checkout
+.venv/bin/python -m pip install -q --disable-pip-version-check --no-deps --no-build-isolation --force-reinstall .

@@ -16,6 +16,17 @@ Run the tests (this is what `.ci/run` calls, after printing `NOT_YET_MET.md`):
 
     bash scripts/setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
 
+Both work on a clone without `../shared` beside it: the spec is then the package's copy
+(`ilbend/data/timing.yaml`). One test needs `../shared` beside the clone and fails without it
+(`tests/test_install.py::test_package_spec_copy_equals_shared`, which keeps the copy equal to
+`../shared/spec/timing.yaml`; a check that can't run fails). `python -m ilbend` from the checkout
+runs the checkout's code. `scripts/setup.sh` also puts the `ilbend` command into `.venv/bin`: `pip
+install .` (into any venv) installs a copy of the package, templates, Tcl, the Yosys script and data
+with it, and the command works from any folder; the build runs on a temporary copy of the sources,
+so it leaves no `build/` or `ilbend.egg-info/` in the checkout (`build_backend/out_of_tree.py`;
+setuptools 70.1 or later; rerun it after a change, there is no editable install). `ilbend
+--version`, and `--version` after any command, prints `ilbend 0.1.0`.
+
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
 the family. On two cores `.ci/run` took 48 min 23 s (1141 passed, 0 failed; a clean clone of
@@ -38,11 +49,17 @@ and ll (exit 2, naming the row `corner:<name>`) until the transistor corner's fi
 the spec's RC corner files (the kit's ss and ff sections hold the typical RC files).
 
 The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), used read-only. The timing spec is read
-from `../shared/spec/timing.yaml` beside the repository (or `$ILBEND_SPEC`); every limit a gate
+from `--spec FILE` (every command that reads it takes it), else `$ILBEND_SPEC`, else
+`../shared/spec/timing.yaml` beside the repository, else the package's copy
+`ilbend/data/timing.yaml`, the spec this version was built against (an installed `ilbend` has no
+repository beside it). Every report names the file it read (`report.md`, `spec` in `report.json`,
+the line `check` prints): relative, or as the package copy, with its sha256. Every limit a gate
 applies is the spec's (`tolerances`, read through `ilbend.gates`; no constant in the code repeats one). `--workers N` (or
-`$ILBEND_WORKERS`) sets how many single-threaded ngspice runs go at once: 1 to 4 x the cores
-(default: the cores). `--cache DIR` (or `$ILBEND_CACHE`) is the ngspice result cache (default:
-`.ilbend-cache` beside `--out`); runs may share it.
+`$ILBEND_WORKERS`) sets how many single-threaded ngspice runs go at once: 1 to 4 x the cores this
+process may use, its CPU affinity (`ilbend/cores.py`: under `taskset -c 0,1` that is 2 on any
+machine; default: those cores); KLayout's DRC takes up to 4 of them as threads. `--cache DIR` (or
+`$ILBEND_CACHE`) is the ngspice result cache (default: `.ilbend-cache` beside `--out`); runs may
+share it.
 
 `python -m ilbend squares FILE.json` prints, as JSON, the squares of a film polygon between two
 terminal edges (`{"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]}`, um) from our own

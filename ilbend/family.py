@@ -5,13 +5,12 @@
 For every member: the layout stage (Magic draws the snake, DRC in Magic and KLayout, the GDS measure
 gate, the drawn body solved whole by our Laplace solver, extraction, LVS), then the resistor stage of
 ilbend.flow (the flavour's figures by ngspice of the kit device, the prediction, the kit device at
-Magic's extracted length, the line's models against the 10- and 20-segment ladders, the planted
-faults). No cell is characterised: that is `ilbend run`, one macro at a time.
+Magic's extracted length, the line's models against the 10- and 20-segment ladders). Every gate
+raises GateError on a figure outside its limit. No cell is characterised: that is `ilbend run`, one
+macro at a time.
 
-The planted-fault rule is checked across the family: each fault must fail its gate on every member
-where it moves its figure by more than twice the gate's tolerance, and on at least two members.
-Writes report.md (the squares and flavours report: tables) and report.json into --out, replaced
-whole when every gate has passed (ilbend.outdir.work_folder).
+Writes report.md (the squares and flavours report: tables, each gate's figures, error and limit) and
+report.json into --out, replaced whole when every gate has passed (ilbend.outdir.work_folder).
 """
 from __future__ import annotations
 
@@ -22,10 +21,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import tools
+from . import gates, tools
 from .describe import Macro, check_macro
-from .errors import DescriptionError, GateError
-from .flow import FAULTS, fault_rule_misses, resistor_stage
+from .errors import DescriptionError
+from .flow import line_model_limits_text, resistor_stage
 from .jobs import JobPool
 from .line import LineModelErrors, model_table
 from .outdir import work_folder
@@ -33,10 +32,6 @@ from .pipeline import default_workers, layout_stage, ngspice_cache
 from .spec import corner as spec_corner
 from .spec import load_spec
 from .squares import convergence_table
-
-MIN_MEMBERS_FAILING = 2        # a family exercises each planted fault on at least two members (a rule of the
-                               # family's design, not a tolerance: the spec has none for it)
-
 
 def descriptions_in(paths: list[str | Path]) -> list[Path]:
     """The description files named, a folder standing for its *.yaml files (sorted)."""
@@ -114,7 +109,6 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
                 futures = {m.name: ex.submit(one, m) for m in macros}
                 report["members"] = {name: f.result() for name, f in futures.items()}
             started = pool.started
-        report["fault_rule"] = fault_rule(report["members"])
         (tmp / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
         (tmp / "report.md").write_text(family_markdown(report) + "\n" + convergence_table())
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
@@ -124,32 +118,14 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
     return report
 
 
-def fault_rule(members: dict) -> dict:
-    """Each planted fault across the family: where it must fail, where it failed; GateError when it
-    passes on a member where it moves its figure by more than the planted-fault margin (tolerances.planted_fault_margin tolerances), or fails on fewer
-    than MIN_MEMBERS_FAILING members."""
-    out = {}
-    for fault in FAULTS:
-        rows = {name: m["resistor"]["faults"][fault] for name, m in members.items()}
-        missed = [n for n, m in members.items() if fault in fault_rule_misses(m["resistor"]["faults"])]
-        caught = [n for n, f in rows.items() if f["must_fail"] and f["fails"]]
-        if missed:
-            raise GateError(f"planted fault {fault} passes its gate on {', '.join(missed)}, where it moves the "
-                            f"figure by more than the planted-fault margin (tolerances.planted_fault_margin tolerances)")
-        if len(caught) < MIN_MEMBERS_FAILING:
-            raise GateError(f"planted fault {fault} moves its figure past the planted-fault margin on "
-                            f"{len(caught)} member(s) ({', '.join(caught) or 'none'}); the family needs at least "
-                            f"{MIN_MEMBERS_FAILING}: add short or wide members")
-        out[fault] = {"caught_on": caught, "must_fail_on": [n for n, f in rows.items() if f["must_fail"]]}
-    return out
-
-
 def family_markdown(report: dict) -> str:
-    """The squares and flavours report: tables of the members' figures, errors, faults and models."""
+    """The squares and flavours report: tables of the members' figures, each gate's figures, error and
+    limit, and the line's models."""
     members = report["members"]
     lines = ["# Ilbend: the fixed-width flavours", "",
              f"Layout: {report['settings']['layout']}. R and C of every line from ngspice of the kit device "
-             f"at Magic's extracted length; predictions from Eq. 25.2 with N_U from our Laplace solver.", "",
+             f"at Magic's extracted length; predictions from Eq. 25.2 (Chapter 25 Resistors, 25.1 Sheet "
+             f"resistance and the square count) with N_U from our Laplace solver.", "",
              "## Flavour figures (ngspice of the kit devices)", "",
              "| member | flavour | legs (um) | s/W | R_sq (ohm/sq) | dW (um) | R_h (ohm) | C (aF/um) | C heads (fF) "
              "| N_U |", "|---|---|---|---|---|---|---|---|---|---|"]
@@ -160,17 +136,25 @@ def family_markdown(report: dict) -> str:
                      f"{f['sheet_ohm_sq']:.2f} | {f['width_bias_um']:+.4f} | {f['head_ohm']:.1f} | "
                      f"{f['cap_f_per_um'] * 1e18:.1f} | {f['cap_heads_f'] * 1e15:.3f} | {p['uturn_squares']:.5f} |")
     lines += ["", "## Prediction against ngspice of the kit device at Magic's length", "",
-              "| member | Magic l (um) | R predicted (ohm) | R ngspice (ohm) | R error | f3dB error | step delay error |",
-              "|---|---|---|---|---|---|---|"]
+              "Each gate: predicted, ngspice, error (limit). R against the kit device at Magic's l; f3dB and the "
+              "50 % step delay (far end loaded) against the 20-segment ladder.", "",
+              "| member | Magic l (um) | R predicted (ohm) | R ngspice (ohm) | R error (limit) | f3dB predicted (GHz) "
+              "| f3dB ladder (GHz) | f3dB error (limit) | step delay predicted (ps) | step delay ladder (ps) "
+              "| step delay error (limit) |", "|---" * 11 + "|"]
     for name, m in members.items():
         r = m["resistor"]
-        g = r["gates"]
-        lines.append(f"| {name} | {r['line']['length_um']:.3f} | {r['prediction']['r_ohm']:.1f} | "
-                     f"{r['line']['r_kit_ohm']:.1f} | {100 * g['resistance']:+.2f} % | {100 * g['bandwidth']:+.2f} % | "
-                     f"{100 * g['step_delay']:+.2f} % |")
+        g, p, ln = r["gates"], r["prediction"], r["line"]
+        lim = g["limits"]
+        err = lambda k: f"{100 * g[k]:+.2f} % (+-{100 * lim[k]:.1f} %)"
+        lines.append(f"| {name} | {ln['length_um']:.3f} | {p['r_ohm']:.1f} | {ln['r_kit_ohm']:.1f} | {err('resistance')} "
+                     f"| {p['f3db_hz'] / 1e9:.4f} | {ln['f3db_ladder_hz'] / 1e9:.4f} | {err('bandwidth')} "
+                     f"| {r['predicted_step_delay_s'] * 1e12:.2f} | {ln['step_delay_ladder_s'] * 1e12:.2f} "
+                     f"| {err('step_delay')} |")
     if any("layout" in m for m in members.values()):
+        body_tol = gates.tolerance("laplace_body_relative")
         lines += ["", "## Drawn body (our solver) against its parts and Magic", "",
-                  "| member | squares, solved whole | legs/W + n_U N_U | difference | Magic's l/W | Magic against ours |",
+                  f"| member | squares, solved whole | legs/W + n_U N_U | difference (limit +-{100 * body_tol:.1f} %) "
+                  "| Magic's l/W | Magic against ours |",
                   "|---|---|---|---|---|---|"]
         for name, m in members.items():
             if "layout" not in m:
@@ -178,16 +162,7 @@ def family_markdown(report: dict) -> str:
             b, magic = m["layout"]["body_squares"], m["layout"]["magic_squares"]
             lines.append(f"| {name} | {b['squares']:.5f} | {b['by_parts']:.5f} | {100 * b['relative_difference']:+.4f} % "
                          f"| {magic:.5f} | {100 * (magic / b['squares'] - 1):+.2f} % |")
-    lines += ["", "## Planted faults (move of the figure / whether its gate failed)", "",
-              "| member | " + " | ".join(FAULTS) + " |", "|---" * (len(FAULTS) + 1) + "|"]
-    for name, m in members.items():
-        cells = []
-        for fault in FAULTS:
-            f = m["resistor"]["faults"][fault]
-            cells.append(f"{f['figure']} {100 * f['move']:+.2f} % {'fails' if f['fails'] else 'passes'}"
-                         + (" (must fail)" if f["must_fail"] else ""))
-        lines.append(f"| {name} | " + " | ".join(cells) + " |")
     lines += ["", "## The line's models against the 20-segment ladder (far end loaded)", ""]
     rows = [LineModelErrors.from_dict(m["resistor"]["line_models"]) for m in members.values()]
-    lines.append(model_table(rows))
+    lines += [model_table(rows), line_model_limits_text()]
     return "\n".join(lines)

@@ -6,16 +6,16 @@ everything goes to a temporary folder beside the output folder, renamed into pla
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from . import gates
 from .cells import read_header
 from .characterise import ArcSpec, characterise, macro_header, measure_points
 from .decks import Dut, Models, kit_resistor_subckt, ladder_subckt, macro_dut, pin_cap_job
 from .describe import Macro
-from .errors import GateError
 from .jobs import JobPool
-from .line import LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models
+from .line import (LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models,
+                   model_bands)
 from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
 from .tables import TABLE_NAMES, CellModel, Corner
 from .verdict import Miss, point_misses
@@ -61,7 +61,6 @@ class ResistorReport:
     elmore_delay_s: float
     gates: dict = field(default_factory=dict)
     line_models: dict = field(default_factory=dict)      # Elmore, pi and one kit instance vs the ladder
-    faults: dict = field(default_factory=dict)           # the planted faults, each on its gate
 
 
 def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, length_um: float | None = None,
@@ -87,7 +86,6 @@ def resistor_stage(pool: JobPool, macro: Macro, corner: Corner, spec: dict, leng
                                            cload, corner.temperature_c)
     rep.gates["line_models"] = line_model_gates(models_vs_ladder, spec)
     rep.line_models = models_vs_ladder.as_dict()
-    rep.faults = resistor_faults(fig, pred, line, macro, rep.predicted_step_delay_s, spec)
     return fig, pred, line, rep
 
 
@@ -95,11 +93,14 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
                    predicted_step_s: float, spec: dict, length_source: str) -> dict:
     """The prediction gates: R within tolerances.resistance_prediction of the kit device at the
     extracted length; f3dB and the 50 % step delay within the point tolerance of the >= 10-segment
-    ladder. Raises GateError."""
+    ladder. Raises GateError. Returns each gate's signed relative error and, under "limits", its limit
+    (relative: tolerances.resistance_prediction for R, tolerances.transistor_point_worst for the others)."""
     rel_tol = gates.point_tolerance(spec)[0]
-    out = {"length_source": length_source}
+    r_tol = gates.tolerance("resistance_prediction", spec)
+    out = {"length_source": length_source,
+           "limits": {"resistance": r_tol, "bandwidth": rel_tol, "step_delay": rel_tol}}
     out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm,
-                                             line.r_kit_ohm, gates.tolerance("resistance_prediction", spec))
+                                             line.r_kit_ohm, r_tol)
     out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
                                             line.f3db_ladder_hz, rel_tol)
     out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
@@ -108,41 +109,15 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
     return out
 
 
-FAULTS = ("corner_full_square", "heads_dropped", "lumped_kit_instance")
-
-
-def resistor_faults(fig: DeviceFigures, pred: Prediction, line: LineMeasurements, macro: Macro,
-                    predicted_step_s: float, spec: dict) -> dict:
-    """The three planted faults of the resistor stage, each run through `resistor_gates`:
-    a corner counted as a full square and the heads dropped (on the 2 % R gate), one lumped kit
-    instance instead of the distributed line (its measured f3dB as the prediction, on the f3dB gate).
-
-    Returns {fault: {figure, move (faulted / true prediction - 1), tolerance, fails, must_fail}}:
-    a fault must fail wherever it moves its figure by more than tolerances.planted_fault_margin times
-    the gate's tolerance (`fault_rule_misses` lists where it does not)."""
-    r = macro.resistor
-    bw_tol = gates.point_tolerance(spec)[0]
-    r_tol = gates.tolerance("resistance_prediction", spec)
-    margin = gates.tolerance("planted_fault_margin", spec)
-    faulted = {"corner_full_square": ("R", predict(fig, r, corner_squares=1.0), r_tol),
-               "heads_dropped": ("R", predict(fig, r, heads=False), r_tol),
-               "lumped_kit_instance": ("f3dB", replace(pred, f3db_hz=line.f3db_kit_instance_hz), bw_tol)}
-    out = {}
-    for name, (figure, bad, tol) in faulted.items():
-        move = (bad.r_ohm / pred.r_ohm if figure == "R" else bad.f3db_hz / pred.f3db_hz) - 1
-        try:
-            resistor_gates(fig, bad, line, macro, predicted_step_s, spec, "fault")
-            fails = False
-        except GateError:
-            fails = True
-        out[name] = {"figure": figure, "move": move, "tolerance": tol, "fails": fails,
-                     "must_fail": abs(move) > margin * tol}
-    return out
-
-
-def fault_rule_misses(faults: dict) -> list[str]:
-    """The faults that move their figure by more than the planted-fault margin and still pass."""
-    return [name for name, f in faults.items() if f["must_fail"] and not f["fails"]]
+def line_model_limits_text(spec: dict | None = None) -> str:
+    """The limits of the line models' gates, in words for the reports: the ladders' convergence and
+    each model's closed-form band (line.model_bands), widened by tolerances.ladder_convergence."""
+    tol = gates.tolerance("ladder_convergence", spec)
+    bands = "; ".join(f"{k} [{lo:+.4f}, {hi:+.4f}]" if k != "elmore_delay_ratio" else f"{k} [{lo:.4f}, {hi:.4f}]"
+                      for k, (lo, hi) in model_bands().items())
+    return (f"Limits: 10 vs 20 segments within +-{100 * tol:.1f} % (tolerances.ladder_convergence); each "
+            f"model inside its closed-form band +- {tol:g} (model / ladder - 1; Elmore T_D / t50 as a ratio): "
+            f"{bands}.")
 
 
 def characterise_macro(pool: JobPool, macro: Macro, corner: Corner, spec: dict, line: LineMeasurements,

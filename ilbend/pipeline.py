@@ -27,7 +27,8 @@ from .cells import read_header, sensitising_values
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro
 from .errors import GateError
-from .flow import characterise_macro, held_out_verdict, kit_instance_subset, models_for, resistor_stage
+from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, line_model_limits_text, models_for,
+                   resistor_stage)
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineModelErrors, model_table
 from .outdir import work_folder
@@ -396,19 +397,20 @@ def report_markdown(r: dict) -> str:
     """A short human report: R, C, f3dB, delays and errors."""
     rr = r["resistor"]
     p, ln, g = rr["prediction"], rr["line"], rr["gates"]
+    lim = g["limits"]
     lines = [f"# Ilbend report: {r['macro']} ({r['corner']['name']}, {r['corner']['temperature_c']} C, "
              f"{r['corner']['vdd_v']} V)", "", f"Model library: {r['model_library']}", "",
              "## Resistor", "",
-             "| figure | predicted | ngspice | error |", "|---|---|---|---|",
+             "| figure | predicted | ngspice | error | limit |", "|---|---|---|---|---|",
              f"| R (ohm) | {p['r_ohm']:.1f} | {ln['r_kit_ohm']:.1f} (kit device, l={ln['length_um']:.3f} um, "
-             f"{g['length_source']}) | {100 * g['resistance']:+.2f} % |",
-             f"| C (fF) | {p['c_f'] * 1e15:.3f} | | |",
+             f"{g['length_source']}) | {100 * g['resistance']:+.2f} % | +-{100 * lim['resistance']:.1f} % |",
+             f"| C (fF) | {p['c_f'] * 1e15:.3f} | | | |",
              f"| f3dB (GHz) | {p['f3db_hz'] / 1e9:.3f} | {ln['f3db_ladder_hz'] / 1e9:.3f} ({ln['segments']}-segment ladder)"
-             f" | {100 * g['bandwidth']:+.2f} % |",
+             f" | {100 * g['bandwidth']:+.2f} % | +-{100 * lim['bandwidth']:.1f} % |",
              f"| f3dB, one kit instance (GHz) | | {ln['f3db_kit_instance_hz'] / 1e9:.3f} | "
-             f"{100 * g['kit_instance_bandwidth_error']:+.1f} % vs ladder |",
+             f"{100 * g['kit_instance_bandwidth_error']:+.1f} % vs ladder | reported, not gated |",
              f"| 50 % step delay, far end {rr['cload_f'] * 1e15:.2f} fF (ps) | {rr['predicted_step_delay_s'] * 1e12:.2f} | "
-             f"{ln['step_delay_ladder_s'] * 1e12:.2f} | {100 * g['step_delay']:+.2f} % |", ""]
+             f"{ln['step_delay_ladder_s'] * 1e12:.2f} | {100 * g['step_delay']:+.2f} % | +-{100 * lim['step_delay']:.1f} % |", ""]
     if "layout" in r:
         lay = r["layout"]
         lines += ["## Layout", "",
@@ -419,7 +421,8 @@ def report_markdown(r: dict) -> str:
         b = lay["body_squares"]
         lines += [f"Drawn body (poly under poly.res, our Laplace solver): {b['squares']:.5f} squares solved whole "
                   f"(error estimate {b['error']:.1e}); by parts legs/W + n_U N_U = {b['by_parts']:.5f} "
-                  f"({100 * b['relative_difference']:+.4f} %); Magic's l/W = {lay['magic_squares']:.5f} "
+                  f"({100 * b['relative_difference']:+.4f} %, limit +-{100 * gates.tolerance('laplace_body_relative'):.1f} %); "
+                  f"Magic's l/W = {lay['magic_squares']:.5f} "
                   f"({100 * (lay['magic_squares'] / b['squares'] - 1):+.2f} % against ours).", ""]
     f = rr["figures"]
     lines += [f"Device figures (ngspice of the kit device): R_sq {f['sheet_ohm_sq']:.2f} ohm/sq, dW "
@@ -427,19 +430,17 @@ def report_markdown(r: dict) -> str:
               f"+ {f['cap_heads_f'] * 1e15:.3f} fF; N_U {p['uturn_squares']:.5f} squares "
               f"({p['uturn_squares_source']}).", "",
               "## The line's models against the 20-segment ladder (far end loaded)", "",
-              model_table([LineModelErrors.from_dict(rr["line_models"])]),
-              "Planted faults on the resistor gates (move of the figure; whether its gate failed): "
-              + "; ".join(f"{k} {v['figure']} {100 * v['move']:+.2f} % {'fails' if v['fails'] else 'passes'}"
-                          for k, v in rr["faults"].items()) + ".", ""]
+              model_table([LineModelErrors.from_dict(rr["line_models"])]), line_model_limits_text(), ""]
     if "signoff" in r:
         s = r["signoff"]
-        lines += ["## A -> X at the SDC point (ns)", "", "| run | rise | fall | rise error | fall error |",
-                  "|---|---|---|---|---|",
-                  f"| ngspice (transistor level) | {s['reference_ns']['rise']:.4f} | {s['reference_ns']['fall']:.4f} | | |"]
+        path_tol = gates.tolerance("transistor_path_worst")
+        lines += ["## A -> X at the SDC point (ns)", "", "| run | rise | fall | rise error | fall error | limit |",
+                  "|---|---|---|---|---|---|",
+                  f"| ngspice (transistor level) | {s['reference_ns']['rise']:.4f} | {s['reference_ns']['fall']:.4f} | | | |"]
         for k, v in s.items():
             if isinstance(v, dict) and "rise_ns" in v:
                 lines.append(f"| OpenSTA {k} | {v['rise_ns']:.4f} | {v['fall_ns']:.4f} | "
-                             f"{100 * v['rise_error']:+.2f} % | {100 * v['fall_error']:+.2f} % |")
+                             f"{100 * v['rise_error']:+.2f} % | {100 * v['fall_error']:+.2f} % | +-{100 * path_tol:.0f} % |")
         lines.append("")
     if "playback" in r:
         pb = r["playback"]
@@ -450,16 +451,20 @@ def report_markdown(r: dict) -> str:
                          f"{1e3 * pb['error_ns'][e]:+.1f} ps | +-{1e3 * pb['limit_ns'][e]:.1f} ps |")
         lines += ["", "Within max(5 %, 2 ps): " + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
                                                  "left out, the ladder SPEF stands") + ".", ""]
-    lines += ["## Held-out points (macro; worst |error|, ns)", ""]
+    rel, abs_ns = gates.point_tolerance()
+    lines += [f"## Held-out points (macro; worst |error|; each point's limit max({100 * rel:.0f} %, "
+              f"{1e3 * abs_ns:g} ps))", ""]
     for k, v in r["macro_held_out_worst_ns"].items():
         lines.append(f"- {k}: {v * 1e3:.2f} ps")
     lines += ["", f"## Cells against the kit's tables (median |error|, {r.get('cell_netlist')} netlists)", ""]
+    median_limits = load_spec()["tolerances"]["kit_table_median"]
     for c, rec in r["cells"].items():
         if not rec["kit_median_error"]:
             lines.append(f"- {c}: the spec names no kit Liberty at this corner")
             continue
         worst = max(rec["kit_median_error"].values())
-        lines.append(f"- {c}: worst table median {100 * worst:.1f} %")
+        lines.append(f"- {c}: worst table median {100 * worst:.1f} %" + (
+            f" (limit {100 * median_limits[r['cell_netlist']]:.0f} %)" if r.get("cell_netlist") in median_limits else ""))
     lines += ["", f"Settings: {settings_line(r['settings'])}.", ""]
     lines += [f"The macro's files were {'written' if r['macro_written'] else 'NOT written (left out)'}: "
               + (", ".join(sorted(Path(f).name for f in r["files"].values())) or "none") + ".", ""]

@@ -1,13 +1,14 @@
 """Stage 2, prediction: R, C, bandwidth and step delay of the serpentine from the layout equation.
 
-    R = R_sq * (L / (W + dW) + n_U * N_U) + 2 * R_h                    (chapter 25, Eq. 25.2)
-    f3dB = 2.43 / (2 pi R C)                                            (distributed line, Eq. 25.6)
+    R = R_sq * (L / (W + dW) + n_U * N_U) + 2 * R_h
+        (Chapter 25 Resistors, 25.1 Sheet resistance and the square count, Eq. 25.2)
+    f3dB = 2.43 / (2 pi R C), the open distributed RC line
+        (Chapter 25 Resistors, 25.4 Parasitics: capacitance to substrate and distributed RC, Eq. 25.6)
 
 R_sq (ohm/sq), dW (um), R_h (ohm) and the capacitance per length are measured by our own ngspice
 runs of the kit device (`measure_device`), never typed in. N_U, the squares of one U-turn at the
 macro's own gap/W, comes from our Laplace solver's table (ilbend/squares.py, ilbend/data/
-uturn_squares.json, PCHIP in gap/W); CORNER_SQUARES is the solver's equal-width corner from the
-same file.
+uturn_squares.json, PCHIP in gap/W).
 """
 from __future__ import annotations
 
@@ -21,9 +22,8 @@ from .describe import Resistor
 from .errors import RunError
 from .jobs import JobPool
 from .parasitics.rc_models import line_elmore_ns, line_step_t50_ns
-from .squares import TABLE_PATH, table_corner_squares, uturn_squares_at
+from .squares import TABLE_PATH, uturn_squares_at
 
-CORNER_SQUARES = table_corner_squares()     # a right-angle corner of equal widths, our solver's
 DISTRIBUTED_BW = 2.43           # omega*R*C at -3 dB of an open RC line
 LUMPED_PI_BW = 2.0              # the same for a pi model (C/2 at the far end)
 
@@ -91,25 +91,20 @@ def measure_device(pool: JobPool, models: Models, resistor: Resistor, temp_c: fl
                          library=models.note)
 
 
-def uturn_squares(width_um: float, gap_um: float, corner_squares: float = CORNER_SQUARES) -> float:
-    """N_U, squares of one U-turn of legs `width_um` wide, `gap_um` apart: the solver's table at
-    gap/W. A `corner_squares` other than the solver's corner (the planted fault "a corner counted as
-    a full square": 1.0) adds 2 * (corner_squares - CORNER_SQUARES), two corners per turn."""
-    return uturn_squares_at(gap_um / width_um) + 2 * (corner_squares - CORNER_SQUARES)
+def uturn_squares(width_um: float, gap_um: float) -> float:
+    """N_U, squares of one U-turn of legs `width_um` wide, `gap_um` apart (um): the solver's table at gap/W."""
+    return uturn_squares_at(gap_um / width_um)
 
 
-def uturn_source(width_um: float, gap_um: float, corner_squares: float = CORNER_SQUARES) -> str:
+def uturn_source(width_um: float, gap_um: float) -> str:
     """Where N_U comes from, in words, for the report."""
-    text = (f"Laplace solver table {TABLE_PATH.parent.name}/{TABLE_PATH.name}, PCHIP at gap/W = "
+    return (f"Laplace solver table {TABLE_PATH.parent.name}/{TABLE_PATH.name}, PCHIP at gap/W = "
             f"{gap_um / width_um:.5f}")
-    if corner_squares != CORNER_SQUARES:
-        text += f", + 2 x ({corner_squares:g} - {CORNER_SQUARES:.5f}) for corners counted as {corner_squares:g}"
-    return text
 
 
 @dataclass(frozen=True)
 class Prediction:
-    """Predicted figures of the resistor (ohm, F, Hz, s) and the equation's terms."""
+    """Predicted figures of the resistor (ohm, F, Hz) and the equation's terms (squares, ohm, um)."""
     r_ohm: float
     c_f: float
     f3db_hz: float
@@ -117,36 +112,32 @@ class Prediction:
     squares_turns: float
     uturn_squares: float
     uturn_squares_source: str        # where N_U came from (the solver's table, at the macro's gap/W)
-    corner_squares: float            # squares of one corner used (the solver's, or a planted fault's)
-    head_ohm_total: float
+    head_ohm_total: float            # both heads, 2 R_h
     equivalent_length_um: float      # straight length of the kit device with the same R (for C and SPICE)
 
     def as_dict(self) -> dict:
         return asdict(self)
 
 
-def predict(fig: DeviceFigures, resistor: Resistor, corner_squares: float = CORNER_SQUARES,
-            heads: bool = True) -> Prediction:
-    """R by Eq. 25.2, C over the equivalent straight length, f3dB = 2.43/(2 pi R C).
-
-    `corner_squares` and `heads` exist so that the planted faults (a corner counted as a full
-    square; heads dropped) can be shown to fail the gate."""
+def predict(fig: DeviceFigures, resistor: Resistor) -> Prediction:
+    """R (ohm) by Eq. 25.2 with both heads, C (F) over the equivalent straight length, f3dB (Hz) =
+    2.43/(2 pi R C) by Eq. 25.6 (Chapter 25 Resistors, 25.1 Sheet resistance and the square count; 25.4
+    Parasitics: capacitance to substrate and distributed RC)."""
     w_eff = resistor.width_um + fig.width_bias_um
     squares_legs = resistor.straight_length_um / w_eff
     if resistor.uturns:
-        n_u = uturn_squares(resistor.width_um, resistor.gap_um, corner_squares)
-        source = uturn_source(resistor.width_um, resistor.gap_um, corner_squares)
+        n_u = uturn_squares(resistor.width_um, resistor.gap_um)
+        source = uturn_source(resistor.width_um, resistor.gap_um)
     else:
         n_u, source = 0.0, "no U-turns"
     squares_turns = resistor.uturns * n_u
-    head_total = 2 * fig.head_ohm if heads else 0.0
+    head_total = 2 * fig.head_ohm
     r = fig.sheet_ohm_sq * (squares_legs + squares_turns) + head_total
     eq_len = (r - 2 * fig.head_ohm) / fig.slope_ohm_um
     c = fig.cap_f_per_um * eq_len + fig.cap_heads_f
     return Prediction(r_ohm=r, c_f=c, f3db_hz=DISTRIBUTED_BW / (2 * math.pi * r * c),
                       squares_legs=squares_legs, squares_turns=squares_turns, uturn_squares=n_u,
-                      uturn_squares_source=source,
-                      corner_squares=corner_squares, head_ohm_total=head_total, equivalent_length_um=eq_len)
+                      uturn_squares_source=source, head_ohm_total=head_total, equivalent_length_um=eq_len)
 
 
 def lumped_f3db_hz(r_ohm: float, c_f: float) -> float:

@@ -17,7 +17,12 @@ import pytest
 
 from conftest import kit_changed_since
 from ilbend.describe import load_macro
+from ilbend.errors import GateError
+from ilbend.flow import resistor_gates
+from ilbend.line import LineMeasurements
+from ilbend.predict import DeviceFigures
 from ilbend.spec import load_spec
+from planted import planted_module
 
 MEMBER = Path(__file__).parent / "cases" / "macros" / "family" / "xhigh_po_0p69.yaml"
 
@@ -42,7 +47,13 @@ def test_resistor_gates_and_faults(xhigh_run):
     rr = report["resistor"]
     assert rr["line"]["r_kit_ohm"] > 25e3 and rr["prediction"]["uturn_squares"] > 0
     assert abs(rr["gates"]["resistance"]) <= 0.02
-    assert rr["faults"]["corner_full_square"]["fails"] and rr["faults"]["lumped_kit_instance"]["fails"]
+    assert "faults" not in rr                               # the run plants no fault: the tests do
+    macro = load_macro(MEMBER)
+    fig, line = DeviceFigures(**rr["figures"]), LineMeasurements(**rr["line"])
+    for fault, gate in (("corner_full_square", "predicted R"), ("lumped_resistor", "predicted f3dB")):
+        bad = planted_module(fault).predict(fig, macro.resistor)
+        with pytest.raises(GateError, match=gate):
+            resistor_gates(fig, bad, line, macro, rr["predicted_step_delay_s"], load_spec(), "extraction")
     assert abs(report["layout"]["body_squares"]["relative_difference"]) <= 1e-3
 
 

@@ -21,6 +21,7 @@ from ilbend.predict import DeviceFigures, lumped_f3db_hz, predict
 from ilbend.spec import corner as spec_corner
 from ilbend.spec import load_spec
 from ilbend.tables import Library, TABLE_NAMES, arc_value
+from planted import planted_module
 
 SPINE = Path(__file__).parent / "cases" / "macros" / "spine.yaml"
 
@@ -91,15 +92,16 @@ def test_extraction_length_used(spine_run):
 
 # ------------------------------------------------------------------------------------- prediction
 def test_resistance_gate_and_planted_faults(parts, macro, spec):
+    """The unpatched prediction passes the R gate; each R fault's patch (tests/cases/faults/) fails it."""
     report, out, fig, line, *_ = parts
     pred = predict(fig, macro.resistor)
-    assert abs(pred.r_ohm / line.r_kit_ohm - 1) <= gates.tolerance("resistance_prediction")
-    with pytest.raises(GateError):          # a corner counted as a full square
-        gates.check_relative("R", predict(fig, macro.resistor, corner_squares=1.0).r_ohm, line.r_kit_ohm,
-                             gates.tolerance("resistance_prediction"))
-    with pytest.raises(GateError):          # heads dropped
-        gates.check_relative("R", predict(fig, macro.resistor, heads=False).r_ohm, line.r_kit_ohm,
-                             gates.tolerance("resistance_prediction"))
+    tol = gates.tolerance("resistance_prediction", spec)
+    gates.check_relative("R", pred.r_ohm, line.r_kit_ohm, tol)
+    for fault in ("corner_full_square", "heads_dropped"):
+        bad = planted_module(fault).predict(fig, macro.resistor)
+        assert abs(bad.r_ohm / pred.r_ohm - 1) > gates.tolerance("planted_fault_margin", spec) * tol, fault
+        with pytest.raises(GateError):
+            gates.check_relative("R", bad.r_ohm, line.r_kit_ohm, tol)
 
 
 @pytest.mark.parametrize("factor, fails", [(1.0201, True), (0.9799, True), (1.0199, False), (0.9801, False)])
@@ -112,18 +114,24 @@ def test_resistance_gate_just_past_limit(parts, factor, fails):
         gates.check_relative("R", line.r_kit_ohm * factor, line.r_kit_ohm, gates.tolerance("resistance_prediction"))
 
 
+def one_kit_instance_as_the_line(line: LineMeasurements) -> LineMeasurements:
+    """Deliberate test bug: a lumped single kit instance measured in place of the distributed line
+    (the line's ladder f3dB replaced by one kit instance's, in a copy)."""
+    return replace(line, f3db_ladder_hz=line.f3db_kit_instance_hz)
+
+
 def test_bandwidth_gate_and_lumped_fault(parts, macro, spec):
     report, out, fig, line, *_ = parts
     pred = predict(fig, macro.resistor)
-    resistor_gates(fig, pred, line, macro, report["resistor"]["predicted_step_delay_s"], spec, "extraction")
-    # planted: a lumped single kit instance measured instead of the distributed line
-    lumped = replace(line, f3db_ladder_hz=line.f3db_kit_instance_hz)
+    step = report["resistor"]["predicted_step_delay_s"]
+    resistor_gates(fig, pred, line, macro, step, spec, "extraction")
     with pytest.raises(GateError, match="f3dB"):
-        resistor_gates(fig, pred, lumped, macro, report["resistor"]["predicted_step_delay_s"], spec, "extraction")
-    # planted: the lumped (pi) formula predicted instead of the distributed one
-    with pytest.raises(GateError):
-        gates.check_relative("f3dB", lumped_f3db_hz(pred.r_ohm, pred.c_f), line.f3db_ladder_hz,
-                             gates.point_tolerance(spec)[0])
+        resistor_gates(fig, pred, one_kit_instance_as_the_line(line), macro, step, spec, "extraction")
+    # tests/cases/faults/lumped_resistor.patch: the pi's 2/(2 pi R C) predicted instead of the line's 2.43
+    lumped = planted_module("lumped_resistor").predict(fig, macro.resistor)
+    assert lumped.f3db_hz == pytest.approx(lumped_f3db_hz(pred.r_ohm, pred.c_f), rel=1e-12)
+    with pytest.raises(GateError, match="predicted f3dB"):
+        resistor_gates(fig, lumped, line, macro, step, spec, "extraction")
 
 
 def test_single_instance_is_low_on_bandwidth(parts, spec):
@@ -311,15 +319,14 @@ def test_playback_of_the_written_pi(spine_run, macro, spec, cache_dir, tmp_path)
             playback(pool, macro, corner, spec, dut, tmp_path / "pi_c2.spice", None, texts)
 
 
-def test_line_models_and_faults_in_the_report(spine_run):
+def test_line_models_in_the_report_and_no_fault(spine_run):
     report, out = spine_run
     rr = report["resistor"]
     e = rr["line_models"]["errors"]
     assert rr["gates"]["line_models"] == e
     assert 1.32 - 0.005 <= e["elmore_delay_ratio"] <= 1.443 + 0.005
     assert rr["line_models"]["ladder20_t50_s"] == pytest.approx(rr["line"]["step_delay_ladder_s"], rel=1e-9)
-    assert {k: v["fails"] for k, v in rr["faults"].items()} == {
-        "corner_full_square": True, "heads_dropped": True, "lumped_kit_instance": True}
+    assert "faults" not in rr                           # the run plants no fault: the tests do
     body = report["layout"]["body_squares"]
     assert abs(body["relative_difference"]) <= 1e-3
     assert report["layout"]["magic_squares"] < body["squares"]        # Magic is low on this snake (0.9 %)

@@ -18,7 +18,8 @@ from ilbend import gates
 from ilbend import squares as sq
 from ilbend.errors import GateError, GeometryError
 from ilbend.spec import load_spec
-from ilbend.predict import CORNER_SQUARES, Prediction, uturn_squares
+from ilbend.predict import Prediction, uturn_squares
+from planted import planted_module
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "squares"
@@ -199,7 +200,7 @@ def test_table_rows_regenerate(table, gap_w):
 
 def test_table_corner_regenerates(table, corner):
     assert corner.squares == pytest.approx(table["corner"]["squares"], abs=REGENERATE_ABS)
-    assert CORNER_SQUARES == table["corner"]["squares"]
+    assert sq.table_corner_squares() == table["corner"]["squares"]
 
 
 @pytest.mark.parametrize("gap_w", [0.48 / 5.73, 0.48 / 0.69, 0.48 / 0.35])
@@ -257,10 +258,7 @@ def test_write_table_to_a_file(tmp_path):
 # ------------------------------------------------------------------------------ prediction
 def test_prediction_uses_the_table():
     assert uturn_squares(0.69, 0.48) == sq.uturn_squares_at(0.48 / 0.69)
-    # the planted fault: each corner counted as a full square adds 2 (1 - corner) per turn
-    assert uturn_squares(0.69, 0.48, corner_squares=1.0) - uturn_squares(0.69, 0.48) == \
-        pytest.approx(2 * (1 - CORNER_SQUARES), abs=1e-12)
-    assert {"uturn_squares", "uturn_squares_source", "corner_squares"} <= set(Prediction.__dataclass_fields__)
+    assert {"uturn_squares", "uturn_squares_source", "head_ohm_total"} <= set(Prediction.__dataclass_fields__)
 
 
 def _figures(**kw):
@@ -280,12 +278,24 @@ def test_predicted_r_takes_n_u_from_the_table(legs, uturns):
     fig = _figures()
     pred = predict(fig, r)
     n_u = sq.uturn_squares_at(0.48 / 0.69) if uturns else 0.0
-    assert pred.uturn_squares == n_u and pred.corner_squares == CORNER_SQUARES
+    assert pred.uturn_squares == n_u and pred.head_ohm_total == 200.0
     assert pred.r_ohm == pytest.approx(300.0 * (sum(legs) / 0.75 + uturns * n_u) + 200.0, rel=1e-12)
     assert ("PCHIP at gap/W = 0.69565" in pred.uturn_squares_source) == bool(uturns)
-    fault = predict(fig, r, corner_squares=1.0)
-    assert fault.r_ohm - pred.r_ohm == pytest.approx(300.0 * uturns * 2 * (1 - CORNER_SQUARES), rel=1e-9)
-    assert predict(fig, r, heads=False).r_ohm == pytest.approx(pred.r_ohm - 200.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("legs,uturns", [((4.91, 3.62, 4.91), 2), ((5.0,), 0)])
+def test_the_r_faults_move_r_by_their_own_terms(legs, uturns):
+    """The patches of tests/cases/faults/ on synthetic device figures (R_sq 300 ohm/sq, R_h 100 ohm): a corner
+    counted as a full square adds R_sq x 2 (1 - the solver's corner) a turn; the heads dropped take 2 R_h off."""
+    from ilbend.describe import Resistor
+    from ilbend.predict import predict
+    r = Resistor(material="res_high_po", width_um=0.69, legs_um=legs, uturns=uturns, gap_um=0.48, head="kit")
+    fig = _figures()
+    pred = predict(fig, r)
+    corner = planted_module("corner_full_square").predict(fig, r)
+    assert corner.r_ohm - pred.r_ohm == pytest.approx(300.0 * uturns * 2 * (1 - sq.table_corner_squares()),
+                                                      rel=1e-9, abs=1e-9)
+    assert planted_module("heads_dropped").predict(fig, r).r_ohm == pytest.approx(pred.r_ohm - 200.0, rel=1e-12)
 
 
 # ------------------------------------------------------------------------------ the spine's body

@@ -1,4 +1,4 @@
-# Family member high_po_0p69 (issue 6): sky130_fd_pr__res_high_po_0p69 drawn by Magic's generator, gencell l 3.5 nx 5 snake 1.
+# Family member high_po_0p69: sky130_fd_pr__res_high_po_0p69 drawn by Magic's generator, gencell l 3.5 nx 5 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_high_po_0p69
 kit: sky130A

@@ -1,4 +1,4 @@
-# Family member high_po_1p41 (issue 6): sky130_fd_pr__res_high_po_1p41 drawn by Magic's generator, gencell l 8 nx 3 snake 1.
+# Family member high_po_1p41: sky130_fd_pr__res_high_po_1p41 drawn by Magic's generator, gencell l 8 nx 3 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_high_po_1p41
 kit: sky130A

@@ -1,4 +1,4 @@
-# Family member high_po_2p85 (issue 6): sky130_fd_pr__res_high_po_2p85 drawn by Magic's generator, gencell l 9.98 nx 3 snake 1.
+# Family member high_po_2p85: sky130_fd_pr__res_high_po_2p85 drawn by Magic's generator, gencell l 9.98 nx 3 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_high_po_2p85
 kit: sky130A

@@ -1,4 +1,4 @@
-# Family member xhigh_po_0p35 (issue 6): sky130_fd_pr__res_xhigh_po_0p35 drawn by Magic's generator, gencell l 1 nx 3 snake 1.
+# Family member xhigh_po_0p35: sky130_fd_pr__res_xhigh_po_0p35 drawn by Magic's generator, gencell l 1 nx 3 snake 1.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_xhigh_po_0p35
 kit: sky130A

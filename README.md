@@ -54,8 +54,9 @@ prediction reads. A bad polygon exits 2 with one line.
 `python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
 (layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the
 prediction against the kit device at Magic's length, Elmore and the pi against the 10- and 20-segment
-ladders and one kit instance, the planted faults and their rule across the family) and writes the
-squares and flavours report (`report.md`); `tests/cases/macros/family/` holds one member per
+ladders and one kit instance, each a gate that stops the run outside its limit) and writes the
+squares and flavours report (`report.md`: each gate's figures, error and limit);
+`tests/cases/macros/family/` holds one member per
 fixed-width flavour (res_high_po and res_xhigh_po at 0.35, 0.69, 1.41, 2.85, 5.73 µm).
 
 `python -m ilbend cells [--cell NAME ...] [--netlist extracted|plain] [--corner tt] --out DIR`

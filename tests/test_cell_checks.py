@@ -1,15 +1,19 @@
-"""Issue 7, item 6: each Liberty entry type of the six spec cells against an independent simulation
+"""Each Liberty entry type of the six spec cells against an independent simulation
 (ilbend.signoff.cell_checks), each gate with its cases just past the limit on each side, and the
-planted faults, each caught by value on each cell: rise and fall swapped, a unit off by 1000, a wrong
-timing sense, one transistor's length doubled, rise and fall pin capacitance swapped, min for max."""
+deliberate test bugs of tests/cell_faults.py, each caught by value on each cell: rise and fall
+swapped, a unit off by 1000, a wrong timing sense, one transistor's length doubled, rise and fall pin
+capacitance swapped, min for max."""
 from __future__ import annotations
 
 import concurrent.futures as cf
+import math
 import os
 import re
+from dataclasses import replace
 
 import pytest
 
+import cell_faults as faults
 from conftest import TEST_CELLS, not_yet_met_rows
 from ilbend import gates
 from ilbend.cells import read_header
@@ -17,6 +21,7 @@ from ilbend.decks import Dut, Models
 from ilbend.errors import GateError
 from ilbend.jobs import JobPool
 from ilbend.kit import open_kit
+from ilbend.layout.extract import spice_number
 from ilbend.pipeline import ngspice_cache
 from ilbend.signoff import cell_checks as cc
 from ilbend.spec import corner as spec_corner
@@ -78,20 +83,20 @@ def measured(pool, env, spec, cells):
     return _each_cell(one)
 
 
-MAX_CAP_FAULTS = {"x1000": lambda m, spec: cc.max_cap_times(m, 1000),
-                  "div1000": lambda m, spec: cc.max_cap_times(m, 1e-3),
-                  "best_edge": lambda m, spec: cc.max_cap_min_for_max(m, spec, "best_edge"),
-                  "fastest_slew": lambda m, spec: cc.max_cap_min_for_max(m, spec, "fastest_slew")}
+MAX_CAP_FAULTS = {"x1000": lambda m, spec: faults.max_cap_times(m, 1000),
+                  "div1000": lambda m, spec: faults.max_cap_times(m, 1e-3),
+                  "best_edge": lambda m, spec: faults.max_cap_min_for_max(m, spec, "best_edge"),
+                  "fastest_slew": lambda m, spec: faults.max_cap_min_for_max(m, spec, "fastest_slew")}
 
 
 @pytest.fixture(scope="module")
 def fault_runs(pool, env, spec, cells):
     """{cell: {"length_doubled": (faulty DUT, device, reason, measure_arcs of it), <max_capacitance
-    fault>: (planted model, measure_max_capacitance at its load)}}: the runs the planted faults need,
-    all submitted at once."""
+    fault>: (planted model, measure_max_capacitance at its load)}}: the runs the deliberate test bugs
+    need (tests/cell_faults.py), all submitted at once."""
     def one(cell):
         dut, model = cells[cell][1], cells[cell][2]
-        faulty, device, reason = cc.double_length(dut)
+        faulty, device, reason = faults.double_length(dut)
         with cf.ThreadPoolExecutor(max_workers=1 + len(MAX_CAP_FAULTS)) as ex:
             arcs = ex.submit(cc.measure_arcs, *_args(pool, env, spec, cells, cell, dut=faulty))
             planted = {k: f(model, spec) for k, f in MAX_CAP_FAULTS.items()}
@@ -121,18 +126,34 @@ def test_delays_and_transitions_at_held_out_points(cells_run, cells, measured, s
         cc.arc_gate(model, measured[cell]["arcs"], spec, tables=(table,))
 
 
-def _bad(model, arcs, spec):
-    return {(e["arc"], e["table"], e["point"]) for e in cc.arc_entries(model, arcs, spec) if not e["within"]}
+def _outside(model, arcs, spec) -> dict:
+    """{(arc, table, point): entry} of the held-out entries outside their tolerance (cc.arc_entries)."""
+    return {(e["arc"], e["table"], e["point"]): e for e in cc.arc_entries(model, arcs, spec) if not e["within"]}
 
 
-def _new_failures(model, planted, arcs, spec):
-    """Entries (arc, table, point) outside the tolerance with the planted model, not with the good one."""
-    return _bad(planted, arcs, spec) - _bad(model, arcs, spec)
+def _simulated_fine(arcs: dict) -> None:
+    """Every table of every arc has a finite measured value (ns) at each held-out point: each run
+    finished and each output edge completed (measure_arcs raises RunError otherwise)."""
+    for key, m in arcs.items():
+        for n in TABLE_NAMES:
+            assert len(m[n]) == len(m["points"]) and all(math.isfinite(v) for v in m[n]), (key, n, m[n])
 
 
-def _new_failures_of(model, good_arcs, faulty_arcs, spec):
-    """Entries outside the tolerance against the faulty netlist's runs, not against the good one's."""
-    return _bad(model, faulty_arcs, spec) - _bad(model, good_arcs, spec)
+def _caught_by_value(spec, good_model, good_arcs, bad_model, bad_arcs) -> dict:
+    """The arc gate fails a deliberate test bug by value: entries outside the tolerance that the good
+    model against the good netlist's runs did not have, each |Liberty - measurement| past its limit
+    (ns), each named with its arc, table, point and figures in arc_gate's GateError. Returns them."""
+    _simulated_fine(bad_arcs)
+    before = _outside(good_model, good_arcs, spec)
+    new = {k: e for k, e in _outside(bad_model, bad_arcs, spec).items() if k not in before}
+    assert new, f"{bad_model.name}: no held-out entry newly outside its tolerance"
+    with pytest.raises(GateError) as err:
+        cc.arc_gate(bad_model, bad_arcs, spec)
+    for (arc, table, point), e in new.items():
+        assert abs(e["value_ns"] - e["reference_ns"]) > e["limit_ns"], e
+        assert f"{arc} {table} at ({point[0]} ns, {point[1]} pF)" in e["message"] and "outside +-" in e["message"]
+        assert e["message"] in str(err.value)
+    return new
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -157,72 +178,104 @@ def test_max_capacitance_by_a_direct_run(cells, measured, spec, cell):
     assert set(report) == {p.name for p in model.pins if p.direction == "output"}
 
 
-# ------------------------------------------------------------------------------- planted faults
+# ---------------------------------------------------- deliberate test bugs (tests/cell_faults.py)
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_rise_fall_swapped(cells, measured, spec, cell):
-    """On the arc whose rise and fall differ most at the held-out points (at least 2 point limits)."""
+    """Rise and fall swapped on the arc whose measured rise and fall differ most at the held-out points
+    (at least 2 point limits apart): entries of that arc, and only of it, fall outside the tolerance."""
     model, arcs = cells[cell][2], measured[cell]["arcs"]
     far = cc.differing_arcs(model, arcs, spec)
     arc = max(far, key=far.get)
     assert far[arc] > 2, f"no arc of {cell} has rise and fall 2 limits apart: {far}"
-    assert _new_failures(model, cc.swap_rise_fall(model, arc), arcs, spec)
+    new = _caught_by_value(spec, model, arcs, faults.swap_rise_fall(model, arc), arcs)
+    assert {k[0] for k in new} == {arc}
 
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("factor", [1000, 1e-3], ids=["x1000", "div1000"])
 def test_fault_tables_unit_off_by_1000(cells, measured, spec, cell, factor):
-    model = cells[cell][2]
-    assert _new_failures(model, cc.tables_times(model, factor), measured[cell]["arcs"], spec)
+    """Every table times 1000 or 1/1000: every arc has entries outside the tolerance."""
+    model, arcs = cells[cell][2], measured[cell]["arcs"]
+    new = _caught_by_value(spec, model, arcs, faults.tables_times(model, factor), arcs)
+    assert {k[0] for k in new} == {a.key for a in model.arcs}
 
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("factor", [1000, 1e-3], ids=["x1000", "div1000"])
 def test_fault_pin_caps_unit_off_by_1000(cells, measured, spec, cell, factor):
-    with pytest.raises(GateError, match="outside"):
-        cc.pin_cap_gate(cc.pin_caps_times(cells[cell][2], factor), measured[cell]["pin_caps"], spec)
+    """Every input pin's capacitances times 1000 or 1/1000: the gate names each pin and entry with its
+    relative error, each past pin_capacitance."""
+    header, _, model = cells[cell]
+    tol = gates.tolerance("pin_capacitance", spec)
+    with pytest.raises(GateError, match="outside") as err:
+        cc.pin_cap_gate(faults.pin_caps_times(model, factor), measured[cell]["pin_caps"], spec)
+    for pin in header.inputs:
+        for entry in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            m = re.search(rf"(?:^|; |: ){pin} {entry}: \S+ against \S+ is ([-+][0-9.]+) %, outside", str(err.value))
+            assert m and abs(float(m.group(1))) > 100 * tol, (pin, entry, str(err.value))
 
 
 @pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("fault", ["x1000", "div1000"])
 def test_fault_max_capacitance_unit_off_by_1000(fault_runs, spec, cell, fault):
+    """Every output's max_capacitance times 1000 or 1/1000, run directly at that load: the gate names
+    each output, its transition past max_capacitance_check (or an edge that does not finish)."""
     planted, m = fault_runs[cell][fault]
-    with pytest.raises(GateError, match="max_capacitance"):
+    with pytest.raises(GateError, match="max_capacitance") as err:
         cc.max_cap_gate(planted, m, spec)
+    for pin in (p.name for p in planted.pins if p.direction == "output"):
+        assert (f"{planted.name} {pin} worst transition" in str(err.value)
+                or f"{pin}: at {m[pin]['load_pf']:.5g} pF" in str(err.value)), str(err.value)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_wrong_timing_sense(cells, measured, env, cell):
-    model = cells[cell][2]
+    """Each arc's timing_sense written the other way, one arc at a time: the gate names that arc and a
+    settled output level (V) farther than SETTLED_FRACTION of VDD from the rail the wrong sense needs."""
+    model, arcs = cells[cell][2], measured[cell]["arcs"]
+    vdd = env[1].vdd_v
     for arc in model.arcs:
-        with pytest.raises(GateError, match="timing sense"):
-            cc.sense_gate(cc.flip_sense(model, arc.key), measured[cell]["arcs"], env[1].vdd_v)
+        assert arcs[arc.key]["level_in_low"] and arcs[arc.key]["level_in_high"]      # the runs gave levels
+        wrong = faults.SENSE_FLIPPED[arc.timing_sense]
+        with pytest.raises(GateError, match="timing sense") as err:
+            cc.sense_gate(faults.flip_sense(model, arc.key), arcs, vdd)
+        text = str(err.value)
+        assert f"{arc.key} is {wrong} in the Liberty" in text, text
+        levels = re.findall(rf"{re.escape(arc.key)} is {wrong} in the Liberty, but with \S+ (?:low|high) the "
+                            r"output settles at (\S+) V, not within (\S+) V of (\S+) V", text)
+        assert levels and all(abs(float(v) - float(rail)) > float(lim) for v, lim, rail in levels), text
+        assert {k for k in arcs if f"{k} is " in text} == {arc.key}, text
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_one_transistor_length_doubled(cells, measured, fault_runs, spec, cell):
     """The good tables against the independent runs of the netlist with one transistor's L doubled
-    (cell_checks.pick_transistor: the nfet with the fewest parallel partners): new points fail."""
+    (cell_faults.pick_transistor: the nfet with the fewest parallel partners): the runs finish, and
+    held-out entries fall outside their tolerance that did not with the good netlist."""
     dut, model = cells[cell][1], cells[cell][2]
     faulty, device, reason, m = fault_runs[cell]["length_doubled"]
     line = next(x for x in faulty.text.splitlines() if x.split()[:1] == [device])
     good = next(x for x in dut.text.splitlines() if x.split()[:1] == [device])
     length = lambda card: float(re.search(r"\bl=([0-9.]+)(?:\s|$)", card).group(1))
     assert faulty.text != dut.text and length(line) == pytest.approx(2 * length(good)), line
-    assert _new_failures_of(model, measured[cell]["arcs"], m, spec)
+    _caught_by_value(spec, model, measured[cell]["arcs"], model, m)
 
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_pin_caps_swapped_where_they_differ(cells, measured, spec, cell):
     """Swapping rise_capacitance and fall_capacitance fails on every pin whose two edges' charges differ
-    by more than the planted-fault margin. On the six cells none does: a settled edge's charge is a state
-    function, and the two edges measured through the resistor agree within 1 % on every pin (so do
-    the Liberty's), so the swap moves nothing there; the next test shows the gate where they differ."""
+    by more than the planted-fault margin. Where no pin's do (a settled edge's charge is a state
+    function), the swap moves nothing the gate can see, and NOT_YET_MET.md lists it
+    (fault:pin-caps-swapped, with its run); the next test shows the gate where they differ."""
     model, caps = cells[cell][2], measured[cell]["pin_caps"]
     tol, margin = gates.tolerance("pin_capacitance", spec), gates.tolerance("planted_fault_margin", spec)
-    for pin, m in caps.items():
-        if abs(m["step_rise"] - m["step_fall"]) > margin * tol * min(m["step_rise"], m["step_fall"]):
-            with pytest.raises(GateError, match="outside"):
-                cc.pin_cap_gate(cc.swap_pin_caps(model, pin), caps, spec)
+    visible = [pin for pin, m in caps.items()
+               if abs(m["step_rise"] - m["step_fall"]) > margin * tol * min(m["step_rise"], m["step_fall"])]
+    for pin in visible:
+        with pytest.raises(GateError, match=rf"{pin} (rise|fall)_capacitance: .* outside"):
+            cc.pin_cap_gate(faults.swap_pin_caps(model, pin), caps, spec)
+    if not visible:
+        assert "fault:pin-caps-swapped" in not_yet_met_rows()
 
 
 def test_fault_pin_caps_swapped_caught_where_edges_differ(spec):
@@ -231,7 +284,7 @@ def test_fault_pin_caps_swapped_caught_where_edges_differ(spec):
     caps = {"A": {"ac": 0.001, "step_rise": 0.0012, "step_fall": 0.001}}
     cc.pin_cap_gate(model, caps, spec)
     with pytest.raises(GateError, match="rise_capacitance"):
-        cc.pin_cap_gate(cc.swap_pin_caps(model, "A"), caps, spec)
+        cc.pin_cap_gate(faults.swap_pin_caps(model, "A"), caps, spec)
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -242,8 +295,8 @@ def test_fault_max_capacitance_min_for_max(spec, cells, measured, fault_runs, ce
     slowest slew fails it wherever the fault can show: where the output's edges at max_capacitance
     differ by more than the tolerance (best_edge), or where it moves max_capacitance by more than
     the planted-fault margin (fastest_slew). Elsewhere the run shows it too small to matter: within the
-    tolerance of max_transition (clkinvkapwr_2's edges differ by 3 %; the fastest slew moves
-    max_capacitance by at most 1.8 % on these cells: a heavy load's transition hardly depends on slew)."""
+    tolerance of max_transition (a heavy load's transition hardly depends on slew: NOT_YET_MET.md's
+    fault:max-capacitance-fastest-slew gives the figures and their run)."""
     tol, margin = gates.tolerance("max_capacitance_check", spec), gates.tolerance("planted_fault_margin", spec)
     model, good = cells[cell][2], measured[cell]["max_capacitance"]
     planted, m = fault_runs[cell][how]
@@ -257,12 +310,15 @@ def test_fault_max_capacitance_min_for_max(spec, cells, measured, fault_runs, ce
                 cc.max_cap_gate(planted, one, spec)
         else:
             cc.max_cap_gate(planted, one, spec)
+            if how == "fastest_slew":
+                assert "fault:max-capacitance-fastest-slew" in not_yet_met_rows()
 
 
 # --------------------------------------------------------------------- gates just past their limits
-def _toy_model() -> CellModel:
+def _toy_model(scale: float = 1.0) -> CellModel:
+    """A one-arc cell A->X whose tables are scale * (20 ps + 0.1 slew + 2 kohm load), ns."""
     idx1, idx2 = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
-    tab = [[0.02 + 0.1 * s + 2.0 * c for c in idx2] for s in idx1]
+    tab = [[scale * (0.02 + 0.1 * s + 2.0 * c) for c in idx2] for s in idx1]
     arc = TimingArc("A", "X", "positive_unate", idx1, idx2, tab, tab, tab, tab)
     return CellModel("toy", 1.0, [Pin("A", "input", 0.001, 0.0012, 0.001),
                                   Pin("X", "output", max_capacitance_pf=0.1, max_transition_ns=1.5)], [], [arc])
@@ -280,8 +336,7 @@ def _toy_arcs(model, scale, delta=0.0):
 @pytest.mark.parametrize("scale, fails", [(1.0501, True), (0.9499, True), (1.0499, False), (0.9501, False)])
 def test_arc_gate_relative_just_past_limit(spec, scale, fails):
     """Values >= 40 ps (the 5 % side): the Liberty at (1 +- 5.01 %) of the measurement fails."""
-    model = _toy_model()
-    model = cc.tables_times(model, 2.0)           # every value >= 40 ps
+    model = _toy_model(2.0)                       # every value >= 40 ps
     meas = _toy_arcs(model, 1.0)
     for n in TABLE_NAMES:
         meas["A->X"][n] = [v / scale for v in meas["A->X"][n]]
@@ -367,12 +422,35 @@ def test_crossing_interpolates_and_respects_direction():
 
 
 def test_double_length_writes_a_plain_number():
-    from ilbend.decks import Dut
     text = (".subckt c A VGND VPWR X\nX0 X A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
             "X1 X A VGND VGND sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
             "X2 n1 A VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n"
             "X3 X n1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u\n.ends\n")
-    bad, device, reason = cc.double_length(Dut("c", text, ("A", "VGND", "VPWR", "X")))
+    bad, device, reason = faults.double_length(Dut("c", text, ("A", "VGND", "VPWR", "X")))
     assert device == "X2" and "fewest parallel partners (0)" in reason
     assert "X2 n1 A VGND VGND sky130_fd_pr__nfet_01v8 w=420000u l=0.3\n" in bad.text
-    assert cc.spice_number("150000u") == pytest.approx(0.15) and cc.spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("150000u") == pytest.approx(0.15) and spice_number("1e+06u") == pytest.approx(1.0)
+
+
+FAULT_FUNCTIONS = ("swapped_arc", "swap_rise_fall", "swap_rise_fall_everywhere", "tables_times", "flip_sense",
+                   "pin_caps_times", "swap_pin_caps", "max_cap_times", "max_cap_min_for_max", "double_length")
+
+
+@pytest.mark.parametrize("name", FAULT_FUNCTIONS)
+def test_each_cell_fault_says_it_is_a_test_bug(name):
+    doc = getattr(faults, name).__doc__
+    assert doc and doc.startswith("Deliberate test bug:"), f"cell_faults.{name}: first line must say so"
+
+
+def test_cell_faults_edit_copies(spec):
+    """Each fault returns an edited copy and leaves the model it was given as it was."""
+    def toy():                      # cell_fall twice cell_rise, so a swap changes something
+        m = _toy_model()
+        return replace(m, arcs=[replace(a, cell_fall=[[2 * v for v in row] for row in a.cell_fall]) for a in m.arcs])
+    model, pristine = toy(), toy()
+    edited = [faults.swap_rise_fall(model, "A->X"), faults.tables_times(model, 1000), faults.flip_sense(model, "A->X"),
+              faults.pin_caps_times(model, 1000), faults.swap_pin_caps(model, "A"), faults.max_cap_times(model, 1000),
+              faults.max_cap_min_for_max(model, spec, "fastest_slew"),
+              faults.swap_rise_fall_everywhere(Library("lib", None, [model])).cells[0]]
+    assert model == pristine
+    assert all(e != pristine for e in edited)

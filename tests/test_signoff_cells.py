@@ -53,7 +53,8 @@ def cell_block(text: str, cell: str) -> tuple[int, int]:
 
 
 def planted(lib_path, tmp_path, cell: str | None, old: str, new: str, count: int = 1):
-    """A copy of our Liberty with `old` replaced by `new` (`count` times) inside `cell` (or anywhere)."""
+    """Deliberate test bug: a copy of our Liberty with `old` replaced by `new` (`count` times) inside
+    `cell` (or anywhere); the file at `lib_path` stays as it was."""
     text = lib_path.read_text()
     i, j = cell_block(text, cell) if cell else (0, len(text))
     block = text[i:j]
@@ -94,26 +95,54 @@ def _caps(library, cell, pin):
     return f"rise_capacitance : {p.rise_capacitance_pf:.9g};", f"fall_capacitance : {p.fall_capacitance_pf:.9g};", p
 
 
-def _swap_rise_fall(library, text):
+def _area_plus_1e5(library, text):
+    """Deliberate test bug: inputiso0p_1's area written 1e-5 um^2 larger."""
+    return _in_cell(text, ISO0, ("area : 7.5072;", "area : 7.50721;"))
+
+
+def _swap_pin_caps(library, text):
+    """Deliberate test bug: inputiso0p_1 A's rise_capacitance and fall_capacitance swapped."""
     r, f, p = _caps(library, ISO0, "A")
     return _in_cell(text, ISO0, (r, f"rise_capacitance : {p.fall_capacitance_pf:.9g};"),
                     (f, f"fall_capacitance : {p.rise_capacitance_pf:.9g};"))
 
 
-def _fall_only(library, text):            # +0.02 fF on a fall capacitance: only report_lib_cell's range sees it
+def _fall_only(library, text):
+    """Deliberate test bug: +0.02 fF on inputiso1n_1 A's fall_capacitance (only report_lib_cell's range
+    sees it)."""
     _, f, p = _caps(library, ISO1, "A")
     return _in_cell(text, ISO1, (f, f"fall_capacitance : {p.fall_capacitance_pf + 2e-5:.9g};"))
 
 
+def _cap_unit_x1000(library, text):
+    """Deliberate test bug: the library's capacitive_load_unit written as fF, every capacitance 1000x
+    too small."""
+    return _in_cell(text, None, ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"))
+
+
+def _wrong_function(library, text):
+    """Deliberate test bug: inputiso0p_1's X function with SLEEP's polarity inverted."""
+    return _in_cell(text, ISO0, ('function : "(A&!SLEEP)";', 'function : "(A&SLEEP)";'))
+
+
+def _wrong_sense(library, text):
+    """Deliberate test bug: clkinvkapwr_2's A->Y timing_sense written positive_unate."""
+    return _in_cell(text, INV, ('"negative_unate"', '"positive_unate"'))
+
+
+def _wrong_pg_type(library, text):
+    """Deliberate test bug: clkinvkapwr_2's KAPWR pg_type written primary_ground."""
+    return _in_cell(text, INV, ('pg_type : "backup_power";', 'pg_type : "primary_ground";'))
+
+
 FAULTS = {   # name: (Liberty text -> planted text, what the message names)
-    "area_plus_1e-5": (lambda lib, t: _in_cell(t, ISO0, ("area : 7.5072;", "area : 7.50721;")), "area"),
-    "rise_fall_cap_swapped": (_swap_rise_fall, "rise capacitance"),
+    "area_plus_1e-5": (_area_plus_1e5, "area"),
+    "rise_fall_cap_swapped": (_swap_pin_caps, "rise capacitance"),
     "fall_cap_plus_0.02fF": (_fall_only, "capacitance ("),
-    "cap_unit_x1000": (lambda lib, t: _in_cell(t, None, ("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);")),
-                       "capacitance"),
-    "function": (lambda lib, t: _in_cell(t, ISO0, ('function : "(A&!SLEEP)";', 'function : "(A&SLEEP)";')), "function"),
-    "timing_sense": (lambda lib, t: _in_cell(t, INV, ('"negative_unate"', '"positive_unate"')), "arcs"),
-    "pg_type": (lambda lib, t: _in_cell(t, INV, ('pg_type : "backup_power";', 'pg_type : "primary_ground";')), "pg pins"),
+    "cap_unit_x1000": (_cap_unit_x1000, "capacitance"),
+    "function": (_wrong_function, "function"),
+    "timing_sense": (_wrong_sense, "arcs"),
+    "pg_type": (_wrong_pg_type, "pg pins"),
 }
 
 

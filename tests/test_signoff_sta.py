@@ -4,9 +4,12 @@ STA warning fails the run."""
 from __future__ import annotations
 
 import dataclasses
+import re
 
 import pytest
 
+from cell_faults import swap_rise_fall_everywhere
+from ilbend import gates
 from ilbend.errors import GateError, RunError
 from ilbend.liberty.writer import write_liberty
 from ilbend.parasitics.spef_writer import write_spef
@@ -106,13 +109,19 @@ def test_spef_resistance_x1000_fails_by_value(s, tmp_path):
 
 
 def test_macro_rise_fall_swapped_fails_by_value(s, tmp_path):
+    """The macro's A->X rise and fall swapped (cell_faults.swap_rise_fall_everywhere): OpenSTA reads it
+    silently (run_sta raises on any warning) and the path gate names each edge past its limit."""
     cells, macro = sample._libraries("tt")
-    p = write_liberty(sample.swap_rise_fall(macro), tmp_path / "swapped.lib")
+    p = write_liberty(swap_rise_fall_everywhere(macro), tmp_path / "swapped.lib")
     r = run_sta([p], [s.top_v], s.top, s.sdc)
     rr, ff = r.nominal()
     assert rr == pytest.approx(s.ref_fall, rel=0.002) and ff == pytest.approx(s.ref_rise, rel=0.002)
-    with pytest.raises(GateError, match="rise.*fall"):
+    tol = gates.tolerance("transistor_path_worst")
+    assert min(abs(s.ref_fall / s.ref_rise - 1), abs(s.ref_rise / s.ref_fall - 1)) > tol   # the swap can show
+    with pytest.raises(GateError, match=r"rise: STA .* %.*; fall: STA .* %") as e:
         gate_sta(r, s.ref_rise, s.ref_fall)
+    figures = [float(x) for x in re.findall(r"ns, ([-+][0-9.]+) % \(limit", str(e.value))]
+    assert len(figures) == 2 and all(abs(f) > 100 * tol for f in figures), str(e.value)
 
 
 # --- STA must be silent ------------------------------------------------------------------------

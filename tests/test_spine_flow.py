@@ -3,11 +3,13 @@ sign-off, each gate with its planted faults and its cases just past the limit.""
 from __future__ import annotations
 
 import json
+import re
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+import cell_faults as faults
 from conftest import kit_changed_since
 from ilbend import gates
 from ilbend.decks import Dut, Models, arc_points_job, pin_cap_job
@@ -152,19 +154,32 @@ def test_macro_held_out_points(parts, spec):
     assert misses == [] and report["left_out"] == [] and report["macro_written"]
 
 
-def test_macro_rise_fall_swapped_fails(parts, spec):
+@pytest.mark.parametrize("arc_key", ["A->X", "SLEEP->X"])
+def test_macro_rise_fall_swapped_fails(parts, spec, arc_key):
+    """Rise and fall swapped on one arc of the macro (cell_faults.swap_rise_fall): the held-out gate
+    names that arc, and only it, at a point past its limit (its figure in point limits above 1)."""
     model, held = parts[4], parts[6]
-    swapped = replace(model, arcs=[_swap_rise_fall(a) for a in model.arcs])
-    misses = held_out_verdict(swapped, held["macro"], spec)[1]
-    assert misses and {m.row.split(":")[1] for m in misses} == {model.name}
+    assert arc_key in {a.key for a in model.arcs}
+    misses = held_out_verdict(faults.swap_rise_fall(model, arc_key), held["macro"], spec)[1]
+    assert misses and {m.row.split(":")[2] for m in misses} == {arc_key}, [m.line() for m in misses]
+    for m in misses:
+        assert m.item == model.name and m.what.startswith(f"{arc_key} "), m.line()
+        assert float(re.search(r"; ([0-9.]+) of the limit\)", m.measured).group(1)) > 1, m.line()
+
+
+def _cell_rise_times_1000(model):
+    """Deliberate test bug: every arc's cell_rise written 1000 times its value (ps read as ns)."""
+    return replace(model, arcs=[replace(a, cell_rise=[[v * 1000 for v in row] for row in a.cell_rise])
+                                for a in model.arcs])
 
 
 def test_macro_unit_off_by_1000_fails(parts, spec):
+    """cell_rise off by 1000 on every arc: the held-out gate names each arc's cell_rise, past its limit."""
     model, held = parts[4], parts[6]
-    scaled = replace(model, arcs=[replace(a, cell_rise=[[v * 1000 for v in row] for row in a.cell_rise])
-                                  for a in model.arcs])
-    misses = held_out_verdict(scaled, held["macro"], spec)[1]
+    misses = held_out_verdict(_cell_rise_times_1000(model), held["macro"], spec)[1]
     assert {m.row for m in misses} == {f"held-out:{model.name}:{a.key}:cell_rise" for a in model.arcs}
+    for m in misses:
+        assert float(re.search(r"; ([0-9.]+) of the limit\)", m.measured).group(1)) > 1, m.line()
 
 
 @pytest.mark.parametrize("delta_ns, fails", [(0.0021, True), (-0.0021, True), (0.0019, False), (-0.0019, False)])
@@ -356,27 +371,35 @@ def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
         gate_sta(r, ref["rise"], ref["fall"])
 
 
-def _swap_rise_fall(arc):
-    return replace(arc, cell_rise=arc.cell_fall, cell_fall=arc.cell_rise, rise_transition=arc.fall_transition,
-                   fall_transition=arc.rise_transition)
+def _sense_flipped_on_a(model):
+    """Deliberate test bug: the macro's arcs from A written with the other timing_sense."""
+    for a in model.arcs:
+        if a.related_pin == "A":
+            model = faults.flip_sense(model, a.key)
+    return model
 
 
-def _wrong_sense(arc):
-    return replace(arc, timing_sense="negative_unate") if arc.related_pin == "A" else arc
+def _rise_fall_swapped(model):
+    """Deliberate test bug: rise and fall swapped on every arc of the macro."""
+    return replace(model, arcs=[faults.swapped_arc(a) for a in model.arcs])
 
 
-@pytest.mark.parametrize("fault", [_swap_rise_fall, _wrong_sense], ids=["rise_fall_swapped", "wrong_timing_sense"])
+@pytest.mark.parametrize("fault", [_rise_fall_swapped, _sense_flipped_on_a],
+                         ids=["rise_fall_swapped", "wrong_timing_sense"])
 def test_planted_macro_liberty_fault_fails_sta(spine_run, parts, tmp_path, fault, spec):
-    """Planted in the macro Liberty: rise and fall swapped, timed on the arcs whose rise and fall
-    differ by more than the 10 % path tolerance either way (at least one must: SLEEP->X; A->X differs
-    by 10 % only, and its swap is caught by the held-out gate), or A->X written negative_unate.
-    OpenSTA reads it without complaint; the flat path gate fails it by value."""
+    """Deliberate test bugs in the macro Liberty: rise and fall swapped on every arc at once, timed from
+    the input of each arc whose path rise and fall differ by more than the path tolerance either way
+    (at least one must; an arc whose edges differ by less is left to the held-out gate, which
+    test_macro_rise_fall_swapped_fails shows catching each arc's swap on its own); or the arcs from A
+    written with the other timing_sense. OpenSTA reads the file without a warning (run_sta raises on
+    one); the flat path gate fails it by value: a path delay past the tolerance, or the end edge that
+    the good arc's sense does not give."""
     from ilbend.liberty.writer import write_liberty
     from ilbend.signoff.sta import gate_sta, run_sta
     report, out = spine_run
     tol = spec["tolerances"]["transistor_path_worst"]["relative"]
     lib = Library.from_json(out / "models" / "ilbend_spine.json")
-    planted = replace(lib.cells[0], arcs=[fault(a) for a in lib.cells[0].arcs])
+    planted = fault(lib.cells[0])
     path = write_liberty(replace(lib, cells=[planted]), tmp_path / "planted.lib")
     f = report["files"]
     arcs = []
@@ -385,9 +408,9 @@ def test_planted_macro_liberty_fault_fails_sta(spine_run, parts, tmp_path, fault
         out_rise, out_fall = st["out_rise"][0], st["out_fall"][0]
         # OpenSTA's rise/fall are the input's edges: a negative_unate arc's input rise gives the output fall
         rise, fall = (out_rise, out_fall) if a.timing_sense == "positive_unate" else (out_fall, out_rise)
-        if fault is _wrong_sense and a.related_pin != "A":
+        if fault is _sense_flipped_on_a and a.related_pin != "A":
             continue
-        if fault is _swap_rise_fall and min(abs(rise / fall - 1), abs(fall / rise - 1)) <= tol:
+        if fault is _rise_fall_swapped and min(abs(rise / fall - 1), abs(fall / rise - 1)) <= tol:
             continue            # rise and fall do not differ by more than the tolerance either way
         arcs.append((a, rise, fall))
     assert arcs
@@ -397,8 +420,14 @@ def test_planted_macro_liberty_fault_fails_sta(spine_run, parts, tmp_path, fault
         gate_sta(good, rise, fall, tol, unate=a.timing_sense)
         r = run_sta(liberty=[path], verilog=[f["top_verilog"]], top="ilbend_spine_top", sdc=f["sdc"],
                     workdir=tmp_path / f"sta_{a.related_pin}", from_port=a.related_pin)
-        with pytest.raises(GateError):
+        with pytest.raises(GateError) as err:
             gate_sta(r, rise, fall, tol, unate=a.timing_sense)
+        text = str(err.value)
+        if fault is _rise_fall_swapped:
+            figures = re.findall(r"(rise|fall): STA \S+ ns vs reference \S+ ns, ([-+][0-9.]+) %", text)
+            assert figures and all(abs(float(x)) > 100 * tol for _, x in figures), text
+        else:
+            assert f"a {a.timing_sense} path gives" in text, text
 
 
 def test_written_sdc_and_liberty_match_spec(spine_run, spec):
@@ -412,8 +441,9 @@ def test_written_sdc_and_liberty_match_spec(spine_run, spec):
 
 # ------------------------------------------------------------------ a macro that misses is left out
 def _macro_with_doubled_cell_rise(real):
-    """DELIBERATE TEST BUG, applied by the test below to a copy of the characterisation's result: the
-    macro's cell_rise tables are written twice their fitted values. Nothing else changes."""
+    """Deliberate test bug: the macro's cell_rise tables written twice their fitted values, in a copy of
+    the characterisation's result (the test below runs this wrapper in place of characterise_macro).
+    Nothing else changes."""
     def characterise_macro(*args, **kw):
         model, held, dut = real(*args, **kw)
         return replace(model, arcs=[replace(a, cell_rise=[[2 * v for v in row] for row in a.cell_rise])
@@ -422,9 +452,9 @@ def _macro_with_doubled_cell_rise(real):
 
 
 def _stages_a_quarter_late(real):
-    """DELIBERATE TEST BUG, applied by the test below to a copy of the ngspice path at the SDC point:
-    every output arrival of the reference is made 25 % late, so every whole timed path in OpenSTA
-    comes out 20 % early against it. Nothing else changes."""
+    """Deliberate test bug: every output arrival of the reference made 25 % late, in a copy of the
+    ngspice path at the SDC point (the test below runs this wrapper in place of stage_times), so every
+    whole timed path in OpenSTA comes out 20 % early against it. Nothing else changes."""
     def stage_times(*args, **kw):
         st = real(*args, **kw)
         return {arc: {k: ([v[0] * 1.25, *v[1:]] if k.startswith("out_") else v) for k, v in s.items()}

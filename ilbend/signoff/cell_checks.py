@@ -21,30 +21,25 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   from 0 to VDD (templates/pin_cap_ac.sp), C(V) = Im(I)/(2 pi f), integrated over the bias to a charge
   / VDD, against the Liberty's `capacitance`; (b) each edge on its own: the pin driven through
   STEP_R_OHM by an ideal step (templates/pin_cap_step.sp), the charge through the resistor / VDD,
-  against rise_capacitance and fall_capacitance. Tolerance: the spec's tolerances.pin_capacitance. Measured on the six spec cells (kit netlist, tt): capacitance
-  against (a) -0.31 .. +0.69 %, rise_capacitance against (b) -0.22 .. +0.18 %, fall_capacitance
-  -0.53 .. +1.02 %. A settled edge's charge is a state function, so the two edges agree: within 0.95 %
-  by (b) on every pin (the Liberty's within 1.06 %); no swap of rise and fall can show on these cells.
-  The 50 % delay-equivalent capacitance of each edge, t50 / (R ln 2), is measured by (b) too and
-  reported, not gated: it does tell the edges apart (rise 1.5-48 % above fall on these pins).
+  against rise_capacitance and fall_capacitance. Tolerance: the spec's tolerances.pin_capacitance.
+  A settled edge's charge is a state function, so the two edges' charges can differ only a little;
+  a swap of rise_capacitance and fall_capacitance shows only on a pin whose two edges differ by more
+  than the tolerance. The 50 % delay-equivalent capacitance of each edge, t50 / (R ln 2), is measured
+  by (b) too and reported, not gated.
 - max_capacitance (`measure_max_capacitance`, `max_cap_gate`): each arc of the output, both input
   edges, at the slowest slew (the spec's max_transition) into the model's max_capacitance: the
   worst output transition must equal the pin's max_transition within the spec's
-  tolerances.max_capacitance_check (relative). Measured on the six cells: within 0.3 ps. An edge that does not reach its far slew threshold within the window
-  (SETTLE_S + MAXCAP_WINDOW_TRANSITIONS max_transitions) fails by its level at the window's end.
+  tolerances.max_capacitance_check (relative). An edge that does not reach its far slew threshold
+  within the window (SETTLE_S + MAXCAP_WINDOW_TRANSITIONS max_transitions) fails by its level at the
+  window's end.
 
-What these checks measured on the six cells is in docs/samples/cells/report.md (the run, its command
-and commit named there): the unseen points of each arc with the error of each table, both decks.
-
-Planted faults (each judged by the gates above, by value): `swap_rise_fall`, `tables_times`,
-`pin_caps_times`, `max_cap_times`, `flip_sense`, `swap_pin_caps`, `max_cap_min_for_max`,
-`double_length` (one transistor's L doubled in the netlist, chosen by `pick_transistor`).
+What these checks measured on the six cells is in docs/samples/cells/report.md (its command and
+commit are in docs/samples/README.md): the unseen points of each arc with the error of each table,
+both decks, and each gate's worst figure.
 """
 from __future__ import annotations
 
 import math
-import re
-from dataclasses import replace
 
 import numpy as np
 
@@ -435,17 +430,11 @@ def check_cell(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: D
     return out
 
 
-# ---------------------------------------------------------------------------------- planted faults
-def swap_rise_fall(model: CellModel, arc_key: str) -> CellModel:
-    """Fault: cell_rise <-> cell_fall and rise_transition <-> fall_transition on one arc."""
-    return replace(model, arcs=[replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise,
-                                        rise_transition=a.fall_transition, fall_transition=a.rise_transition)
-                                if a.key == arc_key else a for a in model.arcs])
-
-
+# ------------------------------------------------------------------------ rise against fall
 def differing_arcs(model: CellModel, measured: dict, spec: dict) -> dict:
-    """{arc key: how far apart rise and fall are at the held-out points, in point limits (the largest
-    over delay and transition)}: swapping an arc's rise and fall must fail where this exceeds 2."""
+    """{arc key: the largest |rise - fall| of the measurement at the held-out points, delay or
+    transition, in point limits (max(5 %, 2 ps) of either edge's value)}: how far a table written from
+    the other edge would be off the measurement."""
     rel, abs_ns = gates.point_tolerance(spec)
     out = {}
     for arc in model.arcs:
@@ -456,134 +445,3 @@ def differing_arcs(model: CellModel, measured: dict, spec: dict) -> dict:
                 far = max(far, abs(ra - rb) / max(rel * abs(ra), abs_ns), abs(ra - rb) / max(rel * abs(rb), abs_ns))
         out[arc.key] = far
     return out
-
-
-def tables_times(model: CellModel, factor: float) -> CellModel:
-    """Fault: every delay and transition table multiplied by `factor` (1000: ps written as ns)."""
-    return replace(model, arcs=[replace(a, **{n: [[v * factor for v in row] for row in getattr(a, n)]
-                                              for n in TABLE_NAMES}) for a in model.arcs])
-
-
-def pin_caps_times(model: CellModel, factor: float) -> CellModel:
-    """Fault: every input pin's capacitance, rise_capacitance and fall_capacitance times `factor`."""
-    def scaled(p):
-        if p.direction != "input":
-            return p
-        return replace(p, capacitance_pf=p.capacitance_pf * factor, rise_capacitance_pf=p.rise_capacitance_pf * factor,
-                       fall_capacitance_pf=p.fall_capacitance_pf * factor)
-    return replace(model, pins=[scaled(p) for p in model.pins])
-
-
-def max_cap_times(model: CellModel, factor: float) -> CellModel:
-    """Fault: every output's max_capacitance times `factor`."""
-    return replace(model, pins=[replace(p, max_capacitance_pf=p.max_capacitance_pf * factor)
-                                if p.direction == "output" else p for p in model.pins])
-
-
-def flip_sense(model: CellModel, arc_key: str) -> CellModel:
-    """Fault: one arc's timing_sense written the other way (positive <-> negative_unate)."""
-    other = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
-    return replace(model, arcs=[replace(a, timing_sense=other[a.timing_sense]) if a.key == arc_key else a
-                                for a in model.arcs])
-
-
-def swap_pin_caps(model: CellModel, pin: str) -> CellModel:
-    """Fault: one pin's rise_capacitance and fall_capacitance swapped."""
-    return replace(model, pins=[replace(p, rise_capacitance_pf=p.fall_capacitance_pf,
-                                        fall_capacitance_pf=p.rise_capacitance_pf) if p.name == pin else p
-                                for p in model.pins])
-
-
-def _load_reaching(index_2: list[float], row: list[float], target: float) -> float:
-    """The load (pF) at which a table row reaches `target`, linear in the row's last segment beyond it."""
-    for j in range(len(row) - 1):
-        if row[j] <= target <= row[j + 1]:
-            return index_2[j] + (target - row[j]) * (index_2[j + 1] - index_2[j]) / (row[j + 1] - row[j])
-    j = len(row) - 2
-    return index_2[j] + (target - row[j]) * (index_2[j + 1] - index_2[j]) / (row[j + 1] - row[j])
-
-
-def max_cap_min_for_max(model: CellModel, spec: dict, how: str) -> CellModel:
-    """Fault: "min for max" in the max_capacitance rule, from the model's own tables. how =
-    "fastest_slew": the load at which the worst transition reaches max_transition at the FASTEST slew
-    (first index_1 row); "best_edge": at the slowest slew, on the edge and arc with the LEAST transition."""
-    target = spec["limits"]["max_transition"]
-
-    def planted(p):
-        if p.direction != "output":
-            return p
-        loads = []
-        for a in (a for a in model.arcs if a.pin == p.name):
-            row = 0 if how == "fastest_slew" else -1
-            for n in ("rise_transition", "fall_transition"):
-                loads.append(_load_reaching(a.index_2_pf, getattr(a, n)[row], target))
-        if how == "fastest_slew":
-            c = min(loads)          # the worst edge reaches the limit first
-        elif how == "best_edge":
-            c = max(loads)
-        else:
-            raise ValueError(how)
-        return replace(p, max_capacitance_pf=float(f"{c:.5g}"))
-    return replace(model, pins=[planted(p) for p in model.pins])
-
-
-# ---------------------------------------------------------------------------- one transistor's length
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def spice_number(text: str) -> float:
-    """A SPICE number with an optional scale suffix (150000u -> 0.15)."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
-    if not m:
-        raise ValueError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
-
-
-def _devices(dut: Dut) -> list[dict]:
-    m = re.search(rf"^\.subckt\s+{re.escape(dut.name)}\s.*?$(.*?)^\.ends", dut.text, flags=re.M | re.S | re.I)
-    if not m:
-        raise IlbendError(f"{dut.name}: no .subckt {dut.name} in the DUT text")
-    devs = []
-    for line in m.group(1).splitlines():
-        tok = line.split()
-        if len(tok) > 5 and tok[0][0] in "XxMm" and re.search(r"[np]fet", tok[5]):
-            devs.append({"name": tok[0], "d": tok[1], "g": tok[2], "s": tok[3], "b": tok[4], "model": tok[5],
-                         "line": line})
-    return devs
-
-
-def pick_transistor(dut: Dut) -> tuple[str, str]:
-    """(device name, reason): the nfet with the fewest parallel partners (same model, gate and
-    drain/source nets; the nodes of an extracted R network count as their net), first in netlist order. Doubling its L takes the largest share of its stage's
-    pull-down current away -- all of it when it has no partner -- so it moves its arc's delays most."""
-    devs = [d for d in _devices(dut) if "nfet" in d["model"]]
-    if not devs:
-        raise IlbendError(f"{dut.name}: no nfet in the netlist")
-
-    def net(node):                  # an extracted R network's node (net.t3, net.n1) belongs to its net
-        return re.sub(r"\.[tn]\d+$", "", node)
-
-    def partners(d):
-        return sum(1 for e in devs if e is not d and e["model"] == d["model"] and net(e["g"]) == net(d["g"])
-                   and {net(e["d"]), net(e["s"])} == {net(d["d"]), net(d["s"])})
-    best = min(devs, key=partners)
-    n = partners(best)
-    return best["name"], (f"{best['name']} (gate {best['g']}, between {best['d']} and {best['s']}) is the first "
-                          f"nfet with the fewest parallel partners ({n}): it carries 1/{n + 1} of its stage's "
-                          f"pull-down current, which doubling its L roughly halves")
-
-
-def double_length(dut: Dut, device: str | None = None) -> tuple[Dut, str, str]:
-    """Fault: the DUT with one transistor's L doubled (plain number, um with .option scale=1e-6);
-    (faulty DUT, device, reason). `device` defaults to pick_transistor's choice."""
-    reason = "given"
-    if device is None:
-        device, reason = pick_transistor(dut)
-    d = next((d for d in _devices(dut) if d["name"] == device), None)
-    if d is None:
-        raise IlbendError(f"{dut.name}: no transistor {device}")
-    lm = re.search(r"\bl=(\S+)", d["line"], flags=re.I)
-    if not lm:
-        raise IlbendError(f"{dut.name}: {device} has no l=")
-    doubled = d["line"].replace(lm.group(0), f"l={2 * spice_number(lm.group(1)):.6g}", 1)
-    return Dut(dut.name, dut.text.replace(d["line"], doubled, 1), dut.ports), device, reason

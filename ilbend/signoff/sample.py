@@ -15,7 +15,7 @@ from __future__ import annotations
 
 import functools
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq
@@ -311,16 +311,6 @@ def macro_library(corner_name: str = "tt", spec: dict | None = None, net: RcNet 
     spec = spec or load_spec()
     c = spec_corner(corner_name, spec)
     return Library(f"{MACRO}_{corner_name}", c, [macro_model(spec, net)], provenance=_provenance(spec))
-
-
-def swap_rise_fall(library: Library) -> Library:
-    """Planted fault: every arc's cell_rise <-> cell_fall and rise_ <-> fall_transition."""
-    cells = []
-    for c in library.cells:
-        arcs = [replace(a, cell_rise=a.cell_fall, cell_fall=a.cell_rise, rise_transition=a.fall_transition,
-                        fall_transition=a.rise_transition) for a in c.arcs]
-        cells.append(replace(c, arcs=arcs))
-    return replace(library, cells=cells)
 
 
 def lookup(arc: TimingArc, table: str, slew_ns: float, load_pf: float) -> float:

@@ -197,7 +197,7 @@ def test_rc_devices_are_the_c_only_devices_with_sasb(rc_extracted):
     assert not [c for c in _cards(c.text, "X") if "sa=" in c or "sb=" in c]
 
 
-def test_sasb_hand_checked_against_the_layout(rc_extracted):
+def test_sasb_against_the_layout_arithmetic(rc_extracted):
     """isobufsrc_8's nfets sit in one diffusion, .mag x 89..1719 (0.005 um units, y 47..177 at every
     gate): gates (L = 30 units) start at x 141, 225 (the A inverter) and 377 + 84 k (k = 0..15, the
     output stage). sa = gate's left edge - 89, sb = 1719 - its right edge."""
@@ -208,7 +208,7 @@ def test_sasb_hand_checked_against_the_layout(rc_extracted):
     got = sorted((round(float(_params(c)["sa"]), 4), round(float(_params(c)["sb"]), 4))
                  for c in _cards(rc.text, "X") if "nfet" in c)
     assert got == want
-    # one read off the layout: the fifth finger of the output stage, gate on a_123_297 at x 545..575
+    # one gate on its own: the fifth from the left (the output stage's third), on a_123_297 at x 545..575
     assert (2.28, 5.72) in got
 
 

@@ -97,7 +97,8 @@ def test_enable_not_inverted_needs_an_inverter(lib, tmp_path):
 
 def test_openroad_does_not_read_is_isolation_cell(lib, tmp_path):
     # a measured fact, not a gate: without the cell-level attribute the cell is still inserted, so
-    # is_isolation_cell is checked by the writer's tests, not by this consumer
+    # is_isolation_cell is checked on the written Liberty by tests/test_cells.py
+    # (test_pg_pins_roles_and_footprints), not by this consumer
     library, path = lib
     bad = tmp_path / "noiso.lib"
     bad.write_text(_in_cell(path.read_text(), ISO0, ('is_isolation_cell : "true";\n', "")))

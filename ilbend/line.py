@@ -2,7 +2,8 @@
 
 - R of the kit device at a given length (ohm);
 - -3 dB bandwidth (Hz) of the line driven at one end, far end open: a >= 10-segment ladder of the
-  same R and C, the kit's single instance (a pi, about 20 % low), and a single lumped pi section;
+  same R and C, the kit's single instance (a pi: 20 % and 13 % low in Chapter 25 Resistors, Worked
+  example 25.2), and a single lumped pi section;
 - 50 % step delay (s) of the line with a far-end load, as a ladder;
 - the line's reduced models against the ladder (`measure_line_models`, `line_model_gates`): Elmore
   delay and the moment-matched (O'Brien-Savarino) pi, from closed forms, and one kit instance, by
@@ -23,7 +24,7 @@ from .jobs import JobPool
 from .parasitics.rc_models import (line_elmore_ns, line_f3db_ghz, line_moments, line_step_t50_ns, pi_far_tau_ns,
                                    pi_from_moments, single_pole_f3db_ghz, single_pole_t50_ns)
 
-LADDER_SEGMENTS = 20          # the reference ladder (>= 10, the chapter's advice for a distributed line)
+LADDER_SEGMENTS = 20          # the reference ladder (ten or more: Chapter 25 Resistors, Worked example 25.2)
 COARSE_SEGMENTS = 10          # the ladder it must agree with (tolerances.ladder_convergence)
 
 
@@ -86,7 +87,9 @@ def model_bands() -> dict:
       t50 = 0.277 R C (-26.8 %) and f3dB 2.5 / 2.432 - 1 = +2.8 %, both to 0 with the load;
     - one kit instance is a lumped pi with C/2 at each end (the kit's netlist: c1, c2 on r0, r1), whose
       far end is Elmore's single pole: the Elmore bands, and far end open exactly 2 / 2.432 - 1 = -17.8 %
-      (the chapter: "about 20 % low"; measured -17.7 % on all ten flavours).
+      (Chapter 25 Resistors, Worked example 25.2: "20 % and 13 % low"; measured -17.7 % on nine
+      flavours and -17.8 % on res_high_po_0p35: RUN-FAMILY, `python -m ilbend family
+      tests/cases/macros/family --out OUT` at ca96121, docs/samples/flavours.md).
     Bands are (low, high) of the model's figure / ladder's figure - 1 (the Elmore delay: T_D / t50)."""
     t50_open = line_step_t50_ns(1.0, 1.0, 0.0)                          # R = C = 1: units of R C
     f_open = line_f3db_ghz(1.0, 1.0, 0.0)
@@ -123,7 +126,7 @@ class LineModelErrors:
     ladder20_f3db_hz: float
     kit_t50_s: float
     kit_f3db_hz: float
-    open_ladder20_f3db_hz: float         # far end open: the chapter's bandwidth gap of one instance
+    open_ladder20_f3db_hz: float         # far end open (Chapter 25 Resistors, Worked example 25.2)
     open_kit_f3db_hz: float
     elmore_s: float
     pi_c1_f: float

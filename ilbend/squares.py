@@ -1,4 +1,4 @@
-"""Squares of a resistor film: our own finite-volume Laplace solver (chapter 25, Fig. 25.2).
+"""Squares of a resistor film: our own finite-volume Laplace solver (Chapter 25 Resistors, 25.1, Figure 25.2).
 
 A film of unit sheet conductance fills a rectilinear polygon (axis-aligned edges, um). Two of its
 edges, the terminals, are held at 1 V and 0 V; no current crosses the other edges. The potential
@@ -36,8 +36,8 @@ prediction, interpolated by PCHIP; CORNER_SQUARES and the table come from that f
 
 Gates (GateError), every tolerance the spec's: a straight strip gives L/W within
 tolerances.laplace_strip_relative; the corner and the U-turn at s = W within tolerances.laplace
-(0.558 and 2.11, +-0.005 absolute); a whole serpentine body within tolerances.laplace_body_relative of
-legs/W + n_U N_U.
+(0.558 and 2.11 from Chapter 25 Resistors, 25.1; +-0.005 absolute); a whole serpentine body within
+tolerances.laplace_body_relative of legs/W + n_U N_U.
 """
 from __future__ import annotations
 
@@ -560,8 +560,9 @@ def convergence_table(levels: int = LEVELS, table_path: str | Path = TABLE_PATH,
              f"Richardson extrapolation with order 2. Shape squares are N minus the straight squares.", ""]
     lines += _mesh_table(f"Straight strip {3.7} x {0.69} um", solve_shape(strip, levels), f"L/W = {3.7 / 0.69:.5f}")
     lines += _mesh_table("Right-angle corner, arms 4 W (N - 8)", solve_shape(corner_shape(), levels),
-                         "chapter 0.558, Hastings 0.5587")
-    lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels), "chapter 2.11")
+                         "Chapter 25 Resistors, 25.1: 0.558")
+    lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels),
+                         "Chapter 25 Resistors, 25.1: 2.11")
     data = read_uturn_table(table_path)
     lines += ["**U-turn squares N_U against s/W** (ilbend/data/uturn_squares.json)", "",
               "| s/W | N_U | error estimate | N_U - s/W |", "|---|---|---|---|"]

@@ -53,7 +53,7 @@ def test_line_step_delay_closed_form():
 
 
 def test_line_bandwidth_closed_form():
-    """Open line: omega R C = 2.43 at -3 dB (the chapter's Eq. 25.6); a heavy load: the Elmore pole."""
+    """Open line: omega R C = 2.43 at -3 dB (Chapter 25 Resistors, 25.4, Eq. 25.6); a heavy load: the Elmore pole."""
     assert 2 * math.pi * line_f3db_ghz(1.0, 1.0) == pytest.approx(2.4324, abs=2e-4)
     assert 2 * math.pi * line_f3db_ghz(1.0, 1.0, 1000.0) * line_elmore_ns(1.0, 1.0, 1000.0) == pytest.approx(1, abs=2e-4)
 
@@ -186,7 +186,8 @@ def test_models_within_their_bands(measured, device):
     m = measured[1][device]
     e = line_model_gates(m)
     assert abs(e["ladder_t50_convergence"]) < 0.002 and abs(e["ladder_f3db_convergence"]) < 0.003
-    # the kit's single instance: about 20 % low on bandwidth with the far end open (the chapter)
+    # the kit's single instance, far end open: 2 / 2.43 - 1 = -17.8 % on bandwidth (Chapter 25 Resistors,
+    # Worked example 25.2, gives 20 % and 13 % low for its two resistors)
     assert e["kit_open_f3db_error"] == pytest.approx(2 / 2.4324 - 1, abs=CONVERGENCE_TOL)
 
 

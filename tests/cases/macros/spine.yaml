@@ -1,4 +1,4 @@
-# The spine macro of issue 2: one RC filter at tt.
+# The spine macro: one RC filter at tt.
 # Lengths are in micrometres, written as plain numbers (a 'u' suffix is rejected).
 name: ilbend_spine
 kit: sky130A

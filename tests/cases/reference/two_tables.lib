@@ -1,4 +1,4 @@
-/* A hand-written reference Liberty for tests/test_tables.py: one cell, one arc, index points that
+/* A reference Liberty made up for tests/test_tables.py: one cell, one arc, index points that
    differ from the model's in both axes (made up; no kit's data). */
 library (reference) {
   cell (ilb_ref_buf) {

@@ -1,5 +1,5 @@
 # expect: resistor.gap
-# a U-turn gap of 0.01 um; the generator draws 0.48 (issue 5: --no-layout signed it off)
+# a U-turn gap of 0.01 um; the generator draws 0.48 (--no-layout once signed this off; it must be refused)
 name: ilbend_spine
 kit: sky130A
 corner: tt

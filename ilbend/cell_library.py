@@ -17,6 +17,7 @@ replaced whole, as `ilbend run` does. Times ns, capacitances pF.
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import statistics
 import sys
@@ -444,7 +445,7 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
         (tmp / "netlists").mkdir(exist_ok=True)
         for cell, dut in duts.items():
             (tmp / "netlists" / f"{cell}.spice").write_text(dut.text)
-        prov = {"model_library": models.note, "generator": f"ilbend {__version__}",
+        prov = {"model_library": models.shown, "generator": f"ilbend {__version__}",
                 "source": "ngspice runs of the project (no shipped table copied)",
                 "netlist": netlist_note(netlist),
                 "settings": f"corner {corner.name}, model_library {model_library}, netlist {netlist}"}
@@ -459,17 +460,17 @@ def run_cells(cells: list[str] | None, out: str | Path, workers: int | None = No
         if passed:
             (tmp / "liberty").mkdir()
             lib_path = write_liberty(lib, tmp / "liberty" / f"{lib.name}.lib", spec)
-            files["liberty"] = str(out / lib_path.relative_to(tmp))
+            files["liberty"] = lib_path.relative_to(tmp).as_posix()      # relative to OUT
             say("sign-off: OpenSTA and OpenROAD read the library and report our values; Yosys maps with it")
             signoff = signoff_cells(lib_path, lib, tmp / "signoff")
-        rep = {"library": lib.name, "signoff": signoff, "corner": asdict(corner), "model_library": models.note, "netlist": netlist,
+        rep = {"library": lib.name, "signoff": signoff, "corner": asdict(corner), "model_library": models.shown, "netlist": netlist,
                "kit_liberty": spec["corners"][corner.name].get("kit_liberty"),
                "cells": cells_report(result, kit, corner, spec, checks, misses),
                "left_out": [x.as_dict() for x in left_out], "files": files}
         (tmp / "report.json").write_text(json.dumps(rep, indent=1, sort_keys=True, default=str) + "\n")
         (tmp / "report.md").write_text(report_markdown(rep))
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
-                                                  "cache": str(cache), "seconds": round(time.time() - t_start, 1),
+                                                  "cache": os.path.relpath(Path(cache).resolve(), out), "seconds": round(time.time() - t_start, 1),
                                                   "cell_seconds": result.seconds}, indent=1, sort_keys=True) + "\n")
         shutil.rmtree(tmp / "run", ignore_errors=True)
     return rep

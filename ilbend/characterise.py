@@ -423,7 +423,7 @@ def characterise(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
             raise RunError(f"{cell_name}: input capacitance of {inp} is not positive ({cr}, {cf} pF)")
         in_pins.append(input_pin(header, inp, cr, cf, spec))
     model = cell_model(header, in_pins + pins, timing,
-                       {"model_library": models.note, "corner": corner.name, "temperature_c": corner.temperature_c,
+                       {"model_library": models.shown, "corner": corner.name, "temperature_c": corner.temperature_c,
                         "vdd_v": corner.vdd_v, "dut": dut.name, "index_placement": placement},
                        name=cell_name, pg_pins=pg_pins)
     return model, held

@@ -26,6 +26,37 @@ def pdk_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
+def _pdk_roots() -> list[str]:
+    """$PDK_ROOT as given and as resolved, longest first (each without a trailing slash)."""
+    root = pdk_root()
+    forms = {str(root.absolute()).rstrip("/"), str(root.resolve()).rstrip("/")}
+    return sorted((f for f in forms if f), key=len, reverse=True)
+
+
+def shown_path(path: str | Path, out: str | Path | None = None) -> str:
+    """A path as written for people (a header, a note, a report): a kit file as `$PDK_ROOT/sky130A/...`,
+    a file under `out` relative to `out`; anything else as given. Decks and tool scripts keep the real
+    path (ngspice, Magic and the rest need it); this is only for what a person reads."""
+    text = str(path)
+    for root in _pdk_roots():
+        if text.startswith(root + "/"):
+            return "$PDK_ROOT" + text[len(root):]
+    if out is not None:
+        p, o = Path(path), Path(out)
+        for base in (o, o.resolve()):
+            if p.is_relative_to(base):
+                return p.relative_to(base).as_posix()
+    return text
+
+
+def shown_text(text: str) -> str:
+    """`text` with this machine's $PDK_ROOT written as `$PDK_ROOT` wherever a kit path occurs in it
+    (the provenance lines of a written header)."""
+    for root in _pdk_roots():
+        text = text.replace(root + "/", "$PDK_ROOT/")
+    return text
+
+
 # The kit files that every run reads (relative to the kit's root). A kit under $PDK_ROOT that lacks
 # one of them is a partial kit: `nokit`, naming the file, before any tool runs.
 REQUIRED_FILES = (

@@ -12,7 +12,7 @@ from pathlib import Path
 from string import Template
 
 from ..jobs import Job
-from ..kit import Kit
+from ..kit import Kit, shown_path
 from ..tables import Corner
 
 TEMPLATES = Path(__file__).parent / "templates"
@@ -48,7 +48,13 @@ class Models:
 
     @property
     def note(self) -> str:
+        """The library and section for a deck's comment (the real path: part of the deck's cache key)."""
         return f"{self.kit.library_file(self.library)} section {self.section} ({self.library})"
+
+    @property
+    def shown(self) -> str:
+        """The library and section as written for people: `$PDK_ROOT/sky130A/... section tt (legacy)`."""
+        return f"{shown_path(self.kit.library_file(self.library))} section {self.section} ({self.library})"
 
     def for_netlist(self, *texts: str) -> str:
         """The wrapper holding only the MOS devices that `texts` instantiate (Kit.model_wrapper), or

@@ -4,7 +4,8 @@ Units, thresholds and limits come from the spec (ilbend.spec), never retyped. Th
 `delay_model : table_lookup` first (OpenSTA 3.1 drops every arc silently without it), then units,
 thresholds, nominal conditions, operating_conditions, voltage_map and lu_table_template. No
 `default_*` value is written: every pin carries its own capacitance and max_transition, and a
-default would hide a quantity that is missing (leakage, for one) from every tool. Tables are index_1 = input_net_transition (ns), index_2 =
+default would hide a quantity that is missing (leakage, for one) from every tool. The provenance
+comment names the kit as $PDK_ROOT/sky130A/..., never this machine's install path. Tables are index_1 = input_net_transition (ns), index_2 =
 total_output_net_capacitance (pF), with each table's own index_1/index_2 written inline.
 """
 from __future__ import annotations
@@ -12,6 +13,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
+from ..kit import shown_text
 from ..spec import load_spec
 from ..tables import CellModel, Corner, Library, Pin, TimingArc
 
@@ -60,7 +62,7 @@ def _provenance_comment(library: Library) -> list[str]:
              f" * Corner {library.corner.name}: fet {library.corner.fet}, rc {library.corner.rc}, "
              f"{num(library.corner.temperature_c)} C, {num(library.corner.vdd_v)} V."]
     for k, v in sorted(library.provenance.items()):
-        lines.append(f" * {k}: {' '.join(str(v).replace('*/', '* /').split())}")
+        lines.append(f" * {k}: {' '.join(shown_text(str(v)).replace('*/', '* /').split())}")
     lines.append(" */")
     return lines
 

@@ -13,6 +13,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..kit import shown_text
 from ..stamp import output_date
 from ..tables import RcNet
 from .rc_models import line_moments, pi_from_moments, total_cap_pf
@@ -58,9 +59,11 @@ def write_spef(design: str, nets: list[RcNet], path: str | Path, cell_of: dict[s
     """Write an IEEE 1481-1998 SPEF of `nets` for `design`. `cell_of` maps instance -> cell name
     for the *D driving-cell entries of *CONN; `ports` maps a top port -> I|O|B and writes *PORTS
     (a net whose driver or load instance is "" is connected to that port). With name_map=True every
-    net and instance name is written through *NAME_MAP as *1, *2, ... Units ns, pF, kohm."""
+    net and instance name is written through *NAME_MAP as *1, *2, ... Units ns, pF, kohm. A kit path in
+    `program` is written as $PDK_ROOT/...."""
     cell_of = cell_of or {}
     date = date or output_date()
+    program = shown_text(program)
     names: dict[str, str] = {}
 
     def m(name: str) -> str:

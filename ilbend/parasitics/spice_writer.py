@@ -14,6 +14,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from ..kit import shown_text
 from ..tables import RcNet
 
 OHM_PER_KOHM = 1e3
@@ -25,7 +26,8 @@ def _num(v: float) -> str:
 
 
 def subckt_text(net: RcNet, name: str = "ilbend_line", header: str = "") -> str:
-    """The subckt of `net` (ports near far gnd), R in ohm and C in F."""
+    """The subckt of `net` (ports near far gnd), R in ohm and C in F; a kit path in `header` is
+    written as $PDK_ROOT/..."""
     n = len(net.resistances_kohm)
     if len(net.capacitances_pf) != n + 1:
         raise ValueError(f"net {net.name}: {n} resistors need {n + 1} node capacitances")
@@ -35,7 +37,7 @@ def subckt_text(net: RcNet, name: str = "ilbend_line", header: str = "") -> str:
     lines = [f"* Ilbend: net {net.name}, {n} resistor(s); near = {':'.join(net.driver)}, far = {':'.join(net.load)}; "
              "units ohm, F"]
     if header:
-        lines.append(f"* {header}")
+        lines.append(f"* {shown_text(header)}")
     lines.append(f".subckt {name} near far gnd")
     for i, r in enumerate(net.resistances_kohm):
         lines.append(f"R{i} {node(i)} {node(i + 1)} {_num(r * OHM_PER_KOHM)}")

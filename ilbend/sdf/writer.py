@@ -9,6 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..kit import shown_text
 from ..stamp import output_date
 
 Triple = tuple[float, float, float]
@@ -53,8 +54,9 @@ def _t(t: Triple) -> str:
 def sdf_text(design: str, cells: list[SdfCell], timescale: str = "1ns", program: str = "ilbend",
              version: str = "0", date: str | None = None, voltage: float | None = None,
              temperature: float | None = None, process: str | None = None) -> str:
-    """The SDF 3.0 text (see write_sdf)."""
+    """The SDF 3.0 text (see write_sdf); a kit path in `program` is written as $PDK_ROOT/..."""
     date = date or output_date()
+    program = shown_text(program)
     L = ["(DELAYFILE", '  (SDFVERSION "3.0")', f'  (DESIGN "{design}")', f'  (DATE "{date}")',
          '  (VENDOR "Ilbend")', f'  (PROGRAM "{program}")', f'  (VERSION "{version}")', "  (DIVIDER /)"]
     if voltage is not None:

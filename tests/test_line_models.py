@@ -186,7 +186,7 @@ def test_models_within_their_bands(measured, device):
     m = measured[1][device]
     e = line_model_gates(m)
     assert abs(e["ladder_t50_convergence"]) < 0.002 and abs(e["ladder_f3db_convergence"]) < 0.003
-    # the kit's single instance, far end open: 2 / 2.43 - 1 = -17.8 % on bandwidth (Chapter 25 Resistors,
+    # the kit's single instance, far end open: 2 / 2.432 - 1 = -17.8 % on bandwidth (Chapter 25 Resistors,
     # Worked example 25.2, gives 20 % and 13 % low for its two resistors)
     assert e["kit_open_f3db_error"] == pytest.approx(2 / 2.4324 - 1, abs=CONVERGENCE_TOL)
 

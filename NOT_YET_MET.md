@@ -48,10 +48,10 @@ resistor stage's code did not change but for reading its limits from the spec, t
 | `lef:macro` | a LEF of each macro that OpenROAD links | not written | | not started |
 | `verilog-model:macro` | a Verilog simulation model of the macro with a `specify` block that takes our SDF | not written | | the macro Verilog is a structural netlist only |
 | `sdf:hier-sleep` | the hierarchical SDF's SLEEP->X IOPATHs of the driver and the receiver | not written (only the A->X data path and the INTERCONNECT) | | not built |
-| `pin-cap:macro-wiring` | the macro's input pin capacitances with its own wiring | the sums of its cells' own pins | the spec's `pin_capacitance` (5 %) | the macro's top-level wiring on its inputs is not added; an independent extraction puts SLEEP 9.8 % and A 4.1 % above the written values (measured in the issue that reported it, not re-run here) |
+| `pin-cap:macro-wiring` | the macro's input pin capacitances with its own wiring | the sums of its cells' own pins | the spec's `pin_capacitance` (5 %) | the macro's top-level wiring on its inputs is not added; how far that moves the written values has not been measured by a run of ours |
 | `fault:heads_dropped` | the planted fault "heads dropped" exercised on every family member | RUN-FAMILY: passes its gate on the four res_xhigh_po members 0p69 (R -1.24 %), 1p41 (-0.95 %), 2p85 (-0.70 %), 5p73 (-0.50 %); caught on the other six | a fault counts where it moves R past planted_fault_margin x resistance_prediction (4 %) | the heads are a small part of a res_xhigh_po line's R; no member of the family is short enough |
 | `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAMILY: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
 | `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: the two edges' charges through 20 kohm differ by 0.6 % at most (inputiso0p_1 A), far inside the planted-fault margin (10 %), on every pin of the six cells | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
-| `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (tests/test_cell_checks.py's fault runs, figures from the run at commit 9620930, not printed again here); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
-| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). On isobufsrc_8 A->X fall_transition (extracted), a 31.8 ps edge at 0.0005 pF, that puts our value 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6 at the kit's seven slews, 0.1-0.4 ps at 0.0047 pF, about 0 at 0.42 pF; about 60 % of it is the straight-line crossing between 5 ps steps (six points inside the 20-80 % window), the rest integration. The independent deck has the same limit and agrees with the characterisation deck there within 0.01 ps, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | measured in this issue by a script that changes one thing at a time in the project's own decks at the kit's index points (step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options; only the step moves the value by this much), on the decks of commit 1d28d3d (unchanged since d1a6fe4); the script is not kept in the repository. A 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times those decks' run time (measured beside other runs); not tried on the whole library or in CI |
+| `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (`pytest tests/test_cell_checks.py -k "min_for_max and fastest_slew"` at commit 9620930; the test does not print the figures); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
+| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). On isobufsrc_8 A->X fall_transition (extracted), a 31.8 ps edge at 0.0005 pF, that puts our value 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6 at the kit's seven slews, 0.1-0.4 ps at 0.0047 pF, about 0 at 0.42 pF; about 60 % of it is the straight-line crossing between 5 ps steps (six points inside the 20-80 % window), the rest integration. The independent deck has the same limit and agrees with the characterisation deck there within 0.01 ps, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | measured by a script that changes one thing at a time in the project's own decks at the kit's index points (step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options; only the step moves the value by this much), on the decks of commit 1d28d3d (unchanged since d1a6fe4); the script is not kept in the repository, so no command reproduces these figures. A 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times those decks' run time (measured beside other runs); not tried on the whole library or in CI |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |

@@ -122,11 +122,11 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 |---|---|---|
 | description | `ilbend/describe.py`, `ilbend/schema.py`, `ilbend/yamlio.py`, `ilbend/spec.py`, `ilbend/kit.py` | strict YAML (duplicated keys, syntax and decoding errors are one line with file, line and column) and a strict pydantic schema of the description and of the spec: unknown keys (with the nearest known name), types, NaN and inf, ranges and sizes; a W or L with a `u` suffix is rejected; `check_macro` adds the kit (`nokit`, partial kits), the cells' pins and the pin plan from the kit's headers, and the layout's geometry rules (also with `--no-layout`); defaults a description leaves out are recorded and written into the report and every output's header |
 | prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U from our Laplace solver's table at the macro's gap/W (`ilbend/squares.py`); f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
-| squares | `ilbend/squares.py`, `ilbend/data/uturn_squares.json` | our finite-volume Laplace solver: any rectilinear polygon, two terminal edges, a graded tensor mesh, sparse conjugate gradients, a fixed ladder of 5 nested meshes and Richardson extrapolation; gates: a strip L/W within 1e-4, the corner 0.55873 (0.558 ± 0.005), the U-turn at gap = W 2.11266 (2.11 ± 0.005), a drawn body within 0.1 % of legs/W + n_U·N_U; the U-turn table N_U(s/W) that the prediction reads |
+| squares | `ilbend/squares.py`, `ilbend/data/uturn_squares.json` | our finite-volume Laplace solver: any rectilinear polygon, two terminal edges, a graded tensor mesh, sparse conjugate gradients, a fixed ladder of 5 nested meshes and Richardson extrapolation; gates: a strip L/W within 1e-4, the corner within 0.558 ± 0.005 and the U-turn at gap = W within 2.11 ± 0.005 (the values of Chapter 25 Resistors, 25.1; ours 0.55873 and 2.11266, RUN-FAMILY below), a drawn body within 0.1 % of legs/W + n_U·N_U; the U-turn table N_U(s/W) that the prediction reads |
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS, and the drawn body (poly under poly.res) read as one polygon for the solver (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
-| decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, 6x faster to load) |
+| decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, about 7x faster to load: RUN-WRAPPER below) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
-| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
+| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (`line.model_bands`: Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
 | sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
 | pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
@@ -159,23 +159,39 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 
 ## Facts this code relies on (measured here)
 
-- ngspice must run single-threaded and with a step limit (243 ps off without it on a 7 x 7 table).
+Each figure names its run. RUN-SPINE is `python -m ilbend run tests/cases/macros/spine.yaml --out OUT`
+at 3e8475a (`docs/samples/report.md`; run again at a218e88 with the same resistor and layout figures);
+RUN-FAMILY `python -m ilbend family tests/cases/macros/family --out OUT` at ca96121
+(`docs/samples/flavours.md`); RUN-CELLS `python -m ilbend cells --out OUT` and RUN-PLAIN
+`python -m ilbend cells --netlist plain --out OUT` at 1d28d3d (`--workers 6`, as in `NOT_YET_MET.md`);
+RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
+`.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` and once with the wrapper of
+`Kit.model_wrapper("legacy", "tt")`, twice each, at a218e88 beside one other run.
+
+- ngspice must run single-threaded and with a step limit (`ilbend/jobs.py`, `decks.step_limit`).
 - The step limit, min(T/1000, 5 ps), leaves the fastest output edges' transitions slightly slow: a
   31.8 ps fall 0.3-0.4 ps (1.0-1.4 %) above a converged run; both decks share it (`NOT_YET_MET.md`,
-  decks:step-limit, with the run).
+  decks:step-limit, which says how it was measured).
+- A one-section model wrapper loads in 2.1-2.2 s where `.lib FILE tt` takes 15.8-16.2 s, with the
+  same operating point to the printed digit (RUN-WRAPPER).
 - The legacy library (`libs.tech/ngspice/sky130.lib.spice`) is the default; every output's header
-  names the library and section that produced it; `model_library: combined` selects the other.
+  names the library and section that produced it, as `$PDK_ROOT/sky130A/...` (no machine's path);
+  `model_library: combined` selects the other.
 - Magic credits each U-turn with (W + gap)/W squares: the extracted `l` is
-  `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine; this holds on all ten flavours (every
-  one's generator draws a gap of 0.48 µm and a 2.08 µm head). Our solver puts the spine's drawn body
-  at 23.07917 squares, so Magic's 22.86957 is 0.91 % low (the chapter: 0.9 %); over the ten family
-  members Magic is 0.18 % to 1.84 % low (short legs and wide gaps most), always low.
+  `sum(legs) + uturns × (W + gap)` = 15.78 µm for the spine (RUN-SPINE); this holds on all ten
+  flavours (every one's generator draws a gap of 0.48 µm and a 2.08 µm head; RUN-FAMILY). Our solver
+  puts the spine's drawn body at 23.07917 squares, so Magic's 22.86957 is 0.91 % low (RUN-SPINE;
+  Chapter 25 Resistors, Worked example 25.1: 0.9 %); over the ten family members Magic is 0.18 % to
+  1.84 % low (short legs and wide gaps most), always low (RUN-FAMILY).
 - res_high_po_0p35's generator paints its heads inside the legs (`mask_clearance` −2.16 in
   sky130A.tcl): its end legs read l − w − 2.08; every other flavour uses 0.52.
-- Each of the ten kit devices is a symmetric pi (C/2 at each terminal), so one instance is 17.7 % low
-  on bandwidth for every flavour, xhigh_po too (the chapter gives 13 % for its xhigh_po example).
-- The solver's conjugate gradients run 60x slower when OpenBLAS threads compete on a loaded machine;
-  `squares.py` holds BLAS to one thread.
+- Each of the ten kit devices is a symmetric pi (C/2 at each terminal), so one instance, far end
+  open, is low on bandwidth by the closed form's 2 / 2.432 - 1 = -17.8 % for every flavour, xhigh_po
+  too: measured -17.7 % on nine flavours and -17.8 % on res_high_po_0p35 (RUN-FAMILY), -17.7 % on the
+  spine (RUN-SPINE). Chapter 25 Resistors, Worked example 25.2, gives 20 % and 13 % low for its two
+  resistors (13 % for its res_xhigh_po_0p69).
+- The solver's conjugate gradients run many times slower when OpenBLAS threads compete on a loaded
+  machine; `squares.py` holds BLAS to one thread.
 - OpenSTA 3.1 needs `delay_model : table_lookup` before the cells, `*DESIGN_FLOW` in SPEF, and
   *D_NET (not *R_NET); the delay calculator is set before the first timing update.
 - Odd paths: netgen's `lvs` writes no text report when the report's path contains "nolog"
@@ -184,19 +200,22 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
   reads a relative report path against the layout's folder; Yosys hands absolute paths to ABC, which
   fails to rename its files in such a folder. Hence the fixed file names and relative paths.
 - The kit's cell netlist has no parasitics, so against the kit's tables ("plain") our cells are
-  faster (median |error| up to 37.8 %; three of the six cells miss 25 %: `NOT_YET_MET.md`, RUN-PLAIN). What reproduces the kit's tables (every table
-  median of the six cells within 10 %) is the layout's series resistance together with its
-  diffusion-length stress: `--netlist extracted` takes Magic's R+C extraction (`extresist`) with the
+  faster (median |error| up to 38.6 %, inputiso0p_1 SLEEP->X cell_fall at our index points; three of
+  the six cells miss 25 %: RUN-PLAIN, `NOT_YET_MET.md`). What reproduces the kit's tables (every
+  table median of the six cells within 8.9 % at our index points, and within 9.9 % at the kit's own
+  points but for isobufsrc_8's 10.4 % and 10.0 %: RUN-CELLS) is the layout's series resistance
+  together with its diffusion-length stress: `--netlist extracted` takes Magic's R+C extraction (`extresist`) with the
   capacitors of the C-only run (extresist doubles them) and every internal net labelled so that
   extresist does not skip it, and writes sa/sb on each device from the layout
-  (`ilbend/layout/cell_extract.py`, `ilbend/layout/stress.py`). Either alone misses by 13-30 %.
+  (`ilbend/layout/cell_extract.py`, `ilbend/layout/stress.py`). Either alone misses (no run of that
+  comparison is kept, so no figure is given).
 - A model wrapper holding only the MOS devices a deck instantiates (the corner file's model files of
   those devices, all.spice's scale, LOD and dlc parameters) gives the same results to the last printed
   digit and loads in a fraction of the time (`Kit.model_wrapper(..., devices)`, `Models.for_netlist`;
   tests/test_kit.py compares them); a deck with a resistor device gets the whole section.
 - A kit cell's edges settle within 3 ns plus 5 max_transitions in proportion to the load
   (`characterise.cell_settle`): the same delays and transitions as the decks' 6 ns + 40 ns/pF, to the
-  printed digit, in about 20-60 % fewer time steps.
+  printed digit, in fewer time steps.
 - OpenROAD (26Q2) picks an isolation cell by `isolation_cell_enable_pin` / `isolation_cell_data_pin`
   and the output function; it does not read `is_isolation_cell` (without the pin flags it reports
   UPF-0025 "can't find any in the lib"). Its UPF is applied at `initialize_floorplan`. OpenSTA's and

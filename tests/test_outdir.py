@@ -329,10 +329,10 @@ def test_a_failing_tool_in_the_pipeline_keeps_out_and_the_log(tmp_path, monkeypa
     """Magic replaced by a script that exits 1: OUT is unchanged, OUT.failed/ holds Magic's log,
     and the error names that log."""
     from ilbend.pipeline import run
-    fake = tmp_path / "magic"
-    fake.write_text("#!/bin/sh\necho 'planted Magic failure'\nexit 1\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("ILBEND_MAGIC", str(fake))
+    failing_magic = tmp_path / "magic"
+    failing_magic.write_text("#!/bin/sh\necho 'planted Magic failure'\nexit 1\n")
+    failing_magic.chmod(0o755)
+    monkeypatch.setenv("ILBEND_MAGIC", str(failing_magic))
     out = ilbend_folder(tmp_path / ODD / "out", {"report.md": "old"})
     before = (out / MARKER).read_text()
     with pytest.raises(RunError) as e:

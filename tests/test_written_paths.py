@@ -120,3 +120,11 @@ def test_cells_run_writes_no_machine_path(cells_run):
     found = written_for_people(out, ("signoff", "extract"))
     assert not found, json.dumps(found, indent=1)
 
+
+def test_spine_run_writes_no_machine_path(spine_run):
+    """Every text file the spine's run writes for people (report.md, report.json, Liberty, SPEF, SPICE,
+    SDF, Verilog, SDC, models/) is free of machine paths. The tools' folders (layout/, drc/, extract/,
+    lvs/, yosys/) hold their scripts and logs, which need real paths; run.json names the cache used."""
+    _, out = spine_run
+    found = written_for_people(out, ("layout", "drc", "extract", "lvs", "yosys"))
+    assert not found, json.dumps(found, indent=1)

@@ -227,3 +227,12 @@ def _toggles(header, pin: str) -> bool:
         return True
     except ValueError:
         return False
+
+
+def shown_source(macro: Macro) -> str:
+    """The description file as a report names it: relative to the working folder when it lies below it,
+    else its file name (never a machine path); the macro's name when it came from no file."""
+    if macro.source is None:
+        return macro.name
+    src, cwd = Path(macro.source).resolve(), Path.cwd().resolve()
+    return src.relative_to(cwd).as_posix() if src.is_relative_to(cwd) else src.name

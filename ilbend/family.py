@@ -15,6 +15,7 @@ report.json into --out, replaced whole when every gate has passed (ilbend.outdir
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -112,7 +113,7 @@ def run_family(paths: list[str | Path], out: str | Path, workers: int | None = N
         (tmp / "report.json").write_text(json.dumps(report, indent=1, sort_keys=True, default=str) + "\n")
         (tmp / "report.md").write_text(family_markdown(report) + "\n" + convergence_table())
         (tmp / "run.json").write_text(json.dumps({"ngspice_runs_started": started, "workers": workers,
-                                                  "cache": str(cache),
+                                                  "cache": os.path.relpath(Path(cache).resolve(), out),
                                                   "seconds": round(time.time() - t_start, 1)}, indent=1) + "\n")
         shutil.rmtree(tmp / "run", ignore_errors=True)
     return report

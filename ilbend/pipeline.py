@@ -14,6 +14,7 @@ in the report (`left_out`) and the command exits 3.
 from __future__ import annotations
 
 import json
+import os
 import shutil
 import time
 from dataclasses import asdict
@@ -25,7 +26,7 @@ from .characterise import ArcSpec, macro_header
 from .cells import read_header, sensitising_values
 from .cores import default_workers
 from .decks import path_stages_job
-from .describe import DRIVER_DATA_PIN, Macro, load_macro
+from .describe import DRIVER_DATA_PIN, Macro, load_macro, shown_source
 from .errors import GateError
 from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, line_model_limits_text, models_for,
                    resistor_stage)
@@ -118,8 +119,8 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
     out = Path(out).resolve()
     cache = Path(cache) if cache else default_cache(out)
     workers = workers or default_workers()
-    report: dict = {"macro": macro.name, "description": str(macro.source or macro.name), "corner": asdict(corner),
-                    "model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
+    report: dict = {"macro": macro.name, "description": shown_source(macro), "corner": asdict(corner),
+                    "model_library": models_for(macro, corner).shown,
                     "settings": settings(macro, with_layout), "spec": spec_label()}
     with work_folder(out) as tmp:
         with JobPool(ngspice_cache(cache), tmp / "run", workers=workers) as pool:
@@ -131,7 +132,7 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                 # rounded to 0.1 aF: Magic sums them in hash order, and the deck text must not change
                 wire_caps = {n: round(max(0.0, ext.top_caps_ff.get(n, 0.0)), 4) * 1e-15 for n in ("rnear", "rfar")}
                 report["layout"] = {
-                    "gds": str(out / "layout" / Path(lay["layout"].gds).name),
+                    "gds": f"layout/{Path(lay['layout'].gds).name}",
                     "drc_errors": {r.tool: r.count for r in lay["drc"]},
                     "gds_measure": _plain(lay["gds_measure"]),
                     "body_squares": lay["body"].as_dict(),
@@ -180,7 +181,8 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                     left_out += playback_misses(macro, report["playback"])
                     for key in ("spice_pi", "spef_pi"):          # the ladder SPEF stands
                         files.pop(key).unlink()
-            this_run = {"ngspice_runs_started": pool.started, "workers": workers, "cache": str(cache)}
+            this_run = {"ngspice_runs_started": pool.started, "workers": workers,
+                        "cache": os.path.relpath(Path(cache).resolve(), out)}
         (tmp / "models").mkdir(exist_ok=True)
         if with_signoff and macro_passed:
             report["signoff"], path_misses = signoff(tmp, macro, spec, files, stages, macro_model)
@@ -201,7 +203,9 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
         report["left_out"] = [x.as_dict() for x in left_out]
         # report.json and report.md hold only what the inputs determine (two runs give the same
         # bytes); what differs from run to run (wall time, runs started, cache hits) is in run.json
-        (tmp / "report.json").write_text(json.dumps(report, indent=1, default=str, sort_keys=True) + "\n")
+        # report.json names the files relative to OUT; the dict returned to a caller holds their full paths
+        written = dict(report, files={k: Path(v).relative_to(out).as_posix() for k, v in report["files"].items()})
+        (tmp / "report.json").write_text(json.dumps(written, indent=1, default=str, sort_keys=True) + "\n")
         (tmp / "report.md").write_text(report_markdown(report))
         this_run["seconds"] = round(time.time() - t_start, 1)
         (tmp / "run.json").write_text(json.dumps(this_run, indent=1, sort_keys=True) + "\n")
@@ -271,7 +275,7 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .parasitics.spice_writer import without_load, write_subckt
     from .sdc.writer import write_sdc
     from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
-    prov = {"model_library": str(macro.kit.library_file(macro.model_library)) + f" section {corner.name}",
+    prov = {"model_library": models_for(macro, corner).shown,
             "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)",
             "settings": settings_line(run_settings)}
     # every output names the model library, corner and settings that produced its numbers

@@ -88,7 +88,7 @@ def measure_device(pool: JobPool, models: Models, resistor: Resistor, temp_c: fl
     return DeviceFigures(device=flavour, width_um=resistor.width_um, sheet_ohm_sq=sheet, slope_ohm_um=slope,
                          width_bias_um=sheet / slope - resistor.width_um, head_ohm=intercept / 2,
                          cap_f_per_um=c_per_um, cap_heads_f=c_heads, fit_residual=max(r_resid, c_resid),
-                         library=models.note)
+                         library=models.shown)
 
 
 def uturn_squares(width_um: float, gap_um: float) -> float:

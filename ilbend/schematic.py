@@ -35,7 +35,7 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from .describe import Macro, Resistor
+from .describe import Macro, Resistor, shown_source
 from .errors import DescriptionError
 
 NEAR = "rnear"        # resistor end at the driver's output
@@ -97,7 +97,7 @@ def schematic_text(macro: Macro) -> str:
     ports = list(macro.inputs) + list(macro.outputs) + [macro.power, macro.ground]
     gnd = macro.ground
     out = [f"* Ilbend schematic of macro {macro.name} for LVS"
-           + (f" (from {macro.source})" if macro.source else ""),
+           + (f" (from {shown_source(macro)})" if macro.source else ""),
            f"* resistor {r.flavour}: l = sum(legs {list(r.legs_um)}) + {r.uturns} uturns * "
            f"(width {num(r.width_um)} + gap {num(r.gap_um)}) = {num(l_um)} um",
            "* W and L are plain numbers in um (Magic ext2spice, scale off).",

@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 missing=()
-for pair in ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout yosys:yosys; do
+for pair in ngspice:ngspice magic:magic netgen:netgen-lvs klayout:klayout yosys:yosys patch:patch; do
   tool=${pair%%:*}; pkg=${pair#*:}
   command -v "$tool" >/dev/null 2>&1 || missing+=("$pkg")
 done

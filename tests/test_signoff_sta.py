@@ -96,9 +96,13 @@ def test_sdf(s, mode):
 
 
 # --- planted faults: fail by value, not by an STA error ----------------------------------------
+def resistances_times_1000(net):
+    """Deliberate test bug: a copy of a SPEF net with every resistance 1000 times its value."""
+    return dataclasses.replace(net, resistances_kohm=[r * 1000 for r in net.resistances_kohm])
+
+
 def test_spef_resistance_x1000_fails_by_value(s, tmp_path):
-    n = sample.spine_net()
-    bad = dataclasses.replace(n, resistances_kohm=[r * 1000 for r in n.resistances_kohm])
+    bad = resistances_times_1000(sample.spine_net())
     p = write_spef(sample.MACRO, [bad], tmp_path / "bad.spef",
                    cell_of={"u_drv": sample.DRIVER, "u_rcv": sample.RECEIVER})
     r = hier(s, spef=p)                                   # no STA error or warning

@@ -70,7 +70,8 @@ def test_choice_follows_our_areas_and_functions(lib, tmp_path):
     library, path = lib
     signoff_isolation(path, library.cell(ISOBUF1), VERILOG, TOP, CASES / "iso_choice.upf", CROSSING,
                       workdir=tmp_path / "good")
-    # planted: isobufsrc_1 made larger than inputiso0p_1 in the file: OpenROAD now takes inputiso0p_1
+    # Deliberate test bug: isobufsrc_1 made larger than inputiso0p_1 in a copy of the file: OpenROAD now
+    # takes inputiso0p_1
     bad = tmp_path / "area.lib"
     bad.write_text(_in_cell(path.read_text(), ISOBUF1, ("area : 6.256;", "area : 8.256;")))
     with pytest.raises(GateError, match=f"0 instance.*{ISO0}"):
@@ -80,6 +81,7 @@ def test_choice_follows_our_areas_and_functions(lib, tmp_path):
 
 def test_without_enable_pin_openroad_finds_no_cell(lib, tmp_path):
     library, path = lib
+    # Deliberate test bug: isolation_cell_enable_pin left out of a copy of the file
     bad = tmp_path / "noenable.lib"
     bad.write_text(_in_cell(path.read_text(), ISO0, ('isolation_cell_enable_pin : "true";\n', "")))
     with pytest.raises(GateError, match="can't find any in the lib"):
@@ -87,7 +89,8 @@ def test_without_enable_pin_openroad_finds_no_cell(lib, tmp_path):
 
 
 def test_enable_not_inverted_needs_an_inverter(lib, tmp_path):
-    # planted: function A&SLEEP (the enable's sense flipped): OpenROAD adds an inverter on the control
+    # Deliberate test bug: function A&SLEEP in a copy of the file (the enable's sense flipped): OpenROAD
+    # adds an inverter on the control
     library, path = lib
     bad = tmp_path / "sense.lib"
     bad.write_text(_in_cell(path.read_text(), ISO0, ('function : "(A&!SLEEP)";', 'function : "(A&SLEEP)";')))

@@ -360,10 +360,9 @@ def _sta(report, out, tmp_path, **over):
     return run_sta(**kw)
 
 
-def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
-    from ilbend.signoff.sta import gate_sta
-    report, out = spine_run
-    text = Path(report["files"]["spef_ladder"]).read_text()
+def spef_resistances_times_1000(text: str) -> str:
+    """Deliberate test bug: every resistance of a copy of a SPEF's *RES section written 1000 times its
+    value (ohm read as kohm)."""
     head, res = text.split("*RES", 1)
     lines = []
     for line in res.splitlines():
@@ -372,8 +371,14 @@ def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
             parts_[3] = f"{float(parts_[3]) * 1000:.9g}"
             line = " ".join(parts_)
         lines.append(line)
+    return head + "*RES" + "\n".join(lines) + "\n"
+
+
+def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
+    from ilbend.signoff.sta import gate_sta
+    report, out = spine_run
     bad = tmp_path / "bad.spef"
-    bad.write_text(head + "*RES" + "\n".join(lines) + "\n")
+    bad.write_text(spef_resistances_times_1000(Path(report["files"]["spef_ladder"]).read_text()))
     ref = report["signoff"]["reference_ns"]
     r = _sta(report, out, tmp_path / "sta", spef=bad)
     with pytest.raises(GateError):

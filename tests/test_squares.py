@@ -323,7 +323,7 @@ def test_spine_body_against_its_parts(spine_body):
     sq.check_body(spine_body.squares, spine_body.by_parts)
     assert spine_body.uturns == 2 and spine_body.legs_squares == pytest.approx(13.44 / 0.69, abs=1e-9)
     assert spine_body.error < 2e-3
-    # planted: the turns by the old stand-in (two corners counted as full squares plus the gap)
+    # Deliberate test bug: the turns by the old stand-in (two corners counted as full squares plus the gap)
     with pytest.raises(GateError):
         sq.check_body(spine_body.squares, spine_body.legs_squares + 2 * (2 * 1.0 + spine_body.gap_over_width))
 

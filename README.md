@@ -144,7 +144,7 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS, and the drawn body (poly under poly.res) read as one polygon for the solver (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, about 7x faster to load: RUN-WRAPPER below) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
-| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (`line.model_bands`: Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); the planted faults of the resistor gates (`flow.resistor_faults`); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
+| measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (`line.model_bands`: Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
 | sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
 | pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
@@ -170,7 +170,8 @@ that wrote each sample.
 | liberty-parser | reads Liberty back: the kit's shipped tables (reference) and our own output in tests |
 | (none new for the cells) | OpenROAD (UPF isolation insertion, report_lib_cell) is a tool of the machine, like OpenSTA |
 | klayout | reads the GDS to measure the legs and gap; the tests add a met1 sliver to a copy of the GDS with it |
-| pytest, pytest-xdist | the tests |
+| setuptools (70.1 or later) | builds the package for `pip install .` (`build_backend/out_of_tree.py` runs its hooks on a temporary copy, so no `build/` or `ilbend.egg-info/` is left in the checkout) |
+| pytest, pytest-xdist | the tests; the planted bugs (`tests/cases/faults/*.patch`) are applied to copies by GNU patch, a tool of the machine |
 
 Every package named is served by PyPI here; none had to be replaced. The EDA tools (ngspice 45,
 Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the machine.

@@ -15,8 +15,10 @@ tests/cases/macros/family/xhigh_po_2p85.yaml --out OUT`, RUN-FAMILY `python -m i
 tests/cases/macros/family --out OUT`. RUN-CELLS and RUN-PLAIN ran the code of commit 1d28d3d (`--workers
 6`); RUN-2P85 ran the code of commit 3e8475a; RUN-PLAYBACK's figures were printed by a script calling that test module's own functions on the same
 code, and `.ci/run` at 3e8475a ran the test itself (five cores, 1043 passed) with the same verdicts;
-RUN-FAMILY is docs/samples/flavours.md, commit ca96121 (the fault figures are unchanged since: the
-resistor stage's code did not change but for reading its limits from the spec, the same values).
+RUN-FAMILY is docs/samples/flavours.md, commit ca96121. RUN-FAULTS is `pytest tests/test_family_layout.py`
+at d584d7e: the three resistor faults, each a patch of tests/cases/faults/ applied to a copy of
+ilbend/predict.py, run through the resistor gates on every member of the family run (`fault_row`); its
+figures equal RUN-FAMILY's.
 
 ## Figures not met: the item is left out of the files
 
@@ -49,8 +51,8 @@ resistor stage's code did not change but for reading its limits from the spec, t
 | `verilog-model:macro` | a Verilog simulation model of the macro with a `specify` block that takes our SDF | not written | | the macro Verilog is a structural netlist only |
 | `sdf:hier-sleep` | the hierarchical SDF's SLEEP->X IOPATHs of the driver and the receiver | not written (only the A->X data path and the INTERCONNECT) | | not built |
 | `pin-cap:macro-wiring` | the macro's input pin capacitances with its own wiring | the sums of its cells' own pins | the spec's `pin_capacitance` (5 %) | the macro's top-level wiring on its inputs is not added; how far that moves the written values has not been measured by a run of ours |
-| `fault:heads_dropped` | the planted fault "heads dropped" exercised on every family member | RUN-FAMILY: passes its gate on the four res_xhigh_po members 0p69 (R -1.24 %), 1p41 (-0.95 %), 2p85 (-0.70 %), 5p73 (-0.50 %); caught on the other six | a fault counts where it moves R past planted_fault_margin x resistance_prediction (4 %) | the heads are a small part of a res_xhigh_po line's R; no member of the family is short enough |
-| `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAMILY: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
+| `fault:heads_dropped` | the planted fault "heads dropped" exercised on every family member | RUN-FAULTS: passes its gate on the four res_xhigh_po members 0p69 (R -1.24 %), 1p41 (-0.95 %), 2p85 (-0.70 %), 5p73 (-0.50 %); caught on the other six | a fault counts where it moves R past planted_fault_margin x resistance_prediction (4 %) | the heads are a small part of a res_xhigh_po line's R; no member of the family is short enough |
+| `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAULTS: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
 | `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: the two edges' charges through 20 kohm differ by 0.6 % at most (inputiso0p_1 A), far inside the planted-fault margin (10 %), on every pin of the six cells | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (`pytest tests/test_cell_checks.py -k "min_for_max and fastest_slew"` at commit 9620930; the test does not print the figures); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
 | `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). On isobufsrc_8 A->X fall_transition (extracted), a 31.8 ps edge at 0.0005 pF, that puts our value 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6 at the kit's seven slews, 0.1-0.4 ps at 0.0047 pF, about 0 at 0.42 pF; about 60 % of it is the straight-line crossing between 5 ps steps (six points inside the 20-80 % window), the rest integration. The independent deck has the same limit and agrees with the characterisation deck there within 0.01 ps, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | measured by a script that changes one thing at a time in the project's own decks at the kit's index points (step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options; only the step moves the value by this much), on the decks of commit 1d28d3d (unchanged since d1a6fe4); the script is not kept in the repository, so no command reproduces these figures. A 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times those decks' run time (measured beside other runs); not tried on the whole library or in CI |

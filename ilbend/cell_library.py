@@ -24,11 +24,11 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import __version__
+from . import __version__, gates
 from .cells import read_header
 from .characterise import characterise
 from .decks import Dut, Models, kit_cell_dut
-from .errors import DescriptionError
+from .errors import DescriptionError, GateError
 from .jobs import JobPool
 from .kit import Kit, open_kit
 from .outdir import work_folder
@@ -132,7 +132,8 @@ def characterise_cells(pool: JobPool, models: Models, corner: Corner, spec: dict
 
 
 def held_out_report(model: CellModel, held: dict, spec: dict) -> dict:
-    """Worst |error| (ns), that error in point limits, and whether every point is inside max(5 %, 2 ps),
+    """Worst |error| (ns), that error in point limits, and whether every point is inside
+    tolerances.transistor_point_worst,
     per arc table, at the held-out points of `held` (a table without held-out points raises:
     cell_checks.arc_entries). The worst is the point of largest |error| / limit."""
     from .signoff.cell_checks import arc_entries
@@ -181,7 +182,7 @@ INDEPENDENT_CHECKS = ("timing_sense", "pin_caps", "max_capacitance")   # cell_ch
 def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, kit: Kit, corner: Corner,
                spec: dict) -> list[Miss]:
     """Every gate of one characterised cell, before anything is written: the held-out points of the
-    characterisation's own deck and of the independent deck (max(5 %, 2 ps)), the independent checks
+    characterisation's own deck and of the independent deck (tolerances.transistor_point_worst), the independent checks
     of timing sense, pin capacitance and max_capacitance, and the median error per table per arc
     against the kit's tables of the corner (tolerances.kit_table_median of the netlist). Returns the
     misses ([] when the cell may be written); a gate that cannot be judged (no measurement, no kit
@@ -189,10 +190,10 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
     from .signoff.cell_checks import SETTLED_FRACTION, arc_entries
     name = model.name
     row = lambda arc, table: f"held-out:{netlist}:{name}:{arc}:{table}"
+    pin_field, cap_field = (gates.tolerance_field(k, spec) for k in ("pin_capacitance", "max_capacitance_check"))
     limits = {"timing_sense": f"each level within {100 * SETTLED_FRACTION:g} % of VDD of its rail",
-              "pin_caps": f"+-{100 * spec['tolerances']['pin_capacitance']['relative']:g} %",
-              "max_capacitance": f"+-{100 * spec['tolerances']['max_capacitance_check']['relative']:g} % of "
-                                 f"max_transition"}
+              "pin_caps": f"+-{100 * gates.spec_value(pin_field, spec):g} % ({pin_field})",
+              "max_capacitance": f"+-{100 * gates.spec_value(cap_field, spec):g} % of max_transition ({cap_field})"}
     misses = point_misses(name, arc_entries(model, held, spec), row, "held-out points (characterisation's deck)")
     if checks is None:
         return misses + [Miss(name, "independent checks", "every entry type", "not run", "run", f"check:{netlist}:{name}:all")]
@@ -206,20 +207,31 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
                                f"check:{netlist}:{name}:{check}"))
     kit_name = spec["corners"][corner.name].get("kit_liberty")
     if kit_name:
-        tol = float(spec["tolerances"]["kit_table_median"][netlist])
+        field = gates.kit_median_field(netlist)
+        tol = gates.spec_value(field, spec)
         kc = kit_comparison(model, kit, corner, spec)
         for where, k in (("our index points", kc), ("the kit's index points", kc["at_kit_points"])):
             for arc in model.arcs:
                 for table in TABLE_NAMES:
                     key = f"{arc.related_pin}->{arc.pin} {table}"
                     med = k["median_abs"].get(key)
-                    if med is None or not med <= tol:
-                        misses.append(Miss(name, f"kit-table median at {where}", f"{key} against {kit_name}",
-                                           f"median |error| {100 * med:.1f} % (signed median "
-                                           f"{100 * k['median_signed'][key]:+.1f} %, {k['points'][key]} points)"
-                                           if med is not None else "no kit table to compare with",
-                                           f"{100 * tol:.0f} % ({netlist} netlist)", f"kit-median:{netlist}:{name}"))
+                    if med is not None and _median_within(key, med, netlist, spec):
+                        continue
+                    misses.append(Miss(name, f"kit-table median at {where}", f"{key} against {kit_name}",
+                                       f"median |error| {100 * med:.1f} % (signed median "
+                                       f"{100 * k['median_signed'][key]:+.1f} %, {k['points'][key]} points)"
+                                       if med is not None else "no kit table to compare with",
+                                       f"{100 * tol:.4g} % ({field})", f"kit-median:{netlist}:{name}"))
     return misses
+
+
+def _median_within(what: str, median_abs: float, netlist: str, spec: dict) -> bool:
+    """True when gates.check_median passes (tolerances.kit_table_median.<netlist>)."""
+    try:
+        gates.check_median(what, median_abs, netlist, spec)
+    except GateError:
+        return False
+    return True
 
 
 def kit_comparison(model: CellModel, kit: Kit, corner: Corner, spec: dict) -> dict:
@@ -312,7 +324,7 @@ def report_markdown(rep: dict) -> str:
              f"{', '.join(written) or 'none'}; every other cell below missed a gate and is left out (see the end).", "",
              "Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the "
              "characterisation's deck and by the independent deck of the checks; the worst of each table in "
-             "point limits (max(5 %, 2 ps)). The kit median: median |error| of our table against the kit's (the gated "
+             "point limits (tolerances.transistor_point_worst). The kit median: median |error| of our table against the kit's (the gated "
              "figure; the signed median in brackets), at our index points (the kit's table interpolated there) and at "
              "the kit's own index points inside our range (our table interpolated there).", "",
              "| cell | role | arc | table | unseen worst, characterisation deck | unseen worst, independent deck "

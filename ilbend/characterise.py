@@ -33,6 +33,10 @@ MAX_CAP_PROBE_PF = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 # (its line settles by its own RC).
 CELL_SETTLE_S = 3e-9
 CELL_SETTLE_TRANSITIONS = 5.0
+SETTLED_FRACTION = 0.02     # a settled output is within this fraction of VDD of its rail. A check of the
+# run (the window is long enough, the output reaches a logic level) and of a timing_sense, where a wrong
+# sense or an unsettled edge is off by most of VDD; not an accuracy limit, so not one of the spec's:
+# the spec has none for it.
 
 
 def cell_settle(spec: dict, max_cap_pf: float) -> tuple[float, float]:
@@ -232,7 +236,7 @@ def _decode(job_values: dict, arc: ArcSpec, points, vdd: float, name: str) -> Ar
     for k, pt in enumerate(points):
         d1, d2, t1, t2, v_settled = job_values[f"p{k}"]
         expect_level = vdd if pos else 0.0
-        if abs(v_settled - expect_level) > 0.02 * vdd:
+        if abs(v_settled - expect_level) > SETTLED_FRACTION * vdd:
             raise RunError(f"{name}: output did not settle at point {pt} (v={v_settled:.3f} V); "
                            f"the deck's settle time is too short for this load")
         for v in (t1, t2):

@@ -9,7 +9,8 @@ Magic's extracted length, the line's models against the 10- and 20-segment ladde
 faults). No cell is characterised: that is `ilbend run`, one macro at a time.
 
 The planted-fault rule is checked across the family: each fault must fail its gate on every member
-where it moves its figure by more than twice the gate's tolerance, and on at least two members.
+where it moves its figure by more than tolerances.planted_fault_margin times the gate's tolerance, and
+on at least MIN_MEMBERS_FAILING members.
 Writes report.md (the squares and flavours report: tables) and report.json into --out, replaced
 whole when every gate has passed (ilbend.outdir.work_folder).
 """
@@ -71,7 +72,7 @@ def cell_texts_for(macros: list[Macro], workdir: Path) -> dict:
 
 
 def member_layout(macro: Macro, outdir: Path) -> dict:
-    """The layout stage of one member and its drawn body solved whole (0.1 % gate)."""
+    """The layout stage of one member and its drawn body solved whole (tolerances.laplace_body_relative)."""
     lay = layout_stage(macro, outdir)
     ext, body = lay["extraction"], lay["body"]
     return {"stage": lay, "record": {

@@ -96,14 +96,14 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
     """The prediction gates: R within tolerances.resistance_prediction of the kit device at the
     extracted length; f3dB and the 50 % step delay within the point tolerance of the >= 10-segment
     ladder. Raises GateError."""
-    rel_tol = gates.point_tolerance(spec)[0]
+    rel_tol, rel_field = gates.point_tolerance(spec)[0], "tolerances.transistor_point_worst.relative"
     out = {"length_source": length_source}
-    out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm,
-                                             line.r_kit_ohm, gates.tolerance("resistance_prediction", spec))
+    out["resistance"] = gates.check_tolerance("predicted R vs ngspice of the kit device", pred.r_ohm,
+                                              line.r_kit_ohm, "resistance_prediction", spec)
     out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
-                                            line.f3db_ladder_hz, rel_tol)
+                                            line.f3db_ladder_hz, rel_tol, rel_field)
     out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
-                                             line.step_delay_ladder_s, rel_tol)
+                                             line.step_delay_ladder_s, rel_tol, rel_field)
     out["kit_instance_bandwidth_error"] = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
     return out
 
@@ -114,7 +114,7 @@ FAULTS = ("corner_full_square", "heads_dropped", "lumped_kit_instance")
 def resistor_faults(fig: DeviceFigures, pred: Prediction, line: LineMeasurements, macro: Macro,
                     predicted_step_s: float, spec: dict) -> dict:
     """The three planted faults of the resistor stage, each run through `resistor_gates`:
-    a corner counted as a full square and the heads dropped (on the 2 % R gate), one lumped kit
+    a corner counted as a full square and the heads dropped (on the R gate), one lumped kit
     instance instead of the distributed line (its measured f3dB as the prediction, on the f3dB gate).
 
     Returns {fault: {figure, move (faulted / true prediction - 1), tolerance, fails, must_fail}}:
@@ -181,7 +181,7 @@ def kit_instance_subset(pool: JobPool, macro: Macro, corner: Corner, model: Cell
 
 def held_out_verdict(model: CellModel, held: dict, spec: dict) -> tuple[dict, list[Miss]]:
     """Liberty-interpolated values at the held-out points against direct ngspice runs, each within
-    max(5 %, 2 ps): ({"<arc> <table>": worst |error| ns}, one Miss per arc table with a point outside,
+    tolerances.transistor_point_worst: ({"<arc> <table>": worst |error| ns}, one Miss per arc table with a point outside,
     row held-out:<model>:<arc>:<table>). An arc without held-out points raises (no check is skipped)."""
     from .signoff.cell_checks import arc_entries
     entries = arc_entries(model, held, spec)

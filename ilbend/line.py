@@ -65,10 +65,10 @@ def measure_line(pool: JobPool, models: Models, device: str, length_um: float, c
 
 # --------------------------------------------------------------------- reduced models against the ladder
 """The spec's tolerances.ladder_convergence is |10-segment / 20-segment - 1| allowed, step delay and
-f3dB alike (0.5 %). Our closed forms of the pi-section
+f3dB alike. Our closed forms of the pi-section
 ladder put the gap at <= 0.22 % (f3dB, open line) and <= 0.03 % (step delay) for any C_L/C; a ladder's
 error falls as 1/N^2, so the 20-segment ladder is then within a third of the gap of the continuous line.
-The rest of the 0.5 % is ngspice's own resolution (AC grid of 400 points a decade, transient step)."""
+The rest of the tolerance is ngspice's own resolution (AC grid of 400 points a decade, transient step)."""
 
 
 @functools.lru_cache(maxsize=1)
@@ -209,12 +209,13 @@ def measure_line_models(pool: JobPool, models: Models, device: str, length_um: f
         **line_models(r_ohm, c_f, cload_f))
 
 
-def check_band(what: str, value: float, band: tuple[float, float], slack: float) -> float:
-    """low - slack <= value <= high + slack, else GateError. Returns value."""
+def check_band(what: str, value: float, band: tuple[float, float], slack: float, field: str = "") -> float:
+    """low - slack <= value <= high + slack, else GateError naming `field`, the spec's name of slack.
+    Returns value."""
     lo, hi = band[0] - slack, band[1] + slack
     if not lo <= value <= hi:
         raise GateError(f"{what}: {value:+.4f} is outside [{lo:+.4f}, {hi:+.4f}] (closed-form band "
-                        f"[{band[0]:+.4f}, {band[1]:+.4f}] +- {slack})")
+                        f"[{band[0]:+.4f}, {band[1]:+.4f}] +- {slack:g}" + (f", {field})" if field else ")"))
     return value
 
 
@@ -226,12 +227,12 @@ def line_model_gates(m: LineModelErrors, spec: dict | None = None) -> dict:
       widened by tolerances.ladder_convergence, the ladder's own allowance. A factor of 2,
       a figure of the wrong edge or the open line's figure for the loaded one falls outside."""
     e = m.errors()
-    tol = gates.tolerance("ladder_convergence", spec)
+    tol, field = gates.tolerance("ladder_convergence", spec), gates.tolerance_field("ladder_convergence", spec)
     name = f"{m.device} l={m.length_um:.4g} um"
     for key in ("ladder_t50_convergence", "ladder_f3db_convergence"):
-        gates.check_relative(f"{name}: {key} (10- vs 20-segment ladder)", 1 + e[key], 1.0, tol)
+        gates.check_relative(f"{name}: {key} (10- vs 20-segment ladder)", 1 + e[key], 1.0, tol, field)
     for key, band in model_bands().items():
-        check_band(f"{name}: {key}", e[key], band, tol)
+        check_band(f"{name}: {key}", e[key], band, tol, field)
     return e
 
 

@@ -76,8 +76,8 @@ def layout_area_um2(gds: Path, top: str) -> float:
 
 
 def layout_stage(macro: Macro, outdir: Path) -> dict:
-    """Draw, DRC (Magic and KLayout), measure the GDS, solve the drawn body's squares (within 0.1 %
-    of legs/W + n_U N_U), extract, LVS. Every check is a gate."""
+    """Draw, DRC (Magic and KLayout), measure the GDS, solve the drawn body's squares (within
+    tolerances.laplace_body_relative of legs/W + n_U N_U), extract, LVS. Every check is a gate."""
     from .layout.draw import draw_macro
     from .layout.drc import drc_gate
     from .layout.extract import extract
@@ -216,8 +216,8 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
 def playback_report(pool: JobPool, macro: Macro, corner, spec: dict, dut, spice_file: Path, wire_caps: dict | None,
                     cell_texts: dict) -> dict:
     """The reduced net of `spice_file` played back in place of the ladder of `dut` (ilbend.signoff.playback):
-    A -> X at the SDC point against the transistor-level macro, with whether it is within max(5 %, 2 ps)
-    (`within`; when not, the run leaves the reduced model out: playback_misses)."""
+    A -> X at the SDC point against the transistor-level macro, with whether it is within
+    tolerances.transistor_point_worst (`within`; when not, the run leaves the reduced model out: playback_misses)."""
     from .signoff.playback import playback
     try:
         res, within = playback(pool, macro, corner, spec, dut, spice_file, wire_caps, cell_texts), True
@@ -233,7 +233,7 @@ def playback_misses(macro: Macro, pb: dict) -> list[Miss]:
     return [Miss(f"{macro.name} net {NET} reduced model (pi SPEF and SPICE subckt)", "playback",
                  f"{pb['arc']} {e} at the SDC point, played back in place of the 20-segment ladder",
                  f"{1e3 * pb['error_ns'][e]:+.1f} ps ({pb['playback_ns'][e]:.4f} ns against {pb['reference_ns'][e]:.4f} ns)",
-                 f"+-{1e3 * pb['limit_ns'][e]:.1f} ps", f"playback:{macro.name}")
+                 f"+-{1e3 * pb['limit_ns'][e]:.1f} ps (tolerances.transistor_point_worst)", f"playback:{macro.name}")
             for e in ("rise", "fall") if abs(pb["error_ns"][e]) > pb["limit_ns"][e]]
 
 
@@ -353,7 +353,7 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_
     ref_rise, ref_fall = a["out_rise"][0], a["out_fall"][0]
     out = {"reference_ns": {"rise": ref_rise, "fall": ref_fall}}
     misses = []
-    tol = spec["tolerances"]["transistor_path_worst"]["relative"]
+    tol, field = gates.tolerance("transistor_path_worst", spec), gates.tolerance_field("transistor_path_worst", spec)
     top = f"{macro.name}_top"
     runs = {"flat": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top),
             "hier_ladder": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
@@ -374,15 +374,15 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_
         rise, fall = r.nominal()
         err = (rise / ref_rise - 1, fall / ref_fall - 1)
         try:
-            gate_sta(r, ref_rise, ref_fall, tol)
+            gate_sta(r, ref_rise, ref_fall, spec=spec)
         except GateError as e:
             misses += [Miss(macro.name, "timed path", f"OpenSTA {name}, {macro.data_port}->{macro.outputs[0]} {edge} "
                                                       f"at the SDC point against ngspice",
-                            f"{100 * x:+.2f} % ({got:.4f} ns against {ref:.4f} ns)", f"+-{100 * tol:.0f} %",
+                            f"{100 * x:+.2f} % ({got:.4f} ns against {ref:.4f} ns)", f"+-{100 * tol:.4g} % ({field})",
                             f"path:{macro.name}:{name}")
                        for edge, x, got, ref in (("rise", err[0], rise, ref_rise), ("fall", err[1], fall, ref_fall))
                        if not abs(x) <= tol] or [Miss(macro.name, "timed path", f"OpenSTA {name}", str(e),
-                                                      f"+-{100 * tol:.0f} %", f"path:{macro.name}:{name}")]
+                                                      f"+-{100 * tol:.4g} % ({field})", f"path:{macro.name}:{name}")]
         out[name] = {"rise_ns": rise, "fall_ns": fall, "rise_error": err[0], "fall_error": err[1]}
     check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
     for key in ("macro_liberty", "cells_liberty"):
@@ -448,7 +448,7 @@ def report_markdown(r: dict) -> str:
         for e in ("rise", "fall"):
             lines.append(f"| {e} | {pb['reference_ns'][e]:.4f} | {pb['playback_ns'][e]:.4f} | "
                          f"{1e3 * pb['error_ns'][e]:+.1f} ps | +-{1e3 * pb['limit_ns'][e]:.1f} ps |")
-        lines += ["", "Within max(5 %, 2 ps): " + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
+        lines += ["", "Within tolerances.transistor_point_worst: " + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
                                                  "left out, the ladder SPEF stands") + ".", ""]
     lines += ["## Held-out points (macro; worst |error|, ns)", ""]
     for k, v in r["macro_held_out_worst_ns"].items():

@@ -34,10 +34,13 @@ squares are N minus the straight squares. The U-turn table (ilbend/data/uturn_sq
 by `write_uturn_table`, `python -m ilbend squares --write-table`) gives N_U against s/W for the
 prediction, interpolated by PCHIP; CORNER_SQUARES and the table come from that file.
 
-Gates (GateError), every tolerance the spec's: a straight strip gives L/W within
-tolerances.laplace_strip_relative; the corner and the U-turn at s = W within tolerances.laplace
-(0.558 and 2.11, +-0.005 absolute); a whole serpentine body within tolerances.laplace_body_relative of
-legs/W + n_U N_U.
+Gates (GateError), every target and tolerance the spec's, named in the message: a straight strip
+gives L/W within tolerances.laplace_strip_relative; the corner and the U-turn at s = W within
+tolerances.laplace.abs of tolerances.laplace.corner_squares and .uturn_squares_gap_eq_w (the chapter's
+figures); a whole serpentine body within tolerances.laplace_body_relative of legs/W + n_U N_U.
+CG_RTOL and CURRENT_MISMATCH are the solver's own numerical settings (how far it solves, how well it
+must conserve current), not limits of the spec: each sits orders of magnitude below the spec's
+tolerances so that no gate judges the solver's residual.
 """
 from __future__ import annotations
 
@@ -59,9 +62,10 @@ from .errors import GateError, GeometryError, RunError
 LEVELS = 5                  # meshes in the refinement ladder; each halves every cell
 BASE_CELLS = 150            # cells of the base mesh over the polygon's area (about)
 GRADING = 2.0               # q of the grading towards the vertex coordinates
-CG_RTOL = 1e-10             # relative residual of conjugate gradients
+CG_RTOL = 1e-10             # relative residual of conjugate gradients (a solver setting, not a spec limit)
 CG_MAX_ITER_PER_LINE = 50   # CG iteration limit: this many times (grid columns + rows)
-CURRENT_MISMATCH = 1e-7     # |I(1 V terminal) - I(0 V terminal)| / I after the solve
+CURRENT_MISMATCH = 1e-7     # |I(1 V terminal) - I(0 V terminal)| / I after the solve: the solver's own
+                            # conservation check, a RunError, not a spec limit
 
 ARM_OVER_W = 4.0            # standard shapes: arms and legs 4 W long
 TABLE_PATH = Path(__file__).resolve().parent / "data" / "uturn_squares.json"
@@ -343,7 +347,7 @@ def _extrapolate(values: list[float]) -> tuple[float, float, float | None]:
     n = values
     scale = max(abs(n[-1]), 1.0)
     d_fine = n[-1] - n[-2]
-    if abs(d_fine) <= 1e-9 * scale:          # exact on every mesh (a strip): nothing to extrapolate
+    if abs(d_fine) <= 1e-9 * scale:          # exact on every mesh (a strip, to rounding): nothing to extrapolate
         return n[-1], abs(d_fine), None
     best = n[-1] + d_fine / 3
     previous = n[-2] + (n[-2] - n[-3]) / 3
@@ -443,15 +447,15 @@ def solve_shape(shape: Shape, levels: int = LEVELS) -> SquaresResult:
 # ------------------------------------------------------------------------------------ gates
 def laplace_tolerances(spec: dict | None = None) -> dict:
     """The spec's tolerances.laplace: corner_squares, uturn_squares_gap_eq_w and abs (squares)."""
-    from .spec import load_spec
-    t = (spec or load_spec())["tolerances"]["laplace"]
-    return {k: float(t[k]) for k in ("corner_squares", "uturn_squares_gap_eq_w", "abs")}
+    return {k: gates.spec_value(f"tolerances.laplace.{k}", spec)
+            for k in ("corner_squares", "uturn_squares_gap_eq_w", "abs")}
 
 
-def _check_abs(what: str, value: float, target: float, tol: float) -> float:
+def _check_abs(what: str, value: float, target: float, tol: float, target_field: str) -> float:
     diff = value - target
     if not abs(diff) <= tol:
-        raise GateError(f"{what}: {value:.5f} squares against {target:.5g} differs by {diff:+.5f}, outside +-{tol:g}")
+        raise GateError(f"{what}: {value:.5f} squares against {target:.5g} ({target_field}) differs by "
+                        f"{diff:+.5f}, outside +-{tol:g} (tolerances.laplace.abs)")
     return diff
 
 
@@ -468,13 +472,14 @@ def check_strip(squares: float, length_over_width: float, spec: dict | None = No
 def check_corner(squares: float, spec: dict | None = None) -> float:
     """Corner gate: the corner's own squares within tolerances.laplace.abs of corner_squares."""
     t = laplace_tolerances(spec)
-    return _check_abs("right-angle corner", squares, t["corner_squares"], t["abs"])
+    return _check_abs("right-angle corner", squares, t["corner_squares"], t["abs"], "tolerances.laplace.corner_squares")
 
 
 def check_uturn(squares: float, spec: dict | None = None) -> float:
     """U-turn gate (gap = W): its own squares within tolerances.laplace.abs of uturn_squares_gap_eq_w."""
     t = laplace_tolerances(spec)
-    return _check_abs("U-turn, gap = W", squares, t["uturn_squares_gap_eq_w"], t["abs"])
+    return _check_abs("U-turn, gap = W", squares, t["uturn_squares_gap_eq_w"], t["abs"],
+                      "tolerances.laplace.uturn_squares_gap_eq_w")
 
 
 def check_body(squares: float, by_parts: float, what: str = "serpentine body", spec: dict | None = None) -> float:
@@ -559,9 +564,12 @@ def convergence_table(levels: int = LEVELS, table_path: str | Path = TABLE_PATH,
              f"Finite volumes, {levels} nested meshes graded towards the vertices (q = {GRADING:g}), "
              f"Richardson extrapolation with order 2. Shape squares are N minus the straight squares.", ""]
     lines += _mesh_table(f"Straight strip {3.7} x {0.69} um", solve_shape(strip, levels), f"L/W = {3.7 / 0.69:.5f}")
+    t = laplace_tolerances()
     lines += _mesh_table("Right-angle corner, arms 4 W (N - 8)", solve_shape(corner_shape(), levels),
-                         "chapter 0.558, Hastings 0.5587")
-    lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels), "chapter 2.11")
+                         f"tolerances.laplace.corner_squares {t['corner_squares']:g} +- {t['abs']:g}, the chapter's")
+    lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels),
+                         f"tolerances.laplace.uturn_squares_gap_eq_w {t['uturn_squares_gap_eq_w']:g} +- {t['abs']:g}, "
+                         f"the chapter's")
     data = read_uturn_table(table_path)
     lines += ["**U-turn squares N_U against s/W** (ilbend/data/uturn_squares.json)", "",
               "| s/W | N_U | error estimate | N_U - s/W |", "|---|---|---|---|"]

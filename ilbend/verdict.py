@@ -55,7 +55,9 @@ def report_section(misses: list[dict]) -> list[str]:
 
 def point_misses(item: str, entries: list[dict], row, gate: str) -> list[Miss]:
     """One Miss per arc and table that has a point outside its limit (the worst such point), from
-    entries of ilbend.signoff.cell_checks.arc_entries; `row(arc, table)` gives the NOT_YET_MET.md id."""
+    entries of ilbend.signoff.cell_checks.arc_entries (whose limit_ns is the spec's
+    tolerances.transistor_point_worst at the point, named in the Miss); `row(arc, table)` gives the
+    NOT_YET_MET.md id."""
     worst: dict = {}
     for e in entries:
         if e["within"]:
@@ -70,5 +72,5 @@ def point_misses(item: str, entries: list[dict], row, gate: str) -> list[Miss]:
         out.append(Miss(item, gate, f"{arc} {table} at ({s:.4g} ns, {c:.4g} pF)",
                         f"{1e3 * d:+.2f} ps ({1e3 * e['value_ns']:.2f} ps from the table against "
                         f"{1e3 * e['reference_ns']:.2f} ps simulated; {over:.2f} of the limit)",
-                        f"+-{1e3 * e['limit_ns']:.2f} ps", row(arc, table)))
+                        f"+-{1e3 * e['limit_ns']:.2f} ps (tolerances.transistor_point_worst)", row(arc, table)))
     return out

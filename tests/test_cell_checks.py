@@ -160,11 +160,13 @@ def test_max_capacitance_by_a_direct_run(cells, measured, spec, cell):
 # ------------------------------------------------------------------------------- planted faults
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_rise_fall_swapped(cells, measured, spec, cell):
-    """On the arc whose rise and fall differ most at the held-out points (at least 2 point limits)."""
+    """On the arc whose rise and fall differ most at the held-out points (more than
+    tolerances.planted_fault_margin point limits)."""
     model, arcs = cells[cell][2], measured[cell]["arcs"]
     far = cc.differing_arcs(model, arcs, spec)
     arc = max(far, key=far.get)
-    assert far[arc] > 2, f"no arc of {cell} has rise and fall 2 limits apart: {far}"
+    margin = gates.tolerance("planted_fault_margin", spec)
+    assert far[arc] > margin, f"no arc of {cell} has rise and fall {margin:g} limits apart: {far}"
     assert _new_failures(model, cc.swap_rise_fall(model, arc), arcs, spec)
 
 

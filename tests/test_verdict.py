@@ -28,7 +28,7 @@ def test_worst_point_reported_in_either_order(order):
     assert "(0.7 ns, 0.013 pF)" in m.what, m.what
     assert m.measured.startswith("-8.00 ps"), m.measured
     assert "4.00 of the limit" in m.measured
-    assert m.limit == "+-2.00 ps"
+    assert m.limit == "+-2.00 ps (tolerances.transistor_point_worst)"
     assert m.row == "held-out:cellx:A->X:cell_rise"
 
 

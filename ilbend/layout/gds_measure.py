@@ -10,7 +10,7 @@ of the snake, to the edge of the poly.res marker where the head starts. The gap 
 gap column; the head is how far the poly runs past the marker at each end.
 
 ``resistor_gate(gds, macro)`` raises GateError when a leg, a gap or the width differs from the
-description by more than one grid step (0.005 um).
+description by more than one step of the kit's manufacturing grid (GRID_UM).
 """
 from __future__ import annotations
 
@@ -24,7 +24,8 @@ from ..errors import GateError, RunError
 
 POLY = (66, 20)
 POLY_RES = (66, 13)
-GRID_UM = 0.005
+GRID_UM = 0.005         # sky130A's manufacturing grid (um): a drawn edge is exact to one step. A check of what
+                        # was drawn against the description, not a timing limit: the spec has none for it
 
 
 @dataclass(frozen=True)
@@ -257,7 +258,8 @@ class BodySquares:
 
 def body_squares(gds: str | Path, top: str | None = None) -> BodySquares:
     """Solve the drawn body of the serpentine in `gds` (ilbend.squares) and compare it with the sum of
-    its parts; `check_body` (ilbend.squares) is the 0.1 % gate on `relative_difference`."""
+    its parts; `check_body` (ilbend.squares) is the gate on `relative_difference`
+    (tolerances.laplace_body_relative)."""
     from ..squares import solve_squares, uturn_squares_at
     body = resistor_body(gds, top)
     solved = solve_squares(body.polygon, body.terminals)

@@ -9,8 +9,9 @@
 netgen runs in batch with the kit's sky130A_setup.tcl and exits 0 whether or not the netlists match,
 so the decision is read from its JSON report (``lvs ... report.out -json`` writes report.json):
 for every cell pair compared, the device counts per class, the net counts, unmatched nets and
-devices, property errors (a resistor's l outside the setup's 1 % tolerance, say) and the pins must
-all agree; the text report's "Final result" is read as well, and the top cell must have been compared.
+devices, property errors (a resistor's l outside the tolerance of the kit's netgen setup, say: netgen's
+figure, not a limit of the spec) and the pins must all agree; the text report's "Final result" is read
+as well, and the top cell must have been compared.
 """
 from __future__ import annotations
 

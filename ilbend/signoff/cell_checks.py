@@ -11,8 +11,8 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   one DUT instance per point and input edge, each with its own inline PWL input from its DC operating
   point, one transient a point (templates/arc_check.sp); the output waveforms are printed and the
   threshold crossings computed here by linear interpolation between the simulator's time points (the
-  input's crossing is the PWL's own, exact). Gate: every table at every point within max(5 %, 2 ps)
-  (tolerances.transistor_point_worst).
+  input's crossing is the PWL's own, exact). Gate: every table at every point within
+  tolerances.transistor_point_worst (the larger of its relative and absolute_ns sides).
 - Timing sense (`sense_gate`): the output's settled level with the related input low and high (the
   other inputs at their sensitising values), from the same instances' DC operating points and final
   levels, against the Liberty's timing_sense: each level within SETTLED_FRACTION of VDD of the rail
@@ -50,14 +50,13 @@ import numpy as np
 
 from .. import gates
 from ..cells import CellHeader, sensitising_values
-from ..characterise import unseen_points
+from ..characterise import SETTLED_FRACTION, unseen_points
 from ..decks import (SETTLE_S, SETTLE_S_PER_PF, Dut, EdgeCase, Models, arc_check_job, pin_cap_ac_job,
                      pin_cap_step_job)
 from ..errors import GateError, IlbendError, RunError
 from ..jobs import JobPool
 from ..tables import TABLE_NAMES, CellModel, Corner, arc_value
 
-SETTLED_FRACTION = 0.02     # a settled output is within 2 % of VDD of its rail (as characterise checks)
 AC_POINTS = 181             # DC biases 0..VDD (10 mV at 1.8 V): the integral moves < 0.1 % from 91 points
 AC_FREQ_HZ = 1e6            # inputiso0p_1: A's integral is 0.6 % higher at 0.1 MHz, 0.6 % lower at 10 MHz (a
                             # node of its NAND stack is slow near cut-off); SLEEP's moves < 0.01 %
@@ -225,7 +224,8 @@ def arc_entries(model: CellModel, measured: dict, spec: dict, tables=TABLE_NAMES
 
 
 def arc_gate(model: CellModel, measured: dict, spec: dict, tables=TABLE_NAMES) -> dict:
-    """Every table of every arc at every held-out point within max(5 %, 2 ps) of the measurement.
+    """Every table of every arc at every held-out point within tolerances.transistor_point_worst of the
+    measurement.
 
     Returns {"<arc> <table>": {"worst_ns": signed difference of largest size against its limit,
     "worst_rel", "worst_of_limit": |difference| / limit}}; raises GateError listing every point outside."""
@@ -329,7 +329,6 @@ def pin_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
     """capacitance against the AC charge, rise_capacitance and fall_capacitance against the charge of
     their own edge, each within the spec's tolerances.pin_capacitance. Returns {"<pin> <entry>":
     relative error}; raises GateError listing every entry outside."""
-    tol = gates.tolerance("pin_capacitance", spec)
     report, failures = {}, []
     for pin, m in measured.items():
         p = model.pin(pin)
@@ -340,7 +339,7 @@ def pin_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
                 failures.append(f"{pin} has no {entry}")
                 continue
             try:
-                report[f"{pin} {entry}"] = gates.check_relative(f"{pin} {entry}", value, ref, tol)
+                report[f"{pin} {entry}"] = gates.check_tolerance(f"{pin} {entry}", value, ref, "pin_capacitance", spec)
             except GateError as e:
                 report[f"{pin} {entry}"] = gates.rel_error(value, ref)
                 failures.append(str(e))
@@ -393,7 +392,6 @@ def max_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
     window fails (its transition is longer than the window allows, far past the limit). Returns
     {pin: signed difference ns}."""
     report, failures = {}, []
-    tol = gates.tolerance("max_capacitance_check", spec)
     for pname, m in measured.items():
         target = model.pin(pname).max_transition_ns
         if m["incomplete"]:
@@ -404,8 +402,9 @@ def max_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
                                 f"past it: the transition is far longer than max_transition")
             continue
         try:
-            gates.check_relative(f"{model.name} {pname} worst transition (ns) at max_capacitance "
-                                 f"{m['load_pf']:.5g} pF against max_transition", m["worst_transition_ns"], target, tol)
+            gates.check_tolerance(f"{model.name} {pname} worst transition (ns) at max_capacitance "
+                                  f"{m['load_pf']:.5g} pF against max_transition", m["worst_transition_ns"], target,
+                                  "max_capacitance_check", spec)
             report[pname] = m["worst_transition_ns"] - target
         except GateError as e:
             report[pname] = m["worst_transition_ns"] - target
@@ -445,7 +444,8 @@ def swap_rise_fall(model: CellModel, arc_key: str) -> CellModel:
 
 def differing_arcs(model: CellModel, measured: dict, spec: dict) -> dict:
     """{arc key: how far apart rise and fall are at the held-out points, in point limits (the largest
-    over delay and transition)}: swapping an arc's rise and fall must fail where this exceeds 2."""
+    over delay and transition)}: swapping an arc's rise and fall must fail where this exceeds
+    tolerances.planted_fault_margin."""
     rel, abs_ns = gates.point_tolerance(spec)
     out = {}
     for arc in model.arcs:

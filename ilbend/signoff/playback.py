@@ -1,7 +1,7 @@
 """Sign-off, playback: the reduced model of the resistor net (the SPEF pi, written as a SPICE subckt by
 ilbend.parasitics.spice_writer) is simulated by ngspice in place of the transistor-level resistor, and
-A -> X at the spec's SDC point (input_transition, output_load) must stay within max(5 %, 2 ps)
-(gates.check_point) of the transistor-level macro (the ladder DUT the Liberty is characterised from),
+A -> X at the spec's SDC point (input_transition, output_load) must stay within
+tolerances.transistor_point_worst (gates.check_point) of the transistor-level macro (the ladder DUT the Liberty is characterised from),
 rise and fall.
 
 The subckt is the resistor net's reduced model as the SPEF pi has it (C1 at the driver pin with the
@@ -36,7 +36,7 @@ class PlaybackResult:
     reference_ns: dict           # {"rise": ns, "fall": ns}, output edges
     playback_ns: dict
     error_ns: dict               # playback - reference
-    limit_ns: dict               # max(5 % of the reference, 2 ps)
+    limit_ns: dict               # tolerances.transistor_point_worst at the reference: the larger side
     far_reference_ns: dict       # arrival at rfar
     far_playback_ns: dict
     spice_file: str
@@ -57,7 +57,7 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
     transistor-level macro, ilbend.flow.characterise_macro's DUT) and compare A -> X at the spec's
     SDC point, rise and fall. `wire_caps_f` are the wiring capacitances the reference holds: those of
     rnear and rfar are in the pi, any other net's is added as in the reference. `cell_texts` must be
-    the reference's cells (e.g. Magic-extracted). Raises GateError outside max(5 %, 2 ps), with the
+    the reference's cells (e.g. Magic-extracted). Raises GateError outside tolerances.transistor_point_worst, with the
     PlaybackResult as its `result`."""
     from ..flow import models_for
     spice_file = Path(spice_file)
@@ -87,7 +87,7 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
 
 
 def playback_gate(res: PlaybackResult, spec: dict, what: str = "playback") -> PlaybackResult:
-    """A -> X of the played-back model within max(5 %, 2 ps) of the transistor-level macro
+    """A -> X of the played-back model within tolerances.transistor_point_worst of the transistor-level macro
     (gates.check_point), rise and fall; raises one GateError naming every edge outside, with `res` as
     its `result`."""
     problems = []

@@ -11,21 +11,26 @@ import math
 import re
 from pathlib import Path
 
+from .. import gates
 from ..errors import GateError
 from ..liberty.reader import read_liberty
 from ..sdc.reader import read_sdc
 from ..spec import load_spec
 
-REL = 1e-6
+REL = 1e-6     # equality of a written number read back: the writers print 6+ significant digits, so this is
+               # the files' print resolution, not a limit of the spec (the spec's values are compared equal)
 
 
-def _eq(where: str, what: str, got, want, rel: float = REL):
+def _eq(where: str, what: str, got, want, rel: float = REL, field: str = ""):
+    """got == want (numbers within `rel`, the print resolution unless a spec tolerance is given), else
+    GateError naming `field`, the spec's name of `want`."""
     if isinstance(want, (int, float)) and not isinstance(want, bool):
         ok = got is not None and math.isclose(float(got), float(want), rel_tol=rel, abs_tol=1e-12)
     else:
         ok = got == want
     if not ok:
-        raise GateError(f"{where}: {what} is {got!r}, the spec says {want!r}")
+        said = f"the spec's {field} is {want!r}" if field else f"the spec says {want!r}"
+        raise GateError(f"{where}: {what} is {got!r}, {said}")
 
 
 def check_sdc(path, inputs: list[str], outputs: list[str], spec: dict | None = None) -> None:
@@ -37,22 +42,25 @@ def check_sdc(path, inputs: list[str], outputs: list[str], spec: dict | None = N
     clk = s["virtual_clock"]
     if r["clock"] is None:
         raise GateError(f"{w}: no create_clock")
-    _eq(w, "clock name", r["clock"]["name"], clk["name"])
-    _eq(w, "clock period (ns)", r["clock"]["period"], clk["period"])
+    _eq(w, "clock name", r["clock"]["name"], clk["name"], field="sdc.virtual_clock.name")
+    _eq(w, "clock period (ns)", r["clock"]["period"], clk["period"], field="sdc.virtual_clock.period")
     for p in inputs:
         v = r["input_delay"].get(p)
-        _eq(w, f"set_input_delay on {p} (ns)", v and v[0], s["input_delay"])
-        _eq(w, f"set_input_delay clock on {p}", v and v[1], clk["name"])
-        _eq(w, f"set_input_transition on {p} (ns)", r["input_transition"].get(p), s["input_transition"])
+        _eq(w, f"set_input_delay on {p} (ns)", v and v[0], s["input_delay"], field="sdc.input_delay")
+        _eq(w, f"set_input_delay clock on {p}", v and v[1], clk["name"], field="sdc.virtual_clock.name")
+        _eq(w, f"set_input_transition on {p} (ns)", r["input_transition"].get(p), s["input_transition"],
+            field="sdc.input_transition")
     for p in outputs:
         v = r["output_delay"].get(p)
-        _eq(w, f"set_output_delay on {p} (ns)", v and v[0], s["output_delay"])
-        _eq(w, f"set_output_delay clock on {p}", v and v[1], clk["name"])
-        _eq(w, f"set_load on {p} (pF)", r["load"].get(p), s["output_load"])
+        _eq(w, f"set_output_delay on {p} (ns)", v and v[0], s["output_delay"], field="sdc.output_delay")
+        _eq(w, f"set_output_delay clock on {p}", v and v[1], clk["name"], field="sdc.virtual_clock.name")
+        _eq(w, f"set_load on {p} (pF)", r["load"].get(p), s["output_load"], field="sdc.output_load")
     for when in ("early", "late"):
         for kind in ("cell_delay", "net_delay"):
-            _eq(w, f"set_timing_derate -{when} -{kind}", r["derate"].get((when, kind)), d[when])
-    _eq(w, "set_max_transition (ns)", r["max_transition"], spec["limits"]["max_transition"])
+            _eq(w, f"set_timing_derate -{when} -{kind}", r["derate"].get((when, kind)), d[when],
+                field=f"derates.{when}")
+    _eq(w, "set_max_transition (ns)", r["max_transition"], spec["limits"]["max_transition"],
+        field="limits.max_transition")
 
 
 def _unit(s: str) -> str:
@@ -100,30 +108,34 @@ def check_liberty(path, corner_name: str, spec: dict | None = None) -> None:
     for cname, cell in lib["cells"].items():
         for pname, pin in cell["pins"].items():
             where = f"{w}: {cname}/{pname}"
-            _eq(where, "max_transition (ns)", float(pin.get("max_transition", "nan")), lim["max_transition"])
+            _eq(where, "max_transition (ns)", float(pin.get("max_transition", "nan")), lim["max_transition"],
+                field="limits.max_transition")
             for arc in pin["timing"]:
                 for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     tab = arc.get(t)
                     if tab is None:
                         raise GateError(f"{where}: arc from {arc.get('related_pin')} has no {t}")
                     tw = f"{where} {arc.get('related_pin')} {t}"
-                    _eq(tw, "index_1 points", len(tab["index_1"]), n1)
-                    _eq(tw, "index_2 points", len(tab["index_2"]), n2)
-                    _eq(tw, "first input slew (ns)", tab["index_1"][0], lim["min_input_slew"])
-                    _eq(tw, "last input slew (ns)", tab["index_1"][-1], lim["max_transition"])
-                    _eq(tw, "first load (pF)", tab["index_2"][0], lim["min_load"])
+                    _eq(tw, "index_1 points", len(tab["index_1"]), n1, field="limits.table_points[0]")
+                    _eq(tw, "index_2 points", len(tab["index_2"]), n2, field="limits.table_points[1]")
+                    _eq(tw, "first input slew (ns)", tab["index_1"][0], lim["min_input_slew"],
+                        field="limits.min_input_slew")
+                    _eq(tw, "last input slew (ns)", tab["index_1"][-1], lim["max_transition"],
+                        field="limits.max_transition")
+                    _eq(tw, "first load (pF)", tab["index_2"][0], lim["min_load"], field="limits.min_load")
                     if "max_capacitance" in pin:
                         _eq(tw, "last load = max_capacitance (pF)", tab["index_2"][-1],
-                            float(pin["max_capacitance"]), rel=1e-6)
+                            float(pin["max_capacitance"]))
 
 
 def check_max_capacitance_rule(path, spec: dict | None = None) -> None:
     """The spec's max_capacitance rule on the written tables: at the slowest input slew and the last load
     (= max_capacitance), the worst output transition of a pin's arcs equals max_transition within the
-    spec's tolerances.max_capacitance_check."""
+    spec's tolerances.max_capacitance_check (both named in the GateError)."""
     spec = spec or load_spec()
-    rel = spec["tolerances"]["max_capacitance_check"]["relative"]
-    mt = spec["limits"]["max_transition"]
+    field = gates.tolerance_field("max_capacitance_check", spec)
+    rel = gates.spec_value(field, spec)
+    mt = gates.spec_value("limits.max_transition", spec)
     lib = read_liberty(path)
     for cname, cell in lib["cells"].items():
         for pname, pin in cell["pins"].items():
@@ -131,4 +143,5 @@ def check_max_capacitance_rule(path, spec: dict | None = None) -> None:
                 continue
             worst = max(arc[t]["values"][-1][-1] for arc in pin["timing"]
                         for t in ("rise_transition", "fall_transition"))
-            _eq(f"{path}: {cname}/{pname}", "transition at (max slew, max_capacitance) (ns)", worst, mt, rel=rel)
+            gates.check_relative(f"{path}: {cname}/{pname}: transition at (max slew, max_capacitance) (ns) "
+                                 f"against limits.max_transition", worst, mt, rel, field)

@@ -173,23 +173,27 @@ def _drives_port(pin: str, res: dict) -> bool:
     return False
 
 
-def compare_path(sta_rise: float, sta_fall: float, ref_rise: float, ref_fall: float, tol: float | None = None) -> None:
-    """Gate: each STA path delay (ns) within tol (relative; default the spec's transistor_path_worst)
-    of its reference (ns); GateError otherwise, naming the edge, both values and the relative error."""
-    tol = gates.tolerance("transistor_path_worst") if tol is None else tol
+def compare_path(sta_rise: float, sta_fall: float, ref_rise: float, ref_fall: float, tol: float | None = None,
+                 spec: dict | None = None) -> None:
+    """Gate: each STA path delay (ns) within tol (relative; unless given, the spec's
+    tolerances.transistor_path_worst, named in the message) of its reference (ns); GateError otherwise,
+    naming the edge, both values and the relative error."""
+    field = gates.tolerance_field("transistor_path_worst", spec) if tol is None else "given"
+    tol = gates.tolerance("transistor_path_worst", spec) if tol is None else tol
     bad = []
     for edge, s, r in (("rise", sta_rise, ref_rise), ("fall", sta_fall, ref_fall)):
         if not (r > 0):
             raise GateError(f"{edge}: reference path delay {r} ns is not positive")
         err = (s - r) / r
         if not abs(err) <= tol:
-            bad.append(f"{edge}: STA {s:.6g} ns vs reference {r:.6g} ns, {100 * err:+.2f} % (limit {100 * tol:.1f} %)")
+            bad.append(f"{edge}: STA {s:.6g} ns vs reference {r:.6g} ns, {100 * err:+.2f} % "
+                       f"(limit {100 * tol:.4g} %, {field})")
     if bad:
         raise GateError("path delay outside tolerance: " + "; ".join(bad))
 
 
 def gate_sta(result: StaResult, ref_rise: float, ref_fall: float, tol: float | None = None,
-             unate: str = "positive_unate") -> tuple[float, float]:
+             unate: str = "positive_unate", spec: dict | None = None) -> tuple[float, float]:
     """Gate one STA run against reference path delays (ns, underated): the end edge must follow the
     arc's unateness, then compare_path on the derate-free delays. Returns the relative errors."""
     want = {"rise": "rise", "fall": "fall"} if unate == "positive_unate" else {"rise": "fall", "fall": "rise"}
@@ -198,7 +202,7 @@ def gate_sta(result: StaResult, ref_rise: float, ref_fall: float, tol: float | N
             raise GateError(f"{start} at the start gives {result.end_edges.get(start)} at the end, "
                             f"a {unate} path gives {end}")
     r, f = result.nominal()
-    compare_path(r, f, ref_rise, ref_fall, tol)
+    compare_path(r, f, ref_rise, ref_fall, tol, spec)
     return (r - ref_rise) / ref_rise, (f - ref_fall) / ref_fall
 
 
@@ -227,6 +231,7 @@ def signoff_macro(cells_liberty: list, macro_liberty, macro_verilog, macro: str,
             raise GateError(f"OpenSTA {name} run: {e}") from e
         if r.violations:
             raise GateError(f"OpenSTA {name} run: limit violations: " + "; ".join(r.violations))
+        # the SPEF's net capacitance read back from report_net: equal to its printed digits (not a spec limit)
         if name == "hier" and net_cap_pf is not None and abs(r.wire_cap_pf[net] - net_cap_pf) > 1e-6 + 1e-4 * net_cap_pf:
             raise GateError(f"OpenSTA hier run: net {net} carries {r.wire_cap_pf[net]} pF, the SPEF says {net_cap_pf} pF")
         out[name] = r
@@ -243,8 +248,10 @@ EDGES = {"^": "rise", "v": "fall"}
 SENSE_EDGES = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
                "negative_unate": {("rise", "fall"), ("fall", "rise")}}
 SENSE_EDGES["non_unate"] = SENSE_EDGES["positive_unate"] | SENSE_EDGES["negative_unate"]
-RANGE_TOL_FF = 0.005          # report_lib_cell prints capacitances with two decimals (fF)
-PROPERTY_ABS, PROPERTY_REL = 5e-7, 1.2e-7  # get_property prints six decimals of a float32 (area um^2, cap fF)
+RANGE_TOL_FF = 0.005          # report_lib_cell prints capacitances with two decimals (fF): its print
+                              # resolution, not a spec limit (what OpenSTA read must equal what we wrote)
+PROPERTY_ABS, PROPERTY_REL = 5e-7, 1.2e-7  # get_property prints six decimals of a float32 (area um^2, cap fF):
+                                           # print resolution, not a spec limit
 _CAP_UNIT_PF = {"ff": 1e-3, "pf": 1.0, "nf": 1e3}    # a capacitance unit in pF
 
 

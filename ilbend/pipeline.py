@@ -448,7 +448,8 @@ def report_markdown(r: dict) -> str:
         for e in ("rise", "fall"):
             lines.append(f"| {e} | {pb['reference_ns'][e]:.4f} | {pb['playback_ns'][e]:.4f} | "
                          f"{1e3 * pb['error_ns'][e]:+.1f} ps | +-{1e3 * pb['limit_ns'][e]:.1f} ps |")
-        lines += ["", "Within tolerances.transistor_point_worst: " + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
+        lines += ["", "Within tolerances.transistor_point_worst: "
+                  + ("yes" if pb["within"] else "NO: the pi SPEF and its SPICE subckt are "
                                                  "left out, the ladder SPEF stands") + ".", ""]
     lines += ["## Held-out points (macro; worst |error|, ns)", ""]
     for k, v in r["macro_held_out_worst_ns"].items():

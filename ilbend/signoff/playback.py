@@ -1,8 +1,8 @@
 """Sign-off, playback: the reduced model of the resistor net (the SPEF pi, written as a SPICE subckt by
 ilbend.parasitics.spice_writer) is simulated by ngspice in place of the transistor-level resistor, and
 A -> X at the spec's SDC point (input_transition, output_load) must stay within
-tolerances.transistor_point_worst (gates.check_point) of the transistor-level macro (the ladder DUT the Liberty is characterised from),
-rise and fall.
+tolerances.transistor_point_worst (gates.check_point) of the transistor-level macro (the ladder DUT the
+Liberty is characterised from), rise and fall.
 
 The subckt is the resistor net's reduced model as the SPEF pi has it (C1 at the driver pin with the
 near-end wiring, R_pi, C2 at the receiver pin with the far-end wiring; the pi's moments include the

@@ -67,7 +67,7 @@ def cell_texts_for(macros: list[Macro], workdir: Path) -> dict:
 
 
 def member_layout(macro: Macro, outdir: Path) -> dict:
-    """The layout stage of one member and its drawn body solved whole (0.1 % gate)."""
+    """The layout stage of one member and its drawn body solved whole (tolerances.laplace_body_relative)."""
     lay = layout_stage(macro, outdir)
     ext, body = lay["extraction"], lay["body"]
     return {"stage": lay, "record": {

@@ -95,16 +95,16 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
     extracted length; f3dB and the 50 % step delay within the point tolerance of the >= 10-segment
     ladder. Raises GateError. Returns each gate's signed relative error and, under "limits", its limit
     (relative: tolerances.resistance_prediction for R, tolerances.transistor_point_worst for the others)."""
-    rel_tol = gates.point_tolerance(spec)[0]
+    rel_tol, rel_field = gates.point_tolerance(spec)[0], "tolerances.transistor_point_worst.relative"
     r_tol = gates.tolerance("resistance_prediction", spec)
     out = {"length_source": length_source,
            "limits": {"resistance": r_tol, "bandwidth": rel_tol, "step_delay": rel_tol}}
-    out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm,
-                                             line.r_kit_ohm, r_tol)
+    out["resistance"] = gates.check_tolerance("predicted R vs ngspice of the kit device", pred.r_ohm,
+                                              line.r_kit_ohm, "resistance_prediction", spec)
     out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
-                                            line.f3db_ladder_hz, rel_tol)
+                                            line.f3db_ladder_hz, rel_tol, rel_field)
     out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
-                                             line.step_delay_ladder_s, rel_tol)
+                                             line.step_delay_ladder_s, rel_tol, rel_field)
     out["kit_instance_bandwidth_error"] = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
     return out
 
@@ -156,7 +156,7 @@ def kit_instance_subset(pool: JobPool, macro: Macro, corner: Corner, model: Cell
 
 def held_out_verdict(model: CellModel, held: dict, spec: dict) -> tuple[dict, list[Miss]]:
     """Liberty-interpolated values at the held-out points against direct ngspice runs, each within
-    max(5 %, 2 ps): ({"<arc> <table>": worst |error| ns}, one Miss per arc table with a point outside,
+    tolerances.transistor_point_worst: ({"<arc> <table>": worst |error| ns}, one Miss per arc table with a point outside,
     row held-out:<model>:<arc>:<table>). An arc without held-out points raises (no check is skipped)."""
     from .signoff.cell_checks import arc_entries
     entries = arc_entries(model, held, spec)

@@ -182,11 +182,13 @@ def test_max_capacitance_by_a_direct_run(cells, measured, spec, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_fault_rise_fall_swapped(cells, measured, spec, cell):
     """Rise and fall swapped on the arc whose measured rise and fall differ most at the held-out points
-    (at least 2 point limits apart): entries of that arc, and only of it, fall outside the tolerance."""
+    (more than tolerances.planted_fault_margin point limits apart): entries of that arc, and only of it,
+    fall outside the tolerance."""
     model, arcs = cells[cell][2], measured[cell]["arcs"]
     far = cc.differing_arcs(model, arcs, spec)
     arc = max(far, key=far.get)
-    assert far[arc] > 2, f"no arc of {cell} has rise and fall 2 limits apart: {far}"
+    margin = gates.tolerance("planted_fault_margin", spec)
+    assert far[arc] > margin, f"no arc of {cell} has rise and fall {margin:g} limits apart: {far}"
     new = _caught_by_value(spec, model, arcs, faults.swap_rise_fall(model, arc), arcs)
     assert {k[0] for k in new} == {arc}
 

@@ -84,7 +84,7 @@ def _parser() -> argparse.ArgumentParser:
     c = sub.add_parser("check", help="validate a description: everything `run` would reject from it alone")
     c.add_argument("description")
     c.add_argument("--no-layout", action="store_true", help="check as `run --no-layout` would")
-    f = sub.add_parser("family", help="the resistor stages of several macros (layout, R, line models, faults)")
+    f = sub.add_parser("family", help="the resistor stages of several macros (layout, R, line models and their gates)")
     f.add_argument("descriptions", nargs="+", help="description files, or folders of them (*.yaml), e.g. "
                                                    "tests/cases/macros/family")
     f.add_argument("--out", required=True, help="output folder (as for run): report.md, report.json, one folder a member")

@@ -36,8 +36,8 @@ prediction, interpolated by PCHIP; CORNER_SQUARES and the table come from that f
 
 Gates (GateError), every target and tolerance the spec's, named in the message: a straight strip
 gives L/W within tolerances.laplace_strip_relative; the corner and the U-turn at s = W within
-tolerances.laplace.abs of tolerances.laplace.corner_squares and .uturn_squares_gap_eq_w (the chapter's
-figures); a whole serpentine body within tolerances.laplace_body_relative of legs/W + n_U N_U.
+tolerances.laplace.abs of tolerances.laplace.corner_squares and .uturn_squares_gap_eq_w (the figures
+of Chapter 25 Resistors, 25.1); a whole serpentine body within tolerances.laplace_body_relative of legs/W + n_U N_U.
 CG_RTOL and CURRENT_MISMATCH are the solver's own numerical settings (how far it solves, how well it
 must conserve current), not limits of the spec: each sits orders of magnitude below the spec's
 tolerances so that no gate judges the solver's residual.
@@ -566,10 +566,10 @@ def convergence_table(levels: int = LEVELS, table_path: str | Path = TABLE_PATH,
     lines += _mesh_table(f"Straight strip {3.7} x {0.69} um", solve_shape(strip, levels), f"L/W = {3.7 / 0.69:.5f}")
     t = laplace_tolerances()
     lines += _mesh_table("Right-angle corner, arms 4 W (N - 8)", solve_shape(corner_shape(), levels),
-                         f"tolerances.laplace.corner_squares {t['corner_squares']:g} +- {t['abs']:g}, the chapter's")
+                         f"tolerances.laplace.corner_squares {t['corner_squares']:g} +- {t['abs']:g}, Chapter 25 Resistors, 25.1")
     lines += _mesh_table("U-turn, gap = W, legs 4 W (N - 8)", solve_shape(uturn_shape(1.0), levels),
                          f"tolerances.laplace.uturn_squares_gap_eq_w {t['uturn_squares_gap_eq_w']:g} +- {t['abs']:g}, "
-                         f"the chapter's")
+                         f"Chapter 25 Resistors, 25.1")
     data = read_uturn_table(table_path)
     lines += ["**U-turn squares N_U against s/W** (ilbend/data/uturn_squares.json)", "",
               "| s/W | N_U | error estimate | N_U - s/W |", "|---|---|---|---|"]

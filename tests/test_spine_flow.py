@@ -139,7 +139,8 @@ def test_bandwidth_gate_and_lumped_fault(parts, macro, spec):
 
 
 def test_single_instance_is_low_on_bandwidth(parts, spec):
-    """The chapter: a single kit instance is about 20 % low; ours is measured."""
+    """Chapter 25 Resistors, Worked example 25.2: a single kit instance is 20 % and 13 % low on bandwidth;
+    ours is measured."""
     line = parts[3]
     err = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
     assert -0.25 < err < -0.10

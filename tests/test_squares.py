@@ -271,7 +271,7 @@ def _figures(**kw):
 
 @pytest.mark.parametrize("legs,uturns", [((4.91, 3.62, 4.91), 2), ((5.0,), 0)])
 def test_predicted_r_takes_n_u_from_the_table(legs, uturns):
-    """Eq. 25.2 with synthetic device figures: N_U at the macro's gap/W from the table, stated."""
+    """Eq. 25.2 (Chapter 25 Resistors, 25.1) with synthetic device figures: N_U at the macro's gap/W from the table, stated."""
     from ilbend.describe import Resistor
     from ilbend.predict import predict
     r = Resistor(material="res_high_po", width_um=0.69, legs_um=legs, uturns=uturns, gap_um=0.48, head="kit")

@@ -115,6 +115,6 @@ def test_a_reduced_model_that_misses_is_left_out(heavy_run):
     assert "spef_pi" not in report["files"] and "spice_pi" not in report["files"]
     assert not list(out.rglob("*_pi.spef")) and not list(out.rglob("*_pi.spice"))
     for key in ("macro_liberty", "cells_liberty", "spef_ladder", "sdf_flat", "sdf_hier", "macro_verilog", "sdc"):
-        assert Path(report["files"][key]).is_file(), key
+        assert (out / report["files"][key]).is_file(), key
     assert "hier_pi" not in report["signoff"] and "hier_ladder" in report["signoff"]
     assert_left_out_listed(report, {Path(f).name for f in report["files"].values()}, (f"playback:{name}",))

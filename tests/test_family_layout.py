@@ -109,7 +109,7 @@ def test_outputs(family_run, kit_stamp):
 def test_the_run_plants_no_fault(family_run):
     """`ilbend family` runs the gates only: no fault row in the report, no fault in report.md."""
     report, out = family_run
-    assert set(report) == {"members", "settings"}
+    assert set(report) == {"members", "settings", "spec"}
     for m in report["members"].values():
         assert "faults" not in m["resistor"]
     md = (out / "report.md").read_text()
@@ -366,7 +366,8 @@ def test_the_fault_rule_fails_just_past_its_limits():
 @pytest.mark.parametrize("flags", [[], ["--no-layout"]])
 def test_check_passes_on_every_member(stem, flags, capsys):
     assert main(["check", str(FAMILY_DIR / f"{stem}.yaml"), *flags]) == 0
-    assert capsys.readouterr().out.strip().endswith(f"{len(load_macro(FAMILY_DIR / f'{stem}.yaml').resistor.legs_um)} legs)")
+    legs = len(load_macro(FAMILY_DIR / f"{stem}.yaml").resistor.legs_um)
+    assert f", {legs} legs; spec " in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("stem", MEMBERS)

@@ -106,8 +106,7 @@ def _tree_state() -> dict:
 
 def _site_dirs() -> list[str]:
     """This interpreter's site-packages folders: the installed ilbend's dependencies, without network."""
-    return [p for p in sys.path if p and Path(p).is_dir() and Path(p).name in ("site-packages", "dist-packages")
-            and REPO not in Path(p).resolve().parents]
+    return [p for p in sys.path if p and Path(p).is_dir() and Path(p).name in ("site-packages", "dist-packages")]
 
 
 @pytest.fixture(scope="module")

@@ -372,7 +372,7 @@ def test_spine_end_to_end_in_an_odd_folder_and_replaced(tmp_path, cache_dir):
     report = json.loads((out / "report.json").read_text())
     assert report["layout"]["lvs"] == "match" and set(report["layout"]["drc_errors"].values()) == {0}
     assert report["signoff"]["yosys_macro_liberty"] == "mapped"
-    assert all(Path(f).is_file() and Path(f).is_relative_to(out) for f in report["files"].values())
+    assert all(not Path(f).is_absolute() and (out / f).is_file() for f in report["files"].values())
     assert (out / "lvs" / "clean" / "lvs.out").is_file(), "netgen wrote its report despite 'nolog' in the path"
     assert foreign(out) is None
     files, inode = outdir._files(out), out.stat().st_ino

@@ -2,7 +2,7 @@
  * Liberty library ilbend_cells_tt, written by ilbend.liberty.writer.
  * Corner tt: fet tt, rc typical, 25 C, 1.8 V.
  * generator: ilbend
- * model_library: /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt
+ * model_library: $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy)
  * settings: corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked
  * source: ngspice runs of the project (no shipped table copied)
  */
@@ -102,55 +102,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "negative_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.47578, 0.89005, 1.5");
+          index_2 ("0.0005, 0.00177, 0.0041114, 0.0085949, 0.017968, 0.037562, 0.078525");
           values ( \
-            "0.060566, 0.084594, 0.12437, 0.21514, 0.35469, 0.61671, 1.1093", \
-            "0.073817, 0.09748, 0.13733, 0.22862, 0.36872, 0.6312, 1.1241", \
-            "0.095049, 0.11867, 0.15825, 0.24938, 0.38964, 0.65246, 1.1457", \
-            "0.13301, 0.16306, 0.20616, 0.29724, 0.43739, 0.70032, 1.1939", \
-            "0.19467, 0.23871, 0.29762, 0.40604, 0.54851, 0.81156, 1.3053", \
-            "0.26563, 0.32639, 0.40626, 0.5448, 0.71362, 0.98333, 1.4775", \
-            "0.3357, 0.40876, 0.50643, 0.67447, 0.87192, 1.1723, 1.6695" \
+            "0.060566, 0.078777, 0.1112, 0.1721, 0.29815, 0.56081, 1.1093", \
+            "0.073817, 0.091705, 0.12409, 0.18532, 0.31201, 0.57523, 1.1241", \
+            "0.095049, 0.11294, 0.14509, 0.2061, 0.33285, 0.59644, 1.1457", \
+            "0.13301, 0.15614, 0.19268, 0.25403, 0.38062, 0.64425, 1.1939", \
+            "0.18534, 0.21768, 0.26581, 0.34098, 0.4722, 0.73596, 1.2857", \
+            "0.25152, 0.29639, 0.36194, 0.45907, 0.61793, 0.89059, 1.4407", \
+            "0.3357, 0.3923, 0.47651, 0.60122, 0.79711, 1.1125, 1.6695" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.47578, 0.89005, 1.5");
+          index_2 ("0.0005, 0.00177, 0.0041114, 0.0085949, 0.017968, 0.037562, 0.078525");
           values ( \
-            "0.017969, 0.024163, 0.033958, 0.055569, 0.088265, 0.14927, 0.26369", \
-            "0.03029, 0.036805, 0.046315, 0.067907, 0.10062, 0.16164, 0.27606", \
-            "0.04306, 0.052825, 0.066027, 0.089234, 0.12185, 0.18283, 0.29724", \
-            "0.057699, 0.072739, 0.093197, 0.12892, 0.17018, 0.23207, 0.34628", \
-            "0.068324, 0.091603, 0.12355, 0.17953, 0.24388, 0.33432, 0.46035", \
-            "0.063815, 0.096132, 0.14076, 0.21927, 0.3096, 0.43609, 0.61051", \
-            "0.046502, 0.086771, 0.14247, 0.24069, 0.35396, 0.51256, 0.73055" \
+            "0.017969, 0.022692, 0.030772, 0.045388, 0.075053, 0.13628, 0.26369", \
+            "0.03029, 0.035345, 0.043157, 0.057718, 0.087406, 0.14864, 0.27606", \
+            "0.04306, 0.05065, 0.061953, 0.079014, 0.10865, 0.16984, 0.29724", \
+            "0.057699, 0.069304, 0.086923, 0.11332, 0.15476, 0.21912, 0.34628", \
+            "0.067621, 0.084646, 0.11058, 0.1497, 0.21097, 0.30291, 0.44028", \
+            "0.065958, 0.089555, 0.12572, 0.18054, 0.26652, 0.39516, 0.58293", \
+            "0.046502, 0.07758, 0.12522, 0.19773, 0.31174, 0.48244, 0.73055" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.47578, 0.89005, 1.5");
+          index_2 ("0.0005, 0.00177, 0.0041114, 0.0085949, 0.017968, 0.037562, 0.078525");
           values ( \
-            "0.048965, 0.080085, 0.1334, 0.25689, 0.44779, 0.80677, 1.4821", \
-            "0.049013, 0.080109, 0.1334, 0.25688, 0.44779, 0.80678, 1.4821", \
-            "0.051665, 0.080792, 0.13347, 0.25689, 0.44778, 0.80677, 1.4821", \
-            "0.068637, 0.094689, 0.14115, 0.25782, 0.44779, 0.80677, 1.4821", \
-            "0.1059, 0.1357, 0.18208, 0.28391, 0.45728, 0.8068, 1.4821", \
-            "0.15391, 0.19009, 0.24322, 0.35046, 0.50572, 0.82749, 1.4823", \
-            "0.19618, 0.23914, 0.30144, 0.42024, 0.58101, 0.87794, 1.4999" \
+            "0.048965, 0.072405, 0.11566, 0.19819, 0.3704, 0.73017, 1.4821", \
+            "0.049013, 0.072446, 0.11567, 0.19818, 0.3704, 0.73017, 1.4821", \
+            "0.051665, 0.073427, 0.11579, 0.19819, 0.37039, 0.73017, 1.4821", \
+            "0.068637, 0.088464, 0.12524, 0.20135, 0.3704, 0.73017, 1.4821", \
+            "0.099628, 0.12192, 0.15973, 0.22723, 0.38092, 0.73019, 1.4821", \
+            "0.14466, 0.17132, 0.21447, 0.28752, 0.42776, 0.7485, 1.4821", \
+            "0.19618, 0.22911, 0.28188, 0.36645, 0.51749, 0.8118, 1.4999" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.47578, 0.89005, 1.5");
+          index_2 ("0.0005, 0.00177, 0.0041114, 0.0085949, 0.017968, 0.037562, 0.078525");
           values ( \
-            "0.0144, 0.021402, 0.033045, 0.060327, 0.10269, 0.18267, 0.3334", \
-            "0.017698, 0.023272, 0.033578, 0.06018, 0.10267, 0.18267, 0.3334", \
-            "0.027849, 0.034625, 0.043577, 0.064921, 0.10348, 0.18268, 0.33341", \
-            "0.045356, 0.05556, 0.069117, 0.0932, 0.12358, 0.19005, 0.33342", \
-            "0.075966, 0.092228, 0.11344, 0.14952, 0.19109, 0.25105, 0.36487", \
-            "0.11358, 0.13699, 0.16704, 0.21731, 0.27395, 0.35384, 0.4676", \
-            "0.1495, 0.1795, 0.21766, 0.2808, 0.3512, 0.4493, 0.58675" \
+            "0.0144, 0.019826, 0.029175, 0.047372, 0.085497, 0.16561, 0.3334", \
+            "0.017698, 0.021911, 0.03, 0.047257, 0.085465, 0.1656, 0.3334", \
+            "0.027849, 0.032997, 0.040834, 0.054306, 0.087388, 0.16559, 0.33341", \
+            "0.045356, 0.053212, 0.064995, 0.082631, 0.11107, 0.17502, 0.33342", \
+            "0.071123, 0.08303, 0.10035, 0.12577, 0.1654, 0.22648, 0.35633", \
+            "0.10614, 0.12326, 0.14787, 0.18342, 0.2377, 0.31913, 0.44294", \
+            "0.1495, 0.17287, 0.20613, 0.25357, 0.32507, 0.4306, 0.58675" \
           );
         }
       }
@@ -159,55 +159,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "positive_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.00068584, 0.0021851, 0.0050756, 0.013099, 0.033807, 0.078525");
           values ( \
-            "0.076878, 0.10173, 0.14252, 0.23421, 0.37418, 0.63635, 1.1289", \
-            "0.089228, 0.11378, 0.15441, 0.24627, 0.38648, 0.64882, 1.1415", \
-            "0.10766, 0.13184, 0.17225, 0.26419, 0.40471, 0.6674, 1.1603", \
-            "0.13479, 0.15873, 0.19897, 0.29068, 0.43129, 0.69429, 1.1876", \
-            "0.16845, 0.19224, 0.2319, 0.32333, 0.46401, 0.72704, 1.2205", \
-            "0.19176, 0.21665, 0.25601, 0.34671, 0.48694, 0.75011, 1.2437", \
-            "0.19934, 0.22663, 0.26642, 0.35651, 0.49629, 0.75913, 1.2529" \
+            "0.076878, 0.079682, 0.10173, 0.14252, 0.25192, 0.53012, 1.1289", \
+            "0.10481, 0.10751, 0.12904, 0.16948, 0.27922, 0.55819, 1.1575", \
+            "0.12724, 0.12996, 0.1513, 0.19154, 0.30112, 0.58041, 1.1801", \
+            "0.15113, 0.15381, 0.17491, 0.21487, 0.32441, 0.60369, 1.2036", \
+            "0.17274, 0.17548, 0.1966, 0.23619, 0.34527, 0.62468, 1.2247", \
+            "0.19176, 0.19475, 0.21665, 0.25601, 0.3644, 0.64348, 1.2437", \
+            "0.19934, 0.20276, 0.22663, 0.26642, 0.37412, 0.6526, 1.2529" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.00068584, 0.0021851, 0.0050756, 0.013099, 0.033807, 0.078525");
           values ( \
-            "0.10078, 0.11159, 0.1261, 0.15328, 0.19017, 0.25574, 0.37726", \
-            "0.11443, 0.12522, 0.13974, 0.16697, 0.20385, 0.26943, 0.39095", \
-            "0.14006, 0.1508, 0.16531, 0.19255, 0.22947, 0.29507, 0.4166", \
-            "0.19939, 0.21026, 0.22493, 0.2524, 0.28946, 0.35515, 0.47673", \
-            "0.3031, 0.31651, 0.33364, 0.36384, 0.40263, 0.46932, 0.59087", \
-            "0.41805, 0.43444, 0.45507, 0.48939, 0.53077, 0.59896, 0.72137", \
-            "0.5202, 0.53886, 0.5625, 0.60115, 0.64547, 0.71549, 0.83823" \
+            "0.10078, 0.10211, 0.11159, 0.1261, 0.15816, 0.22938, 0.37726", \
+            "0.13549, 0.13685, 0.14624, 0.16075, 0.19285, 0.26413, 0.41202", \
+            "0.18021, 0.18156, 0.19095, 0.2055, 0.23773, 0.30912, 0.45708", \
+            "0.24537, 0.24687, 0.25731, 0.27297, 0.3065, 0.3784, 0.52637", \
+            "0.31967, 0.32143, 0.33353, 0.35112, 0.38712, 0.46117, 0.6096", \
+            "0.41805, 0.42014, 0.43444, 0.45507, 0.49508, 0.57197, 0.72137", \
+            "0.5202, 0.52258, 0.53886, 0.5625, 0.60739, 0.68805, 0.83823" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.00068584, 0.0021851, 0.0050756, 0.013099, 0.033807, 0.078525");
           values ( \
-            "0.048797, 0.080083, 0.13343, 0.2569, 0.44779, 0.80677, 1.4821", \
-            "0.048779, 0.080078, 0.13343, 0.2569, 0.44779, 0.80677, 1.4821", \
-            "0.048953, 0.080068, 0.13342, 0.2569, 0.44778, 0.80677, 1.4821", \
-            "0.05013, 0.080835, 0.13384, 0.25704, 0.44779, 0.80677, 1.4821", \
-            "0.05395, 0.08248, 0.13452, 0.25772, 0.44834, 0.80698, 1.4821", \
-            "0.061768, 0.087288, 0.13643, 0.25814, 0.44878, 0.80753, 1.4825", \
-            "0.070331, 0.094369, 0.14003, 0.25897, 0.44914, 0.80786, 1.4829" \
+            "0.048797, 0.052227, 0.080083, 0.13343, 0.28096, 0.66123, 1.4821", \
+            "0.048907, 0.052324, 0.080061, 0.13342, 0.28096, 0.66123, 1.4821", \
+            "0.049693, 0.053164, 0.080548, 0.13364, 0.28097, 0.66123, 1.4821", \
+            "0.051422, 0.054636, 0.081259, 0.13411, 0.28138, 0.66122, 1.4821", \
+            "0.054858, 0.057813, 0.082939, 0.13469, 0.28184, 0.66164, 1.4821", \
+            "0.061768, 0.064441, 0.087288, 0.13643, 0.28214, 0.66211, 1.4825", \
+            "0.070331, 0.073023, 0.094369, 0.14003, 0.28283, 0.66238, 1.4829" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.043121, 0.099397, 0.22912, 0.52813, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0021851, 0.0050756, 0.011789, 0.022182, 0.041735, 0.078525");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.00068584, 0.0021851, 0.0050756, 0.013099, 0.033807, 0.078525");
           values ( \
-            "0.024522, 0.032189, 0.044469, 0.071699, 0.11413, 0.19645, 0.35523", \
-            "0.024534, 0.032184, 0.044457, 0.071659, 0.1141, 0.19644, 0.35523", \
-            "0.024582, 0.032264, 0.04452, 0.071721, 0.11413, 0.19645, 0.35523", \
-            "0.026167, 0.033465, 0.045342, 0.072116, 0.11432, 0.19653, 0.35524", \
-            "0.036169, 0.043553, 0.054695, 0.079619, 0.11985, 0.19943, 0.35613", \
-            "0.047917, 0.0565, 0.067947, 0.09134, 0.12875, 0.20534, 0.35964", \
-            "0.057855, 0.067627, 0.080154, 0.10339, 0.13865, 0.21163, 0.36262" \
+            "0.024522, 0.025387, 0.032189, 0.044469, 0.076984, 0.16276, 0.35523", \
+            "0.024359, 0.025472, 0.032207, 0.04441, 0.076972, 0.16277, 0.35522", \
+            "0.024827, 0.025844, 0.032612, 0.044657, 0.077116, 0.1628, 0.35522", \
+            "0.030404, 0.031269, 0.037666, 0.049007, 0.079885, 0.16369, 0.35534", \
+            "0.037813, 0.038757, 0.045347, 0.056475, 0.086038, 0.16766, 0.35657", \
+            "0.047917, 0.049, 0.0565, 0.067947, 0.095878, 0.17354, 0.35964", \
+            "0.057855, 0.059116, 0.067627, 0.080154, 0.10775, 0.18109, 0.36262" \
           );
         }
       }
@@ -270,55 +270,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "positive_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.11033, 0.25433, 0.42862, 0.72234, 1.0967, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0088386, 0.020427, 0.04721, 0.15624");
           values ( \
-            "0.086364, 0.096774, 0.11717, 0.16474, 0.24315, 0.40344, 1.1268", \
-            "0.11224, 0.1226, 0.14295, 0.19062, 0.26931, 0.42983, 1.1533", \
-            "0.1407, 0.15165, 0.17267, 0.22102, 0.29988, 0.46057, 1.1841", \
-            "0.15971, 0.17116, 0.19271, 0.24147, 0.32086, 0.48162, 1.2053", \
-            "0.19094, 0.20386, 0.22697, 0.27671, 0.35622, 0.51763, 1.2415", \
-            "0.20935, 0.22409, 0.24922, 0.30036, 0.38005, 0.5413, 1.2657", \
-            "0.22005, 0.23725, 0.26577, 0.31959, 0.39979, 0.56088, 1.2857" \
+            "0.086364, 0.09519, 0.11042, 0.14864, 0.22593, 0.40344, 1.1268", \
+            "0.11508, 0.12388, 0.13907, 0.17736, 0.25496, 0.43277, 1.1562", \
+            "0.1452, 0.15458, 0.17043, 0.20951, 0.28752, 0.46551, 1.1891", \
+            "0.17004, 0.18009, 0.19665, 0.23634, 0.31483, 0.49325, 1.2169", \
+            "0.19595, 0.20731, 0.22525, 0.26619, 0.34492, 0.52368, 1.2477", \
+            "0.213, 0.22608, 0.24605, 0.28893, 0.36818, 0.54678, 1.2713", \
+            "0.22005, 0.23476, 0.25697, 0.30235, 0.38239, 0.56088, 1.2857" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.11033, 0.25433, 0.42862, 0.72234, 1.0967, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0088386, 0.020427, 0.04721, 0.15624");
           values ( \
-            "0.12183, 0.13062, 0.14595, 0.17593, 0.21837, 0.29873, 0.65379", \
-            "0.16167, 0.17041, 0.18568, 0.21568, 0.25817, 0.33856, 0.69363", \
-            "0.22369, 0.23232, 0.24753, 0.27754, 0.32009, 0.40055, 0.75568", \
-            "0.27763, 0.28676, 0.3025, 0.33285, 0.37556, 0.4561, 0.81125", \
-            "0.38814, 0.39919, 0.41761, 0.45116, 0.49591, 0.57761, 0.9327", \
-            "0.48715, 0.49987, 0.52095, 0.55792, 0.60484, 0.68779, 1.0437", \
-            "0.61326, 0.62787, 0.65221, 0.69409, 0.74438, 0.82932, 1.186" \
+            "0.12183, 0.12932, 0.14112, 0.16639, 0.20941, 0.29873, 0.65379", \
+            "0.16682, 0.17428, 0.18598, 0.21125, 0.25433, 0.34371, 0.69878", \
+            "0.23567, 0.24305, 0.25474, 0.27999, 0.32315, 0.41261, 0.76775", \
+            "0.31016, 0.31842, 0.33116, 0.35774, 0.40164, 0.49132, 0.84646", \
+            "0.41075, 0.42054, 0.43534, 0.46485, 0.51131, 0.6027, 0.95791", \
+            "0.51585, 0.5271, 0.54416, 0.57738, 0.62684, 0.7199, 1.0761", \
+            "0.61326, 0.62574, 0.64472, 0.68154, 0.73429, 0.82932, 1.186" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.11033, 0.25433, 0.42862, 0.72234, 1.0967, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0088386, 0.020427, 0.04721, 0.15624");
           values ( \
-            "0.026583, 0.036827, 0.060433, 0.12382, 0.23463, 0.46387, 1.4988", \
-            "0.026628, 0.036928, 0.060467, 0.1238, 0.23463, 0.46387, 1.4988", \
-            "0.028875, 0.038985, 0.062331, 0.12472, 0.23482, 0.46387, 1.4988", \
-            "0.031149, 0.040975, 0.063702, 0.12582, 0.2356, 0.46411, 1.4988", \
-            "0.037061, 0.046492, 0.068024, 0.12785, 0.23666, 0.46503, 1.4988", \
-            "0.043172, 0.052903, 0.073422, 0.13069, 0.23765, 0.46549, 1.4994", \
-            "0.051263, 0.062012, 0.082092, 0.13591, 0.23971, 0.46586, 1.5" \
+            "0.026583, 0.035286, 0.052281, 0.10167, 0.21011, 0.46387, 1.4988", \
+            "0.026753, 0.035432, 0.052376, 0.10168, 0.2101, 0.46387, 1.4988", \
+            "0.02925, 0.03784, 0.054499, 0.10315, 0.21062, 0.46388, 1.4988", \
+            "0.032582, 0.040731, 0.056993, 0.10461, 0.21165, 0.46442, 1.4988", \
+            "0.038379, 0.046421, 0.061682, 0.10732, 0.2126, 0.46517, 1.4989", \
+            "0.044952, 0.053508, 0.068224, 0.11142, 0.21408, 0.46555, 1.4996", \
+            "0.051263, 0.060346, 0.075311, 0.11648, 0.21611, 0.46586, 1.5" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.11033, 0.25433, 0.42862, 0.72234, 1.0967, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0088386, 0.020427, 0.04721, 0.15624");
           values ( \
-            "0.025075, 0.030664, 0.042062, 0.06961, 0.11636, 0.21585, 0.68123", \
-            "0.025052, 0.030645, 0.04209, 0.069592, 0.11635, 0.21585, 0.68123", \
-            "0.025117, 0.030817, 0.042242, 0.069728, 0.11635, 0.21585, 0.68123", \
-            "0.027698, 0.033217, 0.044055, 0.070636, 0.11685, 0.21603, 0.68124", \
-            "0.036202, 0.042069, 0.052865, 0.078147, 0.12238, 0.21883, 0.68139", \
-            "0.043866, 0.050447, 0.061775, 0.086217, 0.12841, 0.22278, 0.68246", \
-            "0.053332, 0.060825, 0.073444, 0.097841, 0.13776, 0.22817, 0.68424" \
+            "0.025075, 0.029876, 0.038251, 0.06019, 0.10598, 0.21585, 0.68123", \
+            "0.024951, 0.029811, 0.038267, 0.060257, 0.10596, 0.21585, 0.68123", \
+            "0.025312, 0.030127, 0.038511, 0.060357, 0.10603, 0.21587, 0.68123", \
+            "0.03027, 0.034917, 0.042916, 0.063678, 0.10778, 0.21637, 0.68126", \
+            "0.037962, 0.043063, 0.051323, 0.071281, 0.1138, 0.21973, 0.68149", \
+            "0.046055, 0.051833, 0.060794, 0.080523, 0.12096, 0.22389, 0.68286", \
+            "0.053332, 0.059704, 0.069534, 0.089887, 0.12876, 0.22817, 0.68424" \
           );
         }
       }
@@ -327,55 +327,55 @@ library ("ilbend_cells_tt") {
         timing_sense : "negative_unate";
         timing_type : "combinational";
         cell_rise ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0069571, 0.014265, 0.032969, 0.15624");
           values ( \
-            "0.15849, 0.16895, 0.18944, 0.23735, 0.31622, 0.47694, 1.2007", \
-            "0.19696, 0.20742, 0.22791, 0.2758, 0.35468, 0.51541, 1.2391", \
-            "0.25488, 0.26535, 0.28584, 0.33373, 0.41264, 0.57341, 1.2972", \
-            "0.29909, 0.30963, 0.33021, 0.37817, 0.4571, 0.6179, 1.3417", \
-            "0.38792, 0.39856, 0.41924, 0.46736, 0.54639, 0.70729, 1.4311", \
-            "0.46693, 0.47773, 0.49857, 0.54684, 0.62599, 0.7869, 1.5108", \
-            "0.56677, 0.57786, 0.59896, 0.64745, 0.72677, 0.88774, 1.6117" \
+            "0.15849, 0.16737, 0.18267, 0.20819, 0.25776, 0.38235, 1.2007", \
+            "0.19239, 0.20127, 0.21656, 0.24207, 0.29166, 0.41626, 1.2346", \
+            "0.23652, 0.24541, 0.2607, 0.28622, 0.3358, 0.46042, 1.2788", \
+            "0.29909, 0.30804, 0.32341, 0.34898, 0.3986, 0.52328, 1.3417", \
+            "0.37088, 0.37989, 0.39533, 0.42097, 0.47069, 0.59547, 1.414", \
+            "0.46693, 0.47611, 0.49171, 0.51749, 0.56736, 0.69223, 1.5108", \
+            "0.56677, 0.5762, 0.59203, 0.61799, 0.66802, 0.79306, 1.6117" \
           );
         }
         cell_fall ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0069571, 0.014265, 0.032969, 0.15624");
           values ( \
-            "0.14169, 0.15041, 0.16577, 0.19583, 0.2383, 0.31866, 0.67358", \
-            "0.17134, 0.18003, 0.19533, 0.22536, 0.26783, 0.34819, 0.70312", \
-            "0.19746, 0.20616, 0.22148, 0.25154, 0.29403, 0.37439, 0.72932", \
-            "0.21321, 0.2219, 0.23721, 0.26729, 0.30982, 0.39021, 0.74514", \
-            "0.23923, 0.24791, 0.26322, 0.29333, 0.33589, 0.4163, 0.77125", \
-            "0.25594, 0.26466, 0.27998, 0.31011, 0.35272, 0.43315, 0.78811", \
-            "0.26857, 0.27734, 0.29271, 0.32293, 0.36561, 0.4461, 0.80107" \
+            "0.14169, 0.14912, 0.16092, 0.17824, 0.20732, 0.27178, 0.67358", \
+            "0.16862, 0.17603, 0.18778, 0.20508, 0.23415, 0.29861, 0.70042", \
+            "0.19028, 0.1977, 0.20941, 0.22671, 0.25577, 0.32024, 0.72206", \
+            "0.21321, 0.22061, 0.23238, 0.24968, 0.27879, 0.34332, 0.74514", \
+            "0.23484, 0.24224, 0.25401, 0.27131, 0.30044, 0.36498, 0.76683", \
+            "0.25594, 0.26338, 0.27513, 0.29247, 0.32164, 0.38624, 0.78811", \
+            "0.26857, 0.27603, 0.28785, 0.30523, 0.33448, 0.39916, 0.80107" \
           );
         }
         rise_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0069571, 0.014265, 0.032969, 0.15624");
           values ( \
-            "0.026978, 0.03722, 0.060712, 0.12392, 0.23466, 0.46387, 1.4988", \
-            "0.026926, 0.037201, 0.060659, 0.1239, 0.23467, 0.46388, 1.4988", \
-            "0.026983, 0.037271, 0.060701, 0.12391, 0.23467, 0.46388, 1.4988", \
-            "0.02739, 0.037594, 0.060987, 0.12406, 0.23472, 0.46388, 1.4988", \
-            "0.028171, 0.038168, 0.061492, 0.12441, 0.23492, 0.46396, 1.4988", \
-            "0.029117, 0.038899, 0.062056, 0.1248, 0.23511, 0.46401, 1.4988", \
-            "0.030522, 0.040177, 0.062909, 0.12533, 0.23549, 0.46413, 1.4988" \
+            "0.026978, 0.035428, 0.052491, 0.084557, 0.15223, 0.3288, 1.4988", \
+            "0.026979, 0.035621, 0.052539, 0.084604, 0.15222, 0.32879, 1.4988", \
+            "0.027071, 0.035611, 0.052564, 0.084586, 0.15223, 0.32879, 1.4988", \
+            "0.02739, 0.035846, 0.052843, 0.084828, 0.15235, 0.32882, 1.4988", \
+            "0.027978, 0.03646, 0.05319, 0.085125, 0.15258, 0.32894, 1.4988", \
+            "0.029117, 0.037346, 0.054008, 0.085667, 0.15295, 0.32908, 1.4988", \
+            "0.030522, 0.038629, 0.054994, 0.086435, 0.15348, 0.32932, 1.4988" \
           );
         }
         fall_transition ("del_1_7_7") {
-          index_1 ("0.01, 0.099397, 0.22912, 0.34785, 0.65074, 0.98798, 1.5");
-          index_2 ("0.0005, 0.0016547, 0.0043105, 0.011229, 0.023024, 0.04721, 0.15624");
+          index_1 ("0.01, 0.089545, 0.18595, 0.34785, 0.58624, 0.98798, 1.5");
+          index_2 ("0.0005, 0.0014681, 0.0033929, 0.0069571, 0.014265, 0.032969, 0.15624");
           values ( \
-            "0.024099, 0.029807, 0.041364, 0.06911, 0.11602, 0.21561, 0.68104", \
-            "0.024095, 0.029801, 0.041369, 0.069115, 0.11602, 0.21561, 0.68104", \
-            "0.02411, 0.029978, 0.041582, 0.069261, 0.11602, 0.2156, 0.68103", \
-            "0.024262, 0.030009, 0.041574, 0.069273, 0.11614, 0.21567, 0.68104", \
-            "0.02417, 0.03013, 0.041717, 0.069427, 0.11616, 0.21566, 0.68105", \
-            "0.024434, 0.030139, 0.041822, 0.069469, 0.11628, 0.21572, 0.68104", \
-            "0.024839, 0.030559, 0.042107, 0.069697, 0.11644, 0.2158, 0.68103" \
+            "0.024099, 0.028987, 0.037525, 0.052197, 0.081139, 0.15647, 0.68104", \
+            "0.024062, 0.028977, 0.037536, 0.052209, 0.08115, 0.15647, 0.68104", \
+            "0.023936, 0.028894, 0.037533, 0.052207, 0.081151, 0.15646, 0.68104", \
+            "0.024262, 0.029158, 0.037706, 0.052365, 0.081288, 0.15656, 0.68104", \
+            "0.024323, 0.029236, 0.037779, 0.052449, 0.081345, 0.15658, 0.68105", \
+            "0.024434, 0.029386, 0.037954, 0.052613, 0.081483, 0.15665, 0.68104", \
+            "0.024839, 0.029763, 0.038267, 0.052886, 0.081695, 0.15677, 0.68103" \
           );
         }
       }

@@ -3,7 +3,7 @@
   (DESIGN "ilbend_spine")
   (DATE "Thu Jan 01 00:00:00 1970")
   (VENDOR "Ilbend")
-  (PROGRAM "ilbend 0.1.0: ngspice, /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt; corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked")
+  (PROGRAM "ilbend 0.1.0: ngspice, $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy); corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked")
   (VERSION "0.1.0")
   (DIVIDER /)
   (VOLTAGE 1.800:1.800:1.800)

@@ -2,7 +2,7 @@
  * Liberty library ilbend_cells_tt, written by ilbend.liberty.writer.
  * Corner tt: fet tt, rc typical, 25 C, 1.8 V.
  * generator: ilbend 0.1.0
- * model_library: /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy)
+ * model_library: $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy)
  * netlist: Magic-extracted from the kit's layout
  * settings: corner tt, model_library legacy, netlist extracted
  * source: ngspice runs of the project (no shipped table copied)

@@ -48,7 +48,7 @@ Only the tt corner is built: `corner:` in a description and `--corner` take tt a
 and ll (exit 2, naming the row `corner:<name>`) until the transistor corner's files are composed with
 the spec's RC corner files (the kit's ss and ff sections hold the typical RC files).
 
-The kit is sky130A under `$PDK_ROOT` (default `/opt/pdk`), used read-only. The timing spec is read
+The kit is sky130A under `$PDK_ROOT` (when it is unset, the install folder of this machine kind: `ilbend.kit.pdk_root`), used read-only. The timing spec is read
 from `--spec FILE` (every command that reads it takes it), else `$ILBEND_SPEC`, else
 `../shared/spec/timing.yaml` beside the repository, else the package's copy
 `ilbend/data/timing.yaml`, the spec this version was built against (an installed `ilbend` has no
@@ -179,9 +179,9 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 ## Facts this code relies on (measured here)
 
 Each figure names its run. RUN-SPINE is `python -m ilbend run tests/cases/macros/spine.yaml --out OUT`
-at 3e8475a (`docs/samples/report.md`; run again at a218e88 with the same resistor and layout figures);
-RUN-FAMILY `python -m ilbend family tests/cases/macros/family --out OUT` at ca96121
-(`docs/samples/flavours.md`); RUN-CELLS `python -m ilbend cells --out OUT` and RUN-PLAIN
+at 3e8475a (run again at a218e88 and at 02bcd27, `docs/samples/report.md`, with the same resistor and
+layout figures); RUN-FAMILY `python -m ilbend family tests/cases/macros/family --out OUT` at ca96121
+(run again at 02bcd27, `docs/samples/flavours.md`, with the same figures); RUN-CELLS `python -m ilbend cells --out OUT` and RUN-PLAIN
 `python -m ilbend cells --netlist plain --out OUT` at 1d28d3d (`--workers 6`, as in `NOT_YET_MET.md`);
 RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` and once with the wrapper of

@@ -1,6 +1,6 @@
 # Ilbend: the fixed-width flavours
 
-Layout: drawn, extracted and checked. R and C of every line from ngspice of the kit device at Magic's extracted length; predictions from Eq. 25.2 with N_U from our Laplace solver.
+Layout: drawn, extracted and checked. R and C of every line from ngspice of the kit device at Magic's extracted length; predictions from Eq. 25.2 (Chapter 25 Resistors, 25.1 Sheet resistance and the square count) with N_U from our Laplace solver. Timing spec: ../shared/spec/timing.yaml beside the repository, sha256 ce97af7794f2.
 
 ## Flavour figures (ngspice of the kit devices)
 
@@ -19,22 +19,24 @@ Layout: drawn, extracted and checked. R and C of every line from ngspice of the 
 
 ## Prediction against ngspice of the kit device at Magic's length
 
-| member | Magic l (um) | R predicted (ohm) | R ngspice (ohm) | R error | f3dB error | step delay error |
-|---|---|---|---|---|---|---|
-| ilbend_high_po_0p35 | 26.100 | 29297.8 | 29644.1 | -1.17 % | +2.25 % | -1.40 % |
-| ilbend_high_po_0p69 | 17.860 | 9164.5 | 9168.8 | -0.05 % | +0.14 % | -0.07 % |
-| ilbend_high_po_1p41 | 23.340 | 5657.1 | 5623.5 | +0.60 % | -1.08 % | +0.76 % |
-| ilbend_high_po_2p85 | 26.400 | 3142.9 | 3128.8 | +0.45 % | -0.81 % | +0.62 % |
-| ilbend_high_po_5p73 | 50.880 | 2928.0 | 2937.8 | -0.33 % | +0.62 % | -0.55 % |
-| ilbend_xhigh_po_0p35 | 4.460 | 26001.0 | 26145.9 | -0.55 % | +0.82 % | -0.57 % |
-| ilbend_xhigh_po_0p69 | 10.920 | 32566.8 | 32145.6 | +1.31 % | -2.23 % | +1.46 % |
-| ilbend_xhigh_po_1p41 | 16.800 | 24435.5 | 24130.0 | +1.27 % | -2.25 % | +1.55 % |
-| ilbend_xhigh_po_2p85 | 26.400 | 18870.6 | 18710.3 | +0.86 % | -1.59 % | +1.20 % |
-| ilbend_xhigh_po_5p73 | 43.980 | 15500.6 | 15471.6 | +0.19 % | -0.38 % | +0.31 % |
+Each gate: predicted, ngspice, error (limit). R against the kit device at Magic's l; f3dB and the 50 % step delay (far end loaded) against the 20-segment ladder.
+
+| member | Magic l (um) | R predicted (ohm) | R ngspice (ohm) | R error (limit) | f3dB predicted (GHz) | f3dB ladder (GHz) | f3dB error (limit) | step delay predicted (ps) | step delay ladder (ps) | step delay error (limit) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ilbend_high_po_0p35 | 26.100 | 29297.8 | 29644.1 | -1.17 % (+-2.0 %) | 3.1707 | 3.1011 | +2.25 % (+-5.0 %) | 215.00 | 218.05 | -1.40 % (+-5.0 %) |
+| ilbend_high_po_0p69 | 17.860 | 9164.5 | 9168.8 | -0.05 % (+-2.0 %) | 10.4101 | 10.3954 | +0.14 % (+-5.0 %) | 66.86 | 66.90 | -0.07 % (+-5.0 %) |
+| ilbend_high_po_1p41 | 23.340 | 5657.1 | 5623.5 | +0.60 % (+-2.0 %) | 9.0961 | 9.1953 | -1.08 % (+-5.0 %) | 48.99 | 48.62 | +0.76 % (+-5.0 %) |
+| ilbend_high_po_2p85 | 26.400 | 3142.9 | 3128.8 | +0.45 % (+-2.0 %) | 9.0968 | 9.1708 | -0.81 % (+-5.0 %) | 34.61 | 34.39 | +0.62 % (+-5.0 %) |
+| ilbend_high_po_5p73 | 50.880 | 2928.0 | 2937.8 | -0.33 % (+-2.0 %) | 3.1621 | 3.1426 | +0.62 % (+-5.0 %) | 64.04 | 64.40 | -0.55 % (+-5.0 %) |
+| ilbend_xhigh_po_0p35 | 4.460 | 26001.0 | 26145.9 | -0.55 % (+-2.0 %) | 12.1872 | 12.0882 | +0.82 % (+-5.0 %) | 160.48 | 161.40 | -0.57 % (+-5.0 %) |
+| ilbend_xhigh_po_0p69 | 10.920 | 32566.8 | 32145.6 | +1.31 % (+-2.0 %) | 4.3696 | 4.4694 | -2.23 % (+-5.0 %) | 220.35 | 217.17 | +1.46 % (+-5.0 %) |
+| ilbend_xhigh_po_1p41 | 16.800 | 24435.5 | 24130.0 | +1.27 % (+-2.0 %) | 2.9087 | 2.9757 | -2.25 % (+-5.0 %) | 191.65 | 188.73 | +1.55 % (+-5.0 %) |
+| ilbend_xhigh_po_2p85 | 26.400 | 18870.6 | 18710.3 | +0.86 % (+-2.0 %) | 1.6148 | 1.6409 | -1.59 % (+-5.0 %) | 201.65 | 199.25 | +1.20 % (+-5.0 %) |
+| ilbend_xhigh_po_5p73 | 43.980 | 15500.6 | 15471.6 | +0.19 % (+-2.0 %) | 0.7184 | 0.7212 | -0.38 % (+-5.0 %) | 297.30 | 296.38 | +0.31 % (+-5.0 %) |
 
 ## Drawn body (our solver) against its parts and Magic
 
-| member | squares, solved whole | legs/W + n_U N_U | difference | Magic's l/W | Magic against ours |
+| member | squares, solved whole | legs/W + n_U N_U | difference (limit +-0.1 %) | Magic's l/W | Magic against ours |
 |---|---|---|---|---|---|
 | ilbend_high_po_0p35 | 74.80437 | 74.80342 | +0.0013 % | 74.57143 | -0.31 % |
 | ilbend_high_po_0p69 | 26.30331 | 26.30304 | +0.0010 % | 25.88406 | -1.59 % |
@@ -47,36 +49,22 @@ Layout: drawn, extracted and checked. R and C of every line from ngspice of the 
 | ilbend_xhigh_po_2p85 | 9.34408 | 9.34274 | +0.0144 % | 9.26316 | -0.87 % |
 | ilbend_xhigh_po_5p73 | 7.69444 | 7.68961 | +0.0628 % | 7.67539 | -0.25 % |
 
-## Planted faults (move of the figure / whether its gate failed)
-
-| member | corner_full_square | heads_dropped | lumped_kit_instance |
-|---|---|---|---|
-| ilbend_high_po_0p35 | R +1.79 % passes | R -2.56 % fails | f3dB -19.62 % fails (must fail) |
-| ilbend_high_po_0p69 | R +12.19 % fails (must fail) | R -4.66 % fails (must fail) | f3dB -17.85 % fails (must fail) |
-| ilbend_high_po_1p41 | R +9.88 % fails (must fail) | R -4.86 % fails (must fail) | f3dB -16.83 % fails (must fail) |
-| ilbend_high_po_2p85 | R +17.78 % fails (must fail) | R -4.64 % fails (must fail) | f3dB -17.06 % fails (must fail) |
-| ilbend_high_po_5p73 | R +19.08 % fails (must fail) | R -2.32 % fails | f3dB -18.22 % fails (must fail) |
-| ilbend_xhigh_po_0p35 | R +12.78 % fails (must fail) | R -2.26 % fails | f3dB -18.39 % fails (must fail) |
-| ilbend_xhigh_po_0p69 | R +10.87 % fails (must fail) | R -1.24 % passes | f3dB -15.85 % fails (must fail) |
-| ilbend_xhigh_po_1p41 | R +14.49 % fails (must fail) | R -0.95 % passes | f3dB -15.83 % fails (must fail) |
-| ilbend_xhigh_po_2p85 | R +18.76 % fails (must fail) | R -0.70 % passes | f3dB -16.39 % fails (must fail) |
-| ilbend_xhigh_po_5p73 | R +22.84 % fails (must fail) | R -0.50 % passes | f3dB -17.41 % fails (must fail) |
-
 ## The line's models against the 20-segment ladder (far end loaded)
 
 | flavour | l (um) | R (kohm) | C (fF) | C_L/C | ladder 20 t50 (ps) | 10 vs 20 t50 | ladder 20 f3dB (GHz) | 10 vs 20 f3dB | Elmore T_D / t50 | Elmore ln2 T_D | Elmore f3dB | pi t50 | pi f3dB | kit t50 | kit f3dB | kit f3dB, far end open |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| res_high_po_0p35 | 26.10 | 29.64 | 4.21 | 1.950 | 218.10 | -0.018 % | 0.5552 | -0.054 % | 1.4014 | -2.9 % | -6.2 % | -9.3 % | +0.5 % | -3.4 % | -6.3 % | -17.8 % |
-| res_high_po_0p69 | 17.86 | 9.17 | 4.06 | 2.022 | 66.91 | -0.017 % | 1.8050 | -0.053 % | 1.4025 | -2.8 % | -6.0 % | -9.1 % | +0.5 % | -2.8 % | -6.1 % | -17.7 % |
-| res_high_po_1p41 | 23.34 | 5.62 | 7.48 | 1.097 | 48.63 | -0.023 % | 2.6040 | -0.084 % | 1.3816 | -4.2 % | -9.0 % | -13.7 % | +1.0 % | -4.3 % | -9.0 % | -17.7 % |
-| res_high_po_2p85 | 26.40 | 3.13 | 13.48 | 0.609 | 34.40 | -0.026 % | 3.8699 | -0.122 % | 1.3596 | -5.8 % | -12.1 % | -18.5 % | +1.7 % | -5.8 % | -12.1 % | -17.7 % |
-| res_high_po_5p73 | 50.88 | 2.94 | 41.90 | 0.196 | 64.40 | -0.020 % | 2.2164 | -0.187 % | 1.3300 | -7.8 % | -16.2 % | -24.7 % | +2.6 % | -7.8 % | -16.2 % | -17.7 % |
-| res_xhigh_po_0p35 | 4.46 | 26.15 | 1.22 | 6.705 | 161.44 | -0.007 % | 0.7061 | -0.018 % | 1.4282 | -1.0 % | -2.2 % | -3.3 % | +0.1 % | -1.0 % | -2.3 % | -17.7 % |
-| res_xhigh_po_0p69 | 10.92 | 32.15 | 2.69 | 3.048 | 217.22 | -0.013 % | 0.5422 | -0.037 % | 1.4137 | -2.0 % | -4.4 % | -6.6 % | +0.2 % | -2.0 % | -4.4 % | -17.7 % |
-| res_xhigh_po_1p41 | 16.80 | 24.13 | 5.39 | 1.523 | 188.77 | -0.020 % | 0.6532 | -0.066 % | 1.3934 | -3.4 % | -7.4 % | -11.1 % | +0.7 % | -3.4 % | -7.4 % | -17.7 % |
-| res_xhigh_po_2p85 | 26.40 | 18.71 | 12.60 | 0.651 | 199.28 | -0.026 % | 0.6643 | -0.118 % | 1.3620 | -5.6 % | -11.7 % | -18.0 % | +1.6 % | -5.6 % | -11.7 % | -17.7 % |
-| res_xhigh_po_5p73 | 43.98 | 15.47 | 34.67 | 0.237 | 296.40 | -0.022 % | 0.4778 | -0.179 % | 1.3332 | -7.6 % | -15.7 % | -24.0 % | +2.5 % | -7.6 % | -15.7 % | -17.7 % |
+| res_high_po_0p35 | 26.10 | 29.64 | 4.21 | 1.950 | 218.05 | -0.017 % | 0.5553 | -0.054 % | 1.4014 | -2.9 % | -6.2 % | -9.3 % | +0.5 % | -3.4 % | -6.3 % | -17.8 % |
+| res_high_po_0p69 | 17.86 | 9.17 | 4.06 | 2.021 | 66.90 | -0.017 % | 1.8054 | -0.052 % | 1.4025 | -2.8 % | -6.0 % | -9.1 % | +0.5 % | -2.8 % | -6.1 % | -17.7 % |
+| res_high_po_1p41 | 23.34 | 5.62 | 7.48 | 1.097 | 48.62 | -0.023 % | 2.6045 | -0.084 % | 1.3816 | -4.2 % | -9.0 % | -13.7 % | +1.0 % | -4.3 % | -9.0 % | -17.7 % |
+| res_high_po_2p85 | 26.40 | 3.13 | 13.48 | 0.609 | 34.39 | -0.026 % | 3.8706 | -0.123 % | 1.3596 | -5.8 % | -12.1 % | -18.5 % | +1.7 % | -5.8 % | -12.1 % | -17.7 % |
+| res_high_po_5p73 | 50.88 | 2.94 | 41.90 | 0.196 | 64.40 | -0.020 % | 2.2166 | -0.187 % | 1.3300 | -7.8 % | -16.2 % | -24.7 % | +2.6 % | -7.8 % | -16.2 % | -17.7 % |
+| res_xhigh_po_0p35 | 4.46 | 26.15 | 1.22 | 6.703 | 161.40 | -0.007 % | 0.7063 | -0.018 % | 1.4282 | -1.0 % | -2.2 % | -3.3 % | +0.1 % | -1.0 % | -2.3 % | -17.7 % |
+| res_xhigh_po_0p69 | 10.92 | 32.15 | 2.69 | 3.047 | 217.17 | -0.013 % | 0.5424 | -0.037 % | 1.4137 | -2.0 % | -4.4 % | -6.6 % | +0.2 % | -2.0 % | -4.4 % | -17.7 % |
+| res_xhigh_po_1p41 | 16.80 | 24.13 | 5.39 | 1.523 | 188.73 | -0.020 % | 0.6533 | -0.066 % | 1.3934 | -3.4 % | -7.4 % | -11.1 % | +0.7 % | -3.4 % | -7.4 % | -17.7 % |
+| res_xhigh_po_2p85 | 26.40 | 18.71 | 12.60 | 0.651 | 199.25 | -0.026 % | 0.6644 | -0.118 % | 1.3620 | -5.6 % | -11.7 % | -18.0 % | +1.6 % | -5.6 % | -11.7 % | -17.7 % |
+| res_xhigh_po_5p73 | 43.98 | 15.47 | 34.67 | 0.237 | 296.38 | -0.022 % | 0.4779 | -0.179 % | 1.3332 | -7.6 % | -15.7 % | -24.0 % | +2.5 % | -7.6 % | -15.7 % | -17.7 % |
 
+Limits: 10 vs 20 segments within +-0.5 % (tolerances.ladder_convergence); each model inside its closed-form band +- 0.005 (model / ladder - 1; Elmore T_D / t50 as a ratio): elmore_delay_ratio [1.3201, 1.4427]; elmore_f3db_error [-0.1778, +0.0000]; pi_t50_error [-0.2680, +0.0000]; pi_f3db_error [+0.0000, +0.0278]; kit_t50_error [-0.0849, +0.0000]; kit_f3db_error [-0.1778, +0.0000]; kit_open_f3db_error [-0.1778, -0.1778].
 ## Squares: our Laplace solver
 
 Finite volumes, 5 nested meshes graded towards the vertices (q = 2), Richardson extrapolation with order 2. Shape squares are N minus the straight squares.
@@ -90,11 +78,11 @@ Finite volumes, 5 nested meshes graded towards the vertices (q = 2), Richardson 
 | 2 | 112 x 20 | 2240 | 156 | 5.36232 |
 | 3 | 224 x 40 | 8960 | 304 | 5.36232 |
 | 4 | 448 x 80 | 35840 | 497 | 5.36232 |
-| extrapolated | | | | **5.36232** +- 4.2e-10 |
+| extrapolated | | | | **5.36232** +- 0.0e+00 |
 
 Order estimated from the three finest meshes: exact on every mesh.
 
-**Right-angle corner, arms 4 W (N - 8)** (reference: chapter 0.558, Hastings 0.5587)
+**Right-angle corner, arms 4 W (N - 8)** (reference: tolerances.laplace.corner_squares 0.558 +- 0.005, Chapter 25 Resistors, 25.1)
 
 | mesh | columns x rows | film cells | CG iterations | squares |
 |---|---|---|---|---|
@@ -107,7 +95,7 @@ Order estimated from the three finest meshes: exact on every mesh.
 
 Order estimated from the three finest meshes: 1.97.
 
-**U-turn, gap = W, legs 4 W (N - 8)** (reference: chapter 2.11)
+**U-turn, gap = W, legs 4 W (N - 8)** (reference: tolerances.laplace.uturn_squares_gap_eq_w 2.11 +- 0.005, Chapter 25 Resistors, 25.1)
 
 | mesh | columns x rows | film cells | CG iterations | squares |
 |---|---|---|---|---|

@@ -1,22 +1,24 @@
 # Ilbend report: ilbend_spine (tt, 25.0 C, 1.8 V)
 
-Model library: /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt
+Model library: $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy)
+
+Timing spec: ../shared/spec/timing.yaml beside the repository, sha256 ce97af7794f2
 
 ## Resistor
 
-| figure | predicted | ngspice | error |
-|---|---|---|---|
-| R (ohm) | 8151.9 | 8149.3 (kit device, l=15.780 um, extraction) | +0.03 % |
-| C (fF) | 3.680 | | |
-| f3dB (GHz) | 12.892 | 12.891 (20-segment ladder) | +0.01 % |
-| f3dB, one kit instance (GHz) | | 10.605 | -17.7 % vs ladder |
-| 50 % step delay, far end 8.20 fF (ps) | 58.26 | 58.25 | +0.02 % |
+| figure | predicted | ngspice | error | limit |
+|---|---|---|---|---|
+| R (ohm) | 8151.9 | 8149.3 (kit device, l=15.780 um, extraction) | +0.03 % | +-2.0 % |
+| C (fF) | 3.680 | | | |
+| f3dB (GHz) | 12.892 | 12.891 (20-segment ladder) | +0.01 % | +-5.0 % |
+| f3dB, one kit instance (GHz) | | 10.605 | -17.7 % vs ladder | reported, not gated |
+| 50 % step delay, far end 8.20 fF (ps) | 58.26 | 58.25 | +0.02 % | +-5.0 % |
 
 ## Layout
 
 DRC errors: magic 0, klayout 0; LVS: match; Magic's resistor l = 15.78 um, w = 0.69 um; wiring capacitance per net (fF, flat extraction, cells' own wiring included): A 0.490, SLEEP 1.240, VGND 7.162, VPWR 3.813, X 0.472, XDRV/a_265_297# 0.028, XDRV/a_74_47# 0.823, XRCV/a_207_413# 0.865, XRCV/a_27_413# 0.994, XRCV/a_297_47# 0.013, rfar 3.460, rnear 1.617.
 
-Drawn body (poly under poly.res, our Laplace solver): 23.07917 squares solved whole (error estimate 1.1e-03); by parts legs/W + n_U N_U = 23.07906 (+0.0005 %); Magic's l/W = 22.86957 (-0.91 % against ours).
+Drawn body (poly under poly.res, our Laplace solver): 23.07917 squares solved whole (error estimate 1.1e-03); by parts legs/W + n_U N_U = 23.07906 (+0.0005 %, limit +-0.1 %); Magic's l/W = 22.86957 (-0.91 % against ours).
 
 Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R_h 213.4 ohm, C 180.9 aF/um + 0.827 fF; N_U 1.80040 squares (Laplace solver table data/uturn_squares.json, PCHIP at gap/W = 0.69565).
 
@@ -26,18 +28,18 @@ Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | res_high_po_0p69 | 15.78 | 8.15 | 3.68 | 2.228 | 58.25 | -0.016 % | 2.0602 | -0.048 % | 1.4054 | -2.6 % | -5.6 % | -8.4 % | +0.4 % | -2.7 % | -5.7 % | -17.7 % |
 
-Planted faults on the resistor gates (move of the figure; whether its gate failed): corner_full_square R +6.85 % fails; heads_dropped R -5.24 % fails; lumped_kit_instance f3dB -17.74 % fails.
+Limits: 10 vs 20 segments within +-0.5 % (tolerances.ladder_convergence); each model inside its closed-form band +- 0.005 (model / ladder - 1; Elmore T_D / t50 as a ratio): elmore_delay_ratio [1.3201, 1.4427]; elmore_f3db_error [-0.1778, +0.0000]; pi_t50_error [-0.2680, +0.0000]; pi_f3db_error [+0.0000, +0.0278]; kit_t50_error [-0.0849, +0.0000]; kit_f3db_error [-0.1778, +0.0000]; kit_open_f3db_error [-0.1778, -0.1778].
 
 ## A -> X at the SDC point (ns)
 
-| run | rise | fall | rise error | fall error |
-|---|---|---|---|---|
-| ngspice (transistor level) | 0.5515 | 0.5254 | | |
-| OpenSTA flat | 0.5513 | 0.5249 | -0.04 % | -0.10 % |
-| OpenSTA hier_ladder | 0.5771 | 0.5144 | +4.63 % | -2.09 % |
-| OpenSTA hier_pi | 0.5708 | 0.5069 | +3.49 % | -3.52 % |
-| OpenSTA flat_sdf | 0.5515 | 0.5254 | -0.00 % | +0.00 % |
-| OpenSTA hier_sdf | 0.5515 | 0.5254 | -0.00 % | -0.00 % |
+| run | rise | fall | rise error | fall error | limit |
+|---|---|---|---|---|---|
+| ngspice (transistor level) | 0.5515 | 0.5254 | | | |
+| OpenSTA flat | 0.5499 | 0.5254 | -0.29 % | +0.01 % | +-10 % |
+| OpenSTA hier_ladder | 0.5773 | 0.5149 | +4.67 % | -2.00 % | +-10 % |
+| OpenSTA hier_pi | 0.5709 | 0.5073 | +3.52 % | -3.44 % | +-10 % |
+| OpenSTA flat_sdf | 0.5515 | 0.5254 | -0.00 % | +0.00 % | +-10 % |
+| OpenSTA hier_sdf | 0.5515 | 0.5254 | -0.00 % | -0.00 % | +-10 % |
 
 ## Playback of the reduced net (ilbend_spine_pi.spice) in place of the ladder, A->X at the SDC point (ns)
 
@@ -46,23 +48,23 @@ Planted faults on the resistor gates (move of the figure; whether its gate faile
 | rise | 0.5515 | 0.5450 | -6.6 ps | +-27.6 ps |
 | fall | 0.5254 | 0.5179 | -7.4 ps | +-26.3 ps |
 
-Within max(5 %, 2 ps): yes.
+Within tolerances.transistor_point_worst: yes.
 
-## Held-out points (macro; worst |error|, ns)
+## Held-out points (macro; worst |error|; each point's limit max(5 %, 2 ps))
 
-- A->X cell_rise: 1.80 ps
-- A->X cell_fall: 2.91 ps
-- A->X rise_transition: 0.75 ps
-- A->X fall_transition: 0.22 ps
-- SLEEP->X cell_rise: 2.13 ps
-- SLEEP->X cell_fall: 2.45 ps
-- SLEEP->X rise_transition: 0.74 ps
-- SLEEP->X fall_transition: 0.38 ps
+- A->X cell_rise: 2.54 ps
+- A->X cell_fall: 3.77 ps
+- A->X rise_transition: 0.50 ps
+- A->X fall_transition: 1.33 ps
+- SLEEP->X cell_rise: 3.10 ps
+- SLEEP->X cell_fall: 2.56 ps
+- SLEEP->X rise_transition: 0.48 ps
+- SLEEP->X fall_transition: 2.16 ps
 
 ## Cells against the kit's tables (median |error|, extracted netlists)
 
-- sky130_fd_sc_hd__lpflow_isobufsrc_1: worst table median 5.4 %
-- sky130_fd_sc_hd__lpflow_inputiso0p_1: worst table median 8.9 %
+- sky130_fd_sc_hd__lpflow_isobufsrc_1: worst table median 5.5 % (limit 10 %)
+- sky130_fd_sc_hd__lpflow_inputiso0p_1: worst table median 8.9 % (limit 10 %)
 
 Settings: corner tt, model_library legacy, cell_netlist extracted, supplies VPWR/VGND, head kit, layout drawn, extracted and checked.
 

@@ -1,10 +1,10 @@
 # Cell library ilbend_cells_tt
 
-Corner tt (25.0 C, 1.8 V), models /opt/pdk/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy); netlists: Magic-extracted from the kit's layout. Every number is from our ngspice runs; the kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is only compared against.
+Corner tt (25.0 C, 1.8 V), models $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice section tt (legacy); netlists: Magic-extracted from the kit's layout. Every number is from our ngspice runs; the kit's Liberty (sky130_fd_sc_hd__tt_025C_1v80.lib) is only compared against. Timing spec: ../shared/spec/timing.yaml beside the repository, sha256 ce97af7794f2.
 
 Written into ilbend_cells_tt.lib: lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, lpflow_clkbufkapwr_4, lpflow_clkinvkapwr_2; every other cell below missed a gate and is left out (see the end).
 
-Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the characterisation's deck and by the independent deck of the checks; the worst of each table in point limits (max(5 %, 2 ps)). The kit median: median |error| of our table against the kit's (the gated figure; the signed median in brackets), at our index points (the kit's table interpolated there) and at the kit's own index points inside our range (our table interpolated there).
+Unseen points: points no fit or index choice saw (characterise.unseen_points), simulated by the characterisation's deck and by the independent deck of the checks; the worst of each table in point limits (tolerances.transistor_point_worst). The kit median: median |error| of our table against the kit's (the gated figure; the signed median in brackets), at our index points (the kit's table interpolated there) and at the kit's own index points inside our range (our table interpolated there).
 
 | cell | role | arc | table | unseen worst, characterisation deck | unseen worst, independent deck | median \|error\| vs kit (our points) | median \|error\| vs kit (kit's points) |
 |---|---|---|---|---|---|---|---|
@@ -329,5 +329,5 @@ Sign-off: sta: read with 0 warnings; report_lib_cell agrees on 5 cell(s); openro
 
 | item | gate | where | measured | limit | NOT_YET_MET.md |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | kit-table median at the kit's index points | SLEEP->X cell_fall against sky130_fd_sc_hd__tt_025C_1v80.lib | median |error| 10.0 % (signed median -9.7 %, 49 points) | 10 % (extracted netlist) | `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | kit-table median at the kit's index points | A->X fall_transition against sky130_fd_sc_hd__tt_025C_1v80.lib | median |error| 10.4 % (signed median +3.6 %, 49 points) | 10 % (extracted netlist) | `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | kit-table median at the kit's index points | SLEEP->X cell_fall against sky130_fd_sc_hd__tt_025C_1v80.lib | median |error| 10.0 % (signed median -9.7 %, 49 points) | 10 % (tolerances.kit_table_median.extracted) | `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | kit-table median at the kit's index points | A->X fall_transition against sky130_fd_sc_hd__tt_025C_1v80.lib | median |error| 10.4 % (signed median +3.6 %, 49 points) | 10 % (tolerances.kit_table_median.extracted) | `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` |

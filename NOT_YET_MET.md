@@ -15,7 +15,8 @@ tests/cases/macros/family/xhigh_po_2p85.yaml --out OUT`, RUN-FAMILY `python -m i
 tests/cases/macros/family --out OUT`. RUN-CELLS and RUN-PLAIN ran the code of commit 1d28d3d (`--workers
 6`); RUN-2P85 ran the code of commit 3e8475a; RUN-PLAYBACK's figures were printed by a script calling that test module's own functions on the same
 code, and `.ci/run` at 3e8475a ran the test itself (five cores, 1043 passed) with the same verdicts;
-RUN-FAMILY is docs/samples/flavours.md, commit ca96121. RUN-FAULTS is `pytest tests/test_family_layout.py`
+RUN-FAMILY ran the code of commit ca96121 (docs/samples/flavours.md, the same command at 02bcd27, holds the
+same figures). RUN-FAULTS is `pytest tests/test_family_layout.py`
 at d584d7e: the three resistor faults, each a patch of tests/cases/faults/ applied to a copy of
 ilbend/predict.py, run through the resistor gates on every member of the family run (`fault_row`); its
 figures equal RUN-FAMILY's.

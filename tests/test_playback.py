@@ -195,13 +195,17 @@ def test_playback_of_every_family_member(bench, member):
     is not, `ilbend run` leaves the member's pi out (pipeline.playback_misses) and the member stands on
     NOT_YET_MET.md as playback:<macro> (lines heavier than their load: the pi's one far-end pole R_pi C2
     falls short of the distributed line, -26.8 % of an open line's t50 by closed form, so the error is
-    early). A member that passes must not stand on the list."""
+    early). A member that passes must not stand on the list. Prints each member's played-back error and
+    limit per output edge (ps; `pytest -s` shows them: NOT_YET_MET.md's RUN-PLAYBACK figures)."""
     x = load_macro(member)
     ladder, pi, gate_pf = case(bench, x, resistor_l_um(x.resistor))
     try:
         res, within = play(bench, x, ladder, written(pi, gate_pf, bench[4] / f"pi_{member.stem}.spice")), True
     except GateError as e:
         res, within = e.result, False
+    print(f"playback {member.stem}: " + ", ".join(
+        f"{e} {res.error_ns[e] * 1e3:+.1f} ps against +-{res.limit_ns[e] * 1e3:.1f} ps" for e in ("rise", "fall"))
+        + ("" if within else " (outside: the pi is left out)"))
     listed = f"playback:{x.name}" in not_yet_met_rows()
     assert listed == (not within), (x.name, res.error_ns, res.limit_ns)
     if not within:

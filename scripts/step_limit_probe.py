@@ -6,7 +6,7 @@ cell's settle from its max_capacitance search) and once on a copy of the same de
 `tran` has its step and step limit cut to 1/20 and `.option reltol=1e-6` added (nothing else changed).
 Prints both, and their difference in ps and %; writes the table to OUT/step_limit.txt too.
 
-    python scripts/step_limit_probe.py --out DIR [--cell NAME] [--arc A->X] [--table fall_transition]
+    python scripts/step_limit_probe.py --out DIR [--cell NAME] [--arc 'A->X'] [--table fall_transition]
                                        [--netlist extracted|plain] [--loads 0.0005 0.0047 0.42]
 
 The netlist is the one `ilbend cells` characterises from (--netlist extracted, the default: Magic's
@@ -25,10 +25,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ilbend.cell_library import cell_duts                                      # noqa: E402
+from ilbend.cell_library import cell_duts, check_cells                         # noqa: E402
 from ilbend.cells import read_header, timing_arcs                               # noqa: E402
 from ilbend.characterise import _decode, cell_settle, find_max_capacitance      # noqa: E402
 from ilbend.decks import ArcSpec, Models, arc_points_job, fmt                   # noqa: E402
+from ilbend.errors import IlbendError                                           # noqa: E402
 from ilbend.jobs import JobPool                                                 # noqa: E402
 from ilbend.kit import open_kit                                                 # noqa: E402
 from ilbend.pipeline import ngspice_cache                                       # noqa: E402
@@ -55,7 +56,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--out", required=True, help="work folder (extraction, run folders, step_limit.txt)")
     ap.add_argument("--cell", default="sky130_fd_sc_hd__lpflow_isobufsrc_8")
-    ap.add_argument("--arc", default="A->X", help="related_pin->pin")
+    ap.add_argument("--arc", default="A->X", help="related_pin->pin (quoted in a shell)")
     ap.add_argument("--table", default="fall_transition",
                     choices=("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
     ap.add_argument("--netlist", default="extracted", choices=("extracted", "plain"))
@@ -69,7 +70,8 @@ def main(argv=None) -> int:
     kit = open_kit(spec["kit"])
     corner = spec_corner("tt", spec)
     models = Models(kit, "legacy", corner.name)
-    related, pin = args.arc.split("->")
+    check_cells(kit, [args.cell])
+    related, _, pin = args.arc.partition("->")
     header = read_header(kit, args.cell)
     arcs = [ArcSpec(a.related_pin, a.pin, a.timing_sense, a.static, a.when) for a in timing_arcs(header)]
     arc = next((a for a in arcs if (a.related_pin, a.pin) == (related, pin)), None)
@@ -114,4 +116,7 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except IlbendError as e:
+        sys.exit(f"step_limit_probe: {e}")

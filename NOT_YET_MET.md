@@ -9,12 +9,18 @@ release is cut while this list holds a row.
 
 Figures name the run that measured them: RUN-CELLS is `python -m ilbend cells --out OUT` and
 RUN-PLAIN `python -m ilbend cells --netlist plain --out OUT` (the spec's six cells, tt, legacy models),
-RUN-PLAYBACK `pytest tests/test_playback.py -k every_family_member` (each family member's pi played
-back in place of its 20-segment ladder, the spine's wiring), RUN-2P85 `python -m ilbend run
+RUN-PLAYBACK `pytest tests/test_playback.py -k every_family_member -s` (each family member's pi played
+back in place of its 20-segment ladder, the spine's wiring; the test prints each member's played-back
+error and limit per output edge), RUN-2P85 `python -m ilbend run
 tests/cases/macros/family/xhigh_po_2p85.yaml --out OUT`, RUN-FAMILY `python -m ilbend family
-tests/cases/macros/family --out OUT`. RUN-CELLS and RUN-PLAIN ran the code of commit 1d28d3d (`--workers
-6`); RUN-2P85 ran the code of commit 3e8475a; RUN-PLAYBACK's figures were printed by a script calling that test module's own functions on the same
-code, and `.ci/run` at 3e8475a ran the test itself (five cores, 1043 passed) with the same verdicts;
+tests/cases/macros/family --out OUT`, RUN-STEP `python scripts/step_limit_probe.py --out OUT` (one table
+of a cell on the decks of `ilbend cells` and on a copy of them with the step cut to 1/20 and reltol
+1e-6). RUN-CELLS and RUN-PLAIN ran the code of commit 1d28d3d (`--workers
+6`); RUN-2P85 ran the code of commit 3e8475a; RUN-PLAYBACK ran at commit e742cef (ILBEND_WORKERS=2, 10
+passed; its ngspice results came from the shared test cache, entries keyed by the whole deck text);
+RUN-STEP ran at commit 4ff7718 (ILBEND_WORKERS=2, $ILBEND_CACHE the shared test cache, from which the
+max_capacitance search came; the table's decks ran fresh) and printed the same table at 03b44c2 (which
+adds only the script's errors for a bad --cell or --arc) from the cache;
 RUN-FAMILY ran the code of commit ca96121 (docs/samples/flavours.md, the same command at 02bcd27, holds the
 same figures). RUN-FAULTS is `pytest tests/test_family_layout.py`
 at d584d7e: the three resistor faults, each a patch of tests/cases/faults/ applied to a copy of
@@ -25,7 +31,7 @@ figures equal RUN-FAMILY's.
 
 | id | item | measured | limit | why, as measured |
 |---|---|---|---|---|
-| `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` | isobufsrc_8 (extracted R+C+stress netlist): left out of `ilbend cells`' Liberty | RUN-CELLS: at the kit's own index points (our table interpolated there, 49 points) median \|error\| A->X fall_transition 10.4 % (signed +3.6 %) and SLEEP->X cell_fall 10.0 % (10.02 %; signed -9.7 %); at our index points every table within 7.7 %; every other table of the six cells within 9.9 % at the kit's points; every unseen point of the cell within its limit (worst SLEEP->X cell_fall 0.93 of it) | 10 % (extracted) | the netlist against the kit's table, not the interpolation: A->X fall_transition runs from +12 % at the kit's smallest load to -15 % at its largest at every slew (the extracted output edge slower into a small load and faster into a large one than the kit's), so half the kit's points sit beyond 10 % on one side or the other; SLEEP->X cell_fall is 9-17 % fast at slews up to 0.28 ns. Our own points are placed where interpolation needs them (few at the smallest loads), so their median is lower. Of the A->X fall_transition offset at the smallest load, 0.3-0.4 ps (1.0-1.4 %) is our deck's 5 ps step limit (`decks:step-limit`) |
+| `kit-median:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8` | isobufsrc_8 (extracted R+C+stress netlist): left out of `ilbend cells`' Liberty | RUN-CELLS: at the kit's own index points (our table interpolated there, 49 points) median \|error\| A->X fall_transition 10.4 % (signed +3.6 %) and SLEEP->X cell_fall 10.0 % (10.02 %; signed -9.7 %); at our index points every table within 7.7 %; every other table of the six cells within 9.9 % at the kit's points; every unseen point of the cell within its limit (worst SLEEP->X cell_fall 0.93 of it) | 10 % (extracted) | the netlist against the kit's table, not the interpolation: A->X fall_transition runs from +12 % at the kit's smallest load to -15 % at its largest at every slew (the extracted output edge slower into a small load and faster into a large one than the kit's), so half the kit's points sit beyond 10 % on one side or the other; SLEEP->X cell_fall is 9-17 % fast at slews up to 0.28 ns. Our own points are placed where interpolation needs them (few at the smallest loads), so their median is lower. Of the A->X fall_transition offset at the smallest load, +0.13 to +0.44 ps (+0.20 to +1.39 %; +1.02 to +1.39 % at slews up to 0.122 ns) is our decks' 5 ps step limit (RUN-STEP, `decks:step-limit`) |
 | `watch:extracted:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:fall_transition` | a grid value planted x1/2 in isobufsrc_8's SLEEP->X fall_transition that no gate catches (tests/test_cells.py::test_every_grid_value_is_watched) | RUN-CELLS: (0,0) x1/2 (6.9 ps to 3.45 ps) and (0,3) x1/2 (24.7 ps to 12.35 ps) pass the unseen points; every other plant (x2 and x1/2 at the four corners, (0,3) and (3,3) of every table of the six cells) fails the held-out gate by value | max(5 %, 2 ps) at the unseen points | the table already reads 1.2 ps (corner-watch point (0.0173 ns, 0.00189 pF)) and 1.8 ps (unseen point (0.0296 ns, 0.0242 pF)) above the runs there, across the fast-slew interval where fall_transition doubles; halving the node moves the interpolated value 2.3 ps and 3.7 ps down, which leaves both points inside the 2 ps floor on the other side. The cell is left out (kit median, above) |
 | `kit-median:plain:sky130_fd_sc_hd__lpflow_inputiso0p_1` | inputiso0p_1 from the kit's plain transistor netlist: left out of `ilbend cells --netlist plain`'s Liberty | RUN-PLAIN: median \|error\| at our index points SLEEP->X cell_fall 38.6 %, fall_transition 32.8 %; at the kit's index points 37.9 % and 30.6 % | 25 % (plain) | the plain netlist has no layout parasitics, so the cell is fast against the kit's tables; with the layout's capacitance, series resistance and diffusion-length stress (`--netlist extracted`, the default) this cell is written, every table within 10 % at both sets of points |
 | `kit-median:plain:sky130_fd_sc_hd__lpflow_inputiso1n_1` | inputiso1n_1, plain netlist: left out | RUN-PLAIN: median \|error\| at our index points SLEEP_B->X cell_fall 25.2 %; at the kit's index points every table within 25.0 % | 25 % (plain) | as above |
@@ -33,7 +39,7 @@ figures equal RUN-FAMILY's.
 | `held-out:plain:sky130_fd_sc_hd__lpflow_isobufsrc_8:SLEEP->X:cell_fall` | isobufsrc_8, plain netlist: left out (also for the medians above) | RUN-PLAIN: -27.3 ps at (1.298 ns, 0.4104 pF), the corner-watch point of the last interval of both axes: 466.3 ps from the table against 493.6 ps (1.11 of the limit), both decks | max(5 %, 2 ps) = 24.7 ps | the table's interpolation: placed against the 2-D error on the pre-scan's surface, the best 7 x 7 index of this arc still misses that surface by 1.24 limits (the report's predicted worst); the extracted netlist's arc (0.93 at its worst unseen point) passes |
 | `held-out:plain:sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y:cell_fall` | clkinvkapwr_2, plain netlist: left out of `ilbend cells --netlist plain`'s Liberty | RUN-PLAIN: -2.12 ps at (0.8737 ns, 0.001289 pF), 32.43 ps from the table against 34.54 ps (1.06 of the limit), both decks; every other table of the cell within its limit | max(5 %, 2 ps) = 2 ps | the table's interpolation: the best placed 7 x 7 index misses the pre-scan's surface by 1.06 limits (predicted worst); the extracted netlist's arc passes (0.82 predicted) |
 | `playback:ilbend_xhigh_po_5p73` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_5p73 macro (R 15.5 kohm, C_L/C 0.2): left out by `ilbend run`, the ladder SPEF stands | RUN-PLAYBACK: rise -83.2 ps against +-59.3 ps, fall -89.9 ps against +-51.2 ps | max(5 %, 2 ps) per edge | a pi has one far-end pole, R_pi C2, which falls short of the distributed line's delay as the line's own C takes over from the load: by closed form up to -26.8 % of the open line's t50 (line.model_bands); the played-back error is early on both edges |
-| `playback:ilbend_xhigh_po_2p85` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_2p85 macro (R 18.7 kohm): left out by `ilbend run` (tests/test_family_flow.py runs it whole), the ladder SPEF stands | RUN-PLAYBACK: rise -44.4 ps against +-40.5 ps, fall -52.1 ps against +-41.5 ps; RUN-2P85 (its own wiring): rise -44.2 ps against +-41.3 ps, fall -51.8 ps against +-42.4 ps; the other eight members pass (worst xhigh_po_1p41, -33.8 ps against +-40.9 ps on the fall edge) | max(5 %, 2 ps) per edge | as above |
+| `playback:ilbend_xhigh_po_2p85` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_2p85 macro (R 18.7 kohm): left out by `ilbend run` (tests/test_family_flow.py runs it whole), the ladder SPEF stands | RUN-PLAYBACK: rise -44.4 ps against +-40.5 ps, fall -52.1 ps against +-41.5 ps; RUN-2P85 (its own wiring): rise -44.2 ps against +-41.3 ps, fall -51.8 ps against +-42.4 ps; the other eight members pass (worst xhigh_po_1p41, -33.8 ps against +-40.9 ps on the fall edge, 0.83 of the limit; next high_po_0p35, fall -33.5 ps against +-44.2 ps) | max(5 %, 2 ps) per edge | as above |
 
 ## Items not built yet
 
@@ -56,5 +62,5 @@ figures equal RUN-FAMILY's.
 | `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAULTS: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
 | `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: the two edges' charges through 20 kohm differ by 0.6 % at most (inputiso0p_1 A), far inside the planted-fault margin (10 %), on every pin of the six cells | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (`pytest tests/test_cell_checks.py -k "min_for_max and fastest_slew"` at commit 9620930; the test does not print the figures); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
-| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). On isobufsrc_8 A->X fall_transition (extracted), a 31.8 ps edge at 0.0005 pF, that puts our value 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6 at the kit's seven slews, 0.1-0.4 ps at 0.0047 pF, about 0 at 0.42 pF; about 60 % of it is the straight-line crossing between 5 ps steps (six points inside the 20-80 % window), the rest integration. The independent deck has the same limit and agrees with the characterisation deck there within 0.01 ps, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | measured by a script that changes one thing at a time in the project's own decks at the kit's index points (step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options; only the step moves the value by this much), on the decks of commit 1d28d3d (unchanged since d1a6fe4); the script is not kept in the repository, so no command reproduces these figures. A 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times those decks' run time (measured beside other runs); not tried on the whole library or in CI |
+| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). RUN-STEP on isobufsrc_8 A->X fall_transition (extracted netlist, as `ilbend cells` extracts it) at the kit's seven slews (0.01-1.5 ns): our value is above a run of the same decks with the step cut to 1/20 and reltol 1e-6 by +0.13 to +0.44 ps (+0.20 to +1.39 %) at 0.0005 pF, where the four slews up to 0.122 ns give a 31.7-31.8 ps edge +0.32 to +0.44 ps (+1.02 to +1.39 %) slow; by +0.13 to +0.42 ps (+0.18 to +1.21 %) at 0.00472 pF; by +0.00 to +0.02 ps (at most +0.01 %) at 0.420 pF. The independent deck has the same limit, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | RUN-STEP changes nothing in the product's decks but each `tran`'s step and step limit (to 1/20) and reltol, so the offset is theirs; its figures are printed by `python scripts/step_limit_probe.py --out OUT` (its defaults: that cell, arc, table and netlist, and the loads 0.0005, 0.0047, 0.42 pF, each replaced by the kit's index load nearest) at commits 4ff7718 and 03b44c2. From a script that is not kept, on the decks of commit 1d28d3d, and reproduced by no command: about 60 % of the offset at 0.0005 pF is the straight-line crossing between 5 ps steps (six points inside the window), the rest integration; of step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options only the step moved the value by this much; the independent deck agrees with the characterisation deck there within 0.01 ps; a 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times the decks' run time (measured beside other runs); not tried on the whole library or in CI |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |

@@ -189,8 +189,9 @@ RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 
 - ngspice must run single-threaded and with a step limit (`ilbend/jobs.py`, `decks.step_limit`).
 - The step limit, min(T/1000, 5 ps), leaves the fastest output edges' transitions slightly slow: a
-  31.8 ps fall 0.3-0.4 ps (1.0-1.4 %) above a converged run; both decks share it (`NOT_YET_MET.md`,
-  decks:step-limit, which says how it was measured).
+  31.7-31.8 ps fall 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6
+  (`python scripts/step_limit_probe.py --out OUT`); both decks share it (`NOT_YET_MET.md`,
+  decks:step-limit, with the commit it ran at).
 - A one-section model wrapper loads in 2.1-2.2 s where `.lib FILE tt` takes 15.8-16.2 s, with the
   same operating point to the printed digit (RUN-WRAPPER).
 - The legacy library (`libs.tech/ngspice/sky130.lib.spice`) is the default; every output's header

@@ -62,5 +62,5 @@ figures equal RUN-FAMILY's.
 | `fault:corner_full_square` | the planted fault "a corner counted as a full square" exercised on every family member | RUN-FAULTS: passes its gate on high_po_0p35 (R +1.79 %); caught on the other nine | 4 % (as above) | res_high_po_0p35's device is a separately fitted 388 ohm/sq film while the layout equation counts its turns at the generic sheet resistance |
 | `fault:pin-caps-swapped` | rise_capacitance and fall_capacitance swapped, caught on a real cell | RUN-CELLS: the two edges' charges through 20 kohm differ by 0.6 % at most (inputiso0p_1 A), far inside the planted-fault margin (10 %), on every pin of the six cells | planted_fault_margin x pin_capacitance | a settled edge's charge is a state function; caught only on a constructed case (tests/test_cell_checks.py) |
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (`pytest tests/test_cell_checks.py -k "min_for_max and fastest_slew"` at commit 9620930; the test does not print the figures); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
-| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). RUN-STEP on isobufsrc_8 A->X fall_transition (extracted netlist, as `ilbend cells` extracts it) at the kit's seven slews (0.01-1.5 ns): our value is above a run of the same decks with the step cut to 1/20 and reltol 1e-6 by +0.13 to +0.44 ps (+0.20 to +1.39 %) at 0.0005 pF, where the four slews up to 0.122 ns give a 31.7-31.8 ps edge +0.32 to +0.44 ps (+1.02 to +1.39 %) slow; by +0.13 to +0.42 ps (+0.18 to +1.21 %) at 0.00472 pF; by +0.00 to +0.02 ps (at most +0.01 %) at 0.420 pF. The independent deck has the same limit, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | RUN-STEP changes nothing in the product's decks but each `tran`'s step and step limit (to 1/20) and reltol, so the offset is theirs; its figures are printed by `python scripts/step_limit_probe.py --out OUT` (its defaults: that cell, arc, table and netlist, and the loads 0.0005, 0.0047, 0.42 pF, each replaced by the kit's index load nearest) at commits 4ff7718 and 03b44c2. From a script that is not kept, on the decks of commit 1d28d3d, and reproduced by no command: about 60 % of the offset at 0.0005 pF is the straight-line crossing between 5 ps steps (six points inside the window), the rest integration; of step, reltol, settle, UIC, input shape, slew thresholds, netlist and extraction options only the step moved the value by this much; the independent deck agrees with the characterisation deck there within 0.01 ps; a 1.25 ps limit comes within 0.03 ps of converged at 1.7-2.7 times the decks' run time (measured beside other runs); not tried on the whole library or in CI |
+| `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). RUN-STEP on isobufsrc_8 A->X fall_transition (extracted netlist, as `ilbend cells` extracts it) at the kit's seven slews (0.01-1.5 ns): our value is above a run of the same decks with the step cut to 1/20 and reltol 1e-6 by +0.13 to +0.44 ps (+0.20 to +1.39 %) at 0.0005 pF, where the four slews up to 0.122 ns give a 31.7-31.8 ps edge +0.32 to +0.44 ps (+1.02 to +1.39 %) slow; by +0.13 to +0.42 ps (+0.18 to +1.21 %) at 0.00472 pF; by +0.00 to +0.02 ps (at most +0.01 %) at 0.420 pF. The independent deck has the same limit, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | RUN-STEP changes nothing in the product's decks but each `tran`'s step and step limit (to 1/20) and reltol, so the offset is theirs; its figures are printed by `python scripts/step_limit_probe.py --out OUT` (its defaults: that cell, arc, table and netlist, and the loads 0.0005, 0.0047, 0.42 pF, each replaced by the kit's index load nearest) at commits 4ff7718 and 03b44c2. A finer step limit has not been tried on the whole library or in CI |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |

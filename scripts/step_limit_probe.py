@@ -29,7 +29,7 @@ from ilbend.cell_library import cell_duts, check_cells                         #
 from ilbend.cells import read_header, timing_arcs                               # noqa: E402
 from ilbend.characterise import _decode, cell_settle, find_max_capacitance      # noqa: E402
 from ilbend.decks import ArcSpec, Models, arc_points_job, fmt                   # noqa: E402
-from ilbend.errors import IlbendError                                           # noqa: E402
+from ilbend.errors import DescriptionError, IlbendError                         # noqa: E402
 from ilbend.jobs import JobPool                                                 # noqa: E402
 from ilbend.kit import open_kit                                                 # noqa: E402
 from ilbend.pipeline import ngspice_cache                                       # noqa: E402
@@ -65,7 +65,6 @@ def main(argv=None) -> int:
     ap.add_argument("--workers", type=int, default=int(os.environ.get("ILBEND_WORKERS", "2")))
     args = ap.parse_args(argv)
     out = Path(args.out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
     spec = load_spec()
     kit = open_kit(spec["kit"])
     corner = spec_corner("tt", spec)
@@ -76,12 +75,13 @@ def main(argv=None) -> int:
     arcs = [ArcSpec(a.related_pin, a.pin, a.timing_sense, a.static, a.when) for a in timing_arcs(header)]
     arc = next((a for a in arcs if (a.related_pin, a.pin) == (related, pin)), None)
     if arc is None:
-        raise SystemExit(f"step_limit_probe: --arc {args.arc}: {args.cell} has the arcs "
-                         f"{', '.join(a.key for a in arcs)}; give one of them")
+        raise DescriptionError("--arc", f"{args.arc}: {args.cell} has no such arc",
+                               f"give one of {', '.join(a.key for a in arcs)}")
     slews, kit_loads, _ = kit_tables(kit.kit_liberty(spec["corners"]["tt"]["kit_liberty"]),
                                      args.cell)[(related, pin)][args.table]
     loads = [min(kit_loads, key=lambda c: abs(c - want)) for want in args.loads]
     points = [(s, c) for c in loads for s in slews]
+    out.mkdir(parents=True, exist_ok=True)
     cache = ngspice_cache(Path(os.environ["ILBEND_CACHE"])) if os.environ.get("ILBEND_CACHE") else out / "cache"
     with JobPool(cache, out / "run", workers=args.workers) as pool:
         dut = cell_duts(kit, [args.cell], args.netlist, out / "extract")[args.cell]
@@ -118,5 +118,8 @@ def main(argv=None) -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
+    except DescriptionError as e:           # bad input, found before any tool runs
+        print(f"step_limit_probe: {e}", file=sys.stderr)
+        sys.exit(2)
     except IlbendError as e:
         sys.exit(f"step_limit_probe: {e}")

@@ -29,10 +29,11 @@ setuptools 70.1 or later; rerun it after a change, there is no editable install)
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 48 min 23 s (1141 passed, 0 failed; a clean clone of
-99550c1, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2, nothing else running on the
-machine; pytest's own count 47 min 51 s). Before the index placement and the 22 unseen points per arc
-it took 43 min 56 s (1061 passed, db9d776).
+the family. On two cores `.ci/run` took 48 min 3 s (1302 passed, 0 failed; a clean clone of
+5c0a3d7, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; for its first 7 minutes one
+measurement script ran its ngspice runs on cores 4-7, nothing else ran on the machine; pytest's own
+count 47 min 35 s). At 99550c1 it took 48 min 23 s (1141 passed); before the index placement and the
+22 unseen points per arc 43 min 56 s (1061 passed, db9d776).
 
 Only what passes is written. Every accuracy gate (points the fit never saw, the kit-table median,
 the played-back reduced model, whole timed paths) and every independent check of a cell is judged

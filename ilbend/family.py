@@ -25,9 +25,9 @@ from pathlib import Path
 from . import gates, tools
 from .describe import Macro, check_macro
 from .errors import DescriptionError
-from .flow import line_model_limits_text, resistor_stage
+from .flow import resistor_stage
 from .jobs import JobPool
-from .line import LineModelErrors, model_table
+from .line import LineModelErrors, line_model_limits_text, model_table
 from .outdir import work_folder
 from .pipeline import default_workers, layout_stage, ngspice_cache
 from .spec import corner as spec_corner

@@ -14,8 +14,7 @@ from .characterise import ArcSpec, characterise, macro_header, measure_points
 from .decks import Dut, Models, kit_resistor_subckt, ladder_subckt, macro_dut, pin_cap_job
 from .describe import Macro
 from .jobs import JobPool
-from .line import (LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models,
-                   model_bands)
+from .line import LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models
 from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
 from .tables import TABLE_NAMES, CellModel, Corner
 from .verdict import Miss, point_misses
@@ -99,25 +98,14 @@ def resistor_gates(fig: DeviceFigures, pred: Prediction, line: LineMeasurements,
     r_tol = gates.tolerance("resistance_prediction", spec)
     out = {"length_source": length_source,
            "limits": {"resistance": r_tol, "bandwidth": rel_tol, "step_delay": rel_tol}}
-    out["resistance"] = gates.check_tolerance("predicted R vs ngspice of the kit device", pred.r_ohm,
-                                              line.r_kit_ohm, "resistance_prediction", spec)
+    out["resistance"] = gates.check_relative("predicted R vs ngspice of the kit device", pred.r_ohm, line.r_kit_ohm,
+                                             r_tol, gates.tolerance_field("resistance_prediction", spec))
     out["bandwidth"] = gates.check_relative("predicted f3dB vs ngspice ladder", pred.f3db_hz,
                                             line.f3db_ladder_hz, rel_tol, rel_field)
     out["step_delay"] = gates.check_relative("predicted step delay vs ngspice ladder", predicted_step_s,
                                              line.step_delay_ladder_s, rel_tol, rel_field)
     out["kit_instance_bandwidth_error"] = line.f3db_kit_instance_hz / line.f3db_ladder_hz - 1
     return out
-
-
-def line_model_limits_text(spec: dict | None = None) -> str:
-    """The limits of the line models' gates, in words for the reports: the ladders' convergence and
-    each model's closed-form band (line.model_bands), widened by tolerances.ladder_convergence."""
-    tol = gates.tolerance("ladder_convergence", spec)
-    bands = "; ".join(f"{k} [{lo:+.4f}, {hi:+.4f}]" if k != "elmore_delay_ratio" else f"{k} [{lo:.4f}, {hi:.4f}]"
-                      for k, (lo, hi) in model_bands().items())
-    return (f"Limits: 10 vs 20 segments within +-{100 * tol:.1f} % (tolerances.ladder_convergence); each "
-            f"model inside its closed-form band +- {tol:g} (model / ladder - 1; Elmore T_D / t50 as a ratio): "
-            f"{bands}.")
 
 
 def characterise_macro(pool: JobPool, macro: Macro, corner: Corner, spec: dict, line: LineMeasurements,

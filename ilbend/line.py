@@ -239,6 +239,17 @@ def line_model_gates(m: LineModelErrors, spec: dict | None = None) -> dict:
     return e
 
 
+def line_model_limits_text(spec: dict | None = None) -> str:
+    """The limits of the line models' gates, in words for the reports: the ladders' convergence and
+    each model's closed-form band (line.model_bands), widened by tolerances.ladder_convergence."""
+    tol = gates.tolerance("ladder_convergence", spec)
+    bands = "; ".join(f"{k} [{lo:+.4f}, {hi:+.4f}]" if k != "elmore_delay_ratio" else f"{k} [{lo:.4f}, {hi:.4f}]"
+                      for k, (lo, hi) in model_bands().items())
+    return (f"Limits: 10 vs 20 segments within +-{100 * tol:.1f} % (tolerances.ladder_convergence); each "
+            f"model inside its closed-form band +- {tol:g} (model / ladder - 1; Elmore T_D / t50 as a ratio): "
+            f"{bands}.")
+
+
 MODEL_TABLE_HEAD = ("| flavour | l (um) | R (kohm) | C (fF) | C_L/C | ladder 20 t50 (ps) | 10 vs 20 t50 | "
                     "ladder 20 f3dB (GHz) | 10 vs 20 f3dB | Elmore T_D / t50 | Elmore ln2 T_D | Elmore f3dB | "
                     "pi t50 | pi f3dB | kit t50 | kit f3dB | kit f3dB, far end open |\n" + "|---" * 17 + "|")

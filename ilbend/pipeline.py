@@ -28,10 +28,10 @@ from .cores import default_workers
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro, shown_source
 from .errors import GateError
-from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, line_model_limits_text, models_for,
+from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, models_for,
                    resistor_stage)
 from .jobs import JobPool
-from .line import LADDER_SEGMENTS, LineModelErrors, model_table
+from .line import LADDER_SEGMENTS, LineModelErrors, line_model_limits_text, model_table
 from .outdir import work_folder
 from .spec import corner as spec_corner
 from .spec import load_spec, spec_label

@@ -10,10 +10,14 @@ coordinates the cells are graded towards both ends, x = a + (b - a) g(t) with
 g(t) = t^q / (t^q + (1 - t)^q), q = 2 (cells shrink like t^2 towards every corner). The flux
 between two cells is (face length) x (potential difference) / (distance of the centres); at a
 terminal the distance is half a cell. The sparse system (scipy.sparse) is solved by conjugate
-gradients with a diagonal preconditioner, relative residual 1e-10, each mesh starting from the
-coarser mesh's potential; the currents through the two terminals must agree to 1e-7, and N = 1/P with P the power dissipated at 1 V (the quadratic
-form of the system, equal to I at the exact solution and in error only by the square of the solver's
-error).
+gradients with a diagonal preconditioner, each mesh starting from the coarser mesh's potential,
+until every cell's current balances: the cells' net currents sum in magnitude to at most
+CURRENT_MISMATCH (1e-7) of the terminal current, so the currents through the two terminals agree to
+that too (the stopping rule is the current itself, whatever the polygon's symmetry or the mesh's
+finest cell). N = 1/P with P the power dissipated at 1 V (the quadratic form of the system, equal to
+I at the exact solution and in error only by the square of the solver's error). Every sum is numpy's
+pairwise sum in a fixed order, never a BLAS dot, so a polygon gives the same bits on any machine and
+core count.
 
 Refinement ladder and extrapolation. A fixed count of meshes (LEVELS = 5): the base mesh has about
 BASE_CELLS cells over the polygon's area (every interval between vertex coordinates at least one
@@ -38,14 +42,12 @@ Gates (GateError), every target and tolerance the spec's, named in the message: 
 gives L/W within tolerances.laplace_strip_relative; the corner and the U-turn at s = W within
 tolerances.laplace.abs of tolerances.laplace.corner_squares and .uturn_squares_gap_eq_w (the figures
 of Chapter 25 Resistors, 25.1); a whole serpentine body within tolerances.laplace_body_relative of legs/W + n_U N_U.
-CG_RTOL and CURRENT_MISMATCH are the solver's own numerical settings (how far it solves, how well it
-must conserve current), not limits of the spec: each sits orders of magnitude below the spec's
-tolerances so that no gate judges the solver's residual.
+CURRENT_MISMATCH is the solver's own numerical setting (how well it must conserve current), not a
+limit of the spec: it sits orders of magnitude below the spec's tolerances so that no gate judges the
+solver's residual.
 """
 from __future__ import annotations
 
-import contextlib
-import ctypes
 import json
 import math
 from dataclasses import asdict, dataclass
@@ -54,7 +56,6 @@ from pathlib import Path
 import numpy as np
 import scipy.interpolate
 import scipy.sparse
-import scipy.sparse.linalg
 
 from . import gates
 from .errors import GateError, GeometryError, RunError
@@ -62,10 +63,10 @@ from .errors import GateError, GeometryError, RunError
 LEVELS = 5                  # meshes in the refinement ladder; each halves every cell
 BASE_CELLS = 150            # cells of the base mesh over the polygon's area (about)
 GRADING = 2.0               # q of the grading towards the vertex coordinates
-CG_RTOL = 1e-10             # relative residual of conjugate gradients (a solver setting, not a spec limit)
 CG_MAX_ITER_PER_LINE = 50   # CG iteration limit: this many times (grid columns + rows)
-CURRENT_MISMATCH = 1e-7     # |I(1 V terminal) - I(0 V terminal)| / I after the solve: the solver's own
-                            # conservation check, a RunError, not a spec limit
+CURRENT_MISMATCH = 1e-7     # CG stops when the cells' net currents sum in magnitude to this fraction of
+                            # the terminal current (so the two terminal currents agree to it): a
+                            # solver setting, not a spec limit
 
 ARM_OVER_W = 4.0            # standard shapes: arms and legs 4 W long
 TABLE_PATH = Path(__file__).resolve().parent / "data" / "uturn_squares.json"
@@ -184,29 +185,54 @@ def read_polygon_file(path: str | Path) -> tuple[list, list]:
 
 
 # ------------------------------------------------------------------------------------ the solver
-@contextlib.contextmanager
-def _one_blas_thread():
-    """Conjugate gradients spend their time in numpy's dot products, which OpenBLAS spreads over
-    every core for vectors longer than 10 000; on a shared machine the thread wake-ups made the
-    finest mesh 60 times slower (52 s against 0.84 s, measured on the corner under load). Hold the
-    calling thread's BLAS to one thread while solving (OpenBLAS's thread-local setter, in every
-    loaded OpenBLAS); where there is none nothing changes."""
-    setters = []
-    try:
-        with open("/proc/self/maps") as f:
-            libs = sorted({line.split()[-1] for line in f if "openblas" in line and ".so" in line})
-        for lib in libs:
-            fn = getattr(ctypes.CDLL(lib), "openblas_set_num_threads_local", None)
-            if fn is not None:
-                setters.append(fn)
-    except OSError:
-        setters = []
-    old = [fn(1) for fn in setters]          # numpy's and scipy's copies alike
-    try:
-        yield
-    finally:
-        for fn, n in zip(setters, old):
-            fn(n)
+def _dot(a: np.ndarray, b: np.ndarray) -> float:
+    """Inner product by numpy's pairwise sum, not BLAS: BLAS's dot splits its sum over threads and
+    picks a kernel by the processor, so its last bits depend on the machine; this sum's order is fixed,
+    so the same polygon gives the same bits on any machine and core count."""
+    return float(np.sum(a * b))
+
+
+def _balanced_cg(a_mat, diag: np.ndarray, g_hot: np.ndarray, g_cold: np.ndarray, x0: np.ndarray,
+                 maxiter: int, where: str) -> tuple[np.ndarray, int]:
+    """Potentials v (V) of A v = g_hot by conjugate gradients with the diagonal preconditioner,
+    iterated until the film conserves current: the residual r = g_hot - A v is each cell's net
+    current (A), and the solve stops when the sum of |r| over the cells is at most CURRENT_MISMATCH
+    times the current I into the 1 V terminal, on the residual recomputed from v (so
+    |I(1 V) - I(0 V)| = |sum r| holds to that too). The stopping rule is on the current itself: a
+    residual relative to |g_hot| (scipy's rule) grows with the terminal cells' conductances, which
+    grow as the mesh refines, and lets a fine mesh stop with its terminal currents apart. Returns v
+    and the iterations taken; not converged within `maxiter` (a count) is a RunError."""
+    x = x0.copy()
+    r = g_hot - a_mat @ x
+    z = r / diag
+    p = z.copy()
+    rz = _dot(r, z)
+    for k in range(maxiter + 1):
+        current = _dot(g_hot, 1.0 - x)
+        if current > 0 and float(np.sum(np.abs(r))) <= CURRENT_MISMATCH * current:
+            r = g_hot - a_mat @ x                      # the recursive residual drifts: check the true one
+            if float(np.sum(np.abs(r))) <= CURRENT_MISMATCH * current:
+                i_cold = _dot(g_cold, x)
+                if not (i_cold > 0 and abs(current - i_cold) <= CURRENT_MISMATCH * current):
+                    raise RunError(f"squares: terminal currents disagree ({current:.9g} against {i_cold:.9g}, "
+                                   f"{where}) with every cell balanced")
+                return x, k
+            z = r / diag                               # restart from the true residual
+            p = z.copy()
+            rz = _dot(r, z)
+        if k == maxiter or rz == 0.0:
+            break
+        q = a_mat @ p
+        alpha = rz / _dot(p, q)
+        x += alpha * p
+        r -= alpha * q
+        z = r / diag
+        rz_new = _dot(r, z)
+        p = z + (rz_new / rz) * p
+        rz = rz_new
+    raise RunError(f"squares: conjugate gradients did not balance the film's currents in {maxiter} iterations "
+                   f"({where}): the cells' net currents sum to {float(np.sum(np.abs(r))):.3g} A against "
+                   f"I = {_dot(g_hot, 1.0 - x):.6g} A at 1 V (CURRENT_MISMATCH {CURRENT_MISMATCH:g})")
 
 
 def _graded(n: int) -> np.ndarray:
@@ -288,30 +314,16 @@ def _solve_mesh(pts, edges, terms, h0: float, level: int, guess: np.ndarray | No
     a_mat = scipy.sparse.csr_matrix((np.concatenate(vals + [diag]),
                                      (np.concatenate(rows + [np.arange(n)]), np.concatenate(cols + [np.arange(n)]))),
                                     shape=(n, n))
-    precond = scipy.sparse.diags(1.0 / diag)
-    x0 = None
+    x0 = np.zeros(n)
     if guess is not None:          # nested meshes: fine cell (i, j) lies in coarse cell (i//2, j//2)
-        x0 = np.repeat(np.repeat(guess, 2, axis=0), 2, axis=1)[inside]
-        x0 = np.nan_to_num(x0, nan=0.5)
-    count = [0]
-
-    def step(_):
-        count[0] += 1
+        x0 = np.nan_to_num(np.repeat(np.repeat(guess, 2, axis=0), 2, axis=1)[inside], nan=0.5)
     maxiter = CG_MAX_ITER_PER_LINE * (len(xc) + len(yc))
-    with _one_blas_thread():
-        v, info = scipy.sparse.linalg.cg(a_mat, g_term[0], x0=x0, rtol=CG_RTOL, atol=0.0, maxiter=maxiter,
-                                         M=precond, callback=step)
-    if info != 0:
-        raise RunError(f"squares: conjugate gradients did not converge in {maxiter} iterations "
-                       f"({n} cells, level {level})")
-    i1, i0 = float(np.sum(g_term[0] * (1 - v))), float(np.sum(g_term[1] * v))
-    if not (i1 > 0 and i0 > 0) or abs(i1 - i0) > CURRENT_MISMATCH * (i1 + i0) / 2:
-        raise RunError(f"squares: terminal currents disagree ({i1:.9g} against {i0:.9g}, level {level})")
+    v, iterations = _balanced_cg(a_mat, diag, g_term[0], g_term[1], x0, maxiter, f"{n} cells, level {level}")
     # the power at 1 V (= I) from the quadratic form: its error is the square of the solver's error
-    power = float(v @ (a_mat @ v) - 2 * (g_term[0] @ v) + g_term[0].sum())
+    power = _dot(v, a_mat @ v) - 2 * _dot(g_term[0], v) + float(np.sum(g_term[0]))
     full = np.full(inside.shape, np.nan)
     full[inside] = v
-    return Field(xn=xn, yn=yn, v=full, squares=1.0 / power, cg_iterations=count[0])
+    return Field(xn=xn, yn=yn, v=full, squares=1.0 / power, cg_iterations=iterations)
 
 
 @dataclass(frozen=True)
@@ -505,7 +517,7 @@ def uturn_table(gaps=TABLE_GAPS, levels: int = LEVELS) -> dict:
     return {"about": "U-turn squares N_U against s/W (legs 4 W, counted from the terminal to the inner edge "
                      "of the turn) and the equal-width corner's squares, by ilbend.squares (finite volumes, "
                      "graded meshes, Richardson); regenerate with: python -m ilbend squares --write-table",
-            "solver": {"levels": levels, "base_cells": BASE_CELLS, "grading": GRADING, "cg_rtol": CG_RTOL,
+            "solver": {"levels": levels, "base_cells": BASE_CELLS, "grading": GRADING, "current_mismatch": CURRENT_MISMATCH,
                        "arm_over_width": ARM_OVER_W},
             "corner": {"squares": corner.squares, "error": corner.error},
             "uturn": rows}

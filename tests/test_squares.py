@@ -39,11 +39,10 @@ BAD = {   # case file -> (field of the error, words of the message)
     "bad_key.json": (f"{CASES / 'bad_key.json'}: polygons", "is not a known key"),
 }
 
-# Two solves of one shape agree to the solver's own convergence, not to the last bit: conjugate gradients
-# stop at a relative residual of 1e-10, and the floating-point sums differ with the BLAS kernel and the
-# machine (measured: 1e-9 to 1e-8 squares between a run on 2 pinned cores and one on 8). 1e-6 squares
-# is 20 x below the smallest error estimate of any table row or shape (2.3e-5, the corner).
-REGENERATE_ABS = 1e-6
+# Two solves of one shape give the same bits on any machine and core count: every sum of the solver is
+# numpy's pairwise sum in a fixed order, never a BLAS dot (whose threads and kernel change the last bits),
+# so the table and the CLI regenerate exactly (test_squares_cases.py runs one polygon under one pinned
+# core and under all).
 
 
 def squares_cli(*args):
@@ -194,12 +193,11 @@ def test_table_covers_the_family(table):
 def test_table_rows_regenerate(table, gap_w):
     row = next(r for r in table["uturn"] if r["gap_over_width"] == gap_w)
     again = sq.solve_shape(sq.uturn_shape(gap_w))
-    assert again.squares == pytest.approx(row["squares"], abs=REGENERATE_ABS)
-    assert again.error == pytest.approx(row["error"], rel=1e-3, abs=REGENERATE_ABS)
+    assert (again.squares, again.error) == (row["squares"], row["error"])
 
 
 def test_table_corner_regenerates(table, corner):
-    assert corner.squares == pytest.approx(table["corner"]["squares"], abs=REGENERATE_ABS)
+    assert (corner.squares, corner.error) == (table["corner"]["squares"], table["corner"]["error"])
     assert sq.table_corner_squares() == table["corner"]["squares"]
 
 
@@ -228,15 +226,14 @@ def test_cli_corner_prints_its_own_squares(corner):
     p = squares_cli("--corner")
     assert p.returncode == 0, p.stderr
     out = json.loads(p.stdout)
-    assert out["squares"] == pytest.approx(corner.squares, abs=REGENERATE_ABS)
-    assert out["error"] == pytest.approx(corner.error, rel=1e-3, abs=REGENERATE_ABS)
+    assert (out["squares"], out["error"]) == (corner.squares, corner.error)
     assert len(out["meshes"]) == sq.LEVELS and out["meshes"][-1]["cells"] == corner.meshes[-1].cells
 
 
 def test_cli_uturn(uturn_eq):
     p = squares_cli("--uturn", "--gap-over-width", "1")
     assert p.returncode == 0, p.stderr
-    assert json.loads(p.stdout)["squares"] == pytest.approx(uturn_eq.squares, abs=REGENERATE_ABS)
+    assert json.loads(p.stdout)["squares"] == uturn_eq.squares
 
 
 def test_cli_polygon_file():

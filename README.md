@@ -141,7 +141,7 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 |---|---|---|
 | description | `ilbend/describe.py`, `ilbend/schema.py`, `ilbend/yamlio.py`, `ilbend/spec.py`, `ilbend/kit.py` | strict YAML (duplicated keys, syntax and decoding errors are one line with file, line and column) and a strict pydantic schema of the description and of the spec: unknown keys (with the nearest known name), types, NaN and inf, ranges and sizes; a W or L with a `u` suffix is rejected; `check_macro` adds the kit (`nokit`, partial kits), the cells' pins and the pin plan from the kit's headers, and the layout's geometry rules (also with `--no-layout`); defaults a description leaves out are recorded and written into the report and every output's header |
 | prediction | `ilbend/predict.py` | R = R□·(L/(W+ΔW) + n_U·N_U) + 2R_h with R□, ΔW, R_h and C per length measured by ngspice of the kit device (four lengths; R□ and ΔW from the width-parametrised device at two widths); N_U from our Laplace solver's table at the macro's gap/W (`ilbend/squares.py`); f3dB = 2.43/(2πRC); 50 % step delay of the distributed line from its modes |
-| squares | `ilbend/squares.py`, `ilbend/data/uturn_squares.json` | our finite-volume Laplace solver: any rectilinear polygon, two terminal edges, a graded tensor mesh, sparse conjugate gradients, a fixed ladder of 5 nested meshes and Richardson extrapolation; gates: a strip L/W within 1e-4, the corner within 0.558 ± 0.005 and the U-turn at gap = W within 2.11 ± 0.005 (the values of Chapter 25 Resistors, 25.1; ours 0.55873 and 2.11266, RUN-FAMILY below), a drawn body within 0.1 % of legs/W + n_U·N_U; the U-turn table N_U(s/W) that the prediction reads |
+| squares | `ilbend/squares.py`, `ilbend/data/uturn_squares.json` | our finite-volume Laplace solver: any rectilinear polygon, two terminal edges, a graded tensor mesh, sparse conjugate gradients iterated until every cell's current balances (the cells' net currents sum to at most 1e-7 of the terminal current, so the two terminal currents agree to that, whatever the polygon's symmetry; a count of iterations, not a time, bounds it), every sum in numpy's fixed order, never a BLAS dot (the same bits on any machine and core count), a fixed ladder of 5 nested meshes and Richardson extrapolation; gates: a strip L/W within 1e-4, the corner within 0.558 ± 0.005 and the U-turn at gap = W within 2.11 ± 0.005 (the values of Chapter 25 Resistors, 25.1; ours 0.55873 and 2.11266, RUN-FAMILY below), a drawn body within 0.1 % of legs/W + n_U·N_U; the U-turn table N_U(s/W) that the prediction reads |
 | layout | `ilbend/layout/` | Magic's device generators and the kit's cells draw the macro (`draw.py`); Magic and KLayout (`sky130A_mr.drc`) DRC (`drc.py`); legs and gap measured on the GDS, and the drawn body (poly under poly.res) read as one polygon for the solver (`gds_measure.py`); extraction in its own Magic process (`extract.py`); netgen LVS read from its JSON report (`lvs.py`) against the schematic written from the description (`ilbend/schematic.py`) |
 | decks | `ilbend/decks/` | SPICE deck templates (`templates/*.sp`) rendered per job; one-section model wrappers (same results as `.lib FILE tt`, about 7x faster to load: RUN-WRAPPER below) |
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
@@ -164,7 +164,7 @@ that wrote each sample.
 | package | why |
 |---|---|
 | numpy | the fits (R and C against length), table arithmetic |
-| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix and conjugate gradients (`scipy.sparse`), the U-turn table's PCHIP; the pre-scan surface that places a table's index (`RectBivariateSpline`) |
+| scipy | the RC line's modes (`scipy.linalg.eigh`) and the 50 % crossing (`scipy.optimize.brentq`); the squares solver's sparse matrix (`scipy.sparse`; the conjugate gradients are ours, in `squares.py`, so that they stop on the film's current balance and sum in a fixed order), the U-turn table's PCHIP; the pre-scan surface that places a table's index (`RectBivariateSpline`) |
 | matplotlib | pictures for the report (Agg backend, PNG): the potential maps of the U-turn and the spine's body, the Bode magnitude of ladder, pi and one kit instance (`ilbend/pictures.py`) |
 | PyYAML | macro descriptions and the spec (a loader that rejects duplicated keys and keeps line and column) |
 | pydantic | the strict schemas of the description and the spec: unknown keys, types, finiteness, ranges |
@@ -211,8 +211,12 @@ RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
   too: measured -17.7 % on nine flavours and -17.8 % on res_high_po_0p35 (RUN-FAMILY), -17.7 % on the
   spine (RUN-SPINE). Chapter 25 Resistors, Worked example 25.2, gives 20 % and 13 % low for its two
   resistors (13 % for its res_xhigh_po_0p69).
-- The solver's conjugate gradients run many times slower when OpenBLAS threads compete on a loaded
-  machine; `squares.py` holds BLAS to one thread.
+- BLAS's dot product splits its sum over threads and picks its kernel by the processor: with it, the
+  solver's output changed with the cores (`python -m ilbend squares` of the Worked example 25.1
+  serpentine at 09c2159 printed other bits under `taskset -c 0` than on 8 cores), and so did the drawn
+  body's squares in `report.json`. The solver now uses no BLAS
+  (`squares._dot`, numpy's pairwise sum); tests/test_squares_cases.py holds one polygon to the same
+  bits under one pinned core and under all, and the U-turn table regenerates bit for bit.
 - OpenSTA 3.1 needs `delay_model : table_lookup` before the cells, `*DESIGN_FLOW` in SPEF, and
   *D_NET (not *R_NET); the delay calculator is set before the first timing update.
 - Odd paths: netgen's `lvs` writes no text report when the report's path contains "nolog"

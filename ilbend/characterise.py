@@ -472,6 +472,30 @@ def macro_header(macro: Macro) -> CellHeader:
                       related_power_pin=macro.power, related_ground_pin=macro.ground, area_um2=0.0)
 
 
+LINE_NODES = ("rnear", "rfar")   # the macro DUT's nodes on the resistor line (ilbend.decks.macro_dut): driver side, far end
+
+
+def line_node_senses(macro: Macro, related_pin: str, static: dict) -> dict[str, bool]:
+    """The line's nodes (LINE_NODES) that switch when the macro input `related_pin` switches with the
+    other inputs at `static` ({port: 0 | 1}): node -> True when it follows the input's edge (the
+    driver's output is positive unate in that input), False when it goes the other way. Both nodes
+    carry the driver's output (the line joins them); an input that does not reach the driver, or
+    that the static values block, switches neither and none is returned."""
+    from .cells import evaluate
+    drv = read_header(macro.kit, macro.driver.cell)
+    fn = drv.functions[drv.outputs[0]]
+    pins = {pin: port for pin, port in macro.driver.connect.items()}
+    if related_pin not in pins.values():
+        return {}
+    level = {}
+    for v in (0, 1):
+        values = {**static, related_pin: v}
+        level[v] = evaluate(fn, {pin: values[port] for pin, port in pins.items()})
+    if level[0] == level[1]:
+        return {}
+    return {node: level[1] > level[0] for node in LINE_NODES}
+
+
 def simplify_function(fn: str, inputs) -> str:
     """A minimal sum-of-products form of a function of a few inputs (from its truth table)."""
     from .cells import evaluate

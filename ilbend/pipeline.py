@@ -6,8 +6,8 @@ Outputs are written whole or not at all: everything goes to a work folder beside
 replaces `out` when the run ends. A failed tool or check leaves `out` as it was and keeps the work
 folder, every log and report, as `out.failed/` (ilbend.outdir). The accuracy gates are judged per
 item before its files are written (ilbend.verdict): a cell that misses is left out of the cells'
-Liberty; the macro, when its own held-out points, one of its cells or a whole timed path misses, is
-left out whole (no Liberty, SPEF, SDF, Verilog or SDC of it); the reduced model of the resistor net
+Liberty; the macro, when its own held-out points, one of its cells or a whole timed path misses, or
+OpenSTA finds one of its pins past a limit (max_transition, max_capacitance), is left out whole (no Liberty, SPEF, SDF, Verilog or SDC of it); the reduced model of the resistor net
 (the pi SPEF and its SPICE subckt) when its playback misses, the ladder SPEF standing. Each miss is
 in the report (`left_out`) and the command exits 3.
 """
@@ -22,7 +22,7 @@ from pathlib import Path
 
 from . import __version__, gates
 from . import cell_library
-from .characterise import ArcSpec, macro_header
+from .characterise import ArcSpec, line_node_senses, macro_header
 from .cells import read_header, sensitising_values
 from .cores import default_workers
 from .decks import path_stages_job
@@ -94,14 +94,16 @@ def layout_stage(macro: Macro, outdir: Path) -> dict:
 
 def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> dict:
     """ngspice of the macro at the spec's SDC point (input_transition, output_load): arrival times
-    (ns after the input's 50 %) and transitions at rnear, rfar and X, for each arc and edge."""
+    (ns after the input's 50 %) and transitions at X and at rnear and rfar where the arc's input
+    switches them (each with its own edge: characterise.line_node_senses), for each arc and edge."""
     hdr = macro_header(macro)
     slew, load = spec["sdc"]["input_transition"], spec["sdc"]["output_load"]
     out = {}
     models = models_for(macro, corner)
     for rel, pin, sense in hdr.arcs:
         arc = ArcSpec(rel, pin, sense, sensitising_values(hdr, rel, pin))
-        v = pool.run(path_stages_job(models, corner, dut, arc, slew, load, ["rnear", "rfar"])).values
+        nodes = line_node_senses(macro, rel, arc.static)
+        v = pool.run(path_stages_job(models, corner, dut, arc, slew, load, nodes)).values
         out[f"{rel}->{pin}"] = {k: [x * 1e9 for x in val] for k, val in v.items()}
     return out
 
@@ -185,9 +187,9 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                         "cache": os.path.relpath(Path(cache).resolve(), out)}
         (tmp / "models").mkdir(exist_ok=True)
         if with_signoff and macro_passed:
-            report["signoff"], path_misses = signoff(tmp, macro, spec, files, stages, macro_model)
-            if path_misses:                  # a whole timed path misses: the macro is left out whole
-                left_out += path_misses
+            report["signoff"], signoff_misses = signoff(tmp, macro, spec, files, stages)
+            if signoff_misses:               # a whole timed path or a limit misses: the macro is left out whole
+                left_out += signoff_misses
                 for key in [k for k in files if k != "cells_liberty"]:
                     files.pop(key).unlink()
                 macro_passed = False
@@ -342,49 +344,105 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     return {k: Path(v) for k, v in files.items()}
 
 
-def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, macro_model) -> tuple[dict, list[Miss]]:
-    """OpenSTA (flat, hierarchical with the ladder SPEF and with the pi SPEF where it is written, with
-    SDF) against the ngspice path at the SDC point: (what each run gave, one Miss per run whose path is
-    outside tolerances.transistor_path_worst, row path:<macro>:<run>). Limit violations, Yosys on
-    every Liberty and the spec check of the SDC and Liberty raise."""
-    from .signoff.spec_check import check_liberty, check_sdc
-    from .signoff.sta import run_sta, gate_sta
-    from .signoff.yosys import check_liberty as yosys_check
-    a = stages[f"{macro.data_port}->{macro.outputs[0]}"]
-    ref_rise, ref_fall = a["out_rise"][0], a["out_fall"][0]
-    out = {"reference_ns": {"rise": ref_rise, "fall": ref_fall}}
-    misses = []
-    tol, field = gates.tolerance("transistor_path_worst", spec), gates.tolerance_field("transistor_path_worst", spec)
-    top = f"{macro.name}_top"
-    runs = {"flat": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top),
-            "hier_ladder": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
-                                spef=files["spef_ladder"], nets=[NET]),
-            "hier_pi": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
-                            spef=files.get("spef_pi"), nets=[NET]),
-            "flat_sdf": dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=top,
-                             sdf=files["sdf_flat"]),
-            "hier_sdf": dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name,
-                             sdf=files["sdf_hier"])}
+def _by_output_edge(rise_in, fall_in, sense: str) -> dict:
+    """Figures of an arc keyed by the input's edge -> keyed by the output's edge (as the SDF and the
+    Liberty name them): a negative_unate arc's input rise gives the output fall."""
+    return {"rise": rise_in, "fall": fall_in} if sense == "positive_unate" else {"rise": fall_in, "fall": rise_in}
+
+
+def limit_misses(macro: Macro, run: str, result) -> list[Miss]:
+    """One Miss per OpenSTA limit violation (report_check_types: a pin's slew past max_transition, a
+    net's load past max_capacitance) of one run: the macro breaks a limit at that pin (row
+    limit:<macro>:<pin>:<check>)."""
+    out = []
+    for v in result.limit_violations():
+        unit, source = ("ns", "limits.max_transition") if v["check"].endswith("slew") else ("pF", "max_capacitance")
+        out.append(Miss(macro.name, "limit", f"OpenSTA {run}: {v['check']} at {v['pin']}", f"{v['value']:.4f} {unit}",
+                        f"{v['limit']:.4f} {unit} ({source})", f"limit:{macro.name}:{v['pin']}:{v['check'].replace(' ', '_')}"))
+    return out
+
+
+def sta_runs(macro: Macro, files: dict) -> dict:
+    """The OpenSTA runs of the sign-off: name -> (run_sta's files and top, the arcs it times, the SDF's
+    view for sdf_check or None). Every arc of the macro flat (the macro's Liberty) and with the flat
+    SDF; the data arc through the cells with the ladder SPEF, with the pi SPEF where it is written, and
+    with the hierarchical SDF (which holds the data path only)."""
+    arcs = [f"{rel}->{pin}" for rel, pin, _ in macro_header(macro).arcs]
+    data = [f"{macro.data_port}->{macro.outputs[0]}"]
+    flat = dict(liberty=[files["macro_liberty"]], verilog=[files["top_verilog"]], top=f"{macro.name}_top")
+    hier = dict(liberty=[files["cells_liberty"]], verilog=[files["macro_verilog"]], top=macro.name)
+    runs = {"flat": (flat, arcs, None),
+            "hier_ladder": ({**hier, "spef": files["spef_ladder"], "nets": [NET]}, data, None),
+            "hier_pi": ({**hier, "spef": files.get("spef_pi"), "nets": [NET]}, data, None),
+            "flat_sdf": ({**flat, "sdf": files["sdf_flat"]}, arcs, "flat"),
+            "hier_sdf": ({**hier, "sdf": files["sdf_hier"]}, data, "hier")}
     if "spef_pi" not in files:                 # the reduced model was left out: the ladder SPEF stands
         del runs["hier_pi"]
-    for name, kw in runs.items():
-        r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name, from_port=macro.data_port, to_port=macro.outputs[0],
-                    **kw)
-        if r.violations:
-            raise GateError(f"OpenSTA {name}: limit violations: " + "; ".join(r.violations))
-        rise, fall = r.nominal()
-        err = (rise / ref_rise - 1, fall / ref_fall - 1)
+    return runs
+
+
+def time_run(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, name: str) -> tuple[dict, dict | None, list[Miss]]:
+    """One OpenSTA run of sta_runs against the ngspice path at the SDC point (`stages`, stage_times):
+    ({arc: its path delays and errors, keyed by the output's edge}, the SDF read-back or None, the
+    misses). A Miss per arc whose path is outside tolerances.transistor_path_worst (row
+    path:<macro>:<run>:<arc>) and per limit violation (limit_misses); with an SDF, every IOPATH and
+    INTERCONNECT read back against the stage times (ilbend.signoff.sdf_check, which raises)."""
+    from .netlist.verilog_writer import MacroNetlist
+    from .signoff.sdf_check import check_sdf, stage_pins
+    from .signoff.sta import gate_sta, run_sta
+    kw, timed, view = sta_runs(macro, files)[name]
+    senses = {f"{rel}->{pin}": (rel, sense) for rel, pin, sense in macro_header(macro).arcs}
+    tol, field = gates.tolerance("transistor_path_worst", spec), gates.tolerance_field("transistor_path_worst", spec)
+    figures, compared, misses = {}, {}, []
+    for arc in timed:
+        rel, sense = senses[arc]
+        pin = arc.split("->")[1]
+        r = run_sta(sdc=files["sdc"], workdir=d / "sta" / name / f"{rel}_to_{pin}", from_port=rel, to_port=pin,
+                    spec=spec, **kw)
+        misses += limit_misses(macro, name, r)
+        ref = {e: stages[arc][f"out_{e}"][0] for e in ("rise", "fall")}
+        ref_in = _by_output_edge(ref["rise"], ref["fall"], sense)       # keyed by the input's edge
+        got = _by_output_edge(*r.nominal(), sense)                      # keyed by the output's edge
+        err = {e: got[e] / ref[e] - 1 for e in ("rise", "fall")}
         try:
-            gate_sta(r, ref_rise, ref_fall, spec=spec)
+            gate_sta(r, ref_in["rise"], ref_in["fall"], unate=sense, spec=spec)
         except GateError as e:
-            misses += [Miss(macro.name, "timed path", f"OpenSTA {name}, {macro.data_port}->{macro.outputs[0]} {edge} "
-                                                      f"at the SDC point against ngspice",
-                            f"{100 * x:+.2f} % ({got:.4f} ns against {ref:.4f} ns)", f"+-{100 * tol:.4g} % ({field})",
-                            f"path:{macro.name}:{name}")
-                       for edge, x, got, ref in (("rise", err[0], rise, ref_rise), ("fall", err[1], fall, ref_fall))
-                       if not abs(x) <= tol] or [Miss(macro.name, "timed path", f"OpenSTA {name}", str(e),
-                                                      f"+-{100 * tol:.4g} % ({field})", f"path:{macro.name}:{name}")]
-        out[name] = {"rise_ns": rise, "fall_ns": fall, "rise_error": err[0], "fall_error": err[1]}
+            row = f"path:{macro.name}:{name}:{arc}"
+            misses += [Miss(macro.name, "timed path", f"OpenSTA {name}, {arc} output {edge} at the SDC point against "
+                                                      f"ngspice", f"{100 * err[edge]:+.2f} % ({got[edge]:.4f} ns against "
+                                                                  f"{ref[edge]:.4f} ns)", f"+-{100 * tol:.4g} % ({field})", row)
+                       for edge in ("rise", "fall") if not abs(err[edge]) <= tol] or [
+                Miss(macro.name, "timed path", f"OpenSTA {name}, {arc}", str(e), f"+-{100 * tol:.4g} % ({field})", row)]
+        figures[arc] = {"rise_ns": got["rise"], "fall_ns": got["fall"], "rise_error": err["rise"],
+                        "fall_error": err["fall"]}
+        compared[(arc, rel)] = r
+    read_back = None
+    if view:
+        pins_of = lambda cell: {**{p: "input" for p in read_header(macro.kit, cell).inputs},
+                                **{p: "output" for p in read_header(macro.kit, cell).outputs}}
+        nl = MacroNetlist.from_macro(macro, pins_of(macro.driver.cell), pins_of(macro.receiver.cell), NET)
+        arrivals = check_sdf(name, kw["sdf"], compared, stage_pins(nl, view), stages)
+        read_back = {"pins_compared": len(arrivals), "bound_ns": arrivals[0].limit_ns}
+    return figures, read_back, misses
+
+
+def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict) -> tuple[dict, list[Miss]]:
+    """Every OpenSTA run of sta_runs (time_run) against the ngspice path at the SDC point (`stages`,
+    stage_times): (what each gave, the misses of every run). Yosys on every Liberty and the spec check
+    of the SDC and Liberty raise."""
+    from .signoff.spec_check import check_liberty, check_sdc
+    from .signoff.yosys import check_liberty as yosys_check
+    arcs = [f"{rel}->{pin}" for rel, pin, _ in macro_header(macro).arcs]
+    out = {"reference_ns": {arc: {e: stages[arc][f"out_{e}"][0] for e in ("rise", "fall")} for arc in arcs},
+           "paths": {arc: {} for arc in arcs}, "sdf_read_back": {}}
+    misses = []
+    for name in sta_runs(macro, files):
+        figures, read_back, run_misses = time_run(d, macro, spec, files, stages, name)
+        for arc, v in figures.items():
+            out["paths"][arc][name] = v
+        if read_back is not None:
+            out["sdf_read_back"][name] = read_back
+        misses += run_misses
     check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
     for key in ("macro_liberty", "cells_liberty"):
         check_liberty(files[key], macro.corner, spec)
@@ -435,13 +493,19 @@ def report_markdown(r: dict) -> str:
     if "signoff" in r:
         s = r["signoff"]
         path_tol = gates.tolerance("transistor_path_worst")
-        lines += ["## A -> X at the SDC point (ns)", "", "| run | rise | fall | rise error | fall error | limit |",
-                  "|---|---|---|---|---|---|",
-                  f"| ngspice (transistor level) | {s['reference_ns']['rise']:.4f} | {s['reference_ns']['fall']:.4f} | | | |"]
-        for k, v in s.items():
-            if isinstance(v, dict) and "rise_ns" in v:
+        for arc, runs in s["paths"].items():
+            ref = s["reference_ns"][arc]
+            lines += [f"## {arc.replace('->', ' -> ')} at the SDC point (ns; rise and fall are the output's edges)", "",
+                      "| run | rise | fall | rise error | fall error | limit |", "|---|---|---|---|---|---|",
+                      f"| ngspice (transistor level) | {ref['rise']:.4f} | {ref['fall']:.4f} | | | |"]
+            for k, v in runs.items():
                 lines.append(f"| OpenSTA {k} | {v['rise_ns']:.4f} | {v['fall_ns']:.4f} | "
                              f"{100 * v['rise_error']:+.2f} % | {100 * v['fall_error']:+.2f} % | +-{100 * path_tol:.0f} % |")
+            lines.append("")
+        for k, v in s["sdf_read_back"].items():
+            lines.append(f"SDF of OpenSTA {k}, read back: every IOPATH and INTERCONNECT on a timed path, each output "
+                         f"edge; {v['pins_compared']} pin arrivals equal to the ngspice stage times within "
+                         f"{v['bound_ns']:.0e} ns.")
         lines.append("")
     if "playback" in r:
         pb = r["playback"]

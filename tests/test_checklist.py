@@ -17,7 +17,7 @@ from ilbend.schema import BUILT_CORNERS
 
 CHECKLIST = REPO / "tests" / "cases" / "checklist.yaml"
 PACKAGE = REPO / "ilbend"
-RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:", "watch:")   # rows of per-item misses
+RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:", "limit:", "watch:")   # rows of per-item misses
 
 
 def _items() -> list[dict]:

@@ -61,8 +61,12 @@ def test_signoff_within_10_percent(xhigh_run):
     report, _ = xhigh_run
     s = report["signoff"]
     tol = load_spec()["tolerances"]["transistor_path_worst"]["relative"]
-    for run in ("flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"):
-        assert abs(s[run]["rise_error"]) <= tol and abs(s[run]["fall_error"]) <= tol, run
+    assert {arc: set(runs) for arc, runs in s["paths"].items()} == {
+        "A->X": {"flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"}, "SLEEP->X": {"flat", "flat_sdf"}}
+    for arc, runs in s["paths"].items():
+        for run, v in runs.items():
+            assert abs(v["rise_error"]) <= tol and abs(v["fall_error"]) <= tol, (arc, run)
+    assert set(s["sdf_read_back"]) == {"flat_sdf", "hier_sdf"}
     assert s["yosys_macro_liberty"] == "mapped" and s["yosys_cells_liberty"] == "mapped"
 
 
@@ -116,5 +120,5 @@ def test_a_reduced_model_that_misses_is_left_out(heavy_run):
     assert not list(out.rglob("*_pi.spef")) and not list(out.rglob("*_pi.spice"))
     for key in ("macro_liberty", "cells_liberty", "spef_ladder", "sdf_flat", "sdf_hier", "macro_verilog", "sdc"):
         assert (out / report["files"][key]).is_file(), key
-    assert "hier_pi" not in report["signoff"] and "hier_ladder" in report["signoff"]
+    assert "hier_pi" not in report["signoff"]["paths"]["A->X"] and "hier_ladder" in report["signoff"]["paths"]["A->X"]
     assert_left_out_listed(report, {Path(f).name for f in report["files"].values()}, (f"playback:{name}",))

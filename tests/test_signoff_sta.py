@@ -66,7 +66,7 @@ def test_hierarchical_spef_annotated(s, dcalc):
     r = hier(s, delay_calculator=dcalc)
     assert "u_drv/X" not in r.unannotated                # the resistor net carries the SPEF
     cells = [p.pin for p in r.points["rise"] if p.kind not in ("in", "out")]
-    assert cells == ["u_drv/X", "u_rcv/X"]
+    assert cells == ["u_drv/A", "u_drv/X", "u_rcv/A", "u_rcv/X"]       # input pins too (-fields {input_pins})
     if dcalc == "arnoldi":
         gate_sta(r, s.ref_rise, s.ref_fall)
 

@@ -299,8 +299,11 @@ def test_max_capacitance_against_direct_run(parts, macro, spec, cache_dir):
 def test_signoff_paths_within_10_percent(spine_run):
     report, _ = spine_run
     s = report["signoff"]
-    for run in ("flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"):
-        assert abs(s[run]["rise_error"]) <= 0.10 and abs(s[run]["fall_error"]) <= 0.10, run
+    assert {arc: set(runs) for arc, runs in s["paths"].items()} == {
+        "A->X": {"flat", "hier_ladder", "hier_pi", "flat_sdf", "hier_sdf"}, "SLEEP->X": {"flat", "flat_sdf"}}
+    for arc, runs in s["paths"].items():
+        for run, v in runs.items():
+            assert abs(v["rise_error"]) <= 0.10 and abs(v["fall_error"]) <= 0.10, (arc, run)
     assert s["yosys_macro_liberty"] == "mapped" and s["yosys_cells_liberty"] == "mapped"
 
 
@@ -380,7 +383,7 @@ def test_spef_resistance_off_by_1000_fails(spine_run, tmp_path):
     report, out = spine_run
     bad = tmp_path / "bad.spef"
     bad.write_text(spef_resistances_times_1000(Path(report["files"]["spef_ladder"]).read_text()))
-    ref = report["signoff"]["reference_ns"]
+    ref = report["signoff"]["reference_ns"]["A->X"]
     r = _sta(report, out, tmp_path / "sta", spef=bad)
     with pytest.raises(GateError):
         gate_sta(r, ref["rise"], ref["fall"])

@@ -166,11 +166,14 @@ def case_run(cache_dir, tmp_path_factory, kit_stamp):
 
 
 def test_macro_runs_whole(case_run):
-    """`ilbend run` of the 34.2 um res_xhigh_po_0p69 macro ends (the command's exit 0 or 3); every item it
-    leaves out is a row of NOT_YET_MET.md, and its drawn body is the expected squares."""
+    """`ilbend run` of the 34.2 um res_xhigh_po_0p69 macro ends (the command's exit 0 or 3): every item it
+    leaves out is a row of NOT_YET_MET.md and no row of this macro stands for an item that passed; its
+    drawn body is the expected squares."""
     report, out = case_run
+    name = report["macro"]
     assert (out / "report.json").is_file() and (out / "report.md").is_file()
-    assert_left_out_listed(report, set(), ())
+    written = {Path(f).name for f in report["files"].values()}
+    assert_left_out_listed(report, written, tuple(f"{kind}:{name}" for kind in ("held-out", "path", "limit", "playback")))
     want = MACROS["xhigh_po_0p69_two_legs_16p51.yaml"]
     body = report["layout"]["body_squares"]
     assert abs(body["squares"] / want["body_squares"] - 1) <= gates.tolerance("laplace_body_relative")

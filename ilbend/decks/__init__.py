@@ -317,10 +317,12 @@ def macro_dut(macro, line: str, line_note: str, wire_caps_f: dict | None = None,
 
 
 def path_stages_job(models: Models, corner: Corner, dut: Dut, arc: ArcSpec, slew_ns: float, load_pf: float,
-                    nodes: list[str]) -> Job:
+                    nodes: dict[str, bool]) -> Job:
     """Arrival times (s after the input's 50 % crossing) and 20-80 % transitions (s) at each of
-    `nodes` (internal nodes of the DUT instance, e.g. rnear, rfar) and at the output, for the first
-    (input rising) and second (input falling) edges. RESULT <node>_<edge> = [arrival, transition]."""
+    `nodes` (internal nodes of the DUT instance, e.g. rnear, rfar: node -> True when it follows the
+    input's edge, False when it goes the other way, as characterise.line_node_senses gives them) and
+    at the output (by the arc's timing_sense), for the first (input rising) and second (input
+    falling) edges. RESULT <node>_<edge> = [arrival, transition], <edge> the node's own edge."""
     vdd = corner.vdd_v
     ramp = slew_ns * 1e-9 / 0.6
     settle = SETTLE_S + SETTLE_S_PER_PF * load_pf
@@ -329,7 +331,7 @@ def path_stages_job(models: Models, corner: Corner, dut: Dut, arc: ArcSpec, slew
     tstop = t0 + 2 * ramp + width + settle
     pos = arc.timing_sense == "positive_unate"
     lines, keys = [], []
-    probes = [(n, f"v(xdut.{n})", True) for n in nodes] + [("out", "v(out)", pos)]
+    probes = [(n, f"v(xdut.{n})", follows) for n, follows in nodes.items()] + [("out", "v(out)", pos)]
     for node, vec, follows in probes:
         for k, in_edge in ((1, "rise"), (2, "fall")):
             edge = in_edge if follows else ("fall" if in_edge == "rise" else "rise")

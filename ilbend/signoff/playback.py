@@ -19,7 +19,7 @@ from pathlib import Path
 
 from .. import gates
 from ..cells import sensitising_values
-from ..characterise import ArcSpec, macro_header
+from ..characterise import ArcSpec, line_node_senses, macro_header
 from ..decks import Dut, macro_dut, path_stages_job
 from ..errors import GateError
 from ..jobs import JobPool
@@ -70,7 +70,8 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
     arc = ArcSpec(rel, pin, sense, sensitising_values(hdr, rel, pin))
     slew, load = spec["sdc"]["input_transition"], spec["sdc"]["output_load"]
     models = models_for(macro, corner)
-    ref, got = (r.values for r in pool.map([path_stages_job(models, corner, d, arc, slew, load, ["rnear", "rfar"])
+    ref, got = (r.values for r in pool.map([path_stages_job(models, corner, d, arc, slew, load,
+                                                            line_node_senses(macro, rel, arc.static))
                                             for d in (ladder_dut, dut)]))
     edges = ("rise", "fall")
     rel_tol, abs_ns = gates.point_tolerance(spec)

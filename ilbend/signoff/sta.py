@@ -6,8 +6,9 @@ no odd character of an absolute path reaches Tcl) followed by the text of tcl/ru
 kept in sta.log there (a temporary work folder is removed only when the run passes). A run fails
 (RunError, naming sta.log) on any output line with "Error" or "Warning", when the path is not found,
 or when a SPEF net is left unannotated. Path delays are read from `report_checks -rise_from/-fall_from
-A -to X -path_delay max -digits 6` (text: the JSON form of 3.1 prints only 4 significant digits) as
-arrival(X) - arrival(A), ns.
+A -to X -path_delay max -digits 6 -fields {input_pins}` (text: the JSON form of 3.1 prints only 4
+significant digits; every pin of the path, cell inputs included, with its arrival) as arrival(X) -
+arrival(A), ns.
 
 The spec's SDC is used as is, so the reported delays carry the late derate (cell and net);
 `StaResult.nominal()` divides it out to compare with an underated reference.
@@ -60,6 +61,26 @@ class StaResult:
     def violations(self) -> list[str]:
         """report_check_types -max_slew -max_capacitance lines that say VIOLATED."""
         return [l.strip() for l in self.check_report.splitlines() if "VIOLATED" in l]
+
+    def limit_violations(self) -> list[dict]:
+        """The VIOLATED rows of report_check_types, each {"check": "max slew" | "max capacitance",
+        "pin", "limit", "value"} (ns or pF, as printed). RunError on a VIOLATED row under no check
+        heading or not of the form pin, limit, value, slack (an unparsed line never passes)."""
+        out, check = [], None
+        for line in self.check_report.splitlines():
+            text = line.strip()
+            if text in ("max slew", "max capacitance", "max fanout", "min slew", "min capacitance"):
+                check = text
+            elif "VIOLATED" in text:
+                f = text.replace("(VIOLATED)", "").split()
+                if check is None or len(f) != 4:
+                    raise RunError(f"OpenSTA check report: cannot read the violation {text!r}")
+                try:
+                    limit, value = float(f[1]), float(f[2])
+                except ValueError:
+                    raise RunError(f"OpenSTA check report: cannot read the violation {text!r}") from None
+                out.append({"check": check, "pin": f[0], "limit": limit, "value": value})
+        return out
 
     def nominal(self) -> tuple[float, float]:
         """(rise, fall) path delays with the late derate divided out, ns."""

@@ -30,9 +30,9 @@ if { $ilb_sdf != "" } {
 }
 foreach edge {rise fall} {
   puts "ILB-BEGIN path $edge"
-  report_checks -${edge}_from [get_ports $ilb_from] -to [get_ports $ilb_to] -path_delay max -digits 6
+  report_checks -${edge}_from [get_ports $ilb_from] -to [get_ports $ilb_to] -path_delay max -digits 6 -fields {input_pins}
   puts "ILB-END path $edge"
 }
 puts "ILB-BEGIN checks"
-report_check_types -max_slew -max_capacitance -violators
+report_check_types -max_slew -max_capacitance -violators -digits 4
 puts "ILB-END checks"

@@ -119,9 +119,9 @@ layout's restrictions, the spec) and runs no tool.
 | exit | when |
 |---|---|
 | 0 | every gate passed; `--out` was replaced whole |
-| 3 | the run ended, but an item (a cell, the macro, a reduced model) missed an accuracy gate or check: it is left out of the files, everything else is written and `--out` was replaced whole; stderr and `report.md` name each item with its measured error, its limit and its `NOT_YET_MET.md` row |
+| 3 | the run ended, but an item (a cell, the macro, a reduced model) missed an accuracy gate or check, or OpenSTA found one of the macro's pins past a limit (a slew past max_transition, a load past max_capacitance, row `limit:<macro>:<pin>:<check>`): it is left out of the files, everything else is written and `--out` was replaced whole; stderr and `report.md` name each item with its measured error, its limit and its `NOT_YET_MET.md` row |
 | 2 | bad input, found before any tool runs: the description or the spec (one line: file, line and column, the field, the fix), `--out`, `--cache`, `--workers`, a corner not yet built, a missing tool (named with the command that installs it), an unknown or partial kit (`nokit`, naming the missing file) |
-| 1 | a tool or a check that is not an accuracy gate failed (DRC, LVS, the resistor prediction, a limit violation in OpenSTA, Yosys, the spec check): `--out` is unchanged, the work folder with every log is kept as `OUT.failed/`, and the message names the file to read there |
+| 1 | a tool or a check that is not an accuracy gate failed (DRC, LVS, the resistor prediction, a written SDF that does not read back as the stage times it was written from, Yosys, the spec check): `--out` is unchanged, the work folder with every log is kept as `OUT.failed/`, and the message names the file to read there |
 | 130, 143 | stopped by Ctrl-C or SIGTERM: every child process is ended (within 2 s), one line is printed, the work folder is kept as `OUT.failed/` |
 
 `--out` must be new, empty, or a folder that Ilbend wrote (it holds the marker `.ilbend-output`
@@ -147,7 +147,7 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
 | measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (`line.model_bands`: Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
-| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`): flat, hierarchical with SPEF, with SDF, 0 errors and 0 warnings, A→X within 10 % of the transistor-level path; Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
+| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`), 0 errors and 0 warnings: every arc of the macro (A→X and SLEEP→X) timed flat from the macro's Liberty and with the flat SDF, A→X through the cells' Liberty with the ladder SPEF, the pi SPEF and the hierarchical SDF (which holds the data path only; SLEEP→X through the cells is not timed: `sdf:hier-sleep`), each path within 10 % of the transistor-level path at the SDC point, both output edges (`pipeline.sta_runs`, `time_run`); every IOPATH and INTERCONNECT of both SDF files read back (`signoff/sdf_check.py`, `sdf/reader.py`): at each pin of a timed path that stands for a node of the transistor-level run (the line's near and far ends, the output) the arrival OpenSTA reads equals ngspice's for that edge to the printed resolution (1e-6 ns a figure), and an entry no timed path reaches is an error; each transistor-level stage node is measured on its own edge (`characterise.line_node_senses`: SLEEP rising takes the line down); Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), reported by the run, gated in the tests); the kit's shipped tables as a reference to compare against (never a source) |
 | pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
 | orchestration | `ilbend/pipeline.py`, `ilbend/family.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
 

@@ -180,3 +180,48 @@ def test_signoff_macro_reference_past_limit_fails(s):
         _signoff(s, ref_rise=s.ref_rise / 1.101)
     with pytest.raises(GateError, match="carries"):
         _signoff(s, net_cap_pf=0.012)
+
+
+# --- limit violations: each a listed miss of the macro, read from OpenSTA's check report --------
+def _max_transition_sdc(s, tmp_path, limit_ns):
+    """A copy of the sample's SDC with set_max_transition `limit_ns` (the spec's field, tightened)."""
+    text = s.sdc.read_text()
+    new = re.sub(r"^set_max_transition \S+", f"set_max_transition {limit_ns:.6g}", text, flags=re.M)
+    assert new != text
+    p = tmp_path / f"max_transition_{limit_ns:.6g}.sdc"
+    p.write_text(new)
+    return p
+
+
+def test_max_transition_just_past_and_just_inside(s, tmp_path):
+    """The slew at the receiver's input u_rcv/A as OpenSTA reads it (a violation of a 1 ps limit prints it),
+    then limits 0.5 % above and below it: a miss of that pin below, none above."""
+    from ilbend.describe import load_macro
+    from pathlib import Path
+    from ilbend.pipeline import limit_misses
+    macro = load_macro(Path(__file__).parent / "cases" / "macros" / "spine.yaml")
+    timed = lambda limit: run_sta([s.cells_lib], [s.macro_v], s.macro, _max_transition_sdc(s, tmp_path, limit),
+                                  spef=s.spef)
+    probe = timed(0.001)
+    slew = {v["pin"]: v["value"] for v in probe.limit_violations() if v["check"] == "max slew"}["u_rcv/A"]
+    assert slew > 0.01
+    above, below = timed(slew * 1.005), timed(slew * 0.995)
+    assert [m for m in limit_misses(macro, "hier", above) if "u_rcv/A" in m.what] == []
+    misses = [m for m in limit_misses(macro, "hier", below) if "u_rcv/A" in m.what]
+    assert [m.row for m in misses] == ["limit:ilbend_spine:u_rcv/A:max_slew"]
+    assert misses[0].measured == f"{slew:.4f} ns" and "limits.max_transition" in misses[0].limit
+
+
+def test_limit_violations_read_each_check(s):
+    """One VIOLATED row under each heading, one pin of several failing: each read with its check, pin,
+    limit and value; a VIOLATED row that cannot be read, or under no heading, is an error."""
+    r = flat(s)
+    r.check_report = ("max slew\n\nPin  Limit  Slew  Slack\n----\nu_rcv/A  1.5000  1.8967  -0.3967 (VIOLATED)\n\n"
+                      "max capacitance\n\nPin  Limit  Cap  Slack\n----\nu_drv/X  0.0100  0.0300  -0.0200 (VIOLATED)\n")
+    assert r.limit_violations() == [
+        {"check": "max slew", "pin": "u_rcv/A", "limit": 1.5, "value": 1.8967},
+        {"check": "max capacitance", "pin": "u_drv/X", "limit": 0.01, "value": 0.03}]
+    for bad in ("u_rcv/A  1.5000  -0.3967 (VIOLATED)\n", "max slew\nu_rcv/A 1.5 x -0.39 (VIOLATED)\n"):
+        r.check_report = bad
+        with pytest.raises(RunError, match="cannot read the violation"):
+            r.limit_violations()

@@ -55,11 +55,15 @@ class DeviceFigures:
 
 
 def _line_fit(x, y) -> tuple[float, float, float]:
-    """Least-squares y = a*x + b; returns a, b and the worst relative residual."""
+    """Least-squares y = a*x + b; returns a, b and the worst relative residual. The normal equations in
+    centred form with numpy's pairwise sums (no LAPACK: its kernel, chosen by the processor, changes
+    the last digits, and report.json carries these figures whole)."""
     x, y = np.asarray(x, float), np.asarray(y, float)
-    a, b = np.polyfit(x, y, 1)
+    dx, dy = x - np.sum(x) / len(x), y - np.sum(y) / len(y)
+    a = float(np.sum(dx * dy) / np.sum(dx * dx))
+    b = float(np.sum(y) / len(y) - a * np.sum(x) / len(x))
     resid = float(np.max(np.abs(a * x + b - y) / np.abs(y)))
-    return float(a), float(b), resid
+    return a, b, resid
 
 
 def measure_device(pool: JobPool, models: Models, resistor: Resistor, temp_c: float) -> DeviceFigures:

@@ -40,3 +40,43 @@ def test_bad_source_date_epoch(monkeypatch, bad):
     monkeypatch.setenv("SOURCE_DATE_EPOCH", bad)
     with pytest.raises(IlbendError, match="SOURCE_DATE_EPOCH"):
         output_date()
+
+
+# report.json figures whose last digits may differ on another processor model: the line's 50 % step
+# delay comes from LAPACK's eigenvalues of a 400-section ladder, and LAPACK's kernel is chosen by the
+# processor (README, "Facts this code relies on"); every other figure is computed in a fixed order.
+MACHINE_DEPENDENT = (("resistor", "predicted_step_delay_s"), ("resistor", "gates", "step_delay"))
+
+
+def _pop(d: dict, path: tuple) -> float:
+    for k in path[:-1]:
+        d = d[k]
+    return d.pop(path[-1])
+
+
+def test_same_report_on_one_core_and_another_blas_kernel(spine_run, cache_dir, tmp_path):
+    """`ilbend run` of the spine again, under one pinned core, one worker and another BLAS kernel
+    (OPENBLAS_CORETYPE=Prescott, as a processor of another model would pick), from the session's cache:
+    report.md is the same bytes as the session's run (all of this process's cores), and so is report.json
+    but for the MACHINE_DEPENDENT figures, which agree to 1e-12."""
+    import json
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+    report, out = spine_run
+    repo = Path(__file__).resolve().parent.parent
+    spine = repo / "tests" / "cases" / "macros" / "spine.yaml"
+    one = sorted(os.sched_getaffinity(0))[-1]
+    env = {**os.environ, "OPENBLAS_CORETYPE": "Prescott"}
+    again = tmp_path / "out"
+    p = subprocess.run([sys.executable, "-m", "ilbend", "run", str(spine), "--out", str(again), "--cache",
+                        str(cache_dir), "--workers", "1"], cwd=repo, env=env, capture_output=True, text=True,
+                       preexec_fn=lambda: os.sched_setaffinity(0, {one}))
+    assert p.returncode == 0, p.stderr[-2000:]
+    assert (again / "report.md").read_bytes() == (out / "report.md").read_bytes()
+    mine, theirs = (json.loads((d / "report.json").read_text()) for d in (out, again))
+    for path in MACHINE_DEPENDENT:
+        a, b = _pop(mine, path), _pop(theirs, path)
+        assert a == pytest.approx(b, rel=1e-12, abs=1e-15), path
+    assert json.dumps(mine, sort_keys=True) == json.dumps(theirs, sort_keys=True)

@@ -132,7 +132,13 @@ removed on the next run; folders get the user's umask. Any path works, spaces, `
 "nolog" included: the tools run in their work folders with plain relative paths.
 
 SPEF and SDF carry no wall-clock date (`$SOURCE_DATE_EPOCH` sets one), `report.json` has sorted
-keys, and both it and `report.md` hold only what the inputs determine: two runs give the same bytes.
+keys, and both it and `report.md` hold only what the inputs determine: two runs give the same bytes,
+on any number of cores. On a processor of another model two figures of `report.json` may differ in
+their last digits (`resistor.predicted_step_delay_s` and `resistor.gates.step_delay`: the line's 50 %
+step delay from LAPACK's eigenvalues, whose kernel the processor picks); every other figure, and
+every written file, is computed in a fixed order (tests/test_reproducible.py runs the spine again
+under one pinned core, one worker and another BLAS kernel, and compares). ngspice's results are taken
+from the cache or a run as printed; a run of ngspice on another processor model has not been tried.
 What differs from run to run (wall time, ngspice runs started, cache) is in `run.json`.
 
 ## What the main job does (one module a stage; data flows one way)
@@ -214,9 +220,11 @@ RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 - BLAS's dot product splits its sum over threads and picks its kernel by the processor: with it, the
   solver's output changed with the cores (`python -m ilbend squares` of the Worked example 25.1
   serpentine at 09c2159 printed other bits under `taskset -c 0` than on 8 cores), and so did the drawn
-  body's squares in `report.json`. The solver now uses no BLAS
-  (`squares._dot`, numpy's pairwise sum); tests/test_squares_cases.py holds one polygon to the same
-  bits under one pinned core and under all, and the U-turn table regenerates bit for bit.
+  body's squares in `report.json`. The solver now uses no BLAS (`squares._dot`, numpy's pairwise sum),
+  nor do the device figures' straight-line fits (`predict._line_fit`, the normal equations by numpy's
+  sums, where `np.polyfit`'s LAPACK moved their last digits with the kernel: `OPENBLAS_CORETYPE=Sandybridge`
+  against the default on this machine, at 96336cb); tests/test_squares_cases.py holds one polygon to the
+  same bits under one pinned core and under all, and the U-turn table regenerates bit for bit.
 - OpenSTA 3.1 needs `delay_model : table_lookup` before the cells, `*DESIGN_FLOW` in SPEF, and
   *D_NET (not *R_NET); the delay calculator is set before the first timing update.
 - Odd paths: netgen's `lvs` writes no text report when the report's path contains "nolog"

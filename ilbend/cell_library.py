@@ -198,8 +198,14 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
     misses = point_misses(name, arc_entries(model, held, spec), row, "held-out points (characterisation's deck)")
     if checks is None:
         return misses + [Miss(name, "independent checks", "every entry type", "not run", "run", f"check:{netlist}:{name}:all")]
-    misses += point_misses(name, arc_entries(model, checks["measured"]["arcs"], spec), row,
-                           "held-out points (independent deck, cell_checks)")
+    measured_arcs = checks["measured"].get("arcs")
+    if measured_arcs is not None:
+        misses += point_misses(name, arc_entries(model, measured_arcs, spec), row,
+                               "held-out points (independent deck, cell_checks)")
+    else:                              # the independent deck could not measure the arcs (MeasureError)
+        misses.append(Miss(name, "held-out points (independent deck, cell_checks)", "every arc",
+                           checks["gates"]["arcs"]["error"].splitlines()[0][:400], "measured",
+                           f"check:{netlist}:{name}:arcs"))
     for check in INDEPENDENT_CHECKS:
         g = checks["gates"].get(check)
         if g is None or not g["passed"]:
@@ -214,7 +220,7 @@ def judge_cell(model: CellModel, held: dict, checks: dict | None, netlist: str, 
         for where, k in (("our index points", kc), ("the kit's index points", kc["at_kit_points"])):
             for arc in model.arcs:
                 for table in TABLE_NAMES:
-                    key = f"{arc.related_pin}->{arc.pin} {table}"
+                    key = f"{arc.key} {table}"
                     med = k["median_abs"].get(key)
                     if med is not None and _median_within(key, med, netlist, spec):
                         continue

@@ -37,6 +37,12 @@ class RunError(IlbendError):
     bad_input = False
 
 
+class MeasureError(RunError):
+    """A check cannot measure the cell or macro under test: its output does not toggle or settle, a pin
+    never crosses a threshold, a sweep does not resolve. A finding about that item, which then misses
+    the check (it is left out of the files and listed), not a failed run."""
+
+
 class GateError(IlbendError):
     """A sign-off gate failed: a value is outside its tolerance."""
     bad_input = False

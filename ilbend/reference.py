@@ -38,7 +38,9 @@ def _text(path: str) -> str:
 
 
 def kit_tables(liberty_path: str | Path, cell: str) -> dict:
-    """{(related_pin, pin): {table name: (index_1, index_2, values)}} of one cell of a shipped Liberty."""
+    """{(related_pin, pin, timing_sense, when): {table name: (index_1, index_2, values)}} of one cell of a
+    shipped Liberty (timing_sense and when None where the timing group has none): a non-unate pin has
+    a timing group per sense (or per `when`), each its own entry."""
     block = _cell_block(_text(str(liberty_path)), cell)
     lib = parse_liberty("library (kit) {\n" + block + "\n}")
     out = {}
@@ -47,6 +49,7 @@ def kit_tables(liberty_path: str | Path, cell: str) -> dict:
         pname = str(pin.args[0]).strip('"')
         for t in pin.get_groups("timing"):
             rel = str(t["related_pin"]).strip('"')
+            sense, when = (str(t[k]).strip('"') if t[k] is not None else None for k in ("timing_sense", "when"))
             tabs = {}
             for name in TABLE_NAMES:
                 g = t.get_groups(name)
@@ -58,19 +61,34 @@ def kit_tables(liberty_path: str | Path, cell: str) -> dict:
                 vals = [[float(x) for x in row] for row in g.get_array("values")]
                 tabs[name] = (i1, i2, vals)
             if tabs:
-                out[(rel, pname)] = tabs
+                if (rel, pname, sense, when) in out:
+                    raise KeyError(f"{cell}: two timing groups {rel}->{pname} with timing_sense {sense} and when {when}")
+                out[(rel, pname, sense, when)] = tabs
     return out
 
 
+def kit_arc(kit: dict, arc) -> dict:
+    """The kit's tables (kit_tables) of the timing group that stands for our `arc`: the one of the same
+    related pin, pin, timing_sense and `when`; else, where the kit writes no `when`, the one of the same
+    sense (a non-unate pin's when-split arcs against the kit's one group per sense); {} when the kit
+    has none."""
+    for when in (arc.when, None):
+        ref = kit.get((arc.related_pin, arc.pin, arc.timing_sense, when))
+        if ref is not None:
+            return ref
+    return {}
+
+
 def _shared_tables(model: CellModel, liberty_path: str | Path, kit_cell: str | None):
-    """("A->X cell_rise", our arc, table name, the kit's index_1, index_2, values) for every table that
-    both our model and the kit's cell hold."""
+    """("A->X cell_rise" (the arc's key: "A->X when !B cell_rise" for a when-split arc), our arc, table
+    name, the kit's index_1, index_2, values) for every table that both our model and the kit's cell
+    hold (kit_arc)."""
     kit = kit_tables(liberty_path, kit_cell or model.name)
     for arc in model.arcs:
-        ref = kit.get((arc.related_pin, arc.pin), {})
+        ref = kit_arc(kit, arc)
         for name in TABLE_NAMES:
             if name in ref:
-                yield (f"{arc.related_pin}->{arc.pin} {name}", arc, name, *ref[name])
+                yield (f"{arc.key} {name}", arc, name, *ref[name])
 
 
 def errors_against_kit(model: CellModel, liberty_path: str | Path, kit_cell: str | None = None) -> dict:

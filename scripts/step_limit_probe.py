@@ -33,7 +33,7 @@ from ilbend.errors import DescriptionError, IlbendError                         
 from ilbend.jobs import JobPool                                                 # noqa: E402
 from ilbend.kit import open_kit                                                 # noqa: E402
 from ilbend.pipeline import ngspice_cache                                       # noqa: E402
-from ilbend.reference import kit_tables                                         # noqa: E402
+from ilbend.reference import kit_arc, kit_tables                                # noqa: E402
 from ilbend.spec import corner as spec_corner                                   # noqa: E402
 from ilbend.spec import load_spec                                               # noqa: E402
 
@@ -77,8 +77,8 @@ def main(argv=None) -> int:
     if arc is None:
         raise DescriptionError("--arc", f"{args.arc}: {args.cell} has no such arc",
                                f"give one of {', '.join(a.key for a in arcs)}")
-    slews, kit_loads, _ = kit_tables(kit.kit_liberty(spec["corners"]["tt"]["kit_liberty"]),
-                                     args.cell)[(related, pin)][args.table]
+    slews, kit_loads, _ = kit_arc(kit_tables(kit.kit_liberty(spec["corners"]["tt"]["kit_liberty"]), args.cell),
+                                  arc)[args.table]
     loads = [min(kit_loads, key=lambda c: abs(c - want)) for want in args.loads]
     points = [(s, c) for c in loads for s in slews]
     out.mkdir(parents=True, exist_ok=True)

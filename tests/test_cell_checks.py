@@ -133,7 +133,7 @@ def _outside(model, arcs, spec) -> dict:
 
 def _simulated_fine(arcs: dict) -> None:
     """Every table of every arc has a finite measured value (ns) at each held-out point: each run
-    finished and each output edge completed (measure_arcs raises RunError otherwise)."""
+    finished and each output edge completed (measure_arcs raises MeasureError otherwise)."""
     for key, m in arcs.items():
         for n in TABLE_NAMES:
             assert len(m[n]) == len(m["points"]) and all(math.isfinite(v) for v in m[n]), (key, n, m[n])

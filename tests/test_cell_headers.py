@@ -57,6 +57,26 @@ def test_non_unate_arc_gets_both_senses_with_when(kit):
                    ("B", "!A"): ("positive_unate", {"A": 0}), ("B", "A"): ("negative_unate", {"A": 1})}
 
 
+def test_when_split_arcs_meet_the_kit_group_of_their_sense(kit):
+    """The kit's xor2_1 has one timing group per related pin and sense (no `when`); each of our
+    when-split arcs is compared with the group of its own sense (reference.kit_arc), and the two arcs
+    of one pin keep their own keys ("A->X when !B", "A->X when B"): neither overwrites the other."""
+    from ilbend.reference import kit_arc, kit_tables
+    spec = load_spec()
+    cell = "sky130_fd_sc_hd__xor2_1"
+    kt = kit_tables(kit.kit_liberty(spec["corners"]["tt"]["kit_liberty"]), cell)
+    assert set(kt) == {(p, "X", s, None) for p in ("A", "B") for s in ("positive_unate", "negative_unate")}
+    arcs = timing_arcs(read_header(kit, cell))
+    got = {a.key: kit_arc(kt, a) for a in arcs}
+    assert set(got) == {"A->X when !B", "A->X when B", "B->X when !A", "B->X when A"}
+    for a in arcs:
+        assert got[a.key] is kt[(a.related_pin, a.pin, a.timing_sense, None)]
+    assert got["A->X when !B"]["cell_rise"] != got["A->X when B"]["cell_rise"]
+    # an arc of a sense the kit does not hold has no kit table (the median gate then misses: judge_cell)
+    assert kit_arc(kt, type("Arc", (), {"related_pin": "A", "pin": "X", "timing_sense": "non_unate",
+                                        "when": None})()) == {}
+
+
 @pytest.mark.parametrize("fn,want", [
     ("(A&B)", {"A": "positive_unate", "B": "positive_unate"}),
     ("!(A&B)", {"A": "negative_unate", "B": "negative_unate"}),

@@ -404,9 +404,11 @@ def arc_check_job(models: Models, corner: Corner, dut: Dut, cases: list[EdgeCase
 
 
 def pin_cap_ac_job(models: Models, corner: Corner, dut: Dut, pins: list[tuple[str, str, dict]], load_pf: float,
-                   count: int, freq_hz: float) -> Job:
-    """Small-signal input capacitance (F) of each (pin, output pin, static inputs) at `count` DC biases
-    from 0 to VDD (templates/pin_cap_ac.sp): RESULT b<k> = [bias V, C of each pin in the order given]."""
+                   biases: list[float], freq_hz: float, tag: str = "") -> Job:
+    """Small-signal input capacitance (F) of each (pin, output pin, static inputs) at each DC bias of
+    `biases` (V; every pin at the same bias) (templates/pin_cap_ac.sp): RESULT b<j> = [bias V, C of each
+    pin in the order given]; RESULT o<j> = [bias V, the DC level of each pin's output (V)]. `tag`
+    tells apart the jobs of one DUT."""
     vdd = corner.vdd_v
     inst = []
     for k, (pin, out, static) in enumerate(pins):
@@ -415,18 +417,21 @@ def pin_cap_ac_job(models: Models, corner: Corner, dut: Dut, pins: list[tuple[st
                  f"Cload{k} out{k} 0 {fmt(load_pf * 1e-12)}"]
     blocks = []
     w = f"(2*pi*{fmt(freq_hz)})"
-    for j in range(count):
-        v = vdd * j / (count - 1)
+    for j, v in enumerate(biases):
         blocks += [f"alter @vin{k}[dc] = {fmt(v)}" for k in range(len(pins))]
+        blocks.append("op")
+        blocks += [f"let vo{k} = v(out{k})" for k in range(len(pins))]
+        blocks.append(f"echo RESULT o{j} {fmt(v)} " + " ".join(f"$&vo{k}" for k in range(len(pins))))
         blocks.append(f"ac lin 1 {fmt(freq_hz)} {fmt(freq_hz)}")
         blocks += [f"let c{k} = -imag(i(vin{k})) / {w}" for k in range(len(pins))]
         blocks.append(f"echo RESULT b{j} {fmt(v)} " + " ".join(f"$&c{k}" for k in range(len(pins))))
         blocks.append("destroy all")
     deck = template("pin_cap_ac.sp").substitute(
-        dut_name=dut.name, load_pf=fmt(load_pf), count=count, vdd=fmt(vdd), freq=fmt(freq_hz),
+        dut_name=dut.name, load_pf=fmt(load_pf), count=len(biases), vdd=fmt(vdd), freq=fmt(freq_hz),
         pins=" ".join(p for p, _, _ in pins), library=models.note, corner=corner.name,
         temp_c=fmt(corner.temperature_c), instances="\n".join(inst), points="\n".join(blocks))
-    return Job(name=f"pincapac:{dut.name}", deck=deck, expect=tuple(f"b{j}" for j in range(count)),
+    return Job(name=f"pincapac:{dut.name}{tag}", deck=deck,
+               expect=tuple(f"{kind}{j}" for j in range(len(biases)) for kind in ("b", "o")),
                files=(("models.spice", models.for_netlist(dut.text)), ("dut.spice", dut.text)))
 
 

@@ -18,8 +18,11 @@ every entry outside its tolerance. Units are the Liberty's: ns, pF, V.
   levels, against the Liberty's timing_sense: each level within SETTLED_FRACTION of VDD of the rail
   that the sense says.
 - Pin capacitance (`measure_pin_caps`, `pin_cap_gate`): (a) small-signal AC at AC_POINTS DC biases
-  from 0 to VDD (templates/pin_cap_ac.sp), C(V) = Im(I)/(2 pi f), integrated over the bias to a charge
-  / VDD, against the Liberty's `capacitance`; (b) each edge on its own: the pin driven through
+  from 0 to VDD (templates/pin_cap_ac.sp), C(V) = Im(I)/(2 pi f), the sweep refined wherever the pin's
+  own output moves by more than AC_OUTPUT_STEP of VDD between two biases, integrated over the bias to
+  a charge / VDD, against the Liberty's `capacitance` (C(V) itself may be negative where the cell's
+  gain is large: feedback from the output through the pin's gate, as on xor2_1's B; the charge is
+  what `capacitance` stands for); (b) each edge on its own: the pin driven through
   STEP_R_OHM by an ideal step (templates/pin_cap_step.sp), the charge through the resistor / VDD,
   against rise_capacitance and fall_capacitance. Tolerance: the spec's tolerances.pin_capacitance.
   A settled edge's charge is a state function, so the two edges' charges can differ only a little;
@@ -48,11 +51,16 @@ from ..cells import CellHeader, sensitising_values
 from ..characterise import SETTLED_FRACTION, unseen_points
 from ..decks import (SETTLE_S, SETTLE_S_PER_PF, Dut, EdgeCase, Models, arc_check_job, pin_cap_ac_job,
                      pin_cap_step_job)
-from ..errors import GateError, IlbendError, RunError
+from ..errors import GateError, IlbendError, MeasureError, RunError
 from ..jobs import JobPool
 from ..tables import TABLE_NAMES, CellModel, Corner, arc_value
 
-AC_POINTS = 181             # DC biases 0..VDD (10 mV at 1.8 V): the integral moves < 0.1 % from 91 points
+AC_POINTS = 181             # DC biases 0..VDD on the first sweep (10 mV at 1.8 V)
+AC_OUTPUT_STEP = 0.01       # a sweep interval across which the pin's own output moves by more than this fraction of
+                            # VDD is divided until it moves by less: where the cell's gain is large the small-signal
+                            # C swings (Miller feedback through the cell, negative on xor2_1's B) within millivolts
+AC_REFINE_ROUNDS = 3        # rounds of that division (a count); an interval still moving more after them: MeasureError
+AC_REFINE_MAX = 64          # sub-intervals one interval is divided into in one round (a count)
 AC_FREQ_HZ = 1e6            # inputiso0p_1: A's integral is 0.6 % higher at 0.1 MHz, 0.6 % lower at 10 MHz (a
                             # node of its NAND stack is slow near cut-off); SLEEP's moves < 0.01 %
 STEP_R_OHM = 20e3           # series resistor of the edge-by-edge pin capacitance: RC 20-350 ps on these pins,
@@ -99,11 +107,11 @@ def input_crossing_s(edge: str, ramp_s: float, fraction: float) -> float:
 
 def output_edge(v: np.ndarray, vdd: float, what: str, complete: bool = True) -> str:
     """rise | fall: the output's move from its DC operating point to its last level. With `complete`
-    the move must exceed VDD/2 (else RunError: the input does not toggle the output, or the window is
+    the move must exceed VDD/2 (else MeasureError: the input does not toggle the output, or the window is
     short); without, any move of more than 1 mV gives the direction."""
     move = float(v[-1] - v[0])
     if abs(move) < (0.5 * vdd if complete else 1e-3):
-        raise RunError(f"{what}: the output moves {move:+.4f} V (from {v[0]:.4f} to {v[-1]:.4f} V): the input "
+        raise MeasureError(f"{what}: the output moves {move:+.4f} V (from {v[0]:.4f} to {v[-1]:.4f} V): the input "
                        f"does not toggle it, or the window is too short")
     return "rise" if move > 0 else "fall"
 
@@ -182,7 +190,7 @@ def measure_arcs(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
         akey, p, edge = where[key]
         m = out[akey]
         if f["delay_ns"] is None or f["transition_ns"] is None:
-            raise RunError(f"{dut.name} {akey} at {m['points'][p]}: the output edge does not complete in the window")
+            raise MeasureError(f"{dut.name} {akey} at {m['points'][p]}: the output edge does not complete in the window")
         oe = f["output_edge"]
         m[f"cell_{oe}"][p] = f["delay_ns"]
         m[f"{oe}_transition"][p] = f["transition_ns"]
@@ -192,7 +200,7 @@ def measure_arcs(pool: JobPool, models: Models, corner: Corner, spec: dict, dut:
     for akey, m in out.items():
         for n in TABLE_NAMES:
             if any(v is None for v in m[n]):
-                raise RunError(f"{dut.name} {akey}: both input edges give the same output edge: no {n}")
+                raise MeasureError(f"{dut.name} {akey}: both input edges give the same output edge: no {n}")
     return out
 
 
@@ -278,43 +286,98 @@ def _pin_setups(header: CellHeader) -> list[tuple[str, str, dict]]:
     return out
 
 
+def _refine(curve: dict, vdd: float) -> list[float]:
+    """The biases (V) that divide every interval of `curve` ({bias: (C, output level)}) across which the
+    output moves by more than AC_OUTPUT_STEP of VDD into pieces it would cross by half that if it moved
+    evenly (the gain is not even inside one: the margin lets one round do) (at most AC_REFINE_MAX pieces
+    an interval)."""
+    biases = sorted(curve)
+    step = AC_OUTPUT_STEP * vdd
+    new = []
+    for a, b in zip(biases, biases[1:]):
+        move = abs(curve[b][1] - curve[a][1])
+        if move > step:
+            n = min(AC_REFINE_MAX, math.ceil(2 * move / step))
+            new += [round(a + (b - a) * i / n, 9) for i in range(1, n)]
+    return sorted(set(new) - set(biases))
+
+
+def _ac_curves(pool: JobPool, models: Models, corner: Corner, dut: Dut, setups: list, load_pf: float) -> dict:
+    """{pin: {bias V: (C F, output level V)}}: the AC sweep (AC_POINTS biases from 0 to VDD), refined
+    where the pin's output moves fast (_refine, AC_REFINE_ROUNDS rounds). MeasureError when an interval
+    still moves more than AC_OUTPUT_STEP of VDD after the last round; RunError on a non-finite C."""
+    vdd = corner.vdd_v
+
+    def read(values: dict, n: int, ks: list[int]) -> dict:
+        out = {k: {} for k in ks}
+        for j in range(n):
+            b, o = values[f"b{j}"], values[f"o{j}"]
+            for col, k in enumerate(ks):
+                c, level = float(b[1 + col]), float(o[1 + col])
+                if not (math.isfinite(c) and math.isfinite(level)):
+                    raise RunError(f"{dut.name}: AC sweep of {setups[k][0]} gave C {c} F, output {level} V at {b[0]} V")
+                out[k][round(float(b[0]), 9)] = (c, level)
+        return out
+
+    biases = [vdd * j / (AC_POINTS - 1) for j in range(AC_POINTS)]
+    curves = read(pool.run(pin_cap_ac_job(models, corner, dut, setups, load_pf, biases, AC_FREQ_HZ)).values,
+                  len(biases), list(range(len(setups))))
+    for rnd in range(1, AC_REFINE_ROUNDS + 1):
+        todo = {k: _refine(curves[k], vdd) for k in curves}
+        todo = {k: pts for k, pts in todo.items() if pts}
+        if not todo:
+            break
+        futures = {k: pool.submit(pin_cap_ac_job(models, corner, dut, [setups[k]], load_pf, pts, AC_FREQ_HZ,
+                                                 f":refine{rnd}:{setups[k][0]}")) for k, pts in todo.items()}
+        for k, f in futures.items():
+            curves[k].update(read(f.result().values, len(todo[k]), [k])[k])
+    for k, curve in curves.items():
+        if _refine(curve, vdd):
+            raise MeasureError(f"{dut.name}: the AC sweep of {setups[k][0]} does not resolve its output's swing: "
+                               f"after {AC_REFINE_ROUNDS} rounds an interval still moves more than "
+                               f"{AC_OUTPUT_STEP:g} of VDD")
+    return {setups[k][0]: curve for k, curve in curves.items()}
+
+
 def measure_pin_caps(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut,
                      header: CellHeader, model: CellModel | None = None) -> dict:
     """Input capacitance (pF) of each input pin by two independent methods (see the module):
-    {pin: {"ac": charge/VDD from the AC bias sweep, "step_rise", "step_fall": charge/VDD of each
-    edge through STEP_R_OHM, "delay_rise", "delay_fall": t50 / (R ln 2) of each edge (reported)}}.
-    `model` is not read (every check has the same signature)."""
+    {pin: {"ac": the charge the AC sweep's C(V) integrates to from 0 to VDD, / VDD, "ac_points": the
+    biases it took, "step_rise", "step_fall": charge/VDD of each edge through STEP_R_OHM,
+    "delay_rise", "delay_fall": t50 / (R ln 2) of each edge (reported)}}. The small-signal C may be
+    negative where the cell's gain is large (feedback from its output through the pin's own gate);
+    only its integral, the charge, is judged. A pin that does not settle or cross VDD/2 through the
+    resistor, or a sweep that does not resolve, is a MeasureError. `model` is not read (every check
+    has the same signature)."""
     vdd = corner.vdd_v
     setups = _pin_setups(header)
     load = spec["limits"]["min_load"]
-    ac_job = pin_cap_ac_job(models, corner, dut, setups, load, AC_POINTS, AC_FREQ_HZ)
     window = SETTLE_S + SETTLE_S_PER_PF * load
     step_job = pin_cap_step_job(models, corner, dut, setups, load, STEP_R_OHM, STEP_EDGE_S, window)
-    f_ac, f_step = pool.submit(ac_job), pool.submit(step_job)
-    ac = f_ac.result().values
-    rows = np.array([ac[f"b{j}"] for j in range(AC_POINTS)], float)
-    bias = rows[:, 0]
+    f_step = pool.submit(step_job)
+    curves = _ac_curves(pool, models, corner, dut, setups, load)
     step = f_step.result().values
     t = np.asarray(step["time"], float)
     out = {}
-    for k, (pin, _, _) in enumerate(setups):
-        c = rows[:, 1 + k]
-        if not np.all(np.isfinite(c)) or c.min() <= 0:
-            raise RunError(f"{dut.name}: AC capacitance of {pin} is not positive at every bias "
-                           f"(min {c.min():.3g} F)")
-        r = {"ac": float(np.trapezoid(c, bias) / vdd * 1e12)}
+    for pin, _, _ in setups:
+        bias = np.array(sorted(curves[pin]))
+        c = np.array([curves[pin][b][0] for b in bias])
+        r = {"ac": float(np.trapezoid(c, bias) / vdd * 1e12), "ac_points": len(bias)}
+        if not r["ac"] > 0:
+            raise MeasureError(f"{dut.name}: the AC charge of {pin} from 0 to VDD is not positive "
+                               f"({r['ac']:.4g} pF x VDD)")
         for edge in ("rise", "fall"):
             vr = np.asarray(step[f"{pin}_{edge}"], float)
             q = float(np.trapezoid(vr, t)) / STEP_R_OHM          # C, source to pin
             if abs(vr[-1]) > SETTLED_FRACTION * vdd:
-                raise RunError(f"{dut.name}: {pin} {edge}: the pin has not settled through {STEP_R_OHM:g} ohm "
-                               f"({vr[-1]:.3g} V across the resistor at the end)")
+                raise MeasureError(f"{dut.name}: {pin} {edge}: the pin has not settled through {STEP_R_OHM:g} ohm "
+                                   f"({vr[-1]:.3g} V across the resistor at the end)")
             r[f"step_{edge}"] = abs(q) / vdd * 1e12
             src = np.clip(t / STEP_EDGE_S, 0, 1) * vdd
             src = src if edge == "rise" else vdd - src
             t_pin = crossing(t, src - vr, vdd / 2, edge)
             if t_pin is None:
-                raise RunError(f"{dut.name}: {pin} {edge}: the pin never crosses VDD/2")
+                raise MeasureError(f"{dut.name}: {pin} {edge}: the pin never crosses VDD/2")
             r[f"delay_{edge}"] = (t_pin - STEP_EDGE_S / 2) / (STEP_R_OHM * math.log(2)) * 1e12
         out[pin] = r
     return out
@@ -413,15 +476,26 @@ def max_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
 def check_cell(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut, header: CellHeader,
                model: CellModel) -> dict:
     """Every check of the module on one cell; the measurements and each gate's outcome (its report,
-    or its GateError message). Raises nothing for a gate; RunError for a failed run."""
-    meas = {"arcs": measure_arcs(pool, models, corner, spec, dut, header, model),
-            "pin_caps": measure_pin_caps(pool, models, corner, spec, dut, header, model),
-            "max_capacitance": measure_max_capacitance(pool, models, corner, spec, dut, header, model)}
+    or its GateError message). A measurement the cell does not allow (MeasureError: an output that does
+    not toggle or settle, a pin that never crosses, a sweep that does not resolve) fails the gates that
+    need it, with its message, and leaves that measurement out. Raises nothing for the cell; RunError
+    for a failed run."""
+    meas, unmeasured = {}, {}
+    for name, fn in (("arcs", measure_arcs), ("pin_caps", measure_pin_caps),
+                     ("max_capacitance", measure_max_capacitance)):
+        try:
+            meas[name] = fn(pool, models, corner, spec, dut, header, model)
+        except MeasureError as e:
+            unmeasured[name] = f"not measured: {e}"
     out = {"measured": meas, "gates": {}}
-    for name, fn in (("arcs", lambda: arc_gate(model, meas["arcs"], spec)),
-                     ("timing_sense", lambda: sense_gate(model, meas["arcs"], corner.vdd_v)),
-                     ("pin_caps", lambda: pin_cap_gate(model, meas["pin_caps"], spec)),
-                     ("max_capacitance", lambda: max_cap_gate(model, meas["max_capacitance"], spec))):
+    for name, needs, fn in (("arcs", "arcs", lambda: arc_gate(model, meas["arcs"], spec)),
+                            ("timing_sense", "arcs", lambda: sense_gate(model, meas["arcs"], corner.vdd_v)),
+                            ("pin_caps", "pin_caps", lambda: pin_cap_gate(model, meas["pin_caps"], spec)),
+                            ("max_capacitance", "max_capacitance",
+                             lambda: max_cap_gate(model, meas["max_capacitance"], spec))):
+        if needs in unmeasured:
+            out["gates"][name] = {"passed": False, "error": unmeasured[needs]}
+            continue
         try:
             out["gates"][name] = {"passed": True, "report": fn()}
         except GateError as e:

@@ -91,9 +91,13 @@ netlist. `ilbend run` characterises its driver and receiver with the same code a
 run and a `cells` run that share a cache share every ngspice result. The run checks each entry type
 against another deck and method (`ilbend/signoff/cell_checks.py`: delays and transitions at the
 arc's unseen points from their own deck, with the crossings computed in Python; the timing sense from the
-simulated levels; pin capacitance by AC over bias and by each edge through a resistor;
+simulated levels; pin capacitance by AC over bias (the charge the small-signal C(V) integrates to from 0 to VDD, the sweep refined wherever the pin's own output moves by more than 1 % of VDD between two biases; C(V) itself may be negative where the cell's gain is large, as on xor2_1's B near 0.78 V, and only the charge is judged) and by each edge through a resistor;
 max_capacitance by a direct run at that load) and signs the library off in OpenSTA, OpenROAD and
-Yosys; the report lists each figure against the kit's tables and its check.
+Yosys; the report lists each figure against the kit's tables and its check. A measurement that a cell
+does not allow (an output that does not toggle or settle, a pin that never crosses VDD/2, an AC sweep
+that does not resolve) fails that cell's check and leaves the cell out by name
+(`check:<netlist>:<cell>:<check>`, exit 3); the other cells are written. A when-split arc is compared
+with the kit's timing group of its own timing_sense (and `when`, where the kit writes one).
 
 How a table's index points are chosen and watched (`ilbend/characterise.py`): per arc a pre-scan of
 13 x 13 slews x loads (for the spec's 7 x 7), a bicubic spline surface through it (scipy), and the 7

@@ -95,8 +95,11 @@ def test_every_mesh_conserves_current(name):
     polygon, terminals = sq.read_polygon_file(CASE / "polygons" / name)
     pts, (t1, t0) = sq.check_geometry(polygon, terminals)
     edge = lambda k: (pts[k], pts[(k + 1) % len(pts)])
-    for level in range(sq.LEVELS):
-        f = sq.solve_field(polygon, terminals, level)
+    edges = [edge(k) for k in range(len(pts))]
+    h0, guess = sq._base_cell(pts), None
+    for level in range(sq.LEVELS):              # the ladder of solve_squares, one mesh at a time
+        f = sq._solve_mesh(pts, edges, (edge(t1), edge(t0)), h0, level, guess)
+        guess = f.v
         i_hot = _edge_current(f, edge(t1), lambda v: 1.0 - v)
         i_cold = _edge_current(f, edge(t0), lambda v: v)
         assert i_hot > 0 and abs(i_hot - i_cold) <= sq.CURRENT_MISMATCH * i_hot, (name, level, i_hot, i_cold)

@@ -97,7 +97,16 @@ Yosys; the report lists each figure against the kit's tables and its check. A me
 does not allow (an output that does not toggle or settle, a pin that never crosses VDD/2, an AC sweep
 that does not resolve) fails that cell's check and leaves the cell out by name
 (`check:<netlist>:<cell>:<check>`, exit 3); the other cells are written. A when-split arc is compared
-with the kit's timing group of its own timing_sense (and `when`, where the kit writes one).
+with the kit's timing group of its own timing_sense (and `when`, where the kit writes one). No CI test
+characterises a non-unate cell whole (the AC check runs on xor2_1 in tests/test_pin_cap_ac.py, its
+headers in tests/test_cell_headers.py); at 8691c60 `python -m ilbend cells --cell
+sky130_fd_sc_hd__nand2_1 --cell sky130_fd_sc_hd__xor2_1 --cell sky130_fd_sc_hd__inv_2 --netlist plain
+--out OUT` exited 3: xor2_1's four when-split arcs passed every independent check (pin capacitance
+within -0.31 %) and missed the plain kit-table median (its A->X when !B and B->X when !A tables 27-32 %
+fast against the kit's), nand2_1 and inv_2 one held-out point each (A->Y cell_fall, 1.06 and 1.24 of
+the 2 ps limit); `python -m ilbend cells --cell sky130_fd_sc_hd__xor2_1 --out OUT` (extracted) exited 3
+with every check passed and one median past its limit (A->X when !B rise_transition, 10.2 % at the
+kit's index points, limit 10 %).
 
 How a table's index points are chosen and watched (`ilbend/characterise.py`): per arc a pre-scan of
 13 x 13 slews x loads (for the spec's 7 x 7), a bicubic spline surface through it (scipy), and the 7

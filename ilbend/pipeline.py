@@ -7,8 +7,9 @@ replaces `out` when the run ends. A failed tool or check leaves `out` as it was 
 folder, every log and report, as `out.failed/` (ilbend.outdir). The accuracy gates are judged per
 item before its files are written (ilbend.verdict): a cell that misses is left out of the cells'
 Liberty; the macro, when its own held-out points, one of its cells or a whole timed path misses, or
-OpenSTA finds one of its pins past a limit (max_transition, max_capacitance), is left out whole (no Liberty, SPEF, SDF, Verilog or SDC of it); the reduced model of the resistor net
-(the pi SPEF and its SPICE subckt) when its playback misses, the ladder SPEF standing. Each miss is
+OpenSTA finds one of its pins past a limit (max_transition, max_capacitance), is left out whole (no
+Liberty, SPEF, SDF, Verilog or SDC of it); the reduced model of the resistor net (the pi SPEF and its
+SPICE subckt) when its playback misses, the ladder SPEF standing. Each miss is
 in the report (`left_out`) and the command exits 3.
 """
 from __future__ import annotations

@@ -70,10 +70,10 @@ def kit_tables(liberty_path: str | Path, cell: str) -> dict:
 def kit_arc(kit: dict, arc) -> dict:
     """The kit's tables (kit_tables) of the timing group that stands for our `arc`: the one of the same
     related pin, pin, timing_sense and `when`; else, where the kit writes no `when`, the one of the same
-    sense (a non-unate pin's when-split arcs against the kit's one group per sense); {} when the kit
-    has none."""
-    for when in (arc.when, None):
-        ref = kit.get((arc.related_pin, arc.pin, arc.timing_sense, when))
+    sense (a non-unate pin's when-split arcs against the kit's one group per sense); else a group that
+    writes no timing_sense (Liberty lets the function tell it); {} when the kit has none."""
+    for sense, when in ((arc.timing_sense, arc.when), (arc.timing_sense, None), (None, arc.when), (None, None)):
+        ref = kit.get((arc.related_pin, arc.pin, sense, when))
         if ref is not None:
             return ref
     return {}

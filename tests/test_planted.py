@@ -23,10 +23,14 @@ def test_each_patch_says_it_is_a_test_bug_and_applies(patch, tmp_path):
     assert copy.read_text() != (FAULTS.parent.parent.parent / patch_target(patch)).read_text()
 
 
-def test_a_patch_that_no_longer_applies_fails(tmp_path):
-    lines = PATCHES[0].read_text().splitlines(keepends=True)
-    first_removed = next(i for i, l in enumerate(lines) if l.startswith("-") and not l.startswith("---"))
-    lines[first_removed] = "-GARBLED" + lines[first_removed][1:]
+@pytest.mark.parametrize("patch", PATCHES, ids=[p.stem for p in PATCHES])
+def test_a_patch_that_no_longer_applies_fails(patch, tmp_path):
+    """The first line the patch expects in the product (a context or removed line of its first hunk),
+    garbled: the patch no longer applies and the planting fails."""
+    lines = patch.read_text().splitlines(keepends=True)
+    hunk = next(i for i, l in enumerate(lines) if l.startswith("@@"))
+    first = next(i for i in range(hunk + 1, len(lines)) if lines[i][:1] in (" ", "-"))
+    lines[first] = lines[first][0] + "GARBLED" + lines[first][1:]
     garbled = tmp_path / "garbled.patch"
     garbled.write_text("".join(lines))
     with pytest.raises(AssertionError, match="does not apply"):

@@ -38,7 +38,7 @@ from .spec import check_built_corner
 from .spec import corner as spec_corner
 from .spec import load_spec, spec_label
 from .tables import TABLE_NAMES, CellModel, Corner, Library
-from .verdict import Miss, point_misses, report_section
+from .verdict import Miss, error_ns, of_limit, point_misses, report_section, worst_per_table
 
 NETLISTS = ("extracted", "plain")
 MODEL_LIBRARIES = ("legacy", "combined")
@@ -138,14 +138,10 @@ def held_out_report(model: CellModel, held: dict, spec: dict) -> dict:
     per arc table, at the held-out points of `held` (a table without held-out points raises:
     cell_checks.arc_entries). The worst is the point of largest |error| / limit."""
     from .signoff.cell_checks import arc_entries
-    out = {}
-    for e in arc_entries(model, held, spec):
-        w = out.setdefault(f"{e['arc']} {e['table']}", {"worst_ns": 0.0, "worst_of_limit": 0.0, "within": True})
-        d = abs(e["value_ns"] - e["reference_ns"])
-        if d / e["limit_ns"] >= w["worst_of_limit"]:
-            w["worst_ns"], w["worst_of_limit"] = d, d / e["limit_ns"]
-        w["within"] = w["within"] and e["within"]
-    return out
+    entries = arc_entries(model, held, spec)
+    return {f"{arc} {table}": {"worst_ns": error_ns(e), "worst_of_limit": of_limit(e),
+                               "within": all(x["within"] for x in entries if (x["arc"], x["table"]) == (arc, table))}
+            for (arc, table), e in worst_per_table(entries, of_limit).items()}
 
 
 def unseen_point_rows(model: CellModel, measured: dict, spec: dict) -> list[dict]:

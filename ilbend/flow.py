@@ -17,7 +17,7 @@ from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineMeasurements, line_model_gates, measure_line, measure_line_models
 from .predict import DeviceFigures, Prediction, elmore_delay_s, line_step_delay_s, measure_device, predict
 from .tables import TABLE_NAMES, CellModel, Corner
-from .verdict import Miss, point_misses
+from .verdict import Miss, error_ns, point_misses, worst_per_table
 
 KIT_DEVICE_GRID = (0, 3, 6)     # the 3 x 3 subset of the 7 x 7 grid run with the kit's single instance
 
@@ -148,9 +148,6 @@ def held_out_verdict(model: CellModel, held: dict, spec: dict) -> tuple[dict, li
     row held-out:<model>:<arc>:<table>). An arc without held-out points raises (no check is skipped)."""
     from .signoff.cell_checks import arc_entries
     entries = arc_entries(model, held, spec)
-    worst: dict = {}
-    for e in entries:
-        key = f"{e['arc']} {e['table']}"
-        worst[key] = max(worst.get(key, 0.0), abs(e["value_ns"] - e["reference_ns"]))
+    worst = {f"{arc} {table}": error_ns(e) for (arc, table), e in worst_per_table(entries, error_ns).items()}
     return worst, point_misses(model.name, entries, lambda arc, table: f"held-out:{model.name}:{arc}:{table}",
                                "held-out points")

@@ -53,22 +53,36 @@ def report_section(misses: list[dict]) -> list[str]:
     return lines + [""]
 
 
+def worst_per_table(entries: list[dict], size) -> dict[tuple[str, str], dict]:
+    """{(arc, table): the entry of `entries` (ilbend.signoff.cell_checks.arc_entries) of greatest
+    size(entry)}, the first such in the entries' order on a tie: the one place a worst point per table
+    is chosen (the cells' and the macro's held-out reports, the misses, the arc gate)."""
+    worst: dict = {}
+    for e in entries:
+        key = (e["arc"], e["table"])
+        if key not in worst or size(e) > size(worst[key]):
+            worst[key] = e
+    return worst
+
+
+def error_ns(e: dict) -> float:
+    """|value - reference| (ns) of an arc entry."""
+    return abs(e["value_ns"] - e["reference_ns"])
+
+
+def of_limit(e: dict) -> float:
+    """|value - reference| of an arc entry in its point limits."""
+    return error_ns(e) / e["limit_ns"]
+
+
 def point_misses(item: str, entries: list[dict], row, gate: str) -> list[Miss]:
     """One Miss per arc and table that has a point outside its limit (the worst such point), from
     entries of ilbend.signoff.cell_checks.arc_entries (whose limit_ns is the spec's
     tolerances.transistor_point_worst at the point, named in the Miss); `row(arc, table)` gives the
     NOT_YET_MET.md id."""
-    worst: dict = {}
-    for e in entries:
-        if e["within"]:
-            continue
-        key = (e["arc"], e["table"])
-        over = abs(e["value_ns"] - e["reference_ns"]) / e["limit_ns"]
-        if key not in worst or over > worst[key][0]:
-            worst[key] = (over, e)
     out = []
-    for (arc, table), (over, e) in worst.items():
-        d, (s, c) = e["value_ns"] - e["reference_ns"], e["point"]
+    for (arc, table), e in worst_per_table([e for e in entries if not e["within"]], of_limit).items():
+        d, (s, c), over = e["value_ns"] - e["reference_ns"], e["point"], of_limit(e)
         out.append(Miss(item, gate, f"{arc} {table} at ({s:.4g} ns, {c:.4g} pF)",
                         f"{1e3 * d:+.2f} ps ({1e3 * e['value_ns']:.2f} ps from the table against "
                         f"{1e3 * e['reference_ns']:.2f} ps simulated; {over:.2f} of the limit)",

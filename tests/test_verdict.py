@@ -57,3 +57,22 @@ def test_report_section_names_every_miss():
     text = "\n".join(report_section([miss]))
     assert "| cellx | playback | net r | +50 ps | +-41 ps | `playback:cellx` |" in text
     assert "Nothing" in "\n".join(report_section([]))
+
+
+@pytest.mark.parametrize("order", [[SMALL, LARGE, INSIDE], [INSIDE, LARGE, SMALL], [LARGE, SMALL, INSIDE]])
+def test_worst_per_table_is_the_greatest_in_either_order(order):
+    """verdict.worst_per_table, the one place a worst point per arc table is chosen: the greatest by
+    the size given, by the error in ns (LARGE, 8 ps) and in limits (LARGE, 4), and the least size never."""
+    from ilbend.verdict import error_ns, of_limit, worst_per_table
+    other = entry("A->X", "cell_fall", 0.5, 0.5, 0.025)
+    for size in (error_ns, of_limit):
+        got = worst_per_table(order + [other], size)
+        assert got == {("A->X", "cell_rise"): LARGE, ("A->X", "cell_fall"): other}
+    assert worst_per_table(order, lambda e: -error_ns(e))[("A->X", "cell_rise")] is INSIDE    # the size rules
+
+
+def test_worst_per_table_first_on_a_tie():
+    a, b = entry("A->X", "cell_rise", 0.625, 0.5, 0.025), entry("A->X", "cell_rise", 0.375, 0.5, 0.025)
+    from ilbend.verdict import error_ns, worst_per_table
+    assert worst_per_table([a, b], error_ns)[("A->X", "cell_rise")] is a
+    assert worst_per_table([b, a], error_ns)[("A->X", "cell_rise")] is b

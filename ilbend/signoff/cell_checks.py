@@ -54,6 +54,7 @@ from ..decks import (SETTLE_S, SETTLE_S_PER_PF, Dut, EdgeCase, Models, arc_check
 from ..errors import GateError, IlbendError, MeasureError, RunError
 from ..jobs import JobPool
 from ..tables import TABLE_NAMES, CellModel, Corner, arc_value
+from ..verdict import of_limit, worst_per_table
 
 AC_POINTS = 181             # DC biases 0..VDD on the first sweep (10 mV at 1.8 V)
 AC_OUTPUT_STEP = 0.01       # a sweep interval across which the pin's own output moves by more than this fraction of
@@ -232,14 +233,11 @@ def arc_gate(model: CellModel, measured: dict, spec: dict, tables=TABLE_NAMES) -
 
     Returns {"<arc> <table>": {"worst_ns": signed difference of largest size against its limit,
     "worst_rel", "worst_of_limit": |difference| / limit}}; raises GateError listing every point outside."""
-    report = {}
     entries = arc_entries(model, measured, spec, tables)
-    for e in entries:
-        key = f"{e['arc']} {e['table']}"
+    report = {}
+    for (arc, table), e in worst_per_table(entries, of_limit).items():
         diff = e["value_ns"] - e["reference_ns"]
-        w = report.setdefault(key, {"worst_ns": 0.0, "worst_rel": 0.0, "worst_of_limit": 0.0})
-        if abs(diff) / e["limit_ns"] >= w["worst_of_limit"]:
-            w.update(worst_ns=diff, worst_rel=diff / e["reference_ns"], worst_of_limit=abs(diff) / e["limit_ns"])
+        report[f"{arc} {table}"] = {"worst_ns": diff, "worst_rel": diff / e["reference_ns"], "worst_of_limit": of_limit(e)}
     failures = [e["message"] for e in entries if not e["within"]]
     if failures:
         raise GateError(f"{model.name}: {len(failures)} held-out point(s) outside the tolerance: "

@@ -67,7 +67,10 @@ terminal edges (`{"polygon": [[x, y], ...], "terminals": [[p1, p2], [p3, p4]]}`,
 finite-volume Laplace solver (`ilbend/squares.py`): `{"squares": N, "error": e, "meshes": [...]}`;
 `--corner` and `--uturn --gap-over-width S` do the standard shapes (their own squares, N minus the
 straight squares); `--write-table` rewrites the U-turn table `ilbend/data/uturn_squares.json` that the
-prediction reads. A bad polygon exits 2 with one line.
+prediction reads. A bad polygon exits 2 with one line. tests/test_squares_cases.py runs the asymmetric L, U and
+serpentine polygons and the two-leg serpentine macros of `tests/fixtures/c-squares-self-check/` (a copy
+of the shared case of that name) through `squares`, `family` and, for the 34.19 um res_xhigh_po_0p69
+macro, `run`, against that case's expected squares and kit resistances.
 
 `python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
 (layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the

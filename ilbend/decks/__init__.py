@@ -404,11 +404,11 @@ def arc_check_job(models: Models, corner: Corner, dut: Dut, cases: list[EdgeCase
 
 
 def pin_cap_ac_job(models: Models, corner: Corner, dut: Dut, pins: list[tuple[str, str, dict]], load_pf: float,
-                   biases: list[float], freq_hz: float, tag: str = "") -> Job:
-    """Small-signal input capacitance (F) of each (pin, output pin, static inputs) at each DC bias of
-    `biases` (V; every pin at the same bias) (templates/pin_cap_ac.sp): RESULT b<j> = [bias V, C of each
-    pin in the order given]; RESULT o<j> = [bias V, the DC level of each pin's output (V)]. `tag`
-    tells apart the jobs of one DUT."""
+                   biases: list[list[float]], freq_hz: float, tag: str = "") -> Job:
+    """Small-signal input capacitance (F) of each (pin, output pin, static inputs) at each DC bias of its
+    own list in `biases` (V; pin k steps through biases[k], a shorter list holding its last bias)
+    (templates/pin_cap_ac.sp): RESULT b<j> = [bias, C (F)] of each pin in the order given; RESULT o<j>
+    = [bias, the DC level of the pin's output (V)] of each pin. `tag` tells apart the jobs of one DUT."""
     vdd = corner.vdd_v
     inst = []
     for k, (pin, out, static) in enumerate(pins):
@@ -417,21 +417,23 @@ def pin_cap_ac_job(models: Models, corner: Corner, dut: Dut, pins: list[tuple[st
                  f"Cload{k} out{k} 0 {fmt(load_pf * 1e-12)}"]
     blocks = []
     w = f"(2*pi*{fmt(freq_hz)})"
-    for j, v in enumerate(biases):
-        blocks += [f"alter @vin{k}[dc] = {fmt(v)}" for k in range(len(pins))]
+    steps = max(len(b) for b in biases)
+    for j in range(steps):
+        at = [fmt(b[min(j, len(b) - 1)]) for b in biases]
+        blocks += [f"alter @vin{k}[dc] = {v}" for k, v in enumerate(at)]
         blocks.append("op")
         blocks += [f"let vo{k} = v(out{k})" for k in range(len(pins))]
-        blocks.append(f"echo RESULT o{j} {fmt(v)} " + " ".join(f"$&vo{k}" for k in range(len(pins))))
+        blocks.append(f"echo RESULT o{j} " + " ".join(f"{v} $&vo{k}" for k, v in enumerate(at)))
         blocks.append(f"ac lin 1 {fmt(freq_hz)} {fmt(freq_hz)}")
         blocks += [f"let c{k} = -imag(i(vin{k})) / {w}" for k in range(len(pins))]
-        blocks.append(f"echo RESULT b{j} {fmt(v)} " + " ".join(f"$&c{k}" for k in range(len(pins))))
+        blocks.append(f"echo RESULT b{j} " + " ".join(f"{v} $&c{k}" for k, v in enumerate(at)))
         blocks.append("destroy all")
     deck = template("pin_cap_ac.sp").substitute(
-        dut_name=dut.name, load_pf=fmt(load_pf), count=len(biases), vdd=fmt(vdd), freq=fmt(freq_hz),
+        dut_name=dut.name, load_pf=fmt(load_pf), count=steps, vdd=fmt(vdd), freq=fmt(freq_hz),
         pins=" ".join(p for p, _, _ in pins), library=models.note, corner=corner.name,
         temp_c=fmt(corner.temperature_c), instances="\n".join(inst), points="\n".join(blocks))
     return Job(name=f"pincapac:{dut.name}{tag}", deck=deck,
-               expect=tuple(f"{kind}{j}" for j in range(len(biases)) for kind in ("b", "o")),
+               expect=tuple(f"{kind}{j}" for j in range(steps) for kind in ("b", "o")),
                files=(("models.spice", models.for_netlist(dut.text)), ("dut.spice", dut.text)))
 
 

@@ -56,12 +56,16 @@ from ..jobs import JobPool
 from ..tables import TABLE_NAMES, CellModel, Corner, arc_value
 from ..verdict import of_limit, worst_per_table
 
-AC_POINTS = 181             # DC biases 0..VDD on the first sweep (10 mV at 1.8 V)
-AC_OUTPUT_STEP = 0.01       # a sweep interval across which the pin's own output moves by more than this fraction of
+AC_POINTS = 91              # DC biases 0..VDD on the first sweep (20 mV at 1.8 V)
+AC_OUTPUT_STEP = 0.05       # a sweep interval across which the pin's own output moves by more than this fraction of
                             # VDD is divided until it moves by less: where the cell's gain is large the small-signal
-                            # C swings (Miller feedback through the cell, negative on xor2_1's B) within millivolts
+                            # C swings (Miller feedback through the cell, negative on xor2_1's B) within millivolts.
+                            # Against a sweep with 181 first biases and 0.002 (plain netlists of xor2_1, isobufsrc_8,
+                            # inputiso0p_1, clkinvkapwr_2): within 0.11 % on every pin
 AC_REFINE_ROUNDS = 3        # rounds of that division (a count); an interval still moving more after them: MeasureError
 AC_REFINE_MAX = 64          # sub-intervals one interval is divided into in one round (a count)
+AC_REFINE_MARGIN = 2        # an interval is divided as if its output moved this many times as far (the gain is not
+                            # even inside it: the margin lets one round do)
 AC_FREQ_HZ = 1e6            # inputiso0p_1: A's integral is 0.6 % higher at 0.1 MHz, 0.6 % lower at 10 MHz (a
                             # node of its NAND stack is slow near cut-off); SLEEP's moves < 0.01 %
 STEP_R_OHM = 20e3           # series resistor of the edge-by-edge pin capacitance: RC 20-350 ps on these pins,
@@ -295,7 +299,7 @@ def _refine(curve: dict, vdd: float) -> list[float]:
     for a, b in zip(biases, biases[1:]):
         move = abs(curve[b][1] - curve[a][1])
         if move > step:
-            n = min(AC_REFINE_MAX, math.ceil(2 * move / step))
+            n = min(AC_REFINE_MAX, math.ceil(AC_REFINE_MARGIN * move / step))
             new += [round(a + (b - a) * i / n, 9) for i in range(1, n)]
     return sorted(set(new) - set(biases))
 
@@ -306,29 +310,26 @@ def _ac_curves(pool: JobPool, models: Models, corner: Corner, dut: Dut, setups: 
     still moves more than AC_OUTPUT_STEP of VDD after the last round; RunError on a non-finite C."""
     vdd = corner.vdd_v
 
-    def read(values: dict, n: int, ks: list[int]) -> dict:
-        out = {k: {} for k in ks}
+    def read(values: dict, n: int) -> None:
         for j in range(n):
             b, o = values[f"b{j}"], values[f"o{j}"]
-            for col, k in enumerate(ks):
-                c, level = float(b[1 + col]), float(o[1 + col])
+            for k in range(len(setups)):
+                bias, c, level = float(b[2 * k]), float(b[2 * k + 1]), float(o[2 * k + 1])
                 if not (math.isfinite(c) and math.isfinite(level)):
-                    raise RunError(f"{dut.name}: AC sweep of {setups[k][0]} gave C {c} F, output {level} V at {b[0]} V")
-                out[k][round(float(b[0]), 9)] = (c, level)
-        return out
+                    raise RunError(f"{dut.name}: AC sweep of {setups[k][0]} gave C {c} F, output {level} V at {bias} V")
+                curves[k].setdefault(round(bias, 9), (c, level))      # a repeated bias keeps its first figures
 
-    biases = [vdd * j / (AC_POINTS - 1) for j in range(AC_POINTS)]
-    curves = read(pool.run(pin_cap_ac_job(models, corner, dut, setups, load_pf, biases, AC_FREQ_HZ)).values,
-                  len(biases), list(range(len(setups))))
+    curves: dict = {k: {} for k in range(len(setups))}
+    first = [vdd * j / (AC_POINTS - 1) for j in range(AC_POINTS)]
+    read(pool.run(pin_cap_ac_job(models, corner, dut, setups, load_pf, [first] * len(setups), AC_FREQ_HZ)).values,
+         AC_POINTS)
     for rnd in range(1, AC_REFINE_ROUNDS + 1):
-        todo = {k: _refine(curves[k], vdd) for k in curves}
-        todo = {k: pts for k, pts in todo.items() if pts}
-        if not todo:
+        todo = [_refine(curves[k], vdd) for k in range(len(setups))]
+        if not any(todo):
             break
-        futures = {k: pool.submit(pin_cap_ac_job(models, corner, dut, [setups[k]], load_pf, pts, AC_FREQ_HZ,
-                                                 f":refine{rnd}:{setups[k][0]}")) for k, pts in todo.items()}
-        for k, f in futures.items():
-            curves[k].update(read(f.result().values, len(todo[k]), [k])[k])
+        todo = [pts or [min(curves[k])] for k, pts in enumerate(todo)]       # a pin with none repeats a known bias
+        read(pool.run(pin_cap_ac_job(models, corner, dut, setups, load_pf, todo, AC_FREQ_HZ, f":refine{rnd}")).values,
+             max(len(t) for t in todo))
     for k, curve in curves.items():
         if _refine(curve, vdd):
             raise MeasureError(f"{dut.name}: the AC sweep of {setups[k][0]} does not resolve its output's swing: "

@@ -69,8 +69,10 @@ finite-volume Laplace solver (`ilbend/squares.py`): `{"squares": N, "error": e, 
 straight squares); `--write-table` rewrites the U-turn table `ilbend/data/uturn_squares.json` that the
 prediction reads. A bad polygon exits 2 with one line. tests/test_squares_cases.py runs the asymmetric L, U and
 serpentine polygons and the two-leg serpentine macros of `tests/fixtures/c-squares-self-check/` (a copy
-of the shared case of that name) through `squares`, `family` and, for the 34.19 um res_xhigh_po_0p69
-macro, `run`, against that case's expected squares and kit resistances.
+of the shared case of that name) through `squares` and `family` against that case's expected squares
+and kit resistances; `ilbend run` of its 34.19 um res_xhigh_po_0p69 macro is not in CI (about three
+minutes more on two cores, where CI stands at its 60-minute limit): RUN-CASE16 in `NOT_YET_MET.md`
+ran it at 4e0d2ef (exit 3, its pi and its far end's slew past max_transition listed).
 
 `python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
 (layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the

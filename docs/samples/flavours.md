@@ -73,11 +73,11 @@ Finite volumes, 5 nested meshes graded towards the vertices (q = 2), Richardson 
 
 | mesh | columns x rows | film cells | CG iterations | squares |
 |---|---|---|---|---|
-| 0 | 28 x 5 | 140 | 56 | 5.36232 |
-| 1 | 56 x 10 | 560 | 69 | 5.36232 |
-| 2 | 112 x 20 | 2240 | 156 | 5.36232 |
-| 3 | 224 x 40 | 8960 | 304 | 5.36232 |
-| 4 | 448 x 80 | 35840 | 497 | 5.36232 |
+| 0 | 28 x 5 | 140 | 57 | 5.36232 |
+| 1 | 56 x 10 | 560 | 80 | 5.36232 |
+| 2 | 112 x 20 | 2240 | 189 | 5.36232 |
+| 3 | 224 x 40 | 8960 | 417 | 5.36232 |
+| 4 | 448 x 80 | 35840 | 903 | 5.36232 |
 | extrapolated | | | | **5.36232** +- 0.0e+00 |
 
 Order estimated from the three finest meshes: exact on every mesh.
@@ -86,11 +86,11 @@ Order estimated from the three finest meshes: exact on every mesh.
 
 | mesh | columns x rows | film cells | CG iterations | squares |
 |---|---|---|---|---|
-| 0 | 20 x 20 | 144 | 79 | 0.61908 |
-| 1 | 40 x 40 | 576 | 112 | 0.57580 |
-| 2 | 80 x 80 | 2304 | 238 | 0.56318 |
-| 3 | 160 x 160 | 9216 | 483 | 0.55986 |
-| 4 | 320 x 320 | 36864 | 905 | 0.55901 |
+| 0 | 20 x 20 | 144 | 82 | 0.61908 |
+| 1 | 40 x 40 | 576 | 124 | 0.57580 |
+| 2 | 80 x 80 | 2304 | 291 | 0.56318 |
+| 3 | 160 x 160 | 9216 | 646 | 0.55986 |
+| 4 | 320 x 320 | 36864 | 1386 | 0.55901 |
 | extrapolated | | | | **0.55873** +- 2.3e-05 |
 
 Order estimated from the three finest meshes: 1.97.
@@ -99,11 +99,11 @@ Order estimated from the three finest meshes: 1.97.
 
 | mesh | columns x rows | film cells | CG iterations | squares |
 |---|---|---|---|---|
-| 0 | 12 x 19 | 168 | 88 | 2.23982 |
-| 1 | 24 x 38 | 672 | 130 | 2.14940 |
-| 2 | 48 x 76 | 2688 | 280 | 2.12235 |
-| 3 | 96 x 152 | 10752 | 540 | 2.11513 |
-| 4 | 192 x 304 | 43008 | 1024 | 2.11328 |
+| 0 | 12 x 19 | 168 | 92 | 2.23982 |
+| 1 | 24 x 38 | 672 | 145 | 2.14940 |
+| 2 | 48 x 76 | 2688 | 337 | 2.12235 |
+| 3 | 96 x 152 | 10752 | 769 | 2.11513 |
+| 4 | 192 x 304 | 43008 | 1658 | 2.11328 |
 | extrapolated | | | | **2.11266** +- 6.7e-05 |
 
 Order estimated from the three finest meshes: 1.96.

@@ -30,7 +30,7 @@ Device figures (ngspice of the kit device): R_sq 316.58 ohm/sq, dW -0.0439 um, R
 
 Limits: 10 vs 20 segments within +-0.5 % (tolerances.ladder_convergence); each model inside its closed-form band +- 0.005 (model / ladder - 1; Elmore T_D / t50 as a ratio): elmore_delay_ratio [1.3201, 1.4427]; elmore_f3db_error [-0.1778, +0.0000]; pi_t50_error [-0.2680, +0.0000]; pi_f3db_error [+0.0000, +0.0278]; kit_t50_error [-0.0849, +0.0000]; kit_f3db_error [-0.1778, +0.0000]; kit_open_f3db_error [-0.1778, -0.1778].
 
-## A -> X at the SDC point (ns)
+## A -> X at the SDC point (ns; rise and fall are the output's edges)
 
 | run | rise | fall | rise error | fall error | limit |
 |---|---|---|---|---|---|
@@ -40,6 +40,17 @@ Limits: 10 vs 20 segments within +-0.5 % (tolerances.ladder_convergence); each m
 | OpenSTA hier_pi | 0.5709 | 0.5073 | +3.52 % | -3.44 % | +-10 % |
 | OpenSTA flat_sdf | 0.5515 | 0.5254 | -0.00 % | +0.00 % | +-10 % |
 | OpenSTA hier_sdf | 0.5515 | 0.5254 | -0.00 % | -0.00 % | +-10 % |
+
+## SLEEP -> X at the SDC point (ns; rise and fall are the output's edges)
+
+| run | rise | fall | rise error | fall error | limit |
+|---|---|---|---|---|---|
+| ngspice (transistor level) | 0.5305 | 0.2229 | | | |
+| OpenSTA flat | 0.5302 | 0.2218 | -0.07 % | -0.49 % | +-10 % |
+| OpenSTA flat_sdf | 0.5305 | 0.2229 | +0.00 % | +0.00 % | +-10 % |
+
+SDF of OpenSTA flat_sdf, read back: every IOPATH and INTERCONNECT on a timed path, each output edge; 12 pin arrivals equal to the ngspice stage times within 4e-06 ns.
+SDF of OpenSTA hier_sdf, read back: every IOPATH and INTERCONNECT on a timed path, each output edge; 10 pin arrivals equal to the ngspice stage times within 5e-06 ns.
 
 ## Playback of the reduced net (ilbend_spine_pi.spice) in place of the ladder, A->X at the SDC point (ns)
 

@@ -297,12 +297,12 @@ Independent checks (ilbend.signoff.cell_checks: another deck and method for each
 
 | cell | delays and transitions at unseen points | timing sense | pin capacitance (AC; by edge) | max_capacitance (direct run: transition off max_transition) |
 |---|---|---|---|---|
-| lpflow_inputiso0p_1 | passed, worst 0.22 of the limit | passed: A->X positive_unate, SLEEP->X negative_unate | passed, worst -0.79 % | passed, worst +0.04 ps |
-| lpflow_inputiso1n_1 | passed, worst 0.32 of the limit | passed: A->X positive_unate, SLEEP_B->X negative_unate | passed, worst -0.24 % | passed, worst +0.03 ps |
+| lpflow_inputiso0p_1 | passed, worst 0.22 of the limit | passed: A->X positive_unate, SLEEP->X negative_unate | passed, worst +0.20 % | passed, worst +0.04 ps |
+| lpflow_inputiso1n_1 | passed, worst 0.32 of the limit | passed: A->X positive_unate, SLEEP_B->X negative_unate | passed, worst -0.27 % | passed, worst +0.03 ps |
 | lpflow_isobufsrc_1 | passed, worst 0.72 of the limit | passed: SLEEP->X negative_unate, A->X positive_unate | passed, worst -0.48 % | passed, worst -0.27 ps |
-| lpflow_isobufsrc_8 | passed, worst 0.93 of the limit | passed: SLEEP->X negative_unate, A->X positive_unate | passed, worst -0.06 % | passed, worst -0.15 ps |
-| lpflow_clkbufkapwr_4 | passed, worst 0.24 of the limit | passed: A->X positive_unate | passed, worst +0.16 % | passed, worst -0.00 ps |
-| lpflow_clkinvkapwr_2 | passed, worst 0.76 of the limit | passed: A->Y negative_unate | passed, worst +0.02 % | passed, worst -0.27 ps |
+| lpflow_isobufsrc_8 | passed, worst 0.93 of the limit | passed: SLEEP->X negative_unate, A->X positive_unate | passed, worst -0.09 % | passed, worst -0.15 ps |
+| lpflow_clkbufkapwr_4 | passed, worst 0.24 of the limit | passed: A->X positive_unate | passed, worst -0.16 % | passed, worst -0.00 ps |
+| lpflow_clkinvkapwr_2 | passed, worst 0.76 of the limit | passed: A->Y negative_unate | passed, worst -0.08 % | passed, worst -0.27 ps |
 
 | cell | pin | capacitance rise / fall (pF) | max_capacitance (pF) | role |
 |---|---|---|---|---|

@@ -21,7 +21,7 @@ passed; its ngspice results came from the shared test cache, entries keyed by th
 RUN-STEP ran at commit 4ff7718 (ILBEND_WORKERS=2, $ILBEND_CACHE the shared test cache, from which the
 max_capacitance search came; the table's decks ran fresh) and printed the same table at 03b44c2 (which
 adds only the script's errors for a bad --cell or --arc) from the cache;
-RUN-FAMILY ran the code of commit ca96121 (docs/samples/flavours.md, the same command at 02bcd27, holds the
+RUN-FAMILY ran the code of commit ca96121 (docs/samples/flavours.md, the same command at 0b659a5, holds the
 same figures). RUN-CASE16 is `python -m ilbend run
 tests/fixtures/c-squares-self-check/macros/xhigh_po_0p69_two_legs_16p51.yaml --out OUT` at commit 4e0d2ef
 (a two-leg res_xhigh_po_0p69 serpentine of 34.19 um, R 99.8 kohm; CI runs it through `ilbend family`

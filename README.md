@@ -204,9 +204,9 @@ Magic 8.3, Netgen 1.5, KLayout 0.30, OpenSTA 3.1, Yosys 0.69) come with the mach
 ## Facts this code relies on (measured here)
 
 Each figure names its run. RUN-SPINE is `python -m ilbend run tests/cases/macros/spine.yaml --out OUT`
-at 3e8475a (run again at a218e88 and at 02bcd27, `docs/samples/report.md`, with the same resistor and
+at 3e8475a (run again at a218e88, 02bcd27 and 0b659a5, `docs/samples/report.md`, with the same resistor and
 layout figures); RUN-FAMILY `python -m ilbend family tests/cases/macros/family --out OUT` at ca96121
-(run again at 02bcd27, `docs/samples/flavours.md`, with the same figures); RUN-CELLS `python -m ilbend cells --out OUT` and RUN-PLAIN
+(run again at 02bcd27 and 0b659a5, `docs/samples/flavours.md`, with the same figures); RUN-CELLS `python -m ilbend cells --out OUT` and RUN-PLAIN
 `python -m ilbend cells --netlist plain --out OUT` at 1d28d3d (`--workers 6`, as in `NOT_YET_MET.md`);
 RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` and once with the wrapper of

@@ -64,7 +64,7 @@ AC_OUTPUT_STEP = 0.05       # a sweep interval across which the pin's own output
                             # inputiso0p_1, clkinvkapwr_2): within 0.11 % on every pin
 AC_REFINE_ROUNDS = 3        # rounds of that division (a count); an interval still moving more after them: MeasureError
 AC_REFINE_MAX = 64          # sub-intervals one interval is divided into in one round (a count)
-AC_REFINE_MARGIN = 2        # an interval is divided as if its output moved this many times as far (the gain is not
+AC_REFINE_FACTOR = 2        # an interval is divided as if its output moved this many times as far (the gain is not
                             # even inside it: the margin lets one round do)
 AC_FREQ_HZ = 1e6            # inputiso0p_1: A's integral is 0.6 % higher at 0.1 MHz, 0.6 % lower at 10 MHz (a
                             # node of its NAND stack is slow near cut-off); SLEEP's moves < 0.01 %
@@ -299,7 +299,7 @@ def _refine(curve: dict, vdd: float) -> list[float]:
     for a, b in zip(biases, biases[1:]):
         move = abs(curve[b][1] - curve[a][1])
         if move > step:
-            n = min(AC_REFINE_MAX, math.ceil(AC_REFINE_MARGIN * move / step))
+            n = min(AC_REFINE_MAX, math.ceil(AC_REFINE_FACTOR * move / step))
             new += [round(a + (b - a) * i / n, 9) for i in range(1, n)]
     return sorted(set(new) - set(biases))
 

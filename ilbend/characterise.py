@@ -252,8 +252,14 @@ def _decode(job_values: dict, arc: ArcSpec, points, vdd: float, name: str) -> Ar
     return out
 
 
+POINTS_PER_DECK = 13    # table points one ngspice run loops over. Loading the models takes 1.1-1.2 s a run and a
+                        # point about 0.08 s (inputiso0p_1, plain), and each point's transient is its own
+                        # analysis: 24 points in runs of 1, 7 and 24 print the same figures to the digit
+MAXCAP_POINTS_PER_DECK = 4  # the max_capacitance search's loads in one run (8 probes, then 3 around the estimate)
+
+
 def submit_points(pool: JobPool, models: Models, corner: Corner, dut: Dut, arc: ArcSpec,
-                  points: list[tuple[float, float]], chunk: int = 7, tag: str = "", settle=None):
+                  points: list[tuple[float, float]], chunk: int = POINTS_PER_DECK, tag: str = "", settle=None):
     """Submit the jobs for `arc` at `points` (split into jobs of `chunk`); returns a function that
     waits for them and gives the ArcResult (ns). `settle`: see decks.arc_points_job (default: its own)."""
     groups = [points[i:i + chunk] for i in range(0, len(points), chunk)]
@@ -273,7 +279,8 @@ def submit_points(pool: JobPool, models: Models, corner: Corner, dut: Dut, arc: 
 
 
 def measure_points(pool: JobPool, models: Models, corner: Corner, dut: Dut, arc: ArcSpec,
-                   points: list[tuple[float, float]], chunk: int = 7, tag: str = "", settle=None) -> ArcResult:
+                   points: list[tuple[float, float]], chunk: int = POINTS_PER_DECK, tag: str = "",
+                   settle=None) -> ArcResult:
     """Delays and transitions (ns) of `arc` at each (slew ns, load pF) point."""
     return submit_points(pool, models, corner, dut, arc, points, chunk, tag, settle)()
 
@@ -288,8 +295,8 @@ def find_max_capacitance(pool: JobPool, models: Models, corner: Corner, dut: Dut
 
     def worst_transition(loads):
         worst = np.zeros(len(loads))
-        pending = [submit_points(pool, models, corner, dut, arc, [(max_tr, c) for c in loads], chunk=2,
-                                 tag=":maxcap") for arc in arcs]
+        pending = [submit_points(pool, models, corner, dut, arc, [(max_tr, c) for c in loads],
+                                 chunk=MAXCAP_POINTS_PER_DECK, tag=":maxcap") for arc in arcs]
         for collect in pending:
             r = collect()
             worst = np.maximum(worst, np.maximum(r.rise_transition, r.fall_transition))

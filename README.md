@@ -212,6 +212,12 @@ RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` and once with the wrapper of
 `Kit.model_wrapper("legacy", "tt")`, twice each, at a218e88 beside one other run.
 
+- An ngspice run spends 1.1-1.2 s loading the models and about 0.08 s on a table point (inputiso0p_1,
+  plain netlist, one core), and each point's transient is its own analysis: 24 points in runs of 1, 7
+  and 24 points printed the same figures to the digit. So a run loops over 13 points
+  (`characterise.POINTS_PER_DECK`; 4 loads in the max_capacitance search): `ilbend run
+  tests/cases/macros/spine.yaml` at cf00c8b with a fresh cache wrote the Liberty, SPEF, SDF and report.md
+  of `docs/samples/` (7-point runs) byte for byte.
 - ngspice must run single-threaded and with a step limit (`ilbend/jobs.py`, `decks.step_limit`).
 - The step limit, min(T/1000, 5 ps), leaves the fastest output edges' transitions slightly slow: a
   31.7-31.8 ps fall 0.32-0.44 ps (1.0-1.4 %) above a run with the step cut to 1/20 and reltol 1e-6

@@ -17,9 +17,8 @@ also solved by a second, independent Laplace solver; kit R by ngspice of the kit
   expected value, Magic's l as expected, the kit device's R at that l within 0.1 % of the case's
   ngspice figure and the prediction within tolerances.resistance_prediction of it (the run's own gate;
   checked again here);
-* `ilbend run` of the 34.19 um res_xhigh_po_0p69 macro is not run here: its own tables take about three
-  minutes on two cores, which a CI at its 60-minute limit on two cores cannot hold; RUN-CASE16 of
-  NOT_YET_MET.md ran it (exit 3, its two misses listed there).
+* the longest res_xhigh_po macro through `ilbend run` (everything: exit 0, or 3 with every item left
+  out listed on NOT_YET_MET.md).
 """
 from __future__ import annotations
 
@@ -31,6 +30,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import assert_left_out_listed
 
 from ilbend import gates
 from ilbend import squares as sq
@@ -159,3 +159,24 @@ def test_macro_resistor_stages(case_family, file):
     assert abs(r_kit / want["kit_device_R_ohm"] - 1) <= KIT_R_REL, (r_kit, want["kit_device_R_ohm"])
     r_pred = m["resistor"]["prediction"]["r_ohm"]
     assert abs(r_pred / want["kit_device_R_ohm"] - 1) <= gates.tolerance("resistance_prediction"), r_pred
+
+
+@pytest.fixture(scope="module")
+def case_run(cache_dir, tmp_path_factory, kit_stamp):
+    from ilbend.pipeline import run
+    out = tmp_path_factory.mktemp("squares-case-run") / "out"
+    return run(CASE / "macros" / "xhigh_po_0p69_two_legs_16p51.yaml", out, cache=cache_dir), out
+
+
+def test_macro_runs_whole(case_run):
+    """`ilbend run` of the 34.2 um res_xhigh_po_0p69 macro ends (the command's exit 0 or 3): every item it
+    leaves out is a row of NOT_YET_MET.md and no row of this macro stands for an item that passed; its
+    drawn body is the expected squares."""
+    report, out = case_run
+    name = report["macro"]
+    assert (out / "report.json").is_file() and (out / "report.md").is_file()
+    written = {Path(f).name for f in report["files"].values()}
+    assert_left_out_listed(report, written, tuple(f"{kind}:{name}" for kind in ("held-out", "path", "limit", "playback")))
+    want = MACROS["xhigh_po_0p69_two_legs_16p51.yaml"]
+    body = report["layout"]["body_squares"]
+    assert abs(body["squares"] / want["body_squares"] - 1) <= gates.tolerance("laplace_body_relative")

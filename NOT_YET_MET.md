@@ -24,8 +24,9 @@ adds only the script's errors for a bad --cell or --arc) from the cache;
 RUN-FAMILY ran the code of commit ca96121 (docs/samples/flavours.md, the same command at 0b659a5, holds the
 same figures). RUN-CASE16 is `python -m ilbend run
 tests/fixtures/c-squares-self-check/macros/xhigh_po_0p69_two_legs_16p51.yaml --out OUT` at commit 4e0d2ef
-(a two-leg res_xhigh_po_0p69 serpentine of 34.19 um, R 99.8 kohm; CI runs it through `ilbend family`
-only, tests/test_squares_cases.py: its whole run's three minutes on two cores do not fit CI's 60).
+(a two-leg res_xhigh_po_0p69 serpentine of 34.19 um, R 99.8 kohm; CI runs the same macro through
+`ilbend family` and the whole `ilbend run`, tests/test_squares_cases.py, which fails unless its misses
+are exactly this list's rows of the macro).
 RUN-FAULTS is `pytest tests/test_family_layout.py`
 at d584d7e: the three resistor faults, each a patch of tests/cases/faults/ applied to a copy of
 ilbend/predict.py, run through the resistor gates on every member of the family run (`fault_row`); its

@@ -29,11 +29,12 @@ setuptools 70.1 or later; rerun it after a change, there is no editable install)
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 48 min 3 s (1302 passed, 0 failed; a clean clone of
-5c0a3d7, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; for its first 7 minutes one
-measurement script ran its ngspice runs on cores 4-7, nothing else ran on the machine; pytest's own
-count 47 min 35 s). At 99550c1 it took 48 min 23 s (1141 passed); before the index placement and the
-22 unseen points per arc 43 min 56 s (1061 passed, db9d776).
+the family. On two cores `.ci/run` took 47 min 45 s (1407 passed, 0 failed; a clean clone of
+644ab8f, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; nothing else ran on the machine;
+pytest's own count 47 min 5 s; the slowest setups: the six cells with the extracted netlists 13 min,
+with the plain netlists 9 min). Before the table points ran 13 to a ngspice run (cf00c8b), clean
+clones of b67f32e and 0b659a5 took 60 min 17 s (1408 passed) and 61 min 4 s (one failure),
+both over the limit.
 
 Only what passes is written. Every accuracy gate (points the fit never saw, the kit-table median,
 the played-back reduced model, whole timed paths) and every independent check of a cell is judged
@@ -70,9 +71,10 @@ straight squares); `--write-table` rewrites the U-turn table `ilbend/data/uturn_
 prediction reads. A bad polygon exits 2 with one line. tests/test_squares_cases.py runs the asymmetric L, U and
 serpentine polygons and the two-leg serpentine macros of `tests/fixtures/c-squares-self-check/` (a copy
 of the shared case of that name) through `squares` and `family` against that case's expected squares
-and kit resistances; `ilbend run` of its 34.19 um res_xhigh_po_0p69 macro is not in CI (about three
-minutes more on two cores, where CI stands at its 60-minute limit): RUN-CASE16 in `NOT_YET_MET.md`
-ran it at 4e0d2ef (exit 3, its pi and its far end's slew past max_transition listed).
+and kit resistances, and its 34.19 um res_xhigh_po_0p69 macro through the whole `ilbend run` (exit 3:
+its pi misses playback and its far end's slew is past max_transition, both rows of `NOT_YET_MET.md`;
+RUN-CASE16 there ran the command at 4e0d2ef with the same two misses). `ilbend run` of the case's other
+two macros has not been tried.
 
 `python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
 (layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the

@@ -26,7 +26,12 @@ same figures). RUN-CASE16 is `python -m ilbend run
 tests/fixtures/c-squares-self-check/macros/xhigh_po_0p69_two_legs_16p51.yaml --out OUT` at commit 4e0d2ef
 (a two-leg res_xhigh_po_0p69 serpentine of 34.19 um, R 99.8 kohm; CI runs the same macro through
 `ilbend family` and the whole `ilbend run`, tests/test_squares_cases.py, which fails unless its misses
-are exactly this list's rows of the macro).
+are exactly this list's rows of the macro). RUN-CASE12 is `python -m ilbend run
+tests/fixtures/c-squares-self-check/macros/xhigh_po_0p69_two_legs_12.yaml --out OUT` at commit 5926a3e
+(ILBEND_WORKERS=4, cores 4-7; the macro case_xhigh_po_0p69_two_legs_12, a two-leg res_xhigh_po_0p69
+serpentine of 25.19 um, drawn body 36.61213 squares, R 73.8 kohm predicted; exit 3, its one miss the
+row below; not in CI); the same command on the case's high_po_0p69_two_legs_16p51.yaml at 5926a3e
+exits 0 (every item written).
 RUN-FAULTS is `pytest tests/test_family_layout.py`
 at d584d7e: the three resistor faults, each a patch of tests/cases/faults/ applied to a copy of
 ilbend/predict.py, run through the resistor gates on every member of the family run (`fault_row`); its
@@ -45,6 +50,7 @@ figures equal RUN-FAMILY's.
 | `held-out:plain:sky130_fd_sc_hd__lpflow_clkinvkapwr_2:A->Y:cell_fall` | clkinvkapwr_2, plain netlist: left out of `ilbend cells --netlist plain`'s Liberty | RUN-PLAIN: -2.12 ps at (0.8737 ns, 0.001289 pF), 32.43 ps from the table against 34.54 ps (1.06 of the limit), both decks; every other table of the cell within its limit | max(5 %, 2 ps) = 2 ps | the table's interpolation: the best placed 7 x 7 index misses the pre-scan's surface by 1.06 limits (predicted worst); the extracted netlist's arc passes (0.82 predicted) |
 | `playback:ilbend_xhigh_po_5p73` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_5p73 macro (R 15.5 kohm, C_L/C 0.2): left out by `ilbend run`, the ladder SPEF stands | RUN-PLAYBACK: rise -83.2 ps against +-59.3 ps, fall -89.9 ps against +-51.2 ps | max(5 %, 2 ps) per edge | a pi has one far-end pole, R_pi C2, which falls short of the distributed line's delay as the line's own C takes over from the load: by closed form up to -26.8 % of the open line's t50 (line.model_bands); the played-back error is early on both edges |
 | `playback:ilbend_xhigh_po_2p85` | the pi SPEF and SPICE subckt of the net rfar of a res_xhigh_po_2p85 macro (R 18.7 kohm): left out by `ilbend run` (tests/test_family_flow.py runs it whole), the ladder SPEF stands | RUN-PLAYBACK: rise -44.4 ps against +-40.5 ps, fall -52.1 ps against +-41.5 ps; RUN-2P85 (its own wiring): rise -44.2 ps against +-41.3 ps, fall -51.8 ps against +-42.4 ps; the other eight members pass (worst xhigh_po_1p41, -33.8 ps against +-40.9 ps on the fall edge, 0.83 of the limit; next high_po_0p35, fall -33.5 ps against +-44.2 ps) | max(5 %, 2 ps) per edge | as above |
+| `playback:case_xhigh_po_0p69_two_legs_12` | the pi SPEF and SPICE subckt of the net rfar of the two-leg res_xhigh_po_0p69 macro of tests/fixtures/c-squares-self-check with legs of 12.01 um (R 73.8 kohm): left out by `ilbend run`, the ladder SPEF stands | RUN-CASE12: rise -70.0 ps (1.0245 ns against 1.0945 ns) against +-54.7 ps, fall -101.5 ps (1.4162 ns against 1.5177 ns) against +-75.9 ps | max(5 %, 2 ps) per edge | as for the other res_xhigh_po members above: the pi's one far-end pole falls short of the distributed line's delay |
 | `playback:case_xhigh_po_0p69_two_legs_16p51` | the pi SPEF and SPICE subckt of the net rfar of the two-leg res_xhigh_po_0p69 macro of tests/fixtures/c-squares-self-check (R 99.8 kohm): left out by `ilbend run`, the ladder SPEF stands | RUN-CASE16: rise -119.2 ps against +-69.0 ps, fall -168.9 ps against +-97.2 ps | max(5 %, 2 ps) per edge | as for the other res_xhigh_po members above: the pi's one far-end pole falls short of the distributed line's delay |
 | `limit:case_xhigh_po_0p69_two_legs_16p51:u_rcv/A:max_slew` | the two-leg res_xhigh_po_0p69 macro of tests/fixtures/c-squares-self-check: left out whole by `ilbend run` (no Liberty, SPEF, SDF, Verilog or SDC of it; the cells' Liberty is written) | RUN-CASE16: OpenSTA hier_ladder, slew at the receiver's input u_rcv/A 1.8967 ns; the transistor-level run's 20-80 % transition at the line's far end (rfar) 1.967 ns rising and 1.714 ns falling, A->X at the SDC point | 1.5 ns (limits.max_transition, every pin) | a 99.8 kohm line into the MOS gate and the receiver's pin: the far end's edge is slower than any input slew the cells are characterised for, so the receiver runs outside its tables and the spec's limit |
 

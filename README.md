@@ -74,7 +74,8 @@ of the shared case of that name) through `squares` and `family` against that cas
 and kit resistances, and its 34.19 um res_xhigh_po_0p69 macro through the whole `ilbend run` (exit 3:
 its pi misses playback and its far end's slew is past max_transition, both rows of `NOT_YET_MET.md`;
 RUN-CASE16 there ran the command at 4e0d2ef with the same two misses). `ilbend run` of the case's other
-two macros has not been tried.
+two macros ran at 5926a3e, not in CI: the 25.19 um res_xhigh_po_0p69 macro exits 3, its pi missing
+playback (RUN-CASE12 in `NOT_YET_MET.md`), the res_high_po_0p69 macro exits 0.
 
 `python -m ilbend family DESCRIPTION|FOLDER ... --out DIR` runs the resistor stages of several macros
 (layout, DRC, the drawn body solved by our Laplace solver, extraction, LVS, the flavour's figures, the

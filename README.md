@@ -29,12 +29,14 @@ setuptools 70.1 or later; rerun it after a change, there is no editable install)
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 47 min 45 s (1407 passed, 0 failed; a clean clone of
-644ab8f, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; nothing else ran on the machine;
-pytest's own count 47 min 5 s; the slowest setups: the six cells with the extracted netlists 13 min,
-with the plain netlists 9 min). Before the table points ran 13 to a ngspice run (cf00c8b), clean
-clones of b67f32e and 0b659a5 took 60 min 17 s (1408 passed) and 61 min 4 s (one failure),
-both over the limit.
+the family. On two cores `.ci/run` took 50 min 56 s (1408 passed, 0 failed; a clean clone of
+5926a3e, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; pytest's own count 50 min 8 s; for
+its first 5 minutes two `ilbend run`s ran on cores 4-7, nothing else ran on the machine; the slowest
+setups: the six cells with the extracted netlists 12 min, with the plain netlists 9 min, the
+squares case's whole run 3 min). The commits after it change only this README and `NOT_YET_MET.md`.
+At 644ab8f, without that whole run, it took 47 min 45 s (1407 passed). Before the table points ran 13
+to a ngspice run (cf00c8b), clean clones of b67f32e and 0b659a5 took 60 min 17 s (1408 passed) and
+61 min 4 s (one failure), both over the limit.
 
 Only what passes is written. Every accuracy gate (points the fit never saw, the kit-table median,
 the played-back reduced model, whole timed paths) and every independent check of a cell is judged

@@ -12,3 +12,8 @@ The three runs at 0b659a5 took their ngspice results from the cache (`ILBEND_CAC
 the tests at b67f32e had filled (a result is keyed by its deck's text); the AC pin-capacitance decks,
 changed since, ran again (`ngspice runs started` in run.json: 7 for the spine, 12 for the cells, 0 for
 the family). No file here holds a machine path: the kit is written as `$PDK_ROOT/sky130A/...`.
+
+At d9410fa (table points 13 to a ngspice run since cf00c8b) the same three commands, each with a fresh
+cache and `--workers 6` on cores 2-7, wrote the same bytes as every file above but the pictures: the
+spine's Liberty, SPEF, SDF, Verilog, SDC, pi subckt and report.md; the cells' Liberty and report.md;
+the family's report.md (= `flavours.md`).

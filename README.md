@@ -29,11 +29,12 @@ setuptools 70.1 or later; rerun it after a change, there is no editable install)
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 50 min 56 s (1408 passed, 0 failed; a clean clone of
-5926a3e, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; pytest's own count 50 min 8 s; for
-its first 5 minutes two `ilbend run`s ran on cores 4-7, nothing else ran on the machine; the slowest
-setups: the six cells with the extracted netlists 12 min, with the plain netlists 9 min, the
-squares case's whole run 3 min). The commits after it change only this README and `NOT_YET_MET.md`.
+the family. On two cores `.ci/run` took 54 min 1 s (1408 passed, 0 failed; a clean clone of
+c98978f, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; nothing else ran on the machine;
+pytest's own count 53 min 25 s); the commit after it changes only this README. At 5926a3e it took
+50 min 56 s (1408 passed; for its first 5 minutes two `ilbend run`s ran on cores 4-7; the slowest
+setups: the six cells with the extracted netlists 12 min, with the plain netlists 9 min, the squares
+case's whole run 3 min), so the same tests vary by some 6 % from run to run.
 At 644ab8f, without that whole run, it took 47 min 45 s (1407 passed). Before the table points ran 13
 to a ngspice run (cf00c8b), clean clones of b67f32e and 0b659a5 took 60 min 17 s (1408 passed) and
 61 min 4 s (one failure), both over the limit.

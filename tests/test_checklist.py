@@ -76,11 +76,13 @@ HELD_ELSEWHERE = {
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
     "pin-cap:macro-wiring": "the macro's input pins are its cells' own; no independent extraction runs in CI",
     "decks:step-limit": "every deck's step limit is decks.step_limit, min(T/1000, 5 ps); no finer limit or deck is built",
+    "ci:two-core-time": "CI's own time is measured outside the tests; README.md gives each clean-clone run, one over 60 min",
 }
 
 
 # An item that no test can show from inside the tests (CI's own time) is met by a measurement that a
-# file of the repository states with its run: the figure, the command's setting and the commit.
+# file of the repository states with its run: the figure, the command's setting and the commit. CI's time
+# is not held today (row ci:two-core-time); an item that names `measured:` is judged by this reader.
 CI_TIME = re.compile(r"On two cores `\.ci/run` took (\d+) min (\d+) s \((\d+) passed, 0 failed; a clean clone of\s+"
                      r"([0-9a-f]{7,40}), empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2")
 CI_LIMIT_MIN = 60          # the request: CI "ends within 60 minutes", timed on two cores

@@ -56,7 +56,7 @@ items:
   - item: planted faults caught by value on that arc (rise and fall swapped, a unit off by 1000, a wrong timing sense, one transistor's length doubled)
     built_by: [tests/test_cell_checks.py::test_fault_rise_fall_swapped, tests/test_cell_checks.py::test_fault_tables_unit_off_by_1000, tests/test_cell_checks.py::test_fault_wrong_timing_sense, tests/test_cell_checks.py::test_fault_one_transistor_length_doubled]
   - item: CI ends within 60 minutes on two cores
-    measured: README.md
+    rows: [ci:two-core-time]
   - item: every gate has a case just past its limit for each side and kind, and fails on removed or garbled input
     rows: [gates:past-limit-cases]
   - item: a test compares the SDC, derates and limits we write with the spec

@@ -29,12 +29,13 @@ setuptools 70.1 or later; rerun it after a change, there is no editable install)
 
 The cell-library tests characterise all six of the spec's cells, with the extracted and with the
 plain netlists, and the macro tests run the whole flow on the spine and on two res_xhigh_po members of
-the family. On two cores `.ci/run` took 54 min 1 s (1408 passed, 0 failed; a clean clone of
-c98978f, empty HOME, CI=true, `taskset -c 0,1`, ILBEND_WORKERS=2; nothing else ran on the machine;
-pytest's own count 53 min 25 s); the commit after it changes only this README. At 5926a3e it took
-50 min 56 s (1408 passed; for its first 5 minutes two `ilbend run`s ran on cores 4-7; the slowest
-setups: the six cells with the extracted netlists 12 min, with the plain netlists 9 min, the squares
-case's whole run 3 min), so the same tests vary by some 6 % from run to run.
+the family. CI does not hold its 60 minutes on two cores every time (row `ci:two-core-time` of
+`NOT_YET_MET.md`): clean clones of the same tests (`taskset -c 0,1`, ILBEND_WORKERS=2, empty HOME,
+CI=true, 1408 passed, 0 failed each) took 60 min 47 s at 0f3af32 (pytest's own count 60 min 9 s),
+54 min 1 s at c98978f (53 min 25 s) and 50 min 56 s at 5926a3e (50 min 8 s; for its first 5 minutes
+two `ilbend run`s ran on cores 4-7; nothing else ran during the other two). The slowest setups: the
+six cells with the extracted netlists 12 min, with the plain netlists 9 min, the squares case's whole
+run 3 min.
 At 644ab8f, without that whole run, it took 47 min 45 s (1407 passed). Before the table points ran 13
 to a ngspice run (cf00c8b), clean clones of b67f32e and 0b659a5 took 60 min 17 s (1408 passed) and
 61 min 4 s (one failure), both over the limit.

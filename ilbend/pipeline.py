@@ -28,12 +28,13 @@ from .cells import read_header, sensitising_values
 from .cores import default_workers
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro, shown_source
-from .errors import GateError
+from .errors import GateError, MeasureError
 from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, models_for,
                    resistor_stage)
 from .jobs import JobPool
 from .line import LADDER_SEGMENTS, LineModelErrors, line_model_limits_text, model_table
 from .outdir import work_folder
+from .signoff import stage_check
 from .spec import corner as spec_corner
 from .spec import load_spec, spec_label
 from .tables import Library
@@ -91,6 +92,49 @@ def layout_stage(macro: Macro, outdir: Path) -> dict:
     ext = extract(lay, outdir / "extract")
     lvs = lvs_macro(macro, ext, outdir / "lvs")
     return {"layout": lay, "drc": drc, "gds_measure": meas, "body": body, "extraction": ext, "lvs": lvs}
+
+
+def macro_netlist(macro: Macro):
+    """The macro's netlist (netlist.verilog_writer.MacroNetlist) from its cells' kit headers."""
+    from .netlist.verilog_writer import MacroNetlist
+    pins_of = lambda cell: {**{p: "input" for p in read_header(macro.kit, cell).inputs},
+                            **{p: "output" for p in read_header(macro.kit, cell).outputs}}
+    return MacroNetlist.from_macro(macro, pins_of(macro.driver.cell), pins_of(macro.receiver.cell), NET)
+
+
+def independent_stages(pool: JobPool, macro: Macro, corner, spec: dict, line, c_line_f: float,
+                       wire_caps: dict | None, cell_texts: dict) -> tuple[dict | None, list[Miss]]:
+    """The stage times again on the independent deck of ilbend.signoff.stage_check (the line's R and C
+    as a STAGE_CHECK_SEGMENTS-segment ladder): (stage_check.measure's figures, []), or (None, the
+    Miss) where that deck cannot measure the macro (row stage:<macro>:measure)."""
+    dut = stage_check.check_dut(macro, line.r_kit_ohm, c_line_f, wire_caps, cell_texts)
+    try:
+        return stage_check.measure(pool, models_for(macro, corner), corner, spec, macro, dut), []
+    except MeasureError as e:
+        return None, [Miss(macro.name, "stage times", "the independent deck", str(e), "every node's edge measured",
+                           f"stage:{macro.name}:measure")]
+
+
+def macro_max_capacitance(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> tuple[dict, list[Miss]]:
+    """The macro's max_capacitance against a direct run of the cells' independent deck (cell_checks:
+    measure_max_capacitance, max_cap_gate: at the slowest slew into max_capacitance the worst output
+    transition equals max_transition within tolerances.max_capacitance_check): (what it measured and
+    the gate's outcome, the misses: row check:<macro>:max_capacitance)."""
+    from .signoff.cell_checks import max_cap_gate, measure_max_capacitance
+    row = f"check:{macro.name}:max_capacitance"
+    field = gates.tolerance_field("max_capacitance_check", spec)
+    limit = f"+-{100 * gates.spec_value(field, spec):g} % of max_transition ({field})"
+    try:
+        measured = measure_max_capacitance(pool, models_for(macro, corner), corner, spec, dut, macro_header(macro),
+                                           model)
+    except MeasureError as e:
+        return {"passed": False, "error": str(e)}, [Miss(macro.name, "independent check max_capacitance",
+                                                         "every output", str(e)[:400], limit, row)]
+    try:
+        return {"passed": True, "measured": measured, "report": max_cap_gate(model, measured, spec)}, []
+    except GateError as e:
+        return ({"passed": False, "measured": measured, "error": str(e)},
+                [Miss(macro.name, "independent check max_capacitance", "every output", str(e)[:400], limit, row)])
 
 
 def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> dict:
@@ -172,6 +216,19 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
             report["cells"] = cell_library.cells_report(cells, macro.kit, corner, spec, checks, cell_misses)
             stages = stage_times(pool, macro, corner, spec, dut, macro_model)
             report["path_stages_ns"] = stages
+            # the stage times against a deck that shares neither the stage run's ladder nor its measurement
+            independent, check_misses = independent_stages(pool, macro, corner, spec, line, c_line, wire_caps,
+                                                           cell_texts)
+            report["stage_check"] = {"segments": stage_check.STAGE_CHECK_SEGMENTS, "independent_ns": independent}
+            if independent is not None:
+                report["stage_check"]["path_stages"], more = stage_check.check_stages(macro, spec, stages,
+                                                                                     independent)
+                check_misses += more
+                report["stage_check"]["liberty_at_sdc_point"], more = stage_check.check_liberty_tables(
+                    macro, macro_model, spec, independent)
+                check_misses += more
+            report["macro_max_capacitance"], more = macro_max_capacitance(pool, macro, corner, spec, dut, macro_model)
+            left_out += check_misses + more
             # the macro is written only when its own tables and both of its cells passed
             macro_passed = not left_out
             files = write_models(tmp, macro, corner, spec, macro_model if macro_passed else None, cell_models, line,
@@ -188,7 +245,7 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                         "cache": os.path.relpath(Path(cache).resolve(), out)}
         (tmp / "models").mkdir(exist_ok=True)
         if with_signoff and macro_passed:
-            report["signoff"], signoff_misses = signoff(tmp, macro, spec, files, stages)
+            report["signoff"], signoff_misses = signoff(tmp, macro, spec, files, stages, independent)
             if signoff_misses:               # a whole timed path or a limit misses: the macro is left out whole
                 left_out += signoff_misses
                 for key in [k for k in files if k != "cells_liberty"]:
@@ -277,7 +334,6 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     from .parasitics.spef_writer import ladder_net, pi_net, write_spef
     from .parasitics.spice_writer import without_load, write_subckt
     from .sdc.writer import write_sdc
-    from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     prov = {"model_library": models_for(macro, corner).shown,
             "generator": "ilbend", "source": "ngspice runs of the project (no shipped table copied)",
             "settings": settings_line(run_settings)}
@@ -322,6 +378,15 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
                                   program=program, version=__version__)
     (d / "sdc").mkdir(exist_ok=True)
     files["sdc"] = write_sdc(d / "sdc" / f"{macro.name}.sdc", list(macro.inputs), list(macro.outputs), spec)
+    files.update(write_sdfs(d, macro, nl, stages, sdf_kw))
+    return {k: Path(v) for k, v in files.items()}
+
+
+def write_sdfs(d: Path, macro: Macro, nl, stages: dict, sdf_kw: dict) -> dict:
+    """The flat and the hierarchical SDF (d/sdf/<macro>_flat.sdf, _hier.sdf) of the stage times at the
+    SDC point (`stages`, stage_times; `nl` the macro's netlist.verilog_writer.MacroNetlist):
+    {"sdf_flat": path, "sdf_hier": path}."""
+    from .sdf.writer import Interconnect, IoPath, SdfCell, triple, write_sdf
     # SDF: the delays of our ngspice run at the SDC point, stage by stage
     (d / "sdf").mkdir(exist_ok=True)
     # flat: the macro's IOPATHs (rise/fall = the output's edge, as SDF has it)
@@ -332,17 +397,34 @@ def write_models(d: Path, macro: Macro, corner, spec: dict, macro_model, cell_mo
     rcv_out = next(pin for pin, port in macro.receiver.connect.items() if port == macro.outputs[0])
     a = stages[f"{macro.data_port}->{macro.outputs[0]}"]
     drv_paths = [IoPath(DRIVER_DATA_PIN, nl.driver_out, triple(a["rnear_rise"][0]), triple(a["rnear_fall"][0]))]
+    # the line's two ends switch the same way on one input edge; the receiver's output edge (rise and fall
+    # as SDF has them) is taken from the far end's edge of the same input edge (opposite where it inverts)
     wire = Interconnect(f"u_drv/{nl.driver_out}", f"u_rcv/{nl.receiver_in}",
                         triple(a["rfar_rise"][0] - a["rnear_rise"][0]), triple(a["rfar_fall"][0] - a["rnear_fall"][0]))
-    rcv_paths = [IoPath(nl.receiver_in, rcv_out, triple(a["out_rise"][0] - a["rfar_rise"][0]),
-                        triple(a["out_fall"][0] - a["rfar_fall"][0]))]
+    far = {e: f"rfar_{e if receiver_follows_far_end(macro) else {'rise': 'fall', 'fall': 'rise'}[e]}"
+           for e in ("rise", "fall")}
+    rcv_paths = [IoPath(nl.receiver_in, rcv_out, triple(a["out_rise"][0] - a[far["rise"]][0]),
+                        triple(a["out_fall"][0] - a[far["fall"]][0]))]
+    files = {}
     files["sdf_flat"] = write_sdf(f"{macro.name}_top", [SdfCell(macro.name, "u_macro", flat_paths)],
                                   d / "sdf" / f"{macro.name}_flat.sdf", **sdf_kw)
     files["sdf_hier"] = write_sdf(macro.name, [SdfCell(macro.name, "", interconnects=[wire]),
                                                SdfCell(macro.driver.cell, "u_drv", drv_paths),
                                                SdfCell(macro.receiver.cell, "u_rcv", rcv_paths)],
                                   d / "sdf" / f"{macro.name}_hier.sdf", **sdf_kw)
-    return {k: Path(v) for k, v in files.items()}
+    return files
+
+
+def receiver_follows_far_end(macro: Macro) -> bool:
+    """True when the macro's output moves the way the line's far end moves on the data arc (the
+    receiver is positive unate in its far-end pin there), False where it inverts."""
+    hdr = macro_header(macro)
+    out = macro.outputs[0]
+    sense = next(s for rel, pin, s in hdr.arcs if (rel, pin) == (macro.data_port, out))
+    if sense not in ("positive_unate", "negative_unate"):
+        raise ValueError(f"{macro.name}: the data arc {macro.data_port}->{out} is {sense}: no rise and fall to split")
+    far = line_node_senses(macro, macro.data_port, sensitising_values(hdr, macro.data_port, out))["rfar"]
+    return (sense == "positive_unate") == far
 
 
 def _by_output_edge(rise_in, fall_in, sense: str) -> dict:
@@ -388,7 +470,6 @@ def time_run(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, name:
     misses). A Miss per arc whose path is outside tolerances.transistor_path_worst (row
     path:<macro>:<run>:<arc>) and per limit violation (limit_misses); with an SDF, every IOPATH and
     INTERCONNECT read back against the stage times (ilbend.signoff.sdf_check, which raises)."""
-    from .netlist.verilog_writer import MacroNetlist
     from .signoff.sdf_check import check_sdf, stage_pins
     from .signoff.sta import gate_sta, run_sta
     kw, timed, view = sta_runs(macro, files)[name]
@@ -419,18 +500,17 @@ def time_run(d: Path, macro: Macro, spec: dict, files: dict, stages: dict, name:
         compared[(arc, rel)] = r
     read_back = None
     if view:
-        pins_of = lambda cell: {**{p: "input" for p in read_header(macro.kit, cell).inputs},
-                                **{p: "output" for p in read_header(macro.kit, cell).outputs}}
-        nl = MacroNetlist.from_macro(macro, pins_of(macro.driver.cell), pins_of(macro.receiver.cell), NET)
-        arrivals = check_sdf(name, kw["sdf"], compared, stage_pins(nl, view), stages)
+        arrivals = check_sdf(name, kw["sdf"], compared, stage_pins(macro_netlist(macro), view), stages)
         read_back = {"pins_compared": len(arrivals), "bound_ns": arrivals[0].limit_ns}
     return figures, read_back, misses
 
 
-def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict) -> tuple[dict, list[Miss]]:
+def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict,
+            independent: dict) -> tuple[dict, list[Miss]]:
     """Every OpenSTA run of sta_runs (time_run) against the ngspice path at the SDC point (`stages`,
-    stage_times): (what each gave, the misses of every run). Yosys on every Liberty and the spec check
-    of the SDC and Liberty raise."""
+    stage_times), and every entry of both SDF files against the independent deck (`independent`,
+    independent_stages; ilbend.signoff.stage_check): (what each gave, the misses of every run and
+    entry). Yosys on every Liberty and the spec check of the SDC and Liberty raise."""
     from .signoff.spec_check import check_liberty, check_sdc
     from .signoff.yosys import check_liberty as yosys_check
     arcs = [f"{rel}->{pin}" for rel, pin, _ in macro_header(macro).arcs]
@@ -444,6 +524,9 @@ def signoff(d: Path, macro: Macro, spec: dict, files: dict, stages: dict) -> tup
         if read_back is not None:
             out["sdf_read_back"][name] = read_back
         misses += run_misses
+    out["sdf_entries"], sdf_misses = stage_check.check_sdf_entries(
+        macro, spec, macro_netlist(macro), {"flat": files["sdf_flat"], "hier": files["sdf_hier"]}, independent)
+    misses += sdf_misses
     check_sdc(files["sdc"], list(macro.inputs), list(macro.outputs), spec)
     for key in ("macro_liberty", "cells_liberty"):
         check_liberty(files[key], macro.corner, spec)
@@ -508,6 +591,18 @@ def report_markdown(r: dict) -> str:
                          f"edge; {v['pins_compared']} pin arrivals equal to the ngspice stage times within "
                          f"{v['bound_ns']:.0e} ns.")
         lines.append("")
+    if r.get("stage_check", {}).get("independent_ns") is not None:
+        sc = r["stage_check"]
+        rows = [f for f in r.get("signoff", {}).get("sdf_entries", []) if f["what"].endswith(" typ")]
+        rows += sc.get("liberty_at_sdc_point", [])
+        lines += [f"## Against the independent deck ({sc['segments']}-segment ladder, waveforms' crossings in Python; "
+                  f"ilbend/signoff/stage_check.py)", "", "| figure | written | independent | error | limit |",
+                  "|---|---|---|---|---|"]
+        lines += [f"| {f['what']} | {f['value_ns']:.6f} | {f['reference_ns']:.6f} | "
+                  f"{1e3 * (f['value_ns'] - f['reference_ns']):+.2f} ps | +-{1e3 * f['limit_ns']:.2f} ps |" for f in rows]
+        st = sc.get("path_stages", [])
+        lines += ["", f"Stage times (path_stages_ns in report.json): {sum(f['within'] for f in st)} of {len(st)} "
+                      f"arrivals and transitions within their limits.", ""]
     if "playback" in r:
         pb = r["playback"]
         lines += [f"## Playback of the reduced net ({pb['spice_file']}) in place of the ladder, {pb['arc']} at the "

@@ -9,7 +9,9 @@ its limit, on stderr and in the report; the command then exits EXIT_LEFT_OUT, ne
 Each miss names the NOT_YET_MET.md row (its `row` id, the list's first column) that stands for it
 until it passes: `held-out:<netlist>:<cell>:<arc>:<table>`, `kit-median:<netlist>:<cell>`,
 `check:<netlist>:<cell>:<check>` for a cell; `held-out:<macro>:<arc>:<table>`,
-`path:<macro>:<run>:<arc>`, `limit:<macro>:<pin>:<check>` and `playback:<macro>` for a macro.
+`path:<macro>:<run>:<arc>`, `limit:<macro>:<pin>:<check>`, `playback:<macro>` and
+`stage:<macro>:<arc>:<node>_<edge>` / `stage:<macro>:<view>_sdf:<from>-><to>` (the stage times and the
+SDF entries against the independent deck, ilbend.signoff.stage_check) for a macro.
 """
 from __future__ import annotations
 

@@ -63,7 +63,9 @@ def planted_module(name: str | Path) -> ModuleType:
     copy = planted_copy(patch)
     dotted = target[:-3].replace("/", ".")
     mod_name = f"{dotted}__planted_{patch.stem.replace('-', '_')}"
-    spec = importlib.util.spec_from_file_location(mod_name, copy)
+    # a package's __init__.py is imported as a plain module of that package (its relative imports
+    # resolve from the package, as the product's own do)
+    spec = importlib.util.spec_from_file_location(mod_name, copy, submodule_search_locations=None)
     module = importlib.util.module_from_spec(spec)
     sys.modules[mod_name] = module            # dataclasses look their module up here
     spec.loader.exec_module(module)

@@ -17,7 +17,7 @@ from ilbend.schema import BUILT_CORNERS
 
 CHECKLIST = REPO / "tests" / "cases" / "checklist.yaml"
 PACKAGE = REPO / "ilbend"
-RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:", "limit:", "watch:")   # rows of per-item misses
+RUN_JUDGED = ("held-out:", "kit-median:", "check:", "playback:", "path:", "limit:", "watch:", "stage:")   # rows of per-item misses
 
 
 def _items() -> list[dict]:
@@ -76,6 +76,7 @@ HELD_ELSEWHERE = {
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
     "pin-cap:macro-wiring": "the macro's input pins are its cells' own; no independent extraction runs in CI",
     "decks:step-limit": "every deck's step limit is decks.step_limit, min(T/1000, 5 ps); no finer limit or deck is built",
+    "independent:unchecked-figures": "each figure of the row has no second method in the code (a reading of it, issue 41)",
     "ci:two-core-time": "CI's own time is measured outside the tests; README.md gives each clean-clone run, one over 60 min",
 }
 

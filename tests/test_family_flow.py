@@ -121,4 +121,4 @@ def test_a_reduced_model_that_misses_is_left_out(heavy_run):
     for key in ("macro_liberty", "cells_liberty", "spef_ladder", "sdf_flat", "sdf_hier", "macro_verilog", "sdc"):
         assert (out / report["files"][key]).is_file(), key
     assert "hier_pi" not in report["signoff"]["paths"]["A->X"] and "hier_ladder" in report["signoff"]["paths"]["A->X"]
-    assert_left_out_listed(report, {Path(f).name for f in report["files"].values()}, (f"playback:{name}",))
+    assert_left_out_listed(report, {Path(f).name for f in report["files"].values()}, (f"playback:{name}", f"stage:{name}"))

@@ -125,7 +125,8 @@ def _playback(x: float, spec: dict) -> None:
     """playback.playback_gate: A -> X of 10 ps, the played-back rise x ns late (the absolute side rules)."""
     ref = {"rise": 0.01, "fall": 0.01}
     res = PlaybackResult("A->X", ref, {"rise": 0.01 + x, "fall": 0.01}, {"rise": x, "fall": 0.0},
-                         {"rise": 0.0, "fall": 0.0}, ref, ref, "pi.sp")
+                         {"rise": 0.0, "fall": 0.0}, ref, ref, "pi.sp",
+                         independent_ns={"rise": 0.01 + x, "fall": 0.01}, far_independent_ns=ref)
     playback_gate(res, spec)
 
 

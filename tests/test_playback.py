@@ -60,7 +60,8 @@ def test_playback_gate_just_past_limit(edge, ref_ns, delta_ns, fails):
     ref = {"rise": ref_ns, "fall": ref_ns}
     got = dict(ref, **{edge: ref_ns + delta_ns})
     limit = {e: max(0.05 * ref[e], 0.002) for e in ref}
-    res = PlaybackResult("A->X", ref, got, {e: got[e] - ref[e] for e in ref}, limit, ref, got, "")
+    res = PlaybackResult("A->X", ref, got, {e: got[e] - ref[e] for e in ref}, limit, ref, got, "",
+                         independent_ns=got, far_independent_ns=got)
     misses = playback_misses(load_macro(SPINE), res.as_dict())
     if fails:
         with pytest.raises(GateError, match=f"A->X {edge}") as info:
@@ -70,6 +71,34 @@ def test_playback_gate_just_past_limit(edge, ref_ns, delta_ns, fails):
     else:
         playback_gate(res, load_spec())
         assert misses == []
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("term", ["out", "far"])
+@pytest.mark.parametrize("delta_ns, fails", [(0.025 + 1e-4, True), (-(0.025 + 1e-4), True), (0.025 - 1e-4, False),
+                                             (-(0.025 - 1e-4), False)])
+def test_playback_against_the_independent_deck(edge, term, delta_ns, fails):
+    """The played-back A -> X (term out) or far-end arrival (term far) off the independent deck's by just
+    past or inside max(5 %, 2 ps) on one edge, while the playback itself equals the reference: the gate
+    fails exactly when past, naming that edge."""
+    ind = {"rise": 0.5, "fall": 0.5}
+    moved = dict(ind, **{edge: 0.5 + delta_ns})
+    # the played-back figure moved, and the ladder's reference with it (so only the independent term differs)
+    out = moved if term == "out" else ind
+    far = moved if term == "far" else ind
+    res = PlaybackResult("A->X", out, out, {"rise": 0.0, "fall": 0.0}, {"rise": 0.025, "fall": 0.025}, far, far, "",
+                         independent_ns=ind, far_independent_ns=ind)
+    if fails:
+        with pytest.raises(GateError, match=f"A->X {edge}.*independent deck"):
+            playback_gate(res, load_spec())
+    else:
+        playback_gate(res, load_spec())
+
+
+def test_playback_not_measured_on_the_independent_deck_fails():
+    ref = {"rise": 0.5, "fall": 0.5}
+    with pytest.raises(GateError, match="not measured on the independent deck"):
+        playback_gate(PlaybackResult("A->X", ref, ref, {"rise": 0.0, "fall": 0.0}, ref, ref, ref, ""), load_spec())
 
 
 # ----------------------------------------------------------------------------------------- ngspice

@@ -193,7 +193,7 @@ def test_the_run_stops_on_a_swapped_sleep_sdf(spine, tmp_path):
     text = Path(report["files"]["sdf_flat"]).read_text()
     files = _files_with(report, tmp_path, "sdf_flat", exchange_edges(text, "IOPATH SLEEP X"))
     with pytest.raises(GateError, match=r"OpenSTA flat_sdf: .*SLEEP->X input"):
-        signoff(tmp_path, macro, spec, files, report["path_stages_ns"])
+        signoff(tmp_path, macro, spec, files, report["path_stages_ns"], report["stage_check"]["independent_ns"])
 
 
 def test_macro_liberty_sleep_swapped_misses_one_path(spine, tmp_path):
@@ -208,7 +208,7 @@ def test_macro_liberty_sleep_swapped_misses_one_path(spine, tmp_path):
     planted = replace(cell, arcs=[faults.swapped_arc(a) if a.key == key else a for a in cell.arcs])
     path = write_liberty(replace(lib, cells=[planted]), tmp_path / "planted.lib")
     files = {**{k: Path(v) for k, v in report["files"].items()}, "macro_liberty": path}
-    _, misses = signoff(tmp_path, macro, spec, files, report["path_stages_ns"])
+    _, misses = signoff(tmp_path, macro, spec, files, report["path_stages_ns"], report["stage_check"]["independent_ns"])
     assert {m.row for m in misses} == {"path:ilbend_spine:flat:SLEEP->X"}, [m.line() for m in misses]
     assert sorted(re.search(r"output (\w+)", m.what).group(1) for m in misses) == ["fall", "rise"]
 

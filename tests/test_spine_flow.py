@@ -469,25 +469,35 @@ def _macro_with_doubled_cell_rise(real):
     return characterise_macro
 
 
-def _stages_a_quarter_late(real):
-    """Deliberate test bug: every output arrival of the reference made 25 % late, in a copy of the
-    ngspice path at the SDC point (the test below runs this wrapper in place of stage_times), so every
-    whole timed path in OpenSTA comes out 20 % early against it. Nothing else changes."""
-    def stage_times(*args, **kw):
-        st = real(*args, **kw)
-        return {arc: {k: ([v[0] * 1.25, *v[1:]] if k.startswith("out_") else v) for k, v in s.items()}
-                for arc, s in st.items()}
-    return stage_times
+def _ladder_spef_resistance_quadrupled(real):
+    """Deliberate test bug: every resistor of the ladder SPEF written four times its value, in a copy of
+    the writers' output (the test below runs this wrapper in place of write_models), so OpenSTA's path
+    through the cells and the ladder comes out late against the transistor-level path; the stage times,
+    the SDF files, the macro's tables and the pi are untouched. Nothing else changes."""
+    def write_models(*args, **kw):
+        files = real(*args, **kw)
+        if "spef_ladder" in files:
+            p = Path(files["spef_ladder"])
+            head, sep, rest = p.read_text().partition("*RES\n")
+            body, end_sep, tail = rest.partition("*END")
+            body = re.sub(r"^(\d+ \S+ \S+ )(\S+)$", lambda m: f"{m.group(1)}{4 * float(m.group(2)):.6f}", body,
+                          flags=re.M)
+            p.write_text(head + sep + body + end_sep + tail)
+        return files
+    return write_models
 
 
-@pytest.mark.parametrize("bug, gate", [(("characterise_macro", _macro_with_doubled_cell_rise), "held-out points"),
-                                       (("stage_times", _stages_a_quarter_late), "timed path")],
-                         ids=["held_out_misses", "timed_path_misses"])
-def test_a_macro_that_misses_is_left_out_whole(spine_run, cache_dir, tmp_path, monkeypatch, capsys, bug, gate):
-    """With a deliberate test bug in a copy of the macro's tables (its held-out points miss) or of the
-    reference path (its timed paths miss), `ilbend run` on the spine writes the cells' Liberty and the
-    report, no file of the macro (Liberty, SPEF, SDF, Verilog, SDC, its fitted tables), names each miss
-    with its row on stderr, and exits 3. The ngspice runs are the session's spine run's (one cache)."""
+@pytest.mark.parametrize("bug, gates_missed", [
+    (("characterise_macro", _macro_with_doubled_cell_rise), {"held-out points", "the Liberty's tables at the SDC point"}),
+    (("write_models", _ladder_spef_resistance_quadrupled), {"timed path"})],
+    ids=["held_out_misses", "timed_path_misses"])
+def test_a_macro_that_misses_is_left_out_whole(spine_run, cache_dir, tmp_path, monkeypatch, capsys, bug,
+                                               gates_missed):
+    """With a deliberate test bug in a copy of the macro's tables (its held-out points, and its tables at
+    the SDC point against the independent deck, miss) or of the ladder SPEF (a timed path misses),
+    `ilbend run` on the spine writes the cells' Liberty and the report, no file of the macro (Liberty,
+    SPEF, SDF, Verilog, SDC, its fitted tables), names each miss with its row on stderr, and exits 3. The
+    ngspice runs are the session's spine run's (one cache)."""
     import ilbend.pipeline as pl
     from ilbend.__main__ import main
     name, patch = bug
@@ -498,7 +508,7 @@ def test_a_macro_that_misses_is_left_out_whole(spine_run, cache_dir, tmp_path, m
     assert rc == 3, err
     report = json.loads((out / "report.json").read_text())
     assert not report["macro_written"] and set(report["files"]) == {"cells_liberty"}
-    assert {m["gate"] for m in report["left_out"]} == {gate}
+    assert {m["gate"] for m in report["left_out"]} == gates_missed
     assert {m["item"] for m in report["left_out"]} == {"ilbend_spine"}
     models = sorted(str(p.relative_to(out)) for d in ("liberty", "spef", "sdf", "verilog", "sdc", "spice")
                     for p in (out / d).rglob("*") if p.is_file())

@@ -176,7 +176,7 @@ def test_macro_runs_whole(case_run):
     name = report["macro"]
     assert (out / "report.json").is_file() and (out / "report.md").is_file()
     written = {Path(f).name for f in report["files"].values()}
-    assert_left_out_listed(report, written, tuple(f"{kind}:{name}" for kind in ("held-out", "path", "limit", "playback")))
+    assert_left_out_listed(report, written, tuple(f"{kind}:{name}" for kind in ("held-out", "path", "limit", "playback", "stage")))
     want = MACROS["xhigh_po_0p69_two_legs_16p51.yaml"]
     body = report["layout"]["body_squares"]
     assert abs(body["squares"] / want["body_squares"] - 1) <= gates.tolerance("laplace_body_relative")

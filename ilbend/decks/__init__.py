@@ -378,10 +378,12 @@ def _instance_nodes(dut: Dut, input_pin: str, output_pin: str, static: dict, k: 
 
 
 def arc_check_job(models: Models, corner: Corner, dut: Dut, cases: list[EdgeCase], slew_span: float,
-                  note: str = "") -> Job:
+                  note: str = "", nodes: tuple[str, ...] = ()) -> Job:
     """One transient with a DUT instance per case (templates/arc_check.sp): RESULT time = the time points
-    (s from CHECK_T0_S) and RESULT <case key> = that instance's output voltage at each (V). The input of
-    each instance is an inline PWL from its DC operating point: 0-100 % in slew_ns / slew_span."""
+    (s from CHECK_T0_S) and RESULT <case key> = that instance's output voltage at each (V); with `nodes`
+    (internal nodes of the DUT, e.g. the macro's rnear and rfar) also RESULT <case key>.<node> = that
+    node's voltage (V). The input of each instance is an inline PWL from its DC operating point: 0-100 %
+    in slew_ns / slew_span."""
     vdd = corner.vdd_v
     inst, prints, tstop = [], [], 0.0
     t0 = CHECK_T0_S
@@ -394,12 +396,14 @@ def arc_check_job(models: Models, corner: Corner, dut: Dut, cases: list[EdgeCase
                  f"X{k} {_instance_nodes(dut, c.related_pin, c.pin, dict(c.static), k)} {dut.name}",
                  f"Cload{k} out{k} 0 {fmt(c.load_pf * 1e-12)}"]
         prints.append(f"echo RESULT {c.key} $&v(out{k})")
+        prints += [f"echo RESULT {c.key}.{n} $&v(x{k}.{n})" for n in nodes]
         tstop = max(tstop, t0 + ramp + c.window_s)
     deck = template("arc_check.sp").substitute(
         note=f"{dut.name}: {len(cases)} edges {note}", slew_span=fmt(slew_span), t0=fmt(t0), library=models.note,
         corner=corner.name, temp_c=fmt(corner.temperature_c), vdd=fmt(vdd), instances="\n".join(inst),
         tstep=fmt(step_limit(tstop)), tstop=fmt(tstop), prints="\n".join(prints))
-    return Job(name=f"arccheck:{dut.name}{note}", deck=deck, expect=("time",) + tuple(c.key for c in cases),
+    return Job(name=f"arccheck:{dut.name}{note}", deck=deck,
+               expect=("time",) + tuple(k for c in cases for k in (c.key, *(f"{c.key}.{n}" for n in nodes))),
                files=(("models.spice", models.for_netlist(dut.text)), ("dut.spice", dut.text)))
 
 

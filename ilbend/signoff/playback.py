@@ -40,6 +40,8 @@ class PlaybackResult:
     far_reference_ns: dict       # arrival at rfar
     far_playback_ns: dict
     spice_file: str
+    independent_ns: dict = None      # the played-back macro on the independent deck (signoff.stage_check):
+    far_independent_ns: dict = None  # A -> X and the arrival at rfar, per output edge
 
     @property
     def margin(self) -> dict:
@@ -73,6 +75,9 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
     ref, got = (r.values for r in pool.map([path_stages_job(models, corner, d, arc, slew, load,
                                                             line_node_senses(macro, rel, arc.static))
                                             for d in (ladder_dut, dut)]))
+    # the played-back figures again on a deck that shares neither the stage run's deck nor its measurement
+    from .stage_check import measure
+    ind = {nodes["out"]["edge"]: nodes for nodes in measure(pool, models, corner, spec, macro, dut)[arc.key].values()}
     edges = ("rise", "fall")
     rel_tol, abs_ns = gates.point_tolerance(spec)
     res = PlaybackResult(
@@ -83,20 +88,30 @@ def playback(pool: JobPool, macro, corner, spec: dict, ladder_dut: Dut, spice_fi
         limit_ns={e: max(rel_tol * abs(ref[f"out_{e}"][0] * 1e9), abs_ns) for e in edges},
         far_reference_ns={e: ref[f"rfar_{e}"][0] * 1e9 for e in edges},
         far_playback_ns={e: got[f"rfar_{e}"][0] * 1e9 for e in edges},
-        spice_file=spice_file.name)
+        spice_file=spice_file.name,
+        independent_ns={e: ind[e]["out"]["arrival_ns"] for e in edges},
+        far_independent_ns={e: ind[e]["rfar"]["arrival_ns"] for e in edges})
     return playback_gate(res, spec, f"playback of {spice_file.name}")
 
 
 def playback_gate(res: PlaybackResult, spec: dict, what: str = "playback") -> PlaybackResult:
     """A -> X of the played-back model within tolerances.transistor_point_worst of the transistor-level macro
-    (gates.check_point), rise and fall; raises one GateError naming every edge outside, with `res` as
-    its `result`."""
+    (gates.check_point), rise and fall; and the played-back A -> X and far-end arrival each within the
+    same tolerance of the independent deck's (a playback whose own measurement is off is no playback);
+    raises one GateError naming every edge outside, with `res` as its `result`."""
     problems = []
-    for e in res.reference_ns:
-        try:
-            gates.check_point(f"{what}, {res.arc} {e}", res.playback_ns[e], res.reference_ns[e], spec)
-        except GateError as err:
-            problems.append(str(err))
+    checks = [("", res.playback_ns, res.reference_ns)]
+    if res.independent_ns is None or res.far_independent_ns is None:
+        problems.append(f"{what}: not measured on the independent deck")
+    else:
+        checks += [(" against the independent deck", res.playback_ns, res.independent_ns),
+                   (", far end (rfar) against the independent deck", res.far_playback_ns, res.far_independent_ns)]
+    for note, got, ref in checks:
+        for e in res.reference_ns:
+            try:
+                gates.check_point(f"{what}, {res.arc} {e}{note}", got[e], ref[e], spec)
+            except GateError as err:
+                problems.append(str(err))
     if problems:
         err = GateError("; ".join(problems))
         err.result = res           # the figures, for a report of the failure

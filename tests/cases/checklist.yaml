@@ -65,8 +65,8 @@ items:
     built_by: [tests/test_spec.py::test_liberty_rc_corner_pair_fails]
     rows: [corner:rc-files]
   - item: each reported figure and Liberty entry type against an independent simulation, catching a factor of 2, a swapped edge or sense, and min for max
-    built_by: [tests/test_cell_checks.py::test_pin_capacitance_by_ac_and_by_edge, tests/test_cell_checks.py::test_max_capacitance_by_a_direct_run, tests/test_cell_checks.py::test_timing_sense_from_simulation]
-    rows: [fault:pin-caps-swapped, fault:max-capacitance-fastest-slew, power:cells, decks:step-limit]
+    built_by: [tests/test_cell_checks.py::test_pin_capacitance_by_ac_and_by_edge, tests/test_cell_checks.py::test_max_capacitance_by_a_direct_run, tests/test_cell_checks.py::test_timing_sense_from_simulation, tests/test_stage_check.py::test_planted_stage_nodes_off_50_is_caught, tests/test_stage_check.py::test_one_sdf_entry_past_its_limit, tests/test_stage_check.py::test_one_liberty_table_past_its_limit, tests/test_stage_check.py::test_macro_max_capacitance_moved_misses, tests/test_playback.py::test_playback_against_the_independent_deck]
+    rows: [fault:pin-caps-swapped, fault:max-capacitance-fastest-slew, power:cells, decks:step-limit, independent:unchecked-figures]
   - item: a test of an unknown kit calls it nokit
     built_by: [tests/test_kit.py::test_unknown_kit_is_nokit]
   # ---------------------------------------------------------------- the macro as delivered

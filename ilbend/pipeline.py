@@ -28,7 +28,7 @@ from .cells import read_header, sensitising_values
 from .cores import default_workers
 from .decks import path_stages_job
 from .describe import DRIVER_DATA_PIN, Macro, load_macro, shown_source
-from .errors import GateError, MeasureError
+from .errors import GateError, MeasureError, RunError
 from .flow import (characterise_macro, held_out_verdict, kit_instance_subset, models_for,
                    resistor_stage)
 from .jobs import JobPool
@@ -137,6 +137,41 @@ def macro_max_capacitance(pool: JobPool, macro: Macro, corner, spec: dict, dut, 
                 [Miss(macro.name, "independent check max_capacitance", "every output", str(e)[:400], limit, row)])
 
 
+def macro_pin_caps(pool: JobPool, macro: Macro, corner, spec: dict, model, dut, pex_netlist: Path | None
+                   ) -> tuple[dict, list[Miss]]:
+    """The macro's input pin capacitances (capacitance, rise_capacitance, fall_capacitance: the charge
+    deck on the transistor-level macro, which holds the top-level wiring of its inputs) against a
+    second method on the macro's own flat extraction (`pex_netlist`, Magic's, every parasitic C; the
+    transistor-level macro `dut` itself without a layout): each edge's charge through a series
+    resistor (cell_checks.measure_step_pin_caps, step_pin_cap_gate), within tolerances.pin_capacitance.
+    (what it measured and the gate's outcome, the misses: row check:<macro>:pin_caps)."""
+    from .layout.extract import read_spice
+    from .signoff.cell_checks import measure_step_pin_caps, step_pin_cap_gate
+    row = f"check:{macro.name}:pin_caps"
+    field = gates.tolerance_field("pin_capacitance", spec)
+    limit = f"+-{100 * gates.spec_value(field, spec):g} % ({field})"
+    if pex_netlist is not None:
+        text = Path(pex_netlist).read_text()
+        sub = read_spice(Path(pex_netlist)).get(macro.name)
+        if sub is None:
+            raise RunError(f"{Path(pex_netlist).name} has no .subckt {macro.name}")
+        from .decks import Dut
+        second, against = Dut(macro.name, text, tuple(sub["ports"])), f"the flat extraction {Path(pex_netlist).name}"
+    else:
+        second, against = dut, "the transistor-level macro (no layout: --no-layout)"
+    out = {"against": against}
+    try:
+        out["measured"] = measure_step_pin_caps(pool, models_for(macro, corner), corner, spec, second,
+                                                macro_header(macro))
+        out["errors"] = step_pin_cap_gate(model, out["measured"], spec)
+        out["passed"] = True
+        return out, []
+    except (MeasureError, GateError) as e:
+        out.update(passed=False, error=str(e))
+        return out, [Miss(macro.name, "independent check pin_caps", f"every input against {against}", str(e)[:600],
+                          limit, row)]
+
+
 def stage_times(pool: JobPool, macro: Macro, corner, spec: dict, dut, model) -> dict:
     """ngspice of the macro at the spec's SDC point (input_transition, output_load): arrival times
     (ns after the input's 50 %) and transitions at X and at rnear and rfar where the arc's input
@@ -176,8 +211,11 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                 lay = layout_stage(macro, tmp)
                 ext = lay["extraction"]
                 length = ext.resistor_l_um
-                # rounded to 0.1 aF: Magic sums them in hash order, and the deck text must not change
-                wire_caps = {n: round(max(0.0, ext.top_caps_ff.get(n, 0.0)), 4) * 1e-15 for n in ("rnear", "rfar")}
+                # the macro's own top-level wiring of the line's two ends and of every input (the cells'
+                # extracted netlists hold their own); rounded to 0.1 aF: Magic sums them in hash order,
+                # and the deck text must not change
+                wire_caps = {n: round(max(0.0, ext.top_caps_ff.get(n, 0.0)), 4) * 1e-15
+                             for n in ("rnear", "rfar", *macro.inputs)}
                 report["layout"] = {
                     "gds": f"layout/{Path(lay['layout'].gds).name}",
                     "drc_errors": {r.tool: r.count for r in lay["drc"]},
@@ -228,6 +266,9 @@ def run(description: str | Path | Macro, out: str | Path, workers: int | None = 
                     macro, macro_model, spec, independent)
                 check_misses += more
             report["macro_max_capacitance"], more = macro_max_capacitance(pool, macro, corner, spec, dut, macro_model)
+            check_misses += more
+            report["macro_pin_caps"], more = macro_pin_caps(pool, macro, corner, spec, macro_model, dut,
+                                                            lay["extraction"].pex_netlist if with_layout else None)
             left_out += check_misses + more
             # the macro is written only when its own tables and both of its cells passed
             macro_passed = not left_out

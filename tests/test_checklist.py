@@ -74,7 +74,6 @@ HELD_ELSEWHERE = {
     "fault:corner_full_square": "tests/test_family_layout.py::test_members_a_fault_cannot_reach_are_listed",
     "fault:pin-caps-swapped": "tests/test_cell_checks.py::test_fault_pin_caps_swapped_where_they_differ",
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
-    "pin-cap:macro-wiring": "the macro's input pins are its cells' own; no independent extraction runs in CI",
     "decks:step-limit": "every deck's step limit is decks.step_limit, min(T/1000, 5 ps); no finer limit or deck is built",
     "independent:unchecked-figures": "each figure of the row has no second method in the code (a reading of it, issue 41)",
     "ci:two-core-time": "CI's own time is measured outside the tests; README.md gives each clean-clone run, one over 60 min",

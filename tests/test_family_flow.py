@@ -42,6 +42,18 @@ def test_every_output_written(xhigh_run):
     assert json.loads((out / "report.json").read_text())["macro"] == load_macro(MEMBER).name
 
 
+def test_member_pin_caps_against_its_flat_extraction(xhigh_run):
+    """A family member's written input pin capacitances (each with its net's top-level wiring) against
+    each edge's charge on its own flat extraction: every entry of A and SLEEP within the spec's 5 %."""
+    report, _ = xhigh_run
+    pc = report["macro_pin_caps"]
+    name = load_macro(MEMBER).name
+    assert pc["passed"] and pc["against"] == f"the flat extraction {name}_pex.spice"
+    assert set(pc["errors"]) == {f"{p} {e}" for p in ("A", "SLEEP")
+                                 for e in ("capacitance", "rise_capacitance", "fall_capacitance")}
+    assert all(abs(v) <= 0.05 for v in pc["errors"].values())
+
+
 def test_resistor_gates_and_faults(xhigh_run):
     report, _ = xhigh_run
     rr = report["resistor"]

@@ -351,12 +351,9 @@ def measure_pin_caps(pool: JobPool, models: Models, corner: Corner, spec: dict, 
     vdd = corner.vdd_v
     setups = _pin_setups(header)
     load = spec["limits"]["min_load"]
-    window = SETTLE_S + SETTLE_S_PER_PF * load
-    step_job = pin_cap_step_job(models, corner, dut, setups, load, STEP_R_OHM, STEP_EDGE_S, window)
-    f_step = pool.submit(step_job)
+    f_step = pool.submit(_step_job(models, corner, spec, dut, setups))
     curves = _ac_curves(pool, models, corner, dut, setups, load)
-    step = f_step.result().values
-    t = np.asarray(step["time"], float)
+    step = _step_figures(f_step.result().values, setups, vdd, dut.name)
     out = {}
     for pin, _, _ in setups:
         bias = np.array(sorted(curves[pin]))
@@ -365,21 +362,74 @@ def measure_pin_caps(pool: JobPool, models: Models, corner: Corner, spec: dict, 
         if not r["ac"] > 0:
             raise MeasureError(f"{dut.name}: the AC charge of {pin} from 0 to VDD is not positive "
                                f"({r['ac']:.4g} pF x VDD)")
+        out[pin] = {**r, **step[pin]}
+    return out
+
+
+def _step_job(models: Models, corner: Corner, spec: dict, dut: Dut, setups: list):
+    load = spec["limits"]["min_load"]
+    return pin_cap_step_job(models, corner, dut, setups, load, STEP_R_OHM, STEP_EDGE_S,
+                            SETTLE_S + SETTLE_S_PER_PF * load)
+
+
+def measure_step_pin_caps(pool: JobPool, models: Models, corner: Corner, spec: dict, dut: Dut,
+                          header: CellHeader) -> dict:
+    """The edge-by-edge method of measure_pin_caps alone (each input through STEP_R_OHM, the other
+    inputs at its sensitising state, outputs into the spec's min_load): {pin: {"step_rise",
+    "step_fall" (charge / VDD, pF), "delay_rise", "delay_fall"}}. MeasureError as measure_pin_caps."""
+    setups = _pin_setups(header)
+    return _step_figures(pool.run(_step_job(models, corner, spec, dut, setups)).values, setups, corner.vdd_v,
+                         dut.name)
+
+
+def _step_figures(step: dict, setups: list, vdd: float, name: str) -> dict:
+    """measure_step_pin_caps' figures from the printed voltages across the series resistors."""
+    t = np.asarray(step["time"], float)
+    out = {}
+    for pin, _, _ in setups:
+        r = {}
         for edge in ("rise", "fall"):
             vr = np.asarray(step[f"{pin}_{edge}"], float)
             q = float(np.trapezoid(vr, t)) / STEP_R_OHM          # C, source to pin
             if abs(vr[-1]) > SETTLED_FRACTION * vdd:
-                raise MeasureError(f"{dut.name}: {pin} {edge}: the pin has not settled through {STEP_R_OHM:g} ohm "
+                raise MeasureError(f"{name}: {pin} {edge}: the pin has not settled through {STEP_R_OHM:g} ohm "
                                    f"({vr[-1]:.3g} V across the resistor at the end)")
             r[f"step_{edge}"] = abs(q) / vdd * 1e12
             src = np.clip(t / STEP_EDGE_S, 0, 1) * vdd
             src = src if edge == "rise" else vdd - src
             t_pin = crossing(t, src - vr, vdd / 2, edge)
             if t_pin is None:
-                raise MeasureError(f"{dut.name}: {pin} {edge}: the pin never crosses VDD/2")
+                raise MeasureError(f"{name}: {pin} {edge}: the pin never crosses VDD/2")
             r[f"delay_{edge}"] = (t_pin - STEP_EDGE_S / 2) / (STEP_R_OHM * math.log(2)) * 1e12
         out[pin] = r
     return out
+
+
+def step_pin_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:
+    """Each input's capacitance against the mean of its two edges' charges, rise_capacitance and
+    fall_capacitance against the charge of their own edge (measure_step_pin_caps), each within the
+    spec's tolerances.pin_capacitance; an input of the model that was not measured fails. Returns
+    {"<pin> <entry>": relative error}; raises GateError listing every entry outside."""
+    report, failures = {}, []
+    for p in (p for p in model.pins if p.direction == "input"):
+        m = measured.get(p.name)
+        if m is None:
+            failures.append(f"{p.name} was not measured")
+            continue
+        for entry, value, ref in (("capacitance", p.capacitance_pf, (m["step_rise"] + m["step_fall"]) / 2),
+                                  ("rise_capacitance", p.rise_capacitance_pf, m["step_rise"]),
+                                  ("fall_capacitance", p.fall_capacitance_pf, m["step_fall"])):
+            if value is None:
+                failures.append(f"{p.name} has no {entry}")
+                continue
+            report[f"{p.name} {entry}"] = gates.rel_error(value, ref)
+            try:
+                gates.check_tolerance(f"{p.name} {entry}", value, ref, "pin_capacitance", spec)
+            except GateError as e:
+                failures.append(str(e))
+    if failures:
+        raise GateError(f"{model.name}: pin capacitance: " + "; ".join(failures))
+    return report
 
 
 def pin_cap_gate(model: CellModel, measured: dict, spec: dict) -> dict:

@@ -71,8 +71,8 @@ items:
     built_by: [tests/test_kit.py::test_unknown_kit_is_nokit]
   # ---------------------------------------------------------------- the macro as delivered
   - item: the macro's Liberty, SPEF, SDF and Verilog written (the mission's formats)
-    built_by: [tests/test_spine_flow.py::test_outputs_written_whole]
-    rows: [lef:macro, verilog-model:macro, sdf:hier-sleep, pin-cap:macro-wiring, power:macro]
+    built_by: [tests/test_spine_flow.py::test_outputs_written_whole, tests/test_macro_pin_caps.py::test_spine_pin_caps_hold_the_wiring, tests/test_family_flow.py::test_member_pin_caps_against_its_flat_extraction]
+    rows: [lef:macro, verilog-model:macro, sdf:hier-sleep, power:macro]
   # ---------------------------------------------------------------- the spec
   - item: spec units, thresholds, sdc, derates and limits in what we write
     built_by: [tests/test_spec.py::test_written_sdc_equals_spec, tests/test_cells.py::test_liberty_against_the_spec]

@@ -186,7 +186,7 @@ What differs from run to run (wall time, ngspice runs started, cache) is in `run
 | job pool | `ilbend/jobs.py` | one `concurrent.futures` pool; one run folder per worker; `set num_threads=1`; a transient step limit of min(T/1000, 5 ps); results cached by the SHA-256 of the deck and every model file it reads. The cache checks itself: each entry (`<cache>/ngspice/<kk>/<key>/`) holds a `manifest.json`, written last, with the SHA-256 of its result and log; an entry that does not match (edited, truncated, partial) is named on stderr, moved to `<cache>/ngspice/corrupt/` and simulated again; a lock per key (`locks/`) keeps two runs sharing a cache from simulating the same deck at once; `started.log` lists every ngspice run started. A failed run or a missing `.meas` raises, and the first failure cancels the queued runs |
 | measurement and fitting | `ilbend/line.py`, `ilbend/characterise.py`, `ilbend/cells.py` | the resistor line (kit device R, 10- and 20-segment ladders that must agree within 0.5 %, single kit instance, loaded and open): Elmore and the moment-matched (O'Brien–Savarino) pi against the ladder, each inside its closed-form band (`line.model_bands`: Elmore T_D/t50 in 1.320–1.443, pi t50 −26.8–0 %, …); 7 x 7 NLDM tables (slew 0.01–1.5 ns x load 0.0005 pF–max_capacitance, the index placed against the 2-D interpolation error), max_capacitance by the spec's rule, pin capacitances, unseen points; pins, functions, timing senses and pg_pin data from the kit's Verilog and LEF headers |
 | writers | `ilbend/liberty/`, `ilbend/parasitics/`, `ilbend/sdf/`, `ilbend/netlist/`, `ilbend/sdc/` | Liberty (macro; cells), SPEF *D_NET (ladder and moment-matched pi), the pi as a SPICE subckt (`spice/`, `parasitics/spice_writer.py`), SDF (flat and hierarchical, from our stage timings), Verilog, SDC from the spec |
-| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`), 0 errors and 0 warnings: every arc of the macro (A→X and SLEEP→X) timed flat from the macro's Liberty and with the flat SDF, A→X through the cells' Liberty with the ladder SPEF, the pi SPEF and the hierarchical SDF (which holds the data path only; SLEEP→X through the cells is not timed: `sdf:hier-sleep`), each path within 10 % of the transistor-level path at the SDC point, both output edges (`pipeline.sta_runs`, `time_run`); every IOPATH and INTERCONNECT of both SDF files read back (`signoff/sdf_check.py`, `sdf/reader.py`): at each pin of a timed path that stands for a node of the transistor-level run (the line's near and far ends, the output) the arrival OpenSTA reads equals ngspice's for that edge to the printed resolution (1e-6 ns a figure), and an entry no timed path reaches is an error; each transistor-level stage node is measured on its own edge (`characterise.line_node_senses`: SLEEP rising takes the line down); against a deck that shares neither the stage run's ladder nor its measurement (`signoff/stage_check.py`: the line as a 40-segment ladder of the same R and C, each input edge from its DC operating point, every node's waveform printed and its crossings found in Python, a node's edge the way it moves), each within max(5 %, 2 ps): every arrival and transition of the stage run (both arcs, rnear, rfar and the output), the min, typ and max of both edges of every IOPATH and INTERCONNECT of both SDF files (a hierarchical entry is the difference of the arrivals at its two pins' nodes on the input edge that gives its edge), and each of the macro Liberty's four tables of each arc at the SDC point, with its timing sense; the macro's max_capacitance against a direct run (as a cell's: `cell_checks.measure_max_capacitance`); a miss leaves the macro out (rows `stage:`, `held-out:`, `check:`); Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), and the played-back A→X and far-end arrival each within max(5 %, 2 ps) of the same pi on the independent deck; a miss leaves the pi out); the kit's shipped tables as a reference to compare against (never a source) |
+| sign-off | `ilbend/signoff/`, `ilbend/gates.py`, `ilbend/reference.py` | OpenSTA (Tcl in `ilbend/signoff/tcl/`), 0 errors and 0 warnings: every arc of the macro (A→X and SLEEP→X) timed flat from the macro's Liberty and with the flat SDF, A→X through the cells' Liberty with the ladder SPEF, the pi SPEF and the hierarchical SDF (which holds the data path only; SLEEP→X through the cells is not timed: `sdf:hier-sleep`), each path within 10 % of the transistor-level path at the SDC point, both output edges (`pipeline.sta_runs`, `time_run`); every IOPATH and INTERCONNECT of both SDF files read back (`signoff/sdf_check.py`, `sdf/reader.py`): at each pin of a timed path that stands for a node of the transistor-level run (the line's near and far ends, the output) the arrival OpenSTA reads equals ngspice's for that edge to the printed resolution (1e-6 ns a figure), and an entry no timed path reaches is an error; each transistor-level stage node is measured on its own edge (`characterise.line_node_senses`: SLEEP rising takes the line down); against a deck that shares neither the stage run's ladder nor its measurement (`signoff/stage_check.py`: the line as a 40-segment ladder of the same R and C, each input edge from its DC operating point, every node's waveform printed and its crossings found in Python, a node's edge the way it moves), each within max(5 %, 2 ps): every arrival and transition of the stage run (both arcs, rnear, rfar and the output), the min, typ and max of both edges of every IOPATH and INTERCONNECT of both SDF files (a hierarchical entry is the difference of the arrivals at its two pins' nodes on the input edge that gives its edge), and each of the macro Liberty's four tables of each arc at the SDC point, with its timing sense; the macro's max_capacitance against a direct run (as a cell's: `cell_checks.measure_max_capacitance`); the macro's input pin capacitances (capacitance, rise_capacitance, fall_capacitance; the transistor-level macro they are measured on holds the top-level wiring of its inputs, rnear and rfar from the flat extraction, as `Cwire_<net>`) against each edge's charge through 20 kohm on the macro's own flat extraction (`extract/<macro>_pex.spice`; without a layout, the transistor-level macro itself), within 5 % (`pipeline.macro_pin_caps`, `cell_checks.step_pin_cap_gate`, row `check:<macro>:pin_caps`); a miss leaves the macro out (rows `stage:`, `held-out:`, `check:`); Yosys maps a design with every Liberty; the pi subckt, which neither reads, played back in ngspice in place of the ladder (`signoff/playback.py`: A→X at the SDC point within max(5 %, 2 ps), and the played-back A→X and far-end arrival each within max(5 %, 2 ps) of the same pi on the independent deck; a miss leaves the pi out); the kit's shipped tables as a reference to compare against (never a source) |
 | pictures | `ilbend/pictures.py` | matplotlib (Agg, PNG): the potential and equipotentials of a film; the Bode magnitude of ladder, pi and one kit instance (`docs/samples/`) |
 | orchestration | `ilbend/pipeline.py`, `ilbend/family.py`, `ilbend/outdir.py`, `ilbend/tools.py`, `ilbend/__main__.py` | runs the stages; `outdir` checks `--out` and replaces it atomically or keeps a failed run as `OUT.failed/`; `tools` is the one place that finds and runs Magic, netgen, KLayout, OpenSTA, Yosys and ngspice (each in its own process group, so a stop ends them all; no run has a time limit) |
 

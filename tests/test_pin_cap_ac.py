@@ -111,3 +111,30 @@ def test_a_cell_that_cannot_be_measured_is_left_out_by_name(cells_run, cache_dir
     lib = next((out / "liberty").glob("*.lib")).read_text()
     assert f'cell ("{cells[1]}")' in lib and f'cell ("{cells[0]}")' not in lib
     assert any("deliberate test bug" in m["measured"] for m in report["left_out"])
+
+
+# ---------------------------------------------------------------------- the README states the code's
+def _check_sweep_sentence(text: str) -> None:
+    """The README's sentence on the AC sweep gives the first biases (AC_POINTS) and the refinement
+    threshold (AC_OUTPUT_STEP, % of VDD) the code applies (AssertionError when not, or when missing)."""
+    import re
+    m = re.search(r"the sweep of (\d+) first biases refined wherever the pin's own output moves by more than "
+                  r"([0-9.]+) % of VDD between two biases", " ".join(text.split()))
+    assert m, "README: the AC sweep's sentence is missing or reworded"
+    assert int(m.group(1)) == cc.AC_POINTS, m.group(0)
+    assert float(m.group(2)) == pytest.approx(100 * cc.AC_OUTPUT_STEP, abs=1e-9), m.group(0)
+
+
+def test_readme_states_the_sweeps_threshold_and_first_biases():
+    from conftest import REPO
+    _check_sweep_sentence((REPO / "README.md").read_text())
+
+
+@pytest.mark.parametrize("text", [
+    "the sweep of 91 first biases refined wherever the pin's own output moves by more than 1 % of VDD between two biases",
+    "the sweep of 181 first biases refined wherever the pin's own output moves by more than 5 % of VDD between two biases",
+    "the sweep refined wherever the pin's own output moves by more than 5 % of VDD", ""])
+def test_readme_sweep_sentence_wrong_or_missing_fails(text):
+    """The sentence before issue 43 (1 %), another count of first biases, no count, no sentence: each fails."""
+    with pytest.raises(AssertionError):
+        _check_sweep_sentence(text)

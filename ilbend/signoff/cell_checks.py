@@ -60,8 +60,9 @@ AC_POINTS = 91              # DC biases 0..VDD on the first sweep (20 mV at 1.8 
 AC_OUTPUT_STEP = 0.05       # a sweep interval across which the pin's own output moves by more than this fraction of
                             # VDD is divided until it moves by less: where the cell's gain is large the small-signal
                             # C swings (Miller feedback through the cell, negative on xor2_1's B) within millivolts.
-                            # Against a sweep with 181 first biases and 0.002 (plain netlists of xor2_1, isobufsrc_8,
-                            # inputiso0p_1, clkinvkapwr_2): within 0.11 % on every pin
+                            # Against a sweep of 181 first biases refined at 0.01 in up to 6 rounds (plain netlists
+                            # of xor2_1, isobufsrc_8, inputiso0p_1, clkinvkapwr_2): each pin's charge within 0.107 %
+                            # (README, RUN-ACSTEP: scripts/ac_step_probe.py)
 AC_REFINE_ROUNDS = 3        # rounds of that division (a count); an interval still moving more after them: MeasureError
 AC_REFINE_MAX = 64          # sub-intervals one interval is divided into in one round (a count)
 AC_REFINE_FACTOR = 2        # an interval is divided as if its output moved this many times as far (the gain is not

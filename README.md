@@ -111,7 +111,7 @@ netlist. `ilbend run` characterises its driver and receiver with the same code a
 run and a `cells` run that share a cache share every ngspice result. The run checks each entry type
 against another deck and method (`ilbend/signoff/cell_checks.py`: delays and transitions at the
 arc's unseen points from their own deck, with the crossings computed in Python; the timing sense from the
-simulated levels; pin capacitance by AC over bias (the charge the small-signal C(V) integrates to from 0 to VDD, the sweep refined wherever the pin's own output moves by more than 1 % of VDD between two biases; C(V) itself may be negative where the cell's gain is large, as on xor2_1's B near 0.78 V, and only the charge is judged) and by each edge through a resistor;
+simulated levels; pin capacitance by AC over bias (the charge the small-signal C(V) integrates to from 0 to VDD, the sweep of 91 first biases refined wherever the pin's own output moves by more than 5 % of VDD between two biases (`cell_checks.AC_POINTS`, `AC_OUTPUT_STEP`; against 181 first biases refined at 1 % of VDD the charge moves by at most 0.107 % on every pin of xor2_1, isobufsrc_8, inputiso0p_1 and clkinvkapwr_2, plain netlists: RUN-ACSTEP below); C(V) itself may be negative where the cell's gain is large, as on xor2_1's B near 0.78 V, and only the charge is judged) and by each edge through a resistor;
 max_capacitance by a direct run at that load) and signs the library off in OpenSTA, OpenROAD and
 Yosys; the report lists each figure against the kit's tables and its check. A measurement that a cell
 does not allow (an output that does not toggle or settle, a pin that never crosses VDD/2, an AC sweep
@@ -225,7 +225,10 @@ layout figures); RUN-FAMILY `python -m ilbend family tests/cases/macros/family -
 `python -m ilbend cells --netlist plain --out OUT` at 1d28d3d (`--workers 6`, as in `NOT_YET_MET.md`);
 RUN-WRAPPER `ngspice -b` of one res_high_po_0p69's operating point, once with
 `.lib $PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice tt` and once with the wrapper of
-`Kit.model_wrapper("legacy", "tt")`, twice each, at a218e88 beside one other run.
+`Kit.model_wrapper("legacy", "tt")`, twice each, at a218e88 beside one other run; RUN-ACSTEP
+`python scripts/ac_step_probe.py --out OUT` at faf006d (ILBEND_WORKERS=4, its defaults: the four cells'
+plain netlists, tt, 181 first biases refined at 1 % of VDD in up to 6 rounds against the product's 91
+and 5 % in 3; each pin's charge differs by -0.107 % to +0.099 %).
 
 - An ngspice run spends 1.1-1.2 s loading the models and about 0.08 s on a table point (inputiso0p_1,
   plain netlist, one core), and each point's transient is its own analysis: 24 points in runs of 1, 7

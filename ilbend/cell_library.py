@@ -59,7 +59,7 @@ def check_cells(kit: Kit, cells: list[str]) -> None:
             h = read_header(kit, cell)
         except (KeyError, ValueError) as e:
             raise DescriptionError("--cell", f"{cell} cannot be characterised by Ilbend ({e})",
-                                   "give a combinational cell") from None
+                                   "give a kit cell whose outputs are logic functions of its inputs (no flip-flop, latch or tri-state output)") from None
         if not h.outputs or not h.arcs:
             raise DescriptionError("--cell", f"{cell} has no timing arc", "give a combinational cell")
 

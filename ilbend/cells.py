@@ -25,6 +25,7 @@ from __future__ import annotations
 
 import functools
 import re
+from pathlib import Path
 from dataclasses import dataclass, replace
 
 from .errors import KitError
@@ -163,10 +164,103 @@ def _lef_text(path: str) -> str:
         return fh.read()
 
 
-def _compose(body: str, outputs: list[str]) -> dict:
-    """Liberty function of each output, composed from the module's gate primitives."""
+class PrimitiveError(ValueError):
+    """A cell's Verilog uses a primitive Ilbend cannot turn into a combinational function."""
+
+
+_TRISTATE = ("bufif0", "bufif1", "notif0", "notif1", "pullup", "pulldown", "tran", "rtran", "nmos", "pmos",
+             "cmos", "rnmos", "rpmos", "rcmos")
+
+
+@functools.lru_cache(maxsize=None)
+def udp_tables(path: str) -> dict:
+    """The user-defined primitives of a Verilog file (the kit's primitives.v): name -> (inputs, rows,
+    sequential), each row a tuple of input symbols and its output symbol; `sequential` for a primitive
+    with a reg output or a current-state column (a flip-flop or latch)."""
+    text = re.sub(r"//[^\n]*", "", _verilog_text(path))
+    out = {}
+    for name, ports, body in re.findall(r"^\s*primitive\s+(\S+)\s*\((.*?)\);(.*?)^\s*endprimitive", text,
+                                        flags=re.M | re.S):
+        names = [x.strip() for x in ports.split(",") if x.strip()]
+        table = re.search(r"\btable\b(.*?)\bendtable\b", body, flags=re.S)
+        rows, sequential = [], bool(re.search(r"\breg\b", body))
+        for line in (table.group(1).split(";") if table else []):
+            fields = [f.split() for f in line.split(":")]
+            if not line.strip():
+                continue
+            if len(fields) != 2:
+                sequential = True
+                continue
+            ins = tuple("".join(fields[0]))
+            if any(c not in "01x?b" for c in ins):
+                sequential = True           # an edge symbol: (01), r, f, *
+                continue
+            rows.append((ins, "".join(fields[1])))
+        out[name] = (tuple(names[1:]), tuple(rows), sequential)
+    return out
+
+
+def udp_truth(name: str, inputs: tuple, rows: tuple) -> dict:
+    """{input values (0 | 1 each): output 0 | 1} of a combinational primitive's table: the first row
+    that matches (0, 1 exactly; ? and b either). PrimitiveError where a row gives x or none matches."""
+    out = {}
+    for code in range(2 ** len(inputs)):
+        vals = tuple((code >> (len(inputs) - 1 - k)) & 1 for k in range(len(inputs)))
+        hit = next((o for ins, o in rows if len(ins) == len(vals)
+                    and all(c in "?b" or c == str(v) for c, v in zip(ins, vals))), None)
+        if hit not in ("0", "1"):
+            raise PrimitiveError(f"primitive {name} gives {hit or 'no row'} for "
+                                 f"{dict(zip(inputs, vals))}: its output is not a function of its inputs")
+        out[vals] = int(hit)
+    return out
+
+
+def sum_of_products(truth: dict, terms: list[str]) -> str:
+    """A minimal-cover sum of products (Liberty syntax) of a truth table {values: 0 | 1} over `terms`
+    (one expression an input): the prime implicants, essential ones first, then greedily the one that
+    covers most of what is left."""
+    ones = {v for v, o in truth.items() if o}
+    if not ones:
+        return "0"
+    if len(ones) == len(truth):
+        return "1"
+    cubes = {tuple(v) for v in ones}             # a cube: 0, 1 or None (either) per input
+    primes = set()
+    while cubes:
+        merged, used = set(), set()
+        for a in cubes:
+            for b in cubes:
+                diff = [k for k in range(len(a)) if a[k] != b[k]]
+                if len(diff) == 1 and a[diff[0]] is not None and b[diff[0]] is not None:
+                    merged.add(tuple(None if k == diff[0] else a[k] for k in range(len(a))))
+                    used |= {a, b}
+        primes |= cubes - used
+        cubes = merged
+    covers = lambda c: {v for v in ones if all(x is None or x == y for x, y in zip(c, v))}
+    chosen, left = [], set(ones)
+    for v in sorted(ones):                       # essential primes: the only one covering a minterm
+        only = [c for c in primes if v in covers(c)]
+        if len(only) == 1 and only[0] not in chosen:
+            chosen.append(only[0])
+    for c in chosen:
+        left -= covers(c)
+    while left:
+        best = max(sorted(primes, key=str), key=lambda c: len(covers(c) & left))
+        chosen.append(best)
+        left -= covers(best)
+
+    def lit(t, x):
+        return t if x else (f"!{t}" if re.fullmatch(r"\w+", t) else f"!({t})")
+    cube = lambda c: "&".join(lit(t, x) for t, x in zip(terms, c) if x is not None) or "1"
+    return " | ".join(f"({cube(c)})" for c in sorted(chosen, key=lambda c: [(-1 if x is None else x) for x in c]))
+
+
+def _compose(body: str, outputs: list[str], udps: dict | None = None) -> dict:
+    """Liberty function of each output, composed from the module's gate primitives and the
+    combinational user-defined primitives of `udps` (udp_tables)."""
+    udps = udps or {}
     drivers = {}
-    for prim, args in re.findall(r"^\s*(\w+(?:\$\S*)?)\s+\w+\s*\(([^;]*)\);", body, flags=re.M):
+    for prim, args in re.findall(r"^\s*(\w+(?:\$\S*)?)\s+(?:`\w+\s+)?\w+\s*\(([^;]*)\);", body, flags=re.M):
         nets = [a.strip() for a in args.split(",")]
         drivers[nets[0]] = (prim, nets[1:])
 
@@ -182,7 +276,18 @@ def _compose(body: str, outputs: list[str]) -> dict:
         if prim in _PRIM_OPS:
             e = _PRIM_OPS[prim].join(expr(i, depth + 1) for i in ins)
             return f"!({e})" if prim in ("nand", "nor", "xnor") else f"({e})"
-        raise ValueError(f"primitive {prim} is not understood")
+        if prim in udps:
+            names, rows, sequential = udps[prim]
+            if sequential:
+                raise PrimitiveError(f"its Verilog uses {prim}, a sequential primitive (a flip-flop or latch); "
+                                     f"Ilbend characterises combinational cells only")
+            if len(names) != len(ins):
+                raise PrimitiveError(f"{prim} has {len(names)} inputs, the cell gives it {len(ins)}")
+            return f"({sum_of_products(udp_truth(prim, names, rows), [expr(i, depth + 1) for i in ins])})"
+        if prim in _TRISTATE:
+            raise PrimitiveError(f"its Verilog uses {prim}, a tri-state, switch or pull primitive; Ilbend "
+                                 f"characterises cells whose outputs are logic functions of their inputs")
+        raise PrimitiveError(f"its Verilog uses {prim}, a primitive Ilbend does not know")
 
     out = {}
     for o in outputs:
@@ -203,7 +308,8 @@ def read_header(kit: Kit, cell: str) -> CellHeader:
     inputs = tuple(re.findall(r"^\s*input\s+(\w+)\s*;", body, flags=re.M))
     inputs = tuple(p for p in inputs if p not in ("VPWR", "VGND", "VPB", "VNB", "KAPWR"))
     outputs = tuple(re.findall(r"^\s*output\s+(\w+)\s*;", body, flags=re.M))
-    functions = _compose(body, list(outputs))
+    prims = Path(kit.cell_verilog).parent / "primitives.v"
+    functions = _compose(body, list(outputs), udp_tables(str(prims)) if prims.is_file() else {})
     arcs = derive_arcs(inputs, outputs, functions)
     specify = tuple((a, b, {"+": "positive_unate", "-": "negative_unate", "": "non_unate"}[sign])
                     for a, sign, b in dict.fromkeys(re.findall(r"\(\s*(\w+)\s*([+-]?)=>\s*(\w+)\s*\)",
@@ -263,7 +369,47 @@ def sensitising_values(header: CellHeader, related_pin: str, pin: str) -> dict:
 
 def evaluate(function: str, values: dict) -> int:
     """Evaluate a Liberty function string (! & | ^ and parentheses) for 0/1 inputs."""
-    py = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
-    py = re.sub(r"\b([A-Za-z_]\w*)\b", lambda m: m.group(1) if m.group(1) in ("not", "and", "or")
-                else f"bool({values[m.group(1)]})", py)
-    return int(bool(eval(py, {"__builtins__": {"bool": bool}})))
+    tokens = re.findall(r"[A-Za-z_]\w*|[!&|^()01]", function)
+    if "".join(tokens) != re.sub(r"\s+", "", function):
+        raise ValueError(f"function {function!r}: a character that is not ! & | ^ ( ) 0 1 or a pin name")
+    pos = 0
+
+    def peek():
+        return tokens[pos] if pos < len(tokens) else None
+
+    def take():
+        nonlocal pos
+        pos += 1
+        return tokens[pos - 1]
+
+    def binary(op, sub, fold):           # precedence, loosest first: |, ^, &, then ! and atoms
+        def parse():
+            v = sub()
+            while peek() == op:
+                take()
+                v = fold(v, sub())
+            return v
+        return parse
+
+    def atom():
+        t = take() if peek() is not None else None
+        if t == "!":
+            return 1 - atom()
+        if t == "(":
+            v = any_or()
+            if peek() != ")":
+                raise ValueError(f"function {function!r}: a '(' is not closed")
+            take()
+            return v
+        if t in ("0", "1"):
+            return int(t)
+        if t is None or not re.fullmatch(r"[A-Za-z_]\w*", t):
+            raise ValueError(f"function {function!r}: {t!r} where a pin, ! or ( belongs")
+        return int(bool(values[t]))
+    both = binary("&", atom, lambda a, b: a & b)
+    either = binary("^", both, lambda a, b: a ^ b)
+    any_or = binary("|", either, lambda a, b: a | b)
+    v = any_or()
+    if pos != len(tokens):
+        raise ValueError(f"function {function!r}: {tokens[pos]!r} left over")
+    return v

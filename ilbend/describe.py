@@ -147,7 +147,7 @@ def _header(macro: Macro, role: str):
         h = read_header(macro.kit, cell)
     except (KeyError, ValueError) as e:
         raise DescriptionError(f"{role}.cell", f"{cell} cannot be characterised by Ilbend ({e})",
-                               "choose a combinational cell of the kit with one output") from None
+                               "choose a kit cell with one output that is a logic function of its inputs (no flip-flop, latch or tri-state output)") from None
     unknown = {n for f in h.functions.values() for n in re.findall(r"[A-Za-z_]\w*", f)} - set(h.inputs)
     if len(h.outputs) != 1 or not h.inputs or unknown:
         why = (f"has {len(h.outputs)} outputs" if len(h.outputs) != 1 else "has no inputs" if not h.inputs

@@ -135,3 +135,101 @@ def test_isolation_enable_that_cannot_be_told_is_an_error():
         isolation_pins("x", "Input isolation cell.", ("A", "B"), {"X": "(A&B)"})
     assert isolation_pins("x", "Input isolation cell.", ("A", "SLEEP"), {"X": "(A&!SLEEP)"}) == (("SLEEP",), ("A",))
     assert isolation_pins("x", "2-input AND.", ("A", "SLEEP"), {"X": "(A&!SLEEP)"}) == ((), ())
+
+
+# ------------------------------------------------------ combinational user-defined primitives (issue 44)
+MUXES = ["sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__mux4_1"]
+
+
+def _truth(fn, inputs):
+    import itertools
+    from ilbend.cells import evaluate
+    return [evaluate(fn, dict(zip(inputs, v))) for v in itertools.product((0, 1), repeat=len(inputs))]
+
+
+@pytest.mark.parametrize("cell", MUXES)
+def test_mux_function_and_senses_against_the_kits_liberty(kit, cell):
+    """The function composed from the kit's Verilog (a udp_mux table) has the kit Liberty's truth table,
+    and every arc's senses are the kit Liberty's timing groups' (a reference to compare with)."""
+    import re
+    from ilbend.reference import _cell_block, _text, kit_tables
+    lib = kit.kit_liberty(load_spec()["corners"]["tt"]["kit_liberty"])
+    h = read_header(kit, cell)
+    out = h.outputs[0]
+    block = _cell_block(_text(str(lib)), cell)
+    kit_fn = re.search(r'function\s*:\s*"([^"]+)"', block).group(1).replace(" ", "")
+    kit_fn = kit_fn.replace("*", "&").replace("+", "|")
+    assert _truth(h.functions[out], h.inputs) == _truth(kit_fn, h.inputs)
+    kt = kit_tables(lib, cell)
+    want = {}
+    for rel, pin, sense, _ in kt:
+        want.setdefault(rel, set()).add(sense)
+    got = {}
+    for a in timing_arcs(h):
+        got.setdefault(a.related_pin, set()).add(a.timing_sense)
+    assert got == want
+
+
+def test_mux2_select_is_split_by_when(kit):
+    arcs = timing_arcs(read_header(kit, "sky130_fd_sc_hd__mux2_1"))
+    s = {(a.when, a.timing_sense) for a in arcs if a.related_pin == "S"}
+    assert s == {("A0&!A1", "negative_unate"), ("!A0&A1", "positive_unate")}
+
+
+def test_every_function_of_three_inputs_round_trips():
+    """sum_of_products of each of the 256 truth tables of three inputs evaluates to that table."""
+    import itertools
+    from ilbend.cells import sum_of_products
+    combos = list(itertools.product((0, 1), repeat=3))
+    for code in range(256):
+        table = {v: (code >> k) & 1 for k, v in enumerate(combos)}
+        fn = sum_of_products(table, ["A", "B", "C"])
+        assert _truth(fn if fn not in ("0", "1") else f"({fn})", ("A", "B", "C")) == [table[v] for v in combos], (code, fn)
+
+
+@pytest.mark.parametrize("fn, values, want", [("A^B^C", (1, 1, 1), 1), ("A^B^C", (1, 1, 0), 0), ("A^B^!C", (0, 0, 0), 1),
+                                              ("!(A&B)|C", (1, 1, 0), 0), ("A|B&C", (0, 1, 0), 0), ("(A|B)&C", (1, 0, 1), 1)])
+def test_evaluate_precedence_and_chains(fn, values, want):
+    """! before &, & before ^, ^ before |; a three-input ^ is parity (not a chained comparison)."""
+    from ilbend.cells import evaluate
+    assert evaluate(fn, dict(zip("ABC", values))) == want
+
+
+@pytest.mark.parametrize("fn", ["A&", "(A|B", "A B", "A+B", "A&&B", ""])
+def test_evaluate_garbled_function_fails(fn):
+    from ilbend.cells import evaluate
+    with pytest.raises(ValueError):
+        evaluate(fn, {"A": 1, "B": 0})
+
+
+def test_udp_table_that_leaves_the_output_unknown_fails():
+    from ilbend.cells import PrimitiveError, udp_truth
+    rows = ((("0", "0"), "0"), (("1", "?"), "1"), (("0", "1"), "x"))
+    with pytest.raises(PrimitiveError, match="gives x"):
+        udp_truth("u", ("A", "B"), rows)
+    with pytest.raises(PrimitiveError, match="gives no row"):
+        udp_truth("u", ("A", "B"), rows[:2])
+
+
+def test_udp_tables_tell_sequential_from_combinational(kit):
+    from pathlib import Path
+    from ilbend.cells import udp_tables
+    t = udp_tables(str(Path(kit.cell_verilog).parent / "primitives.v"))
+    assert t["sky130_fd_sc_hd__udp_mux_2to1"][2] is False
+    assert t["sky130_fd_sc_hd__udp_mux_2to1"][0] == ("A0", "A1", "S")
+    assert t["sky130_fd_sc_hd__udp_dff$P"][2] is True and t["sky130_fd_sc_hd__udp_dlatch$P"][2] is True
+
+
+@pytest.mark.parametrize("cell, reason", [("sky130_fd_sc_hd__dfxtp_1", "sequential primitive"),
+                                          ("sky130_fd_sc_hd__dlxtp_1", "sequential primitive"),
+                                          ("sky130_fd_sc_hd__ebufn_1", "tri-state, switch or pull primitive")])
+def test_cells_refused_name_the_real_reason(kit, cell, reason):
+    from ilbend.cell_library import check_cells
+    from ilbend.errors import DescriptionError
+    with pytest.raises(DescriptionError, match=reason):
+        check_cells(kit, [cell])
+
+
+def test_mux_cells_are_accepted(kit):
+    from ilbend.cell_library import check_cells
+    check_cells(kit, MUXES)

@@ -102,7 +102,13 @@ characterises the spec's six lpflow cells (or the named kit cells) without a mac
 Liberty library, `DIR/liberty/ilbend_cells_<corner>.lib`, with the fitted tables (`models/`), the
 netlists it characterised (`netlists/`) and a report of every figure (`report.md`). Arcs and timing
 senses come from each cell's function in the kit's Verilog (a non-unate arc is split into one arc per
-sensitising state, each with its `when`); pg_pin data (pg_type, related_bias_pin,
+sensitising state, each with its `when`): its gate primitives and the combinational user-defined
+primitives of the kit's `primitives.v` (their tables, e.g. `udp_mux_2to1` of the mux2, mux2i and mux4
+cells, turned into a sum of products); a cell whose Verilog uses a sequential primitive (a flip-flop or
+latch: the dff, dlatch and similar cells) or a tri-state, switch or pull primitive (ebufn, einvn,
+einvp, conb and similar) is refused before any tool runs (exit 2), the message naming that primitive.
+Only the six cells are characterised whole in CI; a mux is not (its header and arcs are tested against
+the kit's Liberty, `tests/test_cell_headers.py`); pg_pin data (pg_type, related_bias_pin,
 physical_connection, voltage_map, related_power_pin, power_down_function) from the Verilog and LEF
 headers; roles (is_isolation_cell with isolation_cell_enable_pin / isolation_cell_data_pin, always_on)
 from the function and the header; cell_footprint from the name. `--netlist extracted` (the default)

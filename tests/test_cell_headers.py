@@ -137,7 +137,7 @@ def test_isolation_enable_that_cannot_be_told_is_an_error():
     assert isolation_pins("x", "2-input AND.", ("A", "SLEEP"), {"X": "(A&!SLEEP)"}) == ((), ())
 
 
-# ------------------------------------------------------ combinational user-defined primitives (issue 44)
+# ------------------------------------------------------ combinational user-defined primitives ----------
 MUXES = ["sky130_fd_sc_hd__mux2_1", "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__mux4_1"]
 
 

@@ -75,7 +75,7 @@ HELD_ELSEWHERE = {
     "fault:pin-caps-swapped": "tests/test_cell_checks.py::test_fault_pin_caps_swapped_where_they_differ",
     "fault:max-capacitance-fastest-slew": "tests/test_cell_checks.py::test_fault_max_capacitance_min_for_max",
     "decks:step-limit": "every deck's step limit is decks.step_limit, min(T/1000, 5 ps); no finer limit or deck is built",
-    "independent:unchecked-figures": "each figure of the row has no second method in the code (a reading of it, issue 41)",
+    "independent:unchecked-figures": "each figure of the row has no second method in the code (a reading of it for the independent stage check)",
     "ci:two-core-time": "CI's own time is measured outside the tests; README.md gives each clean-clone run, one over 60 min",
 }
 

@@ -3,7 +3,7 @@ method on its own flat extraction (ilbend.pipeline.macro_pin_caps, cell_checks.s
 
 On the session's spine run: every entry (capacitance, rise_capacitance, fall_capacitance) of A and
 SLEEP within tolerances.pin_capacitance of each edge's charge through 20 kohm on the run's flat
-extraction (extract/<macro>_pex.spice), which equals the figures of issue 42 (ngspice on that
+extraction (extract/<macro>_pex.spice), which equals a separate run's figures (ngspice on that
 extraction, a ramp's charge: SLEEP 4.8457 fF, A 1.7151 fF) within 1 %.
 
 Deliberate test bugs, each in a copy of the run's macro model, never in the product:
@@ -32,7 +32,7 @@ from ilbend.spec import load_spec
 from ilbend.tables import Library
 
 SPINE = Path(__file__).parent / "cases" / "macros" / "spine.yaml"
-ISSUE_42_FF = {"SLEEP": 4.8457, "A": 1.7151}   # charge / 1.8 V on the flat extraction, issue 42
+SEPARATE_RUN_FF = {"SLEEP": 4.8457, "A": 1.7151}   # charge / 1.8 V on the flat extraction, a separate run
 ENTRIES = ("capacitance", "rise_capacitance", "fall_capacitance")
 
 
@@ -55,7 +55,7 @@ def test_spine_pin_caps_hold_the_wiring(spine):
     assert pc["passed"] and pc["against"] == f"the flat extraction {macro.name}_pex.spice"
     assert set(pc["errors"]) == {f"{p} {e}" for p in ("A", "SLEEP") for e in ENTRIES}
     assert all(abs(v) <= 0.05 for v in pc["errors"].values())
-    for pin, want_ff in ISSUE_42_FF.items():
+    for pin, want_ff in SEPARATE_RUN_FF.items():
         m = pc["measured"][pin]
         assert _reference(m, "capacitance") * 1e3 == pytest.approx(want_ff, rel=0.01), pin
         for e in ENTRIES:        # the written values are within 5 % of the issue's flat-extraction figures
@@ -75,7 +75,7 @@ def _pf(pin, entry):
 
 def test_without_the_top_level_wiring_sleep_misses(spine):
     """The issue's fault, in a copy of the model: each input's written values less its net's top-level
-    wiring (as before issue 42): SLEEP fails on every entry, A on none."""
+    wiring (as the macro's netlist had them before): SLEEP fails on every entry, A on none."""
     report, _, macro, spec, model = spine
     bad = copy.deepcopy(model)
     for pin in ("A", "SLEEP"):

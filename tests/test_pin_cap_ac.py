@@ -135,6 +135,6 @@ def test_readme_states_the_sweeps_threshold_and_first_biases():
     "the sweep of 181 first biases refined wherever the pin's own output moves by more than 5 % of VDD between two biases",
     "the sweep refined wherever the pin's own output moves by more than 5 % of VDD", ""])
 def test_readme_sweep_sentence_wrong_or_missing_fails(text):
-    """The sentence before issue 43 (1 %), another count of first biases, no count, no sentence: each fails."""
+    """The sentence the README once had (1 %), another count of first biases, no count, no sentence: each fails."""
     with pytest.raises(AssertionError):
         _check_sweep_sentence(text)

@@ -3,11 +3,11 @@
 On the session's spine run: every [arrival, transition] of path_stages_ns and every IOPATH and
 INTERCONNECT of both SDF files (min, typ, max, both edges) within tolerances.transistor_point_worst of
 the independent deck, and the independent figures against a separate transistor-level run of the
-spine written down in issue 41 (a 40-segment ladder of the kit device's R and C, 50 % crossings).
+spine made separately (a 40-segment ladder of the kit device's R and C, 50 % crossings).
 
 Deliberate test bugs, each applied to a copy, never to the product:
 
-* tests/cases/faults/stage_nodes_off_50.patch (issue 41): the stage run measures the line's nodes at
+* tests/cases/faults/stage_nodes_off_50.patch: the stage run measures the line's nodes at
   their 20 % (rising) or 80 % (falling) crossing. Its stage times, and the SDF files the product's
   writer makes of them, miss the check: every line node's arrival on both arcs and the hierarchical
   driver IOPATH, INTERCONNECT and receiver IOPATH; the flat IOPATHs (the output, still at 50 %) pass.
@@ -44,10 +44,10 @@ from planted import planted_module
 
 CASES = Path(__file__).parent / "cases" / "macros"
 SPINE = CASES / "spine.yaml"
-# issue 41: a separate transistor-level run of the spine (the line as a 40-segment ladder of the kit
+# a separate transistor-level run of the spine (the line as a 40-segment ladder of the kit
 # device's R = 8151.1 ohm and C = 3.6823 fF at l = 15.78 um, the same cells and wiring, 0.1 ns input,
 # 0.01 pF on X, 50 % crossings): arrivals (ns) on the output's edge of A -> X, rise then fall
-ISSUE_41_NS = {"rnear": (0.205408, 0.162464), "rfar": (0.307980, 0.255043), "out": (0.551512, 0.525377)}
+SEPARATE_RUN_NS = {"rnear": (0.205408, 0.162464), "rfar": (0.307980, 0.255043), "out": (0.551512, 0.525377)}
 
 
 @pytest.fixture(scope="module")
@@ -88,12 +88,12 @@ def test_spine_stage_times_pass(spine):
 
 
 def test_independent_deck_against_a_separate_run(spine):
-    """Within 1 ps of the separate run of issue 41 at every node and edge (the deck is the same kind of
+    """Within 1 ps of the separate run at every node and edge (the deck is the same kind of
     circuit: a coarser check would not tell a 20 % threshold from a 50 % one on rnear's fall)."""
     report = spine[0]
     a = _independent(report)["A->X"]
     by_edge = {nodes["out"]["edge"]: nodes for nodes in a.values()}
-    for node, (rise, fall) in ISSUE_41_NS.items():
+    for node, (rise, fall) in SEPARATE_RUN_NS.items():
         for edge, want in (("rise", rise), ("fall", fall)):
             assert by_edge[edge][node]["edge"] == edge       # the driver and the receiver follow A
             assert by_edge[edge][node]["arrival_ns"] == pytest.approx(want, abs=1e-3), (node, edge)

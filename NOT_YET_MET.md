@@ -76,5 +76,5 @@ figures equal RUN-FAMILY's.
 | `fault:max-capacitance-fastest-slew` | max_capacitance taken at the fastest slew (min for max), caught on a real cell | moves max_capacitance by 0.06-1.8 % on the six cells (`pytest tests/test_cell_checks.py -k "min_for_max and fastest_slew"` at commit 9620930; the test does not print the figures); a direct run at that load stays within max_capacitance_check | planted_fault_margin x max_capacitance_check (4 %) | a heavy load's output transition hardly depends on the input slew |
 | `decks:step-limit` | a transient step limit that resolves the fastest output edges, and an independent deck that does not share the characterisation deck's step | not built: every deck limits the step to min(T/1000, 5 ps) (`decks.step_limit`). RUN-STEP on isobufsrc_8 A->X fall_transition (extracted netlist, as `ilbend cells` extracts it) at the kit's seven slews (0.01-1.5 ns): our value is above a run of the same decks with the step cut to 1/20 and reltol 1e-6 by +0.13 to +0.44 ps (+0.20 to +1.39 %) at 0.0005 pF, where the four slews up to 0.122 ns give a 31.7-31.8 ps edge +0.32 to +0.44 ps (+1.02 to +1.39 %) slow; by +0.13 to +0.42 ps (+0.18 to +1.21 %) at 0.00472 pF; by +0.00 to +0.02 ps (at most +0.01 %) at 0.420 pF. The independent deck has the same limit, so it cannot show this | max(5 %, 2 ps) holds at every point; the bias is inside it | RUN-STEP changes nothing in the product's decks but each `tran`'s step and step limit (to 1/20) and reltol, so the offset is theirs; its figures are printed by `python scripts/step_limit_probe.py --out OUT` (its defaults: that cell, arc, table and netlist, and the loads 0.0005, 0.0047, 0.42 pF, each replaced by the kit's index load nearest) at commits 4ff7718 and 03b44c2. A finer step limit has not been tried on the whole library or in CI |
 | `ci:two-core-time` | `.ci/run` ending within 60 minutes on two cores (`taskset -c 0,1`, ILBEND_WORKERS=2, a clean clone, empty HOME, CI=true) | not held: three clean-clone runs of the same tests took 50 min 56 s (5926a3e), 54 min 1 s (c98978f) and 60 min 47 s (0f3af32, pytest's own count 60 min 9 s; 1408 passed, 0 failed; the machine otherwise idle in the last two) | 60 minutes | the six cells characterised twice (extracted and plain netlists, 12-13 and 9 min) and the whole runs of the spine, two family members and the squares case's macro take most of it; the same tests vary by up to 19 % from run to run on this machine, and no run was cut to fit |
-| `independent:unchecked-figures` | every figure the runs report or write compared with a simulation that shares neither its deck nor its measurement | not built for these (found by a reading of the code for issue 41): the macro's tables away from the SDC point (compared only with the characterisation's own deck, at the held-out points); the far end's MOS gate load (`resistor.cload_f` and the SPEF's load on rfar: one charge deck, the same value on both sides of every gate that uses it); the SPEF's wiring capacitances (Magic's extraction only); the device figures R□, ΔW and R_h (one deck, judged only through their sum R) and `fit_residual`; reported without a gate: `kit_instance_vs_ladder`, `magic_squares`, `f3db_lumped_pi_hz`, `elmore_delay_s`, `macro_area_um2` (with `--no-layout` the two cells' areas), the cells' areas (the kit's LEF, read back) and their `index_placement` predictions | the request: each reported figure and Liberty entry type against an independent simulation | checked against the independent deck (ilbend/signoff/stage_check.py) since issue 41: the stage times, both SDF files, the macro's four tables of each arc and its timing senses at the SDC point, its max_capacitance and the played-back pi; the macro's pin capacitances against its flat extraction since issue 42; the figures of this row have no second method yet |
+| `independent:unchecked-figures` | every figure the runs report or write compared with a simulation that shares neither its deck nor its measurement | not built for these (found by a reading of the code): the macro's tables away from the SDC point (compared only with the characterisation's own deck, at the held-out points); the far end's MOS gate load (`resistor.cload_f` and the SPEF's load on rfar: one charge deck, the same value on both sides of every gate that uses it); the SPEF's wiring capacitances (Magic's extraction only); the device figures R□, ΔW and R_h (one deck, judged only through their sum R) and `fit_residual`; reported without a gate: `kit_instance_vs_ladder`, `magic_squares`, `f3db_lumped_pi_hz`, `elmore_delay_s`, `macro_area_um2` (with `--no-layout` the two cells' areas), the cells' areas (the kit's LEF, read back) and their `index_placement` predictions | the request: each reported figure and Liberty entry type against an independent simulation | checked against the independent deck (ilbend/signoff/stage_check.py): the stage times, both SDF files, the macro's four tables of each arc and its timing senses at the SDC point, its max_capacitance and the played-back pi; the macro's pin capacitances against its flat extraction; the figures of this row have no second method yet |
 | `gates:past-limit-cases` | every gate with a case just past its limit on each side and kind, a just-inside case, and a garbled-input case, listed in one table | not complete: the DRC gate's sliver is half the rule (no case just past it), the LVS length gate has one side; no table of the gates and their cases | the request's rule | not built |

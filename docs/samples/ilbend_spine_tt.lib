@@ -57,18 +57,18 @@ library ("ilbend_spine_tt") {
     }
     pin ("A") {
       direction : "input";
-      capacitance : 0.0016486;
-      rise_capacitance : 0.0016488;
-      fall_capacitance : 0.0016485;
+      capacitance : 0.0017145;
+      rise_capacitance : 0.0017147;
+      fall_capacitance : 0.0017143;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("SLEEP") {
       direction : "input";
-      capacitance : 0.0043863;
-      rise_capacitance : 0.0043865;
-      fall_capacitance : 0.004386;
+      capacitance : 0.0047581;
+      rise_capacitance : 0.0047583;
+      fall_capacitance : 0.0047578;
       max_transition : 1.5;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";

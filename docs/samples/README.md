@@ -2,7 +2,7 @@
 
 | files | run | commit |
 |---|---|---|
-| `ilbend_spine_tt.lib`, `ilbend_cells_tt.lib`, `ilbend_spine.sdc`, `ilbend_spine.v`, `ilbend_spine_top.v`, `ilbend_spine_flat.sdf`, `ilbend_spine_hier.sdf`, `ilbend_spine_ladder.spef`, `ilbend_spine_pi.spef`, `ilbend_spine_pi.spice`, `report.md` | `python -m ilbend run tests/cases/macros/spine.yaml --out OUT --workers 2` from the repository's folder; every item passed and was written | 0b659a5 (the Liberty, SPEF, SDF, Verilog and SDC files are the same bytes as at 02bcd27) |
+| `ilbend_spine_tt.lib`, `ilbend_cells_tt.lib`, `ilbend_spine.sdc`, `ilbend_spine.v`, `ilbend_spine_top.v`, `ilbend_spine_flat.sdf`, `ilbend_spine_hier.sdf`, `ilbend_spine_ladder.spef`, `ilbend_spine_pi.spef`, `ilbend_spine_pi.spice`, `report.md` | `python -m ilbend run tests/cases/macros/spine.yaml --out OUT --workers 6 --cache CACHE` from the repository's folder; every item passed and was written | 1e68e5a (CACHE held results of runs of the same decks earlier the same day; 1 ngspice run started). Against 0b659a5 the SPEF, SDF, Verilog, SDC and cells' Liberty are the same bytes; the macro's Liberty changed in its input pin capacitances (they now hold the macro's top-level wiring) and report.md gained the independent deck's table |
 | `cells/ilbend_cells_tt.lib`, `cells/report.md` | `python -m ilbend cells --out OUT --workers 2` (the spec's six cells, extracted netlists, tt): five cells written; isobufsrc_8 left out (its kit-table median at the kit's own index points: A->X fall_transition 10.4 %, SLEEP->X cell_fall 10.0 %; `NOT_YET_MET.md`) | 0b659a5 (the Liberty is the same bytes as at 02bcd27) |
 | `flavours.md` | `python -m ilbend family tests/cases/macros/family --out OUT --workers 2` | 0b659a5 |
 | `bode_res_high_po_2p85.png` | the Bode magnitude of ladder, pi and one kit instance of res_high_po_2p85's line, written by `ilbend.line.write_bode` (`ilbend/pictures.py`); no command of Ilbend calls it, and the call that wrote this file is not kept | 38829c7 |

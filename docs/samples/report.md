@@ -52,6 +52,31 @@ Limits: 10 vs 20 segments within +-0.5 % (tolerances.ladder_convergence); each m
 SDF of OpenSTA flat_sdf, read back: every IOPATH and INTERCONNECT on a timed path, each output edge; 12 pin arrivals equal to the ngspice stage times within 4e-06 ns.
 SDF of OpenSTA hier_sdf, read back: every IOPATH and INTERCONNECT on a timed path, each output edge; 10 pin arrivals equal to the ngspice stage times within 5e-06 ns.
 
+## Against the independent deck (40-segment ladder, waveforms' crossings in Python; ilbend/signoff/stage_check.py)
+
+| figure | written | independent | error | limit |
+|---|---|---|---|---|
+| ilbend_spine_flat.sdf IOPATH u_macro/A -> u_macro/X rise typ | 0.551544 | 0.551542 | +0.00 ps | +-27.58 ps |
+| ilbend_spine_flat.sdf IOPATH u_macro/A -> u_macro/X fall typ | 0.525370 | 0.525363 | +0.01 ps | +-26.27 ps |
+| ilbend_spine_flat.sdf IOPATH u_macro/SLEEP -> u_macro/X rise typ | 0.530518 | 0.532741 | -2.22 ps | +-26.64 ps |
+| ilbend_spine_flat.sdf IOPATH u_macro/SLEEP -> u_macro/X fall typ | 0.222919 | 0.222919 | +0.00 ps | +-11.15 ps |
+| ilbend_spine_hier.sdf INTERCONNECT u_drv/X -> u_rcv/A rise typ | 0.102556 | 0.102556 | +0.00 ps | +-5.13 ps |
+| ilbend_spine_hier.sdf INTERCONNECT u_drv/X -> u_rcv/A fall typ | 0.092555 | 0.092559 | -0.00 ps | +-4.63 ps |
+| ilbend_spine_hier.sdf IOPATH u_drv/A -> u_drv/X rise typ | 0.205443 | 0.205442 | +0.00 ps | +-10.27 ps |
+| ilbend_spine_hier.sdf IOPATH u_drv/A -> u_drv/X fall typ | 0.162497 | 0.162493 | +0.00 ps | +-8.12 ps |
+| ilbend_spine_hier.sdf IOPATH u_rcv/A -> u_rcv/X rise typ | 0.243545 | 0.243544 | +0.00 ps | +-12.18 ps |
+| ilbend_spine_hier.sdf IOPATH u_rcv/A -> u_rcv/X fall typ | 0.270318 | 0.270312 | +0.01 ps | +-13.52 ps |
+| A->X cell_fall at the SDC point (0.1 ns, 0.01 pF) | 0.525400 | 0.525363 | +0.04 ps | +-26.27 ps |
+| A->X fall_transition at the SDC point (0.1 ns, 0.01 pF) | 0.067071 | 0.067036 | +0.04 ps | +-3.35 ps |
+| A->X cell_rise at the SDC point (0.1 ns, 0.01 pF) | 0.549928 | 0.551542 | -1.61 ps | +-27.58 ps |
+| A->X rise_transition at the SDC point (0.1 ns, 0.01 pF) | 0.115566 | 0.115285 | +0.28 ps | +-5.76 ps |
+| SLEEP->X cell_rise at the SDC point (0.1 ns, 0.01 pF) | 0.530172 | 0.532741 | -2.57 ps | +-26.64 ps |
+| SLEEP->X rise_transition at the SDC point (0.1 ns, 0.01 pF) | 0.115769 | 0.115361 | +0.41 ps | +-5.77 ps |
+| SLEEP->X cell_fall at the SDC point (0.1 ns, 0.01 pF) | 0.221831 | 0.222919 | -1.09 ps | +-11.15 ps |
+| SLEEP->X fall_transition at the SDC point (0.1 ns, 0.01 pF) | 0.062202 | 0.062143 | +0.06 ps | +-3.11 ps |
+
+Stage times (path_stages_ns in report.json): 24 of 24 arrivals and transitions within their limits.
+
 ## Playback of the reduced net (ilbend_spine_pi.spice) in place of the ladder, A->X at the SDC point (ns)
 
 | edge | transistor level | played back | error | limit |

@@ -137,6 +137,39 @@ def macro_max_capacitance(pool: JobPool, macro: Macro, corner, spec: dict, dut, 
                 [Miss(macro.name, "independent check max_capacitance", "every output", str(e)[:400], limit, row)])
 
 
+def canonical_netlist(text: str) -> str:
+    """A flat extracted netlist (Magic's ext2spice) in one order whatever order Magic wrote it in (it
+    walks its hash tables): continuation lines joined, device cards sorted by their nodes and values and
+    renumbered, capacitors summed per pair of nodes, rounded to 0.1 aF and sorted, so that the deck's
+    text, and its cache key, do not change from run to run."""
+    cards = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and cards:
+            cards[-1] += " " + raw[1:].strip()
+        else:
+            cards.append(raw.rstrip())
+    out, devices, caps = [], [], {}
+    for card in cards:
+        tok = card.split()
+        if tok and tok[0][0] in "Cc" and len(tok) >= 4 and not tok[0].startswith("*"):
+            v = tok[3].lower()
+            scale = {"f": 1.0, "a": 1e-3, "p": 1e3}.get(v[-1], None)
+            ff = float(v[:-1]) * scale if scale else float(v) * 1e15
+            key = tuple(sorted(tok[1:3]))
+            caps[key] = caps.get(key, 0.0) + ff
+        elif tok and tok[0][0] in "XxMmRr":
+            devices.append((tok[0][0], " ".join(tok[1:])))
+        elif tok and tok[0].lower() == ".ends":
+            out += [f"{kind}{k} {rest}" for k, (kind, rest) in enumerate(sorted(devices))]
+            out += [f"C{k} {a} {b} {c:.4f}f" for k, ((a, b), c) in
+                    enumerate(sorted((p, round(c, 4)) for p, c in caps.items() if round(c, 4) != 0))]
+            out.append(card)
+            devices, caps = [], {}
+        else:
+            out.append(card)
+    return "\n".join(out) + "\n"
+
+
 def macro_pin_caps(pool: JobPool, macro: Macro, corner, spec: dict, model, dut, pex_netlist: Path | None
                    ) -> tuple[dict, list[Miss]]:
     """The macro's input pin capacitances (capacitance, rise_capacitance, fall_capacitance: the charge
@@ -151,7 +184,7 @@ def macro_pin_caps(pool: JobPool, macro: Macro, corner, spec: dict, model, dut, 
     field = gates.tolerance_field("pin_capacitance", spec)
     limit = f"+-{100 * gates.spec_value(field, spec):g} % ({field})"
     if pex_netlist is not None:
-        text = Path(pex_netlist).read_text()
+        text = canonical_netlist(Path(pex_netlist).read_text())
         sub = read_spice(Path(pex_netlist)).get(macro.name)
         if sub is None:
             raise RunError(f"{Path(pex_netlist).name} has no .subckt {macro.name}")

@@ -205,6 +205,10 @@ def test_playback_limit_is_the_larger_side(monkeypatch, tmp_path, rise_ns, fall_
     monkeypatch.setattr(ilbend.flow, "models_for", lambda macro, corner: None)
     ref = {"out_rise": [rise_ns * 1e-9], "out_fall": [fall_ns * 1e-9], "rfar_rise": [0.1e-9], "rfar_fall": [0.1e-9]}
     got = {**ref, "out_rise": [(rise_ns + 0.0005) * 1e-9], "out_fall": [(fall_ns - 0.0005) * 1e-9]}
+    from ilbend.signoff import stage_check            # the played-back pi on the independent deck: as played back
+    monkeypatch.setattr(stage_check, "measure", lambda *a, **k: {"A->X": {
+        e: {"out": {"edge": e, "arrival_ns": got[f"out_{e}"][0] * 1e9}, "rfar": {"edge": e, "arrival_ns": 0.1}}
+        for e in ("rise", "fall")}})
     pool = SimpleNamespace(map=lambda jobs: [SimpleNamespace(values=ref if j == "ladder" else got) for j in jobs])
     spice = tmp_path / "pi.spice"
     spice.write_text(".subckt ilbend_line near far gnd\n.ends\n")
